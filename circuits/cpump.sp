@@ -1,0 +1,103 @@
+.subckt cpump vdda vssa up_p up_n dn_p dn_n icp0 icp1 icp2 fl pre iref ctrl_p ctrl_n
+
+* reference diode
+* 16 units of 6.25 uA, 2 um length keeps iref above 0.4 V and matches the legs
+XMref iref iref vssa vssa sg13_lv_nmos w=1u l=2u m=16 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* current scale, 12 units plus icp[2:0], 6.25 % of the centre a step
+XMscale scaled iref vssa vssa sg13_lv_nmos w=1u l=2u m=12 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMbit0 bit0 iref vssa vssa sg13_lv_nmos w=1u l=2u m=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMbit1 bit1 iref vssa vssa sg13_lv_nmos w=1u l=2u m=2 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMbit2 bit2 iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMswitch0 scaled icp0 bit0 vssa sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMswitch1 scaled icp1 bit1 vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMswitch2 scaled icp2 bit2 vssa sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* 25 uA a finger at about 1 V of gate drive
+XPscale scaled scaled vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* tail reference, four times while fl is high
+XPtail tail_gate scaled vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPfast fast scaled vdda vdda sg13_hv_pmos w=10u l=1u m=12 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPfast_switch tail_gate fl_low fast vdda sg13_hv_pmos w=20u l=0.45u ad=5.8p as=5.8p pd=40.58u ps=40.58u
+* wide diode, 0.1 V of saturation voltage at 400 uA in the tails
+XMtail_diode tail_gate tail_gate vssa vssa sg13_lv_nmos w=10u l=0.5u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMpreset_off tail_gate pre vssa vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* input level shift
+* Each CML input is moved down by 0.75 V (19 uA in 40 kohm) so that the switch
+* emitters sit near 0.26 V and the collectors stay out of saturation down to 0.5 V.
+* The 0.22 pF beside each resistor passes the edge.
+XRshift_up_p up_p base_up_p vssa rppd w=0.5u l=68u
+XRshift_up_n up_n base_up_n vssa rppd w=0.5u l=68u
+XRshift_dn_p dn_p base_dn_p vssa rppd w=0.5u l=68u
+XRshift_dn_n dn_n base_dn_n vssa rppd w=0.5u l=68u
+XCshift_up_p up_p base_up_p cap_cmim w=12u l=12u
+XCshift_up_n up_n base_up_n cap_cmim w=12u l=12u
+XCshift_dn_p dn_p base_dn_p cap_cmim w=12u l=12u
+XCshift_dn_n dn_n base_dn_n cap_cmim w=12u l=12u
+XMshift_up_p base_up_p iref vssa vssa sg13_lv_nmos w=1u l=2u m=3 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMshift_up_n base_up_n iref vssa vssa sg13_lv_nmos w=1u l=2u m=3 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMshift_dn_p base_dn_p iref vssa vssa sg13_lv_nmos w=1u l=2u m=3 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMshift_dn_n base_dn_n iref vssa vssa sg13_lv_nmos w=1u l=2u m=3 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* steering pairs, off current goes to vdda
+* 100 uA an emitter finger at 400 uA, near the density of peak speed at 1.6 mA
+XQup_on ctrl_n base_up_p tail_up vssa npn13G2 Nx=4
+XQup_off vdda base_up_n tail_up vssa npn13G2 Nx=4
+XQdn_on ctrl_p base_dn_p tail_dn vssa npn13G2 Nx=4
+XQdn_off vdda base_dn_n tail_dn vssa npn13G2 Nx=4
+* 1:4 with the diode, 160 um for matching of up against dn
+XMtail_up tail_up tail_gate vssa vssa sg13_lv_nmos w=10u l=0.5u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMtail_dn tail_dn tail_gate vssa vssa sg13_lv_nmos w=10u l=0.5u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* fixed currents
+XMfixed fixed iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XPfixed fixed fixed vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* common-mode reference, 25 uA in 36 kohm
+XPreference common_ref fixed vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XRreference common_ref vssa vssa rppd w=0.5u l=69u
+XCreference common_ref vssa cap_cmim w=20u l=20u
+
+* common-mode sense
+* 250 kohm a side loads the filter by 0.5 Mohm differential, about 1 uA at full range
+XRsense_p ctrl_p common vssa rppd w=0.5u l=480u
+XRsense_n ctrl_n common vssa rppd w=0.5u l=480u
+
+* common-mode amplifier
+XMamp_tail amp_tail iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMamp_sense amp_sense common amp_tail vssa sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMamp_ref source_gate common_ref amp_tail vssa sg13_lv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPamp_sense amp_sense amp_sense vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPamp_ref source_gate source_gate vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* common-mode sources, 25 uA a line at balance and up to 50 uA
+XPsource_p ctrl_p source_gate vdda vdda sg13_hv_pmos w=10u l=1u m=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPsource_n ctrl_n source_gate vdda vdda sg13_hv_pmos w=10u l=1u m=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* preset
+* The 25 uA bleed stands in for the pump's common-mode charge while the tails are off.
+XMbleed_switch ctrl_p pre bleed vssa sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMbleed bleed iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* The short is a thin-oxide gate because thick-oxide devices do not conduct at 0.9 V
+* from a 1.71 V drive. Gate to channel stays within vdda - 0.5 V.
+XMshort_n ctrl_p pre_high ctrl_n vssa sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XPshort_p ctrl_p pre_low ctrl_n vdda sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+
+* logic level shift to vdda
+XMfl_in fl_low fl vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XPfl_load fl_low fixed vdda vdda sg13_hv_pmos w=2.5u l=1u ad=0.73p as=0.73p pd=5.58u ps=5.58u
+XMpre_in pre_low pre vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XPpre_load pre_low fixed vdda vdda sg13_hv_pmos w=2.5u l=1u ad=0.73p as=0.73p pd=5.58u ps=5.58u
+XPpre_inv pre_high pre_low vdda vdda sg13_hv_pmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMpre_inv pre_high pre_low vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* wire loads
+XCwire_ctrl_p ctrl_p vssa cparasitic c=60f
+XCwire_ctrl_n ctrl_n vssa cparasitic c=60f
+XCwire_tail_gate tail_gate vssa cparasitic c=40f
+XCwire_tail_up tail_up vssa cparasitic c=20f
+XCwire_tail_dn tail_dn vssa cparasitic c=20f
+XCwire_common common vssa cparasitic c=10f
+XCwire_source_gate source_gate vssa cparasitic c=30f
+.ends cpump

@@ -1,0 +1,163 @@
+.subckt vco vreg vdda vssa tank_p tank_n ctrl_p ctrl_n band0 band1 iref odiv_p odiv_n obuf_p obuf_n
+
+* reference diode and base filter
+* 100 uA at 50 mV of degeneration; the tail and sinks copy it by emitter count
+xqref iref tailbase rdeg vssa npn13G2 Nx=1
+xrref rdeg vssa vssa rppd w=2u l=3.6u
+* the reference base sits behind the filter too, so its base-current drop cancels in the mirror
+xrfilt iref tailbase vssa rppd w=0.5u l=3.7u
+xcfilt tailbase vssa cap_cmim w=51u l=51u
+
+* core pair
+* 2 mA each at low density keeps fT high with a small Cbc on the tank
+xq1 tank_p base_p emitter vssa npn13G2 Nx=4
+xq2 tank_n base_n emitter vssa npn13G2 Nx=4
+* coupling against the base input gives the bases two thirds of the opposite swing
+xcc1 tank_n base_p cap_cmim w=10.0u l=10.0u
+xcc2 tank_p base_n cap_cmim w=10.0u l=10.0u
+* bases sit at vreg, so the tail keeps vreg - Vbe at -40 C
+xrb1 vreg base_p vssa rppd w=0.5u l=5.5u
+xrb2 vreg base_n vssa rppd w=0.5u l=5.5u
+
+* tail
+* 45 unit emitters give 4 mA at the low Early voltage of the tail; 11 ohm matches the 50 mV of the reference
+xqtail emitter tailbase tdeg vssa npn13G2 Nx=9 m=5
+xrtail tdeg vssa vssa rppd w=20u l=0.6u
+xwemitter emitter vssa cparasitic c=15f
+
+* varactor bias ladder
+* taps sit in pairs about vdda/2 so that a common-mode step on ctrl_p and ctrl_n cancels
+xl1 vdda vbp4 vssa rppd w=1u l=18.2u
+xl2 vbp4 vbp3 vssa rppd w=1u l=20.5u
+xl3 vbp3 vbn1 vssa rppd w=1u l=19.4u
+xl4 vbn1 vbp2 vssa rppd w=1u l=0.9u
+xl5 vbp2 vbn2 vssa rppd w=1u l=18.7u
+xl6 vbn2 vbp1 vssa rppd w=1u l=1.5u
+xl7 vbp1 vbn3 vssa rppd w=1u l=15.1u
+xl8 vbn3 vbn4 vssa rppd w=1u l=15.1u
+xl9 vbn4 vssa vssa rppd w=1u l=26.7u
+* 2 pF on every tap holds it against the swing coupled back from the tank
+xd1 vbp4 vssa cap_cmim w=36.5u l=36.5u
+xd2 vbp3 vssa cap_cmim w=36.5u l=36.5u
+xd3 vbn1 vssa cap_cmim w=36.5u l=36.5u
+xd4 vbp2 vssa cap_cmim w=36.5u l=36.5u
+xd5 vbn2 vssa cap_cmim w=36.5u l=36.5u
+xd6 vbp1 vssa cap_cmim w=36.5u l=36.5u
+xd7 vbn3 vssa cap_cmim w=36.5u l=36.5u
+xd8 vbn4 vssa cap_cmim w=36.5u l=36.5u
+
+* control decoupling
+* the varactor pairs return their second-harmonic current into ctrl_p and ctrl_n in common mode,
+* and the loop filter's capacitors float across the pair, so each line gets 2 pF to vssa here
+xdcp ctrl_p vssa cap_cmim w=36.5u l=36.5u
+xdcn ctrl_n vssa cap_cmim w=36.5u l=36.5u
+
+* ctrl_p varactors
+* gate on the tank side, so capacitance falls as ctrl_p rises
+xcvp1p tank_p gp1p cap_cmim w=20.0u l=20.0u
+xvp1p ctrl_p gp1p ctrl_p vssa sg13_lv_nmos w=20.0u l=0.5u ng=8 rfmode=1 as=4.55p ad=3.8p ps=28.6u pd=23u
+xrvp1p gp1p vbp1 vssa rppd w=0.5u l=38u
+xcvp1n tank_n gp1n cap_cmim w=20.0u l=20.0u
+xvp1n ctrl_p gp1n ctrl_p vssa sg13_lv_nmos w=20.0u l=0.5u ng=8 rfmode=1 as=4.55p ad=3.8p ps=28.6u pd=23u
+xrvp1n gp1n vbp1 vssa rppd w=0.5u l=38u
+xcvp2p tank_p gp2p cap_cmim w=20.0u l=20.0u
+xvp2p ctrl_p gp2p ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xrvp2p gp2p vbp2 vssa rppd w=0.5u l=38u
+xcvp2n tank_n gp2n cap_cmim w=20.0u l=20.0u
+xvp2n ctrl_p gp2n ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xrvp2n gp2n vbp2 vssa rppd w=0.5u l=38u
+xcvp3p tank_p gp3p cap_cmim w=20.0u l=20.0u
+xvp3p ctrl_p gp3p ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xrvp3p gp3p vbp3 vssa rppd w=0.5u l=38u
+xcvp3n tank_n gp3n cap_cmim w=20.0u l=20.0u
+xvp3n ctrl_p gp3n ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xrvp3n gp3n vbp3 vssa rppd w=0.5u l=38u
+xcvp4p tank_p gp4p cap_cmim w=20.0u l=20.0u
+xvp4p ctrl_p gp4p ctrl_p vssa sg13_lv_nmos w=32.0u l=0.5u ng=8 rfmode=1 as=7.28p ad=6.08p ps=43.6u pd=35u
+xrvp4p gp4p vbp4 vssa rppd w=0.5u l=38u
+xcvp4n tank_n gp4n cap_cmim w=20.0u l=20.0u
+xvp4n ctrl_p gp4n ctrl_p vssa sg13_lv_nmos w=32.0u l=0.5u ng=8 rfmode=1 as=7.28p ad=6.08p ps=43.6u pd=35u
+xrvp4n gp4n vbp4 vssa rppd w=0.5u l=38u
+
+* ctrl_n varactors
+* channel on the tank side, so capacitance rises as ctrl_n rises
+xcvn1p tank_p sn1p cap_cmim w=20.0u l=20.0u
+xvn1p sn1p ctrl_n sn1p vssa sg13_lv_nmos w=20.0u l=0.5u ng=8 rfmode=1 as=4.55p ad=3.8p ps=28.6u pd=23u
+xrvn1p sn1p vbn1 vssa rppd w=0.5u l=38u
+xcvn1n tank_n sn1n cap_cmim w=20.0u l=20.0u
+xvn1n sn1n ctrl_n sn1n vssa sg13_lv_nmos w=20.0u l=0.5u ng=8 rfmode=1 as=4.55p ad=3.8p ps=28.6u pd=23u
+xrvn1n sn1n vbn1 vssa rppd w=0.5u l=38u
+xcvn2p tank_p sn2p cap_cmim w=20.0u l=20.0u
+xvn2p sn2p ctrl_n sn2p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xrvn2p sn2p vbn2 vssa rppd w=0.5u l=38u
+xcvn2n tank_n sn2n cap_cmim w=20.0u l=20.0u
+xvn2n sn2n ctrl_n sn2n vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xrvn2n sn2n vbn2 vssa rppd w=0.5u l=38u
+xcvn3p tank_p sn3p cap_cmim w=20.0u l=20.0u
+xvn3p sn3p ctrl_n sn3p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xrvn3p sn3p vbn3 vssa rppd w=0.5u l=38u
+xcvn3n tank_n sn3n cap_cmim w=20.0u l=20.0u
+xvn3n sn3n ctrl_n sn3n vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xrvn3n sn3n vbn3 vssa rppd w=0.5u l=38u
+xcvn4p tank_p sn4p cap_cmim w=20.0u l=20.0u
+xvn4p sn4p ctrl_n sn4p vssa sg13_lv_nmos w=32.0u l=0.5u ng=8 rfmode=1 as=7.28p ad=6.08p ps=43.6u pd=35u
+xrvn4p sn4p vbn4 vssa rppd w=0.5u l=38u
+xcvn4n tank_n sn4n cap_cmim w=20.0u l=20.0u
+xvn4n sn4n ctrl_n sn4n vssa sg13_lv_nmos w=32.0u l=0.5u ng=8 rfmode=1 as=7.28p ad=6.08p ps=43.6u pd=35u
+xrvn4n sn4n vbn4 vssa rppd w=0.5u l=38u
+
+* band inverters
+* a 1.2 V supply from vreg keeps the switch gates within the thin-oxide limit
+xinvtop vreg vinv vssa rppd w=0.5u l=19u
+xinvbottom vinv vssa vssa rppd w=0.5u l=115u
+xinvcap vinv vssa cap_cmim w=20u l=20u
+xip0 switch0 band0 vinv vinv sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xin0 switch0 band0 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xip1 switch1 band1 vinv vinv sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xin1 switch1 band1 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* capacitor bank
+* a low band bit switches its pair in, so band 0 is the lowest
+xcb0p tank_p bank0p cap_cmim w=13.4u l=13.4u
+xcb0n tank_n bank0n cap_cmim w=13.4u l=13.4u
+xsw0 bank0p switch0 bank0n vssa sg13_lv_nmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+xrb0p bank0p vssa vssa rppd w=0.5u l=38u
+xrb0n bank0n vssa vssa rppd w=0.5u l=38u
+xcb1p tank_p bank1p cap_cmim w=19.0u l=19.0u
+xcb1n tank_n bank1n cap_cmim w=19.0u l=19.0u
+xsw1 bank1p switch1 bank1n vssa sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+xrb1p bank1p vssa vssa rppd w=0.5u l=38u
+xrb1n bank1n vssa vssa rppd w=0.5u l=38u
+
+* fixed tank capacitance
+xcfix tank_p tank_n cap_cmim w=28.8u l=28.8u
+
+* followers
+* 0.5 mA each; one pair for the divider and one for the buffer keeps their kickback apart
+xfdp vdda tank_p fdivp vssa npn13G2 Nx=2
+xfdn vdda tank_n fdivn vssa npn13G2 Nx=2
+xfbp vdda tank_p fbufp vssa npn13G2 Nx=2
+xfbn vdda tank_n fbufn vssa npn13G2 Nx=2
+xsdp fdivp tailbase sdeg1 vssa npn13G2 Nx=6
+xsdn fdivn tailbase sdeg2 vssa npn13G2 Nx=6
+xsbp fbufp tailbase sdeg3 vssa npn13G2 Nx=6
+xsbn fbufn tailbase sdeg4 vssa npn13G2 Nx=6
+xrs1 sdeg1 vssa vssa rppd w=2u l=0.38u
+xrs2 sdeg2 vssa vssa rppd w=2u l=0.38u
+xrs3 sdeg3 vssa vssa rppd w=2u l=0.38u
+xrs4 sdeg4 vssa vssa rppd w=2u l=0.38u
+* 250 fF against about 50 fF of load input passes 80 % of the swing
+xodp fdivp odiv_p cap_cmim w=13u l=13u
+xodn fdivn odiv_n cap_cmim w=13u l=13u
+xobp fbufp obuf_p cap_cmim w=13u l=13u
+xobn fbufn obuf_n cap_cmim w=13u l=13u
+
+* wire loads
+xwtp tank_p vssa cparasitic c=30f
+xwtn tank_n vssa cparasitic c=30f
+xwdp odiv_p vssa cparasitic c=20f
+xwdn odiv_n vssa cparasitic c=20f
+xwbp obuf_p vssa cparasitic c=20f
+xwbn obuf_n vssa cparasitic c=20f
+
+.ends vco

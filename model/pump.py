@@ -1,0 +1,31 @@
+import math
+
+
+def ideal(pump_current):
+    """Net differential charge a cycle against PFD timing error, equal currents."""
+    return lambda error: pump_current * error
+
+
+def mismatched(pump_current, reset_time, imbalance=0.0, offset=0.0):
+    """Charge of a pump whose up current exceeds its down current by imbalance (a fraction).
+
+    Both currents flow for the minimum pulse every cycle, so the imbalance acts on the
+    reset time even in lock. offset is a fixed differential charge a cycle, the share of
+    the common-mode charge that the common-mode feedback returns unequally to the lines.
+    """
+    for name, value in (("pump_current", pump_current), ("reset_time", reset_time),
+                        ("imbalance", imbalance), ("offset", offset)):
+        if not math.isfinite(value):
+            raise ValueError(f"pump {name} = {value!r} is not a number")
+    if pump_current <= 0 or reset_time <= 0 or abs(imbalance) >= 2:
+        raise ValueError("pump current and reset time must be positive and the imbalance below 2")
+
+    up = pump_current * (1 + imbalance / 2)
+    down = pump_current * (1 - imbalance / 2)
+
+    def charge(error):
+        up_time = reset_time + max(error, 0.0)
+        down_time = reset_time + max(-error, 0.0)
+        return up * up_time - down * down_time + offset
+
+    return charge

@@ -1,0 +1,60 @@
+import numpy
+import pytest
+
+import spice
+
+
+def test_measures_reads_figures_only():
+    log = "\n".join([
+        "Circuit: vco",
+        "fmin_mhz = 2.901e+03",
+        "tper               =  3.331e-10 targ=  4.0e-09 trig=  3.7e-09",
+        "swing = -0.25",
+    ])
+    assert spice.measures(log) == {"fmin_mhz": 2901.0, "swing": -0.25}
+
+
+def test_measures_keeps_last_value_of_a_name():
+    assert spice.measures("a = 1\na = 2\n") == {"a": 2.0}
+
+
+def test_table_splits_wrdata_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    time = numpy.linspace(0, 1e-9, 5)
+    numpy.savetxt(path, numpy.column_stack([time, 2 * time, time, -time]))
+    columns = spice.table(path, 2)
+    assert numpy.allclose(columns[0], time)
+    assert numpy.allclose(columns[1], 2 * time)
+    assert numpy.allclose(columns[2], -time)
+
+
+def test_table_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    numpy.savetxt(path, numpy.ones((4, 3)))
+    with pytest.raises(spice.SimulationError):
+        spice.table(path, 2)
+
+
+def test_table_missing_or_empty_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.table(tmp_path / "absent.txt", 1)
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(spice.SimulationError):
+        spice.table(tmp_path / "empty.txt", 1)
+
+
+def test_corner_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.corner()
+
+
+def test_run_reports_ngspice_error(tmp_path, monkeypatch):
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VDDL": "1.2", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_HEADER": str(tmp_path / "h"), "SIGNOFF_NETLIST": str(tmp_path / "n"),
+                        "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(spice.SimulationError):
+        spice.run("broken", "broken\nr1 a 0 1k\nxq1 a b c nosuchmodel\n.op\n.end\n")
+    log = spice.run("divider", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet mid = v(b)\necho \"mid = $&mid\"\n.endc\n.end\n")
+    assert spice.measures(log)["mid"] == pytest.approx(0.5)
