@@ -216,7 +216,7 @@ wrdata {folder}/ldo_noise.txt onoise_spectrum
     return log
 
 
-def startup():
+def large_signal():
     """Enable edge into bandgap and regulator, supply sweeps at 4 and 8 mA, and a slow supply ramp with enable held high."""
     here = corner()
     folder = here["folder"]
@@ -244,14 +244,13 @@ venable en 0 {{vddl}}
 .control
 dc vsupply {here["vdd"]} 1.2 -0.005
 wrdata {folder}/ldo_dc.txt v(vreg)
-alterparam units=8
-reset
-dc vsupply {here["vdd"]} 1.2 -0.005
-wrdata {folder}/ldo_dc_full.txt v(vreg)
 .endc
 """
+    # a resistor carries the second 4 mA, because a second npn sink fails the sweep's operating point at ff_cold
+    full = sweep.replace(f"{folder}/ldo_dc.txt", f"{folder}/ldo_dc_full.txt").replace(".control", "xextra vreg 0 0 rppd w=10u l=13u\n.control")
     run("ldo_enable", deck("* ldo enable", STAND_IN + enable))
     run("ldo_dropout", deck("* ldo dropout", STAND_IN + sweep))
+    run("ldo_dropout_full", deck("* ldo dropout full", STAND_IN + full))
     run("ldo_ramp", deck("* ldo ramp", STAND_IN + ramp))
     return folder / "ldo_enable.txt", folder / "ldo_ramp.txt"
 
@@ -264,7 +263,7 @@ def main():
 
     frequency, magnitude = table(folder / "ldo_ac.txt", 1)
     noise_frequency, noise = table(folder / "ldo_noise.txt", 1)
-    enable_file, ramp_file = startup()
+    enable_file, ramp_file = large_signal()
     ramp_time, ramp_vreg, ramp_vbg = table(ramp_file, 2)
     compliance = measures(run("ldo_compliance", deck("* ldo compliance", COMPLIANCE)))
     supply, output = table(folder / "ldo_dc.txt", 1)
@@ -283,6 +282,7 @@ def main():
         "dropout_full_v": dropout(supply_full, output_full, output_full[0]),
         "noise_nv": value_at(noise_frequency, noise, FREQUENCY) * 1e9,
         "startup_us": settling_time(time, vreg, edge, final=values["op_vreg"]) * 1e6,
+        "vreg_peak_v": float(vreg.max()),
         "bandgap_ua": current["bandgap"] * 1e6,
         "bias_ua": (current["bias"] - delivered) * 1e6,
         "ldo_ua": (current["ldo"] - current["load"]) * 1e6,

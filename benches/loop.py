@@ -2,8 +2,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -30,12 +28,10 @@ COMMON = 0.9
 ICP_CODE = 4
 SETTLE = 3.3e-6
 TEN_CYCLES = 10
-LOCKED_STEP = 100e-12
-CONTROLS = (-0.4, -0.2, 0.0, 0.2, 0.4)
+COMPARED_FROM = 1
+LOCKED_STEP = 150e-12
+CONTROLS = (-0.2, 0.0, 0.2)
 BANDS = (0, 1, 2, 3)
-
-# the transistor run is used alone when its 3.3 us fit this budget at tt
-TRANSISTOR_BUDGET = 15 * 60
 
 
 def log(text):
@@ -49,6 +45,18 @@ def control_ic(control, nodes=("pump", "ctrl")):
         values.append(f"v({node}_p)={COMMON + control / 2:.5f}")
         values.append(f"v({node}_n)={COMMON - control / 2:.5f}")
     return ".ic " + " ".join(values)
+
+
+def detector_nodeset():
+    """Both detector flip-flops guessed in their reset state for the operating point.
+
+    A holding latch also balances with both outputs equal; forcing the state with .ic
+    instead stopped the solver at the first time point.
+    """
+    high = spice.corner()["vdd"]
+    low = high - 0.3
+    nodes = [f"v(xpfd.q_{side}_p)={low:.3f} v(xpfd.q_{side}_n)={high:.3f}" for side in ("ref", "div")]
+    return ".nodeset " + " ".join(nodes)
 
 
 def reference_source(delay):
@@ -142,27 +150,23 @@ xbuffer_p3 p3 p3_level vddl 0 sg13g2_buf_1
 
 
 def oscillator_deck(name, band, control, stop):
-    """Oscillator on its regulator at fixed control, loaded by the divider and the buffer into 100 ohm."""
-    levels = {"en": 1, "band0": band & 1, "band1": band >> 1 & 1, "p0": 0, "p1": 0, "p2": 0, "p3": 1}
+    """The IP's oscillator, regulator, divider and buffer at fixed control and ratio 24, loop blocks left out."""
+    levels = {**presets(band), "p0": 0, "p1": 0, "p2": 0, "p3": 1}
+    body = replace_instances(top_body(), {"xrefrx", "xpfd", "xcpump", "xlpf"}, [
+        reference_loads(("rx", "pfd", "cp")),
+        f"vctrl_p ctrl_p 0 {COMMON + control / 2:.5f}",
+        f"vctrl_n ctrl_n 0 {COMMON - control / 2:.5f}",
+    ])
     return f"""
 .include "{STANDARD_CELLS}"
 .include "{ROOT / 'circuits/mmd.sp'}"
 .options method=trap
 {supplies()}
 {logic_levels(levels)}
-xbandgap vdda 0 en vbg bandgap
-xbias vdda 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
-xldo vdda 0 en vbg vreg ldo
-xcoil tank_p tank_n vreg 0 coil
-xvco vreg vdda 0 tank_p tank_n ctrl_p ctrl_n band0 band1 iref_vco odiv_p odiv_n obuf_p obuf_n vco
-xoutbuf vdda 0 obuf_p obuf_n iref_buf out_p out_n outbuf
-xmmd vdda 0 odiv_p odiv_n p0 p1 p2 p3 iref_div div_p div_n mmd
+{body}
 rload out_p out_n 100
-xc2c vdda 0 vddl div_p div_n iref_c2c clk_div cml2cmos
-{reference_loads(("rx", "pfd", "cp"))}
-vctrl_p ctrl_p 0 {COMMON + control / 2:.5f}
-vctrl_n ctrl_n 0 {COMMON - control / 2:.5f}
 .control
+set num_threads=1
 tran 6.7p {stop:.4e} 0 6.7p
 wrdata {name}.txt v(tank_p)-v(tank_n)
 .endc
@@ -190,6 +194,7 @@ vup_n up_n 0 {low}
 vdn_p dn_p 0 {low}
 vdn_n dn_n 0 {high}
 .control
+set num_threads=1
 op
 let up = -i(vpump_n) + i(vpump_p)
 echo "pump_up_a = $&up"
@@ -220,6 +225,7 @@ rhold_n pump_n common 1e9
 vcommon common 0 {COMMON}
 .include "{STANDARD_CELLS}"
 .control
+set num_threads=1
 ac dec 8 1e4 1e8
 wrdata filter.txt v(pump_p)-v(pump_n) v(ctrl_p)-v(ctrl_n)
 .endc
@@ -265,8 +271,9 @@ def fit_filter(path):
 
 
 def oscillator_frequency(path, start):
-    moment, difference = spice.table(path, 1)
-    edges = waveform.crossings(moment, difference, 0.0, "rise")
+    """Oscillator frequency after start-up, from the rising zero crossings of the tank."""
+    moment, tank = spice.table(path, 1)
+    edges = waveform.crossings(moment, tank, 0.0, "rise")
     edges = edges[edges >= start]
     if edges.size < 10:
         raise spice.SimulationError(f"{Path(path).name}: the oscillator gave {edges.size} edges after start-up")
@@ -282,7 +289,7 @@ def run_two(jobs):
 def fit_oscillator():
     """Band for the channel and its tuning table, from the transistor oscillator at the corner."""
     target = RATIO * REFERENCE
-    stop, start = 14e-9, 5e-9
+    stop, start = 12e-9, 4e-9
     folder = spice.corner()["folder"]
 
     jobs = [(f"band{band}", spice.deck(f"oscillator band {band}", oscillator_deck(f"band{band}", band, 0.0, stop))) for band in BANDS]
@@ -328,16 +335,20 @@ def settling_deck(table, band, control, delay, stop, outputs, behavioural=(), la
         if words and words[0][1:] in behavioural:
             line = line + "_behavioural"
         lines.append(line)
+    # The detector's flip-flops stop the solver every few tens of cycles at 20 to 50 ps
+    # steps under the default reltol; 1e-4 carried them through the settling run.
     return f"""
 .include "{STANDARD_CELLS}"
 .include "{BEHAVIOURAL / 'blocks.sp'}"
-.options method=trap
+.options method=trap reltol=1e-4
 {supplies()}
 {reference_source(delay)}
 {logic_levels(presets(band))}
 {chr(10).join(lines)}
 {control_ic(control)}
+{"" if "pfd" in behavioural else detector_nodeset()}
 .control
+set num_threads=1
 tran 10p {stop:.4e} 0 {largest:.3e}
 wrdata {outputs}.txt v(ref_p)-v(ref_n) v(div_p)-v(div_n) v(ctrl_p)-v(ctrl_n) v(pump_p)-v(pump_n) v(xoscillator.ratio)
 .endc
@@ -357,7 +368,9 @@ def transistor_deck(band, control, delay, stop, outputs):
 rload out_p out_n 100
 {modulator_cosim()}
 {control_ic(control)}
+{detector_nodeset()}
 .control
+set num_threads=1
 tran 6.7p {stop:.4e} 0 6.7p
 wrdata {outputs}.txt v(ref_p)-v(ref_n) v(div_p)-v(div_n) v(ctrl_p)-v(ctrl_n) v(pump_p)-v(pump_n) v(tank_p)-v(tank_n)
 .endc
@@ -381,9 +394,11 @@ xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n {pfd}
 {reference_loads(("vco", "buf", "div", "c2c", "cp"))}
 vdiv_p div_p 0 {{vdd - 0.3}}
 vdiv_n div_n 0 {{vdd}}
+{"" if "pfd" in behavioural else detector_nodeset()}
 xwire_ref_p ref_p 0 cparasitic c=20f
 xwire_ref_n ref_n 0 cparasitic c=20f
 .control
+set num_threads=1
 tran 5p 6n 0 5p
 wrdata reference.txt v(ref_p)-v(ref_n)
 .endc
@@ -413,13 +428,25 @@ def loop_errors(path, columns):
             "divider": divider[skip : skip + at.size + 1], "extra": data[5] if len(data) > 5 else None}
 
 
-def start_state(result):
-    """Differential pump and control voltages half a period before the first reference edge, and the settled control."""
-    start = result["reference"][0] - PERIOD / 2
-    pump = float(numpy.interp(start, result["time"], result["pump"]))
-    control = float(numpy.interp(start, result["time"], result["control"]))
-    settled = float(numpy.mean(result["control"][result["time"] > result["time"][-1] - 64 * PERIOD]))
-    return pump, control, settled
+def start_state(result, network, first=1):
+    """Differential zero-node, pump and control voltages half a period before reference edge first, and the settled control.
+
+    The comparison starts after the first detector reset, because the detector's flip-flops
+    leave the operating point in either state and a held output moves the lines until the
+    first reference edge. The zero node is not probed: it follows the pump node through
+    R1 into C1 from rest, which is integrated here with the fitted half-circuit values.
+    """
+    start = result["reference"][first] - PERIOD / 2
+    moment, pump = result["time"], result["pump"]
+    inside = moment <= start
+    rate = 1 / (network.r1 * network.c1)
+    zero = pump[0]
+    for k in range(1, int(numpy.count_nonzero(inside))):
+        decay = math.exp(-rate * (moment[k] - moment[k - 1]))
+        zero = pump[k - 1] + (zero - pump[k - 1]) * decay
+    control = float(numpy.interp(start, moment, result["control"]))
+    settled = float(numpy.mean(result["control"][moment > moment[-1] - 64 * PERIOD]))
+    return float(zero), float(numpy.interp(start, moment, pump)), control, settled
 
 
 def model_errors(errors, counts, state, table, pump_current, network):
@@ -429,7 +456,7 @@ def model_errors(errors, counts, state, table, pump_current, network):
     """
     from model.loop import Loop, State, simulate
 
-    pump, control, settled = state
+    zero, pump, control, settled = state
     controls, frequencies = table
     upper = int(numpy.clip(numpy.searchsorted(controls, settled), 1, controls.size - 1))
     gain = (frequencies[upper] - frequencies[upper - 1]) / (controls[upper] - controls[upper - 1])
@@ -437,7 +464,7 @@ def model_errors(errors, counts, state, table, pump_current, network):
     counts = numpy.asarray(counts, dtype=float)
     sequence = numpy.concatenate([[NINT], counts, numpy.full(len(errors), counts[-1])])
     loop = Loop(reference=REFERENCE, pump_current=pump_current, vco_gain=gain, ratio=RATIO, filter=network, center=centre)
-    response = simulate(loop, len(errors), ratios=sequence, initial=State(voltages=(pump, pump, control), phase=errors[0]))
+    response = simulate(loop, len(errors), ratios=sequence, initial=State(voltages=(zero, pump, control), phase=errors[0]))
     log(f"model: Icp {pump_current * 1e6:.0f} uA, Kvco {gain / 1e6:.1f} MHz/V, centre {centre / 1e6:.1f} MHz, "
         f"C1 {network.c1 * 1e12:.0f} pF, R1 {network.r1:.0f} ohm (half circuit)")
     return response.error
@@ -457,18 +484,24 @@ def record(runs, folder):
     (folder / "durations.txt").write_text("run simulated_us wall_s\n" + "\n".join(lines) + "\n")
 
 
-def settle(runs, folder, table, band, behavioural=()):
-    """The settling run from the preset control with the reference stepped ahead of the first divider edge."""
-    controls, frequencies = table
-    control = float(numpy.interp(RATIO * REFERENCE, frequencies, controls))
+def reference_delay(runs, folder, behavioural=()):
+    """Time from the start of the reference source's edge to the reference crossing at the detector."""
     timed(runs, "reference path", 6e-9, lambda: spice.run("reference", spice.deck("reference path", reference_path_deck(behavioural))))
-    path_delay = first_crossing(folder / "reference.txt", 1, 1, 0.0) - 2e-9
+    return first_crossing(folder / "reference.txt", 1, 1, 0.0) - 2e-9
 
+
+def settling_delay(runs, folder, table, band, path_delay, behavioural=()):
+    """Reference delay that puts its first edge the step ahead of the first divider edge of the settling run."""
+    control = channel_control(table)
     probe = 12e-9
     timed(runs, "settling start", probe, lambda: spice.run_cosim("settling_start", spice.deck(
         "settling start", settling_deck(table, band, control, 1e-6, probe, "settling_start", behavioural))))
-    first = first_crossing(folder / "settling_start.txt", 2, 5, 2e-9)
-    delay = first - STEP - path_delay
+    return first_crossing(folder / "settling_start.txt", 2, 5, 2e-9) - STEP - path_delay
+
+
+def settling_run(runs, folder, table, band, delay, behavioural=()):
+    """The settling run from the preset control with the reference stepped ahead of the first divider edge."""
+    control = channel_control(table)
 
     def settling(largest):
         return spice.run_cosim("settling", spice.deck(
@@ -488,9 +521,17 @@ def settle(runs, folder, table, band, behavioural=()):
     return result, waveform.sampled_ratios(result["time"], result["extra"], result["divider"])
 
 
+def channel_control(table, frequency=None):
+    """Differential control for a frequency (the channel by default) on the straight line through the tuning table."""
+    controls, frequencies = table
+    slope, offset = numpy.polyfit(controls, frequencies, 1)
+    return float(((RATIO * REFERENCE if frequency is None else frequency) - offset) / slope)
+
+
 def two_run(runs, folder):
-    """Settling run with the fitted oscillator and divider, then ten cycles on transistors alone in lock."""
-    band, controls, frequencies = timed(runs, "oscillator fit", 8 * 14e-9, fit_oscillator)
+    """Settling run with the fitted oscillator and divider, and beside it ten cycles on transistors alone in lock."""
+    modulator_vvp()
+    band, controls, frequencies = timed(runs, "oscillator fit", 6 * 12e-9, fit_oscillator)
     table = (controls, frequencies)
 
     pump_log = timed(runs, "pump current", 0.0, lambda: spice.run("pump", spice.deck("pump current", pump_deck())))
@@ -498,13 +539,21 @@ def two_run(runs, folder):
     pump_current = (figures["pump_up_a"] + figures["pump_down_a"]) / 2
     timed(runs, "filter", 0.0, lambda: spice.run("filter", spice.deck("filter impedance", filter_deck())))
     network = fit_filter(folder / "filter.txt")
+    path_delay = reference_delay(runs, folder)
 
-    modulator_vvp()
-    result, counts = settle(runs, folder, table, band)
-    state = start_state(result)
-    modelled = model_errors(result["errors"], counts, state, table, pump_current, network)
-    ten = ten_cycles(runs, folder, band, state[2], counts)
-    return result, counts, modelled, ten
+    def settling():
+        delay = settling_delay(runs, folder, table, band, path_delay)
+        return settling_run(runs, folder, table, band, delay)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(settling)
+        transistor = pool.submit(transistor_cycles, runs, folder, band, table, path_delay)
+        result, counts = settled.result()
+        cycles = transistor.result()
+
+    state = start_state(result, network, COMPARED_FROM)
+    modelled = model_errors(result["errors"][COMPARED_FROM:], counts[COMPARED_FROM:], state, table, pump_current, network)
+    return result, counts, modelled, cycles
 
 
 def behavioural_loop(runs, folder):
@@ -514,32 +563,34 @@ def behavioural_loop(runs, folder):
     modulator_vvp()
     controls = numpy.array(CONTROLS)
     table = (controls, 3.0e9 + 105e6 * controls)
-    result, counts = settle(runs, folder, table, 1, behavioural=("refrx", "pfd", "cpump", "lpf"))
+    behavioural = ("refrx", "pfd", "cpump", "lpf")
+    path_delay = reference_delay(runs, folder, behavioural)
+    delay = settling_delay(runs, folder, table, 1, path_delay, behavioural)
+    result, counts = settling_run(runs, folder, table, 1, delay, behavioural)
     network = Filter.from_drawn(89e-12, 8.94e3, 2.55e-12, 3.3e3, 2.5e-12, line=1e-12)
-    return result, counts, model_errors(result["errors"], counts, start_state(result), table, 400e-6, network)
+    state = start_state(result, network, COMPARED_FROM)
+    return result, counts, model_errors(result["errors"][COMPARED_FROM:], counts[COMPARED_FROM:], state, table, 400e-6, network)
 
 
-def ten_cycles(runs, folder, band, control, expected):
-    """Reference cycles of the transistor IP started in lock with the reference leading a little.
+def transistor_cycles(runs, folder, band, table, path_delay):
+    """Ten reference cycles of the transistor IP started in lock at the integer ratio, the reference leading a little.
 
     The modulator holds the integer ratio until its channel load is acknowledged, so
-    the run covers those cycles and then ten of the fractional channel.
+    the control is set for that ratio. A first run without the reference finds the
+    first divider edge.
     """
-    fractional = int(numpy.argmax(expected != NINT)) if numpy.any(expected != NINT) else 0
-    cycles = fractional + TEN_CYCLES
-    probe = 25e-9
+    control = channel_control(table, NINT * REFERENCE)
+    probe = 16e-9
     timed(runs, "transistor start", probe, lambda: spice.run_cosim(
         "transistor_start", spice.deck("transistor start", transistor_deck(band, control, 1e-6, probe, "transistor_start"))))
-    path_delay = first_crossing(folder / "reference.txt", 1, 1, 0.0) - 2e-9
     first = first_crossing(folder / "transistor_start.txt", 2, 5, 2e-9)
     delay = first - LOCKED_STEP - path_delay
-    stop = first + (cycles + 0.6) * PERIOD
-    timed(runs, "transistor cycles", stop, lambda: spice.run_cosim(
+    stop = first + (TEN_CYCLES + 0.6) * PERIOD
+    _, reversals = timed(runs, "transistor cycles", stop, lambda: spice.run_cosim(
         "transistor", spice.deck("transistor cycles", transistor_deck(band, control, delay, stop, "transistor"))))
     result = loop_errors(folder / "transistor.txt", 5)
     tank = waveform.crossings(result["time"], result["extra"], 0.0, "rise")
-    counts = waveform.ratios(tank, result["divider"])
-    return result, counts
+    return result, waveform.ratios(tank, result["divider"])
 
 
 def correction_signs(result, threshold=30e-12):
@@ -571,6 +622,9 @@ def main():
         result, counts, modelled, (cycles, cycle_counts) = two_run(runs, folder)
         source = "settling run"
         count_errors = int(numpy.count_nonzero(cycle_counts != counts[: cycle_counts.size]))
+        wall = sum(wall for name, _, wall in runs if name == "transistor cycles")
+        simulated = sum(simulated for name, simulated, _ in runs if name == "transistor cycles")
+        log(f"transistor cycles: {wall / simulated * SETTLE / 60:.0f} minutes a {SETTLE * 1e6:.1f} us transistor run at this rate")
         sign_errors = correction_signs(cycles)
         log(f"transistor cycles: ratios {' '.join(map(str, cycle_counts))}, {count_errors} differ from the settling run")
         log(f"transistor cycles: timing error {' '.join(f'{e * 1e12:.0f}' for e in cycles['errors'])} ps, "
@@ -581,14 +635,14 @@ def main():
     errors = result["errors"]
     record(runs, folder)
     numpy.savez(folder / "lock.npz", time=result["time"], control=result["control"], reference=result["reference"],
-                errors=errors, model=modelled, counts=counts, state=numpy.array(start_state(result)), source=source)
+                errors=errors, model=numpy.concatenate([errors[:COMPARED_FROM], modelled]), counts=counts, source=source)
     log(f"loop bench: {time.monotonic() - started:.0f} s wall in all")
     if not supported:
         log("the transistor cycles do not support the settling run, so no lock figure is given")
         sys.exit(1)
     log(f"phase_error_ps and model_error_pct come from the {source}")
     print(f"phase_error_ps = {waveform.phase_error_ps(errors):.3f}")
-    print(f"model_error_pct = {waveform.model_error_pct(errors, modelled):.3f}")
+    print(f"model_error_pct = {waveform.model_error_pct(errors[COMPARED_FROM:], modelled):.3f}")
 
 
 if __name__ == "__main__":

@@ -3,20 +3,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from vco_deck import output_swing  # noqa: E402
 from spice import SimulationError  # noqa: E402
+from vco_deck import output_swing  # noqa: E402
 from vco_measure import MeasureError  # noqa: E402
 
-# the two middle bands at mid control sit within about 100 MHz of 3 GHz at every corner
-POINTS = ((1, 0.0), (2, 0.0))
+# Every band runs at mid control, and the swing counts only from bands that land within 100 MHz of
+# 3 GHz, because the corners move the bands by about 125 MHz.
+BANDS = range(4)
+WINDOW = (2.9e9, 3.1e9)
 
 
 def main():
     swings = []
-    for band, control in POINTS:
-        value, swing = output_swing(f"swing_band{band}", band, control)
+    for band in BANDS:
+        value, swing = output_swing(f"swing_band{band}", band, 0.0)
         print(f"band {band} at {value / 1e6:.1f} MHz: {swing * 1e3:.1f} mV peak-to-peak differential")
-        swings.append(swing)
+        if WINDOW[0] <= value <= WINDOW[1]:
+            swings.append(swing)
+    if not swings:
+        raise MeasureError("no band lands within 100 MHz of 3 GHz at mid control")
     print(f"swing_mvppd = {min(swings) * 1e3:.4g}")
 
 

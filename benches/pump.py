@@ -14,9 +14,9 @@ KVCO_PLANNED = 105e6
 KCM_PLANNED = 50e6
 CONTROL_SPAN = 0.8
 STEP = 5e-12
-PILOT_CYCLES = 20
-MEASURE_CYCLES = 24
-TONE_CYCLES = 8
+PILOT_CYCLES = 12
+MEASURE_CYCLES = 16
+TONE_CYCLES = 6
 
 
 class MeasurementError(ValueError):
@@ -36,16 +36,19 @@ def _waveform(time, value):
 
 
 def tone(time, value, frequency, cycles=None):
-    """Complex peak amplitude at frequency over the last whole cycles, after removing a straight line."""
+    """Complex peak amplitude at frequency over the last whole cycles, after removing a linear drift."""
     time, value = _waveform(time, value)
     available = int(math.floor((time[-1] - time[0]) * frequency + 1e-9))
     cycles = available if cycles is None else cycles
     if cycles < 2 or cycles > available:
         raise MeasurementError(f"{available} whole cycles in the waveform, {cycles} wanted")
     points = 400 * cycles
-    grid = time[-1] - cycles / frequency + numpy.arange(points) / (points * frequency)
+    grid = time[-1] - cycles / frequency + numpy.arange(points) / (400 * frequency)
     sampled = numpy.interp(grid, time, value)
-    sampled = sampled - numpy.polyval(numpy.polyfit(grid, sampled, 1), grid)
+    # Take the drift from the means of the first and last cycles, because a fitted line
+    # would also remove part of a sawtooth's fundamental.
+    first, last = sampled[:400].mean(), sampled[-400:].mean()
+    sampled = sampled - (last - first) / (cycles - 1) * frequency * (grid - grid[0])
     return 2 * numpy.mean(sampled * numpy.exp(-2j * math.pi * frequency * grid))
 
 
@@ -170,19 +173,22 @@ rdiv_n div_source_n div_n 50
 """
 
 
-def oscillator_load(oscillator):
-    """The oscillator's control inputs, or their equivalent until vco is listed."""
-    if oscillator:
-        return """
-* oscillator on the control lines, with its regulator and its two loads in equivalent form
-vreg vreg 0 1.4
+def oscillator(vreg):
+    """Oscillator and coil with the divider and buffer inputs as loads, vreg standing in for the regulator."""
+    return f"""
+* oscillator
+vreg vreg 0 {vreg}
 vband0 band0 0 0
 vband1 band1 0 0
 xcoil tank_p tank_n vreg 0 coil
 xvco vreg vdda 0 tank_p tank_n ctrl_p ctrl_n band0 band1 iref_vco odiv_p odiv_n obuf_p obuf_n vco
 """ + LOADS
+
+
+def control_load():
+    """The oscillator's control inputs as an equivalent, because a running oscillator would cost 20 minutes a corner."""
     return """
-* equivalent of the oscillator's control inputs, six varactors of 16 um behind 0.6 pF a line
+* equivalent of the oscillator's control inputs, six varactors behind 0.4 pF couplings a line
 xcontrol_load_p ctrl_p 0 cap_cmim w=30u l=30u
 xcontrol_load_n ctrl_n 0 cap_cmim w=30u l=30u
 """
@@ -222,7 +228,7 @@ def oscillator_gain(here, side):
     found = []
     for number, (differential, common) in enumerate(points):
         high, low = common + side * differential / 2, common - side * differential / 2
-        body = references(here, ("vco",)) + oscillator_load(True) + f"""
+        body = references(here, ("vco",)) + oscillator(1.4) + f"""
 * control lines moved from the common mode, which the oscillator starts from more easily,
 * and held through the filter's output resistance
 vcontrol_p control_p 0 pwl(0 {common} 300p {high})
@@ -249,9 +255,9 @@ wrdata oscillator_{side:+d}_{number}.txt v(tank_p)-v(tank_n)
     return kvco, kcommon, found[0]
 
 
-def pump_current(here):
-    """Pump current of up and dn, and its worst change over the control range, by DC operating points."""
-    bits, fl, pre = logic()
+def pump_current(here, icp_code=4, fast=0, levels=(0.5, 0.9, 1.3)):
+    """Up and dn current at each line level by DC operating points."""
+    bits, fl, pre = logic(icp_code, fast)
     vdd = here["vdd"]
     body = references(here, ("cp",)) + f"""
 * up and dn held by CML levels through 50 ohm
@@ -267,7 +273,7 @@ xcpump vdda 0 up_p up_n dn_p dn_n {bits} {fl} {pre} iref_cp line_p line_n cpump
 vline_p line_p 0 0.9
 vline_n line_n 0 0.9
 .control
-foreach level 0.5 0.9 1.3
+foreach level {" ".join(str(level) for level in levels)}
   alter vline_p dc=$level
   alter vline_n dc=$level
   op
@@ -290,26 +296,65 @@ foreach level 0.5 0.9 1.3
 end
 .endc
 """
-    log = spice.run("current", spice.deck("* pump current", body))
+    name = f"current_{icp_code}_{fast}"
+    return line_currents(spice.run(name, spice.deck(f"* pump current {name}", body)))
+
+
+def preset_resistance(here):
+    """Resistance between the lines while pre is high, from 0.1 V across them."""
+    bits, fl, pre = logic(pre=1)
+    body = references(here, ("cp",)) + f"""
+* up and dn inactive
+vup_p up_p 0 {here["vdd"] - 0.3}
+vup_n up_n 0 {here["vdd"]}
+vdn_p dn_p 0 {here["vdd"] - 0.3}
+vdn_n dn_n 0 {here["vdd"]}
+xcpump vdda 0 up_p up_n dn_p dn_n {bits} {fl} {pre} iref_cp line_p line_n cpump
+vline_p line_p 0 0.95
+vline_n line_n 0 0.85
+.control
+op
+print vline_n#branch
+.endc
+"""
+    found = re.findall(r"^vline_n#branch = (\S+)", spice.run("preset", spice.deck("* pump preset", body)), re.M)
+    if len(found) != 1:
+        raise spice.SimulationError("preset: no line current printed")
+    return 0.1 / abs(float(found[0]))
+
+
+def line_currents(log):
+    """Up and dn current at each line level from the operating points that the current deck prints."""
     found = {}
     pattern = r"^state (\w+) (\S+)\s+vline_p#branch = (\S+)\s+vline_n#branch = (\S+)"
     for state, level, line_p, line_n in re.findall(pattern, log, re.M):
-        found[state, float(level)] = (float(line_p), float(line_n))
-    if len(found) != 9:
-        raise spice.SimulationError(f"current: {len(found)} of 9 operating points printed")
+        try:
+            found[state, float(level)] = (float(line_p), float(line_n))
+        except ValueError:
+            raise MeasurementError(f"unreadable current at {state} {level}") from None
+    levels = sorted({level for _, level in found})
+    if not levels or any((state, level) not in found for state in ("off", "up", "dn") for level in levels):
+        raise MeasurementError(f"{len(found)} operating points, not three for each line level")
     currents = {}
-    for level in (0.5, 0.9, 1.3):
+    for level in levels:
         off_p, off_n = found["off", level]
         currents[level] = (off_n - found["up", level][1], off_p - found["dn", level][0])
     return currents
 
 
-def lock(here, side, offset, cycles, name, oscillator):
+def clear(here):
+    """Node sets for the detector with both flip-flops clear, so that no pulse starts the run."""
+    high, low = here["vdd"], here["vdd"] - 0.25
+    levels = {"q_p": low, "q_n": high, "master_p": high, "master_n": low}
+    sets = [f"v(xpfd.xff_{side}.{node})={level}" for side in ("ref", "div") for node, level in levels.items()]
+    return " ".join(sets + [f"v(xpfd.reset_p)={low}", f"v(xpfd.reset_n)={high}"])
+
+
+def lock(here, side, offset, cycles, name):
     """Detector, pump and filter in lock near one end of the control range, offset as the divider's delay."""
     bits, fl, pre = logic()
     high, low = 0.9 + side * CONTROL_SPAN / 2, 0.9 - side * CONTROL_SPAN / 2
-    outputs = ("rx", "pfd", "cp", "vco") if oscillator else ("rx", "pfd", "cp")
-    body = references(here, outputs) + clocks(here, offset) + f"""
+    body = references(here) + clocks(here, offset) + f"""
 * blocks
 xrefrx vdda 0 refclk iref_rx ref_p ref_n refrx
 xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n pfd
@@ -317,9 +362,10 @@ xcpump vdda 0 up_p up_n dn_p dn_n {bits} {fl} {pre} iref_cp pump_out_p pump_out_
 vprobe_p pump_out_p pump_p 0
 vprobe_n pump_out_n pump_n 0
 xlpf vdda 0 {fl} ctrl_p ctrl_n pump_p pump_n lpf
-""" + oscillator_load(oscillator) + f"""
-* C1 charged to the end of the range
+""" + control_load() + f"""
+* C1 charged to the end of the range, and both flip-flops starting clear
 .ic v(xlpf.c1_p)={high} v(xlpf.c1_n)={low}
+.nodeset {clear(here)}
 .control
 tran {STEP} {2e-9 + cycles * PERIOD}
 wrdata {name}.txt v(ctrl_p) v(ctrl_n) v(up_p)-v(up_n) v(dn_p)-v(dn_n) i(vprobe_p)+i(vprobe_n)
@@ -332,36 +378,39 @@ wrdata {name}.txt v(ctrl_p) v(ctrl_n) v(up_p)-v(up_n) v(dn_p)-v(dn_n) i(vprobe_p
 def main():
     here = spice.corner()
 
-    oscillator = listed("vco") and listed("coil")
-    gains = {}
-    for side in (1, -1):
-        if oscillator:
+    gains = {side: (KVCO_PLANNED, KCM_PLANNED) for side in (1, -1)}
+    if listed("vco") and listed("coil"):
+        for side in gains:
             kvco, kcommon, centre = oscillator_gain(here, side)
+            gains[side] = (kvco, kcommon)
             print(f"oscillator at end {side:+d}: {centre / 1e6:.1f} MHz, Kvco {kvco / 1e6:.1f} MHz/V, "
                   f"common-mode gain {kcommon / 1e6:.1f} MHz/V", file=sys.stderr)
-        else:
-            kvco, kcommon = KVCO_PLANNED, KCM_PLANNED
-            print("vco and coil are not listed: planned gains 105 MHz/V and 50 MHz/V common mode are used",
-                  file=sys.stderr)
-        gains[side] = (kvco, kcommon)
+    else:
+        print("vco and coil are not listed: planned gains 105 MHz/V and 50 MHz/V common mode are used",
+              file=sys.stderr)
 
     currents = pump_current(here)
     up, down = currents[0.9]
     icp = (up + down) / 2
-    spread = max(abs(value / reference - 1) for level, pair in currents.items()
-                 for value, reference in zip(pair, (up, down)))
+    spread = max(abs(value / reference - 1) for pair in currents.values() for value, reference in zip(pair, (up, down)))
+
+    lowest = sum(pump_current(here, 0, levels=(0.9,))[0.9]) / 2
+    highest = sum(pump_current(here, 7, levels=(0.9,))[0.9]) / 2
+    fast = sum(pump_current(here, 4, 1, levels=(0.9,))[0.9]) / 2
+    print(f"scale codes 0 to 7: {lowest * 1e6:.1f} to {highest * 1e6:.1f} uA, fast-lock {fast * 1e6:.1f} uA, "
+          f"preset {preset_resistance(here):.0f} ohm between the lines", file=sys.stderr)
 
     spurs, commons, resets, feedback = [], [], [], []
     for side in (1, -1):
         pilots = []
         for number, offset in enumerate((0.0, 40e-12)):
             name = f"pilot_{side:+d}_{number}"
-            time, ctrl_p, ctrl_n, *_ = lock(here, side, offset, PILOT_CYCLES, name, oscillator)
+            time, ctrl_p, ctrl_n, *_ = lock(here, side, offset, PILOT_CYCLES, name)
             pilots.append((offset, slope(time, ctrl_p - ctrl_n, TONE_CYCLES)))
         offset = zero_crossing(*pilots)
 
         name = f"lock_{side:+d}"
-        time, ctrl_p, ctrl_n, up_wave, down_wave, line_current = lock(here, side, offset, MEASURE_CYCLES, name, oscillator)
+        time, ctrl_p, ctrl_n, up_wave, down_wave, line_current = lock(here, side, offset, MEASURE_CYCLES, name)
         window = time >= time[-1] - TONE_CYCLES * PERIOD
         differential = abs(tone(time, ctrl_p - ctrl_n, REFERENCE_HZ, TONE_CYCLES))
         common = abs(tone(time, (ctrl_p + ctrl_n) / 2, REFERENCE_HZ, TONE_CYCLES))
@@ -378,6 +427,8 @@ def main():
     print(f"icp_ua = {icp * 1e6:.1f}")
     print(f"icp_mismatch_pct = {(up - down) / icp * 100:.2f}")
     print(f"icp_range_pct = {spread * 100:.2f}")
+    print(f"icp_step_pct = {(highest / lowest - 1) / 7 * 100 * lowest / icp:.2f}")
+    print(f"icp_fast_ratio = {fast / icp:.3f}")
     print(f"reset_ps = {max(resets) * 1e12:.1f}")
     print(f"cm_ripple_mv = {max(commons) * 1e3:.3f}")
     print(f"cm_current_ua = {max(feedback) * 1e6:.1f}")

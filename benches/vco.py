@@ -28,8 +28,13 @@ def main():
         high = tank_frequency(f"common_high_{control:+.1f}", BANDS - 1, control, 0.9 + COMMON_STEP)
         pairs.append((2 * COMMON_STEP, low, high))
 
+    # the real divider at one point checks the stand-in that loads the sweep
+    loaded = tank_frequency("divider_band2_+0.0", 2, 0.0, divider=True)
+    reference = dict(curves[2])[0.0]
+
     figures = tuning_figures(curves)
     figures["kcm_mhz_per_v"] = common_mode_gain(pairs)
+    figures["divider_shift_mhz"] = (loaded - reference) / 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

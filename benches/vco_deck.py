@@ -7,55 +7,53 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimulationError, corner, deck, run, table  # noqa: E402
 from vco_measure import MeasureError, frequency, peak_to_peak  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 STEP = "6p"
-SETTLE = 6e-9
+RETRY_FIRST = "1p"
+SETTLE = 5e-9
 
 EQUIVALENT_DIVIDER = """
-* first divider cell stand-in until mmd_cell is listed: its rppd rebias to 1.3 V and an npn13G2 pair at 1.5 mA
-xdivtop vdda divbias vssa rppd w=1u l=6.15u
-xdivbottom divbias vssa vssa rppd w=1u l=16.4u
-xdivcap divbias vssa cap_cmim w=36.5u l=36.5u
-xdivrp odiv_p divbias vssa rppd w=0.5u l=3.6u
-xdivrn odiv_n divbias vssa rppd w=0.5u l=3.6u
-xdivq1 divcp odiv_p divemitter vssa npn13G2 Nx=2
-xdivq2 divcn odiv_n divemitter vssa npn13G2 Nx=2
-xdivload1 vdda divcp vssa rppd w=2u l=1.3u
-xdivload2 vdda divcn vssa rppd w=2u l=1.3u
-xdivtail divemitter vssa vssa rppd w=2u l=1.8u
+* divider stand-in of kit devices, an rppd rebias and an npn13G2 pair at 1.5 mA, which loads odiv as
+* the first mmd_cell does within 0.1 MHz and runs in a third of the time
+xdivtop vdda divbias 0 rppd w=1u l=6.15u
+xdivbottom divbias 0 0 rppd w=1u l=16.4u
+xdivcap divbias 0 cap_cmim w=36.5u l=36.5u
+xdivrp odiv_p divbias 0 rppd w=0.5u l=3.6u
+xdivrn odiv_n divbias 0 rppd w=0.5u l=3.6u
+xdivq1 divcp odiv_p divemitter 0 npn13G2 Nx=2
+xdivq2 divcn odiv_n divemitter 0 npn13G2 Nx=2
+xdivload1 vdda divcp 0 rppd w=2u l=1.3u
+xdivload2 vdda divcn 0 rppd w=2u l=1.3u
+xdivtail divemitter 0 0 rppd w=2u l=1.8u
 """
 
 REAL_DIVIDER = """
-* first divider cell, dividing by 2 with its modulus input held inactive
-idiv vdda divref 100u
-xmodtop vdda modin_n vssa rppd w=1u l=1.2u
-xmodbottom modin_n vssa vssa rppd w=1u l=8.3u
-xdiv vdda vssa odiv_p odiv_n vdda modin_n vssa divref divout_p divout_n modout_p modout_n mmd_cell
-xwdop divout_p vssa cparasitic c=20f
-xwdon divout_n vssa cparasitic c=20f
-xwmop modout_p vssa cparasitic c=20f
-xwmon modout_n vssa cparasitic c=20f
+* divider at ratio 16; its first cell and the input rebias of mmd load odiv
+xdiv vdda 0 odiv_p odiv_n 0 0 0 0 divref div_p div_n mmd
+xwdp div_p 0 cparasitic c=20f
+xwdn div_n 0 cparasitic c=20f
 """
 
 
 def real_divider():
-    """True when signoff lists mmd_cell for this bench, so its netlist holds the cell."""
+    """The divider's deck lines; the bench must list mmd_cell so that the netlist holds the cell."""
     text = corner()["netlist"].read_text()
-    return re.search(r"(?im)^\s*\.subckt\s+mmd_cell\b", text) is not None
+    if re.search(r"(?im)^\s*\.subckt\s+mmd_cell\b", text) is None:
+        raise SimulationError("the netlist has no mmd_cell, so the divider cannot load the oscillator")
+    return REAL_DIVIDER
 
 
-def body(band, differential, common=0.9, stop="12n", probes="v(tank_p) v(tank_n)", name="wave", ramp=False):
+def body(band, differential, common=0.9, stop="10n", probes="v(tank_p) v(tank_n)", name="wave", first=STEP, divider=False):
     here = corner()
     high, low = common + differential / 2, common - differential / 2
-    if ramp:
-        high, low = f"pwl(0 {common} 300p {high})", f"pwl(0 {common} 300p {low})"
     return f"""
-* supplies; vreg stands in for the regulator and iref for the bias block
+* supplies and references; vreg stands in for the regulator and vbg for the bandgap
 vdda vdda 0 {here['vdd']}
 vreg vreg 0 1.4
-iref vdda iref 100u
-ibuf vdda bufref 100u
+vvbg vbg 0 1.2
+xbias vdda 0 vbg iref bufref divref c2cref rxref pfdref cpref bias
 
-* control lines through 100 ohm, so that a ramped start settles within 1 ns
+* control lines through 100 ohm
 vcp cp 0 {high}
 vcn cn 0 {low}
 xrcp cp ctrl_p 0 rppd w=1u l=0.13u
@@ -73,7 +71,7 @@ xkick kick tank_p cparasitic c=20f
 
 xcoil tank_p tank_n vreg 0 coil
 xvco vreg vdda 0 tank_p tank_n ctrl_p ctrl_n band0 band1 iref odiv_p odiv_n obuf_p obuf_n vco
-{REAL_DIVIDER if real_divider() else EQUIVALENT_DIVIDER}
+{real_divider() if divider else EQUIVALENT_DIVIDER}
 * output buffer into the off-chip 100 ohm load, with pad and ESD capacitance estimated at 150 fF a side
 xbuf vdda 0 obuf_p obuf_n bufref out_p out_n outbuf
 xpadp out_p 0 cparasitic c=150f
@@ -81,27 +79,28 @@ xpadn out_n 0 cparasitic c=150f
 xload out_p out_n Rparasitic r=100 tc1=0
 
 .control
-tran {STEP} {stop} 0 {STEP}
+tran {first} {stop} 0 {STEP}
 wrdata {name}.dat {probes}
 .endc
 """
 
 
-def transient(name, band, differential, common=0.9, stop="12n", probes="v(tank_p) v(tank_n)"):
+def transient(name, band, differential, common=0.9, stop="10n", probes="v(tank_p) v(tank_n)", divider=False):
     """Run one oscillator transient and return its columns."""
+    includes = [ROOT / "circuits" / "mmd.sp"] if divider else []
     try:
-        run(name, deck(f"* oscillator {name}", body(band, differential, common, stop, probes, name)))
+        run(name, deck(f"* oscillator {name}", body(band, differential, common, stop, probes, name, divider=divider), includes))
     except SimulationError as error:
-        # From a few operating points the PSP varactors stop the first time step; a second run that
-        # starts at mid-range control and ramps to the point in 300 ps clears it.
+        # From a few operating points the PSP varactors stop the first time step at 60 fs; a second
+        # run with a 1 ps first step clears it and gives the same frequency within 0.01 %.
         if "timestep too small" not in str(error).lower():
             raise
-        run(name, deck(f"* oscillator {name}", body(band, differential, common, stop, probes, name, ramp=True)))
+        run(name, deck(f"* oscillator {name}", body(band, differential, common, stop, probes, name, RETRY_FIRST, divider), includes))
     return table(corner()["folder"] / f"{name}.dat", len(probes.split()))
 
 
-def tank_frequency(name, band, differential, common=0.9):
-    time, tank_p, tank_n = transient(name, band, differential, common)
+def tank_frequency(name, band, differential, common=0.9, divider=False):
+    time, tank_p, tank_n = transient(name, band, differential, common, divider=divider)
     try:
         return frequency(time, tank_p - tank_n, start=SETTLE)
     except MeasureError as error:

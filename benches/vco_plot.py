@@ -23,10 +23,11 @@ def curves(text):
 
 def main():
     if len(sys.argv) > 1:
-        text = Path(sys.argv[1]).read_text()
+        log = Path(sys.argv[1])
     else:
-        command = ["signoff", "sim", "signoff/invar_spur.toml", "vco", "--corner", "tt", "-v"]
-        text = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        subprocess.run(["signoff", "sim", "signoff/invar_spur.toml", "vco", "--corner", "tt"], cwd=ROOT, check=True)
+        log = ROOT / "build" / "signoff" / "invar_spur.sim.vco" / "spec" / "vco" / "tt" / "command.log"
+    text = log.read_text()
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
     for band, points in sorted(curves(text).items()):
         points.sort()

@@ -23,7 +23,7 @@ XQone vssa vssa emitter_one pnpMPA
 XQeight vssa vssa emitter_eight pnpMPA m=8
 
 * output branch, four times the core current into four emitters, so vbg repeats the left node;
-* a load on vbg cannot pull the core into a second balance point, and 10 kohm charges the regulator's filter in 0.1 us
+* a load on vbg cannot pull the core into a second balance point, and 10 kohm charges the regulator's 5 pF filter within 0.3 us
 XMout vbg core_gate vdda vdda sg13_hv_pmos w=80u l=2u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u
 XRout vbg emitter_out vssa rppd w=4u l=153u
 XQout vssa vssa emitter_out pnpMPA m=4
@@ -40,12 +40,12 @@ XRtail tail_top tail_diode vssa rppd w=0.5u l=70u
 XMtaildiode tail_diode tail_diode vssa vssa sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMtail amp_tail tail_diode vssa vssa sg13_hv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * dominant pole
-XCcomp vdda core_gate cap_cmim w=28u l=28u
+XCcomp vdda core_gate cap_cmim w=24u l=24u
 
 * start-up, kicks the mirror gate until the core carries about a third of its current
 XMkickup kick disable vdda vdda sg13_hv_pmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMkickoff kick disable vssa vssa sg13_hv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMkick core_gate kick vssa vssa sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMkick core_gate kick vssa vssa sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMsensecopy sense_diode core_gate vdda vdda sg13_hv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMsensediode sense_diode sense_diode vssa vssa sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMsensepull kick sense_diode vssa vssa sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u

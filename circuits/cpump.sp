@@ -24,8 +24,9 @@ XMtail_diode tail_gate tail_gate vssa vssa sg13_lv_nmos w=10u l=0.5u m=4 ad=2.9p
 XMpreset_off tail_gate pre vssa vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * input level shift
-* Each CML input is moved down by 0.75 V (19 uA in 40 kohm) so that the switch
-* emitters sit near 0.26 V and the collectors stay out of saturation down to 0.5 V.
+* Each CML input is moved down by 0.65 V (19 uA in 35 kohm) so that the switch
+* emitters sit near 0.25 V and the collectors stay out of saturation down to 0.5 V.
+* Emitter followers would track vdda - 2 Vbe, which leaves no tail at ff_cold.
 * The 0.22 pF beside each resistor passes the edge.
 XRshift_up_p up_p base_up_p vssa rppd w=0.5u l=68u
 XRshift_up_n up_n base_up_n vssa rppd w=0.5u l=68u
@@ -71,9 +72,15 @@ XMamp_ref source_gate common_ref amp_tail vssa sg13_lv_nmos w=10u l=1u ad=2.9p a
 XPamp_sense amp_sense amp_sense vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 XPamp_ref source_gate source_gate vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
-* common-mode sources, 25 uA a line at balance and up to 50 uA
-XPsource_p ctrl_p source_gate vdda vdda sg13_hv_pmos w=10u l=1u m=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XPsource_n ctrl_n source_gate vdda vdda sg13_hv_pmos w=10u l=1u m=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* common-mode sources
+* 10 uA a line at balance against 9 uA of pump charge, and four times that in fast-lock,
+* so that the amplifier stays near balance in both modes
+XPsource_p ctrl_p source_gate vdda vdda sg13_hv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+XPsource_n ctrl_n source_gate vdda vdda sg13_hv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+XPsource_fast_p source_fast_p source_gate vdda vdda sg13_hv_pmos w=8u l=1u m=3 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+XPsource_fast_n source_fast_n source_gate vdda vdda sg13_hv_pmos w=8u l=1u m=3 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+XPsource_switch_p ctrl_p fl_low source_fast_p vdda sg13_hv_pmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XPsource_switch_n ctrl_n fl_low source_fast_n vdda sg13_hv_pmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * preset
 * The 25 uA bleed stands in for the pump's common-mode charge while the tails are off.

@@ -1,8 +1,8 @@
 .subckt mmd vdda vssa in_p in_n p0 p1 p2 p3 iref out_p out_n
 
-* The oscillator drives the clock gates of the first cell directly through its coupling
-* capacitors, so the input is rebiased to vdda - 0.15 V - Vbe (near 0.9 V) by a replica
-* follower, not to 1.3 V. Later cells are clocked through emitter followers that make the same shift.
+* The oscillator drives the clock gates of the first cell through its own coupling capacitors,
+* so the input is rebiased to vdda - 0.15 V - Vbe (near 0.9 V) by a replica follower. Later
+* cells are clocked through emitter followers that make the same shift.
 
 * cells, first cell at full current
 xcell0 vdda vssa in_p in_n modout1_p modout1_n p0 iref out0_p out0_n modout0_p modout0_n mmd_cell scale=1

@@ -22,9 +22,9 @@ xmat ea_t in_n ta vssa sg13_lv_nmos w={8u*scale} l=0.13u ad={8u*scale*0.34u} as=
 xmah ea_h in_p ta vssa sg13_lv_nmos w={8u*scale} l=0.13u ad={8u*scale*0.34u} as={8u*scale*0.34u} pd={2*(8u*scale+0.34u)} ps={2*(8u*scale+0.34u)}
 * 28 unit fingers of 12.5 uA, short and wide so that 0.25 V keeps it saturated at ss_hot
 xmta ta iref vssa vssa sg13_lv_nmos w={0.5u*scale} l=0.3u ad={0.17p*scale} as={0.17p*scale} pd={2*(0.5u*scale+0.34u)} ps={2*(0.5u*scale+0.34u)} m=28
-* 0.3 V swing at 0.3 mA, the tail at 0.25 V of Vds
-xra_p vdda a_p vssa rppd w={2u*scale} l=7.6u
-xra_n vdda a_n vssa rppd w={2u*scale} l=7.6u
+* 0.3 V swing at 0.3 mA at tt, 0.35 V at ss_hot
+xra_p vdda a_p vssa rppd w={2u*scale} l=7.0u
+xra_n vdda a_n vssa rppd w={2u*scale} l=7.0u
 
 * latch b, transparent while in_p is high, drives out
 xqb1 out_n a_p eb_t vssa npn13G2 selft=0
@@ -34,8 +34,8 @@ xqb4 out_p out_n eb_h vssa npn13G2 selft=0
 xmbt eb_t in_p tb vssa sg13_lv_nmos w={8u*scale} l=0.13u ad={8u*scale*0.34u} as={8u*scale*0.34u} pd={2*(8u*scale+0.34u)} ps={2*(8u*scale+0.34u)}
 xmbh eb_h in_n tb vssa sg13_lv_nmos w={8u*scale} l=0.13u ad={8u*scale*0.34u} as={8u*scale*0.34u} pd={2*(8u*scale+0.34u)} ps={2*(8u*scale+0.34u)}
 xmtb tb iref vssa vssa sg13_lv_nmos w={0.5u*scale} l=0.3u ad={0.17p*scale} as={0.17p*scale} pd={2*(0.5u*scale+0.34u)} ps={2*(0.5u*scale+0.34u)} m=28
-xrb_p vdda out_p vssa rppd w={2u*scale} l=7.6u
-xrb_n vdda out_n vssa rppd w={2u*scale} l=7.6u
+xrb_p vdda out_p vssa rppd w={2u*scale} l=7.0u
+xrb_n vdda out_n vssa rppd w={2u*scale} l=7.0u
 
 * latch m1, transparent while in_n is high, data = modin and not b
 * 0.125 mA, its data changes once a cycle
@@ -47,9 +47,9 @@ xqm5 m1_p m1_n em1_h vssa npn13G2 selft=0
 xmm1t em1_t in_n tm1 vssa sg13_lv_nmos w={3u*scale} l=0.13u ad={3u*scale*0.34u} as={3u*scale*0.34u} pd={2*(3u*scale+0.34u)} ps={2*(3u*scale+0.34u)}
 xmm1h em1_h in_p tm1 vssa sg13_lv_nmos w={3u*scale} l=0.13u ad={3u*scale*0.34u} as={3u*scale*0.34u} pd={2*(3u*scale+0.34u)} ps={2*(3u*scale+0.34u)}
 xmtm1 tm1 iref vssa vssa sg13_lv_nmos w={0.5u*scale} l=0.3u ad={0.17p*scale} as={0.17p*scale} pd={2*(0.5u*scale+0.34u)} ps={2*(0.5u*scale+0.34u)} m=10
-* 0.3 V swing at 0.105 mA, the tail at 0.25 V of Vds
-xrm1_p vdda m1_p vssa rppd w={2u*scale} l=21.8u
-xrm1_n vdda m1_n vssa rppd w={2u*scale} l=21.8u
+* 0.3 V swing at 0.12 mA, the tail at 0.25 V of Vds
+xrm1_p vdda m1_p vssa rppd w={2u*scale} l=19.5u
+xrm1_n vdda m1_n vssa rppd w={2u*scale} l=19.5u
 
 * latch m2, transparent while in_p is high, drives modout
 xqm6 modout_n m1_p em2_t vssa npn13G2 selft=0
@@ -59,8 +59,8 @@ xqm9 modout_p modout_n em2_h vssa npn13G2 selft=0
 xmm2t em2_t in_p tm2 vssa sg13_lv_nmos w={3u*scale} l=0.13u ad={3u*scale*0.34u} as={3u*scale*0.34u} pd={2*(3u*scale+0.34u)} ps={2*(3u*scale+0.34u)}
 xmm2h em2_h in_n tm2 vssa sg13_lv_nmos w={3u*scale} l=0.13u ad={3u*scale*0.34u} as={3u*scale*0.34u} pd={2*(3u*scale+0.34u)} ps={2*(3u*scale+0.34u)}
 xmtm2 tm2 iref vssa vssa sg13_lv_nmos w={0.5u*scale} l=0.3u ad={0.17p*scale} as={0.17p*scale} pd={2*(0.5u*scale+0.34u)} ps={2*(0.5u*scale+0.34u)} m=10
-xrm2_p vdda modout_p vssa rppd w={2u*scale} l=21.8u
-xrm2_n vdda modout_n vssa rppd w={2u*scale} l=21.8u
+xrm2_p vdda modout_p vssa rppd w={2u*scale} l=19.5u
+xrm2_n vdda modout_n vssa rppd w={2u*scale} l=19.5u
 
 * reference of the single-ended track stages
 * ref sits at mid-swing (vdda - 0.15 V) and drops 0.26 V more while modout and p are both high,

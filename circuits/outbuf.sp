@@ -18,14 +18,15 @@ xrfilt iref tailbase vssa rppd w=0.5u l=3.7u
 xcfilt tailbase vssa cap_cmim w=30u l=30u
 
 * switching pair
-* 5 mA a side on 20 unit emitters stays below the fT peak with room at ss_hot
+* 6 mA a side on 20 unit emitters stays below the fT peak with room at ss_hot
 xq1 out_n in_p emitter vssa npn13G2 Nx=10 m=2
 xq2 out_p in_n emitter vssa npn13G2 Nx=10 m=2
 
 * tail
-* 120 unit emitters give 10 mA at the low Early voltage of the tail; 4.2 ohm matches the 50 mV of the reference
-xqtail emitter tailbase tdeg vssa npn13G2 Nx=10 m=12
-xrtail tdeg vssa vssa rppd w=40u l=0.38u
+* 150 unit emitters give 12.5 mA at tt and 10.5 mA at ss_hot, where 10 mA left the swing at 403 mV
+* 3.3 ohm matches the 50 mV of the reference
+xqtail emitter tailbase tdeg vssa npn13G2 Nx=10 m=15
+xrtail tdeg vssa vssa rppd w=60u l=0.51u
 xwemitter emitter vssa cparasitic c=20f
 
 * back termination

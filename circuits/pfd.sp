@@ -27,16 +27,16 @@ Xff_ref vdda vssa clock_ref_p clock_ref_n reset_p reset_n iref q_ref_p q_ref_n p
 Xff_div vdda vssa clock_div_p clock_div_n reset_p reset_n iref q_div_p q_div_n pfd_flipflop
 
 * reset gate
-* Both complements low beat the reference at vdda - 0.15 V, so reset_p is the AND of
+* Both complements low beat the threshold at vdda - 0.125 V, so reset_p is the AND of
 * the two outputs. Its delay sets the minimum pulse.
 XQand_ref reset_p q_ref_n and_tail vssa npn13G2 Nx=1
 XQand_div reset_p q_div_n and_tail vssa npn13G2 Nx=1
 XQand_threshold reset_n threshold and_tail vssa npn13G2 Nx=1
-XMand_tail and_tail iref vssa vssa sg13_lv_nmos w=2u l=1u m=8 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* 200 uA in 1.5 kohm, 0.3 V
-XRand_p vdda reset_p vssa rppd w=1u l=5.7u
-XRand_n vdda reset_n vssa rppd w=1u l=5.7u
-XRthreshold vdda threshold vssa rppd w=0.5u l=11.5u
+XMand_tail and_tail iref vssa vssa sg13_lv_nmos w=2u l=1u m=10 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* 250 uA in 1.2 kohm, 0.3 V
+XRand_p vdda reset_p vssa rppd w=1u l=4.5u
+XRand_n vdda reset_n vssa rppd w=1u l=4.5u
+XRthreshold vdda threshold vssa rppd w=0.5u l=9.6u
 XMthreshold threshold iref vssa vssa sg13_lv_nmos w=2u l=1u m=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * output buffers
@@ -71,9 +71,9 @@ XQmaster_hold master_hold clock_p master_emitter vssa npn13G2 Nx=1
 XQmaster_hold_p master_n master_p master_hold vssa npn13G2 Nx=1
 XQmaster_hold_n master_p master_n master_hold vssa npn13G2 Nx=1
 XMmaster_tail master_emitter bias vssa vssa sg13_lv_nmos w=2u l=1u m=4 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* 100 uA in 3 kohm, 0.3 V
-XRmaster_p vdda master_p vssa rppd w=1u l=11.5u
-XRmaster_n vdda master_n vssa rppd w=1u l=11.5u
+* 100 uA in 2.5 kohm, 0.25 V, enough to steer at 125 C and quicker than 0.3 V
+XRmaster_p vdda master_p vssa rppd w=1u l=9.6u
+XRmaster_n vdda master_n vssa rppd w=1u l=9.6u
 XQmaster_reset master_p reset_p master_reset_tail vssa npn13G2 Nx=1
 XQmaster_release vdda reset_n master_reset_tail vssa npn13G2 Nx=1
 XMmaster_reset_tail master_reset_tail bias vssa vssa sg13_lv_nmos w=2u l=1u m=8 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -86,8 +86,8 @@ XQslave_track_n q_p master_n slave_track vssa npn13G2 Nx=1
 XQslave_hold_p q_n q_p slave_hold vssa npn13G2 Nx=1
 XQslave_hold_n q_p q_n slave_hold vssa npn13G2 Nx=1
 XMslave_tail slave_emitter bias vssa vssa sg13_lv_nmos w=2u l=1u m=4 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XRslave_p vdda q_p vssa rppd w=1u l=11.5u
-XRslave_n vdda q_n vssa rppd w=1u l=11.5u
+XRslave_p vdda q_p vssa rppd w=1u l=9.6u
+XRslave_n vdda q_n vssa rppd w=1u l=9.6u
 XQslave_reset q_p reset_p slave_reset_tail vssa npn13G2 Nx=1
 XQslave_release vdda reset_n slave_reset_tail vssa npn13G2 Nx=1
 XMslave_reset_tail slave_reset_tail bias vssa vssa sg13_lv_nmos w=2u l=1u m=8 ad=0.58p as=0.58p pd=4.58u ps=4.58u

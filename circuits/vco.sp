@@ -9,13 +9,13 @@ xrfilt iref tailbase vssa rppd w=0.5u l=3.7u
 xcfilt tailbase vssa cap_cmim w=51u l=51u
 
 * core pair
-* 2 mA each at low density keeps fT high with a small Cbc on the tank
+* 2 mA each on Nx=4 is about 4 mA/um2, below the fT peak with a small Cbc on the tank
 xq1 tank_p base_p emitter vssa npn13G2 Nx=4
 xq2 tank_n base_n emitter vssa npn13G2 Nx=4
-* coupling against the base input gives the bases two thirds of the opposite swing
+* 150 fF passes about 80 % of the opposite swing to each base, which keeps the DC of vreg
 xcc1 tank_n base_p cap_cmim w=10.0u l=10.0u
 xcc2 tank_p base_n cap_cmim w=10.0u l=10.0u
-* bases sit at vreg, so the tail keeps vreg - Vbe at -40 C
+* 3 kohm feeds drop 12 mV of base current, so the emitters sit at vreg - Vbe and the tail keeps 0.45 V at -40 C
 xrb1 vreg base_p vssa rppd w=0.5u l=5.5u
 xrb2 vreg base_n vssa rppd w=0.5u l=5.5u
 
@@ -26,16 +26,21 @@ xrtail tdeg vssa vssa rppd w=20u l=0.6u
 xwemitter emitter vssa cparasitic c=15f
 
 * varactor bias ladder
-* taps sit in pairs about vdda/2 so that a common-mode step on ctrl_p and ctrl_n cancels
-xl1 vdda vbp4 vssa rppd w=1u l=18.2u
-xl2 vbp4 vbp3 vssa rppd w=1u l=20.5u
-xl3 vbp3 vbn1 vssa rppd w=1u l=19.4u
-xl4 vbn1 vbp2 vssa rppd w=1u l=0.9u
-xl5 vbp2 vbn2 vssa rppd w=1u l=18.7u
-xl6 vbn2 vbp1 vssa rppd w=1u l=1.5u
-xl7 vbp1 vbn3 vssa rppd w=1u l=15.1u
-xl8 vbn3 vbn4 vssa rppd w=1u l=15.1u
-xl9 vbn4 vssa vssa rppd w=1u l=26.7u
+* The taps hang from vreg, because taps that follow vdda or a mirrored current move the two
+* varactor sets apart at the corners and raise the common-mode gain to 130 MHz/V at ss_hot.
+* each ctrl_n tap mirrors a ctrl_p tap about 0.9 V so that common-mode control cancels, moved
+* by the body effect that ctrl_p puts on its own varactors; four pairs spread Kvco over the band
+xl1 vreg vbp3 vssa rppd w=1u l=6.67u
+xl2 vbp3 vbn1 vssa rppd w=1u l=20.9u
+xl3 vbn1 vbp2 vssa rppd w=1u l=0.9u
+xl4 vbp2 vbn2 vssa rppd w=1u l=17.67u
+xl5 vbn2 vbp1 vssa rppd w=1u l=2.59u
+xl6 vbp1 vbn3 vssa rppd w=1u l=16.67u
+xl7 vbn3 vbn4 vssa rppd w=1u l=13.59u
+xl8 vbn4 vssa vssa rppd w=1u l=26.67u
+* the top tap sits above vreg, so it divides vdda - vreg at 10 uA and moves 0.45 V a volt of vdda
+xltop vdda vbp4 vssa rppd w=0.5u l=45.9u
+xlbottom vbp4 vreg vssa rppd w=0.5u l=30.51u
 * 2 pF on every tap holds it against the swing coupled back from the tank
 xd1 vbp4 vssa cap_cmim w=36.5u l=36.5u
 xd2 vbp3 vssa cap_cmim w=36.5u l=36.5u
@@ -54,11 +59,14 @@ xdcn ctrl_n vssa cap_cmim w=36.5u l=36.5u
 
 * ctrl_p varactors
 * gate on the tank side, so capacitance falls as ctrl_p rises
+* 8 um2 units weighted by tap, l = 0.5 um for channel Q; 600 fF coupling passes 80 % of the swing
+* the 19 kohm feeds cost about 4 % of the tank Q; the top pair couples through 380 fF, which holds
+* its gate within 1.29 V at ff_cold with ctrl_p at 0.5 V
 xcvp1p tank_p gp1p cap_cmim w=20.0u l=20.0u
-xvp1p ctrl_p gp1p ctrl_p vssa sg13_lv_nmos w=20.0u l=0.5u ng=8 rfmode=1 as=4.55p ad=3.8p ps=28.6u pd=23u
+xvp1p ctrl_p gp1p ctrl_p vssa sg13_lv_nmos w=22.0u l=0.5u ng=8 rfmode=1 as=5.01p ad=4.18p ps=31.1u pd=25u
 xrvp1p gp1p vbp1 vssa rppd w=0.5u l=38u
 xcvp1n tank_n gp1n cap_cmim w=20.0u l=20.0u
-xvp1n ctrl_p gp1n ctrl_p vssa sg13_lv_nmos w=20.0u l=0.5u ng=8 rfmode=1 as=4.55p ad=3.8p ps=28.6u pd=23u
+xvp1n ctrl_p gp1n ctrl_p vssa sg13_lv_nmos w=22.0u l=0.5u ng=8 rfmode=1 as=5.01p ad=4.18p ps=31.1u pd=25u
 xrvp1n gp1n vbp1 vssa rppd w=0.5u l=38u
 xcvp2p tank_p gp2p cap_cmim w=20.0u l=20.0u
 xvp2p ctrl_p gp2p ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
@@ -67,25 +75,25 @@ xcvp2n tank_n gp2n cap_cmim w=20.0u l=20.0u
 xvp2n ctrl_p gp2n ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
 xrvp2n gp2n vbp2 vssa rppd w=0.5u l=38u
 xcvp3p tank_p gp3p cap_cmim w=20.0u l=20.0u
-xvp3p ctrl_p gp3p ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvp3p ctrl_p gp3p ctrl_p vssa sg13_lv_nmos w=14.0u l=0.5u ng=8 rfmode=1 as=3.19p ad=2.66p ps=21.1u pd=17u
 xrvp3p gp3p vbp3 vssa rppd w=0.5u l=38u
 xcvp3n tank_n gp3n cap_cmim w=20.0u l=20.0u
-xvp3n ctrl_p gp3n ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvp3n ctrl_p gp3n ctrl_p vssa sg13_lv_nmos w=14.0u l=0.5u ng=8 rfmode=1 as=3.19p ad=2.66p ps=21.1u pd=17u
 xrvp3n gp3n vbp3 vssa rppd w=0.5u l=38u
-xcvp4p tank_p gp4p cap_cmim w=20.0u l=20.0u
-xvp4p ctrl_p gp4p ctrl_p vssa sg13_lv_nmos w=32.0u l=0.5u ng=8 rfmode=1 as=7.28p ad=6.08p ps=43.6u pd=35u
+xcvp4p tank_p gp4p cap_cmim w=16u l=16u
+xvp4p ctrl_p gp4p ctrl_p vssa sg13_lv_nmos w=36.0u l=0.5u ng=8 rfmode=1 as=8.19p ad=6.84p ps=48.6u pd=39u
 xrvp4p gp4p vbp4 vssa rppd w=0.5u l=38u
-xcvp4n tank_n gp4n cap_cmim w=20.0u l=20.0u
-xvp4n ctrl_p gp4n ctrl_p vssa sg13_lv_nmos w=32.0u l=0.5u ng=8 rfmode=1 as=7.28p ad=6.08p ps=43.6u pd=35u
+xcvp4n tank_n gp4n cap_cmim w=16u l=16u
+xvp4n ctrl_p gp4n ctrl_p vssa sg13_lv_nmos w=36.0u l=0.5u ng=8 rfmode=1 as=8.19p ad=6.84p ps=48.6u pd=39u
 xrvp4n gp4n vbp4 vssa rppd w=0.5u l=38u
 
 * ctrl_n varactors
 * channel on the tank side, so capacitance rises as ctrl_n rises
 xcvn1p tank_p sn1p cap_cmim w=20.0u l=20.0u
-xvn1p sn1p ctrl_n sn1p vssa sg13_lv_nmos w=20.0u l=0.5u ng=8 rfmode=1 as=4.55p ad=3.8p ps=28.6u pd=23u
+xvn1p sn1p ctrl_n sn1p vssa sg13_lv_nmos w=22.0u l=0.5u ng=8 rfmode=1 as=5.01p ad=4.18p ps=31.1u pd=25u
 xrvn1p sn1p vbn1 vssa rppd w=0.5u l=38u
 xcvn1n tank_n sn1n cap_cmim w=20.0u l=20.0u
-xvn1n sn1n ctrl_n sn1n vssa sg13_lv_nmos w=20.0u l=0.5u ng=8 rfmode=1 as=4.55p ad=3.8p ps=28.6u pd=23u
+xvn1n sn1n ctrl_n sn1n vssa sg13_lv_nmos w=22.0u l=0.5u ng=8 rfmode=1 as=5.01p ad=4.18p ps=31.1u pd=25u
 xrvn1n sn1n vbn1 vssa rppd w=0.5u l=38u
 xcvn2p tank_p sn2p cap_cmim w=20.0u l=20.0u
 xvn2p sn2p ctrl_n sn2p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
@@ -94,16 +102,16 @@ xcvn2n tank_n sn2n cap_cmim w=20.0u l=20.0u
 xvn2n sn2n ctrl_n sn2n vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
 xrvn2n sn2n vbn2 vssa rppd w=0.5u l=38u
 xcvn3p tank_p sn3p cap_cmim w=20.0u l=20.0u
-xvn3p sn3p ctrl_n sn3p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvn3p sn3p ctrl_n sn3p vssa sg13_lv_nmos w=14.0u l=0.5u ng=8 rfmode=1 as=3.19p ad=2.66p ps=21.1u pd=17u
 xrvn3p sn3p vbn3 vssa rppd w=0.5u l=38u
 xcvn3n tank_n sn3n cap_cmim w=20.0u l=20.0u
-xvn3n sn3n ctrl_n sn3n vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvn3n sn3n ctrl_n sn3n vssa sg13_lv_nmos w=14.0u l=0.5u ng=8 rfmode=1 as=3.19p ad=2.66p ps=21.1u pd=17u
 xrvn3n sn3n vbn3 vssa rppd w=0.5u l=38u
-xcvn4p tank_p sn4p cap_cmim w=20.0u l=20.0u
-xvn4p sn4p ctrl_n sn4p vssa sg13_lv_nmos w=32.0u l=0.5u ng=8 rfmode=1 as=7.28p ad=6.08p ps=43.6u pd=35u
+xcvn4p tank_p sn4p cap_cmim w=16u l=16u
+xvn4p sn4p ctrl_n sn4p vssa sg13_lv_nmos w=36.0u l=0.5u ng=8 rfmode=1 as=8.19p ad=6.84p ps=48.6u pd=39u
 xrvn4p sn4p vbn4 vssa rppd w=0.5u l=38u
-xcvn4n tank_n sn4n cap_cmim w=20.0u l=20.0u
-xvn4n sn4n ctrl_n sn4n vssa sg13_lv_nmos w=32.0u l=0.5u ng=8 rfmode=1 as=7.28p ad=6.08p ps=43.6u pd=35u
+xcvn4n tank_n sn4n cap_cmim w=16u l=16u
+xvn4n sn4n ctrl_n sn4n vssa sg13_lv_nmos w=36.0u l=0.5u ng=8 rfmode=1 as=8.19p ad=6.84p ps=48.6u pd=39u
 xrvn4n sn4n vbn4 vssa rppd w=0.5u l=38u
 
 * band inverters
@@ -118,6 +126,8 @@ xin1 switch1 band1 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 
 * capacitor bank
 * a low band bit switches its pair in, so band 0 is the lowest
+* 0.27 and 0.54 pF a side step the band by about 95 MHz; switches near 13 and 7 ohm keep the bank Q near 30
+* 19 kohm pull-downs hold the switched-off nodes at vssa
 xcb0p tank_p bank0p cap_cmim w=13.4u l=13.4u
 xcb0n tank_n bank0n cap_cmim w=13.4u l=13.4u
 xsw0 bank0p switch0 bank0n vssa sg13_lv_nmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
@@ -130,6 +140,7 @@ xrb1p bank1p vssa vssa rppd w=0.5u l=38u
 xrb1n bank1n vssa vssa rppd w=0.5u l=38u
 
 * fixed tank capacitance
+* 1.24 pF across the tank centres the four bands on 3.0 GHz at tt
 xcfix tank_p tank_n cap_cmim w=28.8u l=28.8u
 
 * followers

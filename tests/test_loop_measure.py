@@ -64,6 +64,7 @@ def test_oscillator_frequency_known_answer(tmp_path):
     path = tmp_path / "tank.txt"
     write_table(path, time, [numpy.sin(2 * math.pi * 3.05e9 * time + 0.3)])
     assert loop.oscillator_frequency(path, 8e-9) == pytest.approx(3.05e9, rel=1e-4)
+    assert loop.oscillator_frequency(path, 8e-9) != pytest.approx(2 * 3.05e9, rel=0.1)
 
 
 def test_oscillator_frequency_dead_oscillator_fails(tmp_path):
@@ -72,6 +73,12 @@ def test_oscillator_frequency_dead_oscillator_fails(tmp_path):
     write_table(path, time, [numpy.full(time.size, 1e-3)])
     with pytest.raises(loop.spice.SimulationError):
         loop.oscillator_frequency(path, 8e-9)
+
+
+def test_channel_control_on_the_tuning_line():
+    table = (numpy.array([-0.2, 0.0, 0.2]), numpy.array([2990e6, 3020e6, 3050e6]))
+    assert loop.channel_control(table, 3035e6) == pytest.approx(0.1)
+    assert loop.channel_control(table, 3005e6) == pytest.approx(-0.1)
 
 
 def filter_listing(path, network, scale=1.0):

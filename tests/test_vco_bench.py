@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -6,7 +7,7 @@ import pytest
 from spice import SimulationError, table
 from vco_measure import MeasureError, common_mode_gain, frequency, peak_to_peak, rising_crossings, tuning_figures
 
-CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def sine(hertz, amplitude=0.3, offset=0.0, stop=12e-9, steps=50, phase=0.7):
@@ -28,7 +29,7 @@ def test_frequency_of_known_sine():
 def test_rising_crossings_take_rising_edges_only():
     time, value = sine(1e9, phase=0.0, stop=3.5e-9, steps=1000)
     assert rising_crossings(time, value) == pytest.approx([1e-9, 2e-9, 3e-9], abs=2e-13)
-    assert rising_crossings(time, -value) == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9][:3], abs=2e-13)
+    assert rising_crossings(time, -value) == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9], abs=2e-13)
 
 
 def test_peak_to_peak_of_known_sine():
