@@ -32,6 +32,9 @@ COMPARED_FROM = 1
 LOCKED_STEP = 150e-12
 CONTROLS = (-0.2, 0.0, 0.2)
 BANDS = (0, 1, 2, 3)
+PUMP_OFFSET = 200e-12
+PUMP_CYCLES = 6
+FILTER_FREQUENCIES = numpy.logspace(4, 8, 33)
 
 
 def log(text):
@@ -118,6 +121,15 @@ def supplies():
     return "vdda vdda 0 {vdd}\nvddl vddl 0 {vddl}\n"
 
 
+def regulator_preset():
+    """The regulator output preset to 1.4 V for the operating point.
+
+    With the oscillator's varactor bias hung from vreg, the operating point of the
+    regulator and oscillator together finds no solution from the default start.
+    """
+    return ".ic v(vreg)=1.4"
+
+
 def modulator_vvp():
     if not MODULATOR.exists():
         raise spice.SimulationError(f"{MODULATOR.relative_to(ROOT)} is missing; run make rtl")
@@ -165,6 +177,7 @@ def oscillator_deck(name, band, control, stop):
 {logic_levels(levels)}
 {body}
 rload out_p out_n 100
+{regulator_preset()}
 .control
 set num_threads=1
 tran 6.7p {stop:.4e} 0 6.7p
@@ -209,7 +222,70 @@ echo "pump_down_a = $&down"
 """
 
 
-FILTER_FREQUENCIES = numpy.logspace(4, 8, 33)
+def pump_gain_deck(name, offset):
+    """Receiver, detector and pump with the lines held at the common mode, the divider edge offset from the reference.
+
+    offset is the divider edge's lag behind the reference edge at the detector, the reference path delay included.
+    """
+    here = spice.corner()
+    high, low = here["vdd"], here["vdd"] - 0.3
+    start = 4e-9
+    edge = PERIOD / 2 - 40e-12
+    levels = {"en": 1, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1 & 1, "icp2": ICP_CODE >> 2 & 1, "fl": 0, "pre": 0}
+    stop = start + PUMP_CYCLES * PERIOD
+    return f"""
+.include "{STANDARD_CELLS}"
+.options method=trap reltol=1e-4
+{supplies()}
+{logic_levels(levels)}
+{reference_source(start)}
+* divider output at CML levels through 200 ohm, the edge moved by the offset
+vdiv_p div_source_p 0 pulse({low} {high} {start + offset:.6e} 40p 40p {edge:.6e} {PERIOD:.6e})
+vdiv_n div_source_n 0 pulse({high} {low} {start + offset:.6e} 40p 40p {edge:.6e} {PERIOD:.6e})
+rdiv_p div_source_p div_p 200
+rdiv_n div_source_n div_n 200
+xbandgap vdda 0 en vbg bandgap
+xbias vdda 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
+{reference_loads(("vco", "buf", "div", "c2c"))}
+xrefrx vdda 0 refclk iref_rx ref_p ref_n refrx
+xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n pfd
+xcpump vdda 0 up_p up_n dn_p dn_n icp0 icp1 icp2 fl pre iref_cp pump_p pump_n cpump
+vpump_p pump_p 0 {COMMON}
+vpump_n pump_n 0 {COMMON}
+{detector_nodeset()}
+.control
+set num_threads=1
+tran 10p {stop:.4e} 0 20p
+let drawn = i(vpump_p) - i(vpump_n)
+wrdata {name}.txt drawn
+.endc
+"""
+
+
+def pump_charge(path, cycles=PUMP_CYCLES, settled=2):
+    """Mean differential charge a reference cycle over the cycles after the first ones, positive for up."""
+    moment, drawn = spice.table(path, 1)
+    start = 4e-9 + settled * PERIOD - PERIOD / 4
+    stop = start + (cycles - settled) * PERIOD
+    if moment[-1] < stop:
+        raise spice.SimulationError(f"{Path(path).name}: run ends before the last counted cycle")
+    inside = (moment >= start) & (moment <= stop)
+    return float(numpy.trapezoid(drawn[inside], moment[inside]) / (cycles - settled))
+
+
+def pump_gain(path_delay):
+    """Charge a cycle per second of timing error, from the receiver, detector and pump at a lead and a lag."""
+    folder = spice.corner()["folder"]
+    jobs = [("pump_lead", spice.deck("pump lead", pump_gain_deck("pump_lead", path_delay + PUMP_OFFSET))),
+            ("pump_lag", spice.deck("pump lag", pump_gain_deck("pump_lag", path_delay - PUMP_OFFSET)))]
+    run_two(jobs)
+    lead, lag = pump_charge(folder / "pump_lead.txt"), pump_charge(folder / "pump_lag.txt")
+    gain = (lead - lag) / (2 * PUMP_OFFSET)
+    if not gain > 0:
+        raise spice.SimulationError(f"pump charge does not rise with the reference lead ({lead:.3e} C, {lag:.3e} C)")
+    log(f"pump: {lead * 1e15:.1f} fC a cycle at {PUMP_OFFSET * 1e12:.0f} ps lead, {lag * 1e15:.1f} fC at the lag, "
+        f"{gain * 1e6:.0f} uA effective")
+    return gain
 
 
 def filter_deck():
@@ -289,7 +365,7 @@ def run_two(jobs):
 def fit_oscillator():
     """Band for the channel and its tuning table, from the transistor oscillator at the corner."""
     target = RATIO * REFERENCE
-    stop, start = 12e-9, 4e-9
+    stop, start = 14e-9, 6e-9
     folder = spice.corner()["folder"]
 
     jobs = [(f"band{band}", spice.deck(f"oscillator band {band}", oscillator_deck(f"band{band}", band, 0.0, stop))) for band in BANDS]
@@ -368,6 +444,7 @@ def transistor_deck(band, control, delay, stop, outputs):
 rload out_p out_n 100
 {modulator_cosim()}
 {control_ic(control)}
+{regulator_preset()}
 {detector_nodeset()}
 .control
 set num_threads=1
@@ -531,15 +608,16 @@ def channel_control(table, frequency=None):
 def two_run(runs, folder):
     """Settling run with the fitted oscillator and divider, and beside it ten cycles on transistors alone in lock."""
     modulator_vvp()
-    band, controls, frequencies = timed(runs, "oscillator fit", 6 * 12e-9, fit_oscillator)
+    band, controls, frequencies = timed(runs, "oscillator fit", 6 * 14e-9, fit_oscillator)
     table = (controls, frequencies)
 
     pump_log = timed(runs, "pump current", 0.0, lambda: spice.run("pump", spice.deck("pump current", pump_deck())))
     figures = spice.measures(pump_log)
-    pump_current = (figures["pump_up_a"] + figures["pump_down_a"]) / 2
+    log(f"pump: up {figures['pump_up_a'] * 1e6:.0f} uA, down {figures['pump_down_a'] * 1e6:.0f} uA held on")
     timed(runs, "filter", 0.0, lambda: spice.run("filter", spice.deck("filter impedance", filter_deck())))
     network = fit_filter(folder / "filter.txt")
     path_delay = reference_delay(runs, folder)
+    pump_current = timed(runs, "pump gain", 2 * (4e-9 + PUMP_CYCLES * PERIOD), lambda: pump_gain(path_delay))
 
     def settling():
         delay = settling_delay(runs, folder, table, band, path_delay)
@@ -588,6 +666,7 @@ def transistor_cycles(runs, folder, band, table, path_delay):
     stop = first + (TEN_CYCLES + 0.6) * PERIOD
     _, reversals = timed(runs, "transistor cycles", stop, lambda: spice.run_cosim(
         "transistor", spice.deck("transistor cycles", transistor_deck(band, control, delay, stop, "transistor"))))
+    log(f"transistor cycles: {reversals} co-simulation time reversals")
     result = loop_errors(folder / "transistor.txt", 5)
     tank = waveform.crossings(result["time"], result["extra"], 0.0, "rise")
     return result, waveform.ratios(tank, result["divider"])
@@ -640,14 +719,18 @@ def main():
     if not supported:
         log("the transistor cycles do not support the settling run, so no lock figure is given")
         sys.exit(1)
+    compared = errors[COMPARED_FROM:]
+    difference = waveform.averaged(compared) - waveform.averaged(modelled)
+    log(f"model against the {source}: RMS difference {numpy.sqrt(numpy.mean(difference**2)) * 1e12:.1f} ps, "
+        f"{100 * numpy.sqrt(numpy.mean(difference**2)) / STEP:.1f} % of the step")
     log(f"phase_error_ps and model_error_pct come from the {source}")
     print(f"phase_error_ps = {waveform.phase_error_ps(errors):.3f}")
-    print(f"model_error_pct = {waveform.model_error_pct(errors[COMPARED_FROM:], modelled):.3f}")
+    print(f"model_error_pct = {waveform.model_error_pct(compared, modelled):.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, waveform.WaveformError) as failure:
+    except (spice.SimulationError, waveform.WaveformError, ValueError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         sys.exit(1)

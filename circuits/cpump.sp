@@ -55,9 +55,11 @@ XMtail_dn tail_dn tail_gate vssa vssa sg13_lv_nmos w=10u l=0.5u m=16 ad=2.9p as=
 XMfixed fixed iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XPfixed fixed fixed vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
-* common-mode reference, 25 uA in 36 kohm
+* common-mode reference
+* The reference sits 50 mV under 0.9 V (25 uA in 34 kohm) because the amplifier settles
+* above it while the sources run under their balance current.
 XPreference common_ref fixed vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XRreference common_ref vssa vssa rppd w=0.5u l=69u
+XRreference common_ref vssa vssa rppd w=0.5u l=66u
 XCreference common_ref vssa cap_cmim w=20u l=20u
 
 * common-mode sense

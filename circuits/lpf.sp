@@ -1,29 +1,25 @@
 .subckt lpf vdda vssa fl ctrl_p ctrl_n pump_p pump_n
 
-* R1, 4.47 kohm differential as two 1.12 kohm halves in each line
-XR1_outer_p pump_p r1_middle_p vssa rppd w=2u l=8.3u
-XR1_inner_p r1_middle_p c1_p vssa rppd w=2u l=8.3u
-XR1_outer_n pump_n r1_middle_n vssa rppd w=2u l=8.3u
-XR1_inner_n r1_middle_n c1_n vssa rppd w=2u l=8.3u
+* The pump sinks Icp from one line, so only half of it drives the floating parts
+* differentially: a floating capacitor counts twice and a floating resistor half in the loop.
 
-* C1, 178 pF floating, zero a factor 6 below 1.2 MHz
-XC1 c1_p c1_n cap_cmim w=344u l=344u
+* R1, 8.4 kohm across the pair as two 2.1 kohm halves in each line
+XR1_outer_p pump_p r1_middle_p vssa rppd w=2u l=16u
+XR1_inner_p r1_middle_p c1_p vssa rppd w=2u l=16u
+XR1_outer_n pump_n r1_middle_n vssa rppd w=2u l=16u
+XR1_inner_n r1_middle_n c1_n vssa rppd w=2u l=16u
 
-* C2, 5.1 pF differential
-* The 8 pF from each line to ground holds the common mode and counts as 4 pF across
-* the pair, so the floating part is 1.1 pF.
-XC2 pump_p pump_n cap_cmim w=27u l=27u
-XCground_p pump_p vssa cap_cmim w=73u l=73u
-XCground_n pump_n vssa cap_cmim w=73u l=73u
+* C1, 104 pF floating, zero a factor 6 below a 1.09 MHz crossover
+XC1 c1_p c1_n cap_cmim w=263u l=263u
 
-* R3 and C3, extra pole a factor 8 above 1.2 MHz
-* 1.65 kohm a line, 3.3 kohm differential
-XR3_p pump_p ctrl_p vssa rppd w=1u l=6.2u
-XR3_n pump_n ctrl_n vssa rppd w=1u l=6.2u
-* 5 pF differential as 2 pF floating plus 6 pF a line to ground
-XC3 ctrl_p ctrl_n cap_cmim w=36.5u l=36.5u
-XC3ground_p ctrl_p vssa cap_cmim w=63u l=63u
-XC3ground_n ctrl_n vssa cap_cmim w=63u l=63u
+* C2 as 5.6 pF from each line to ground, which also holds the common mode
+XCground_p pump_p vssa cap_cmim w=61u l=61u
+XCground_n pump_n vssa cap_cmim w=61u l=61u
+
+* R3, 4.86 kohm a line, extra pole a factor 10 above crossover
+* The oscillator's own 2 pF a line plus varactors is C3, so no capacitor is drawn here.
+XR3_p pump_p ctrl_p vssa rppd w=1u l=18.6u
+XR3_n pump_n ctrl_n vssa rppd w=1u l=18.6u
 
 * fast-lock switch across the inner half of R1
 * Thin-oxide gates because thick-oxide devices do not conduct at mid-range from a 1.71 V

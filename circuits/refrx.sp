@@ -10,10 +10,12 @@ XRthreshold_bottom threshold vssa vssa rppd w=0.5u l=77u
 XCthreshold threshold vssa cap_cmim w=20u l=20u
 
 * input pair, thin oxide for gain at 1.2 V levels
+* 20 um steers all of 500 uA with 0.4 V between refclk and the threshold
 XMinput drain_n refclk tail vssa sg13_lv_nmos w=20u l=0.13u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 XMthreshold drain_p threshold tail vssa sg13_lv_nmos w=20u l=0.13u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 
 * cascodes hold the thin-oxide drains near 0.8 V under the 1.8 V loads
+* 40 um carries 500 uA at about 1 V of gate drive from vdda
 XMcascode_n out_n vdda drain_n vssa sg13_hv_nmos w=40u l=0.45u ad=11.6p as=11.6p pd=80.58u ps=80.58u
 XMcascode_p out_p vdda drain_p vssa sg13_hv_nmos w=40u l=0.45u ad=11.6p as=11.6p pd=80.58u ps=80.58u
 

@@ -178,10 +178,31 @@ The divider holds 165 transistors (87 npn13G2, 78 MOS) and 42 rppd, and
 cml2cmos 14 transistors. Alone, the two cost about 6 ms of CPU a time step at
 6.5 ps steps (tt, one thread).
 
+Crossings
+---------
+
+At fast process, 125 C and 1.71 V (3.3 GHz) the bench passes with ratio_errors
+0, clk_div low for 1.94 ns at least, p_margin_ns 1.25 and p_hold_ns 0.38
+(schematic). At slow process, -40 C and 1.71 V the divider fails and this
+case is open. The clock shift of Vbe + 0.15 V puts the clock gates near
+0.66 V while the clock pairs need about 0.79 V of Vgs, so the tails keep
+60 mV and the first cell stops. Rebiasing the first cell from vdda - Vbe
+restores division by 20 there, but out then shows a 60 ps runt at each
+rising edge because cells 1 to 3 still have only 0.12 V across their tails.
+The candidate fix clocks every cell at vdda - 0.7 V: the first cell from a
+resistor string, the later cells through 44 kohm with a 12.5 uA mirror sink
+and 150 fF across it. The shift settles in about 22 ns after the supply
+ramp. With the bench's settling time raised to 25 ns it passes the divider
+bench at slow, -40 C and 1.71 V (ratio_errors 0, clk_div low for 2.08 ns,
+p_margin_ns 1.06, p_hold_ns 0.67, 3.0 mA) and at ff_cold and 3.3 GHz
+(ratio_errors 0, low 1.90 ns, p_margin_ns 1.33, p_hold_ns 0.32, 4.3 mA). It
+has not yet been run at tt and ss_hot.
+
 Special cases
 -------------
 
-The op of sixteen latches with a balanced clock is hard for Newton, so the
-bench starts from zero with a 1 ns supply ramp. At ratios below 20, p changes
-leave fewer than five input cycles to the next read. The modulator never
-asks for them, and the fixed ratios 16 to 19 need no change of p.
+Newton does not find the operating point of sixteen latches with a balanced
+clock at every corner, so the bench starts from zero with a 1 ns supply ramp.
+At ratios below 20, a change of p leaves fewer than five input cycles to the
+next read. The modulator never asks for one, and the fixed ratios 16 to 19
+need no change of p.

@@ -132,3 +132,48 @@ def test_sampled_ratio_sequence_feeds_model_at_the_right_edge():
     divider = numpy.array([4, 12, 20, 28, 36]) * 1e-9
     ratio = numpy.where(time < 12.5e-9, 24.0, 25.0)
     assert list(waveform.sampled_ratios(time, ratio, divider)) == [24, 25, 25, 25]
+
+
+def test_start_state_integrates_the_zero_node_through_r1():
+    network = Filter(c1=100e-12, r1=1e3, c2=5e-12, r3=3e3, c3=5e-12)
+    time = numpy.linspace(0, 400e-9, 40001)
+    pump = numpy.where(time > 0, 0.1, 0.0)
+    result = {"time": time, "pump": pump, "control": numpy.full(time.size, 0.05),
+              "reference": numpy.array([100e-9, 108e-9, 116e-9])}
+    zero, start_pump, control, settled = loop.start_state(result, network, 1)
+    elapsed = 108e-9 - PERIOD / 2
+    assert zero == pytest.approx(0.1 * (1 - math.exp(-elapsed / 100e-9)), rel=1e-3)
+    assert start_pump == pytest.approx(0.1)
+    assert control == pytest.approx(0.05) and settled == pytest.approx(0.05)
+
+
+def test_pump_charge_known_answer_and_sign(tmp_path):
+    time = numpy.arange(0, 4e-9 + loop.PUMP_CYCLES * PERIOD, 10e-12)
+    path = tmp_path / "pump.txt"
+    write_table(path, time, [numpy.full(time.size, 1e-6)])
+    assert loop.pump_charge(path) == pytest.approx(1e-6 * PERIOD, rel=1e-3)
+    write_table(path, time, [numpy.full(time.size, -2e-6)])
+    assert loop.pump_charge(path) == pytest.approx(-2e-6 * PERIOD, rel=1e-3)
+
+
+def test_pump_charge_short_run_fails(tmp_path):
+    time = numpy.arange(0, 20e-9, 10e-12)
+    path = tmp_path / "pump.txt"
+    write_table(path, time, [numpy.full(time.size, 1e-6)])
+    with pytest.raises(loop.spice.SimulationError):
+        loop.pump_charge(path)
+
+
+def correction_run(step_sign):
+    time = numpy.linspace(0, 40e-9, 40001)
+    reference = numpy.array([10e-9, 18e-9, 26e-9])
+    errors = numpy.array([100e-12, -100e-12, 5e-12])
+    pump = numpy.zeros(time.size)
+    for edge, error in zip(reference, errors):
+        pump += step_sign * numpy.sign(error) * 0.01 * (time > edge)
+    return {"time": time, "pump": pump, "reference": reference, "errors": errors}
+
+
+def test_correction_signs_counts_wrong_steps_only_above_threshold():
+    assert loop.correction_signs(correction_run(+1)) == 0
+    assert loop.correction_signs(correction_run(-1)) == 2

@@ -16,7 +16,8 @@ def case():
     header = CASE.read_text().splitlines()[1]
     found = dict(re.findall(r"(pump|control|settled) (-?[0-9.]+) V", header))
     data = numpy.loadtxt(CASE, ndmin=2)
-    state = (float(found["pump"]), float(found["control"]), float(found["settled"]))
+    pump = float(found["pump"])
+    state = (pump, pump, float(found["control"]), float(found["settled"]))
     return data[:, 0], data[:, 1].astype(int), state
 
 

@@ -47,7 +47,11 @@ def main():
     lower.legend(fontsize=7, loc="upper right")
     lower.grid(alpha=0.3)
 
-    figure.suptitle(f"Lock after a 300 ps reference step, tt ({data['source']})", fontsize=9)
+    source = str(data["source"])
+    title = f"Lock after a 300 ps reference step at tt, {source}"
+    if source == "settling run":
+        title += "\noscillator and divider behavioural and fitted, the other blocks on transistors"
+    figure.suptitle(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output)
 
