@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all rtl rtl-cells test loop signoff clean
+.PHONY: all rtl rtl-cells test loop divider signoff clean
 
 all: rtl
 
@@ -10,6 +10,11 @@ test: rtl
 
 loop: rtl
 	$(SIGNOFF) sim signoff/invar_spur.toml loop --corner tt
+	$(PYTHON) doc/plots/lock.py
+
+# the divider bench has no row of the specification, so signoff run leaves it out
+divider:
+	for corner in tt ss_hot ff_cold; do $(SIGNOFF) sim signoff/invar_spur.toml divider --corner $$corner || exit 1; done
 
 signoff: rtl
 	$(SIGNOFF) run signoff/invar_spur.toml

@@ -37,7 +37,8 @@ First review
      - Loop gain centred at 0.91 of the design and held to +-12 %: staggered
        varactor offsets for +-6 % Kvco in band, and icp[2:0] chosen from the
        measured band frequency and N.
-     - vco kvco_spread_pct (built); model rows over 64 channels (pending)
+     - vco kvco_spread_pct (built; 13 to 16 %, over the 6 % budget); icp
+       from the count and the model rows over 64 channels (pending)
    * - R3
      - Overlap designed at 25 % at tt shrinks to 14 % at ss_hot because the
        step-to-span ratio scales with cap_cmim over varactor oxide.
@@ -76,14 +77,16 @@ First review
      - probable loss of lock in use
      - Channels at least 30 MHz inside their band, the coil's metal
        temperature coefficient in its model.
-     - coil model (built); drift run (pending)
+     - coil model with its metal temperature coefficient (built); f(T) at
+       fixed code and the drift run (pending)
    * - R9
      - The loop bench with its block benches and model exceeds 30 minutes a
        run.
      - verification gap
      - Transistor part budgeted at 15 minutes, ``minutes`` set on the bench,
        durations recorded, two-run form where the budget is missed.
-     - loop bench wall time recorded at tt (built)
+     - loop bench durations in its run folder (built); the whole transistor
+       run is about 400 minutes, so the two-run form stands in
    * - R10
      - p[3:0] launched on clk_div may not settle before the divider's first
        read at ratios 20 to 23.
@@ -128,8 +131,8 @@ Second review
      - Restart the divider aligned to refclk at preset release, limits of
        the control lines in the model, one fast-lock acquisition on
        transistors.
-     - model with line limits (built); sequencer and fast-lock transient
-       (pending)
+     - model with line limits (built); divider restart, sequencer and a
+       fast-lock transient on transistors (pending)
    * - S4
      - A channel just past a band end leaves the loop railed 333 ppm off,
        with slips too rare to drop lock.
@@ -144,7 +147,8 @@ Second review
        within 3 MHz.
      - drift margin lost
      - Overlap of at least 107 MHz at every corner, or a finer count.
-     - vco overlap_mhz (built); logic bench band edges (pending)
+     - vco overlap_mhz (built; 71 MHz at ss_hot, still open and listed);
+       logic bench band edges (pending)
    * - S6
      - A short trial one band off can need two moves after the long count,
        which takes lock past 10 us.
