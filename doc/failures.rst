@@ -50,6 +50,15 @@ Co-simulation in the loop
    Undefined modulator outputs at the operating point put p at mid-rail and
    the divider had no operating point; out_undef is now 0.
 
+Co-simulation time reversals
+   When ngspice rejects a time step after Icarus has taken an edge, the
+   co-simulation reports a time reversal, and Verilog with internal delays
+   made them frequent. Every delay now lies in the XSPICE bridges, and the
+   loop bench counts the reversals (about 600 in a 3.3 us settling run at tt,
+   none in the ten transistor cycles) and logs them instead of failing. The
+   modulator's ratio sequence is checked by counting divider edges in each
+   reference cycle.
+
 Solver stops in the detector
    "Timestep too small" stopped the settling run in the detector's
    reference flip-flop every 1 to 50 reference cycles. reltol = 1e-4 in the
