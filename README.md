@@ -35,7 +35,7 @@ Every figure below is from the schematic (no block is drawn yet) and from the CI
 | power | | not built | | power | open |
 | logic_bench, flow_violations, slack_slow, slack_fast | | not built | | logic, flow | open |
 
-The lock figure is the mean PFD timing error over the last 64 reference cycles of the loop bench's settling run: 3.3 us after a 300 ps reference step on a fractional channel (24 + 1677722 / 2^24, 3012.5 MHz), with the modulator's RTL in the loop through d_cosim, the oscillator and divider behavioural and fitted to their own runs at the corner, and every other block on transistors. The whole IP on transistors runs at about 7 s a simulated nanosecond, so a 3.3 us run would take about 400 minutes, and the specification's two-run form stands in. Its second run, ten reference cycles of the whole IP on transistors started in lock, gave the commanded ratio in every cycle and no correction of the wrong sign (transistor_count_errors = 0, transistor_sign_errors = 0). The loop bench took 1447 s at tt in the CI run (settling run 1192 s, ten transistor cycles 606 s, run side by side), and the whole sign-off 40 minutes on 8 cores. doc/plots/lock.png is the settling run of a `signoff sim` of the same circuits at tt (made by doc/plots/lock.py), and doc/plots/tuning.png the vco bench at tt (made by benches/vco_plot.py).
+The lock figure is the mean PFD timing error over the last 64 reference cycles of the loop bench's settling run: 3.3 us after a 300 ps reference step on a fractional channel (24 + 1677722 / 2^24, 3012.5 MHz), with the modulator's RTL in the loop through d_cosim, the oscillator and divider behavioural and fitted to their own runs at the corner. cml2cmos, the regulator, the coil and the output buffer are left out of that run as well (the stand-in makes the logic clock, and only the oscillator loads the regulator), and the bandgap, bias, reference receiver, detector, pump and filter are on transistors. The whole IP on transistors runs at about 7 s a simulated nanosecond, so a 3.3 us run would take about 400 minutes, and the specification's two-run form stands in. Its second run, ten reference cycles of the whole IP on transistors started in lock, gave the commanded ratio in every cycle and no correction of the wrong sign (transistor_count_errors = 0, transistor_sign_errors = 0). The loop bench took 1447 s at tt in the CI run (settling run 1192 s, ten transistor cycles 606 s, run side by side), and the whole sign-off 40 minutes on 8 cores. doc/plots/lock.png is the settling run of a `signoff sim` of the same circuits at tt (made by doc/plots/lock.py), and doc/plots/tuning.png the vco bench at tt (made by benches/vco_plot.py).
 
 Other figures of the same run at tt: the oscillator's bands span 172 to 229 MHz with 108 to 143 MHz/V and 13 to 16 % of Kvco spread within a band, and the pump gives 404 uA with a 171 ps minimum pulse.
 
