@@ -133,8 +133,9 @@ Results
 The results table in the project README lists each figure of the
 specification with its bench, corner, netlist and run. Every figure is from
 the schematic. The lock figure comes from the loop bench's settling run, in
-which the oscillator and divider are behavioural models fitted at the corner
-and every other block is on transistors, because the whole IP on transistors
+which the oscillator and divider are behavioural models fitted at the corner,
+cml2cmos, the regulator, the coil and the output buffer are left out, and the
+bandgap, bias, receiver, detector, pump and filter are on transistors, because the whole IP on transistors
 runs at about 7 s a simulated nanosecond. Ten reference cycles of the whole
 IP on transistors, started in lock, show the commanded ratio in every cycle
 and a correction of the right sign.
