@@ -87,7 +87,7 @@ def logic_levels(levels):
 def presets(band):
     icp = ICP_CODE
     return {"en": 1, "band0": band & 1, "band1": band >> 1 & 1,
-            "icp0": icp & 1, "icp1": icp >> 1 & 1, "icp2": icp >> 2 & 1, "fl": 0, "pre": 0}
+            "icp0": icp & 1, "icp1": icp >> 1 & 1, "icp2": icp >> 2 & 1, "icp3": icp >> 3 & 1, "fl": 0, "pre": 0}
 
 
 def top_body():
@@ -188,7 +188,7 @@ wrdata {name}.txt v(tank_p)-v(tank_n)
 
 def pump_deck():
     """Pump at its preset code with the lines held at the common mode, up alone then down alone."""
-    levels = {"en": 1, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1 & 1, "icp2": ICP_CODE >> 2 & 1, "fl": 0, "pre": 0}
+    levels = {"en": 1, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1 & 1, "icp2": ICP_CODE >> 2 & 1, "icp3": ICP_CODE >> 3 & 1, "fl": 0, "pre": 0}
     high = spice.corner()["vdd"]
     low = high - 0.3
     return f"""
@@ -198,7 +198,7 @@ def pump_deck():
 {logic_levels(levels)}
 xbandgap vdda 0 en vbg bandgap
 xbias vdda 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
-xcpump vdda 0 up_p up_n dn_p dn_n icp0 icp1 icp2 fl pre iref_cp pump_p pump_n cpump
+xcpump vdda 0 up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref_cp pump_p pump_n cpump
 {reference_loads(("vco", "buf", "div", "c2c", "rx", "pfd"))}
 vpump_p pump_p 0 {COMMON}
 vpump_n pump_n 0 {COMMON}
@@ -231,7 +231,7 @@ def pump_gain_deck(name, offset):
     high, low = here["vdd"], here["vdd"] - 0.3
     start = 4e-9
     edge = PERIOD / 2 - 40e-12
-    levels = {"en": 1, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1 & 1, "icp2": ICP_CODE >> 2 & 1, "fl": 0, "pre": 0}
+    levels = {"en": 1, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1 & 1, "icp2": ICP_CODE >> 2 & 1, "icp3": ICP_CODE >> 3 & 1, "fl": 0, "pre": 0}
     stop = start + PUMP_CYCLES * PERIOD
     return f"""
 .include "{STANDARD_CELLS}"
@@ -249,7 +249,7 @@ xbias vdda 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bi
 {reference_loads(("vco", "buf", "div", "c2c"))}
 xrefrx vdda 0 refclk iref_rx ref_p ref_n refrx
 xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n pfd
-xcpump vdda 0 up_p up_n dn_p dn_n icp0 icp1 icp2 fl pre iref_cp pump_p pump_n cpump
+xcpump vdda 0 up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref_cp pump_p pump_n cpump
 vpump_p pump_p 0 {COMMON}
 vpump_n pump_n 0 {COMMON}
 {detector_nodeset()}

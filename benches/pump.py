@@ -151,7 +151,7 @@ xreference sense 0 0 rppd w=1u l=46u
 
 
 def logic(icp_code=4, fl=0, pre=0):
-    bits = " ".join("vddl" if icp_code >> k & 1 else "0" for k in range(3))
+    bits = " ".join("vddl" if icp_code >> k & 1 else "0" for k in range(4))
     return bits, "vddl" if fl else "0", "vddl" if pre else "0"
 
 

@@ -1,4 +1,4 @@
-.subckt cpump vdda vssa up_p up_n dn_p dn_n icp0 icp1 icp2 fl pre iref ctrl_p ctrl_n
+.subckt cpump vdda vssa up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref ctrl_p ctrl_n
 
 * reference diode
 * 16 units of 6.25 uA, 2 um length keeps iref above 0.4 V and matches the legs
@@ -9,9 +9,11 @@ XMscale scaled iref vssa vssa sg13_lv_nmos w=1u l=2u m=12 ad=0.29p as=0.29p pd=2
 XMbit0 bit0 iref vssa vssa sg13_lv_nmos w=1u l=2u m=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMbit1 bit1 iref vssa vssa sg13_lv_nmos w=1u l=2u m=2 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMbit2 bit2 iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMbit3 bit3 iref vssa vssa sg13_lv_nmos w=1u l=2u m=8 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMswitch0 scaled icp0 bit0 vssa sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMswitch1 scaled icp1 bit1 vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMswitch2 scaled icp2 bit2 vssa sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMswitch3 scaled icp3 bit3 vssa sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 * 25 uA a finger at about 1 V of gate drive
 XPscale scaled scaled vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 

@@ -1,4 +1,4 @@
-.subckt invar_spur vdda vssa vddl refclk en band0 band1 p0 p1 p2 p3 icp0 icp1 icp2 fl pre clk_div out_p out_n
+.subckt invar_spur vdda vssa vddl refclk en band0 band1 p0 p1 p2 p3 icp0 icp1 icp2 icp3 fl pre clk_div out_p out_n
 
 * references
 xbandgap vdda vssa en vbg bandgap
@@ -18,7 +18,7 @@ xcml2cmos vdda vssa vddl div_p div_n iref_c2c clk_div cml2cmos
 * the filter's pump pair carries the zero and the pump; ctrl_p and ctrl_n are past the extra pole
 xrefrx vdda vssa refclk iref_rx ref_p ref_n refrx
 xpfd vdda vssa ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n pfd
-xcpump vdda vssa up_p up_n dn_p dn_n icp0 icp1 icp2 fl pre iref_cp pump_p pump_n cpump
+xcpump vdda vssa up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref_cp pump_p pump_n cpump
 xlpf vdda vssa fl ctrl_p ctrl_n pump_p pump_n lpf
 
 * wire loads

@@ -55,8 +55,8 @@ rload iref vssa 5k
 * up sinks the scaled current from ctrl_n and down from ctrl_p; when off, the
 * current goes to the rail. A proportional common-mode source tops both lines
 * up, and pre ties them to 0.9 V through 2 kohm.
-.subckt cpump_behavioural vdda vssa up_p up_n dn_p dn_n icp0 icp1 icp2 fl pre iref ctrl_p ctrl_n current=400e-6 step=0.06 nominal=4 common=0.9 cm_gain=2e-3
-bscale scale 0 v = {current} * (1 + {step} * ((v(icp0) > 0.6) + 2 * (v(icp1) > 0.6) + 4 * (v(icp2) > 0.6) - {nominal})) * (1 + 3 * (v(fl) > 0.6))
+.subckt cpump_behavioural vdda vssa up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref ctrl_p ctrl_n current=400e-6 step=0.06 nominal=4 common=0.9 cm_gain=2e-3
+bscale scale 0 v = {current} * (1 + {step} * ((v(icp0) > 0.6) + 2 * (v(icp1) > 0.6) + 4 * (v(icp2) > 0.6) + 8 * (v(icp3) > 0.6) - {nominal})) * (1 + 3 * (v(fl) > 0.6))
 bup ctrl_n vssa i = v(scale) * 0.5 * (1 + tanh((v(up_p) - v(up_n)) / 0.03))
 bdown ctrl_p vssa i = v(scale) * 0.5 * (1 + tanh((v(dn_p) - v(dn_n)) / 0.03))
 bcommon_p vdda ctrl_p i = {cm_gain} * ({common} - (v(ctrl_p) + v(ctrl_n)) / 2)
