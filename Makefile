@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all rtl rtl-cells test loop divider signoff clean
+.PHONY: all rtl rtl-cells rtl-timing test loop divider signoff clean
 
 all: rtl
 
@@ -25,14 +25,21 @@ clean:
 IVERILOG ?= iverilog
 VERILATOR ?= verilator
 YOSYS ?= yosys
+STA ?= sta
 STDCELL_LIBERTY ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 MODULATOR = rtl/synchroniser.sv rtl/mash111.sv
+LOGIC = $(MODULATOR) rtl/edge_counter.sv rtl/band_search.sv rtl/pump_code.sv rtl/lock_detect.sv \
+	rtl/regs.sv rtl/channel_load.sv rtl/sequencer.sv rtl/invar_spur_logic.sv
 
-rtl: build/rtl/loop_cosim.vvp build/rtl/mash111_bench.vvp build/rtl/mash111_long
+rtl: build/rtl/loop_cosim.vvp build/rtl/mash111_bench.vvp build/rtl/mash111_long build/rtl/invar_spur_logic.vvp
 
 build/rtl/loop_cosim.vvp: $(MODULATOR) rtl/loop_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+build/rtl/invar_spur_logic.vvp: $(LOGIC)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $^ 2>&1 | tee $@.log; test ! -s $@.log
 
 build/rtl/mash111_bench.vvp: $(MODULATOR) tests/rtl/mash111_bench.sv
 	mkdir -p $(@D)
@@ -44,7 +51,7 @@ build/rtl/mash111_long: $(MODULATOR) tests/rtl/mash111_long.cpp
 	cp build/rtl/verilator/mash111_long $@
 
 # one mapping onto the slow standard cells, for the cell count
-rtl-cells: build/rtl/mash111_cells.log
+rtl-cells: build/rtl/mash111_cells.log build/rtl/invar_spur_logic_cells.log
 
 build/rtl/mash111_cells.log: $(MODULATOR)
 	mkdir -p $(@D)
@@ -52,6 +59,26 @@ build/rtl/mash111_cells.log: $(MODULATOR)
 		dfflibmap -liberty $(STDCELL_LIBERTY); abc -liberty $(STDCELL_LIBERTY) -D 6500; opt_clean; \
 		stat -liberty $(STDCELL_LIBERTY); write_verilog -noattr build/rtl/mash111_netlist.v"
 
+# pre-layout slack of the mapped logic on the slow library
+rtl-timing: build/rtl/invar_spur_logic_cells.log
+	STDCELL_LIBERTY=$(STDCELL_LIBERTY) $(STA) -exit tests/rtl/invar_spur_logic_sta.tcl | tee build/rtl/invar_spur_logic_timing.log
+
+build/rtl/invar_spur_logic_cells.log: $(LOGIC)
+	mkdir -p $(@D)
+	$(YOSYS) -q -l $@ -p "read_slang $^ --top invar_spur_logic; synth -top invar_spur_logic -flatten; \
+		dfflibmap -liberty $(STDCELL_LIBERTY); abc -liberty $(STDCELL_LIBERTY) -D 8000; opt_clean; \
+		stat -liberty $(STDCELL_LIBERTY); write_verilog -noattr build/rtl/invar_spur_logic_netlist.v"
+
 .PHONY: tables
 tables:
 	$(PYTHON) sizing/sweep.py
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI,
+# one simulation a bench and two benches at a time
+.PHONY: crossings
+crossings:
+	mkdir -p build/crossings
+	sha256sum circuits/*.sp > build/crossings/netlists.txt
+	BENCH_THREADS=1 $(SIGNOFF) sim benches/crossings.toml pump divider vco ldo outbuf --out build/crossings/signoff -j 2 \
+		> build/crossings/run.log 2>&1; \
+		status=$$?; cat build/crossings/run.log; exit $$status

@@ -9,6 +9,9 @@ from spice import SimulationError, corner, deck, run, measures, table
 FREQUENCY = 1e6
 TOLERANCE = 0.01
 RAMP = 20e-6
+# the enable run with the oscillator as load resolves each cycle with about 17 steps, which is enough
+# to see the swing build up, and ends 1.2 us after the enable edge
+OSCILLATOR_STOP = 1.3e-6
 NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -111,6 +114,44 @@ def settling_time(time, value, start, tolerance=TOLERANCE, final=None):
     after = abs(value[last + 1] - final) - tolerance * abs(final)
     crossing = time[last] + (time[last + 1] - time[last]) * edge / (edge - after)
     return float(crossing - start)
+
+
+def smoothed(time, value, width):
+    """Value averaged over a sliding window of the given width, on a uniform grid of width / 20."""
+    time, value = checked(time, value)
+    if (numpy.diff(time) <= 0).any():
+        raise ValueError("time must rise")
+    if not 0 < width < time[-1] - time[0]:
+        raise ValueError("the window must be positive and shorter than the record")
+    step = width / 20
+    grid = numpy.arange(time[0], time[-1], step)
+    uniform = numpy.interp(grid, time, value)
+    kernel = numpy.ones(20) / 20
+    return grid[19:], numpy.convolve(uniform, kernel, mode="valid")
+
+
+def oscillation_time(time, difference, start, fraction=0.9, last=10):
+    """Time from start until every later cycle swings at least the fraction of the final swing.
+
+    Cycles run between rising zero crossings of the difference, and the final swing is the mean
+    peak-to-peak of the last cycles."""
+    time, difference = checked(time, difference)
+    if (numpy.diff(time) <= 0).any():
+        raise ValueError("time must rise")
+    edges = numpy.nonzero((difference[:-1] < 0) & (difference[1:] >= 0))[0]
+    edges = edges[time[edges] >= start]
+    if len(edges) < 2 * last:
+        raise ValueError(f"{len(edges)} cycles after the start, at least {2 * last} needed")
+    swings = numpy.array([numpy.ptp(difference[first:after + 1]) for first, after in zip(edges[:-1], edges[1:])])
+    final = swings[-last:].mean()
+    if final <= 0:
+        raise ValueError("the oscillation has no swing")
+    fifth = max(len(swings) // 5, 1)
+    if abs(swings[-fifth:].mean() - swings[-2 * fifth:-fifth].mean()) > 0.02 * final:
+        raise ValueError("the swing still moves in the last fifth of the record")
+    short = numpy.nonzero(swings < fraction * final)[0]
+    settled = 0 if not len(short) else int(short[-1]) + 1
+    return float(time[edges[settled]] - start)
 
 
 def node_voltages(log):
@@ -216,6 +257,25 @@ wrdata {folder}/ldo_noise.txt onoise_spectrum
     return log
 
 
+def enable_with_oscillator():
+    """Enable edge through bandgap, bias and regulator into the oscillating tank, band 2 at mid control."""
+    folder = corner()["folder"]
+    body = blocks("xldo vdda_ldo 0 en vbg vreg ldo").replace(
+        "venable enable_source 0 {vddl}", "venable enable_source 0 pulse(0 {vddl} 100n 40p 40p 10u 20u)")
+    body = body.replace(" 0 0 iref_vco divider_p", " 0 {vddl} iref_vco divider_p")
+    body += f"""
+* start-up kick through 20 fF once the supply is up
+vkick kick 0 pulse(0 1 150n 50p 50p 1 2)
+xkick kick tank_p cparasitic c=20f
+.control
+tran 20p {OSCILLATOR_STOP:g} 0 20p
+wrdata {folder}/ldo_oscillator.txt v(en) v(vreg) v(tank_p) v(tank_n)
+.endc
+"""
+    run("ldo_oscillator", deck("* ldo enable into the oscillator", body))
+    return folder / "ldo_oscillator.txt"
+
+
 def large_signal():
     """Enable edge into bandgap and regulator, supply sweeps at 4 and 8 mA, and a slow supply ramp with enable held high."""
     here = corner()
@@ -269,6 +329,10 @@ def main():
     supply, output = table(folder / "ldo_dc.txt", 1)
     supply_full, output_full = table(folder / "ldo_dc_full.txt", 1)
     time, enable, vreg, vbg = table(enable_file, 3)
+    start_time, start_enable, start_vreg, tank_p, tank_n = table(enable_with_oscillator(), 4)
+    start_edge = start_time[numpy.argmax(start_enable > here["vddl"] / 2)]
+    filtered_time, filtered_vreg = smoothed(start_time, start_vreg, 1e-9)
+    start_final = float(filtered_vreg[filtered_time >= start_time[-1] - 50e-9].mean())
 
     current = {name: values[f"op_{name}"] for name in ["bandgap", "bias", "ldo", "load", "vco"]}
     delivered = sum(values[f"op_iref_{name}"] for name in ["vco", "buf", "div", "c2c", "rx", "pfd", "cp"])
@@ -282,6 +346,9 @@ def main():
         "dropout_full_v": dropout(supply_full, output_full, output_full[0]),
         "noise_nv": value_at(noise_frequency, noise, FREQUENCY) * 1e9,
         "startup_us": settling_time(time, vreg, edge, final=values["op_vreg"]) * 1e6,
+        "startup_oscillator_us": settling_time(filtered_time, filtered_vreg, start_edge, final=start_final) * 1e6,
+        "oscillation_us": oscillation_time(start_time, tank_p - tank_n, start_edge) * 1e6,
+        "vreg_oscillating_v": start_final,
         "vreg_peak_v": float(vreg.max()),
         "bandgap_ua": current["bandgap"] * 1e6,
         "bias_ua": (current["bias"] - delivered) * 1e6,

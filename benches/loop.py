@@ -1,44 +1,46 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import characterise  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
+from characterise import (  # noqa: E402
+    BEHAVIOURAL, COMMON, PERIOD, REFERENCE, ROOT, STANDARD_CELLS, log, logic_levels, reference_loads, replace_instances,
+    supplies, top_body)
 
-ROOT = Path(__file__).resolve().parents[1]
-BEHAVIOURAL = ROOT / "benches" / "behavioural"
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODULATOR = ROOT / "build/rtl/loop_cosim.vvp"
 
-REFERENCE = 125e6
-PERIOD = 1 / REFERENCE
 NINT = 24
 NFRAC = 1677722
 RATIO = NINT + NFRAC / 2**24
 STEP = 300e-12
-COMMON = 0.9
-ICP_CODE = 4
-SETTLE = 3.3e-6
-TEN_CYCLES = 10
+PREROLL = 16
+WINDOW = 256
+LOCK_CYCLES = 64
+RUN_CYCLES = WINDOW + 16
 COMPARED_FROM = 1
-LOCKED_STEP = 150e-12
-CONTROLS = (-0.2, 0.0, 0.2)
-BANDS = (0, 1, 2, 3)
-PUMP_OFFSET = 200e-12
-PUMP_CYCLES = 6
-FILTER_FREQUENCIES = numpy.logspace(4, 8, 33)
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+TEN_CYCLES = 10
+LOCKED_STEP = 200e-12
+SIGN_THRESHOLD = 30e-12
+ALIGNMENTS = (-1, 0, 1)
+SIGNED_CYCLES = 8
+OFFSET_LIMIT = 3e-12
+SETTLED_LIMIT = 10e-12
+LAGS = 8
+# The shim applies an edge late by less than one time step after a reversal, and the
+# ratio sequence is checked against the modulator's bounds and between the two runs.
+# A settling run at tt showed 1.5 reversals a reference cycle; four are let pass.
+REVERSALS = 4 * RUN_CYCLES
+WORKERS = 3
 
 
 def control_ic(control, nodes=("pump", "ctrl")):
@@ -50,84 +52,8 @@ def control_ic(control, nodes=("pump", "ctrl")):
     return ".ic " + " ".join(values)
 
 
-def detector_nodeset():
-    """Both detector flip-flops guessed in their reset state for the operating point.
-
-    A holding latch also balances with both outputs equal; forcing the state with .ic
-    instead stopped the solver at the first time point.
-    """
-    high = spice.corner()["vdd"]
-    low = high - 0.3
-    nodes = [f"v(xpfd.q_{side}_p)={low:.3f} v(xpfd.q_{side}_n)={high:.3f}" for side in ("ref", "div")]
-    return ".nodeset " + " ".join(nodes)
-
-
-def reference_source(delay):
-    """Reference clock from a 50 ohm source with 40 ps edges, through two kit inverters on vddl."""
-    high = PERIOD / 2 - 40e-12
-    return f"""
-* reference, 50 ohm source and kit inverters
-vreference source 0 pulse(0 {{vddl}} {delay:.6e} 40p 40p {high:.6e} {PERIOD:.6e})
-rreference source drive 50
-xreference_first drive_bar drive vddl 0 sg13g2_inv_1
-xreference_second refclk drive_bar vddl 0 sg13g2_inv_1
-xwire_refclk refclk 0 cparasitic c=20f
-"""
-
-
-def logic_levels(levels):
-    """Constant logic inputs, each from a kit inverter on vddl."""
-    lines = ["* static logic inputs from kit inverters"]
-    for name, value in levels.items():
-        source = "0" if value else "vddl"
-        lines.append(f"x{name}_tie {name} {source} vddl 0 sg13g2_inv_1")
-    return "\n".join(lines)
-
-
-def presets(band):
-    icp = ICP_CODE
-    return {"en": 1, "band0": band & 1, "band1": band >> 1 & 1,
-            "icp0": icp & 1, "icp1": icp >> 1 & 1, "icp2": icp >> 2 & 1, "icp3": icp >> 3 & 1, "fl": 0, "pre": 0}
-
-
-def top_body():
-    """Instance and wire-load lines of the analog top, flattened so that its nets are the deck's."""
-    text = (ROOT / "circuits/invar_spur.sp").read_text()
-    body = text[text.index("\n", text.index(".subckt invar_spur")) + 1 : text.index(".ends invar_spur")]
-    return body.replace(" vssa ", " 0 ").replace(" vssa\n", " 0\n")
-
-
-def replace_instances(body, removed, added):
-    """The top's body without the named instances and the wire loads left on nets they alone used, with the given lines appended."""
-    kept = [line for line in body.splitlines() if not line.split() or line.split()[0] not in removed]
-    nets = set()
-    for line in kept + added:
-        words = line.split()
-        if words and words[0].startswith("x") and not words[0].startswith("xwire_"):
-            nets.update(words[1:])
-    kept = [line for line in kept if not line.startswith("xwire_") or line.split()[1] in nets]
-    return "\n".join(kept + added)
-
-
-def reference_loads(names):
-    """Diodes like those at the blocks' inputs for bias outputs that a deck leaves unused."""
-    lines = ["* unused reference currents into diodes like those of the blocks they feed"]
-    for name in names:
-        lines.append(f"xdiode_{name} iref_{name} iref_{name} 0 0 sg13_lv_nmos w=2u l=1u m=4 ad=0.58p as=0.58p pd=4.58u ps=4.58u")
-    return "\n".join(lines)
-
-
-def supplies():
-    return "vdda vdda 0 {vdd}\nvddl vddl 0 {vddl}\n"
-
-
-def regulator_preset():
-    """The regulator output preset to 1.4 V for the operating point.
-
-    With the oscillator's varactor bias hung from vreg, the operating point of the
-    regulator and oscillator together finds no solution from the default start.
-    """
-    return ".ic v(vreg)=1.4"
+def presets(band, code):
+    return {**characterise.code_levels(code), "band0": band & 1, "band1": band >> 1 & 1}
 
 
 def modulator_vvp():
@@ -136,9 +62,13 @@ def modulator_vvp():
     return MODULATOR
 
 
+def modulator_arguments():
+    """The channel, loaded and running from the first divider edge by the wrapper's pre-roll."""
+    return f'sim_args=["{modulator_vvp()}" "+nint={NINT}" "+nfrac={NFRAC}" "+preroll={PREROLL}"]'
+
+
 def modulator_cosim():
     """The RTL modulator through d_cosim, clocked by clk_div and driving p through kit buffers."""
-    modulator_vvp()
     return f"""
 * modulator in d_cosim
 * Reset is pulsed in the first nanosecond, before the first divider edge.
@@ -149,7 +79,7 @@ aone one_d high
 .model high d_pullup load=0
 amodulator [clk_div_d rst_n_d one_d one_d] [p3_d p2_d p1_d p0_d acknowledge_d] modulator
 .model modulator d_cosim simulation="ivlng" delay=1e-12
-+ sim_args=["{MODULATOR}" "+nint={NINT}" "+nfrac={NFRAC}"]
++ {modulator_arguments()}
 * Outputs still undefined at the operating point are driven low, because p at
 * mid-rail through the buffers leaves the divider without an operating point.
 aoutput [p3_d p2_d p1_d p0_d] [p3_level p2_level p1_level p0_level] logic_out
@@ -161,248 +91,97 @@ xbuffer_p3 p3 p3_level vddl 0 sg13g2_buf_1
 """
 
 
-def oscillator_deck(name, band, control, stop):
-    """The IP's oscillator, regulator, divider and buffer at fixed control and ratio 24, loop blocks left out."""
-    levels = {**presets(band), "p0": 0, "p1": 0, "p2": 0, "p3": 1}
-    body = replace_instances(top_body(), {"xrefrx", "xpfd", "xcpump", "xlpf"}, [
-        reference_loads(("rx", "pfd", "cp")),
-        f"vctrl_p ctrl_p 0 {COMMON + control / 2:.5f}",
-        f"vctrl_n ctrl_n 0 {COMMON - control / 2:.5f}",
-    ])
-    return f"""
-.include "{STANDARD_CELLS}"
-.include "{ROOT / 'circuits/mmd.sp'}"
-.options method=trap
-{supplies()}
-{logic_levels(levels)}
-{body}
-rload out_p out_n 100
-{regulator_preset()}
-.control
-set num_threads=1
-tran 6.7p {stop:.4e} 0 6.7p
-wrdata {name}.txt v(tank_p)-v(tank_n)
-.endc
-"""
+def detector_nodeset():
+    return characterise.detector_nodeset()
 
 
-def pump_deck():
-    """Pump at its preset code with the lines held at the common mode, up alone then down alone."""
-    levels = {"en": 1, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1 & 1, "icp2": ICP_CODE >> 2 & 1, "icp3": ICP_CODE >> 3 & 1, "fl": 0, "pre": 0}
-    high = spice.corner()["vdd"]
-    low = high - 0.3
-    return f"""
-.include "{STANDARD_CELLS}"
-.options method=trap
-{supplies()}
-{logic_levels(levels)}
-xbandgap vdda 0 en vbg bandgap
-xbias vdda 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
-xcpump vdda 0 up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref_cp pump_p pump_n cpump
-{reference_loads(("vco", "buf", "div", "c2c", "rx", "pfd"))}
-vpump_p pump_p 0 {COMMON}
-vpump_n pump_n 0 {COMMON}
-vup_p up_p 0 {high}
-vup_n up_n 0 {low}
-vdn_p dn_p 0 {low}
-vdn_n dn_n 0 {high}
-.control
-set num_threads=1
-op
-let up = -i(vpump_n) + i(vpump_p)
-echo "pump_up_a = $&up"
-alter vup_p dc = {low}
-alter vup_n dc = {high}
-alter vdn_p dc = {high}
-alter vdn_n dc = {low}
-op
-let down = -i(vpump_p) + i(vpump_n)
-echo "pump_down_a = $&down"
-.endc
-"""
+@dataclass(frozen=True)
+class Blocks:
+    """What the loop bench measures of the blocks at the corner before it closes the loop."""
+
+    band: characterise.Band
+    code: int
+    currents: characterise.PumpCurrents
+    pump: characterise.PumpGain
+    network: object
+    network_fast: object
+    port: float
+    path_delay: float
 
 
-def pump_gain_deck(name, offset):
-    """Receiver, detector and pump with the lines held at the common mode, the divider edge offset from the reference.
+def pump_code(band, currents, network):
+    """Pump code for the bench's channel: the project's rule from the long count where model.code holds it,
+    otherwise the code whose model bandwidth lies nearest the middle of the window with the margin kept."""
+    try:
+        from model import code as rule
+    except ImportError:
+        rule = None
+    if rule is not None:
+        count = int(math.floor(band.frequency(0.0) / NINT * 128 / REFERENCE))
+        return int(rule.pump_code(count, NINT, NFRAC, rule.ICP_TABLE_RESET))
+    from model.loop import Loop, bandwidth, phase_margin
 
-    offset is the divider edge's lag behind the reference edge at the detector, the reference path delay included.
-    """
-    here = spice.corner()
-    high, low = here["vdd"], here["vdd"] - 0.3
-    start = 4e-9
-    edge = PERIOD / 2 - 40e-12
-    levels = {"en": 1, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1 & 1, "icp2": ICP_CODE >> 2 & 1, "icp3": ICP_CODE >> 3 & 1, "fl": 0, "pre": 0}
-    stop = start + PUMP_CYCLES * PERIOD
-    return f"""
-.include "{STANDARD_CELLS}"
-.options method=trap reltol=1e-4
-{supplies()}
-{logic_levels(levels)}
-{reference_source(start)}
-* divider output at CML levels through 200 ohm, the edge moved by the offset
-vdiv_p div_source_p 0 pulse({low} {high} {start + offset:.6e} 40p 40p {edge:.6e} {PERIOD:.6e})
-vdiv_n div_source_n 0 pulse({high} {low} {start + offset:.6e} 40p 40p {edge:.6e} {PERIOD:.6e})
-rdiv_p div_source_p div_p 200
-rdiv_n div_source_n div_n 200
-xbandgap vdda 0 en vbg bandgap
-xbias vdda 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
-{reference_loads(("vco", "buf", "div", "c2c"))}
-xrefrx vdda 0 refclk iref_rx ref_p ref_n refrx
-xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n pfd
-xcpump vdda 0 up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref_cp pump_p pump_n cpump
-vpump_p pump_p 0 {COMMON}
-vpump_n pump_n 0 {COMMON}
-{detector_nodeset()}
-.control
-set num_threads=1
-tran 10p {stop:.4e} 0 20p
-let drawn = i(vpump_p) - i(vpump_n)
-wrdata {name}.txt drawn
-.endc
-"""
+    control = band.control(RATIO * REFERENCE)
+    scores = []
+    for code in range(len(currents.up)):
+        current = (currents.up[code] + currents.down[code]) / 2
+        loop = Loop(reference=REFERENCE, pump_current=current, vco_gain=band.gain(control), ratio=RATIO, filter=network)
+        if phase_margin(loop) >= 60:
+            scores.append((abs(bandwidth(loop) - 2.0e6), code))
+    if not scores:
+        raise spice.SimulationError("no pump code keeps 60 degrees of margin in the model")
+    return min(scores)[1]
 
 
-def pump_charge(path, cycles=PUMP_CYCLES, settled=2):
-    """Mean differential charge a reference cycle over the cycles after the first ones, positive for up."""
-    moment, drawn = spice.table(path, 1)
-    start = 4e-9 + settled * PERIOD - PERIOD / 4
-    stop = start + (cycles - settled) * PERIOD
-    if moment[-1] < stop:
-        raise spice.SimulationError(f"{Path(path).name}: run ends before the last counted cycle")
-    inside = (moment >= start) & (moment <= stop)
-    return float(numpy.trapezoid(drawn[inside], moment[inside]) / (cycles - settled))
-
-
-def pump_gain(path_delay):
-    """Charge a cycle per second of timing error, from the receiver, detector and pump at a lead and a lag."""
-    folder = spice.corner()["folder"]
-    jobs = [("pump_lead", spice.deck("pump lead", pump_gain_deck("pump_lead", path_delay + PUMP_OFFSET))),
-            ("pump_lag", spice.deck("pump lag", pump_gain_deck("pump_lag", path_delay - PUMP_OFFSET)))]
-    run_two(jobs)
-    lead, lag = pump_charge(folder / "pump_lead.txt"), pump_charge(folder / "pump_lag.txt")
-    gain = (lead - lag) / (2 * PUMP_OFFSET)
-    if not gain > 0:
-        raise spice.SimulationError(f"pump charge does not rise with the reference lead ({lead:.3e} C, {lag:.3e} C)")
-    log(f"pump: {lead * 1e15:.1f} fC a cycle at {PUMP_OFFSET * 1e12:.0f} ps lead, {lag * 1e15:.1f} fC at the lag, "
-        f"{gain * 1e6:.0f} uA effective")
-    return gain
-
-
-def filter_deck():
-    """Filter alone, a floating AC current into its pump pair, both pairs read differentially."""
-    return f"""
-.options method=trap
-{supplies()}
-xfast fl 0 vddl 0 sg13g2_inv_1
-xlpf vdda 0 fl ctrl_p ctrl_n pump_p pump_n lpf
-iinject pump_n pump_p dc 0 ac 1
-rhold_p pump_p common 1e9
-rhold_n pump_n common 1e9
-vcommon common 0 {COMMON}
-.include "{STANDARD_CELLS}"
-.control
-set num_threads=1
-ac dec 8 1e4 1e8
-wrdata filter.txt v(pump_p)-v(pump_n) v(ctrl_p)-v(ctrl_n)
-.endc
-"""
-
-
-def fit_filter(path):
-    """Half-circuit filter values fitted to the measured differential impedances.
-
-    A floating unit current drives the drawn network, whose half circuit sees half the
-    differential voltage per ampere; the fit must match within 2 % everywhere.
-    """
-    from scipy.optimize import least_squares
-
-    from model.filter import Filter
-
-    data = numpy.loadtxt(path, ndmin=2)
-    if data.shape[1] < 6:
-        raise spice.SimulationError(f"{Path(path).name}: {data.shape[1]} columns, expected 6")
-    frequency = data[:, 0]
-    pump = (data[:, 1] + 1j * data[:, 2]) / 2
-    oscillator = (data[:, 4] + 1j * data[:, 5]) / 2
-    s = 2j * math.pi * frequency
-    start = numpy.log([178e-12, 4.47e3, 5.1e-12, 3.3e3, 5e-12])
-
-    def impedances(values):
-        network = Filter(*numpy.exp(values))
-        zero = 1 / (network.r1 + 1 / (s * network.c1))
-        pole = 1 / (network.r3 + 1 / (s * network.c3))
-        node = 1 / (s * network.c2 + zero + pole)
-        return network, node, node / (1 + s * network.r3 * network.c3)
-
-    def residual(values):
-        _, node, far = impedances(values)
-        return numpy.concatenate([numpy.log(node / pump).view(float), numpy.log(far / oscillator).view(float)])
-
-    fit = least_squares(residual, start, x_scale=1.0)
-    network, node, far = impedances(fit.x)
-    worst = max(numpy.max(numpy.abs(node / pump - 1)), numpy.max(numpy.abs(far / oscillator - 1)))
-    if worst > 0.02:
-        raise spice.SimulationError(f"filter fit misses the measured impedance by {100 * worst:.1f} %")
-    return network
-
-
-def oscillator_frequency(path, start):
-    """Oscillator frequency after start-up, from the rising zero crossings of the tank."""
-    moment, tank = spice.table(path, 1)
-    edges = waveform.crossings(moment, tank, 0.0, "rise")
-    edges = edges[edges >= start]
-    if edges.size < 10:
-        raise spice.SimulationError(f"{Path(path).name}: the oscillator gave {edges.size} edges after start-up")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def run_two(jobs):
-    """Run decks two at a time, each ngspice on one thread."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(lambda job: spice.run(*job), jobs))
-
-
-def fit_oscillator():
-    """Band for the channel and its tuning table, from the transistor oscillator at the corner."""
+def channel_band(runs, folder, workers=WORKERS):
+    """The band nearest the channel at zero control, fitted over the whole control range."""
     target = RATIO * REFERENCE
-    stop, start = 14e-9, 6e-9
-    folder = spice.corner()["folder"]
-
-    jobs = [(f"band{band}", spice.deck(f"oscillator band {band}", oscillator_deck(f"band{band}", band, 0.0, stop))) for band in BANDS]
-    run_two(jobs)
-    centres = [oscillator_frequency(folder / f"band{band}.txt", start) for band in BANDS]
-    band = int(numpy.argmin([abs(centre - target) for centre in centres]))
-    log("oscillator at zero control: " + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in zip(BANDS, centres)))
-
-    others = [control for control in CONTROLS if control != 0.0]
-    names = [f"tune{k}" for k in range(len(others))]
-    jobs = [(name, spice.deck(f"oscillator tuning {control}", oscillator_deck(name, band, control, stop))) for name, control in zip(names, others)]
-    run_two(jobs)
-    measured = dict(zip(others, (oscillator_frequency(folder / f"{name}.txt", start) for name in names)))
-    measured[0.0] = centres[band]
-    frequencies = numpy.array([measured[control] for control in CONTROLS])
-    if numpy.any(numpy.diff(frequencies) <= 0):
-        raise spice.SimulationError("oscillator frequency does not rise with ctrl_p - ctrl_n")
-    if not frequencies[0] < target < frequencies[-1]:
-        raise spice.SimulationError(f"channel {target / 1e6:.1f} MHz lies outside band {band} between {CONTROLS[0]} and {CONTROLS[-1]} V")
-    log(f"band {band} tuning: " + ", ".join(f"{c:+.2f} V {f / 1e6:.1f} MHz" for c, f in zip(CONTROLS, frequencies)))
-    return band, numpy.array(CONTROLS), frequencies
+    centres = timed(runs, "band centres", 4 * characterise.OSCILLATOR_STOP, lambda: characterise.band_centres(folder, workers=workers))
+    nearest = min(centres, key=lambda number: abs(centres[number] - target))
+    bands = timed(runs, "oscillator fit", 6 * characterise.OSCILLATOR_STOP,
+                  lambda: characterise.oscillator(folder, bands=(nearest,), workers=workers))
+    return characterise.choose_band(bands, target)
 
 
-def settling_deck(table, band, control, delay, stop, outputs, behavioural=(), largest=50e-12):
+def measure_blocks(runs, folder, workers=WORKERS):
+    """Band, pump, filter with the oscillator's port, and reference path at the corner."""
+    target = RATIO * REFERENCE
+    band = channel_band(runs, folder, workers)
+    control = band.control(target)
+    port = band.capacitance(control)
+    log(f"channel {target / 1e6:.3f} MHz in band {band.band} at {control:+.3f} V, Kvco {band.gain(control) / 1e6:.1f} MHz/V, "
+        f"control port {port * 1e12:.2f} pF a line, divider delay {band.divider_delay * 1e12:.0f} ps")
+    currents = timed(runs, "pump currents", 0.0, lambda: characterise.pump_currents(folder))
+    network = timed(runs, "filter", 0.0, lambda: characterise.filter_network(folder, port))
+    network_fast = characterise.filter_network(folder, port, fast=True)
+    code = pump_code(band, currents, network)
+    log(f"pump code {code}")
+    path_delay = timed(runs, "reference path", 6e-9, lambda: characterise.reference_delay(folder))
+    pump = timed(runs, "pump gain", 2 * (characterise.PUMP_START + characterise.PUMP_CYCLES * PERIOD),
+                 lambda: characterise.pump_gain(folder, path_delay, code, workers=min(workers, 2)))
+    return Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
+                  path_delay=path_delay)
+
+
+def behavioural_oscillator(band, port):
+    controls = " ".join(f"control{k}={c:.4f}" for k, c in enumerate(band.controls))
+    frequencies = " ".join(f"frequency{k}={f:.6e}" for k, f in enumerate(band.frequencies))
+    return (f"xoscillator vdda 0 ctrl_p ctrl_n div_p div_n vco_divider_behavioural {controls} {frequencies} "
+            f"divider_delay={band.divider_delay:.4e} c3={port:.4e} common_gain={band.common_mode_gain:.4e}")
+
+
+def settling_deck(blocks, control, delay, stop, outputs, behavioural=(), largest=50e-12):
     """Transistor detector, pump, filter and references, with the fitted oscillator and divider.
 
     Blocks named in behavioural are swapped for their stand-ins of the same ports.
     """
-    frequencies = " ".join(f"frequency{k}={f:.6e}" for k, f in enumerate(table[1]))
-    controls = " ".join(f"control{k}={c:.4f}" for k, c in enumerate(table[0]))
     # cml2cmos is left out as well: its clock is made inside the stand-in, and its
     # input followers stopped the solver on edges of the stand-in's ideal driver.
     body = replace_instances(top_body(), {"xldo", "xcoil", "xvco", "xoutbuf", "xmmd", "xcml2cmos"}, [
         "* oscillator and divider, behavioural and fitted at the corner",
-        f"xoscillator vdda 0 ctrl_p ctrl_n div_p div_n vco_divider_behavioural {controls} {frequencies}",
+        behavioural_oscillator(blocks.band, blocks.port),
         '.model modulator d_cosim simulation="ivlng" delay=1e-12',
-        f'+ sim_args=["{MODULATOR}" "+nint={NINT}" "+nfrac={NFRAC}"]',
+        f"+ {modulator_arguments()}",
         reference_loads(("vco", "buf", "div", "c2c")),
     ])
     lines = []
@@ -418,8 +197,8 @@ def settling_deck(table, band, control, delay, stop, outputs, behavioural=(), la
 .include "{BEHAVIOURAL / 'blocks.sp'}"
 .options method=trap reltol=1e-4
 {supplies()}
-{reference_source(delay)}
-{logic_levels(presets(band))}
+{characterise.reference_source(delay)}
+{logic_levels(presets(blocks.band.band, blocks.code))}
 {chr(10).join(lines)}
 {control_ic(control)}
 {"" if "pfd" in behavioural else detector_nodeset()}
@@ -431,20 +210,21 @@ wrdata {outputs}.txt v(ref_p)-v(ref_n) v(div_p)-v(div_n) v(ctrl_p)-v(ctrl_n) v(p
 """
 
 
-def transistor_deck(band, control, delay, stop, outputs):
+def transistor_deck(blocks, control, delay, stop, outputs):
     """The whole transistor IP with the modulator in d_cosim, the buffer into 100 ohm."""
     return f"""
 .include "{STANDARD_CELLS}"
-.include "{ROOT / 'circuits/mmd.sp'}"
-.options method=trap
+.include "{characterise.DIVIDER}"
+.options method=trap itl1=400
 {supplies()}
-{reference_source(delay)}
-{logic_levels({k: v for k, v in presets(band).items()})}
+{characterise.reference_source(delay)}
+{logic_levels(presets(blocks.band.band, blocks.code))}
 {top_body()}
 rload out_p out_n 100
 {modulator_cosim()}
 {control_ic(control)}
-{regulator_preset()}
+{characterise.regulator_preset()}
+{characterise.reference_seed(spice.corner()["folder"])}
 {detector_nodeset()}
 .control
 set num_threads=1
@@ -452,43 +232,6 @@ tran 6.7p {stop:.4e} 0 6.7p
 wrdata {outputs}.txt v(ref_p)-v(ref_n) v(div_p)-v(div_n) v(ctrl_p)-v(ctrl_n) v(pump_p)-v(pump_n) v(tank_p)-v(tank_n)
 .endc
 """
-
-
-def reference_path_deck(behavioural=()):
-    """Reference source, kit inverters and receiver into the detector, for the path delay."""
-    refrx = "refrx_behavioural" if "refrx" in behavioural else "refrx"
-    pfd = "pfd_behavioural" if "pfd" in behavioural else "pfd"
-    return f"""
-.include "{STANDARD_CELLS}"
-.include "{BEHAVIOURAL / 'blocks.sp'}"
-.options method=trap
-{supplies()}
-{reference_source(2e-9)}
-xbandgap vdda 0 vddl vbg bandgap
-xbias vdda 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
-xrefrx vdda 0 refclk iref_rx ref_p ref_n {refrx}
-xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n {pfd}
-{reference_loads(("vco", "buf", "div", "c2c", "cp"))}
-vdiv_p div_p 0 {{vdd - 0.3}}
-vdiv_n div_n 0 {{vdd}}
-{"" if "pfd" in behavioural else detector_nodeset()}
-xwire_ref_p ref_p 0 cparasitic c=20f
-xwire_ref_n ref_n 0 cparasitic c=20f
-.control
-set num_threads=1
-tran 5p 6n 0 5p
-wrdata reference.txt v(ref_p)-v(ref_n)
-.endc
-"""
-
-
-def first_crossing(path, column, columns, after):
-    data = spice.table(path, columns)
-    edges = waveform.crossings(data[0], data[column], 0.0, "rise")
-    edges = edges[edges > after]
-    if edges.size == 0:
-        raise spice.SimulationError(f"{Path(path).name}: no rising edge after {after * 1e9:.1f} ns")
-    return float(edges[0])
 
 
 def loop_errors(path, columns):
@@ -506,7 +249,7 @@ def loop_errors(path, columns):
 
 
 def start_state(result, network, first=1):
-    """Differential zero-node, pump and control voltages half a period before reference edge first, and the settled control.
+    """Differential zero-node, pump and control voltages half a period before reference edge first.
 
     The comparison starts after the first detector reset, because the detector's flip-flops
     leave the operating point in either state and a held output moves the lines until the
@@ -522,28 +265,56 @@ def start_state(result, network, first=1):
         decay = math.exp(-rate * (moment[k] - moment[k - 1]))
         zero = pump[k - 1] + (zero - pump[k - 1]) * decay
     control = float(numpy.interp(start, moment, result["control"]))
-    settled = float(numpy.mean(result["control"][moment > moment[-1] - 64 * PERIOD]))
-    return float(zero), float(numpy.interp(start, moment, pump)), control, settled
+    return float(zero), float(numpy.interp(start, moment, pump)), control
 
 
-def model_errors(errors, counts, state, table, pump_current, network):
-    """The sampled model from the run's own start: same ratio sequence, filter state and first error.
+def model_parameters(blocks):
+    """The bench's block figures in the form of the loop parameters file, for the model's own constructor."""
+    from model import code as rule
 
-    The oscillator is the straight line through the two tuning points around the settled control.
+    def half_circuit(network):
+        return {"c1": network.c1, "r1": network.r1, "c2": network.c2, "r3": network.r3, "c3": network.c3, "line": network.line}
+
+    band = blocks.band
+    return {
+        "corner": spice.corner()["name"],
+        "reference_hz": REFERENCE,
+        "bands": [{"band": band.band, "controls_v": list(band.controls), "frequencies_hz": list(band.frequencies)}],
+        "control_capacitance_f": blocks.port,
+        "common_mode_gain_hz_per_v": band.common_mode_gain,
+        "pump": {"up_a": list(blocks.currents.up), "down_a": list(blocks.currents.down), "fast_ratio": blocks.currents.fast_ratio,
+                 "reset_s": blocks.pump.reset, "intercept_s": blocks.pump.intercept,
+                 "common_mode_charge_c": blocks.pump.common_mode_charge},
+        "filter": half_circuit(blocks.network),
+        "filter_fast": half_circuit(blocks.network_fast),
+        "divider_delay_s": band.divider_delay,
+        "icp_table": rule.ICP_TABLE_RESET,
+    }
+
+
+def model_loop(blocks):
+    """The sampled model of the bench's channel, built by the model's constructor from the bench's measured blocks."""
+    from model import parameters
+
+    loop = parameters.loop(model_parameters(blocks), RATIO * REFERENCE, blocks.band.band, blocks.code)
+    log(f"model: Icp {loop.pump_current * 1e6:.0f} uA (up {blocks.currents.up[blocks.code] * 1e6:.1f}, down "
+        f"{blocks.currents.down[blocks.code] * 1e6:.1f}), intercept {blocks.pump.intercept * 1e12:+.1f} ps, minimum pulse "
+        f"{blocks.pump.reset * 1e12:.0f} ps, Kvco {loop.vco_gain / 1e6:.1f} MHz/V, centre {loop.free_running / 1e6:.1f} MHz, "
+        f"C3 {blocks.network.c3 * 1e12:.2f} pF (half circuit)")
+    return loop
+
+
+def model_errors(loop, errors, counts, state):
+    """The sampled model from the run's own start, fed the run's own ratio sequence.
+
+    counts[0] is the count that ends at the first divider edge of errors, and counts[k]
+    the one from that edge's k-th successor's predecessor to it.
     """
-    from model.loop import Loop, State, simulate
+    from model.loop import State, simulate
 
-    zero, pump, control, settled = state
-    controls, frequencies = table
-    upper = int(numpy.clip(numpy.searchsorted(controls, settled), 1, controls.size - 1))
-    gain = (frequencies[upper] - frequencies[upper - 1]) / (controls[upper] - controls[upper - 1])
-    centre = frequencies[upper] - gain * controls[upper]
     counts = numpy.asarray(counts, dtype=float)
-    sequence = numpy.concatenate([[NINT], counts, numpy.full(len(errors), counts[-1])])
-    loop = Loop(reference=REFERENCE, pump_current=pump_current, vco_gain=gain, ratio=RATIO, filter=network, center=centre)
-    response = simulate(loop, len(errors), ratios=sequence, initial=State(voltages=(zero, pump, control), phase=errors[0]))
-    log(f"model: Icp {pump_current * 1e6:.0f} uA, Kvco {gain / 1e6:.1f} MHz/V, centre {centre / 1e6:.1f} MHz, "
-        f"C1 {network.c1 * 1e12:.0f} pF, R1 {network.r1:.0f} ohm (half circuit)")
+    sequence = numpy.concatenate([counts, numpy.full(len(errors), counts[-1])])
+    response = simulate(loop, len(errors), ratios=sequence, initial=State(voltages=state, phase=errors[0]))
     return response.error
 
 
@@ -556,181 +327,334 @@ def timed(runs, name, simulated, action):
     return value
 
 
-def record(runs, folder):
-    lines = [f"{name} {simulated * 1e6:.4f} {wall:.1f}" for name, simulated, wall in runs]
+def record(runs, folder, total):
+    lines = [f"{name.replace(' ', '_')} {simulated * 1e6:.4f} {wall:.1f}" for name, simulated, wall in runs]
+    lines.append(f"whole_bench 0 {total:.1f}")
     (folder / "durations.txt").write_text("run simulated_us wall_s\n" + "\n".join(lines) + "\n")
 
 
-def reference_delay(runs, folder, behavioural=()):
-    """Time from the start of the reference source's edge to the reference crossing at the detector."""
-    timed(runs, "reference path", 6e-9, lambda: spice.run("reference", spice.deck("reference path", reference_path_deck(behavioural))))
-    return first_crossing(folder / "reference.txt", 1, 1, 0.0) - 2e-9
-
-
-def settling_delay(runs, folder, table, band, path_delay, behavioural=()):
-    """Reference delay that puts its first edge the step ahead of the first divider edge of the settling run."""
-    control = channel_control(table)
+def first_divider_edge(runs, folder, blocks, control, behavioural):
     probe = 12e-9
     timed(runs, "settling start", probe, lambda: spice.run_cosim("settling_start", spice.deck(
-        "settling start", settling_deck(table, band, control, 1e-6, probe, "settling_start", behavioural))))
-    return first_crossing(folder / "settling_start.txt", 2, 5, 2e-9) - STEP - path_delay
+        "settling start", settling_deck(blocks, control, 1e-6, probe, "settling_start", behavioural)), folder=folder))
+    return characterise.first_crossing(folder / "settling_start.txt", 2, 5, 2e-9)
 
 
-def settling_run(runs, folder, table, band, delay, behavioural=()):
-    """The settling run from the preset control with the reference stepped ahead of the first divider edge."""
-    control = channel_control(table)
+def settling_runs(runs, folder, blocks, behavioural=(), workers=2):
+    """The settling run with the reference stepped ahead of the first divider edge, and the same run without the step."""
+    control = blocks.band.control(RATIO * REFERENCE)
+    first = first_divider_edge(runs, folder, blocks, control, behavioural)
+    stop = first + (RUN_CYCLES + 0.6) * PERIOD
+    delays = {"settling": first - STEP - blocks.path_delay, "unstepped": first - blocks.path_delay}
 
-    def settling(largest):
-        return spice.run_cosim("settling", spice.deck(
-            "settling run", settling_deck(table, band, control, delay, SETTLE, "settling", behavioural, largest)))
+    def settling(name):
+        return timed(runs, f"{name} run", stop, lambda: spice.run_cosim(name, spice.deck(
+            f"{name} run", settling_deck(blocks, control, delays[name], stop, name, behavioural)), REVERSALS, folder=folder))
 
-    # A step of 50 ps now and then leaves the solver without a next point on a
-    # switching edge; the run is then repeated once with 20 ps steps.
-    try:
-        _, reversals = timed(runs, "settling run", SETTLE, lambda: settling(50e-12))
-    except spice.SimulationError as failure:
-        if "timestep too small" not in str(failure).lower():
-            raise
-        log(f"settling run repeated with 20 ps steps after: {failure}")
-        _, reversals = timed(runs, "settling run", SETTLE, lambda: settling(20e-12))
-    log(f"settling run: {reversals} co-simulation time reversals")
-    result = loop_errors(folder / "settling.txt", 5)
-    return result, waveform.sampled_ratios(result["time"], result["extra"], result["divider"])
-
-
-def channel_control(table, frequency=None):
-    """Differential control for a frequency (the channel by default) on the straight line through the tuning table."""
-    controls, frequencies = table
-    slope, offset = numpy.polyfit(controls, frequencies, 1)
-    return float(((RATIO * REFERENCE if frequency is None else frequency) - offset) / slope)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        done = dict(zip(delays, pool.map(settling, delays)))
+    results = {}
+    for name in delays:
+        log(f"{name} run: {done[name][1]} co-simulation time reversals")
+        result = loop_errors(folder / f"{name}.txt", 5)
+        result["ratios"] = waveform.sampled_ratios(result["time"], result["extra"], result["divider"])
+        check_span(result, blocks.band)
+        results[name] = result
+    return results
 
 
-def two_run(runs, folder):
-    """Settling run with the fitted oscillator and divider, and beside it ten cycles on transistors alone in lock."""
-    modulator_vvp()
-    band, controls, frequencies = timed(runs, "oscillator fit", 6 * 14e-9, fit_oscillator)
-    table = (controls, frequencies)
-
-    pump_log = timed(runs, "pump current", 0.0, lambda: spice.run("pump", spice.deck("pump current", pump_deck())))
-    figures = spice.measures(pump_log)
-    log(f"pump: up {figures['pump_up_a'] * 1e6:.0f} uA, down {figures['pump_down_a'] * 1e6:.0f} uA held on")
-    timed(runs, "filter", 0.0, lambda: spice.run("filter", spice.deck("filter impedance", filter_deck())))
-    network = fit_filter(folder / "filter.txt")
-    path_delay = reference_delay(runs, folder)
-    pump_current = timed(runs, "pump gain", 2 * (4e-9 + PUMP_CYCLES * PERIOD), lambda: pump_gain(path_delay))
-
-    def settling():
-        delay = settling_delay(runs, folder, table, band, path_delay)
-        return settling_run(runs, folder, table, band, delay)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(settling)
-        transistor = pool.submit(transistor_cycles, runs, folder, band, table, path_delay)
-        result, counts = settled.result()
-        cycles = transistor.result()
-
-    state = start_state(result, network, COMPARED_FROM)
-    modelled = model_errors(result["errors"][COMPARED_FROM:], counts[COMPARED_FROM:], state, table, pump_current, network)
-    return result, counts, modelled, cycles
+def check_span(result, band):
+    """Fail when the control leaves the span over which the oscillator was fitted."""
+    low, high = float(numpy.min(result["control"])), float(numpy.max(result["control"]))
+    if low < band.controls[0] or high > band.controls[-1]:
+        raise spice.SimulationError(f"control ran from {low:+.3f} to {high:+.3f} V, outside the fitted "
+                                    f"{band.controls[0]:+.2f} to {band.controls[-1]:+.2f} V")
 
 
-def behavioural_loop(runs, folder):
-    """Every loop block behavioural at the nominal values, for loop development."""
-    from model.filter import Filter
+def check_ratios(stepped, unstepped, cycles, ratio=RATIO, bound=4.0):
+    """The ratio sequence that the runs saw: legal values, the channel's mean, and the same in both runs.
 
-    modulator_vvp()
-    controls = numpy.array(CONTROLS)
-    table = (controls, 3.0e9 + 105e6 * controls)
-    behavioural = ("refrx", "pfd", "cpump", "lpf")
-    path_delay = reference_delay(runs, folder, behavioural)
-    delay = settling_delay(runs, folder, table, 1, path_delay, behavioural)
-    result, counts = settling_run(runs, folder, table, 1, delay, behavioural)
-    network = Filter.from_drawn(89e-12, 8.94e3, 2.55e-12, 3.3e3, 2.5e-12, line=1e-12)
-    state = start_state(result, network, COMPARED_FROM)
-    return result, counts, model_errors(result["errors"][COMPARED_FROM:], counts[COMPARED_FROM:], state, table, 400e-6, network)
-
-
-def transistor_cycles(runs, folder, band, table, path_delay):
-    """Ten reference cycles of the transistor IP started in lock at the integer ratio, the reference leading a little.
-
-    The modulator holds the integer ratio until its channel load is acknowledged, so
-    the control is set for that ratio. A first run without the reference finds the
-    first divider edge.
+    A MASH 1-1-1 keeps the running sum of its ratio less the channel within a few units, so
+    an edge lost or repeated by the co-simulation shows as a drift of the sum.
     """
-    control = channel_control(table, NINT * REFERENCE)
+    stepped = numpy.asarray(stepped[:cycles])
+    unstepped = numpy.asarray(unstepped[:cycles])
+    if stepped.size < cycles or unstepped.size < cycles:
+        raise waveform.WaveformError(f"ratio sequences of {stepped.size} and {unstepped.size} cycles, {cycles} needed")
+    if numpy.any(stepped != unstepped):
+        first = int(numpy.flatnonzero(stepped != unstepped)[0])
+        raise waveform.WaveformError(f"the two settling runs saw different ratios from cycle {first}")
+    if numpy.any(stepped < 20) or numpy.any(stepped > 28):
+        raise waveform.WaveformError("a ratio lies outside 20 to 28")
+    if len(set(stepped.tolist())) < 2:
+        raise waveform.WaveformError("the modulator never moved the ratio")
+    running = numpy.cumsum(stepped - ratio)
+    if numpy.ptp(running) > bound:
+        raise waveform.WaveformError(f"running sum of the ratio less the channel spans {numpy.ptp(running):.2f}, more than {bound}")
+
+
+def responses(stepped, unstepped, cycles=WINDOW, first=COMPARED_FROM):
+    """Cycle-by-cycle step response with the modulator's own contribution removed, over the window."""
+    stepped = numpy.asarray(stepped, dtype=float)[first : first + cycles]
+    unstepped = numpy.asarray(unstepped, dtype=float)[first : first + cycles]
+    if stepped.size < cycles or unstepped.size < cycles:
+        raise waveform.WaveformError(f"window of {cycles} cycles, runs of {stepped.size} and {unstepped.size}")
+    return stepped - unstepped
+
+
+def best_lag(transistor, model, lags=LAGS):
+    """Lag in cycles at which the normalised cross-correlation of two responses peaks; positive when the model lags."""
+    transistor = numpy.asarray(transistor, dtype=float)
+    model = numpy.asarray(model, dtype=float)
+    if transistor.shape != model.shape or transistor.size <= 2 * lags:
+        raise waveform.WaveformError("responses too short or of unequal length for the alignment check")
+    if not (numpy.all(numpy.isfinite(transistor)) and numpy.all(numpy.isfinite(model))):
+        raise waveform.WaveformError("a response is not finite")
+    scores = []
+    for lag in range(-lags, lags + 1):
+        if lag >= 0:
+            first, second = transistor[: transistor.size - lag], model[lag:]
+        else:
+            first, second = transistor[-lag:], model[: model.size + lag]
+        norm = math.sqrt(float(numpy.dot(first, first)) * float(numpy.dot(second, second)))
+        scores.append(float(numpy.dot(first, second)) / norm if norm > 0 else 0.0)
+    if not any(score > 0 for score in scores):
+        raise waveform.WaveformError("the responses never correlate")
+    return int(numpy.argmax(scores)) - lags
+
+
+def settled_offset(transistor, model, cycles=LOCK_CYCLES):
+    """Difference of the mean timing errors of model and transistors over the last cycles."""
+    transistor = numpy.asarray(transistor, dtype=float)
+    model = numpy.asarray(model, dtype=float)
+    if transistor.size < cycles or model.size < cycles:
+        raise waveform.WaveformError(f"fewer than {cycles} cycles to read the settled offset")
+    return float(numpy.mean(model[-cycles:]) - numpy.mean(transistor[-cycles:]))
+
+
+def lock_window(errors, response, cycles=LOCK_CYCLES, limit=SETTLED_LIMIT):
+    """Check that the run has not slipped and that the step response has died out in the lock window."""
+    slips = waveform.slipped_cycles(errors, PERIOD)
+    if slips:
+        raise waveform.WaveformError(f"{slips} slipped cycles in the settling run")
+    response = numpy.asarray(response, dtype=float)
+    if response.size < cycles:
+        raise waveform.WaveformError(f"fewer than {cycles} cycles in the lock window")
+    rest = float(numpy.mean(response[-cycles:]))
+    if abs(rest) > limit:
+        raise waveform.WaveformError(f"the step response still averages {rest * 1e12:.1f} ps over the lock window")
+    return rest
+
+
+def transistor_cycles(runs, folder, blocks):
+    """Ten reference cycles of the transistor IP started in lock on the fractional channel, the reference leading.
+
+    The wrapper's pre-roll loads the channel and starts the modulator before the first
+    divider edge. A first run without the reference finds that edge.
+    """
+    control = blocks.band.control(RATIO * REFERENCE)
     probe = 16e-9
     timed(runs, "transistor start", probe, lambda: spice.run_cosim(
-        "transistor_start", spice.deck("transistor start", transistor_deck(band, control, 1e-6, probe, "transistor_start"))))
-    first = first_crossing(folder / "transistor_start.txt", 2, 5, 2e-9)
-    delay = first - LOCKED_STEP - path_delay
+        "transistor_start", spice.deck("transistor start", transistor_deck(blocks, control, 1e-6, probe, "transistor_start")),
+        folder=folder))
+    first = characterise.first_crossing(folder / "transistor_start.txt", 2, 5, 2e-9)
+    delay = first - LOCKED_STEP - blocks.path_delay
     stop = first + (TEN_CYCLES + 0.6) * PERIOD
     _, reversals = timed(runs, "transistor cycles", stop, lambda: spice.run_cosim(
-        "transistor", spice.deck("transistor cycles", transistor_deck(band, control, delay, stop, "transistor"))))
+        "transistor", spice.deck("transistor cycles", transistor_deck(blocks, control, delay, stop, "transistor")),
+        TEN_CYCLES, folder=folder))
     log(f"transistor cycles: {reversals} co-simulation time reversals")
     result = loop_errors(folder / "transistor.txt", 5)
     tank = waveform.crossings(result["time"], result["extra"], 0.0, "rise")
     return result, waveform.ratios(tank, result["divider"])
 
 
-def correction_signs(result, threshold=30e-12):
-    """Cycles whose pump-node step after the detector pulse has the wrong sign for the timing error."""
-    wrong = 0
+def correction_signs(result, threshold=SIGN_THRESHOLD):
+    """Cycles whose timing error is checked, and those whose pump-node step has the wrong sign for it."""
+    checked = wrong = 0
     for edge, error in zip(result["reference"], result["errors"]):
         if abs(error) < threshold:
             continue
         before = numpy.interp(edge - 0.5e-9, result["time"], result["pump"])
         after = numpy.interp(edge + abs(error) + 0.5e-9, result["time"], result["pump"])
+        checked += 1
         if (after - before) * error <= 0:
             wrong += 1
-    return wrong
+    return checked, wrong
+
+
+def corrected_errors(errors, counts, frequency, ratio=RATIO):
+    """Timing errors less the modulator's own phase, the sum of each count's excess over the channel."""
+    errors = numpy.asarray(errors, dtype=float)
+    counts = numpy.asarray(counts, dtype=float)
+    if counts.size < errors.size - 1:
+        raise waveform.WaveformError(f"{counts.size} counts for {errors.size} timing errors")
+    phase = numpy.concatenate([[0.0], numpy.cumsum(counts[: errors.size - 1] - ratio)]) / frequency
+    return errors - phase
+
+
+def count_mismatch(counts, expected, shifts=ALIGNMENTS):
+    """Counts that differ from the settling run's ratios at the best of the allowed alignments, and that alignment.
+
+    The transistor divider and the stand-in reach their first paired edge after different
+    numbers of modulator clocks, so the two sequences may be offset by one edge.
+    """
+    counts = numpy.asarray(counts)
+    expected = numpy.asarray(expected)
+    best = (counts.size, 0)
+    for shift in shifts:
+        if shift >= 0:
+            first, second = counts[shift:], expected[: counts.size - shift]
+        else:
+            first, second = counts[: counts.size + shift], expected[-shift : counts.size]
+        if second.size == first.size and first.size >= counts.size - 1:
+            best = min(best, (int(numpy.count_nonzero(first != second)), shift), key=lambda item: (item[0], abs(item[1])))
+    return best
+
+
+def judge_cycles(result, counts, expected, frequency):
+    """The ten transistor cycles: enough counts, two ratios at least, the settling run's counts, signs, and a falling error."""
+    counts = numpy.asarray(counts)
+    if counts.size < TEN_CYCLES:
+        raise waveform.WaveformError(f"the transistor run gave {counts.size} counts, {TEN_CYCLES} needed")
+    counts = counts[:TEN_CYCLES]
+    if len(set(counts.tolist())) < 2:
+        raise waveform.WaveformError(f"the transistor run saw one ratio only ({counts[0]})")
+    count_errors, shift = count_mismatch(counts, expected)
+    checked, wrong = correction_signs(result)
+    if checked < SIGNED_CYCLES:
+        raise waveform.WaveformError(f"{checked} cycles above {SIGN_THRESHOLD * 1e12:.0f} ps to check the correction's sign, "
+                                     f"{SIGNED_CYCLES} needed")
+    corrected = corrected_errors(result["errors"][: TEN_CYCLES + 1], counts, frequency)
+    early, late = float(numpy.mean(corrected[:3])), float(numpy.mean(corrected[-3:]))
+    falling = abs(late) < abs(early)
+    return {"counts": counts, "count_errors": count_errors, "shift": shift, "checked": checked, "wrong": wrong,
+            "early": early, "late": late, "falling": falling}
+
+
+def two_run(runs, folder, workers=WORKERS):
+    """Settling runs with the fitted oscillator and divider, and beside them ten cycles on transistors alone in lock."""
+    modulator_vvp()
+    blocks = measure_blocks(runs, folder, workers)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(settling_runs, runs, folder, blocks, (), 2)
+        transistor = pool.submit(transistor_cycles, runs, folder, blocks)
+        results = settled.result()
+        cycles, cycle_counts = transistor.result()
+    return blocks, results, (cycles, cycle_counts)
+
+
+def behavioural_loop(runs, folder):
+    """Receiver, detector and pump behavioural, filter and references on transistors, for loop development."""
+    modulator_vvp()
+    behavioural = ("refrx", "pfd", "cpump")
+    band = channel_band(runs, folder)
+    port = band.capacitance(band.control(RATIO * REFERENCE))
+    currents = characterise.PumpCurrents(up=tuple((19 + k) * 12.5e-6 for k in range(16)),
+                                         down=tuple((19 + k) * 12.5e-6 for k in range(16)), fast_ratio=4.0)
+    network = characterise.filter_network(folder, port)
+    network_fast = characterise.filter_network(folder, port, fast=True)
+    code = pump_code(band, currents, network)
+    path_delay = characterise.reference_delay(folder, behavioural)
+    pump = characterise.PumpGain(code=code, gain=currents.up[code], intercept=0.0, reset=175e-12, common_mode_charge=0.0,
+                                 lead_charge=0.0, lag_charge=0.0)
+    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
+                    path_delay=path_delay)
+    return blocks, settling_runs(runs, folder, blocks, behavioural)
+
+
+def compare(blocks, results):
+    """Model against the settling runs: agreement over the window, settled offset and alignment."""
+    stepped, unstepped = results["settling"], results["unstepped"]
+    check_ratios(stepped["ratios"], unstepped["ratios"], COMPARED_FROM + WINDOW)
+    loop = model_loop(blocks)
+    cycles = min(stepped["errors"].size, unstepped["errors"].size) - COMPARED_FROM
+    if cycles < WINDOW:
+        raise waveform.WaveformError(f"the settling runs hold {cycles} compared cycles, {WINDOW} needed")
+    modelled = {}
+    for name, result in results.items():
+        state = start_state(result, blocks.network, COMPARED_FROM)
+        # the first count is the one that ends at the first compared divider edge
+        modelled[name] = model_errors(loop, result["errors"][COMPARED_FROM:], result["ratios"][COMPARED_FROM - 1 :], state)
+    transistor = responses(stepped["errors"], unstepped["errors"])
+    model = responses(modelled["settling"], modelled["unstepped"], first=0)
+    return {"transistor": transistor, "model": model, "modelled": modelled["settling"],
+            "offset": settled_offset(stepped["errors"][COMPARED_FROM:], modelled["settling"]),
+            "lag": best_lag(transistor, model), "error_pct": waveform.model_error_pct(transistor, model),
+            "rest": lock_window(stepped["errors"], transistor)}
 
 
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench")
-    parser.add_argument("--behavioural", action="store_true", help="every loop block behavioural, for loop development")
+    parser.add_argument("--behavioural", action="store_true", help="receiver, detector and pump behavioural, for loop development")
     arguments = parser.parse_args()
 
     folder = spice.corner()["folder"]
     runs = []
     started = time.monotonic()
-    supported = True
+    failures = []
     if arguments.behavioural:
-        result, counts, modelled = behavioural_loop(runs, folder)
+        blocks, results = behavioural_loop(runs, folder)
         source = "behavioural loop"
     else:
-        result, counts, modelled, (cycles, cycle_counts) = two_run(runs, folder)
+        blocks, results, (cycles, cycle_counts) = two_run(runs, folder)
         source = "settling run"
-        count_errors = int(numpy.count_nonzero(cycle_counts != counts[: cycle_counts.size]))
+        frequency = RATIO * REFERENCE
+        judged = judge_cycles(cycles, cycle_counts, results["settling"]["ratios"], frequency)
         wall = sum(wall for name, _, wall in runs if name == "transistor cycles")
         simulated = sum(simulated for name, simulated, _ in runs if name == "transistor cycles")
-        log(f"transistor cycles: {wall / simulated * SETTLE / 60:.0f} minutes a {SETTLE * 1e6:.1f} us transistor run at this rate")
-        sign_errors = correction_signs(cycles)
-        log(f"transistor cycles: ratios {' '.join(map(str, cycle_counts))}, {count_errors} differ from the settling run")
-        log(f"transistor cycles: timing error {' '.join(f'{e * 1e12:.0f}' for e in cycles['errors'])} ps, "
-            f"{sign_errors} corrections of the wrong sign")
-        print(f"transistor_count_errors = {count_errors}")
-        print(f"transistor_sign_errors = {sign_errors}")
-        supported = count_errors == 0 and sign_errors == 0
-    errors = result["errors"]
-    record(runs, folder)
-    numpy.savez(folder / "lock.npz", time=result["time"], control=result["control"], reference=result["reference"],
-                errors=errors, model=numpy.concatenate([errors[:COMPARED_FROM], modelled]), counts=counts, source=source)
-    log(f"loop bench: {time.monotonic() - started:.0f} s wall in all")
-    if not supported:
-        log("the transistor cycles do not support the settling run, so no lock figure is given")
-        sys.exit(1)
-    compared = errors[COMPARED_FROM:]
-    difference = waveform.averaged(compared) - waveform.averaged(modelled)
-    log(f"model against the {source}: RMS difference {numpy.sqrt(numpy.mean(difference**2)) * 1e12:.1f} ps, "
-        f"{100 * numpy.sqrt(numpy.mean(difference**2)) / STEP:.1f} % of the step")
-    log(f"phase_error_ps and model_error_pct come from the {source}")
-    print(f"phase_error_ps = {waveform.phase_error_ps(errors):.3f}")
-    print(f"model_error_pct = {waveform.model_error_pct(compared, modelled):.3f}")
+        log(f"transistor cycles: {wall / simulated * RUN_CYCLES * PERIOD / 60:.0f} minutes a {RUN_CYCLES}-cycle transistor run at this rate")
+        log(f"transistor cycles: ratios {' '.join(map(str, judged['counts']))}, {judged['count_errors']} differ from the settling run's "
+            f"{' '.join(map(str, results['settling']['ratios'][:TEN_CYCLES + 1]))} at an offset of {judged['shift']} edges")
+        log(f"transistor cycles: timing error {' '.join(f'{e * 1e12:.0f}' for e in cycles['errors'])} ps; "
+            f"{judged['checked']} cycles sign-checked, {judged['wrong']} corrections of the wrong sign; "
+            f"error less the modulator's phase {judged['early'] * 1e12:+.0f} ps early, {judged['late'] * 1e12:+.0f} ps late")
+        print(f"transistor_count_errors = {judged['count_errors']}")
+        print(f"transistor_sign_errors = {judged['wrong']}")
+        print(f"transistor_signed_cycles = {judged['checked']}")
+        if judged["count_errors"] or judged["wrong"]:
+            failures.append("the transistor cycles do not show the settling run's counts with corrections of the right sign")
+        if not judged["falling"]:
+            failures.append("the transistor cycles' timing error does not fall")
 
+    compared = compare(blocks, results)
+    stepped = results["settling"]
+    total = time.monotonic() - started
+    record(runs, folder, total)
+    numpy.savez(folder / "lock.npz", time=stepped["time"], control=stepped["control"], reference=stepped["reference"],
+                errors=stepped["errors"], model=numpy.concatenate([stepped["errors"][:COMPARED_FROM], compared["modelled"]]),
+                transistor_response=compared["transistor"], model_response=compared["model"], counts=stepped["ratios"],
+                source=source, corner=spice.corner()["name"])
+    log(f"loop bench: {total:.0f} s wall in all")
+    log(f"settled offset of model less {source} {compared['offset'] * 1e12:+.2f} ps, cross-correlation peak at lag {compared['lag']}, "
+        f"step response {compared['rest'] * 1e12:+.2f} ps over the lock window, agreement {compared['error_pct']:.1f} %")
+    disagreements = []
+    if abs(compared["offset"]) > OFFSET_LIMIT:
+        disagreements.append(f"the model settles {compared['offset'] * 1e12:+.1f} ps from the {source}, "
+                             f"more than {OFFSET_LIMIT * 1e12:.0f} ps")
+    if compared["lag"] != 0:
+        disagreements.append(f"the model's response is shifted by {compared['lag']} cycles from the {source}'s")
+    phase_error = waveform.phase_error_ps(stepped["errors"], LOCK_CYCLES)
+    if arguments.behavioural:
+        print(f"behavioural_phase_error_ps = {phase_error:.3f}")
+        print(f"behavioural_model_error_pct = {compared['error_pct']:.3f}")
+        return
+    for failure in failures + disagreements:
+        log(failure)
+    if failures:
+        log("no lock or agreement figure is given")
+        sys.exit(1)
+    log(f"phase_error_ps comes from the {source} (schematic, behavioural oscillator and divider)")
+    print(f"phase_error_ps = {phase_error:.3f}")
+    if disagreements:
+        log("model_error_pct is not given, because the offset or alignment check failed")
+        return
+    log(f"model_error_pct comes from the {source} against the model of the same start and ratios")
+    print(f"model_error_pct = {compared['error_pct']:.3f}")
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, waveform.WaveformError, ValueError) as failure:
+    except (spice.SimulationError, waveform.WaveformError, ValueError, ImportError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,22 +1,41 @@
 import math
+import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice
+import spice  # noqa: E402
+import vco_deck  # noqa: E402
 
 REFERENCE_HZ = 125e6
 PERIOD = 1 / REFERENCE_HZ
-KVCO_PLANNED = 105e6
-KCM_PLANNED = 50e6
-CONTROL_SPAN = 0.8
 STEP = 5e-12
 PILOT_CYCLES = 12
-MEASURE_CYCLES = 16
+MEASURE_CYCLES = 32
 TONE_CYCLES = 6
+CODES = range(16)
+CENTRE_CODE = 8
+# lines at 0.54 and 1.26 V, so that the start and the ripple stay inside the 0.5 to 1.3 V range
+CONTROL_SPAN = 0.72
+LINE_RANGE = (0.5, 1.3)
+# the state is checked just ahead of the first clock edge at 2 ns
+START = 1.9e-9
+START_TOLERANCE = 0.05
+# common mode may move at most this much over the tone window
+SETTLED_DRIFT = 2e-3
+# net differential charge a cycle in a lock run, as time at Icp
+LOCK_ERROR = 20e-12
+# divider edge delays of the two pilot runs, and timing errors about the lock point of the charge runs
+PILOTS = (0.0, 40e-12)
+ERRORS = (-80e-12, -40e-12, 40e-12, 80e-12)
+# the top band has the least fixed capacitance, so the largest Kvco
+BAND = 3
+# simulations at a time; a run that shares its cores with other benches sets 1
+THREADS = int(os.environ.get("BENCH_THREADS", "2"))
 
 
 class MeasurementError(ValueError):
@@ -101,56 +120,37 @@ def worst(values):
 
 
 def zero_crossing(first, second):
-    """Offset at which a slope that is linear in offset crosses zero, from two (offset, slope) points."""
-    (offset_a, slope_a), (offset_b, slope_b) = first, second
-    if slope_a == slope_b:
-        raise MeasurementError("the slope does not move with the offset")
-    return offset_a - slope_a * (offset_b - offset_a) / (slope_b - slope_a)
+    """Offset at which a value that is linear in offset crosses zero, from two (offset, value) points."""
+    (offset_a, value_a), (offset_b, value_b) = first, second
+    if value_a == value_b:
+        raise MeasurementError("the value does not move with the offset")
+    return offset_a - value_a * (offset_b - offset_a) / (value_b - value_a)
 
 
-def slope(time, value, cycles, period=PERIOD):
-    """Least-squares slope over the last cycles, sampled once a cycle to step over the ripple."""
-    time, value = _waveform(time, value)
-    samples = time[-1] - period * numpy.arange(cycles + 1)[::-1]
-    if samples[0] < time[0]:
-        raise MeasurementError("waveform is shorter than the cycles asked for")
-    return float(numpy.polyfit(samples, numpy.interp(samples, time, value), 1)[0])
+def require(*cells):
+    """Fail unless signoff lists every cell for this bench, so that its netlist holds it."""
+    text = spice.corner()["netlist"].read_text()
+    missing = [cell for cell in cells if re.search(rf"(?im)^\s*\.subckt\s+{cell}\b", text) is None]
+    if missing:
+        raise spice.SimulationError(f"the netlist has no {', '.join(missing)}, so the bench cannot run")
 
 
-def frequency(time, value, start):
-    """Mean frequency over the whole cycles after start, from rising zero crossings."""
-    time, value = _waveform(time, value)
-    keep = time >= start
-    time, value = time[keep], value[keep]
-    above = value > 0
-    index = numpy.nonzero(~above[:-1] & above[1:])[0]
-    if len(index) < 9:
-        raise MeasurementError(f"{len(index)} rising crossings after {start:g} s, at least 9 needed")
-    edges = time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
-    periods = numpy.diff(edges)
-    if periods.max() > 1.5 * periods.min():
-        raise MeasurementError("the oscillation has not settled")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def references(here, outputs=("rx", "pfd", "cp")):
-    """Supplies, and the bias block's currents made in the bench."""
-    copies = "".join(f"f{output} vdda iref_{output} vsense 1\n" for output in outputs)
+def references(here):
+    """Supplies, enable, and the IP's own bandgap and bias block."""
     return f"""
 * supplies
 vdda vdda 0 {here["vdd"]}
 vddl vddl 0 {here["vddl"]}
 
-* reference currents
-* The bias block is replaced by its law, 1.2 V over 12 kohm of the filter's resistor
-* kind, copied into each input, so that resistor spread cancels as it will on chip.
-vbandgap bandgap 0 1.2
-vsense bandgap sense 0
-xreference sense 0 0 rppd w=1u l=46u
-""" + copies
+* enable through 50 ohm, bandgap and bias; outputs of blocks outside the bench go to vdda
+venable enable_source 0 {here["vddl"]}
+renable enable_source en 50
+xbandgap vdda 0 en vbg bandgap
+xbias vdda 0 vbg vdda vdda vdda vdda iref_rx iref_pfd iref_cp bias
+"""
 
 
-def logic(icp_code=4, fl=0, pre=0):
+def logic(icp_code=CENTRE_CODE, fl=0, pre=0):
     bits = " ".join("vddl" if icp_code >> k & 1 else "0" for k in range(4))
     return bits, "vddl" if fl else "0", "vddl" if pre else "0"
 
@@ -159,7 +159,7 @@ def clocks(here, offset):
     """Reference at 1.2 V CMOS and divider at CML levels, both through 50 ohm with 40 ps edges."""
     vdd, vddl = here["vdd"], here["vddl"]
     high = PERIOD / 2 - 40e-12
-    start = 2e-9
+    start = START + 0.1e-9
     return f"""
 * reference clock through 50 ohm
 vrefclk refclk_source 0 pulse(0 {vddl} {start} 40p 40p {high} {PERIOD})
@@ -173,94 +173,39 @@ rdiv_n div_source_n div_n 50
 """
 
 
-def oscillator(vreg):
-    """Oscillator and coil with the divider and buffer inputs as loads, vreg standing in for the regulator."""
-    return f"""
-* oscillator
-vreg vreg 0 {vreg}
-vband0 band0 0 0
-vband1 band1 0 0
-xcoil tank_p tank_n vreg 0 coil
-xvco vreg vdda 0 tank_p tank_n ctrl_p ctrl_n band0 band1 iref_vco odiv_p odiv_n obuf_p obuf_n vco
-""" + LOADS
-
-
-def control_load():
-    """The oscillator's control inputs as an equivalent, because a running oscillator would cost 20 minutes a corner."""
-    return """
-* equivalent of the oscillator's control inputs, six varactors behind 0.4 pF couplings a line
-xcontrol_load_p ctrl_p 0 cap_cmim w=30u l=30u
-xcontrol_load_n ctrl_n 0 cap_cmim w=30u l=30u
-"""
-
-
-LOADS = """
-* divider and buffer inputs as their rppd rebias to 1.3 V and an npn13G2 pair
-xload_top vdda load_bias 0 rppd w=1u l=6.15u
-xload_bottom load_bias 0 0 rppd w=1u l=16.4u
-xload_cap load_bias 0 cap_cmim w=36.5u l=36.5u
-xdiv_rebias_p odiv_p load_bias 0 rppd w=0.5u l=3.6u
-xdiv_rebias_n odiv_n load_bias 0 rppd w=0.5u l=3.6u
-xdiv_pair_p div_load_p odiv_p div_emitter 0 npn13G2 Nx=2
-xdiv_pair_n div_load_n odiv_n div_emitter 0 npn13G2 Nx=2
-xdiv_load_p vdda div_load_p 0 rppd w=2u l=1.3u
-xdiv_load_n vdda div_load_n 0 rppd w=2u l=1.3u
-xdiv_tail div_emitter 0 0 rppd w=2u l=1.8u
-xbuf_rebias_p obuf_p load_bias 0 rppd w=0.5u l=3.6u
-xbuf_rebias_n obuf_n load_bias 0 rppd w=0.5u l=3.6u
-xbuf_pair_p buf_load_p obuf_p buf_emitter 0 npn13G2 Nx=8
-xbuf_pair_n buf_load_n obuf_n buf_emitter 0 npn13G2 Nx=8
-xbuf_load_p vdda buf_load_p 0 rppd w=4u l=1.3u
-xbuf_load_n vdda buf_load_n 0 rppd w=4u l=1.3u
-xbuf_tail buf_emitter 0 0 rppd w=8u l=1.8u
-"""
-
-
-def listed(cell):
-    """True when signoff lists the cell for this bench, so that its netlist holds it."""
-    text = spice.corner()["netlist"].read_text()
-    return re.search(rf"(?im)^\s*\.subckt\s+{cell}\b", text) is not None
-
-
-def oscillator_gain(here, side):
-    """Differential and common-mode gain of the oscillator near one end of the control range."""
-    points = [(0.8, 0.9), (0.6, 0.9), (0.8, 0.95)]
-    found = []
-    for number, (differential, common) in enumerate(points):
-        high, low = common + side * differential / 2, common - side * differential / 2
-        body = references(here, ("vco",)) + oscillator(1.4) + f"""
-* control lines moved from the common mode, which the oscillator starts from more easily,
-* and held through the filter's output resistance
-vcontrol_p control_p 0 pwl(0 {common} 300p {high})
-vcontrol_n control_n 0 pwl(0 {common} 300p {low})
-xcontrol_p control_p ctrl_p 0 rppd w=1u l=6.2u
-xcontrol_n control_n ctrl_n 0 rppd w=1u l=6.2u
-xcontrol_cap_p ctrl_p 0 cap_cmim w=20u l=20u
-xcontrol_cap_n ctrl_n 0 cap_cmim w=20u l=20u
-
-* start-up kick through 20 fF
-vkick kick 0 pulse(0 1 100p 50p 50p 1 2)
-xkick kick tank_p cparasitic c=20f
-.control
-tran 6p 11n
-wrdata oscillator_{side:+d}_{number}.txt v(tank_p)-v(tank_n)
-.endc
-"""
-        name = f"oscillator_{side:+d}_{number}"
-        spice.run(name, spice.deck(f"* oscillator gain {name}", body))
-        time, wave = spice.table(here["folder"] / f"{name}.txt", 1)
-        found.append(frequency(time, wave, 5e-9))
+def oscillator_gain(side):
+    """Differential and common-mode gain near one end of the control range, oscillator fed by the real bandgap and ldo."""
+    points = [(CONTROL_SPAN, 0.9), (CONTROL_SPAN - 0.2, 0.9), (CONTROL_SPAN, 0.95)]
+    found = [vco_deck.tank_frequency(f"oscillator_{side:+d}_{number}", BAND, side * differential, common)
+             for number, (differential, common) in enumerate(points)]
     kvco = abs(found[0] - found[1]) / 0.2
-    kcommon = abs(found[2] - found[0]) / 0.05
+    kcommon = (found[2] - found[0]) / 0.05
     return kvco, kcommon, found[0]
 
 
-def pump_current(here, icp_code=4, fast=0, levels=(0.5, 0.9, 1.3)):
-    """Up and dn current at each line level by DC operating points."""
-    bits, fl, pre = logic(icp_code, fast)
+def control_capacitance():
+    """Capacitance of each control pin of the oscillator at the +1 end, from a small step on both lines."""
+    found = vco_deck.end_point("control_port", BAND, CONTROL_SPAN, step=True)
+    return found["capacitance_p"], found["capacitance_n"]
+
+
+def current_deck(here):
+    """Operating points of the pump alone, up and dn held by CML levels through 50 ohm."""
     vdd = here["vdd"]
-    body = references(here, ("cp",)) + f"""
-* up and dn held by CML levels through 50 ohm
+    cases = [(code, 0, 0.9) for code in CODES] + [(CENTRE_CODE, 0, level) for level in (0.5, 1.3)]
+    cases += [(code, 1, 0.9) for code in (0, CENTRE_CODE, 15)]
+    lines = [".control"]
+    for code, fast, level in cases:
+        bits = [here["vddl"] if code >> k & 1 else 0 for k in range(4)]
+        lines += [f"alter vicp{k} dc={bit}" for k, bit in enumerate(bits)]
+        lines += [f"alter vfl dc={here['vddl'] if fast else 0}", f"alter vline_p dc={level}", f"alter vline_n dc={level}"]
+        for state, up, down in (("off", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+            lines += [f"alter vup_p dc={vdd if up else vdd - 0.3}", f"alter vup_n dc={vdd - 0.3 if up else vdd}",
+                      f"alter vdn_p dc={vdd if down else vdd - 0.3}", f"alter vdn_n dc={vdd - 0.3 if down else vdd}",
+                      "op", f"echo \"state {state} {code} {fast} {level}\"", "print vline_p#branch vline_n#branch"]
+    lines.append(".endc")
+    return references(here) + f"""
+* up and dn through 50 ohm
 vup_p up_source_p 0 {vdd - 0.3}
 vup_n up_source_n 0 {vdd}
 vdn_p dn_source_p 0 {vdd - 0.3}
@@ -269,41 +214,55 @@ rup_p up_source_p up_p 50
 rup_n up_source_n up_n 50
 rdn_p dn_source_p dn_p 50
 rdn_n dn_source_n dn_n 50
-xcpump vdda 0 up_p up_n dn_p dn_n {bits} {fl} {pre} iref_cp line_p line_n cpump
+vicp0 icp0 0 0
+vicp1 icp1 0 0
+vicp2 icp2 0 0
+vicp3 icp3 0 0
+vfl fl 0 0
+xcpump vdda 0 up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl 0 iref_cp line_p line_n cpump
 vline_p line_p 0 0.9
 vline_n line_n 0 0.9
-.control
-foreach level {" ".join(str(level) for level in levels)}
-  alter vline_p dc=$level
-  alter vline_n dc=$level
-  op
-  echo "state off $level"
-  print vline_p#branch vline_n#branch
-  alter vup_p dc={vdd}
-  alter vup_n dc={vdd - 0.3}
-  op
-  echo "state up $level"
-  print vline_p#branch vline_n#branch
-  alter vup_p dc={vdd - 0.3}
-  alter vup_n dc={vdd}
-  alter vdn_p dc={vdd}
-  alter vdn_n dc={vdd - 0.3}
-  op
-  echo "state dn $level"
-  print vline_p#branch vline_n#branch
-  alter vdn_p dc={vdd - 0.3}
-  alter vdn_n dc={vdd}
-end
-.endc
-"""
-    name = f"current_{icp_code}_{fast}"
-    return line_currents(spice.run(name, spice.deck(f"* pump current {name}", body)))
+""" + "\n".join(lines)
+
+
+def line_currents(log):
+    """Up and dn current for each (code, fast, line level) from the operating points that the current deck prints."""
+    found = {}
+    pattern = r"^state (\w+) (\S+) (\S+) (\S+)\s+vline_p#branch = (\S+)\s+vline_n#branch = (\S+)"
+    for state, code, fast, level, line_p, line_n in re.findall(pattern, log, re.M):
+        try:
+            found[state, int(code), int(fast), float(level)] = (float(line_p), float(line_n))
+        except ValueError:
+            raise MeasurementError(f"unreadable current at {state} {code} {fast} {level}") from None
+    keys = {key[1:] for key in found}
+    if not keys or any((state,) + key not in found for state in ("off", "up", "dn") for key in keys):
+        raise MeasurementError(f"{len(found)} operating points, not three for each case")
+    currents = {}
+    for key in keys:
+        off_p, off_n = found[("off",) + key]
+        up = off_n - found[("up",) + key][1]
+        down = off_p - found[("dn",) + key][0]
+        if not (math.isfinite(up) and math.isfinite(down)) or up <= 0 or down <= 0:
+            raise MeasurementError(f"no pump current at code {key[0]}, fast {key[1]}, line {key[2]} V")
+        currents[key] = (up, down)
+    return currents
+
+
+def step_size(means):
+    """Mean relative step between neighbouring codes, from the mean currents in code order."""
+    means = [float(value) for value in means]
+    if len(means) < 2 or not all(math.isfinite(value) and value > 0 for value in means):
+        raise MeasurementError("step size needs at least two positive currents")
+    steps = [later / earlier - 1 for earlier, later in zip(means, means[1:])]
+    if min(steps) <= 0:
+        raise MeasurementError("the current does not rise with every code")
+    return float(numpy.mean(steps)), min(steps), max(steps)
 
 
 def preset_resistance(here):
     """Resistance between the lines while pre is high, from 0.1 V across them."""
     bits, fl, pre = logic(pre=1)
-    body = references(here, ("cp",)) + f"""
+    body = references(here) + f"""
 * up and dn inactive
 vup_p up_p 0 {here["vdd"] - 0.3}
 vup_n up_n 0 {here["vdd"]}
@@ -323,116 +282,387 @@ print vline_n#branch
     return 0.1 / abs(float(found[0]))
 
 
-def line_currents(log):
-    """Up and dn current at each line level from the operating points that the current deck prints."""
-    found = {}
-    pattern = r"^state (\w+) (\S+)\s+vline_p#branch = (\S+)\s+vline_n#branch = (\S+)"
-    for state, level, line_p, line_n in re.findall(pattern, log, re.M):
-        try:
-            found[state, float(level)] = (float(line_p), float(line_n))
-        except ValueError:
-            raise MeasurementError(f"unreadable current at {state} {level}") from None
-    levels = sorted({level for _, level in found})
-    if not levels or any((state, level) not in found for state in ("off", "up", "dn") for level in levels):
-        raise MeasurementError(f"{len(found)} operating points, not three for each line level")
-    currents = {}
-    for level in levels:
-        off_p, off_n = found["off", level]
-        currents[level] = (off_n - found["up", level][1], off_p - found["dn", level][0])
-    return currents
-
-
 def clear(here):
-    """Node sets for the detector with both flip-flops clear, so that no pulse starts the run."""
-    high, low = here["vdd"], here["vdd"] - 0.25
-    levels = {"q_p": low, "q_n": high, "master_p": high, "master_n": low}
-    sets = [f"v(xpfd.xff_{side}.{node})={level}" for side in ("ref", "div") for node, level in levels.items()]
-    return " ".join(sets + [f"v(xpfd.reset_p)={low}", f"v(xpfd.reset_n)={high}"])
+    """The detector's own supply ramped from zero, then a kit NMOS that pulls its reset_n low, which clears both flip-flops.
+
+    No operating point of the whole deck was found at ss_hot and ff_cold with the detector
+    powered, and node sets or initial conditions left a flip-flop half set. The detector therefore
+    sits unpowered in the operating point, powers up at the start of the run and is cleared
+    through its own reset ahead of the first clock edge. The NMOS is off for the rest of the run
+    and loads reset_n by its drain junction."""
+    return f"""
+* detector powered up from zero and cleared through its own reset ahead of the first clock edge
+vdda_pfd vdda_pfd 0 pwl(0 0 0.3n {here["vdd"]})
+vclear clear_gate 0 pulse(0 {here["vddl"]} 0.8n 50p 50p 0.4n 1)
+xclear xpfd.reset_n clear_gate 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+"""
 
 
-def lock(here, side, offset, cycles, name):
-    """Detector, pump and filter in lock near one end of the control range, offset as the divider's delay."""
-    bits, fl, pre = logic()
-    high, low = 0.9 + side * CONTROL_SPAN / 2, 0.9 - side * CONTROL_SPAN / 2
-    body = references(here) + clocks(here, offset) + f"""
+def blocks(here, fl, bits, pre, detector=True):
+    """Receiver, detector, pump and filter; without the detector, its outputs are held inactive through 50 ohm."""
+    vdd = here["vdd"]
+    if detector:
+        head = "xpfd vdda_pfd 0 ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n pfd\n"
+    else:
+        head = f"""vup_p up_source_p 0 {vdd - 0.3}
+vup_n up_source_n 0 {vdd}
+vdn_p dn_source_p 0 {vdd - 0.3}
+vdn_n dn_source_n 0 {vdd}
+rup_p up_source_p up_p 50
+rup_n up_source_n up_n 50
+rdn_p dn_source_p dn_p 50
+rdn_n dn_source_n dn_n 50
+"""
+    return f"""
 * blocks
 xrefrx vdda 0 refclk iref_rx ref_p ref_n refrx
-xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n pfd
-xcpump vdda 0 up_p up_n dn_p dn_n {bits} {fl} {pre} iref_cp pump_out_p pump_out_n cpump
+{head}xcpump vdda 0 up_p up_n dn_p dn_n {bits} {fl} {pre} iref_cp pump_out_p pump_out_n cpump
 vprobe_p pump_out_p pump_p 0
 vprobe_n pump_out_n pump_n 0
 xlpf vdda 0 {fl} ctrl_p ctrl_n pump_p pump_n lpf
-""" + control_load() + f"""
-* C1 charged to the end of the range, and both flip-flops starting clear
+"""
+
+
+def seed(here, high, low, capacitance, name):
+    """Node sets for the lock deck from the operating point of everything but the detector.
+
+    The references, receiver, pump and filter are solved with the detector's outputs held
+    inactive and the lines held at their start. The detector's outputs and the pump's bases
+    behind them are left out, because they start from zero with the detector's supply."""
+    bits, fl, pre = logic()
+    body = references(here) + clocks(here, 0.0) + blocks(here, fl, bits, pre, detector=False) + loads(capacitance) + f"""
+* lines held at the start
+vhold_p hold_p 0 {high}
+vhold_n hold_n 0 {low}
+rhold_p hold_p ctrl_p 1
+rhold_n hold_n ctrl_n 1
+.control
+op
+print all
+.endc
+"""
+    voltages = node_voltages(spice.run(f"{name}_seed", spice.deck("* pump seed", body)))
+    skip = ("vdda", "vddl", "0", "hold_p", "hold_n")
+    return " ".join(f"v({node})={value:.6g}" for node, value in sorted(voltages.items())
+                    if node not in skip and "#" not in node and not node.startswith(("up_", "dn_", "xcpump.base_")))
+
+
+def loads(capacitance):
+    load_p, load_n = capacitance
+    return f"""
+* oscillator control pins as their capacitance measured at this corner
+xcontrol_p ctrl_p 0 cparasitic c={load_p:.4g}
+xcontrol_n ctrl_n 0 cparasitic c={load_n:.4g}
+"""
+
+
+def lock(here, side, offset, cycles, name, capacitance):
+    """Receiver, detector, pump and filter near one end of the control range, offset as the divider's delay."""
+    bits, fl, pre = logic()
+    high, low = 0.9 + side * CONTROL_SPAN / 2, 0.9 - side * CONTROL_SPAN / 2
+    capacitance = capacitance if side > 0 else capacitance[::-1]
+    body = references(here) + clocks(here, offset) + blocks(here, fl, bits, pre) + loads(capacitance) + clear(here) + f"""
+* C1 charged to the end of the range, everything else from the seed
 .ic v(xlpf.c1_p)={high} v(xlpf.c1_n)={low}
-.nodeset {clear(here)}
+.nodeset {seed(here, high, low, capacitance, name)}
 .control
 tran {STEP} {2e-9 + cycles * PERIOD}
-wrdata {name}.txt v(ctrl_p) v(ctrl_n) v(up_p)-v(up_n) v(dn_p)-v(dn_n) i(vprobe_p)+i(vprobe_n)
+wrdata {name}.txt v(ctrl_p) v(ctrl_n) v(up_p)-v(up_n) v(dn_p)-v(dn_n) i(vprobe_p) i(vprobe_n)
 .endc
 """
     spice.run(name, spice.deck(f"* pump in lock {name}", body))
-    return spice.table(here["folder"] / f"{name}.txt", 5)
+    columns = spice.table(here["folder"] / f"{name}.txt", 6)
+    check_start(columns, high, low, name)
+    return columns
+
+
+def check_start(columns, high, low, name, start=START):
+    """Fail a run that reaches its first clock edge off its preset or with a flip-flop set, or whose lines leave their range."""
+    time, ctrl_p, ctrl_n, up_wave, down_wave = columns[:5]
+    at = numpy.searchsorted(time, start)
+    if at >= time.size:
+        raise MeasurementError(f"{name}: the run ends before {start:g} s")
+    if abs(ctrl_p[at] - high) > START_TOLERANCE or abs(ctrl_n[at] - low) > START_TOLERANCE:
+        raise MeasurementError(f"{name}: lines reach the first clock edge at {ctrl_p[at]:.3f} and {ctrl_n[at]:.3f} V, "
+                               f"not {high:.3f} and {low:.3f} V")
+    if up_wave[at] > 0 or down_wave[at] > 0:
+        raise MeasurementError(f"{name}: a detector flip-flop is set at the first clock edge")
+    lowest, highest = min(ctrl_p.min(), ctrl_n.min()), max(ctrl_p.max(), ctrl_n.max())
+    if lowest < LINE_RANGE[0] or highest > LINE_RANGE[1]:
+        raise MeasurementError(f"{name}: lines span {lowest:.3f} to {highest:.3f} V, outside {LINE_RANGE[0]} to {LINE_RANGE[1]} V")
+
+
+def charge_per_cycle(time, current, cycles, period=PERIOD):
+    """Mean charge a reference cycle over the last whole cycles, from a current record."""
+    time, current = _waveform(time, current)
+    start = time[-1] - cycles * period
+    if start < time[0] or cycles < 1:
+        raise MeasurementError("the record is shorter than the cycles asked for")
+    grid = start + numpy.arange(400 * cycles + 1) * period / 400
+    sampled = numpy.interp(grid, time, current)
+    return float(numpy.trapezoid(sampled, grid)) / cycles
+
+
+def settled(time, common, cycles, limit=SETTLED_DRIFT, period=PERIOD):
+    """Change of the common mode between the first and last cycle means of the window, and whether it is within limit."""
+    time, common = _waveform(time, common)
+    start = time[-1] - cycles * period
+    if start < time[0]:
+        raise MeasurementError("the record is shorter than the settling window")
+    first = (time >= start) & (time < start + period)
+    last = time >= time[-1] - period
+    drift = float(common[last].mean() - common[first].mean())
+    return drift, abs(drift) <= limit
+
+
+def charge_line(points):
+    """Slope (A) and zero-charge offset (s) of the least-squares line through (offset, charge) points."""
+    offsets = numpy.array([offset for offset, _ in points], dtype=float)
+    charges = numpy.array([charge for _, charge in points], dtype=float)
+    if offsets.size < 2 or numpy.ptp(offsets) == 0 or not numpy.all(numpy.isfinite(charges)):
+        raise MeasurementError("a charge line needs two distinct offsets with finite charges")
+    gain, constant = numpy.polyfit(offsets, charges, 1)
+    if abs(gain) * numpy.ptp(offsets) <= 1e-9 * numpy.abs(charges).max():
+        raise MeasurementError("the charge does not move with the offset")
+    return float(gain), float(-constant / gain)
+
+
+THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def subcircuits(text):
+    """Ports and element lines of each subcircuit in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in re.finditer(r"(?ims)^\s*\.subckt\s+(\S+)[ \t]*(.*?)$(.*?)^\s*\.ends\b", joined):
+        ports = [word.lower() for word in match[2].split() if "=" not in word]
+        lines = [line.split() for line in match[3].splitlines() if line.strip() and not line.lstrip().startswith("*")]
+        found[match[1].lower()] = (ports, lines)
+    return found
+
+
+def thin_oxide_devices(text, instance, cell, connections):
+    """(name, drain, gate, source) of every thin-oxide device inside one instance, as flat node names."""
+    cells = subcircuits(text)
+
+    def walk(prefix, name, mapping):
+        if name not in cells:
+            raise MeasurementError(f"the netlist has no subcircuit {name}")
+        for words in cells[name][1]:
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            if not words[0].lower().startswith("x") or len(nodes) < 2:
+                continue
+            target = nodes[-1]
+            flat = [mapping.get(node, "0" if node == "0" else f"{prefix}.{node}") for node in nodes[:-1]]
+            if target in THIN_OXIDE:
+                yield f"{prefix}.{words[0].lower()}", flat[0], flat[1], flat[2]
+            elif target in cells:
+                yield from walk(f"{prefix}.{words[0].lower()}", target, dict(zip(cells[target][0], flat)))
+
+    if cell not in cells or len(cells[cell][0]) != len(connections):
+        raise MeasurementError(f"{cell}: the connections do not match its ports")
+    return list(walk(instance, cell, dict(zip(cells[cell][0], [node.lower() for node in connections]))))
+
+
+def node_voltages(log):
+    """Every 'v(node) = number' or 'node = number' line of a log that printed node voltages, by lower-case node."""
+    found = {"0": 0.0}
+    for match in re.finditer(r"(?m)^\s*(?:v\()?([\w.#]+?)\)?\s*=\s*(\S+)\s*$", log):
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise MeasurementError(f"unreadable voltage of {match[1]}") from None
+    return found
+
+
+def oxide_stress(devices, voltages):
+    """Largest gate-to-channel voltage over the devices, and the device that has it."""
+    worst = (None, -1.0)
+    for name, drain, gate, source in devices:
+        try:
+            stress = max(abs(voltages[gate] - voltages[drain]), abs(voltages[gate] - voltages[source]))
+        except KeyError as missing:
+            raise MeasurementError(f"no voltage for node {missing} of {name}") from None
+        if not math.isfinite(stress):
+            raise MeasurementError(f"{name}: gate-to-channel voltage is not finite")
+        if stress > worst[1]:
+            worst = (name, stress)
+    if worst[0] is None:
+        raise MeasurementError("no thin-oxide device to check")
+    return worst
+
+
+def oxide_deck(here):
+    """Operating points of detector and pump over preset, line levels and pulse states, all node voltages printed."""
+    vdd = here["vdd"]
+    lines = [".control"]
+    for pre in (0, 1):
+        for high, low in ((0.5, 1.3), (1.3, 0.5), (0.9, 0.9)):
+            for state, up, down in (("off", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+                lines += [f"alter vpre dc={here['vddl'] if pre else 0}", f"alter vline_p dc={high}", f"alter vline_n dc={low}",
+                          f"alter vup_p dc={vdd if up else vdd - 0.3}", f"alter vup_n dc={vdd - 0.3 if up else vdd}",
+                          f"alter vdn_p dc={vdd if down else vdd - 0.3}", f"alter vdn_n dc={vdd - 0.3 if down else vdd}",
+                          "op", f"echo \"oxide case {pre} {high} {low} {state}\"", "print all"]
+    lines.append(".endc")
+    bits, fl, _ = logic()
+    return references(here) + f"""
+* detector with its clocks held, reference high and divider low
+vref_p ref_p 0 {vdd}
+vref_n ref_n 0 {vdd - 0.3}
+vdiv_p div_p 0 {vdd - 0.3}
+vdiv_n div_n 0 {vdd}
+xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd pfd_up_p pfd_up_n pfd_dn_p pfd_dn_n pfd
+
+* pump with up and dn held through 50 ohm, lines held
+vup_p up_source_p 0 {vdd - 0.3}
+vup_n up_source_n 0 {vdd}
+vdn_p dn_source_p 0 {vdd - 0.3}
+vdn_n dn_source_n 0 {vdd}
+rup_p up_source_p up_p 50
+rup_n up_source_n up_n 50
+rdn_p dn_source_p dn_p 50
+rdn_n dn_source_n dn_n 50
+vpre pre 0 0
+xcpump vdda 0 up_p up_n dn_p dn_n {bits} {fl} pre iref_cp line_p line_n cpump
+vline_p line_p 0 0.9
+vline_n line_n 0 0.9
+""" + "\n".join(lines)
+
+
+PFD_CONNECTIONS = ["vdda", "0", "ref_p", "ref_n", "div_p", "div_n", "iref_pfd", "pfd_up_p", "pfd_up_n", "pfd_dn_p", "pfd_dn_n"]
+
+
+def oxide_check(here):
+    """Largest thin-oxide gate-to-channel voltage in pfd and cpump over the cases of the oxide deck."""
+    bits, fl, _ = logic()
+    pump_connections = ["vdda", "0", "up_p", "up_n", "dn_p", "dn_n", *bits.split(), fl, "pre", "iref_cp", "line_p", "line_n"]
+    text = here["netlist"].read_text()
+    devices = thin_oxide_devices(text, "xpfd", "pfd", PFD_CONNECTIONS)
+    devices += thin_oxide_devices(text, "xcpump", "cpump", pump_connections)
+    log = spice.run("oxide", spice.deck("* thin-oxide check", oxide_deck(here)))
+    cases = re.split(r"(?m)^oxide case ", log)[1:]
+    if len(cases) != 18:
+        raise MeasurementError(f"{len(cases)} operating points of the oxide deck, 18 expected")
+    worst = ("", -1.0, "")
+    for case in cases:
+        name, stress = oxide_stress(devices, node_voltages(case))
+        if stress > worst[1]:
+            worst = (name, stress, case.splitlines()[0])
+    return worst, len(devices)
 
 
 def main():
     here = spice.corner()
+    require("bandgap", "bias", "ldo", "vco", "coil", "refrx", "pfd", "cpump", "lpf")
 
-    gains = {side: (KVCO_PLANNED, KCM_PLANNED) for side in (1, -1)}
-    if listed("vco") and listed("coil"):
-        for side in gains:
-            kvco, kcommon, centre = oscillator_gain(here, side)
-            gains[side] = (kvco, kcommon)
-            print(f"oscillator at end {side:+d}: {centre / 1e6:.1f} MHz, Kvco {kvco / 1e6:.1f} MHz/V, "
-                  f"common-mode gain {kcommon / 1e6:.1f} MHz/V", file=sys.stderr)
-    else:
-        print("vco and coil are not listed: planned gains 105 MHz/V and 50 MHz/V common mode are used",
-              file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        capacitance_job = pool.submit(control_capacitance)
+        currents_job = pool.submit(spice.run, "currents", spice.deck("* pump currents", current_deck(here)))
+        preset_job = pool.submit(preset_resistance, here)
+        oxide_job = pool.submit(oxide_check, here)
+        gain_jobs = {side: pool.submit(oscillator_gain, side) for side in (1, -1)}
+        capacitance = capacitance_job.result()
+        print(f"control pins at the +1 end: {capacitance[0] * 1e12:.3f} pF (ctrl_p), {capacitance[1] * 1e12:.3f} pF (ctrl_n); "
+              "the -1 end takes them swapped", file=sys.stderr)
 
-    currents = pump_current(here)
-    up, down = currents[0.9]
+        # pilots find each end's lock offset, then charge against timing error about it at the +1 end
+        pilot_jobs = {(side, offset): pool.submit(lock, here, side, offset, PILOT_CYCLES, f"pilot_{side:+d}_{number}", capacitance)
+                      for side in (1, -1) for number, offset in enumerate(PILOTS)}
+        offsets = {}
+        for side in (1, -1):
+            pilots = []
+            for offset in PILOTS:
+                time, *_, current_p, current_n = pilot_jobs[side, offset].result()
+                pilots.append((offset, charge_per_cycle(time, current_p - current_n, TONE_CYCLES)))
+            offsets[side] = zero_crossing(*pilots)
+        lock_jobs = {side: pool.submit(lock, here, side, offsets[side], MEASURE_CYCLES, f"lock_{side:+d}", capacitance)
+                     for side in (1, -1)}
+        charge_jobs = {error: pool.submit(lock, here, 1, offsets[1] + error, PILOT_CYCLES, f"charge_{number}", capacitance)
+                       for number, error in enumerate(ERRORS)}
+        charges = {}
+        for error, job in charge_jobs.items():
+            time, *_, current_p, current_n = job.result()
+            charges[error] = charge_per_cycle(time, current_p - current_n, TONE_CYCLES)
+        lead_gain, lead_intercept = charge_line([(error, charges[error]) for error in ERRORS if error > 0])
+        lag_gain, lag_intercept = charge_line([(error, charges[error]) for error in ERRORS if error < 0])
+        currents = line_currents(currents_job.result())
+        preset = preset_job.result()
+        (oxide_device, oxide, oxide_case), device_count = oxide_job.result()
+        gains = {side: job.result() for side, job in gain_jobs.items()}
+        locks = {side: job.result() for side, job in lock_jobs.items()}
+
+    centre = [currents[code, 0, 0.9] for code in CODES]
+    means = [(up + down) / 2 for up, down in centre]
+    step, smallest, largest = step_size(means)
+    up, down = currents[CENTRE_CODE, 0, 0.9]
     icp = (up + down) / 2
-    spread = max(abs(value / reference - 1) for pair in currents.values() for value, reference in zip(pair, (up, down)))
-
-    lowest = sum(pump_current(here, 0, levels=(0.9,))[0.9]) / 2
-    highest = sum(pump_current(here, 7, levels=(0.9,))[0.9]) / 2
-    fast = sum(pump_current(here, 4, 1, levels=(0.9,))[0.9]) / 2
-    print(f"scale codes 0 to 7: {lowest * 1e6:.1f} to {highest * 1e6:.1f} uA, fast-lock {fast * 1e6:.1f} uA, "
-          f"preset {preset_resistance(here):.0f} ohm between the lines", file=sys.stderr)
-
-    spurs, commons, resets, feedback = [], [], [], []
+    spread = max(abs(currents[CENTRE_CODE, 0, level][k] / reference - 1)
+                 for level in (0.5, 1.3) for k, reference in enumerate((up, down)))
+    spurs, commons, resets, drifts = [], [], [], []
     for side in (1, -1):
-        pilots = []
-        for number, offset in enumerate((0.0, 40e-12)):
-            name = f"pilot_{side:+d}_{number}"
-            time, ctrl_p, ctrl_n, *_ = lock(here, side, offset, PILOT_CYCLES, name)
-            pilots.append((offset, slope(time, ctrl_p - ctrl_n, TONE_CYCLES)))
-        offset = zero_crossing(*pilots)
-
-        name = f"lock_{side:+d}"
-        time, ctrl_p, ctrl_n, up_wave, down_wave, line_current = lock(here, side, offset, MEASURE_CYCLES, name)
+        kvco, kcommon, oscillator_hz = gains[side]
+        print(f"oscillator, band {BAND}, end {side:+d}: {oscillator_hz / 1e6:.1f} MHz, Kvco {kvco / 1e6:.1f} MHz/V, "
+              f"common-mode gain {kcommon / 1e6:.1f} MHz/V", file=sys.stderr)
+        time, ctrl_p, ctrl_n, up_wave, down_wave, current_p, current_n = locks[side]
+        drift, steady = settled(time, (ctrl_p + ctrl_n) / 2, TONE_CYCLES)
+        print(f"end {side:+d}: common mode {(ctrl_p[-1] + ctrl_n[-1]) / 2:.3f} V, moved {drift * 1e3:.2f} mV over the "
+              f"last {TONE_CYCLES} cycles ({'settled' if steady else 'not settled'}, limit {SETTLED_DRIFT * 1e3:.1f} mV)",
+              file=sys.stderr)
+        if not steady:
+            raise MeasurementError(f"end {side:+d}: the common mode has not settled, so no ripple is measured")
+        residual = charge_per_cycle(time, current_p - current_n, TONE_CYCLES) / icp
+        print(f"end {side:+d}: net charge a cycle {residual * 1e12:+.1f} ps of Icp (limit {LOCK_ERROR * 1e12:.0f} ps)",
+              file=sys.stderr)
+        if abs(residual) > LOCK_ERROR:
+            raise MeasurementError(f"end {side:+d}: the run is not in lock, so no ripple is measured")
         window = time >= time[-1] - TONE_CYCLES * PERIOD
         differential = abs(tone(time, ctrl_p - ctrl_n, REFERENCE_HZ, TONE_CYCLES))
         common = abs(tone(time, (ctrl_p + ctrl_n) / 2, REFERENCE_HZ, TONE_CYCLES))
-        kvco, kcommon = gains[side]
         spurs.append(spur_dbc(differential, common, kvco, kcommon))
         commons.append(common)
+        drifts.append(abs(drift))
         resets.append(minimum_pulse(pulses(time[window], up_wave[window]), pulses(time[window], down_wave[window])))
-        feedback.append(float(numpy.median(line_current[window])))
-        print(f"end {side:+d}: offset {offset * 1e12:.1f} ps, ctrl {ctrl_p[-1]:.3f} / {ctrl_n[-1]:.3f} V, "
+        print(f"end {side:+d}: offset {offsets[side] * 1e12:.1f} ps, ctrl {ctrl_p[-1]:.3f} / {ctrl_n[-1]:.3f} V, "
               f"ripple {differential * 1e6:.1f} uV differential, {common * 1e6:.1f} uV common, "
               f"spur {spurs[-1]:.1f} dBc", file=sys.stderr)
+
+    fast = {code: sum(currents[code, 1, 0.9]) / 2 / means[code] for code in (0, CENTRE_CODE, 15)}
+    reset = max(resets)
+    print("lead and lag: differential charge a cycle against timing error about the +1 end's lock offset, "
+          "from runs at " + ", ".join(f"{error * 1e12:+.0f}" for error in ERRORS) + " ps", file=sys.stderr)
+    print(f"codes 0 to 15 at 0.9 V, each from its own operating point; steps {smallest * 100:.2f} to "
+          f"{largest * 100:.2f} %; preset {preset:.0f} ohm between the lines", file=sys.stderr)
+    for code, (up_code, down_code) in zip(CODES, centre):
+        print(f"icp_up_{code}_ua = {up_code * 1e6:.2f}")
+        print(f"icp_down_{code}_ua = {down_code * 1e6:.2f}")
 
     print(f"ref_spur_dbc = {worst(spurs):.2f}")
     print(f"icp_ua = {icp * 1e6:.1f}")
     print(f"icp_mismatch_pct = {(up - down) / icp * 100:.2f}")
     print(f"icp_range_pct = {spread * 100:.2f}")
-    print(f"icp_step_pct = {(highest / lowest - 1) / 7 * 100 * lowest / icp:.2f}")
-    print(f"icp_fast_ratio = {fast / icp:.3f}")
-    print(f"reset_ps = {max(resets) * 1e12:.1f}")
+    print(f"icp_step_pct = {step * 100:.2f}")
+    print(f"icp_fast_ratio = {fast[CENTRE_CODE]:.3f}")
+    print(f"icp_fast_ratio_min = {min(fast.values()):.3f}")
+    print(f"reset_ps = {reset * 1e12:.1f}")
+    print(f"lock_offset_high_ps = {offsets[1] * 1e12:.1f}")
+    print(f"lock_offset_low_ps = {offsets[-1] * 1e12:.1f}")
+    print(f"lead_gain_ua = {lead_gain * 1e6:.1f}")
+    print(f"lag_gain_ua = {lag_gain * 1e6:.1f}")
+    print(f"lead_intercept_ps = {lead_intercept * 1e12:.2f}")
+    print(f"lag_intercept_ps = {lag_intercept * 1e12:.2f}")
+    print(f"intercept_ps = {(lead_intercept + lag_intercept) / 2 * 1e12:.2f}")
+    print(f"cm_charge_fc = {2 * icp * reset * 1e15:.2f}")
     print(f"cm_ripple_mv = {max(commons) * 1e3:.3f}")
-    print(f"cm_current_ua = {max(feedback) * 1e6:.1f}")
+    print(f"cm_drift_mv = {max(drifts) * 1e3:.3f}")
+    print(f"control_pf = {max(capacitance) * 1e12:.3f}")
+    print(f"thin-oxide check over {device_count} devices of pfd and cpump and 18 operating points: worst "
+          f"{oxide_device} (case pre, ctrl_p, ctrl_n, pulse: {oxide_case})", file=sys.stderr)
+    print(f"oxide_v = {oxide:.3f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError) as failure:
+        print(f"pump bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -5,6 +5,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|measure\s+\S+\s+failed|\bfailed!")
+FALLBACK = re.compile(r"(?i)transient op started|transient operation point converge|source stepping failed")
 
 
 class SimulationError(RuntimeError):
@@ -35,9 +36,9 @@ def deck(title, body, includes=()):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
-def run(name, text):
-    """Run one deck in the corner's folder and return its log; any ngspice error raises."""
-    folder = corner()["folder"]
+def run(name, text, folder=None):
+    """Run one deck in the corner's folder (or the one given) and return its log; any ngspice error raises."""
+    folder = Path(folder) if folder is not None else corner()["folder"]
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -46,7 +47,24 @@ def run(name, text):
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(done.returncode)})")
+    fallback = operating_point_fallback(log)
+    if fallback:
+        raise SimulationError(f"{name}: no operating point, ngspice fell back to '{fallback}'")
     return log
+
+
+def operating_point_fallback(log):
+    """The first line of a log that shows ngspice's transient operating-point fallback, or None.
+
+    When gmin and source stepping both fail, ngspice starts a transient from zero with
+    ramped sources and takes its end as the operating point. That state is not the
+    circuit's own, so a run that used it gives no figure. Gmin and source stepping that
+    complete are ordinary ways to the operating point and pass.
+    """
+    for line in log.splitlines():
+        if FALLBACK.search(line):
+            return line.strip()
+    return None
 
 
 def measures(log):
@@ -75,22 +93,28 @@ def table(path, columns):
 COSIM_REVERSAL = re.compile(r"^Error: time reversal \(.*\) in Icarus Shim VPI!$")
 
 
-def run_cosim(name, text):
+def run_cosim(name, text, reversals=0, folder=None):
     """Run a deck with a d_cosim instance; returns its log and the count of time reversals.
 
     When the analog solver rejects a step after Icarus has taken an input edge, the
     shim reports a time reversal and applies the repeated edge at its own later time.
-    Such lines are counted, not failed, and every other error still raises.
+    Such lines are counted up to the bound given, and the caller checks the ratio
+    sequence that the run saw; more of them, and every other error, raise.
     """
-    folder = corner()["folder"]
+    folder = Path(folder) if folder is not None else corner()["folder"]
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     lines = log.splitlines()
-    reversals = sum(1 for line in lines if COSIM_REVERSAL.match(line.strip()))
+    count = sum(1 for line in lines if COSIM_REVERSAL.match(line.strip()))
     bad = [line for line in lines if FAILURE.search(line) and not COSIM_REVERSAL.match(line.strip())]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0].strip() if bad else 'exit ' + str(done.returncode)})")
-    return log, reversals
+    fallback = operating_point_fallback(log)
+    if fallback:
+        raise SimulationError(f"{name}: no operating point, ngspice fell back to '{fallback}'")
+    if count > reversals:
+        raise SimulationError(f"{name}: {count} co-simulation time reversals, more than the {reversals} allowed")
+    return log, count

@@ -89,6 +89,7 @@ def tuning_figures(curves):
     figures["overlap_mhz"] = min(overlaps) / 1e6
     figures["kvco_mhz_per_v"] = float(numpy.mean(means)) / 1e6
     figures["kvco_spread_pct"] = max(spreads)
+    figures["kvco_band_ratio"] = max(means) / min(means)
     return figures
 
 
@@ -102,3 +103,52 @@ def common_mode_gain(pairs):
             raise MeasureError("common-mode point without a positive step and two frequencies")
         gains.append((high - low) / step)
     return max(gains, key=abs) / 1e6
+
+
+def pushing(points):
+    """Frequency change per volt of supply, in MHz/V, between the lowest and highest of [(volts, hertz), ...]."""
+    points = sorted(points)
+    if len(points) < 2 or not all(math.isfinite(volts) and math.isfinite(hertz) and hertz > 0 for volts, hertz in points):
+        raise MeasureError("pushing needs two finite supply points")
+    (low, low_hertz), (high, high_hertz) = points[0], points[-1]
+    if high - low <= 0:
+        raise MeasureError("pushing needs two different supplies")
+    return (high_hertz - low_hertz) / (high - low) / 1e6
+
+
+def amplitude(time, difference, start=0.0):
+    """Peak amplitude a side of a balanced pair, from the peak-to-peak of its difference."""
+    return peak_to_peak(time, difference, start) / 4
+
+
+def window_mean(time, value, first, last):
+    """Time-weighted mean of a sampled value between two times."""
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 20:
+        raise MeasureError(f"fewer than 20 samples between {first:g} and {last:g} s")
+    return float(numpy.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def step_capacitance(time, current, start, at, step):
+    """Capacitance of a port from the charge it takes after a voltage step at a given time.
+
+    The charge is the running integral of the pin current less its mean before the step, averaged over
+    the settled second half of the record after the step and less its average before the step, so that
+    the oscillator's ripple on the pin cancels over whole cycles."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 3:
+        raise MeasureError("current record is empty or its columns differ in length")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(current))):
+        raise MeasureError("current record holds a value that is not a number")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the step must be finite and not zero")
+    if not time[0] <= start < at < time[-1]:
+        raise MeasureError("the step lies outside the record")
+    leakage = window_mean(time, current, start, at)
+    charge = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1] - 2 * leakage) / 2)])
+    before = window_mean(time, charge, start, at)
+    after = window_mean(time, charge, at + (time[-1] - at) / 2, time[-1])
+    return (after - before) / step

@@ -3,17 +3,21 @@
 * bias
 xdiode iref iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
 
-* followers shift the CML input down by one Vbe
-* 0.1 mA each
-xqfp vdda in_p shift_p vssa npn13G2 selft=0
-xqfn vdda in_n shift_n vssa npn13G2 selft=0
-xmfp shift_p iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
-xmfn shift_n iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
+* level shift
+* Each CML input is moved down by 0.6 V (50 uA in 12 kohm) into the NMOS pair. Emitter
+* followers shift by a Vbe, which left the pair's common node at 0.02 V at ss, -40 C and 1.71 V.
+* The 150 fF beside each resistor passes the edge.
+xrshift_p in_p shift_p vssa rppd w=0.5u l=23u
+xrshift_n in_n shift_n vssa rppd w=0.5u l=23u
+xcshift_p in_p shift_p cap_cmim w=10u l=10u
+xcshift_n in_n shift_n cap_cmim w=10u l=10u
+xmfp shift_p iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
+xmfn shift_n iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
 
 * NMOS pair with PMOS mirror from vddl
-* 6 um pair, nearly switched by the 0.3 V input
-xmpair_p mirror shift_p common vssa sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmpair_n swing shift_n common vssa sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* 10 um pair, nearly switched by the 0.3 V input, and 0.25 V of common node at ss and -40 C
+xmpair_p mirror shift_p common vssa sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmpair_n swing shift_n common vssa sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * 0.2 mA tail
 xmtail common iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16
 * 4 um loads, Vsg near 0.75 V at 0.1 mA, which leaves the pair 0.15 V at balance

@@ -4,8 +4,12 @@
 * 16 units of 6.25 uA, 2 um length keeps iref above 0.4 V and matches the legs
 XMref iref iref vssa vssa sg13_lv_nmos w=1u l=2u m=16 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* current scale, 12 units plus icp[2:0], 6.25 % of the centre a step
-XMscale scaled iref vssa vssa sg13_lv_nmos w=1u l=2u m=12 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* current scale, 19 units plus icp[3:0]
+* (19 + code) x 6.25 uA here goes 4:9 into the tail diode and is mirrored 1:4, so Icp steps by
+* 12.5 uA from 237.5 to 425 uA at 100 uA of iref, 4 % of the centre a step. The 4:9 split
+* in place of 1:2 takes out the 11 % that the scale legs and tails gain at tt from their
+* higher drain voltages.
+XMscale scaled iref vssa vssa sg13_lv_nmos w=1u l=2u m=19 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMbit0 bit0 iref vssa vssa sg13_lv_nmos w=1u l=2u m=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMbit1 bit1 iref vssa vssa sg13_lv_nmos w=1u l=2u m=2 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMbit2 bit2 iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -14,26 +18,28 @@ XMswitch0 scaled icp0 bit0 vssa sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2
 XMswitch1 scaled icp1 bit1 vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMswitch2 scaled icp2 bit2 vssa sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMswitch3 scaled icp3 bit3 vssa sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-* 25 uA a finger at about 1 V of gate drive
-XPscale scaled scaled vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* 24 uA a finger at most
+XPscale scaled scaled vdda vdda sg13_hv_pmos w=10u l=1u m=9 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * tail reference, four times while fl is high
+* 13 fingers in place of 12 make up for the tails' lower drain voltage at four times the current
 XPtail tail_gate scaled vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XPfast fast scaled vdda vdda sg13_hv_pmos w=10u l=1u m=12 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPfast fast scaled vdda vdda sg13_hv_pmos w=10u l=1u m=13 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 XPfast_switch tail_gate fl_low fast vdda sg13_hv_pmos w=20u l=0.45u ad=5.8p as=5.8p pd=40.58u ps=40.58u
-* wide diode, 0.1 V of saturation voltage at 400 uA in the tails
-XMtail_diode tail_gate tail_gate vssa vssa sg13_lv_nmos w=10u l=0.5u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* 2 um length because the mirror's diode and tails sit at Vds 0.3 and 0.45 V at tt,
+* which a short device turns into 15 % of extra current
+XMtail_diode tail_gate tail_gate vssa vssa sg13_lv_nmos w=10u l=2u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 XMpreset_off tail_gate pre vssa vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * input level shift
-* Each CML input is moved down by 0.65 V (19 uA in 35 kohm) so that the switch
-* emitters sit near 0.25 V and the collectors stay out of saturation down to 0.5 V.
+* Each CML input is moved down by 0.56 V (19 uA in 30 kohm), which leaves the tails 0.3 V at
+* 1.71 V and -40 C and keeps the collectors out of hard saturation down to 0.5 V at 125 C.
 * Emitter followers would track vdda - 2 Vbe, which leaves no tail at ff_cold.
 * The 0.22 pF beside each resistor passes the edge.
-XRshift_up_p up_p base_up_p vssa rppd w=0.5u l=68u
-XRshift_up_n up_n base_up_n vssa rppd w=0.5u l=68u
-XRshift_dn_p dn_p base_dn_p vssa rppd w=0.5u l=68u
-XRshift_dn_n dn_n base_dn_n vssa rppd w=0.5u l=68u
+XRshift_up_p up_p base_up_p vssa rppd w=0.5u l=51u
+XRshift_up_n up_n base_up_n vssa rppd w=0.5u l=51u
+XRshift_dn_p dn_p base_dn_p vssa rppd w=0.5u l=51u
+XRshift_dn_n dn_n base_dn_n vssa rppd w=0.5u l=51u
 XCshift_up_p up_p base_up_p cap_cmim w=12u l=12u
 XCshift_up_n up_n base_up_n cap_cmim w=12u l=12u
 XCshift_dn_p dn_p base_dn_p cap_cmim w=12u l=12u
@@ -50,8 +56,8 @@ XQup_off vdda base_up_n tail_up vssa npn13G2 Nx=4
 XQdn_on ctrl_p base_dn_p tail_dn vssa npn13G2 Nx=4
 XQdn_off vdda base_dn_n tail_dn vssa npn13G2 Nx=4
 * 1:4 with the diode, 160 um for matching of up against dn
-XMtail_up tail_up tail_gate vssa vssa sg13_lv_nmos w=10u l=0.5u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XMtail_dn tail_dn tail_gate vssa vssa sg13_lv_nmos w=10u l=0.5u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMtail_up tail_up tail_gate vssa vssa sg13_lv_nmos w=10u l=2u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMtail_dn tail_dn tail_gate vssa vssa sg13_lv_nmos w=10u l=2u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * fixed currents
 XMfixed fixed iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -77,12 +83,12 @@ XPamp_sense amp_sense amp_sense vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9
 XPamp_ref source_gate source_gate vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * common-mode sources
-* 10 uA a line at balance against 9 uA of pump charge, and four times that in fast-lock,
-* so that the amplifier stays near balance in both modes
-XPsource_p ctrl_p source_gate vdda vdda sg13_hv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-XPsource_n ctrl_n source_gate vdda vdda sg13_hv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-XPsource_fast_p source_fast_p source_gate vdda vdda sg13_hv_pmos w=8u l=1u m=3 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-XPsource_fast_n source_fast_n source_gate vdda vdda sg13_hv_pmos w=8u l=1u m=3 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+* 7.5 uA a line at balance against Icp t_rst / T of pump charge (7 uA at 331 uA and 170 ps),
+* and four times that in fast-lock, so that the amplifier stays near balance in both modes
+XPsource_p ctrl_p source_gate vdda vdda sg13_hv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XPsource_n ctrl_n source_gate vdda vdda sg13_hv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XPsource_fast_p source_fast_p source_gate vdda vdda sg13_hv_pmos w=6u l=1u m=3 ad=1.74p as=1.74p pd=12.58u ps=12.58u
+XPsource_fast_n source_fast_n source_gate vdda vdda sg13_hv_pmos w=6u l=1u m=3 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 XPsource_switch_p ctrl_p fl_low source_fast_p vdda sg13_hv_pmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XPsource_switch_n ctrl_n fl_low source_fast_n vdda sg13_hv_pmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
@@ -90,18 +96,22 @@ XPsource_switch_n ctrl_n fl_low source_fast_n vdda sg13_hv_pmos w=4u l=0.45u ad=
 * The 25 uA bleed stands in for the pump's common-mode charge while the tails are off.
 XMbleed_switch ctrl_p pre bleed vssa sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMbleed bleed iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* The short is a thin-oxide gate because thick-oxide devices do not conduct at 0.9 V
-* from a 1.71 V drive. Gate to channel stays within vdda - 0.5 V.
-XMshort_n ctrl_p pre_high ctrl_n vssa sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XPshort_p ctrl_p pre_low ctrl_n vdda sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+* The short is a thin-oxide gate because thick-oxide devices do not conduct at 0.9 V from a
+* 1.71 V drive. Its gates swing between ground and a 1.2 V level, never vdda, so that gate to
+* channel stays within 1.3 V over the 0.5 to 1.3 V line range at every corner.
+XMshort_n ctrl_p pre ctrl_n vssa sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XPshort_p ctrl_p short_gate ctrl_n vdda sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+
+* 1.2 V level, 25 uA of vbg/R in four times the bias block's resistor
+XPlevel level fixed vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XRlevel level vssa vssa rppd w=1u l=184u
+XClevel level vssa cap_cmim w=20u l=20u
+XPshort_inv short_gate pre level level sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMshort_inv short_gate pre vssa vssa sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=2.08u ps=2.08u
 
 * logic level shift to vdda
 XMfl_in fl_low fl vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XPfl_load fl_low fixed vdda vdda sg13_hv_pmos w=2.5u l=1u ad=0.73p as=0.73p pd=5.58u ps=5.58u
-XMpre_in pre_low pre vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XPpre_load pre_low fixed vdda vdda sg13_hv_pmos w=2.5u l=1u ad=0.73p as=0.73p pd=5.58u ps=5.58u
-XPpre_inv pre_high pre_low vdda vdda sg13_hv_pmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMpre_inv pre_high pre_low vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * wire loads
 XCwire_ctrl_p ctrl_p vssa cparasitic c=60f

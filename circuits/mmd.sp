@@ -1,8 +1,10 @@
 .subckt mmd vdda vssa in_p in_n p0 p1 p2 p3 iref out_p out_n
 
 * The oscillator drives the clock gates of the first cell through its own coupling capacitors,
-* so the input is rebiased to vdda - 0.15 V - Vbe (near 0.9 V) by a replica follower. Later
-* cells are clocked through emitter followers that make the same shift.
+* so the input is rebiased to vdda - 0.7 V. Later cells are clocked through resistive level
+* shifts of 0.55 V from the CML outputs of the cell before, which put their clock gates at the
+* same level. A follower's Vbe left the clock gates near 0.66 V at ss, -40 C and 1.71 V, where
+* the clock pairs need 0.79 V.
 
 * cells, first cell at full current
 xcell0 vdda vssa in_p in_n modout1_p modout1_n p0 iref out0_p out0_n modout0_p modout0_n mmd_cell scale=1
@@ -25,28 +27,33 @@ xrmid vdda mid vssa rppd w=2u l=23u
 xrlow mid low vssa rppd w=2u l=23u
 xmmid low iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
 
-* input rebias from a replica follower
-* 0.075 mA, the density of the clock followers
-xqreplica vdda mid bias vssa npn13G2 selft=0
-xmreplica bias iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=6
+* input rebias, 50 uA in 14 kohm below vdda, 3 ns to settle from power-up
+xrbias vdda bias vssa rppd w=0.5u l=27u
+xmbias bias iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
+xcbias bias vssa cap_cmim w=12u l=12u
 * 5 kohm against the oscillator's coupling capacitor, corner far below 3 GHz
 xrin_p bias in_p vssa rppd w=0.5u l=9.5u
 xrin_n bias in_n vssa rppd w=0.5u l=9.5u
 
-* clock followers
-* 0.15 mA for the 1.65 GHz clock of cell 1, 0.075 mA after
-xqf1p vdda out0_p clock1_p vssa npn13G2 selft=0
-xqf1n vdda out0_n clock1_n vssa npn13G2 selft=0
-xmf1p clock1_p iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=12
-xmf1n clock1_n iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=12
-xqf2p vdda out1_p clock2_p vssa npn13G2 selft=0
-xqf2n vdda out1_n clock2_n vssa npn13G2 selft=0
-xmf2p clock2_p iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=6
-xmf2n clock2_n iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=6
-xqf3p vdda out2_p clock3_p vssa npn13G2 selft=0
-xqf3n vdda out2_n clock3_n vssa npn13G2 selft=0
-xmf3p clock3_p iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=6
-xmf3n clock3_n iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=6
+* clock level shifts, 50 uA in 11 kohm, with 150 fF beside each resistor to pass the edge
+xrs1p out0_p clock1_p vssa rppd w=0.5u l=21u
+xrs1n out0_n clock1_n vssa rppd w=0.5u l=21u
+xcs1p out0_p clock1_p cap_cmim w=10u l=10u
+xcs1n out0_n clock1_n cap_cmim w=10u l=10u
+xms1p clock1_p iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
+xms1n clock1_n iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
+xrs2p out1_p clock2_p vssa rppd w=0.5u l=21u
+xrs2n out1_n clock2_n vssa rppd w=0.5u l=21u
+xcs2p out1_p clock2_p cap_cmim w=10u l=10u
+xcs2n out1_n clock2_n cap_cmim w=10u l=10u
+xms2p clock2_p iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
+xms2n clock2_n iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
+xrs3p out2_p clock3_p vssa rppd w=0.5u l=21u
+xrs3n out2_n clock3_n vssa rppd w=0.5u l=21u
+xcs3p out2_p clock3_p cap_cmim w=10u l=10u
+xcs3n out2_n clock3_n cap_cmim w=10u l=10u
+xms3p clock3_p iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
+xms3n clock3_n iref vssa vssa sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
 
 * output gate, out = no modout of cells 0 to 2 high
 * out_p rises when modout of cell 0 falls, which the input edge clocks directly. The three

@@ -1,16 +1,18 @@
 .subckt refrx vdda vssa refclk iref out_p out_n
 
 * bias diode and tail, 100 uA in and 500 uA out
-XMbias iref iref vssa vssa sg13_lv_nmos w=2u l=1u m=4 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMtail tail iref vssa vssa sg13_lv_nmos w=2u l=1u m=20 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* short and wide so that the tail stays saturated at 0.2 V at ss and -40 C
+XMbias iref iref vssa vssa sg13_lv_nmos w=4u l=0.5u m=4 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMtail tail iref vssa vssa sg13_lv_nmos w=4u l=0.5u m=20 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
-* threshold, 0.8 V so that the tail keeps 0.25 V while refclk is low
-XRthreshold_top vdda threshold vssa rppd w=0.5u l=96u
-XRthreshold_bottom threshold vssa vssa rppd w=0.5u l=77u
+* threshold at half of vdda, 0.86 V at 1.71 V, so that the tail keeps 0.2 V at ss and -40 C
+* while refclk is low, and a 1.14 V refclk still steers the whole tail
+XRthreshold_top vdda threshold vssa rppd w=0.5u l=86.5u
+XRthreshold_bottom threshold vssa vssa rppd w=0.5u l=86.5u
 XCthreshold threshold vssa cap_cmim w=20u l=20u
 
 * input pair, thin oxide for gain at 1.2 V levels
-* 20 um steers all of 500 uA with 0.4 V between refclk and the threshold
+* 20 um steers all of 500 uA with 0.25 V between refclk and the threshold
 XMinput drain_n refclk tail vssa sg13_lv_nmos w=20u l=0.13u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 XMthreshold drain_p threshold tail vssa sg13_lv_nmos w=20u l=0.13u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 

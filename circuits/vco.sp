@@ -9,25 +9,62 @@ xrfilt iref tailbase vssa rppd w=0.5u l=3.7u
 xcfilt tailbase vssa cap_cmim w=51u l=51u
 
 * core pair
-* 2 mA each on Nx=4 is about 4 mA/um2, below the fT peak with a small Cbc on the tank
+* up to 4.5 mA each on Nx=4 before the amplitude control trims the tail, below the fT peak with a small Cbc on the tank
 xq1 tank_p base_p emitter vssa npn13G2 Nx=4
 xq2 tank_n base_n emitter vssa npn13G2 Nx=4
-* 150 fF passes about 80 % of the opposite swing to each base, which keeps the DC of vreg
-xcc1 tank_n base_p cap_cmim w=10.0u l=10.0u
-xcc2 tank_p base_n cap_cmim w=10.0u l=10.0u
+* 110 fF passes about 75 % of the opposite swing to each base, which keeps the DC of vreg and limits
+* the forward bias of each base-collector junction at the peak
+xcc1 tank_n base_p cap_cmim w=8.5u l=8.5u
+xcc2 tank_p base_n cap_cmim w=8.5u l=8.5u
 * 3 kohm feeds drop 12 mV of base current, so the emitters sit at vreg - Vbe and the tail keeps 0.45 V at -40 C
 xrb1 vreg base_p vssa rppd w=0.5u l=5.5u
 xrb2 vreg base_n vssa rppd w=0.5u l=5.5u
 
 * tail
-* 45 unit emitters give 4 mA at the low Early voltage of the tail; 11 ohm matches the 50 mV of the reference
-xqtail emitter tailbase tdeg vssa npn13G2 Nx=9 m=5
-xrtail tdeg vssa vssa rppd w=20u l=0.6u
+* 100 unit emitters give the swing that the divider needs at ss_hot; 5 ohm matches the 50 mV of the reference
+* The tail alone takes its base through 300 ohm, so that the amplitude control leaves the followers
+* and the control's own references at their currents.
+xrcore tailbase tailcore vssa rppd w=2u l=2.3u
+xccore tailcore vssa cap_cmim w=36.5u l=36.5u
+xqtail emitter tailcore tdeg vssa npn13G2 Nx=10 m=10
+xrtail tdeg vssa vssa rppd w=44u l=0.6u
 xwemitter emitter vssa cparasitic c=15f
 
+* amplitude control
+* One tail current swings the tank three times as far at ff_cold as at ss_hot, which overstresses the
+* varactor gates at ff_cold, so a peak detector pulls the tail's base down through 300 ohm once the
+* swing passes its threshold. The control settles in about 25 ns after start-up.
+xqpeakp vdda tank_p peak vssa npn13G2 Nx=1
+xqpeakn vdda tank_n peak vssa npn13G2 Nx=1
+xqpeaksink peak tailbase peakdeg vssa npn13G2 Nx=1
+xrpeakdeg peakdeg vssa vssa rppd w=2u l=3.6u
+xcpeak peak vssa cap_cmim w=26u l=26u
+* the detector output moves down by 0.45 V (100 uA of the iref copy in 4.5 kohm) to meet the replica,
+* whose base sits at vreg, so that vreg, Vbe and the resistor spread cancel
+xrshift peak shifted vssa rppd w=1u l=17.3u
+xqshiftsink shifted tailbase shiftdeg vssa npn13G2 Nx=1
+xrshiftdeg shiftdeg vssa vssa rppd w=2u l=3.6u
+xqreplica vdda vreg replica vssa npn13G2 Nx=1
+xqreplicasink replica tailbase replicadeg vssa npn13G2 Nx=2
+xrreplicadeg replicadeg vssa vssa rppd w=4u l=3.6u
+* thin-oxide PMOS pair with its sources near 1.2 V; the replica side's current is mirrored into the tail's base
+xqaacsink aacsink tailbase aacdeg vssa npn13G2 Nx=1
+xraacdeg aacdeg vssa vssa rppd w=2u l=3.6u
+xmaacmirror aacsink aacsink vdda vdda sg13_hv_pmos w=2u l=2u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaactail aacsource aacsink vdda vdda sg13_hv_pmos w=2u l=2u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpeakside vssa shifted aacsource aacsource sg13_lv_pmos w=40u l=0.5u ad=13.6p as=13.6p pd=80.68u ps=80.68u
+xmreplicaside aacdiode replica aacsource aacsource sg13_lv_pmos w=40u l=0.5u ad=13.6p as=13.6p pd=80.68u ps=80.68u
+xmaacdiode aacdiode aacdiode vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 20 uA bled from the diode leaves a dead zone, because the pair's leakage at ss_hot would otherwise
+* trim the tail by several percent where the swing is already smallest
+xmbleedcopy bleeddiode aacsink vdda vdda sg13_hv_pmos w=2u l=2u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmbleeddiode bleeddiode bleeddiode vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmbleed aacdiode bleeddiode vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsteal tailcore aacdiode vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
 * varactor bias ladder
-* The taps hang from vreg, because taps that follow vdda or a mirrored current move the two
-* varactor sets apart at the corners and raise the common-mode gain to 130 MHz/V at ss_hot.
+* The taps hang from vreg alone, because taps that follow vdda push the frequency with the supply, and
+* taps from a mirrored current move the two varactor sets apart at the corners.
 * each ctrl_n tap mirrors a ctrl_p tap about 0.9 V so that common-mode control cancels, moved
 * by the body effect that ctrl_p puts on its own varactors; four pairs spread Kvco over the band
 xl1 vreg vbp3 vssa rppd w=1u l=6.67u
@@ -37,9 +74,10 @@ xl4 vbp2 vbn2 vssa rppd w=1u l=17.67u
 xl5 vbn2 vbp1 vssa rppd w=1u l=2.59u
 xl6 vbp1 vbn3 vssa rppd w=1u l=16.67u
 xl7 vbn3 vbn4 vssa rppd w=1u l=13.59u
-xl8 vbn4 vssa vssa rppd w=1u l=26.67u
-* the top tap sits above vreg, so it divides vdda - vreg at 10 uA and moves 0.45 V a volt of vdda
-xltop vdda vbp4 vssa rppd w=0.5u l=45.9u
+* The bottom tap sits at 0.28 V, so that the largest ctrl_n pair still tunes at the top of the
+* control range while its gate stays within 1.27 V of its channel at ctrl_n = 1.3 V.
+xl8 vbn4 vssa vssa rppd w=1u l=19.75u
+* the top tap is vreg itself, filtered by 16 kohm and its 2 pF
 xlbottom vbp4 vreg vssa rppd w=0.5u l=30.51u
 * 2 pF on every tap holds it against the swing coupled back from the tank
 xd1 vbp4 vssa cap_cmim w=36.5u l=36.5u
@@ -60,58 +98,59 @@ xdcn ctrl_n vssa cap_cmim w=36.5u l=36.5u
 * ctrl_p varactors
 * gate on the tank side, so capacitance falls as ctrl_p rises
 * 8 um2 units weighted by tap, l = 0.5 um for channel Q; 600 fF coupling passes 80 % of the swing
-* the 19 kohm feeds cost about 4 % of the tank Q; the top pair couples through 380 fF, which holds
-* its gate within 1.29 V at ff_cold with ctrl_p at 0.5 V
+* Each varactor is two devices of four fingers, because the kit's rf model puts a fixed gate
+* resistance on every device, and eight fingers on one device halve its Q at 3 GHz.
+* the 19 kohm feeds cost about 4 % of the tank Q; the top pair couples through 380 fF
 xcvp1p tank_p gp1p cap_cmim w=20.0u l=20.0u
-xvp1p ctrl_p gp1p ctrl_p vssa sg13_lv_nmos w=22.0u l=0.5u ng=8 rfmode=1 as=5.01p ad=4.18p ps=31.1u pd=25u
+xvp1p ctrl_p gp1p ctrl_p vssa sg13_lv_nmos w=11u l=0.5u ng=4 m=2 rfmode=1 as=2.5p ad=2.09p ps=15.6u pd=12.5u
 xrvp1p gp1p vbp1 vssa rppd w=0.5u l=38u
 xcvp1n tank_n gp1n cap_cmim w=20.0u l=20.0u
-xvp1n ctrl_p gp1n ctrl_p vssa sg13_lv_nmos w=22.0u l=0.5u ng=8 rfmode=1 as=5.01p ad=4.18p ps=31.1u pd=25u
+xvp1n ctrl_p gp1n ctrl_p vssa sg13_lv_nmos w=11u l=0.5u ng=4 m=2 rfmode=1 as=2.5p ad=2.09p ps=15.6u pd=12.5u
 xrvp1n gp1n vbp1 vssa rppd w=0.5u l=38u
 xcvp2p tank_p gp2p cap_cmim w=20.0u l=20.0u
-xvp2p ctrl_p gp2p ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvp2p ctrl_p gp2p ctrl_p vssa sg13_lv_nmos w=8u l=0.5u ng=4 m=2 rfmode=1 as=1.82p ad=1.52p ps=11.8u pd=9.5u
 xrvp2p gp2p vbp2 vssa rppd w=0.5u l=38u
 xcvp2n tank_n gp2n cap_cmim w=20.0u l=20.0u
-xvp2n ctrl_p gp2n ctrl_p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvp2n ctrl_p gp2n ctrl_p vssa sg13_lv_nmos w=8u l=0.5u ng=4 m=2 rfmode=1 as=1.82p ad=1.52p ps=11.8u pd=9.5u
 xrvp2n gp2n vbp2 vssa rppd w=0.5u l=38u
 xcvp3p tank_p gp3p cap_cmim w=20.0u l=20.0u
-xvp3p ctrl_p gp3p ctrl_p vssa sg13_lv_nmos w=14.0u l=0.5u ng=8 rfmode=1 as=3.19p ad=2.66p ps=21.1u pd=17u
+xvp3p ctrl_p gp3p ctrl_p vssa sg13_lv_nmos w=7u l=0.5u ng=4 m=2 rfmode=1 as=1.59p ad=1.33p ps=10.6u pd=8.5u
 xrvp3p gp3p vbp3 vssa rppd w=0.5u l=38u
 xcvp3n tank_n gp3n cap_cmim w=20.0u l=20.0u
-xvp3n ctrl_p gp3n ctrl_p vssa sg13_lv_nmos w=14.0u l=0.5u ng=8 rfmode=1 as=3.19p ad=2.66p ps=21.1u pd=17u
+xvp3n ctrl_p gp3n ctrl_p vssa sg13_lv_nmos w=7u l=0.5u ng=4 m=2 rfmode=1 as=1.59p ad=1.33p ps=10.6u pd=8.5u
 xrvp3n gp3n vbp3 vssa rppd w=0.5u l=38u
 xcvp4p tank_p gp4p cap_cmim w=16u l=16u
-xvp4p ctrl_p gp4p ctrl_p vssa sg13_lv_nmos w=36.0u l=0.5u ng=8 rfmode=1 as=8.19p ad=6.84p ps=48.6u pd=39u
+xvp4p ctrl_p gp4p ctrl_p vssa sg13_lv_nmos w=18u l=0.5u ng=4 m=2 rfmode=1 as=4.09p ad=3.42p ps=24.3u pd=19.5u
 xrvp4p gp4p vbp4 vssa rppd w=0.5u l=38u
 xcvp4n tank_n gp4n cap_cmim w=16u l=16u
-xvp4n ctrl_p gp4n ctrl_p vssa sg13_lv_nmos w=36.0u l=0.5u ng=8 rfmode=1 as=8.19p ad=6.84p ps=48.6u pd=39u
+xvp4n ctrl_p gp4n ctrl_p vssa sg13_lv_nmos w=18u l=0.5u ng=4 m=2 rfmode=1 as=4.09p ad=3.42p ps=24.3u pd=19.5u
 xrvp4n gp4n vbp4 vssa rppd w=0.5u l=38u
 
 * ctrl_n varactors
 * channel on the tank side, so capacitance rises as ctrl_n rises
 xcvn1p tank_p sn1p cap_cmim w=20.0u l=20.0u
-xvn1p sn1p ctrl_n sn1p vssa sg13_lv_nmos w=22.0u l=0.5u ng=8 rfmode=1 as=5.01p ad=4.18p ps=31.1u pd=25u
+xvn1p sn1p ctrl_n sn1p vssa sg13_lv_nmos w=11u l=0.5u ng=4 m=2 rfmode=1 as=2.5p ad=2.09p ps=15.6u pd=12.5u
 xrvn1p sn1p vbn1 vssa rppd w=0.5u l=38u
 xcvn1n tank_n sn1n cap_cmim w=20.0u l=20.0u
-xvn1n sn1n ctrl_n sn1n vssa sg13_lv_nmos w=22.0u l=0.5u ng=8 rfmode=1 as=5.01p ad=4.18p ps=31.1u pd=25u
+xvn1n sn1n ctrl_n sn1n vssa sg13_lv_nmos w=11u l=0.5u ng=4 m=2 rfmode=1 as=2.5p ad=2.09p ps=15.6u pd=12.5u
 xrvn1n sn1n vbn1 vssa rppd w=0.5u l=38u
 xcvn2p tank_p sn2p cap_cmim w=20.0u l=20.0u
-xvn2p sn2p ctrl_n sn2p vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvn2p sn2p ctrl_n sn2p vssa sg13_lv_nmos w=8u l=0.5u ng=4 m=2 rfmode=1 as=1.82p ad=1.52p ps=11.8u pd=9.5u
 xrvn2p sn2p vbn2 vssa rppd w=0.5u l=38u
 xcvn2n tank_n sn2n cap_cmim w=20.0u l=20.0u
-xvn2n sn2n ctrl_n sn2n vssa sg13_lv_nmos w=16.0u l=0.5u ng=8 rfmode=1 as=3.64p ad=3.04p ps=23.6u pd=19u
+xvn2n sn2n ctrl_n sn2n vssa sg13_lv_nmos w=8u l=0.5u ng=4 m=2 rfmode=1 as=1.82p ad=1.52p ps=11.8u pd=9.5u
 xrvn2n sn2n vbn2 vssa rppd w=0.5u l=38u
 xcvn3p tank_p sn3p cap_cmim w=20.0u l=20.0u
-xvn3p sn3p ctrl_n sn3p vssa sg13_lv_nmos w=14.0u l=0.5u ng=8 rfmode=1 as=3.19p ad=2.66p ps=21.1u pd=17u
+xvn3p sn3p ctrl_n sn3p vssa sg13_lv_nmos w=7u l=0.5u ng=4 m=2 rfmode=1 as=1.59p ad=1.33p ps=10.6u pd=8.5u
 xrvn3p sn3p vbn3 vssa rppd w=0.5u l=38u
 xcvn3n tank_n sn3n cap_cmim w=20.0u l=20.0u
-xvn3n sn3n ctrl_n sn3n vssa sg13_lv_nmos w=14.0u l=0.5u ng=8 rfmode=1 as=3.19p ad=2.66p ps=21.1u pd=17u
+xvn3n sn3n ctrl_n sn3n vssa sg13_lv_nmos w=7u l=0.5u ng=4 m=2 rfmode=1 as=1.59p ad=1.33p ps=10.6u pd=8.5u
 xrvn3n sn3n vbn3 vssa rppd w=0.5u l=38u
 xcvn4p tank_p sn4p cap_cmim w=16u l=16u
-xvn4p sn4p ctrl_n sn4p vssa sg13_lv_nmos w=36.0u l=0.5u ng=8 rfmode=1 as=8.19p ad=6.84p ps=48.6u pd=39u
+xvn4p sn4p ctrl_n sn4p vssa sg13_lv_nmos w=18u l=0.5u ng=4 m=2 rfmode=1 as=4.09p ad=3.42p ps=24.3u pd=19.5u
 xrvn4p sn4p vbn4 vssa rppd w=0.5u l=38u
 xcvn4n tank_n sn4n cap_cmim w=16u l=16u
-xvn4n sn4n ctrl_n sn4n vssa sg13_lv_nmos w=36.0u l=0.5u ng=8 rfmode=1 as=8.19p ad=6.84p ps=48.6u pd=39u
+xvn4n sn4n ctrl_n sn4n vssa sg13_lv_nmos w=18u l=0.5u ng=4 m=2 rfmode=1 as=4.09p ad=3.42p ps=24.3u pd=19.5u
 xrvn4n sn4n vbn4 vssa rppd w=0.5u l=38u
 
 * band inverters
@@ -144,22 +183,22 @@ xrb1n bank1n vssa vssa rppd w=0.5u l=38u
 xcfix tank_p tank_n cap_cmim w=28.8u l=28.8u
 
 * followers
-* 0.5 mA each; one pair for the divider and one for the buffer keeps their kickback apart
-xfdp vdda tank_p fdivp vssa npn13G2 Nx=2
-xfdn vdda tank_n fdivn vssa npn13G2 Nx=2
+* 1 mA each into the divider and 0.5 mA into the buffer; separate pairs keep their kickback apart
+xfdp vdda tank_p fdivp vssa npn13G2 Nx=3
+xfdn vdda tank_n fdivn vssa npn13G2 Nx=3
 xfbp vdda tank_p fbufp vssa npn13G2 Nx=2
 xfbn vdda tank_n fbufn vssa npn13G2 Nx=2
-xsdp fdivp tailbase sdeg1 vssa npn13G2 Nx=6
-xsdn fdivn tailbase sdeg2 vssa npn13G2 Nx=6
+xsdp fdivp tailbase sdeg1 vssa npn13G2 Nx=10
+xsdn fdivn tailbase sdeg2 vssa npn13G2 Nx=10
 xsbp fbufp tailbase sdeg3 vssa npn13G2 Nx=6
 xsbn fbufn tailbase sdeg4 vssa npn13G2 Nx=6
-xrs1 sdeg1 vssa vssa rppd w=2u l=0.38u
-xrs2 sdeg2 vssa vssa rppd w=2u l=0.38u
+xrs1 sdeg1 vssa vssa rppd w=3.3u l=0.38u
+xrs2 sdeg2 vssa vssa rppd w=3.3u l=0.38u
 xrs3 sdeg3 vssa vssa rppd w=2u l=0.38u
 xrs4 sdeg4 vssa vssa rppd w=2u l=0.38u
-* 250 fF against about 50 fF of load input passes 80 % of the swing
-xodp fdivp odiv_p cap_cmim w=13u l=13u
-xodn fdivn odiv_n cap_cmim w=13u l=13u
+* 490 fF against about 50 fF of divider input passes 90 % of the swing, 250 fF to the buffer 80 %
+xodp fdivp odiv_p cap_cmim w=18u l=18u
+xodn fdivn odiv_n cap_cmim w=18u l=18u
 xobp fbufp obuf_p cap_cmim w=13u l=13u
 xobn fbufn obuf_n cap_cmim w=13u l=13u
 

@@ -12,7 +12,8 @@ class Filter:
     directly. A capacitor floating across the pair appears here at twice its drawn value
     and a floating resistor at half, while R3 (one in each line) and the capacitance
     from each line to ground appear as drawn. The oscillator's control-input capacitance
-    belongs in c3.
+    belongs in c3. sense is the conductance from the pump node to the half circuit's
+    ground, twice that of a resistor drawn across the pair.
     """
 
     c1: float
@@ -21,19 +22,20 @@ class Filter:
     r3: float
     c3: float
     line: float = 0.0
+    sense: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"filter {field.name} = {value!r} is not a number")
-            if value < 0 or (value == 0 and field.name != "line"):
+            if value < 0 or (value == 0 and field.name not in ("line", "sense")):
                 raise ValueError(f"filter {field.name} = {value!r} must be positive")
 
     @classmethod
     def from_mapping(cls, values):
         names = {field.name for field in fields(cls)}
-        required = names - {"line"}
+        required = names - {"line", "sense"}
         missing = required - set(values)
         unknown = set(values) - names
         if missing or unknown:
@@ -41,29 +43,40 @@ class Filter:
         return cls(**values)
 
     @classmethod
-    def from_drawn(cls, c1, r1, c2, r3, c3, line=0.0):
-        """The half circuit of floating C1, R1, C2 and C3 across the pair and R3 in each line."""
-        return cls(c1=2 * c1, r1=r1 / 2, c2=2 * c2, r3=r3, c3=2 * c3, line=line)
+    def from_drawn(cls, c1, r1, c2, r3, c3, line=0.0, sense=math.inf):
+        """The half circuit of C1 and R1 floating across the pair, C2, R3 and C3 in each line,
+        and a sense resistance across the pair (infinite for none)."""
+        if not isinstance(sense, (int, float)) or math.isnan(sense) or sense <= 0:
+            raise ValueError(f"sense resistance {sense!r} must be positive")
+        return cls(c1=2 * c1, r1=r1 / 2, c2=c2, r3=r3, c3=c3, line=line, sense=2 / sense)
 
     def drawn(self):
-        return {"c1": self.c1 / 2, "r1": 2 * self.r1, "c2": self.c2 / 2, "r3": self.r3, "c3": self.c3 / 2, "line": self.line}
+        sense = math.inf if self.sense == 0 else 2 / self.sense
+        return {"c1": self.c1 / 2, "r1": 2 * self.r1, "c2": self.c2, "r3": self.r3, "c3": self.c3, "line": self.line,
+                "sense": sense}
+
+    def scaled(self, resistance=1.0, capacitance=1.0):
+        """The network at a process corner: every resistor and drawn capacitor scaled, with c3
+        (the oscillator's port) and the sense load left as they are."""
+        return type(self)(c1=self.c1 * capacitance, r1=self.r1 * resistance, c2=self.c2 * capacitance,
+                          r3=self.r3 * resistance, c3=self.c3, line=self.line, sense=self.sense)
 
     def capacitances(self):
         """Node capacitances of the zero node (C1), the pump node and the oscillator node."""
         return numpy.array([self.c1, self.c2 + self.line, self.c3])
 
     def conductances(self):
-        """Nodal conductance matrix; the network has no DC path to ground in the differential mode."""
+        """Nodal conductance matrix; without a sense load the network has no DC path to ground."""
         g1 = 1 / self.r1
         g3 = 1 / self.r3
-        return numpy.array([[g1, -g1, 0.0], [-g1, g1 + g3, -g3], [0.0, -g3, g3]])
+        return numpy.array([[g1, -g1, 0.0], [-g1, g1 + g3 + self.sense, -g3], [0.0, -g3, g3]])
 
     def transimpedance(self, s):
         """Oscillator-node voltage per ampere into the pump node."""
         s = numpy.asarray(s, dtype=complex)
         zero_branch = 1 / (self.r1 + 1 / (s * self.c1))
         pole_branch = 1 / (self.r3 + 1 / (s * self.c3))
-        pump_node = 1 / (s * (self.c2 + self.line) + zero_branch + pole_branch)
+        pump_node = 1 / (s * (self.c2 + self.line) + self.sense + zero_branch + pole_branch)
         return pump_node / (1 + s * self.r3 * self.c3)
 
 

@@ -9,6 +9,9 @@ from model.filter import Filter
 
 LINE_RANGE = (0.5, 1.3)
 EVENTS_PER_CYCLE = 64
+PUMP, OSCILLATOR = 1, 2
+ZERO_ALLOWED = {"delay", "common_charge"}
+OPTIONAL = {"center", "common_feedback", "common_charge"}
 
 
 def default_filter():
@@ -22,7 +25,14 @@ class Loop:
     center is the oscillator frequency with ctrl_p = ctrl_n (None puts it at ratio times
     reference). charge maps PFD timing error to net differential charge a cycle and is
     not scaled by pump_current (None is an ideal pump). limits bound each control line at
-    the pump node, or None for an unbounded pump.
+    the pump node, or None for an unbounded pump. delay is the loop's own delay beyond the
+    sampling (divider and detector).
+
+    common_feedback, the common-mode feedback's transconductance a line, gives the model
+    a common-mode state (None leaves it out): the pump sinks its current from the lines
+    during each pulse, common_charge a cycle in lock (None for twice the pump current over
+    the reset time), the feedback returns it, and the oscillator moves by common_gain
+    hertz per volt of the lines' common mode at its port.
     """
 
     reference: float = 125e6
@@ -35,6 +45,10 @@ class Loop:
     charge: Optional[Callable[[float], float]] = None
     limits: Optional[tuple] = LINE_RANGE
     common_mode: float = 0.9
+    delay: float = 0.0
+    common_feedback: Optional[float] = None
+    common_gain: float = 0.0
+    common_charge: Optional[float] = None
 
     def __post_init__(self):
         if not isinstance(self.filter, Filter):
@@ -42,11 +56,13 @@ class Loop:
         if self.charge is not None and not callable(self.charge):
             raise ValueError("loop charge must be a function of timing error")
         for item in fields(self):
-            if item.name in ("filter", "charge", "limits") or (item.name == "center" and self.center is None):
+            if item.name in ("filter", "charge", "limits") or (item.name in OPTIONAL and getattr(self, item.name) is None):
                 continue
             value = getattr(self, item.name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                raise ValueError(f"loop {item.name} = {value!r} must be a positive number")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"loop {item.name} = {value!r} is not a number")
+            if item.name != "common_gain" and (value < 0 or (value == 0 and item.name not in ZERO_ALLOWED)):
+                raise ValueError(f"loop {item.name} = {value!r} must be positive")
         if self.limits is not None:
             low, high = self.limits
             if not low < self.common_mode < high:
@@ -72,15 +88,72 @@ class Loop:
         return (self.charge or pump.ideal(self.pump_current))(error)
 
 
-def open_loop(loop, frequency):
+def continuous_open_loop(loop, frequency):
     """Open-loop gain from PFD timing error back to divider timing, continuous-time."""
     s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
-    return loop.pump_current * loop.filter.transimpedance(s) * loop.vco_gain / (loop.ratio * s)
+    return loop.pump_current * loop.filter.transimpedance(s) * loop.vco_gain * numpy.exp(-s * loop.delay) / (loop.ratio * s)
 
 
-def jitter_transfer(loop, frequency):
-    gain = open_loop(loop, frequency)
-    return gain / (1 + gain)
+def _transition(loop):
+    """State matrix over one reference period and the state just after one pump pulse.
+
+    The states are the three filter nodes and the divider timing in seconds. A pulse of
+    unit timing error puts the charge Icp on the pump node at once.
+    """
+    from scipy.linalg import expm
+
+    capacitance = loop.filter.capacitances()
+    matrix = numpy.zeros((4, 4))
+    matrix[:3, :3] = -loop.filter.conductances() / capacitance[:, None]
+    matrix[3, OSCILLATOR] = loop.vco_gain * loop.period / loop.ratio
+    kick = numpy.zeros(4)
+    kick[PUMP] = loop.pump_current / capacitance[PUMP]
+    return expm(matrix * loop.period), kick
+
+
+def _sampled_gain(loop):
+    transition, kick = _transition(loop)
+    start = transition @ kick
+
+    def gain(frequency):
+        frequency = numpy.asarray(frequency, dtype=float)
+        z = numpy.exp(2j * math.pi * frequency.ravel() * loop.period)
+        systems = z[:, None, None] * numpy.eye(4) - transition
+        response = numpy.linalg.solve(systems, numpy.broadcast_to(start, (z.size, 4))[..., None])
+        delay = numpy.exp(-2j * math.pi * frequency.ravel() * loop.delay)
+        return (response[:, 3, 0] * delay).reshape(frequency.shape)
+
+    return gain
+
+
+def sampled_open_loop(loop, frequency):
+    """Open-loop gain of the sampled loop: the pump charge of each reference edge, seen at
+    the divider edges that follow.
+
+    This is the exact z-domain loop at z = exp(j 2 pi f T), the sum of the continuous
+    gain over every alias of f, so it carries whatever the sampling costs. With C2 and C3
+    smoothing each pulse that is far less than the half period of a held pump.
+    """
+    return _sampled_gain(loop)(frequency)
+
+
+def _gain_function(loop, sampled):
+    return _sampled_gain(loop) if sampled else (lambda frequency: continuous_open_loop(loop, frequency))
+
+
+def open_loop(loop, frequency, sampled=True):
+    """Open-loop gain from PFD timing error back to divider timing; sampled unless asked."""
+    return _gain_function(loop, sampled)(frequency)
+
+
+def _transfer_function(loop, sampled):
+    gain = _gain_function(loop, sampled)
+    return lambda frequency: continuous_open_loop(loop, frequency) / (1 + gain(frequency))
+
+
+def jitter_transfer(loop, frequency, sampled=True):
+    """Oscillator phase per unit of reference phase (or of divider ratio noise, summed)."""
+    return _transfer_function(loop, sampled)(frequency)
 
 
 def _bisect_log(function, low, high, count=80):
@@ -94,35 +167,52 @@ def _bisect_log(function, low, high, count=80):
     return math.sqrt(low * high)
 
 
-def crossover(loop):
-    highest = loop.reference / 2
-    if abs(open_loop(loop, highest)) >= 1:
+def crossover(loop, sampled=True):
+    gain = _gain_function(loop, sampled)
+    highest = loop.reference / 2 * (1 - 1e-6)
+    if abs(gain(highest)) >= 1:
         raise ValueError("open-loop gain stays above one up to half the reference")
-    return _bisect_log(lambda f: abs(open_loop(loop, f)) >= 1, 1.0, highest)
+    grid = numpy.logspace(3, math.log10(highest), 400)
+    above = numpy.flatnonzero(numpy.abs(gain(grid)) >= 1)
+    if above.size == 0:
+        raise ValueError("open-loop gain stays below one above 1 kHz")
+    last = above[-1]
+    return _bisect_log(lambda f: abs(gain(f)) >= 1, grid[last], grid[last + 1], 50)
 
 
-def phase_margin(loop):
-    return 180 + math.degrees(numpy.angle(open_loop(loop, crossover(loop))))
+def phase_margin(loop, sampled=True):
+    return 180 + math.degrees(numpy.angle(open_loop(loop, crossover(loop, sampled), sampled)))
 
 
-def bandwidth(loop):
+def bandwidth(loop, sampled=True):
     """-3 dB frequency of the jitter transfer, above any peaking."""
-    grid = numpy.logspace(2, math.log10(loop.reference / 2), 4000)
-    inside = numpy.abs(jitter_transfer(loop, grid)) ** 2 >= 0.5
+    transfer = _transfer_function(loop, sampled)
+    grid = numpy.logspace(2, math.log10(loop.reference / 2 * (1 - 1e-6)), 1000)
+    inside = numpy.abs(transfer(grid)) ** 2 >= 0.5
     if not inside[0] or inside[-1]:
         raise ValueError("jitter transfer has no -3 dB point below half the reference")
     last = numpy.flatnonzero(inside)[-1]
-    return _bisect_log(lambda f: abs(jitter_transfer(loop, f)) ** 2 >= 0.5, grid[last], grid[last + 1])
+    return _bisect_log(lambda f: abs(transfer(f)) ** 2 >= 0.5, grid[last], grid[last + 1], 50)
 
 
-def _kernels(rates, time):
-    """Integrals of exp(rate t) once and twice over [0, time], safe at zero rate."""
-    x = rates * time
-    small = numpy.abs(x) < 1e-4
-    safe = numpy.where(small, 1.0, rates)
-    once = numpy.where(small, time * (1 + x / 2 + x**2 / 6), numpy.expm1(x) / safe)
-    twice = numpy.where(small, time**2 * (0.5 + x / 6 + x**2 / 24), (numpy.expm1(x) - x) / safe**2)
-    return once, twice
+def quantization_density(frequency, period, order=3):
+    """One-sided density of the divider's phase in squared oscillator cycles per hertz from
+    a MASH modulator of an order: the last stage's error is uniform over one ratio step
+    (1/12 squared steps, which the LSB dither makes true), shaped by (1 - 1/z)^order in the
+    ratio and by one order less in the phase."""
+    if isinstance(order, bool) or order not in (1, 2, 3, 4):
+        raise ValueError(f"modulator order {order!r} is not 1 to 4")
+    frequency = numpy.asarray(frequency, dtype=float)
+    return 2 * period / 12 * (2 * numpy.sin(math.pi * frequency * period)) ** (2 * (order - 1))
+
+
+def modulator_jitter(loop, low=10e3, high=50e6, order=3, count=4000):
+    """RMS oscillator jitter in seconds from the modulator's quantization after the loop."""
+    if not 0 < low < high <= loop.reference / 2:
+        raise ValueError(f"jitter band {low!r} to {high!r} Hz is not inside half the reference")
+    frequency = numpy.geomspace(low, high, count)
+    density = quantization_density(frequency, loop.period, order) * numpy.abs(jitter_transfer(loop, frequency)) ** 2
+    return math.sqrt(numpy.trapezoid(density, frequency)) / (loop.ratio * loop.reference)
 
 
 class Network:
@@ -133,17 +223,29 @@ class Network:
         if numpy.iscomplexobj(rates):
             raise ValueError("filter network has complex natural frequencies")
         self.rates = rates
+        self.rate_list = [float(rate) for rate in rates]
         self.vectors = vectors
         self.inverse = numpy.linalg.inv(vectors)
 
     def advance(self, voltages, drive, time):
         """Node voltages after time, and their integral over it."""
-        start = self.inverse @ voltages
-        forced = self.inverse @ drive
-        once, twice = _kernels(self.rates, time)
-        ends = start * numpy.exp(self.rates * time) + forced * once
-        integral = start * once + forced * twice
-        return self.vectors @ ends, self.vectors @ integral
+        # a loop over the few rates is several times faster than numpy on arrays this small
+        start = self.inverse.dot(voltages)
+        forced = self.inverse.dot(drive)
+        ends = numpy.empty(start.size)
+        integral = numpy.empty(start.size)
+        for k, rate in enumerate(self.rate_list):
+            x = rate * time
+            if abs(x) < 1e-4:
+                once = time * (1 + x / 2 + x * x / 6)
+                twice = time * time * (0.5 + x / 6 + x * x / 24)
+            else:
+                grown = math.expm1(x)
+                once = grown / rate
+                twice = (grown - x) / (rate * rate)
+            ends[k] = start[k] * (grown + 1 if abs(x) >= 1e-4 else math.exp(x)) + forced[k] * once
+            integral[k] = start[k] * once + forced[k] * twice
+        return self.vectors.dot(ends), self.vectors.dot(integral)
 
 
 @dataclass
@@ -152,23 +254,24 @@ class State:
     and the time by which the first divider edge lags its reference edge.
 
     voltages None starts the filter at rest where the oscillator runs at ratio times
-    reference.
+    reference. common holds the common mode of the pump and oscillator nodes from its
+    lock value (None for zero), and is used only with a common-mode state.
     """
 
     voltages: Optional[tuple] = None
     phase: float = 0.0
+    common: Optional[tuple] = None
 
 
 @dataclass
 class Response:
     """PFD timing error of each reference cycle in seconds, and the differential voltages of
-    the zero, pump and oscillator nodes at the end of each cycle."""
+    the zero, pump and oscillator nodes at the end of each cycle; with a common-mode state,
+    the lines' common mode at the pump and oscillator nodes as well (from its lock value)."""
 
     error: numpy.ndarray
     control: numpy.ndarray
-
-
-PUMP, OSCILLATOR = 1, 2
+    common: Optional[numpy.ndarray] = None
 
 
 class Sampled:
@@ -186,13 +289,8 @@ class Sampled:
         self.lead = lead
         self.frequency = loop.free_running + detune
 
-        capacitance = loop.filter.capacitances()
-        matrix = -loop.filter.conductances() / capacitance[:, None]
-        self.free = Network(matrix)
-        clamped = matrix.copy()
-        clamped[PUMP] = 0.0
-        self.clamped = Network(clamped)
-        self.pump_capacitance = capacitance[PUMP]
+        self._networks(loop)
+        self.common = numpy.zeros(2)
 
         rest = (loop.ratio * loop.reference - loop.free_running) / loop.vco_gain
         voltages = numpy.full(3, rest) if initial.voltages is None else numpy.array(initial.voltages, dtype=float)
@@ -200,6 +298,12 @@ class Sampled:
             raise ValueError(f"initial voltages {initial.voltages!r} are not three numbers")
         if abs(voltages[PUMP]) > loop.swing:
             raise ValueError("initial pump-node voltage lies outside the line limits")
+
+        if initial.common is not None:
+            common = numpy.array(initial.common, dtype=float)
+            if common.shape != (2,) or not numpy.all(numpy.isfinite(common)):
+                raise ValueError(f"initial common mode {initial.common!r} is not two numbers")
+            self.common = common
 
         self.time = -loop.period / 2
         self.voltages = voltages
@@ -211,9 +315,79 @@ class Sampled:
         self.overlap = 0.0
         self.clamp = 0
 
-    def _oscillator(self, voltages=None):
+    def _networks(self, loop):
+        capacitance = loop.filter.capacitances()
+        matrix = -loop.filter.conductances() / capacitance[:, None]
+        self.free = Network(matrix)
+        clamped = matrix.copy()
+        clamped[PUMP] = 0.0
+        self.clamped = Network(clamped)
+        self.pump_capacitance = capacitance[PUMP]
+        self._common_network(loop)
+
+    def switch(self, loop):
+        """Carry on with another pump and filter (fast-lock on or off) from the present state.
+
+        The oscillator, reference, ratio and line limits stay; the filter must keep its
+        node capacitances, because the node voltages carry over.
+        """
+        kept = ("reference", "vco_gain", "ratio", "center", "limits", "common_mode", "common_gain")
+        changed = [name for name in kept if getattr(loop, name) != getattr(self.loop, name)]
+        if changed:
+            raise ValueError(f"a switched loop must keep {changed}")
+        if not numpy.allclose(loop.filter.capacitances(), self.loop.filter.capacitances(), rtol=1e-9):
+            raise ValueError("a switched filter must keep its node capacitances")
+        if (loop.common_feedback is None) != (self.loop.common_feedback is None):
+            raise ValueError("a switched loop must keep or lack the common-mode state as before")
+        self.loop = loop
+        self._networks(loop)
+
+    def _common_network(self, loop):
+        """A line's common mode: the pump node, fed back by the common-mode loop, and R3 into the port."""
+        if loop.common_feedback is None:
+            self.common_free = None
+            return
+        network = loop.filter
+        capacitance = numpy.array([network.c2 + network.line, network.c3])
+        g3 = 1 / network.r3
+        conductance = numpy.array([[g3 + loop.common_feedback, -g3], [-g3, g3]])
+        self.common_free = Network(-conductance / capacitance[:, None])
+        self.common_capacitance = capacitance[0]
+        charge = 2 * loop.pump_current * loop.reset_time if loop.common_charge is None else loop.common_charge
+        self.common_hold = charge / (2 * loop.period)
+        self.common_overlap = charge / loop.reset_time
+
+    def _bounded(self, common, voltages):
+        """Common mode held where both lines stay inside their limits.
+
+        The feedback is linear, so during acquisition, when long pulses sink far more than
+        it returns, the common mode would fall without end. It is held at the limit
+        instead, and the oscillator's phase keeps what the span before the hold gave it.
+        """
+        if self.common_free is None or self.loop.limits is None:
+            return common
+        low, high = self.loop.limits
+        half = abs(voltages[PUMP]) / 2
+        return numpy.clip(common, low - self.loop.common_mode + half, high - self.loop.common_mode - half)
+
+    def _common_drive(self):
+        """Common-mode current a line: the feedback's hold current less half of what the pump sinks."""
+        if self.common_free is None:
+            return None
+        if self.up and self.down:
+            sink = self.common_overlap
+        elif self.up or self.down:
+            sink = self.loop.pump_current
+        else:
+            sink = 0.0
+        drive = numpy.zeros(2)
+        drive[0] = (self.common_hold - sink / 2) / self.common_capacitance
+        return drive
+
+    def _oscillator(self, voltages=None, common=None):
         control = self.voltages[OSCILLATOR] if voltages is None else voltages[OSCILLATOR]
-        frequency = self.frequency + self.loop.vco_gain * control
+        port = self.common[1] if common is None else common[1]
+        frequency = self.frequency + self.loop.vco_gain * control + self.loop.common_gain * port
         if frequency <= 0:
             raise ValueError("oscillator frequency fell to zero; the control ran away")
         return frequency
@@ -238,9 +412,13 @@ class Sampled:
         drive[PUMP] = current / self.pump_capacitance
         return self.free, drive
 
-    def _phase(self, network, drive, time):
+    def _phase(self, network, drive, time, common_drive=None):
         voltages, integral = network.advance(self.voltages, drive, time)
-        return voltages, self.cycles + self.frequency * time + self.loop.vco_gain * integral[OSCILLATOR]
+        cycles = self.cycles + self.frequency * time + self.loop.vco_gain * integral[OSCILLATOR]
+        if common_drive is None:
+            return voltages, self.common, cycles
+        common, common_integral = self.common_free.advance(self.common, common_drive, time)
+        return voltages, common, cycles + self.loop.common_gain * common_integral[1]
 
     def _limit_time(self, network, drive, span, direction):
         """Time at which the pump node reaches its limit, found by bisection."""
@@ -254,12 +432,12 @@ class Sampled:
                 low = middle
         return high
 
-    def _divider_time(self, network, drive, span, target):
+    def _divider_time(self, network, drive, span, target, common_drive):
         """Time at which the oscillator completes the divider's count, by safeguarded Newton."""
         low, high = 0.0, span
         time = min(max((target - self.cycles) / self._oscillator(), low), high)
         for _ in range(60):
-            voltages, cycles = self._phase(network, drive, time)
+            voltages, common, cycles = self._phase(network, drive, time, common_drive)
             miss = cycles - target
             if abs(miss) < 1e-10:
                 break
@@ -267,7 +445,7 @@ class Sampled:
                 high = time
             else:
                 low = time
-            time -= miss / self._oscillator(voltages)
+            time -= miss / self._oscillator(voltages, common)
             if not low < time < high:
                 time = (low + high) / 2
         return time
@@ -276,25 +454,27 @@ class Sampled:
         """Run to horizon, or to a divider edge or a line limit that comes first."""
         current = self._current()
         network, drive = self._mode(current)
+        common_drive = self._common_drive()
         span = horizon - self.time
         event = "horizon"
 
-        voltages, cycles = self._phase(network, drive, span)
+        voltages, common, cycles = self._phase(network, drive, span, common_drive)
         direction = int(numpy.sign(current))
         if network is self.free and direction and direction * voltages[PUMP] > self.loop.swing:
             span = self._limit_time(network, drive, span, direction)
             event = "limit"
-            voltages, cycles = self._phase(network, drive, span)
+            voltages, common, cycles = self._phase(network, drive, span, common_drive)
 
         target = self.ratios(self.divider)
         if cycles >= target:
-            span = self._divider_time(network, drive, span, target)
+            span = self._divider_time(network, drive, span, target, common_drive)
             event = "divider"
-            voltages, cycles = self._phase(network, drive, span)
+            voltages, common, cycles = self._phase(network, drive, span, common_drive)
 
         self.on_time += span * (int(self.up) - int(self.down))
         self.time = horizon if event == "horizon" else self.time + span
         self.voltages = voltages
+        self.common = self._bounded(common, voltages)
         self.cycles = cycles
         if event == "limit":
             self.clamp = direction
@@ -367,10 +547,47 @@ def simulate(loop, cycles, ratios=None, lead=0.0, detune=0.0, initial=None):
     model = Sampled(loop, _ratio_source(loop, ratios, cycles), lead, detune, initial or State())
     error = numpy.empty(cycles)
     control = numpy.empty((cycles, 3))
+    common = numpy.empty((cycles, 2))
     for k in range(cycles):
         error[k] = model.cycle(k)
         control[k] = model.voltages
+        common[k] = model.common
+    return Response(error=error, control=control, common=common if loop.common_feedback is not None else None)
+
+
+def acquisition(loop, fast_loop, fast_cycles, cycles, ratios=None, initial=None):
+    """Sampled response of an acquisition that runs fast_loop (fast-lock) for the first
+    fast_cycles reference cycles and loop after them."""
+    if isinstance(fast_cycles, bool) or not isinstance(fast_cycles, int) or not 0 <= fast_cycles <= cycles:
+        raise ValueError(f"fast_cycles = {fast_cycles!r} must be an integer from 0 to the cycles")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles <= 0:
+        raise ValueError(f"cycles = {cycles!r} must be a positive integer")
+    model = Sampled(fast_loop if fast_cycles else loop, _ratio_source(loop, ratios, cycles), 0.0, 0.0, initial or State())
+    error = numpy.empty(cycles)
+    control = numpy.empty((cycles, 3))
+    for k in range(cycles):
+        if k == fast_cycles and fast_cycles:
+            model.switch(loop)
+        error[k] = model.cycle(k)
+        control[k] = model.voltages
     return Response(error=error, control=control)
+
+
+def settling_time(error, period, window=125, limit=1e-6):
+    """Time from the first cycle after which the oscillator's frequency stays within limit
+    (a fraction), where frequency is the slope of a least-squares line through the timing
+    error over window cycles centred on the time."""
+    error = numpy.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < 2 * window or not numpy.all(numpy.isfinite(error)):
+        raise ValueError(f"timing errors must be at least {2 * window} finite numbers")
+    index = numpy.arange(window) - (window - 1) / 2
+    weights = index / numpy.sum(index**2)
+    slopes = numpy.convolve(error, weights[::-1], mode="valid") / period
+    outside = numpy.flatnonzero(numpy.abs(slopes) > limit)
+    if outside.size and outside[-1] == slopes.size - 1:
+        raise ValueError("the frequency is still outside the limit at the end of the run")
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return (first + (window - 1) / 2) * period
 
 
 def phase_step(loop, step_s, cycles, ratios=None, initial=None):

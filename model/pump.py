@@ -29,3 +29,26 @@ def mismatched(pump_current, reset_time, imbalance=0.0, offset=0.0):
         return up * up_time - down * down_time + offset
 
     return charge
+
+
+def measured(up, down, intercept=0.0):
+    """Charge of a pump from its bench: the up and down currents of the code and the
+    intercept of the lead and lag charges (the timing error of zero net charge).
+
+    The slope is the up current for a leading reference and the down current for a
+    lagging one, so a mismatch bends the curve at zero error. The minimum pulse's
+    mismatch charge and any injected charge are inside the measured intercept, and
+    are not added again.
+    """
+    for name, value in (("up", up), ("down", down), ("intercept", intercept)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"pump {name} = {value!r} is not a number")
+    if up <= 0 or down <= 0:
+        raise ValueError("pump up and down currents must be positive")
+
+    offset = -(up + down) / 2 * intercept
+
+    def charge(error):
+        return (up * error if error > 0 else down * error) + offset
+
+    return charge

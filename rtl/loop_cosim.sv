@@ -36,7 +36,11 @@ module loop_cosim (
     // Pre-roll clocks the modulator with 20 ps pulses right after rst_n
     // rises, so that a loop bench that starts near lock finds the channel
     // loaded and the modulator running at the first clk_div edge. The bench
-    // must hold load_request and run high, and clk_div low for the pulses.
+    // must hold load_request and run high, and clk_div still for the pulses.
+    // The pulses are added by exclusive-or, because the transistor divider
+    // leaves clk_div high at its operating point and an or would hide them.
+    // clk_div counts as low until it is known, because a stand-in divider
+    // sends no value before its first edge and x would swallow the pulses.
     always @(posedge rst_n)
         repeat (preroll) begin
             #0.01 preroll_clock = 1'b1;
@@ -52,7 +56,7 @@ module loop_cosim (
             loaded <= 1'b1;
     end
 
-    assign modulator_clock = clk_div | preroll_clock;
+    assign modulator_clock = (clk_div === 1'b1) ^ preroll_clock;
 
     mash111 modulator (
         .clk_div(modulator_clock),

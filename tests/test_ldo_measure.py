@@ -148,3 +148,50 @@ def test_garbled_table_fails():
         table(CASES / "ldo_ac_garbled.txt", 1)
     with pytest.raises(SimulationError):
         table(CASES / "ldo_ac_missing.txt", 1)
+
+
+def growing_oscillation(rise, start=0.2e-6, stop=1.2e-6, hertz=3e9, step=20e-12, swing=0.8):
+    """A differential tank voltage that starts at start and grows to its swing with a time constant."""
+    time = numpy.arange(0.0, stop, step)
+    envelope = numpy.where(time < start, 1e-4, swing / 2 * (1 - numpy.exp(-(time - start) / rise)) + 1e-4)
+    return time, envelope * numpy.sin(2 * math.pi * hertz * time + 0.4)
+
+
+def test_oscillation_time_known_answer():
+    time, difference = growing_oscillation(50e-9)
+    expected = 0.2e-6 + 50e-9 * math.log(10) - 0.1e-6
+    assert ldo.oscillation_time(time, difference, 0.1e-6) == pytest.approx(expected, abs=1e-9)
+
+
+def test_oscillation_time_catches_factor_two():
+    time, difference = growing_oscillation(50e-9, start=0.1e-6)
+    slow_time, slow = growing_oscillation(100e-9, start=0.1e-6)
+    ratio = ldo.oscillation_time(slow_time, slow, 0.1e-6) / ldo.oscillation_time(time, difference, 0.1e-6)
+    assert ratio == pytest.approx(2.0, rel=0.02)
+
+
+def test_oscillation_time_refuses_a_dead_or_garbled_tank():
+    time = numpy.arange(0.0, 1.2e-6, 20e-12)
+    with pytest.raises(ValueError):
+        ldo.oscillation_time(time, numpy.full(time.size, 1e-3), 0.1e-6)
+    time, difference = growing_oscillation(50e-9)
+    difference[500] = float("nan")
+    with pytest.raises(ValueError):
+        ldo.oscillation_time(time, difference, 0.1e-6)
+    with pytest.raises(ValueError):
+        ldo.oscillation_time(time, growing_oscillation(2e-6)[1], 0.1e-6)
+
+
+def test_smoothed_removes_ripple_and_keeps_the_level():
+    time = numpy.arange(0.0, 100e-9, 5e-12)
+    value = 1.4 + 0.02 * numpy.sin(2 * math.pi * 6e9 * time)
+    grid, average = ldo.smoothed(time, value, 1e-9)
+    assert numpy.abs(average - 1.4).max() < 1e-3
+    grid, average = ldo.smoothed(time, 2 * value, 1e-9)
+    assert average.mean() == pytest.approx(2.8, rel=1e-3)
+
+
+def test_smoothed_refuses_a_window_longer_than_the_record():
+    time = numpy.arange(0.0, 10e-9, 5e-12)
+    with pytest.raises(ValueError):
+        ldo.smoothed(time, numpy.ones(time.size), 20e-9)

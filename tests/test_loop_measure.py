@@ -6,6 +6,7 @@ import pytest
 import loop
 import waveform
 from model.filter import Filter
+from spice import SimulationError
 
 PERIOD = loop.PERIOD
 
@@ -59,121 +60,206 @@ def test_loop_errors_wrong_columns_fail(tmp_path):
         loop.loop_errors(path, 5)
 
 
-def test_oscillator_frequency_known_answer(tmp_path):
-    time = numpy.arange(0, 20e-9, 5e-12)
-    path = tmp_path / "tank.txt"
-    write_table(path, time, [numpy.sin(2 * math.pi * 3.05e9 * time + 0.3)])
-    assert loop.oscillator_frequency(path, 8e-9) == pytest.approx(3.05e9, rel=1e-4)
-    assert loop.oscillator_frequency(path, 8e-9) != pytest.approx(2 * 3.05e9, rel=0.1)
-
-
-def test_oscillator_frequency_dead_oscillator_fails(tmp_path):
-    time = numpy.arange(0, 20e-9, 5e-12)
-    path = tmp_path / "tank.txt"
-    write_table(path, time, [numpy.full(time.size, 1e-3)])
-    with pytest.raises(loop.spice.SimulationError):
-        loop.oscillator_frequency(path, 8e-9)
-
-
-def test_channel_control_on_the_tuning_line():
-    table = (numpy.array([-0.2, 0.0, 0.2]), numpy.array([2990e6, 3020e6, 3050e6]))
-    assert loop.channel_control(table, 3035e6) == pytest.approx(0.1)
-    assert loop.channel_control(table, 3005e6) == pytest.approx(-0.1)
-
-
-def filter_listing(path, network, scale=1.0):
-    """An ngspice AC listing of the drawn network under a floating 1 A source."""
-    frequency = loop.FILTER_FREQUENCIES
-    s = 2j * math.pi * frequency
-    zero = 1 / (network.r1 + 1 / (s * network.c1))
-    pole = 1 / (network.r3 + 1 / (s * network.c3))
-    node = scale * 2 / (s * network.c2 + zero + pole)
-    far = node / (1 + s * network.r3 * network.c3)
-    data = numpy.column_stack([frequency, node.real, node.imag, frequency, far.real, far.imag])
-    numpy.savetxt(path, data)
-
-
-def test_filter_fit_recovers_values(tmp_path):
-    truth = Filter(c1=190e-12, r1=4.2e3, c2=6e-12, r3=3.0e3, c3=5.5e-12)
-    filter_listing(tmp_path / "filter.txt", truth)
-    fitted = loop.fit_filter(tmp_path / "filter.txt")
-    for name in ("c1", "r1", "c2", "r3", "c3"):
-        assert getattr(fitted, name) == pytest.approx(getattr(truth, name), rel=0.01)
-
-
-def test_filter_fit_reads_the_drawn_network_as_twice_the_half_circuit(tmp_path):
-    truth = Filter.from_drawn(89e-12, 8.94e3, 2.55e-12, 3.3e3, 2.5e-12)
-    filter_listing(tmp_path / "filter.txt", truth)
-    fitted = loop.fit_filter(tmp_path / "filter.txt")
-    assert fitted.c1 == pytest.approx(178e-12, rel=0.01)
-    assert fitted.r1 == pytest.approx(4.47e3, rel=0.01)
-
-
-def test_filter_fit_rejects_a_network_it_cannot_match(tmp_path):
-    path = tmp_path / "filter.txt"
-    frequency = loop.FILTER_FREQUENCIES
-    flat = numpy.full(frequency.size, 1e3)
-    numpy.savetxt(path, numpy.column_stack([frequency, flat, flat, frequency, flat, -flat]))
-    with pytest.raises(loop.spice.SimulationError):
-        loop.fit_filter(path)
-
-
-def test_top_body_swaps_blocks_by_instance():
-    body = loop.top_body()
-    assert " vssa " not in body
-    removed = loop.replace_instances(body, {"xvco", "xmmd"}, ["xoscillator a b c"])
-    names = [line.split()[0] for line in removed.splitlines() if line.split()]
-    assert "xvco" not in names and "xmmd" not in names and "xpfd" in names
-    assert names[-1] == "xoscillator"
-
-
-def test_sampled_ratio_sequence_feeds_model_at_the_right_edge():
-    time = numpy.linspace(0, 50e-9, 5001)
-    divider = numpy.array([4, 12, 20, 28, 36]) * 1e-9
-    ratio = numpy.where(time < 12.5e-9, 24.0, 25.0)
-    assert list(waveform.sampled_ratios(time, ratio, divider)) == [24, 25, 25, 25]
-
-
 def test_start_state_integrates_the_zero_node_through_r1():
     network = Filter(c1=100e-12, r1=1e3, c2=5e-12, r3=3e3, c3=5e-12)
     time = numpy.linspace(0, 400e-9, 40001)
     pump = numpy.where(time > 0, 0.1, 0.0)
     result = {"time": time, "pump": pump, "control": numpy.full(time.size, 0.05),
               "reference": numpy.array([100e-9, 108e-9, 116e-9])}
-    zero, start_pump, control, settled = loop.start_state(result, network, 1)
+    zero, start_pump, control = loop.start_state(result, network, 1)
     elapsed = 108e-9 - PERIOD / 2
     assert zero == pytest.approx(0.1 * (1 - math.exp(-elapsed / 100e-9)), rel=1e-3)
     assert start_pump == pytest.approx(0.1)
-    assert control == pytest.approx(0.05) and settled == pytest.approx(0.05)
+    assert control == pytest.approx(0.05)
 
 
-def test_pump_charge_known_answer_and_sign(tmp_path):
-    time = numpy.arange(0, 4e-9 + loop.PUMP_CYCLES * PERIOD, 10e-12)
-    path = tmp_path / "pump.txt"
-    write_table(path, time, [numpy.full(time.size, 1e-6)])
-    assert loop.pump_charge(path) == pytest.approx(1e-6 * PERIOD, rel=1e-3)
-    write_table(path, time, [numpy.full(time.size, -2e-6)])
-    assert loop.pump_charge(path) == pytest.approx(-2e-6 * PERIOD, rel=1e-3)
+def mash(cycles, fraction=loop.NFRAC / 2**24, integer=loop.NINT):
+    """Ratios of a MASH 1-1-1 without pipeline, for sequences with the modulator's bounds."""
+    first = second = third = 0.0
+    last_second = last_third = previous_third = 0
+    ratios = []
+    for _ in range(cycles):
+        first += fraction
+        carry_first = int(first >= 1)
+        first -= carry_first
+        second += first
+        carry_second = int(second >= 1)
+        second -= carry_second
+        third += second
+        carry_third = int(third >= 1)
+        third -= carry_third
+        ratios.append(integer + carry_first + carry_second - last_second + carry_third - 2 * last_third + previous_third)
+        last_second, previous_third, last_third = carry_second, last_third, carry_third
+    return numpy.array(ratios)
 
 
-def test_pump_charge_short_run_fails(tmp_path):
-    time = numpy.arange(0, 20e-9, 10e-12)
-    path = tmp_path / "pump.txt"
-    write_table(path, time, [numpy.full(time.size, 1e-6)])
-    with pytest.raises(loop.spice.SimulationError):
-        loop.pump_charge(path)
+def test_check_ratios_passes_a_modulator_sequence():
+    sequence = mash(300)
+    loop.check_ratios(sequence, sequence.copy(), 257)
 
 
-def correction_run(step_sign):
-    time = numpy.linspace(0, 40e-9, 40001)
-    reference = numpy.array([10e-9, 18e-9, 26e-9])
-    errors = numpy.array([100e-12, -100e-12, 5e-12])
+def test_check_ratios_fails_on_runs_that_differ_or_a_lost_edge():
+    sequence = mash(300)
+    other = sequence.copy()
+    other[40] += 1
+    other[41] -= 1
+    with pytest.raises(waveform.WaveformError):
+        loop.check_ratios(sequence, other, 257)
+    repeated = numpy.insert(sequence, 30, sequence[30])[:300]
+    lost = numpy.delete(sequence, range(30, 60, 3))
+    for broken in (repeated, lost):
+        drifted = numpy.concatenate([broken, numpy.full(60, 25)])
+        with pytest.raises(waveform.WaveformError):
+            loop.check_ratios(drifted, drifted.copy(), 257)
+
+
+def test_check_ratios_fails_on_one_ratio_or_a_short_run():
+    with pytest.raises(waveform.WaveformError):
+        loop.check_ratios(numpy.full(300, 24), numpy.full(300, 24), 257)
+    with pytest.raises(waveform.WaveformError):
+        loop.check_ratios(mash(100), mash(100), 257)
+
+
+def test_responses_remove_the_modulator():
+    modulator = 80e-12 * numpy.sin(numpy.arange(300))
+    step = 300e-12 * numpy.exp(-numpy.arange(300) / 30)
+    response = loop.responses(modulator + step, modulator)
+    assert response == pytest.approx(step[1:257], abs=1e-18)
+    with pytest.raises(waveform.WaveformError):
+        loop.responses(step[:100], step[:100])
+
+
+def decaying(shift=0, cycles=256):
+    index = numpy.arange(cycles) - shift
+    return numpy.where(index >= 0, 300e-12 * numpy.exp(-numpy.clip(index, 0, None) / 20) * numpy.cos(index / 8), 0.0)
+
+
+@pytest.mark.parametrize("shift", [0, 1, -1, 3])
+def test_best_lag_finds_the_shift_in_either_direction(shift):
+    assert loop.best_lag(decaying(0), decaying(shift)) == shift
+
+
+def test_best_lag_rejects_garbled_responses():
+    with pytest.raises(waveform.WaveformError):
+        loop.best_lag(decaying(0), decaying(0)[:100])
+    broken = decaying(0)
+    broken[5] = numpy.nan
+    with pytest.raises(waveform.WaveformError):
+        loop.best_lag(decaying(0), broken)
+
+
+def test_settled_offset_known_answer_in_both_orders():
+    transistor = numpy.concatenate([numpy.full(100, 50e-12), numpy.full(64, -9e-12)])
+    model = numpy.concatenate([numpy.full(100, 20e-12), numpy.full(64, -1e-12)])
+    assert loop.settled_offset(transistor, model) == pytest.approx(8e-12)
+    assert loop.settled_offset(model, transistor) == pytest.approx(-8e-12)
+    with pytest.raises(waveform.WaveformError):
+        loop.settled_offset(transistor[:10], model[:10])
+
+
+def test_lock_window_passes_a_settled_run():
+    response = decaying(0)
+    assert abs(loop.lock_window(response, response)) < 1e-12
+
+
+def test_lock_window_fails_on_a_slip_or_an_unsettled_response():
+    response = decaying(0)
+    slipped = response.copy()
+    slipped[200:] += PERIOD
+    with pytest.raises(waveform.WaveformError):
+        loop.lock_window(slipped, response)
+    with pytest.raises(waveform.WaveformError):
+        loop.lock_window(response, response + 20e-12)
+
+
+def correction_run(step_sign, errors=None):
+    count = 11
+    time = numpy.linspace(0, (count + 2) * PERIOD, 20001)
+    reference = PERIOD * (1 + numpy.arange(count))
+    errors = numpy.array([100e-12, -100e-12, 5e-12] + [60e-12] * (count - 3)) if errors is None else numpy.asarray(errors)
     pump = numpy.zeros(time.size)
     for edge, error in zip(reference, errors):
-        pump += step_sign * numpy.sign(error) * 0.01 * (time > edge)
+        if abs(error) > 1e-12:
+            pump += step_sign * numpy.sign(error) * 0.01 * (time > edge)
     return {"time": time, "pump": pump, "reference": reference, "errors": errors}
 
 
 def test_correction_signs_counts_wrong_steps_only_above_threshold():
-    assert loop.correction_signs(correction_run(+1)) == 0
-    assert loop.correction_signs(correction_run(-1)) == 2
+    assert loop.correction_signs(correction_run(+1)) == (10, 0)
+    assert loop.correction_signs(correction_run(-1)) == (10, 10)
+
+
+def test_corrected_errors_take_off_the_modulator_phase():
+    frequency = loop.RATIO * loop.REFERENCE
+    counts = numpy.array([25, 23, 24, 24, 25, 24, 23, 24, 24, 25])
+    loop_part = numpy.linspace(200e-12, 100e-12, 11)
+    modulator = numpy.concatenate([[0.0], numpy.cumsum(counts - loop.RATIO)]) / frequency
+    assert loop.corrected_errors(loop_part + modulator, counts, frequency) == pytest.approx(loop_part, abs=1e-18)
+
+
+def cycles_case(errors, counts):
+    return correction_run(+1, errors), numpy.asarray(counts)
+
+
+def test_judge_cycles_passes_falling_corrected_errors():
+    frequency = loop.RATIO * loop.REFERENCE
+    counts = numpy.array([25, 23, 24, 24, 25, 24, 23, 24, 24, 25])
+    modulator = numpy.concatenate([[0.0], numpy.cumsum(counts - loop.RATIO)]) / frequency
+    errors = numpy.linspace(200e-12, 90e-12, 11) + modulator
+    result, counts = cycles_case(errors, counts)
+    judged = loop.judge_cycles(result, counts, counts, frequency)
+    assert judged["falling"] and judged["count_errors"] == 0 and judged["checked"] >= 8 and judged["wrong"] == 0
+    other = counts.copy()
+    other[4] = 24
+    assert loop.judge_cycles(result, counts, other, frequency)["count_errors"] == 1
+
+
+def test_judge_cycles_sees_a_growing_error():
+    frequency = loop.RATIO * loop.REFERENCE
+    counts = numpy.array([25, 23, 24, 24, 25, 24, 23, 24, 24, 25])
+    modulator = numpy.concatenate([[0.0], numpy.cumsum(counts - loop.RATIO)]) / frequency
+    result, counts = cycles_case(numpy.linspace(90e-12, 200e-12, 11) + modulator, counts)
+    assert not loop.judge_cycles(result, counts, counts, frequency)["falling"]
+
+
+def test_judge_cycles_fails_with_too_few_edges():
+    counts = numpy.array([25, 23, 24, 24, 25])
+    result, counts = cycles_case(numpy.full(6, 100e-12), counts)
+    with pytest.raises(waveform.WaveformError):
+        loop.judge_cycles(result, counts, counts, loop.RATIO * loop.REFERENCE)
+
+
+def test_judge_cycles_fails_with_errors_under_the_threshold():
+    counts = numpy.array([25, 23, 24, 24, 25, 24, 23, 24, 24, 25])
+    result, counts = cycles_case(numpy.full(11, 10e-12), counts)
+    with pytest.raises(waveform.WaveformError):
+        loop.judge_cycles(result, counts, counts, loop.RATIO * loop.REFERENCE)
+
+
+def test_judge_cycles_fails_on_one_ratio():
+    counts = numpy.full(10, 24)
+    result, counts = cycles_case(numpy.linspace(200e-12, 90e-12, 11), counts)
+    with pytest.raises(waveform.WaveformError):
+        loop.judge_cycles(result, counts, counts, loop.RATIO * loop.REFERENCE)
+
+
+def test_check_span_fails_outside_the_fitted_controls():
+    import characterise
+
+    band = characterise.Band(band=2, controls=(-0.8, -0.4, 0.0, 0.4, 0.8), frequencies=(2.95e9, 2.99e9, 3.02e9, 3.05e9, 3.08e9),
+                             capacitances=(2.6e-12,) * 5, divider_delay=140e-12, common_mode_gain=0.0)
+    time = numpy.linspace(0, 1e-6, 101)
+    loop.check_span({"control": numpy.linspace(0.1, 0.7, 101), "time": time}, band)
+    with pytest.raises(SimulationError):
+        loop.check_span({"control": numpy.linspace(0.1, 0.85, 101), "time": time}, band)
+
+
+def test_count_mismatch_finds_a_one_edge_offset_in_either_direction():
+    expected = mash(40)[5:]
+    assert loop.count_mismatch(expected[:10], expected) == (0, 0)
+    assert loop.count_mismatch(numpy.concatenate([[25], expected[:9]]), expected) == (0, 1)
+    assert loop.count_mismatch(expected[1:11], expected) == (0, -1)
+    broken = expected[:10].copy()
+    broken[4] += 1
+    assert loop.count_mismatch(broken, expected)[0] >= 1
+    assert loop.count_mismatch(numpy.full(10, 24), expected)[0] >= 3

@@ -7,6 +7,7 @@ import pytest
 import loop
 import waveform
 from model.filter import Filter
+from model.loop import Loop
 
 CASE = Path(__file__).resolve().parent / "cases" / "loop_behavioural_step.txt"
 
@@ -23,10 +24,12 @@ def case():
 
 def modelled(case, pump_current=400e-6, gain=105e6):
     errors, counts, state = case
-    controls = numpy.array(loop.CONTROLS)
-    table = (controls, 3.0e9 + gain * controls)
-    network = Filter.from_drawn(89e-12, 8.94e3, 2.55e-12, 3.3e3, 2.5e-12, line=1e-12)
-    return loop.model_errors(errors, counts, state, table, pump_current, network)
+    # the behavioural filter of the case floats C2 and C3 across the pair, so both count twice
+    network = Filter(c1=178e-12, r1=4.47e3, c2=5.1e-12, r3=3.3e3, c3=5e-12, line=1e-12)
+    model = Loop(reference=loop.REFERENCE, pump_current=pump_current, vco_gain=gain, ratio=loop.RATIO, filter=network,
+                 center=3.0e9)
+    zero, pump, control, _ = state
+    return loop.model_errors(model, errors, numpy.concatenate([[loop.NINT], counts]), (zero, pump, control))
 
 
 def test_case_is_a_settled_step(case):

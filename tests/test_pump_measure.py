@@ -77,23 +77,13 @@ def test_zero_crossing_sign():
     assert pump.zero_crossing((0.0, 2.0), (40e-12, 6.0)) == pytest.approx(-20e-12)
 
 
-def test_slope_over_ripple():
-    time, value = ripple(1e-3, cycles=20, drift=3e4)
-    assert pump.slope(time, value, 8, PERIOD) == pytest.approx(3e4, rel=0.01)
-
-
-def test_frequency_of_known_wave():
-    time = numpy.arange(0, 11e-9, 5e-12)
-    wave = numpy.sin(2 * math.pi * 3.0e9 * time)
-    assert pump.frequency(time, wave, 5e-9) == pytest.approx(3.0e9, rel=1e-4)
-
-
 def test_line_currents_from_case():
     currents = pump.line_currents((CASES / "pump_current.log").read_text())
-    assert sorted(currents) == [0.5, 0.9, 1.3]
-    up, down = currents[0.9]
-    assert up == pytest.approx(400e-6)
-    assert down == pytest.approx(398e-6)
+    assert sorted(currents) == [(0, 0, 0.9), (8, 0, 0.5), (8, 0, 0.9), (8, 0, 1.3)]
+    up, down = currents[8, 0, 0.9]
+    assert up == pytest.approx(330e-6)
+    assert down == pytest.approx(326e-6)
+    assert currents[0, 0, 0.9] == pytest.approx((238e-6, 236e-6))
 
 
 @pytest.mark.parametrize("name", ["pump_current_truncated.log", "pump_current_garbled.log"])
@@ -117,9 +107,105 @@ def test_line_currents_reject_missing_log():
     lambda: pump.spur_dbc(0.0, 0.0, 100e6, 50e6),
     lambda: pump.worst([]),
     lambda: pump.worst([-50.0, math.nan]),
-    lambda: pump.frequency(numpy.linspace(0, 1e-9, 100), numpy.zeros(100), 0.0),
     lambda: pump.zero_crossing((0.0, 1.0), (40e-12, 1.0)),
+    lambda: pump.step_size([250e-6]),
+    lambda: pump.step_size([250e-6, 240e-6, 260e-6]),
+    lambda: pump.step_size([250e-6, math.nan]),
+    lambda: pump.charge_line([(40e-12, 1e-14)]),
+    lambda: pump.charge_line([(40e-12, 1e-14), (40e-12, 2e-14)]),
+    lambda: pump.charge_line([(40e-12, 1e-14), (80e-12, 1e-14)]),
+    lambda: pump.charge_per_cycle(numpy.linspace(0, 2 * PERIOD, 100), numpy.zeros(100), 3),
+    lambda: pump.settled(numpy.linspace(0, 2 * PERIOD, 100), numpy.zeros(100), 3),
+    lambda: pump.oxide_stress([("m1", "d", "g", "s")], {"d": 0.5, "g": 1.2}),
+    lambda: pump.oxide_stress([("m1", "d", "g", "s")], {"d": 0.5, "g": math.nan, "s": 0.0}),
+    lambda: pump.oxide_stress([], {}),
+    lambda: pump.node_voltages("v(a) = 1.2x\n"),
 ])
 def test_garbled_input_fails(call):
     with pytest.raises(pump.MeasurementError):
         call()
+
+
+def test_step_size_of_known_scale():
+    means = [(19 + code) * 12.5e-6 for code in range(16)]
+    step, smallest, largest = pump.step_size(means)
+    assert smallest == pytest.approx(1 / 33, rel=1e-6)
+    assert largest == pytest.approx(1 / 19, rel=1e-6)
+    assert step == pytest.approx(numpy.mean([1 / (19 + code) for code in range(15)]), rel=1e-6)
+    assert pump.step_size([237.5e-6 * 1.04 ** code for code in range(16)])[0] == pytest.approx(0.04)
+    assert pump.step_size([237.5e-6 * 1.08 ** code for code in range(16)])[0] == pytest.approx(0.08)
+
+
+def test_charge_per_cycle_of_pulses():
+    # 330 uA for 100 ps in each 8 ns cycle is 33 fC a cycle
+    time = numpy.arange(0, 10 * PERIOD, 1e-12)
+    current = numpy.where((time % PERIOD) < 100e-12, 330e-6, 0.0)
+    assert pump.charge_per_cycle(time, current, 6) == pytest.approx(33e-15, rel=0.02)
+    assert pump.charge_per_cycle(time, -current, 6) == pytest.approx(-33e-15, rel=0.02)
+
+
+def test_charge_line_gain_and_intercept_either_order():
+    # 330 uA of gain with zero charge at 12 ps
+    points = [(offset, 330e-6 * (offset - 12e-12)) for offset in (40e-12, 80e-12)]
+    for ordered in (points, points[::-1]):
+        gain, intercept = pump.charge_line(ordered)
+        assert gain == pytest.approx(330e-6, rel=1e-6)
+        assert intercept == pytest.approx(12e-12, abs=1e-15)
+    gain, intercept = pump.charge_line([(offset, -charge) for offset, charge in points])
+    assert gain == pytest.approx(-330e-6, rel=1e-6)
+
+
+def test_settled_catches_drift():
+    time, value = ripple(1e-3, cycles=10)
+    drift, steady = pump.settled(time, value, 6)
+    assert abs(drift) < 1e-5 and steady
+    time, value = ripple(1e-3, cycles=10, drift=1e6)
+    drift, steady = pump.settled(time, value, 6)
+    assert drift == pytest.approx(1e6 * 5 * PERIOD, rel=0.02) and not steady
+    drift, steady = pump.settled(time, 1.8 - value, 6)
+    assert drift == pytest.approx(-1e6 * 5 * PERIOD, rel=0.02) and not steady
+
+
+def test_start_checks():
+    time = numpy.linspace(0, PERIOD, 100)
+    low_pulse = numpy.full(100, -0.3)
+    good = [time, numpy.full(100, 1.28), numpy.full(100, 0.52), low_pulse, low_pulse]
+    pump.check_start(good, 1.28, 0.52, "good")
+    with pytest.raises(pump.MeasurementError):
+        pump.check_start(good, 0.52, 1.28, "swapped")
+    with pytest.raises(pump.MeasurementError):
+        pump.check_start([time, good[1], good[2], -low_pulse, low_pulse], 1.28, 0.52, "set")
+    leaving = good[1].copy()
+    leaving[50] = 1.35
+    with pytest.raises(pump.MeasurementError):
+        pump.check_start([time, leaving, good[2], low_pulse, low_pulse], 1.28, 0.52, "leaving")
+
+
+NETLIST = """
+.subckt inner a b vssa
+xm1 a b vssa vssa sg13_lv_nmos w=1u l=0.13u
+.ends inner
+.subckt outer vdda vssa in out
+xm2 out in vdda vdda sg13_lv_pmos w=1u l=0.13u
+xm3 out in vssa vssa sg13_hv_nmos w=1u l=0.45u
+xsub middle in vssa inner
+.ends outer
+"""
+
+
+def test_thin_oxide_devices_are_flattened():
+    devices = pump.thin_oxide_devices(NETLIST, "xtop", "outer", ["vdda", "0", "input", "output"])
+    assert sorted(devices) == [("xtop.xm2", "output", "input", "vdda"), ("xtop.xsub.xm1", "xtop.middle", "input", "0")]
+    with pytest.raises(pump.MeasurementError):
+        pump.thin_oxide_devices(NETLIST, "xtop", "outer", ["vdda", "0", "input"])
+    with pytest.raises(pump.MeasurementError):
+        pump.thin_oxide_devices(NETLIST, "xtop", "missing", [])
+
+
+def test_oxide_stress_picks_the_worst_in_either_order():
+    devices = [("m1", "d1", "g1", "s1"), ("m2", "d2", "g2", "s2")]
+    voltages = pump.node_voltages("v(d1) = 0.5\nv(g1) = 1.8\ns1 = 0.0\nd2 = 1.0\ng2 = 1.2\ns2 = 0.2\n")
+    assert pump.oxide_stress(devices, voltages) == ("m1", pytest.approx(1.8))
+    assert pump.oxide_stress(devices[::-1], voltages) == ("m1", pytest.approx(1.8))
+    voltages["g1"] = 0.0
+    assert pump.oxide_stress(devices, voltages) == ("m2", pytest.approx(1.0))

@@ -58,3 +58,36 @@ def test_run_reports_ngspice_error(tmp_path, monkeypatch):
         spice.run("broken", "broken\nr1 a 0 1k\nxq1 a b c nosuchmodel\n.op\n.end\n")
     log = spice.run("divider", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet mid = v(b)\necho \"mid = $&mid\"\n.endc\n.end\n")
     assert spice.measures(log)["mid"] == pytest.approx(0.5)
+
+
+def test_operating_point_fallback_is_seen():
+    completed = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.operating_point_fallback(completed) is None
+    fallen = completed.replace("completed", "failed") + "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+    assert spice.operating_point_fallback(fallen) == "Warning: source stepping failed"
+    assert spice.operating_point_fallback("Note: Transient op started\n") == "Note: Transient op started"
+
+
+def reversal_log(count):
+    return "\n".join(["Error: time reversal (1.0e-08 9.9e-09) in Icarus Shim VPI!"] * count) + "\n"
+
+
+def test_run_cosim_bounds_time_reversals(tmp_path, monkeypatch):
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VDDL": "1.2", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_HEADER": str(tmp_path / "h"), "SIGNOFF_NETLIST": str(tmp_path / "n"),
+                        "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+
+    class Done:
+        returncode = 0
+        stderr = ""
+
+        def __init__(self, count):
+            self.stdout = reversal_log(count)
+
+    monkeypatch.setattr(spice.subprocess, "run", lambda *arguments, **options: Done(3))
+    assert spice.run_cosim("cosim", "deck\n.end\n", reversals=3)[1] == 3
+    with pytest.raises(spice.SimulationError):
+        spice.run_cosim("cosim", "deck\n.end\n", reversals=2)
+    with pytest.raises(spice.SimulationError):
+        spice.run_cosim("cosim", "deck\n.end\n")

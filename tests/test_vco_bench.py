@@ -5,7 +5,8 @@ import numpy
 import pytest
 
 from spice import SimulationError, table
-from vco_measure import MeasureError, common_mode_gain, frequency, peak_to_peak, rising_crossings, tuning_figures
+from vco_measure import (MeasureError, amplitude, common_mode_gain, frequency, peak_to_peak, pushing, rising_crossings,
+                         step_capacitance, tuning_figures)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -136,3 +137,83 @@ def test_truncated_wave_file_fails():
         table(CASES / "vco_truncated_wave.dat", 2)
     with pytest.raises(SimulationError):
         table(CASES / "vco_missing_wave.dat", 2)
+
+
+def test_amplitude_a_side_of_known_pair():
+    time, value = sine(3.0e9, amplitude=0.25)
+    assert amplitude(time, 2 * value, start=6e-9) == pytest.approx(0.25, rel=5e-3)
+    time, value = sine(3.0e9, amplitude=0.125)
+    assert amplitude(time, 2 * value, start=6e-9) == pytest.approx(0.125, rel=5e-3)
+
+
+def charging(capacitance, step, at=10e-9, stop=16e-9, ripple=0.4e-3, tau=0.2e-9):
+    """Pin current of a capacitance charged through a resistance by a step, with ripple at twice 3 GHz."""
+    time = numpy.arange(0.0, stop, 1e-12)
+    current = ripple * numpy.sin(2 * math.pi * 6e9 * time + 0.3)
+    after = time >= at
+    current[after] += capacitance * step / tau * numpy.exp(-(time[after] - at) / tau)
+    return time, current
+
+
+@pytest.mark.parametrize("capacitance", [2.8e-12, 5.6e-12])
+@pytest.mark.parametrize("step", [0.0125, -0.0125])
+def test_step_capacitance_known_answer(capacitance, step):
+    time, current = charging(capacitance, step)
+    assert step_capacitance(time, current, 5e-9, 10e-9, step) == pytest.approx(capacitance, rel=0.02)
+
+
+def test_step_capacitance_sign_follows_the_step():
+    time, current = charging(2.8e-12, 0.0125)
+    assert step_capacitance(time, current, 5e-9, 10e-9, -0.0125) == pytest.approx(-2.8e-12, rel=0.02)
+
+
+def test_step_capacitance_ignores_steady_leakage():
+    time, current = charging(2.8e-12, 0.0125)
+    assert step_capacitance(time, current + 2e-6, 5e-9, 10e-9, 0.0125) == pytest.approx(2.8e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("time, current, start, at, step", [
+    ([], [], 5e-9, 10e-9, 0.01),
+    (numpy.arange(0, 16e-9, 1e-12), numpy.full(16000, math.nan), 5e-9, 10e-9, 0.01),
+    (numpy.arange(0, 16e-9, 1e-12), numpy.zeros(16000), 5e-9, 20e-9, 0.01),
+    (numpy.arange(0, 16e-9, 1e-12), numpy.zeros(16000), 5e-9, 10e-9, 0.0),
+    (numpy.arange(0, 16e-9, 1e-12), numpy.zeros(15999), 5e-9, 10e-9, 0.01),
+])
+def test_step_capacitance_refuses_garbled_input(time, current, start, at, step):
+    with pytest.raises(MeasureError):
+        step_capacitance(time, current, start, at, step)
+
+
+@pytest.mark.parametrize("points", [
+    [(1.71, 3000.0e6), (1.89, 3000.9e6)],
+    [(1.89, 3000.9e6), (1.71, 3000.0e6)],
+])
+def test_pushing_known_answer_in_both_orders(points):
+    assert pushing(points) == pytest.approx(5.0)
+
+
+def test_pushing_sign():
+    assert pushing([(1.71, 3000.9e6), (1.89, 3000.0e6)]) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("points", [[], [(1.8, 3e9)], [(1.8, 3e9), (1.8, 3.1e9)], [(1.71, 3e9), (1.89, math.nan)]])
+def test_pushing_refuses_missing_points(points):
+    with pytest.raises(MeasureError):
+        pushing(points)
+
+
+def test_band_to_band_kvco_ratio():
+    curves = {0: line(2700e6, 2860e6), 1: line(2800e6, 3040e6)}
+    assert tuning_figures(curves)["kvco_band_ratio"] == pytest.approx(1.5)
+
+
+def test_bench_refuses_a_netlist_without_the_regulator(monkeypatch, tmp_path):
+    import vco_deck
+
+    settings = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VDDL": "1.2", "SIGNOFF_TEMP": "27",
+                "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_DIR": str(tmp_path),
+                "SIGNOFF_NETLIST": str(CASES / "vco_netlist_without_ldo.spice")}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(SimulationError, match="no ldo"):
+        vco_deck.references(1.8)

@@ -53,10 +53,11 @@ rload iref vssa 5k
 
 * charge pump
 * up sinks the scaled current from ctrl_n and down from ctrl_p; when off, the
-* current goes to the rail. A proportional common-mode source tops both lines
-* up, and pre ties them to 0.9 V through 2 kohm.
-.subckt cpump_behavioural vdda vssa up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref ctrl_p ctrl_n current=400e-6 step=0.06 nominal=4 common=0.9 cm_gain=2e-3
-bscale scale 0 v = {current} * (1 + {step} * ((v(icp0) > 0.6) + 2 * (v(icp1) > 0.6) + 4 * (v(icp2) > 0.6) + 8 * (v(icp3) > 0.6) - {nominal})) * (1 + 3 * (v(fl) > 0.6))
+* current goes to the rail. Icp is (offset + code) units, four times while fl is
+* high. A proportional common-mode source tops both lines up, and pre ties them
+* to 0.9 V through 2 kohm.
+.subckt cpump_behavioural vdda vssa up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref ctrl_p ctrl_n unit=12.5e-6 offset=19 common=0.9 cm_gain=2e-3
+bscale scale 0 v = {unit} * ({offset} + (v(icp0) > 0.6) + 2 * (v(icp1) > 0.6) + 4 * (v(icp2) > 0.6) + 8 * (v(icp3) > 0.6)) * (1 + 3 * (v(fl) > 0.6))
 bup ctrl_n vssa i = v(scale) * 0.5 * (1 + tanh((v(up_p) - v(up_n)) / 0.03))
 bdown ctrl_p vssa i = v(scale) * 0.5 * (1 + tanh((v(dn_p) - v(dn_n)) / 0.03))
 bcommon_p vdda ctrl_p i = {cm_gain} * ({common} - (v(ctrl_p) + v(ctrl_n)) / 2)
@@ -66,40 +67,30 @@ bpreset_n ctrl_n vssa i = (v(pre) > 0.6) * (v(ctrl_n) - {common}) / 2k
 rload iref vssa 5k
 .ends cpump_behavioural
 
-* loop filter, drawn values across the pair
-* pump side pump, oscillator side ctrl; fl shorts half of R1
-.subckt lpf_behavioural vdda vssa fl ctrl_p ctrl_n pump_p pump_n c1=89e-12 r1=8.94e3 c2=2.55e-12 r3=3.3e3 c3=2.5e-12 line=1e-12
-c1 pump_p zero_a {c1}
-r1a zero_a zero_b {r1 / 2}
-r1b zero_b pump_n {r1 / 2}
-bfast zero_b pump_n i = (v(fl) > 0.6) * v(zero_b, pump_n) / 10
-c2 pump_p pump_n {c2}
-r3p pump_p ctrl_p {r3}
-r3n pump_n ctrl_n {r3}
-c3 ctrl_p ctrl_n {c3}
-cline_p pump_p vssa {line}
-cline_n pump_n vssa {line}
-.ends lpf_behavioural
-
 * oscillator and divider
 * The oscillator's frequency is a table over ctrl_p - ctrl_n, fitted to the
-* oscillator bench at the corner. The divider is folded into it: a controlled
-* oscillator runs at that frequency over the ratio, so its rising edges fall
-* exactly where the count of oscillator cycles completes. The deck's d_cosim
-* model modulator sets the ratio on each divider edge.
+* oscillator bench at the corner, plus its common-mode gain. The divider is folded
+* into it: a controlled oscillator runs at that frequency over the ratio, so its
+* rising edges fall exactly where the count of oscillator cycles completes. The
+* deck's d_cosim model modulator sets the ratio on each divider edge. c3 is the
+* control port's capacitance a line as measured on the oscillator at the corner.
 .subckt vco_divider_behavioural vdda vssa ctrl_p ctrl_n out_p out_n
 + control0=-0.8 control1=-0.4 control2=0 control3=0.4 control4=0.8
 + frequency0=2.916e9 frequency1=2.958e9 frequency2=3.0e9 frequency3=3.042e9 frequency4=3.084e9
-+ divider_delay=60e-12
++ divider_delay=140e-12 c3=2.6e-12 common_gain=0 common=0.9
 .model divided_oscillator d_osc cntl_array=[0 1] freq_array=[0 1e9]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
 .model divider_out d_buffer rise_delay={divider_delay} fall_delay={divider_delay}
 .model bits dac_bridge out_low=0 out_high=1 out_undef=0 input_load=1e-15 t_rise=1e-12 t_fall=1e-12
 .model reset_sense adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
 .model high d_pullup load=0
-* divided rate in units of 1 GHz
-brate rate 0 v = pwl(v(ctrl_p) - v(ctrl_n), {control0}, {frequency0 / 1e9}, {control1}, {frequency1 / 1e9},
-+ {control2}, {frequency2 / 1e9}, {control3}, {frequency3 / 1e9}, {control4}, {frequency4 / 1e9}) / v(ratio)
+cport_p ctrl_p vssa {c3}
+cport_n ctrl_n vssa {c3}
+* oscillator frequency and divided rate in units of 1 GHz
+* ngspice takes a table only as the whole expression of a source, so the common-mode term is added in the next one
+bfrequency frequency 0 v = pwl(v(ctrl_p) - v(ctrl_n), {control0}, {frequency0 / 1e9}, {control1}, {frequency1 / 1e9},
++ {control2}, {frequency2 / 1e9}, {control3}, {frequency3 / 1e9}, {control4}, {frequency4 / 1e9})
+brate rate 0 v = (v(frequency) + {common_gain / 1e9} * ((v(ctrl_p) + v(ctrl_n)) / 2 - {common})) / v(ratio)
 aoscillator rate divided divided_oscillator
 * modulator, reset pulsed in the first nanosecond
 vreset reset_level 0 pwl(0 1 10p 1 20p 0 1n 0 1.01n 1)

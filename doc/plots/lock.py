@@ -1,7 +1,6 @@
-"""Generates doc/plots/lock.png, the lock transient of the loop bench at tt.
+"""Generates doc/plots/lock.png from lock.npz that benches/loop.py leaves in its run folder.
 
-Reads lock.npz that benches/loop.py leaves in its run folder, by default the one of
-`signoff sim signoff/invar_spur.toml loop --corner tt`.
+By default the run is that of `signoff sim signoff/invar_spur.toml loop --corner tt`.
 """
 import argparse
 from pathlib import Path
@@ -31,27 +30,33 @@ def main():
     moment = data["time"] * 1e6
     edges = data["reference"] * 1e6
     errors = data["errors"] * 1e12
-    model = data["model"] * 1e12
-    blocks = averaged(edges)
+    transistor = data["transistor_response"] * 1e12
+    model = data["model_response"] * 1e12
+    window = edges[1 : 1 + transistor.size]
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True, dpi=100)
     upper.plot(moment, data["control"], linewidth=0.8)
     upper.set_ylabel("ctrl_p - ctrl_n (V)")
     upper.grid(alpha=0.3)
 
-    lower.plot(edges, errors, ".", markersize=2, color="0.6", label="each cycle")
-    lower.plot(blocks, averaged(errors), linewidth=1.2, label="8-cycle mean")
-    lower.plot(blocks, averaged(model), "--", linewidth=1.0, label="model, 8-cycle mean")
+    middle.plot(edges, errors, ".", markersize=2, color="0.6", label="each cycle")
+    middle.plot(averaged(edges), averaged(errors), linewidth=1.2, label="8-cycle mean")
+    middle.set_ylabel("timing error (ps)")
+    middle.legend(fontsize=7, loc="upper right")
+    middle.grid(alpha=0.3)
+
+    lower.plot(averaged(window), averaged(transistor), linewidth=1.2, label="settling run")
+    lower.plot(averaged(window), averaged(model), "--", linewidth=1.0, label="model")
     lower.set_xlabel("time (us)")
-    lower.set_ylabel("PFD timing error (ps)")
+    lower.set_ylabel("step response (ps)")
     lower.legend(fontsize=7, loc="upper right")
     lower.grid(alpha=0.3)
 
-    source = str(data["source"])
-    title = f"Lock after a 300 ps reference step at tt, {source}"
-    if source == "settling run":
-        title += "\noscillator and divider behavioural and fitted, the other blocks on transistors"
-    figure.suptitle(title, fontsize=8)
+    corner = str(data["corner"])
+    title = (f"Loop bench at {corner}: 300 ps reference step, {data['source']} (schematic)\n"
+             "oscillator and divider behavioural and fitted at the corner, the other loop blocks on transistors;\n"
+             "step response = run with the step less the run on the same ratios without it, 8-cycle means")
+    figure.suptitle(title, fontsize=7)
     figure.tight_layout()
     figure.savefig(arguments.output)
 

@@ -1,0 +1,215 @@
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import channels  # noqa: E402
+import loop_parameters  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+REGISTERS = ROOT / "rtl" / "regs.sv"
+WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def register_reset(name, path=REGISTERS):
+    """A reset value that the register block declares as a localparam, so that the model searches as the logic does."""
+    text = Path(path).read_text()
+    found = re.findall(rf"localparam\s+logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*{name}\s*=\s*(\d+)'([dh])([0-9a-fA-F_]+)\s*;", text)
+    if len(found) != 1:
+        raise channels.ChannelError(f"{Path(path).name} declares {name} {len(found)} times, not once")
+    _, _, base, digits = found[0]
+    return int(digits.replace("_", ""), 10 if base == "d" else 16)
+
+
+def pump_code(count, channel, table):
+    from model import code
+
+    return code.code(count, channel.nint, channel.nfrac, table)
+
+
+def reset_table():
+    """ICP_TABLE as the register block resets it, checked against the model's value where it names one."""
+    from model import code
+
+    table = register_reset("ICP_TABLE_RESET")
+    named = getattr(code, "ICP_TABLE_RESET", table)
+    if named != table:
+        raise channels.ChannelError(f"the register block resets ICP_TABLE to {table:#010x}, the model to {named:#010x}")
+    return table
+
+
+@dataclass(frozen=True)
+class Outcome:
+    """One way that a channel's band search can end, and the loop it leaves."""
+
+    channel: channels.Channel
+    band: int
+    count: object
+    code: object = None
+    control: float = math.nan
+    gain: float = math.nan
+    current: float = math.nan
+    bandwidth: float = math.nan
+    margin: float = math.nan
+    failure: str = ""
+    loop: object = field(default=None, compare=False)
+
+
+def model_loop(parameters, channel, band, code):
+    """The model's own loop for a channel in a band at a code, with its settled control and Kvco."""
+    from model import parameters as constructor
+
+    controls, frequencies = loop_parameters.tuning(parameters)[band]
+    control, gain = constructor.lock_point(controls, frequencies, channel.frequency)
+    return constructor.loop(parameters, channel.frequency, band, code), control, gain
+
+
+def outcomes(parameters, channel, half_step, table, build=model_loop):
+    """Bandwidth and phase margin of every band and count that the search can leave the channel with."""
+    from model.loop import bandwidth, phase_margin
+
+    tuning = loop_parameters.tuning(parameters)
+    centres = [float(frequencies[list(controls).index(0.0)]) for controls, frequencies in (tuning[band] for band in sorted(tuning))]
+    found = []
+    for band, count in channels.band_search(channel, centres, half_step):
+        if count is None:
+            found.append(Outcome(channel, band, None, failure="band search fails"))
+            continue
+        code = pump_code(count, channel, table)
+        controls, frequencies = tuning[band]
+        if not frequencies[0] <= channel.frequency <= frequencies[-1]:
+            found.append(Outcome(channel, band, count, code, failure=f"band {band} does not reach it"))
+            continue
+        loop, control, gain = build(parameters, channel, band, code)
+        found.append(Outcome(channel, band, count, code, control, gain, loop.pump_current, bandwidth(loop),
+                             phase_margin(loop), loop=loop))
+    return found
+
+
+def survey(parameters, half_step, table, channel_list=None, build=model_loop):
+    """Every outcome over the test channels of the parameters' bands."""
+    if channel_list is None:
+        channel_list = channels.channel_set(channels.band_edges(loop_parameters.tuning(parameters)))
+    return [item for channel in channel_list for item in outcomes(parameters, channel, half_step, table, build)]
+
+
+def extremes(found):
+    """The outcomes of least and greatest bandwidth and least margin; any failed outcome raises."""
+    failed = [item for item in found if item.failure]
+    if failed:
+        raise channels.ChannelError(f"{len(failed)} of {len(found)} search outcomes leave no loop, first "
+                                    f"{failed[0].channel.frequency / 1e6:.3f} MHz: {failed[0].failure}")
+    if not found:
+        raise channels.ChannelError("no channel was evaluated")
+    for item in found:
+        if not (math.isfinite(item.bandwidth) and math.isfinite(item.margin)):
+            raise channels.ChannelError(f"{item.channel.frequency / 1e6:.3f} MHz gives no finite bandwidth or margin")
+    return (min(found, key=lambda item: item.bandwidth), max(found, key=lambda item: item.bandwidth),
+            min(found, key=lambda item: item.margin))
+
+
+def write_table(path, found):
+    lines = ["frequency_mhz nint nfrac band count code control_v kvco_mhz_per_v icp_ua bandwidth_mhz margin_deg failure"]
+    for item in found:
+        lines.append(f"{item.channel.frequency / 1e6:.6f} {item.channel.nint} {item.channel.nfrac} {item.band} {item.count} "
+                     f"{item.code} {item.control:+.4f} {item.gain / 1e6:.2f} {item.current * 1e6:.1f} "
+                     f"{item.bandwidth / 1e6:.4f} {item.margin:.2f} {item.failure.replace(' ', '_') or '-'}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def describe(item):
+    return (f"{item.channel.frequency / 1e6:.3f} MHz (N {item.channel.nint} + {item.channel.nfrac} / 2^24, band {item.band}, "
+            f"count {item.count}, code {item.code}, control {item.control:+.3f} V, Kvco {item.gain / 1e6:.1f} MHz/V)")
+
+
+def figure(script, arguments, name):
+    """Run a bench script with its arguments and return the one figure it prints under name."""
+    script = Path(script)
+    done = subprocess.run([sys.executable, str(script), *map(str, arguments)], cwd=ROOT, capture_output=True, text=True)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"{script.name} exited with {done.returncode}")
+    values = [value for key, value in (line.split("=", 1) for line in done.stdout.splitlines() if "=" in line)
+              if key.strip() == name]
+    if len(values) != 1:
+        raise spice.SimulationError(f"{script.name} printed {name} {len(values)} times, not once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise spice.SimulationError(f"{script.name} printed {name} = {values[0].strip()!r}") from None
+    if not math.isfinite(value):
+        raise spice.SimulationError(f"{script.name} printed {name} = {value}")
+    return value
+
+
+def main():
+    here = spice.corner()
+    folder = here["folder"]
+    started = time.monotonic()
+    table = reset_table()
+    half_step = register_reset("HALF_STEP_RESET")
+
+    parameters = loop_parameters.measure(folder, here["name"], table, WORKERS)
+    path = loop_parameters.write(folder, parameters)
+    measured = time.monotonic() - started
+    log(f"block figures in {measured:.0f} s, written to {path.name}")
+
+    found = survey(parameters, half_step, table)
+    write_table(folder / "channels.txt", found)
+    failed = [item for item in found if item.failure]
+    if failed:
+        locked = [item for item in found if not item.failure]
+        if locked:
+            narrow, wide, least = extremes(locked)
+            log(f"without the failed outcomes: {narrow.bandwidth / 1e6:.3f} to {wide.bandwidth / 1e6:.3f} MHz, "
+                f"{least.margin:.2f} degrees least; no figure is printed")
+        for item in failed:
+            log(f"no loop: {describe(item)}: {item.failure}")
+    narrow, wide, least = extremes(found)
+    log(f"{len(found)} search outcomes over {len({item.channel for item in found})} channels, "
+        f"half band step {half_step} counts, ICP_TABLE {table:#010x}")
+    log(f"narrowest: {describe(narrow)}")
+    log(f"widest: {describe(wide)}")
+    log(f"least margin: {describe(least)}")
+    log("bandwidth and phase margin are from the model, on the schematic's block figures at this corner")
+    print(f"bw_min_mhz = {narrow.bandwidth / 1e6:.4f}")
+    print(f"bw_max_mhz = {wide.bandwidth / 1e6:.4f}")
+    print(f"pm_min_deg = {least.margin:.3f}")
+    print(f"bw_min_channel_mhz = {narrow.channel.frequency / 1e6:.3f}")
+    print(f"bw_max_channel_mhz = {wide.channel.frequency / 1e6:.3f}")
+    print(f"pm_min_channel_mhz = {least.channel.frequency / 1e6:.3f}")
+    sys.stdout.flush()
+
+    # lock time and the noise estimate run side by side, one core each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        lock = pool.submit(figure, ROOT / "benches" / "lock_time.py", ["--parameters", path, "--out", folder / "lock_time"], "lock_us")
+        noise = pool.submit(figure, ROOT / "benches" / "noise.py", [path], "jitter_ps") if here["name"] == "tt" else None
+        lock_us = lock.result()
+        jitter_ps = noise.result() if noise else None
+    log("lock_us is from the model with the logic's band search, on the schematic's block figures")
+    print(f"lock_us = {lock_us:.4f}", flush=True)
+    if jitter_ps is not None:
+        log("jitter_ps is an estimate from the model with simulated device noise, not a noise simulation of the loop")
+        print(f"jitter_ps = {jitter_ps:.4f}", flush=True)
+    log(f"model bench: {time.monotonic() - started:.0f} s wall in all")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, channels.ChannelError, loop_parameters.ParameterError, ValueError,
+            ImportError, OSError) as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,156 @@
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import channels  # noqa: E402
+import characterise  # noqa: E402
+import loop_parameters  # noqa: E402
+import model_bench  # noqa: E402
+import spectrum  # noqa: E402
+import spice  # noqa: E402
+
+TUNING_CONTROLS = (-0.8, 0.0, 0.8)
+SETTLE_CYCLES = 1024
+ANALYSIS_CYCLES = 8192
+# tones from 200 kHz up: 13 bins of 15.3 kHz above zero, and below the 244 kHz
+# tones of the channels nearest an integer and one half
+LOWEST_TONE = 200e3
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+@dataclass(frozen=True)
+class Spur:
+    channel: channels.Channel
+    band: int
+    code: int
+    frequency: float
+    level: float
+
+
+def light_loop(parameters, channel, band, code):
+    """The model's loop of a channel from the spurs bench's lighter figures.
+
+    The bench tunes each band at three controls, fewer than the parameters file holds,
+    so the control and Kvco come from the monotone cubic through them, and the loop is
+    built from the same parts as the model's own constructor.
+    """
+    from model import parameters as constructor
+    from model import pump
+    from model.filter import Filter
+    from model.loop import Loop
+
+    controls, frequencies = loop_parameters.tuning(parameters)[band]
+    control = channels.settled_control(controls, frequencies, channel.frequency)
+    gain = channels.gain_at(controls, frequencies, control)
+    figures = parameters["pump"]
+    up, down = figures["up_a"][code], figures["down_a"][code]
+    network = Filter(**{**parameters["filter"], "sense": 2 / constructor.SENSE})
+    loop = Loop(reference=parameters["reference_hz"], pump_current=(up + down) / 2, reset_time=figures["reset_s"], vco_gain=gain,
+                ratio=channel.ratio, filter=network, center=channel.frequency - gain * control,
+                charge=pump.measured(up, down, figures["intercept_s"]), delay=parameters["divider_delay_s"],
+                common_feedback=constructor.COMMON_FEEDBACK, common_gain=parameters["common_mode_gain_hz_per_v"],
+                common_charge=figures["common_mode_charge_c"], limits=None)
+    return loop, control, gain
+
+
+def channel_spur(parameters, outcome, cycles=ANALYSIS_CYCLES, settle=SETTLE_CYCLES, lowest=LOWEST_TONE):
+    """Frequency and level of the largest tone of the oscillator's phase on one channel, from the sampled model."""
+    from model.loop import State, simulate
+
+    loop = outcome.loop
+    total = settle + cycles
+    offsets = spectrum.mash111(outcome.channel.nfrac, total + 8)
+    ratios = outcome.channel.nint + offsets
+    start = State(voltages=(outcome.control, outcome.control, outcome.control))
+    response = simulate(loop, total, ratios=ratios, initial=start)
+    phase = spectrum.oscillator_phase(ratios[settle:total], response.error[settle:], outcome.channel.ratio, parameters["reference_hz"])
+    return spectrum.largest_tone(phase, parameters["reference_hz"], lowest)
+
+
+def worst(spurs):
+    """The spur of highest level; a missing or non-finite level raises."""
+    if not spurs:
+        raise spectrum.SpectrumError("no spur was measured")
+    for item in spurs:
+        if not math.isfinite(item.level):
+            raise spectrum.SpectrumError(f"{item.channel.frequency / 1e6:.3f} MHz gives no finite spur level")
+    return max(spurs, key=lambda item: item.level)
+
+
+def survey(parameters, half_step, table, channel_list=None, cycles=ANALYSIS_CYCLES):
+    """The largest tone of every channel, over each band and code that its search can leave."""
+    found = model_bench.survey(parameters, half_step, table, channel_list, light_loop)
+    model_bench.extremes(found)
+    spurs = []
+    seen = set()
+    for outcome in found:
+        key = (outcome.channel, outcome.band, outcome.code)
+        if key in seen:
+            continue
+        seen.add(key)
+        frequency, level = channel_spur(parameters, outcome, cycles)
+        spurs.append(Spur(outcome.channel, outcome.band, outcome.code, frequency, level))
+    return spurs
+
+
+def block_figures(folder):
+    """Tuning, pump and filter of this sample: the pump from its own transistors, the bands at three controls."""
+    oscillator = loop_parameters.tuning_points(folder, TUNING_CONTROLS)
+    currents = characterise.pump_currents(folder)
+    delay = characterise.reference_delay(folder)
+    pulses = characterise.pump_gain(folder, delay, workers=1)
+    network = characterise.filter_network(folder, oscillator["port"])
+    return {
+        "reference_hz": loop_parameters.REFERENCE,
+        "bands": oscillator["bands"],
+        "common_mode_gain_hz_per_v": oscillator["common_mode_gain"],
+        "divider_delay_s": oscillator["divider_delay"],
+        "pump": {"up_a": list(currents.up), "down_a": list(currents.down), "fast_ratio": currents.fast_ratio,
+                 "reset_s": pulses.reset, "intercept_s": pulses.intercept, "common_mode_charge_c": pulses.common_mode_charge},
+        "filter": {"c1": network.c1, "r1": network.r1, "c2": network.c2, "r3": network.r3, "c3": network.c3, "line": 0.0},
+    }
+
+
+def main():
+    here = spice.corner()
+    folder = here["folder"]
+    started = time.monotonic()
+    table = model_bench.reset_table()
+    half_step = model_bench.register_reset("HALF_STEP_RESET")
+
+    parameters = block_figures(folder)
+    pump = parameters["pump"]
+    mismatch = [(up - down) / ((up + down) / 2) for up, down in zip(pump["up_a"], pump["down_a"])]
+    log(f"up/down mismatch {100 * min(mismatch):+.2f} to {100 * max(mismatch):+.2f} % over the codes, "
+        f"intercept {pump['intercept_s'] * 1e12:+.1f} ps, common-mode charge {pump['common_mode_charge_c'] * 1e15:.1f} fC a cycle")
+    log(f"block figures in {time.monotonic() - started:.0f} s")
+
+    spurs = survey(parameters, half_step, table)
+    lines = ["frequency_mhz nint nfrac band code tone_khz level_dbc"]
+    lines += [f"{item.channel.frequency / 1e6:.6f} {item.channel.nint} {item.channel.nfrac} {item.band} {item.code} "
+              f"{item.frequency / 1e3:.1f} {item.level:.2f}" for item in spurs]
+    (folder / "spurs.txt").write_text("\n".join(lines) + "\n")
+    largest = worst(spurs)
+    log(f"worst fractional spur: {largest.level:.2f} dBc at {largest.frequency / 1e3:.1f} kHz offset on "
+        f"{largest.channel.frequency / 1e6:.3f} MHz (band {largest.band}, code {largest.code})")
+    log(f"from the sampled model over {ANALYSIS_CYCLES} reference cycles a channel, on this sample's pump and the "
+        f"schematic's block figures; the largest bin above {LOWEST_TONE / 1e3:.0f} kHz reads as the tone")
+    print(f"frac_spur_dbc = {largest.level:.3f}")
+    print(f"frac_spur_channel_mhz = {largest.channel.frequency / 1e6:.3f}")
+    log(f"spurs bench: {time.monotonic() - started:.0f} s wall in all")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, channels.ChannelError, loop_parameters.ParameterError, spectrum.SpectrumError,
+            ValueError, ImportError, OSError) as failure:
+        print(f"spurs: {failure}", file=sys.stderr)
+        sys.exit(1)

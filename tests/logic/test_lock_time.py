@@ -1,0 +1,71 @@
+import json
+import os
+
+import cocotb
+
+import measure
+import parameters as loop_parameters
+from harness import Harness, channel_frequency
+
+CTRL, NINT, NFRAC, ICP_TABLE = range(4)
+RUNS = json.loads(os.environ.get("LOCK_TIME_RUNS", "[]"))
+LONGEST = 20e-6
+FIRST_LOOK = 6e-6
+LOOK_STEP = 0.5e-6
+# the run goes on this long past lock and settling, to show that both hold
+HOLD = 1.5e-6
+
+
+def record_result(row):
+    with open(os.environ["LOCK_TIME_RESULTS"], "a") as stream:
+        stream.write(json.dumps(row) + "\n")
+
+
+@cocotb.test()
+@cocotb.parametrize(run=RUNS)
+async def lock_time(dut, run):
+    nint, nfrac, phase = run
+    values = loop_parameters.read(os.environ["LOGIC_PARAMETERS"])
+    for name in ("rst_n", "en", "reg_we", "reg_addr", "reg_wdata", "refclk", "clk_div"):
+        getattr(dut, name).value = 0
+    harness = Harness(dut, values, phase=phase)
+    frequency = channel_frequency(values, nint, nfrac)
+    row = {"nint": nint, "nfrac": nfrac, "phase": phase}
+
+    task = cocotb.start_soon(harness.run(1.0))
+    await harness.cycles(4)
+    dut.rst_n.value = 1
+    await harness.cycles(2)
+    if await harness.read(ICP_TABLE) != values.icp_table:
+        await harness.write(ICP_TABLE, values.icp_table)
+    await harness.write(NINT, nint)
+    await harness.write(NFRAC, nfrac)
+    await harness.cycles(1)
+    dut.en.value = 1
+    enable = harness.edges * harness.period
+
+    # look every half microsecond once settling is possible
+    look = enable + FIRST_LOOK
+    decided = False
+    while look <= enable + LONGEST and not decided:
+        await harness.until(look)
+        record = harness.record()
+        asserted = measure.lock_asserted_time(record["time"], record["lock"])
+        settled = measure.settled_time(record["time"], record["phase"], frequency)
+        now = record["time"][-1]
+        decided = asserted is not None and settled is not None and max(asserted, settled) <= now - HOLD
+        look += LOOK_STEP
+    harness.end = 0.0
+    await task
+
+    record = harness.record()
+    try:
+        row["lock_us"] = 1e6 * measure.lock_time(record["time"], record["phase"], record["lock"], frequency, enable)
+    except measure.MeasureError as error:
+        row["error"] = str(error)
+    row["band"] = int(record["band"][-1])
+    row["icp"] = int(record["icp"][-1])
+    row["state"] = int(dut.control.state.value)
+    row["count"] = int(dut.search.count.value)
+    record_result(row)
+    assert "error" not in row, row["error"]

@@ -1,0 +1,237 @@
+import math
+
+import numpy
+import pytest
+
+import characterise
+from model.filter import Filter
+from spice import SimulationError
+
+FILTER_FREQUENCIES = numpy.logspace(4, math.log10(62.5e6), 31)
+
+
+def band(controls=(-0.8, -0.4, 0.0, 0.4, 0.8), frequencies=(2950e6, 2990e6, 3020e6, 3050e6, 3080e6), number=2):
+    return characterise.Band(band=number, controls=controls, frequencies=frequencies, capacitances=(2.4e-12, 2.5e-12, 2.6e-12, 2.7e-12, 2.8e-12),
+                             divider_delay=140e-12, common_mode_gain=5e6)
+
+
+def test_oscillator_frequency_known_answer():
+    time = numpy.arange(0, 20e-9, 5e-12)
+    tank = numpy.sin(2 * math.pi * 3.05e9 * time + 0.3)
+    assert characterise.oscillator_frequency(time, tank, 8e-9, 20e-9) == pytest.approx(3.05e9, rel=1e-4)
+    assert characterise.oscillator_frequency(time, tank, 8e-9, 20e-9) != pytest.approx(2 * 3.05e9, rel=0.1)
+
+
+def test_oscillator_frequency_dead_oscillator_fails():
+    time = numpy.arange(0, 20e-9, 5e-12)
+    with pytest.raises(SimulationError):
+        characterise.oscillator_frequency(time, numpy.full(time.size, 1e-3), 8e-9, 20e-9)
+
+
+def port_run(capacitance, ripple=20e-6):
+    """Source currents of the two lines for the bench's differential step into a known capacitance."""
+    time = numpy.arange(0, characterise.OSCILLATOR_STOP + 4e-12, 2e-12)
+    start = characterise.OSCILLATOR_STEP_AT
+    slope = numpy.where((time >= start) & (time < start + 100e-12), characterise.CONTROL_STEP / 2 / 100e-12, 0.0)
+    noise = ripple * numpy.sin(2 * math.pi * 6e9 * time)
+    # a source that raises its line delivers current, which ngspice reports as negative
+    return time, -capacitance * slope + noise, capacitance * slope + noise
+
+
+def test_port_capacitance_known_answer():
+    time, positive, negative = port_run(2.6e-12)
+    assert characterise.port_capacitance(time, positive, negative, characterise.CONTROL_STEP) == pytest.approx(2.6e-12, rel=0.02)
+    time, positive, negative = port_run(1.3e-12)
+    assert characterise.port_capacitance(time, positive, negative, characterise.CONTROL_STEP) == pytest.approx(1.3e-12, rel=0.02)
+
+
+def test_port_capacitance_swapped_lines_fail():
+    time, positive, negative = port_run(2.6e-12)
+    with pytest.raises(SimulationError):
+        characterise.port_capacitance(time, negative, positive, characterise.CONTROL_STEP)
+
+
+def test_port_capacitance_short_run_fails():
+    time, positive, negative = port_run(2.6e-12)
+    inside = time < characterise.CHARGE_AFTER[0]
+    with pytest.raises(SimulationError):
+        characterise.port_capacitance(time[inside], positive[inside], negative[inside], characterise.CONTROL_STEP)
+
+
+def test_divider_delay_known_answer():
+    tank = numpy.arange(100) / 3e9
+    divider = tank[[24, 48, 72]] + 140e-12
+    assert characterise.divider_delay(tank, divider) == pytest.approx(140e-12)
+    with pytest.raises(SimulationError):
+        characterise.divider_delay(tank, [tank[0] - 1e-9])
+
+
+def test_band_interpolates_and_inverts():
+    fitted = band()
+    assert fitted.frequency(0.2) == pytest.approx(3035e6)
+    assert fitted.control(3035e6) == pytest.approx(0.2)
+    assert fitted.gain(0.2) == pytest.approx(75e6)
+    assert fitted.gain(-0.6) == pytest.approx(100e6)
+    assert fitted.capacitance(0.2) == pytest.approx(2.65e-12)
+
+
+@pytest.mark.parametrize("control", [-0.81, 0.85])
+def test_band_control_outside_the_fitted_span_fails(control):
+    with pytest.raises(SimulationError):
+        band().frequency(control)
+
+
+def test_band_frequency_outside_the_band_fails():
+    with pytest.raises(SimulationError):
+        band().control(3100e6)
+
+
+def test_choose_band_takes_most_margin_in_either_order():
+    low = band(frequencies=(2900e6, 2940e6, 2970e6, 3000e6, 3030e6), number=1)
+    high = band(frequencies=(3000e6, 3040e6, 3070e6, 3100e6, 3130e6), number=2)
+    assert characterise.choose_band((low, high), 3025e6).band == 2
+    assert characterise.choose_band((high, low), 3025e6).band == 2
+    assert characterise.choose_band((high, low), 3005e6).band == 1
+    with pytest.raises(SimulationError):
+        characterise.choose_band((low, high), 3200e6)
+
+
+def pump_log(up, down, fast=3.9):
+    lines = [f"up_code{code} = {value:.6e}" for code, value in enumerate(up)]
+    lines += [f"down_code{code} = {value:.6e}" for code, value in enumerate(down)]
+    lines += [f"up_fast = {fast * up[characterise.CENTRE_CODE]:.6e}", f"down_fast = {fast * down[characterise.CENTRE_CODE]:.6e}"]
+    return "\n".join(lines)
+
+
+def test_pump_currents_read_by_code():
+    up = [(19 + code) * 12.5e-6 for code in range(16)]
+    down = [(19 + code) * 12.4e-6 for code in range(16)]
+    currents = characterise.read_pump_currents(pump_log(up, down), characterise.CODES)
+    assert currents.up[3] == pytest.approx(275e-6) and currents.down[3] == pytest.approx(272.8e-6)
+    assert currents.fast_ratio == pytest.approx(3.9)
+
+
+def test_pump_currents_missing_or_falling_fail():
+    up = [(19 + code) * 12.5e-6 for code in range(16)]
+    text = pump_log(up, up).replace("down_code7 =", "down_code77 =")
+    with pytest.raises(SimulationError):
+        characterise.read_pump_currents(text, characterise.CODES)
+    with pytest.raises(SimulationError):
+        characterise.read_pump_currents(pump_log(up[::-1], up), characterise.CODES)
+
+
+def test_pump_charge_known_answer_and_sign():
+    windows = characterise.cycle_windows()
+    time = numpy.arange(0, windows[-1][1] + 1e-9, 10e-12)
+    assert characterise.pump_charge(time, numpy.full(time.size, 1e-6), windows) == pytest.approx(1e-6 * characterise.PERIOD, rel=1e-3)
+    assert characterise.pump_charge(time, numpy.full(time.size, -2e-6), windows) == pytest.approx(-2e-6 * characterise.PERIOD, rel=1e-3)
+
+
+def test_pump_charge_short_run_fails():
+    windows = characterise.cycle_windows()
+    time = numpy.arange(0, windows[-1][0], 10e-12)
+    with pytest.raises(SimulationError):
+        characterise.pump_charge(time, numpy.full(time.size, 1e-6), windows)
+
+
+def pulses(widths, level=0.3):
+    windows = characterise.cycle_windows()
+    time = numpy.arange(0, windows[-1][1] + 1e-9, 2e-12)
+    signal = numpy.full(time.size, -level)
+    for (start, _), width in zip(windows, widths):
+        edge = start + characterise.PERIOD / 4
+        signal[(time >= edge) & (time < edge + width)] = level
+    return time, signal, windows
+
+
+def test_pulse_width_and_common_mode_charge_known_answer():
+    time, signal, windows = pulses([150e-12] * 4)
+    assert characterise.pulse_width(time, signal, windows) == pytest.approx(150e-12, abs=3e-12)
+    current = numpy.where(signal > 0, 800e-6, 0.0) + 10e-6
+    assert characterise.common_mode_charge(time, current, windows) == pytest.approx(800e-6 * 150e-12, rel=0.03)
+
+
+def test_pulse_width_two_pulses_in_a_cycle_fail():
+    time, signal, windows = pulses([150e-12] * 4)
+    start = windows[1][0] + 0.7 * characterise.PERIOD
+    signal[(time >= start) & (time < start + 100e-12)] = 0.3
+    with pytest.raises(SimulationError):
+        characterise.pulse_width(time, signal, windows)
+
+
+def filter_listing(path, network, scale=1.0):
+    """An ngspice AC listing of the drawn network under a floating 1 A source."""
+    s = 2j * math.pi * FILTER_FREQUENCIES
+    zero = 1 / (network.r1 + 1 / (s * network.c1))
+    pole = 1 / (network.r3 + 1 / (s * network.c3))
+    node = scale * 2 / (s * network.c2 + zero + pole)
+    far = node / (1 + s * network.r3 * network.c3)
+    data = numpy.column_stack([FILTER_FREQUENCIES, node.real, node.imag, FILTER_FREQUENCIES, far.real, far.imag])
+    numpy.savetxt(path, data)
+
+
+def test_filter_fit_recovers_values(tmp_path):
+    truth = Filter(c1=208e-12, r1=4.2e3, c2=5.7e-12, r3=4.86e3, c3=2.8e-12)
+    filter_listing(tmp_path / "filter.txt", truth)
+    fitted = characterise.fit_filter(tmp_path / "filter.txt")
+    for name in ("c1", "r1", "c2", "r3", "c3"):
+        assert getattr(fitted, name) == pytest.approx(getattr(truth, name), rel=0.01)
+
+
+def test_filter_fit_sees_a_doubled_capacitor(tmp_path):
+    truth = Filter(c1=208e-12, r1=4.2e3, c2=5.7e-12, r3=4.86e3, c3=5.6e-12)
+    filter_listing(tmp_path / "filter.txt", truth)
+    assert characterise.fit_filter(tmp_path / "filter.txt").c3 == pytest.approx(5.6e-12, rel=0.01)
+
+
+def test_filter_fit_rejects_a_network_it_cannot_match(tmp_path):
+    path = tmp_path / "filter.txt"
+    flat = numpy.full(FILTER_FREQUENCIES.size, 1e3)
+    numpy.savetxt(path, numpy.column_stack([FILTER_FREQUENCIES, flat, flat, FILTER_FREQUENCIES, flat, -flat]))
+    with pytest.raises(SimulationError):
+        characterise.fit_filter(path)
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n", "nan " * 6 + "\n" + "1 " * 6 + "\n"])
+def test_filter_fit_garbled_listing_fails(tmp_path, text):
+    path = tmp_path / "filter.txt"
+    path.write_text(text * 10)
+    with pytest.raises(SimulationError):
+        characterise.fit_filter(path)
+
+
+def test_filter_fit_missing_listing_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        characterise.fit_filter(tmp_path / "absent.txt")
+
+
+def test_top_wire_reads_the_top_netlist():
+    assert characterise.top_wire("ctrl_p") == pytest.approx(50e-15)
+    with pytest.raises(SimulationError):
+        characterise.top_wire("nonet")
+
+
+def test_top_body_swaps_blocks_by_instance():
+    body = characterise.top_body()
+    assert " vssa " not in body
+    removed = characterise.replace_instances(body, {"xvco", "xmmd"}, ["xoscillator a b c"])
+    names = [line.split()[0] for line in removed.splitlines() if line.split()]
+    assert "xvco" not in names and "xmmd" not in names and "xpfd" in names
+    assert names[-1] == "xoscillator"
+
+
+def test_detector_error_known_answer_and_sign():
+    windows = characterise.cycle_windows()
+    time = numpy.arange(0, windows[-1][1] + 1e-9, 2e-12)
+    edges = numpy.array([start + characterise.PERIOD / 4 for start, _ in windows])
+
+    def clock(at):
+        value = numpy.full(time.size, -0.3)
+        for edge in at:
+            value[(time >= edge) & (time < edge + characterise.PERIOD / 2)] = 0.3
+        return value
+
+    assert characterise.detector_error(time, clock(edges), clock(edges + 120e-12), windows) == pytest.approx(120e-12, abs=3e-12)
+    assert characterise.detector_error(time, clock(edges + 120e-12), clock(edges), windows) == pytest.approx(-120e-12, abs=3e-12)
+    with pytest.raises(SimulationError):
+        characterise.detector_error(time, clock(edges), clock(edges[:-1]), windows)

@@ -1,0 +1,79 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+for folder in (ROOT, ROOT / "benches", ROOT / "tests" / "logic"):
+    sys.path.insert(0, str(folder))
+
+import lock_time  # noqa: E402
+import logic  # noqa: E402
+
+
+def row(case, passed):
+    return {"case": case, "check": "a check", "passed": passed, "detail": ""}
+
+
+# failure count
+def test_failed_checks_count_one_each():
+    checks = [row("first", False), row("first", False), row("second", True)]
+    outcomes = {"first": "failed", "second": "passed"}
+    assert logic.count_failures(checks, outcomes, ["first", "second"]) == 2
+
+
+def test_a_crash_without_a_failed_check_counts_one():
+    checks = [row("first", True)]
+    outcomes = {"first": "failed", "second": "passed"}
+    assert logic.count_failures(checks, outcomes, ["first", "second"]) == 1
+
+
+def test_a_case_that_never_ran_counts_one():
+    outcomes = {"first": "passed"}
+    assert logic.count_failures([row("first", True)], outcomes, ["first", "second"]) == 1
+
+
+def test_each_failed_sweep_point_counts():
+    outcomes = {"sweep/a=1": "failed", "sweep/a=2": "failed", "sweep/a=3": "passed"}
+    checks = [row("sweep_a1", True)]
+    assert logic.count_failures(checks, outcomes, ["sweep"]) == 2
+
+
+def test_a_garbled_check_record_fails(tmp_path):
+    path = tmp_path / "checks.jsonl"
+    path.write_text('{"case": "first", "passed": true}\n')
+    with pytest.raises(ValueError):
+        logic.read_checks(path)
+
+
+# worst lock time
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_lock_time_in_either_order(order):
+    rows = [{"nint": 24, "nfrac": 0, "phase": 0.0, "lock_us": 6.1},
+            {"nint": 23, "nfrac": 5, "phase": 0.5, "lock_us": 8.4}][::order]
+    assert lock_time.worst(rows, 2)["lock_us"] == 8.4
+
+
+def test_worst_lock_time_fails_on_a_missing_or_undecided_run():
+    rows = [{"nint": 24, "nfrac": 0, "phase": 0.0, "lock_us": 6.1}]
+    with pytest.raises(ValueError):
+        lock_time.worst(rows, 2)
+    with pytest.raises(ValueError):
+        lock_time.worst(rows + [{"nint": 24, "nfrac": 1, "phase": 0.0, "error": "lock is low"}], 2)
+
+
+def test_lock_time_fails_on_a_garbled_parameters_file():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "lock_time.py"), "--parameters",
+                           str(ROOT / "tests" / "cases" / "loop_parameters_truncated.json")],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "lock_us" not in done.stdout
+
+
+def test_logic_bench_fails_on_a_garbled_parameters_file():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--parameters",
+                           str(ROOT / "tests" / "cases" / "loop_parameters_nan.json")],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "failures" not in done.stdout

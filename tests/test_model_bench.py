@@ -1,0 +1,287 @@
+import json
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+import channels
+import loop_parameters
+import model_bench
+from channels import Channel, ChannelError
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP = (channels.HIGHEST - channels.LOWEST) / (channels.COUNT - 1)
+CENTRES = (2.85e9, 2.95e9, 3.05e9, 3.15e9)
+
+
+# test channels
+
+def test_channel_set_spans_the_range_evenly():
+    found = channels.channel_set()
+    frequencies = numpy.array([channel.frequency for channel in found])
+    assert len(found) == 64 and len(set(found)) == 64
+    assert numpy.all(numpy.diff(frequencies) > 0)
+    assert frequencies[0] == pytest.approx(2.925e9, abs=8) and frequencies[-1] == pytest.approx(3.075e9, abs=8)
+    assert frequencies[0] >= channels.LOWEST and frequencies[-1] <= channels.HIGHEST
+    assert numpy.max(numpy.diff(frequencies)) < 3.2 * STEP
+
+
+def test_channel_set_holds_fractions_near_zero_and_one_half():
+    fractions = numpy.array([channel.fraction for channel in channels.channel_set()])
+    near_zero = numpy.minimum(fractions, 1 - fractions)
+    assert numpy.count_nonzero(near_zero < 2**-6) >= 4
+    assert numpy.any(fractions == 0)
+    assert numpy.any((fractions > 0.5) & (fractions < 0.5 + 2**-6))
+    assert numpy.any((fractions < 0.5) & (fractions > 0.5 - 2**-6))
+
+
+def test_channel_set_puts_a_channel_five_megahertz_inside_each_edge_in_range():
+    edges = [(2.80e9, 2.98e9), (2.90e9, 3.08e9), (3.01e9, 3.20e9), (3.10e9, 3.30e9)]
+    frequencies = [channel.frequency for channel in channels.channel_set(edges)]
+    for inside in (2.975e9, 2.905e9, 3.075e9, 3.015e9):
+        if channels.LOWEST <= inside <= channels.HIGHEST:
+            assert min(abs(frequency - inside) for frequency in frequencies) < 10
+    # 2.905 GHz lies below the range, so no channel stands there
+    assert min(frequencies) >= channels.LOWEST - 1
+    assert len(frequencies) == 64
+
+
+@pytest.mark.parametrize("edges", [[(3.0e9, 2.9e9)], [(math.nan, 3.0e9)], [(2.9e9, 2.9e9)]])
+def test_channel_set_rejects_garbled_edges(edges):
+    with pytest.raises(ChannelError):
+        channels.channel_set(edges)
+
+
+def test_channel_rounds_to_the_fraction_step():
+    channel = Channel.at(3.0125e9)
+    assert (channel.nint, channel.nfrac) == (24, 1677722)
+    assert channel.frequency == pytest.approx(3.0125e9, abs=4)
+    with pytest.raises(ChannelError):
+        Channel(24, 1 << 24)
+    with pytest.raises(ChannelError):
+        Channel.at(math.nan)
+
+
+# band search
+
+def test_band_search_ends_in_the_band_that_holds_the_channel():
+    # 3.05 GHz sits on band 2's centre: 128 cycles hold 130.13 divider edges at ratio 24
+    assert channels.band_search(Channel.at(3.05e9), CENTRES, 55) == [(2, 130), (2, 131)]
+
+
+def test_band_search_moves_after_a_short_trial_that_reads_a_band_high():
+    # at 2.93 GHz the short counts read 2965 or 3058 MHz by window phase, so a trial
+    # can end in band 2, whose long count is 105 units low, and the move lands in band 1
+    found = channels.band_search(Channel.at(2.93e9), CENTRES, 55)
+    assert {band for band, _ in found} == {1}
+    assert all(count in (131, 132) for _, count in found)
+
+
+def test_band_search_fails_where_no_band_lies_within_half_a_step():
+    # band centres 250 MHz apart leave 3.0 GHz 125 MHz from both neighbours
+    found = channels.band_search(Channel.at(3.0e9), (2.625e9, 2.875e9, 3.125e9, 3.375e9), 55)
+    assert any(count is None for _, count in found)
+
+
+@pytest.mark.parametrize("centres", [CENTRES[::-1], CENTRES[:3], (2.85e9, math.nan, 3.05e9, 3.15e9)])
+def test_band_search_rejects_garbled_centres(centres):
+    with pytest.raises(ChannelError):
+        channels.band_search(Channel.at(3.0e9), centres, 55)
+
+
+def test_band_search_rejects_a_half_step_out_of_its_field():
+    with pytest.raises(ChannelError):
+        channels.band_search(Channel.at(3.0e9), CENTRES, 300)
+
+
+# tuning curve
+
+def test_settled_control_and_gain_on_a_straight_band():
+    controls = [-0.8, -0.4, 0.0, 0.4, 0.8]
+    frequencies = [3.0e9 + 100e6 * control for control in controls]
+    control = channels.settled_control(controls, frequencies, 3.02e9)
+    assert control == pytest.approx(0.2, abs=1e-6)
+    assert channels.gain_at(controls, frequencies, control) == pytest.approx(100e6, rel=1e-6)
+
+
+def test_gain_follows_a_curved_band():
+    controls = numpy.array([-0.8, -0.4, 0.0, 0.4, 0.8])
+    frequencies = 3.0e9 + 100e6 * controls + 25e6 * controls**2
+    # slope 100 + 50 v MHz/V: 60 at -0.8 V, 140 at +0.8 V
+    assert channels.gain_at(controls, frequencies, 0.8) == pytest.approx(140e6, rel=0.03)
+    assert channels.gain_at(controls, frequencies, -0.8) == pytest.approx(60e6, rel=0.05)
+
+
+def test_settled_control_fails_outside_the_band_and_on_a_falling_curve():
+    controls = [-0.8, -0.4, 0.0, 0.4, 0.8]
+    with pytest.raises(ChannelError):
+        channels.settled_control(controls, [3.0e9 + 100e6 * c for c in controls], 3.1e9)
+    with pytest.raises(ChannelError):
+        channels.settled_control(controls, [3.0e9 - 100e6 * c for c in controls], 3.0e9)
+
+
+# parameters file
+
+def test_parameters_file_round_trips(tmp_path):
+    parameters = loop_parameters.read(CASES / "model_parameters.json")
+    path = loop_parameters.write(tmp_path, parameters)
+    assert json.loads(path.read_text()) == parameters
+    assert parameters["pump"]["up_a"][8] == pytest.approx(27 * 12.5e-6 * 1.01)
+
+
+@pytest.mark.parametrize("name", ["model_parameters_missing.json", "model_parameters_nan.json", "model_parameters_truncated.json",
+                                  "no_such_file.json"])
+def test_parameters_file_fails_on_garbled_input(name):
+    with pytest.raises(loop_parameters.ParameterError):
+        loop_parameters.read(CASES / name)
+
+
+def test_parameters_writer_refuses_short_or_falling_tables(tmp_path):
+    parameters = loop_parameters.read(CASES / "model_parameters.json")
+    short = json.loads(json.dumps(parameters))
+    short["pump"]["up_a"] = short["pump"]["up_a"][:15]
+    falling = json.loads(json.dumps(parameters))
+    falling["bands"][1]["frequencies_hz"] = falling["bands"][1]["frequencies_hz"][::-1]
+    for bad in (short, falling):
+        with pytest.raises(loop_parameters.ParameterError):
+            loop_parameters.write(tmp_path, bad)
+    assert not (tmp_path / loop_parameters.FILE_NAME).exists()
+
+
+# register reset values
+
+def test_register_reset_reads_the_declared_value(tmp_path):
+    path = tmp_path / "regs.sv"
+    path.write_text("    localparam logic [7:0]  HALF_STEP_RESET     = 8'd55;\n    localparam logic [31:0] ICP_TABLE_RESET = 32'h000F_EFF8;\n")
+    assert model_bench.register_reset("HALF_STEP_RESET", path) == 55
+    assert model_bench.register_reset("ICP_TABLE_RESET", path) == 0x000FEFF8
+    with pytest.raises(ChannelError):
+        model_bench.register_reset("TRIAL_WAIT_RESET", path)
+
+
+# channel evaluation
+
+def fixed_code(code):
+    return lambda count, channel, table: code
+
+
+def test_outcome_matches_the_loop_built_by_hand(monkeypatch):
+    from model.filter import Filter
+    from model.loop import Loop, bandwidth, phase_margin
+
+    monkeypatch.setattr(model_bench, "pump_code", fixed_code(8))
+    parameters = loop_parameters.read(CASES / "model_parameters.json")
+    channel = Channel.at(3.05e9)
+    found = model_bench.outcomes(parameters, channel, 55, 0)
+    assert {item.band for item in found} == {2}
+    item = found[0]
+    # band 2 runs 3.05 GHz at zero control, where the case's slope is 115 MHz/V
+    assert item.control == pytest.approx(0.0, abs=1e-6)
+    assert item.gain == pytest.approx(115e6, rel=0.01)
+    assert item.current == pytest.approx(27 * 12.5e-6)
+    # the model adds the pump's sense load and the divider delay, worth a few percent here
+    loop = Loop(pump_current=27 * 12.5e-6, vco_gain=115e6, ratio=channel.ratio, filter=Filter(**parameters["filter"]))
+    assert item.bandwidth == pytest.approx(bandwidth(loop), rel=0.05)
+    assert item.margin == pytest.approx(phase_margin(loop), abs=2.0)
+
+
+def test_doubled_pump_current_widens_the_bandwidth(monkeypatch):
+    parameters = loop_parameters.read(CASES / "model_parameters.json")
+    channel = Channel.at(3.05e9)
+    monkeypatch.setattr(model_bench, "pump_code", fixed_code(0))
+    low = model_bench.outcomes(parameters, channel, 55, 0)[0]
+    doubled = json.loads(json.dumps(parameters))
+    doubled["pump"]["up_a"][0] *= 2
+    doubled["pump"]["down_a"][0] *= 2
+    high = model_bench.outcomes(doubled, channel, 55, 0)[0]
+    assert 1.4 < high.bandwidth / low.bandwidth < 2.2
+
+
+def outcome(frequency, bandwidth, margin, failure=""):
+    return model_bench.Outcome(Channel.at(frequency), 1, 130, 8, 0.0, 1e8, 3e-4, bandwidth, margin, failure)
+
+
+def test_extremes_pick_the_worst_in_either_order():
+    first = outcome(2.93e9, 1.6e6, 61.0)
+    second = outcome(3.07e9, 2.3e6, 63.0)
+    third = outcome(3.00e9, 1.9e6, 60.5)
+    for order in ([first, second, third], [third, second, first]):
+        narrow, wide, least = model_bench.extremes(order)
+        assert (narrow, wide, least) == (first, second, third)
+
+
+def test_extremes_fail_on_a_failed_or_missing_outcome():
+    with pytest.raises(ChannelError):
+        model_bench.extremes([outcome(2.93e9, 1.6e6, 61.0), outcome(3.0e9, math.nan, math.nan, "band search fails")])
+    with pytest.raises(ChannelError):
+        model_bench.extremes([])
+    with pytest.raises(ChannelError):
+        model_bench.extremes([outcome(2.93e9, math.nan, 61.0)])
+
+
+# figures of other benches
+
+@pytest.mark.parametrize("output, code, expected", [
+    ("lock_us = 7.25\n", 0, 7.25),
+    ("settled\nlock_us = 9.5\nother = 1\n", 0, 9.5),
+    ("lock_us = 7.25\n", 1, None),
+    ("", 0, None),
+    ("lock_us = nan\n", 0, None),
+    ("lock_us = seven\n", 0, None),
+    ("lock_us = 7\nlock_us = 8\n", 0, None),
+])
+def test_figure_of_a_bench_script(tmp_path, output, code, expected):
+    script = tmp_path / "bench.py"
+    script.write_text(f"import sys\nsys.stdout.write({output!r})\nsys.exit({code})\n")
+    if expected is None:
+        with pytest.raises(model_bench.spice.SimulationError):
+            model_bench.figure(script, [tmp_path / "parameters.json"], "lock_us")
+    else:
+        assert model_bench.figure(script, [tmp_path / "parameters.json"], "lock_us") == expected
+
+
+def test_figure_of_a_missing_script_fails(tmp_path):
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.figure(tmp_path / "absent.py", [], "lock_us")
+
+
+# assembling the file from block figures
+
+def block_figures(common_gains):
+    from types import SimpleNamespace
+
+    from model.filter import Filter
+
+    bands = []
+    for band, common in enumerate(common_gains):
+        controls = (-0.8, -0.4, 0.0, 0.4, 0.8)
+        bands.append(SimpleNamespace(band=band, controls=controls, frequencies=tuple(2.85e9 + 0.1e9 * band + 1.15e8 * c for c in controls),
+                                     capacitances=(2.6e-12, 2.7e-12, 2.8e-12, 2.9e-12, 3.0e-12), divider_delay=40e-12 + band * 1e-12,
+                                     common_mode_gain=common))
+    currents = SimpleNamespace(up=tuple((19 + c) * 12.5e-6 for c in range(16)), down=tuple((19 + c) * 12.4e-6 for c in range(16)),
+                               fast_ratio=3.9)
+    pulses = SimpleNamespace(reset=170e-12, intercept=-20e-12, common_mode_charge=110e-15)
+    network = Filter(c1=208e-12, r1=4.5e3, c2=3.1e-12, r3=4.0e3, c3=3.0e-12)
+    return bands, currents, pulses, network
+
+
+@pytest.mark.parametrize("gains, largest", [((2e6, -7e6, 5e6, 1e6), -7e6), ((1e6, 5e6, -7e6, 2e6), -7e6), ((-1e6, 8e6, -7e6, 2e6), 8e6)])
+def test_assembled_file_takes_medians_and_the_largest_common_mode_gain(gains, largest):
+    bands, currents, pulses, network = block_figures(gains)
+    parameters = loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+    assert parameters["common_mode_gain_hz_per_v"] == largest
+    assert parameters["control_capacitance_f"] == pytest.approx(2.8e-12)
+    assert parameters["divider_delay_s"] == pytest.approx(41.5e-12)
+    assert parameters["pump"]["down_a"][15] == pytest.approx(34 * 12.4e-6)
+    assert parameters["pump"]["intercept_s"] == -20e-12
+    assert parameters["filter"]["r1"] == 4.5e3 and parameters["filter"]["line"] == 0.0
+
+
+def test_assembled_file_refuses_a_missing_band_figure():
+    bands, currents, pulses, network = block_figures((1e6, 2e6, 3e6, 4e6))
+    with pytest.raises(loop_parameters.ParameterError):
+        loop_parameters.assembled("tt", bands[:3], currents, pulses, network, network, 0x000FEFF8)
+    currents.up = currents.up[:15]
+    with pytest.raises(loop_parameters.ParameterError):
+        loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)

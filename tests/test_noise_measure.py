@@ -1,0 +1,177 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+import noise
+from spice import SimulationError, table
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCY = 3.0e9
+PERIOD = 1 / FREQUENCY
+OMEGA = 2 * math.pi * FREQUENCY
+THERMAL = 4 * 1.380649e-23 * 300 * 10e3
+
+
+def waveforms(shift_of, stop=None, step=PERIOD / 200):
+    """A reference sine and a copy whose phase steps by shift_of(phase) at each kick."""
+    kicks, charges, end = noise.kick_schedule(PERIOD)
+    stop = end if stop is None else stop
+    time_s = numpy.arange(0, stop, step)
+    phase = numpy.zeros_like(time_s)
+    expected = []
+    for kick in kicks:
+        within = (OMEGA * kick) % (2 * math.pi)
+        jump = shift_of(within)
+        phase += numpy.where(time_s >= kick, jump, 0.0)
+        expected.append((within, jump))
+    return time_s, numpy.sin(OMEGA * time_s), numpy.sin(OMEGA * time_s + phase), kicks, numpy.array(expected)
+
+
+def test_phase_shifts_known_answer():
+    time_s, reference, kicked, kicks, expected = waveforms(lambda x: 2e-3 * math.cos(x) + 0.5e-3)
+    phases, shifts = noise.phase_shifts(time_s, kicked, time_s, reference, kicks)
+    assert numpy.allclose(phases, expected[:, 0], atol=1e-6)
+    assert numpy.allclose(shifts, expected[:, 1], atol=2e-6)
+
+
+def test_phase_shift_sign_follows_the_crossings():
+    time_s, reference, kicked, kicks, _ = waveforms(lambda x: 1e-3)
+    _, shifts = noise.phase_shifts(time_s, kicked, time_s, reference, kicks)
+    assert numpy.all(shifts > 0.9e-3)
+    _, swapped = noise.phase_shifts(time_s, reference, time_s, kicked, kicks)
+    assert numpy.allclose(swapped, -shifts, atol=1e-9)
+
+
+def test_phase_shifts_reject_unpaired_or_garbled_runs():
+    time_s, reference, kicked, kicks, _ = waveforms(lambda x: 1e-3)
+    spiked = kicked.copy()
+    trough = numpy.flatnonzero(kicked < -0.9)[len(kicked) // 400]
+    spiked[trough: trough + 3] = 1.0
+    with pytest.raises(noise.MeasureError):
+        noise.phase_shifts(time_s, spiked, time_s, reference, kicks)
+    garbled = kicked.copy()
+    garbled[100] = numpy.nan
+    with pytest.raises(noise.MeasureError):
+        noise.phase_shifts(time_s, garbled, time_s, reference, kicks)
+    with pytest.raises(noise.MeasureError):
+        noise.phase_shifts(time_s[:1000], kicked[:1000], time_s[:1000], reference[:1000], kicks)
+
+
+def test_sensitivity_of_a_known_series():
+    phases = numpy.linspace(0, 2 * math.pi, 24, endpoint=False)
+    charge = 4e-15
+    shifts = charge * (3e11 * numpy.cos(phases - 0.4) + 2e10)
+    series, rms, mean = noise.sensitivity(phases, shifts, charge)
+    assert rms == pytest.approx(math.sqrt(3e11**2 / 2 + 2e10**2), rel=1e-6)
+    assert mean == pytest.approx(2e10, rel=1e-6)
+    assert series(0.4)[0] == pytest.approx(3.2e11, rel=1e-6)
+    _, rms_doubled, _ = noise.sensitivity(phases, shifts, charge / 2)
+    assert rms_doubled == pytest.approx(2 * rms, rel=1e-9)
+
+
+def test_linearity_measures_the_miss_of_larger_kicks():
+    phases = numpy.linspace(0, 2 * math.pi, 24, endpoint=False)
+    charge = 4e-15
+    series, _, _ = noise.sensitivity(phases, charge * 3e11 * numpy.cos(phases), charge)
+    checks = phases[::3]
+    exact = 2 * charge * 3e11 * numpy.cos(checks)
+    assert noise.linearity(series, checks, exact, 2 * charge) == pytest.approx(0.0, abs=1e-9)
+    compressed = exact.copy()
+    compressed[2] *= 0.8
+    assert noise.linearity(series, checks, compressed, 2 * charge) == pytest.approx(0.2 * abs(math.cos(checks[2])), rel=1e-6)
+    with pytest.raises(noise.MeasureError):
+        noise.sensitivity(phases[:10], numpy.zeros(10), charge)
+
+
+def test_kick_source_carries_the_charge():
+    kicks, charges, _ = noise.kick_schedule(PERIOD)
+    assert kicks.size == noise.PHASES + noise.CHECKS
+    assert numpy.count_nonzero(charges == 2 * noise.KICK) == noise.CHECKS
+    line = noise.kick_source(kicks[:1], charges[:1])
+    values = [float(item) for item in line.split("pwl(")[1].rstrip(")").split()]
+    time_s, current = numpy.array(values[0::2]), numpy.array(values[1::2])
+    assert numpy.trapezoid(current, time_s) == pytest.approx(noise.KICK, rel=1e-6)
+    assert noise.kick_source(kicks[:1], charges[:1], 0.0).count(" 0.000000e+00") >= 1
+
+
+def test_spectrum_from_a_noise_file():
+    frequency, density = table(CASES / "noise_spectrum.dat", 1)
+    power = density**2
+    assert noise.spectrum_at(frequency, power, 1e6)[0] == pytest.approx(THERMAL * 1.1, rel=1e-3)
+    assert noise.spectrum_at(frequency, power, 1e8)[0] == pytest.approx(THERMAL * 1.001, rel=1e-3)
+    with pytest.raises(noise.MeasureError):
+        noise.spectrum_at(frequency, power, 1e10)
+
+
+def test_garbled_or_truncated_noise_files_fail():
+    frequency, density = table(CASES / "noise_spectrum_garbled.dat", 1)
+    with pytest.raises(noise.MeasureError):
+        noise.spectrum_at(frequency, density**2, 1e6)
+    with pytest.raises((SimulationError, ValueError)):
+        table(CASES / "noise_spectrum_truncated.dat", 1)
+    with pytest.raises(SimulationError):
+        table(CASES / "noise_spectrum_missing.dat", 1)
+
+
+def test_edge_slope_known_answer():
+    time_s = numpy.arange(0, 200e-12, 1e-12)
+    rising = 4e9 * (time_s - 120.5e-12)
+    assert noise.edge_slope(time_s, rising) == pytest.approx(4e9, rel=1e-9)
+    assert noise.edge_slope(time_s, -2 * rising) == pytest.approx(8e9, rel=1e-9)
+    with pytest.raises(noise.MeasureError):
+        noise.edge_slope(time_s, rising + 10)
+
+
+def test_bias_points_follow_one_cycle():
+    time_s = numpy.arange(0, 10e-9, PERIOD / 400)
+    tank_p = 1.4 + 0.3 * numpy.sin(OMEGA * time_s)
+    tank_n = 1.4 - 0.3 * numpy.sin(OMEGA * time_s)
+    flat = numpy.full(time_s.size, 1.4)
+    points, frequency = noise.bias_points([time_s, tank_p, tank_n, flat, flat, flat], 8e-9)
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-5)
+    assert len(points) == noise.BIAS_POINTS
+    quarter = points[noise.BIAS_POINTS // 4]
+    assert quarter["tank_p"] == pytest.approx(1.7, abs=1e-4)
+    assert quarter["tank_n"] == pytest.approx(1.1, abs=1e-4)
+    with pytest.raises(noise.MeasureError):
+        noise.bias_points([time_s, tank_p, tank_n, flat, flat, flat], 0.2e-9)
+
+
+def test_generators_add_up_and_group():
+    total, own = noise.generators((CASES / "noise_generators.log").read_text())
+    assert total == pytest.approx(25.0)
+    assert own == pytest.approx({"q.xvco.xq1.qnpn13g2": 9.0, "r.xcoil.rn": 16.0})
+    assert noise.device_group("q.xvco.xq1.qnpn13g2") == "core pair"
+    assert noise.device_group("n.xvco.xrb1.nr1") == "base feeds"
+    assert noise.device_group("n.xvco.xrb1p.nr1") == "bank"
+    assert noise.device_group("r.xcoil.rn") == "coil"
+    assert noise.device_group("q.xvco.xqtail.qnpn13g2") == "tail and bias"
+    assert noise.device_group("n.xbias.xmvco.nsg13_hv_pmos") == "tail and bias"
+    assert noise.device_group("n.xvco.xvp4p.nsg13_lv_nmos") == "varactors"
+
+
+@pytest.mark.parametrize("name", ["noise_generators_garbled.log", "noise_generators_truncated.log"])
+def test_generators_that_do_not_add_up_fail(name):
+    with pytest.raises(noise.MeasureError):
+        noise.generators((CASES / name).read_text())
+
+
+def test_tail_reference_in_either_order():
+    best, mean = noise.tail_reference([3e11, -1e11 + 1e6j])
+    assert best == 0 and mean == pytest.approx(1e11 + 0.5e6j)
+    best, mean = noise.tail_reference([-1e11, 3e11])
+    assert best == 1 and mean == pytest.approx(1e11)
+    for transfers in ([], [1e11, numpy.nan], [0.0, 0.0]):
+        with pytest.raises(noise.MeasureError):
+            noise.tail_reference(transfers)
+
+
+def test_measured_lines_are_required():
+    log = "transfer_real = 1.5e+11\ntransfer_imag = -2.0e+06\nother = 3\n"
+    assert noise.measured(log, ["transfer_real", "transfer_imag"]) == {"transfer_real": 1.5e11, "transfer_imag": -2e6}
+    with pytest.raises(noise.MeasureError):
+        noise.measured("transfer_real = 1.5e+11\n", ["transfer_real", "transfer_imag"])
+    with pytest.raises(noise.MeasureError):
+        noise.measured("transfer_real = nan\ntransfer_imag = 0\n", ["transfer_real", "transfer_imag"])
