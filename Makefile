@@ -75,10 +75,11 @@ tables:
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI,
 # one simulation a bench and two benches at a time
+CROSSINGS_JOBS ?= 2
 .PHONY: crossings
 crossings:
 	mkdir -p build/crossings
 	sha256sum circuits/*.sp > build/crossings/netlists.txt
-	BENCH_THREADS=1 $(SIGNOFF) sim benches/crossings.toml pump divider vco ldo outbuf --out build/crossings/signoff -j 2 \
+	BENCH_THREADS=1 $(SIGNOFF) sim benches/crossings.toml divider vco ldo outbuf pump --out build/crossings/signoff -j $(CROSSINGS_JOBS) \
 		> build/crossings/run.log 2>&1; \
 		status=$$?; cat build/crossings/run.log; exit $$status

@@ -140,8 +140,10 @@ def band_search(channel, centres, half_step):
     short trials set band[1] then band[0], each going up unless the target lies more than
     half_step below the count. One long count in that band ends the search when it lies
     within half_step of the target; otherwise the band moves toward the target by the
-    error rounded to whole bands (half_step is half a band) and counts once more, and an
-    error beyond half_step after that is a failed search, given as count None.
+    error rounded to whole bands (half_step is half a band) and counts once more. A recount
+    whose error has changed sign puts the target between the two bands, and the nearer
+    of the two counts is kept; an error beyond half_step on the same side after that is a
+    failed search, given as count None.
     """
     centres = [float(value) for value in centres]
     if len(centres) != BANDS or not all(math.isfinite(value) and value > 0 for value in centres):
@@ -177,7 +179,16 @@ def band_search(channel, centres, half_step):
                 else:
                     moved = band + moves
                     for recount in _counts(centres[moved], channel.nint, LONG_WINDOW):
-                        outcomes.add((moved, None if outside(recount) else recount))
+                        again = outside(recount)
+                        if again == 0:
+                            outcomes.add((moved, recount))
+                        elif (again > 0) != (moves > 0):
+                            # between the two bands: the nearer one, the new one on a tie
+                            first = abs(_error(channel, count, LONG_WINDOW)[0])
+                            second = abs(_error(channel, recount, LONG_WINDOW)[0])
+                            outcomes.add((band, count) if first < second else (moved, recount))
+                        else:
+                            outcomes.add((moved, None))
     return sorted(outcomes, key=lambda item: (item[0], -1 if item[1] is None else item[1]))
 
 

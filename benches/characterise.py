@@ -231,7 +231,9 @@ print all
         found = {}
         for line in log_text.splitlines():
             match = NODE.match(line)
+            # iref_vco feeds an npn diode in the oscillator, unlike the seed's load, and misled Newton at ff_cold
             if match and (match[1] in ("vbg", "vreg") or match[1].startswith(("xbandgap.", "xldo.", "xbias.", "iref_"))) \
+                    and match[1] != "iref_vco" \
                     and not match[1].endswith((".t", ".s1")) and ".n." not in match[1] and ".q." not in match[1]:
                 found[match[1]] = float(match[2])
         if "vreg" not in found or "vbg" not in found:
@@ -277,7 +279,7 @@ def spice_value(text):
     return float(text)
 
 
-def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder=None):
+def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder=None, divider=True):
     """The IP's oscillator, regulator, divider and buffer at a fixed ratio, loop blocks left out.
 
     The operating point is the power-up state, both lines at the filter's preset common
@@ -296,7 +298,9 @@ def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder
         return (f"pwl(0 {COMMON:.5f} {CONTROL_RAMP[0]:.4e} {COMMON:.5f} {CONTROL_RAMP[1]:.4e} {level:.5f} "
                 f"{OSCILLATOR_STEP_AT:.4e} {level:.5f} {ramp:.4e} {level + sign * CONTROL_STEP / 2:.5f})")
 
-    body = replace_instances(top_body(), {"xrefrx", "xpfd", "xcpump", "xlpf"}, [
+    removed = {"xrefrx", "xpfd", "xcpump", "xlpf"} | (set() if divider else {"xmmd", "xcml2cmos"})
+    load = [] if divider else [equivalent_divider(), reference_loads(("c2c",))]
+    body = replace_instances(top_body(), removed, load + [
         reference_loads(("rx", "pfd", "cp")),
         f"vctrl_p ctrl_p 0 {line(1)}",
         f"vctrl_n ctrl_n 0 {line(-1)}",
@@ -314,9 +318,22 @@ rload out_p out_n 100
 .control
 set num_threads=1
 tran 6.7p {OSCILLATOR_STOP:.4e} 0 6.7p
-wrdata {name}.txt v(tank_p)-v(tank_n) v(div_p)-v(div_n) i(vctrl_p) i(vctrl_n)
+wrdata {name}.txt v(tank_p)-v(tank_n) {"v(div_p)-v(div_n)" if divider else "v(odiv_p)-v(odiv_n)"} i(vctrl_p) i(vctrl_n)
 .endc
 """
+
+
+def equivalent_divider():
+    """The oscillator bench's stand-in for the divider's first cell, of kit devices, on the bias block's divider current.
+
+    With the transistor divider in place the oscillator's operating point is not found at
+    some corners, so the tuning runs of the loop bench load odiv with this stand-in, which
+    the oscillator bench rates within 0.1 MHz of the first cell, and take the divider's
+    delay from the whole IP.
+    """
+    from vco_deck import EQUIVALENT_DIVIDER
+
+    return EQUIVALENT_DIVIDER.replace("divref", "iref_div")
 
 
 def oscillator_frequency(moment, tank, start, stop):
@@ -369,12 +386,14 @@ def divider_delay(tank_edges, divider_edges):
     return float(numpy.median(delays))
 
 
-def tuning_point(path, band, control, common=COMMON):
-    moment, tank, divider, current_p, current_n = spice.table(path, 4)
+def tuning_point(path, band, control, common=COMMON, divider=True):
+    moment, tank, divider_output, current_p, current_n = spice.table(path, 4)
     frequency = oscillator_frequency(moment, tank, OSCILLATOR_START, OSCILLATOR_STEP_AT - 0.2e-9)
     capacitance = port_capacitance(moment, current_p, current_n, CONTROL_STEP)
+    if not divider:
+        return TuningPoint(band, control, common, frequency, capacitance, math.nan)
     tank_edges = waveform.crossings(moment, tank, 0.0, "rise")
-    divider_edges = waveform.crossings(moment, divider, 0.0, "rise")
+    divider_edges = waveform.crossings(moment, divider_output, 0.0, "rise")
     divider_edges = divider_edges[divider_edges > OSCILLATOR_START / 2]
     if divider_edges.size >= 2:
         counts = numpy.diff(waveform.oscillator_phase(tank_edges, divider_edges))
@@ -384,16 +403,20 @@ def tuning_point(path, band, control, common=COMMON):
     return TuningPoint(band, control, common, frequency, capacitance, delay)
 
 
-def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS):
-    """Tuning, port capacitance, divider delay and common-mode gain of the named bands at the corner."""
+def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=True):
+    """Tuning, port capacitance, divider delay and common-mode gain of the named bands at the corner.
+
+    Without the transistor divider the odiv load is its stand-in and the divider delay is
+    not a number, to be measured elsewhere.
+    """
     points = [(band, control, COMMON) for band in bands for control in controls]
     points += [(band, 0.0, COMMON + COMMON_STEP) for band in bands]
     names = [f"oscillator_b{band}_{'cm' if common != COMMON else f'{round(control * 1000):+d}mv'}" for band, control, common in points]
     jobs = [(name, spice.deck(f"oscillator band {band} control {control:+.2f} common {common:.2f}",
-                              oscillator_deck(name, band, control, common, folder=folder)))
+                              oscillator_deck(name, band, control, common, folder=folder, divider=divider)))
             for name, (band, control, common) in zip(names, points)]
     run_decks(jobs, folder, workers)
-    measured = {point: tuning_point(folder / f"{name}.txt", *point) for name, point in zip(names, points)}
+    measured = {point: tuning_point(Path(folder) / f"{name}.txt", *point, divider=divider) for name, point in zip(names, points)}
 
     result = []
     for band in bands:
@@ -416,13 +439,13 @@ def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS):
     return tuple(result)
 
 
-def band_centres(folder, bands=BANDS, workers=WORKERS):
+def band_centres(folder, bands=BANDS, workers=WORKERS, divider=True):
     """Frequency of each band at zero control, for the choice of a channel's band."""
     names = [f"centre_b{band}" for band in bands]
-    jobs = [(name, spice.deck(f"oscillator band {band} at zero control", oscillator_deck(name, band, 0.0, folder=folder)))
+    jobs = [(name, spice.deck(f"oscillator band {band} at zero control", oscillator_deck(name, band, 0.0, folder=folder, divider=divider)))
             for name, band in zip(names, bands)]
     run_decks(jobs, folder, workers)
-    centres = {band: tuning_point(Path(folder) / f"{name}.txt", band, 0.0).frequency for name, band in zip(names, bands)}
+    centres = {band: tuning_point(Path(folder) / f"{name}.txt", band, 0.0, divider=divider).frequency for name, band in zip(names, bands)}
     log("oscillator at zero control: " + ", ".join(f"band {band} {frequency / 1e6:.1f} MHz" for band, frequency in centres.items()))
     return centres
 

@@ -10,15 +10,15 @@ FREQUENCY = 1e6
 TOLERANCE = 0.01
 RAMP = 20e-6
 # the enable run with the oscillator as load resolves each cycle with about 17 steps, which is enough
-# to see the swing build up, and ends 1.2 us after the enable edge
-OSCILLATOR_STOP = 1.3e-6
+# to see the swing build up, and ends 1 us after the enable edge
+OSCILLATOR_STOP = 1.1e-6
 NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 STAND_IN = """
 * the oscillating core would need picosecond steps and its operating point fails in a supply sweep,
-* so an npn sink of about 4 mA for each 4 units and 3 pF stand in for it
-.param units=4
+* so 310 ohm (4.5 mA at 1.4 V) and 3 pF stand in for it; an npn sink in its place finds no operating
+* point at ff_cold
 xbandgap supply 0 en vbg bandgap
 xbias supply 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
 xbuf_diode iref_buf iref_buf 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -29,7 +29,7 @@ xpfd_diode iref_pfd iref_pfd 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.6
 xcp_diode iref_cp iref_cp 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xldo supply 0 en vbg vreg ldo
 xload_diode iref_vco iref_vco 0 0 npn13G2 Nx=1 selft=0
-xload vreg iref_vco 0 0 npn13G2 Nx=10 selft=0 m={units}
+xload vreg 0 0 rppd w=2u l=2.4u
 xload_capacitor vreg 0 cap_cmim w=45u l=45u
 """
 
@@ -264,8 +264,9 @@ def enable_with_oscillator():
         "venable enable_source 0 {vddl}", "venable enable_source 0 pulse(0 {vddl} 100n 40p 40p 10u 20u)")
     body = body.replace(" 0 0 iref_vco divider_p", " 0 {vddl} iref_vco divider_p")
     body += f"""
-* start-up kick through 20 fF once the supply is up
-vkick kick 0 pulse(0 1 150n 50p 50p 1 2)
+* The deck is symmetric and its devices are silent, so from 150 ns a seeded random source of 10 mV
+* steps through 20 fF stands in for the noise that starts the tank once it has its supply and tail.
+vkick kick 0 dc 0 trrandom(2 20p 150n 10m 0)
 xkick kick tank_p cparasitic c=20f
 .control
 tran 20p {OSCILLATOR_STOP:g} 0 20p
@@ -315,6 +316,23 @@ wrdata {folder}/ldo_dc.txt v(vreg)
     return folder / "ldo_enable.txt", folder / "ldo_ramp.txt"
 
 
+def startup():
+    """The enable run into the oscillating tank, apart from the regulator's own figures because it takes
+    about ten minutes at a corner."""
+    here = corner()
+    time, enable, vreg, tank_p, tank_n = table(enable_with_oscillator(), 4)
+    edge = time[numpy.argmax(enable > here["vddl"] / 2)]
+    filtered_time, filtered_vreg = smoothed(time, vreg, 1e-9)
+    final = float(filtered_vreg[filtered_time >= time[-1] - 50e-9].mean())
+    figures = {
+        "startup_oscillator_us": settling_time(filtered_time, filtered_vreg, edge, final=final) * 1e6,
+        "oscillation_us": oscillation_time(time, tank_p - tank_n, edge) * 1e6,
+        "vreg_oscillating_v": final,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     here = corner()
     folder = here["folder"]
@@ -329,10 +347,6 @@ def main():
     supply, output = table(folder / "ldo_dc.txt", 1)
     supply_full, output_full = table(folder / "ldo_dc_full.txt", 1)
     time, enable, vreg, vbg = table(enable_file, 3)
-    start_time, start_enable, start_vreg, tank_p, tank_n = table(enable_with_oscillator(), 4)
-    start_edge = start_time[numpy.argmax(start_enable > here["vddl"] / 2)]
-    filtered_time, filtered_vreg = smoothed(start_time, start_vreg, 1e-9)
-    start_final = float(filtered_vreg[filtered_time >= start_time[-1] - 50e-9].mean())
 
     current = {name: values[f"op_{name}"] for name in ["bandgap", "bias", "ldo", "load", "vco"]}
     delivered = sum(values[f"op_iref_{name}"] for name in ["vco", "buf", "div", "c2c", "rx", "pfd", "cp"])
@@ -346,9 +360,6 @@ def main():
         "dropout_full_v": dropout(supply_full, output_full, output_full[0]),
         "noise_nv": value_at(noise_frequency, noise, FREQUENCY) * 1e9,
         "startup_us": settling_time(time, vreg, edge, final=values["op_vreg"]) * 1e6,
-        "startup_oscillator_us": settling_time(filtered_time, filtered_vreg, start_edge, final=start_final) * 1e6,
-        "oscillation_us": oscillation_time(start_time, tank_p - tank_n, start_edge) * 1e6,
-        "vreg_oscillating_v": start_final,
         "vreg_peak_v": float(vreg.max()),
         "bandgap_ua": current["bandgap"] * 1e6,
         "bias_ua": (current["bias"] - delivered) * 1e6,
@@ -366,7 +377,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        startup() if sys.argv[1:] == ["startup"] else main()
     except (SimulationError, ValueError, KeyError) as failure:
         print(f"ldo bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

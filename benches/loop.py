@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import dataclasses
 import math
 import sys
 import time
@@ -41,6 +42,7 @@ LAGS = 8
 # A settling run at tt showed 1.5 reversals a reference cycle; four are let pass.
 REVERSALS = 4 * RUN_CYCLES
 WORKERS = 3
+TRANSISTOR_PROBE = 16e-9
 
 
 def control_ic(control, nodes=("pump", "ctrl")):
@@ -107,6 +109,7 @@ class Blocks:
     network_fast: object
     port: float
     path_delay: float
+    transistor_first: float
 
 
 def pump_code(band, currents, network):
@@ -134,12 +137,13 @@ def pump_code(band, currents, network):
 
 
 def channel_band(runs, folder, workers=WORKERS):
-    """The band nearest the channel at zero control, fitted over the whole control range."""
+    """The band nearest the channel at zero control, fitted over the whole control range with the divider's stand-in as load."""
     target = RATIO * REFERENCE
-    centres = timed(runs, "band centres", 4 * characterise.OSCILLATOR_STOP, lambda: characterise.band_centres(folder, workers=workers))
+    centres = timed(runs, "band centres", 4 * characterise.OSCILLATOR_STOP,
+                    lambda: characterise.band_centres(folder, workers=workers, divider=False))
     nearest = min(centres, key=lambda number: abs(centres[number] - target))
     bands = timed(runs, "oscillator fit", 6 * characterise.OSCILLATOR_STOP,
-                  lambda: characterise.oscillator(folder, bands=(nearest,), workers=workers))
+                  lambda: characterise.oscillator(folder, bands=(nearest,), workers=workers, divider=False))
     return characterise.choose_band(bands, target)
 
 
@@ -159,8 +163,11 @@ def measure_blocks(runs, folder, workers=WORKERS):
     path_delay = timed(runs, "reference path", 6e-9, lambda: characterise.reference_delay(folder))
     pump = timed(runs, "pump gain", 2 * (characterise.PUMP_START + characterise.PUMP_CYCLES * PERIOD),
                  lambda: characterise.pump_gain(folder, path_delay, code, workers=min(workers, 2)))
-    return Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
-                  path_delay=path_delay)
+    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
+                    path_delay=path_delay, transistor_first=math.nan)
+    first, delay = timed(runs, "transistor start", TRANSISTOR_PROBE, lambda: transistor_probe(folder, blocks))
+    log(f"divider delay {delay * 1e12:.0f} ps from the oscillator's edge to the divider's output, whole IP")
+    return dataclasses.replace(blocks, band=dataclasses.replace(band, divider_delay=delay), transistor_first=first)
 
 
 def behavioural_oscillator(band, port):
@@ -446,6 +453,20 @@ def lock_window(errors, response, cycles=LOCK_CYCLES, limit=SETTLED_LIMIT):
     return rest
 
 
+def transistor_probe(folder, blocks):
+    """The whole transistor IP without the reference: its first divider edge, and the divider's delay from the oscillator's edge."""
+    control = blocks.band.control(RATIO * REFERENCE)
+    spice.run_cosim("transistor_start", spice.deck("transistor start", transistor_deck(
+        blocks, control, 1e-6, TRANSISTOR_PROBE, "transistor_start")), folder=folder)
+    data = spice.table(folder / "transistor_start.txt", 5)
+    divider = waveform.crossings(data[0], data[2], 0.0, "rise")
+    tank = waveform.crossings(data[0], data[5], 0.0, "rise")
+    divider = divider[divider > 2e-9]
+    if divider.size == 0:
+        raise spice.SimulationError("the transistor IP gave no divider edge after 2 ns")
+    return float(divider[0]), characterise.divider_delay(tank, divider)
+
+
 def transistor_cycles(runs, folder, blocks):
     """Ten reference cycles of the transistor IP started in lock on the fractional channel, the reference leading.
 
@@ -453,11 +474,7 @@ def transistor_cycles(runs, folder, blocks):
     divider edge. A first run without the reference finds that edge.
     """
     control = blocks.band.control(RATIO * REFERENCE)
-    probe = 16e-9
-    timed(runs, "transistor start", probe, lambda: spice.run_cosim(
-        "transistor_start", spice.deck("transistor start", transistor_deck(blocks, control, 1e-6, probe, "transistor_start")),
-        folder=folder))
-    first = characterise.first_crossing(folder / "transistor_start.txt", 2, 5, 2e-9)
+    first = blocks.transistor_first
     delay = first - LOCKED_STEP - blocks.path_delay
     stop = first + (TEN_CYCLES + 0.6) * PERIOD
     _, reversals = timed(runs, "transistor cycles", stop, lambda: spice.run_cosim(
@@ -512,7 +529,7 @@ def count_mismatch(counts, expected, shifts=ALIGNMENTS):
     return best
 
 
-def judge_cycles(result, counts, expected, frequency):
+def check_cycles(result, counts, expected, frequency):
     """The ten transistor cycles: enough counts, two ratios at least, the settling run's counts, signs, and a falling error."""
     counts = numpy.asarray(counts)
     if counts.size < TEN_CYCLES:
@@ -559,7 +576,8 @@ def behavioural_loop(runs, folder):
     pump = characterise.PumpGain(code=code, gain=currents.up[code], intercept=0.0, reset=175e-12, common_mode_charge=0.0,
                                  lead_charge=0.0, lag_charge=0.0)
     blocks = Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
-                    path_delay=path_delay)
+                    path_delay=path_delay, transistor_first=math.nan)
+    blocks = dataclasses.replace(blocks, band=dataclasses.replace(band, divider_delay=transistor_probe(folder, blocks)[1]))
     return blocks, settling_runs(runs, folder, blocks, behavioural)
 
 
@@ -592,6 +610,13 @@ def main():
     folder = spice.corner()["folder"]
     runs = []
     started = time.monotonic()
+    try:
+        closed_loop(arguments, folder, runs, started)
+    finally:
+        record(runs, folder, time.monotonic() - started)
+
+
+def closed_loop(arguments, folder, runs, started):
     failures = []
     if arguments.behavioural:
         blocks, results = behavioural_loop(runs, folder)
@@ -600,27 +625,26 @@ def main():
         blocks, results, (cycles, cycle_counts) = two_run(runs, folder)
         source = "settling run"
         frequency = RATIO * REFERENCE
-        judged = judge_cycles(cycles, cycle_counts, results["settling"]["ratios"], frequency)
+        checked_cycles = check_cycles(cycles, cycle_counts, results["settling"]["ratios"], frequency)
         wall = sum(wall for name, _, wall in runs if name == "transistor cycles")
         simulated = sum(simulated for name, simulated, _ in runs if name == "transistor cycles")
         log(f"transistor cycles: {wall / simulated * RUN_CYCLES * PERIOD / 60:.0f} minutes a {RUN_CYCLES}-cycle transistor run at this rate")
-        log(f"transistor cycles: ratios {' '.join(map(str, judged['counts']))}, {judged['count_errors']} differ from the settling run's "
-            f"{' '.join(map(str, results['settling']['ratios'][:TEN_CYCLES + 1]))} at an offset of {judged['shift']} edges")
+        log(f"transistor cycles: ratios {' '.join(map(str, checked_cycles['counts']))}, {checked_cycles['count_errors']} differ from the settling run's "
+            f"{' '.join(map(str, results['settling']['ratios'][:TEN_CYCLES + 1]))} at an offset of {checked_cycles['shift']} edges")
         log(f"transistor cycles: timing error {' '.join(f'{e * 1e12:.0f}' for e in cycles['errors'])} ps; "
-            f"{judged['checked']} cycles sign-checked, {judged['wrong']} corrections of the wrong sign; "
-            f"error less the modulator's phase {judged['early'] * 1e12:+.0f} ps early, {judged['late'] * 1e12:+.0f} ps late")
-        print(f"transistor_count_errors = {judged['count_errors']}")
-        print(f"transistor_sign_errors = {judged['wrong']}")
-        print(f"transistor_signed_cycles = {judged['checked']}")
-        if judged["count_errors"] or judged["wrong"]:
+            f"{checked_cycles['checked']} cycles sign-checked, {checked_cycles['wrong']} corrections of the wrong sign; "
+            f"error less the modulator's phase {checked_cycles['early'] * 1e12:+.0f} ps early, {checked_cycles['late'] * 1e12:+.0f} ps late")
+        print(f"transistor_count_errors = {checked_cycles['count_errors']}")
+        print(f"transistor_sign_errors = {checked_cycles['wrong']}")
+        print(f"transistor_signed_cycles = {checked_cycles['checked']}")
+        if checked_cycles["count_errors"] or checked_cycles["wrong"]:
             failures.append("the transistor cycles do not show the settling run's counts with corrections of the right sign")
-        if not judged["falling"]:
+        if not checked_cycles["falling"]:
             failures.append("the transistor cycles' timing error does not fall")
 
     compared = compare(blocks, results)
     stepped = results["settling"]
     total = time.monotonic() - started
-    record(runs, folder, total)
     numpy.savez(folder / "lock.npz", time=stepped["time"], control=stepped["control"], reference=stepped["reference"],
                 errors=stepped["errors"], model=numpy.concatenate([stepped["errors"][:COMPARED_FROM], compared["modelled"]]),
                 transistor_response=compared["transistor"], model_response=compared["model"], counts=stepped["ratios"],

@@ -38,6 +38,7 @@ LINEARITY = 0.1
 # bias points over one cycle for the noise decks
 BIAS_POINTS = 16
 TRANSFER_AT = 1e5
+TAIL_STEP = 100e-6
 TAIL_OFFSETS = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 5e7)
 PUSH_STEP = 0.01
 
@@ -386,11 +387,13 @@ def measured(log, names):
     return found
 
 
-def held_frequency(folder, band, control, vreg, name):
-    """Frequency with vreg held by a source, for the pushing."""
-    body = oscillator_surroundings(band, control, f"vreg vreg 0 {vreg:.6f}") + """
+def held_frequency(folder, band, control, vreg, name, tail_step=0.0):
+    """Frequency with vreg held by a source, and with an extra tail current, for the pushing."""
+    body = oscillator_surroundings(band, control, f"vreg vreg 0 {vreg:.6f}") + f"""
 vstart start 0 pulse(0 1 100p 50p 50p 1 2)
 xstart start tank_p cparasitic c=20f
+itail_step xvco.emitter 0 dc {tail_step:.6e}
+""" + """
 .control
 tran 2p 7n 0 2p
 wrdata {name}.dat v(tank_p) v(tank_n)
@@ -696,15 +699,18 @@ def oscillator(folder, band, control, frequency, log):
             groups[group] = groups.get(group, 0.0) + value / len(points)
     rate = float(numpy.mean(rates))
 
-    # low-frequency tail noise, through the DC term of its effective ISF
+    # low-frequency tail noise, through the tail's pushing
     best, mean_transfer = tail_reference(transfers)
     offsets, tail = tail_noise(folder, band, control, points[best], *weights[best])
-    log(f"tail noise {math.sqrt(tail[0]) * 1e12:.1f} pA/rtHz at {offsets[0] / 1e3:.0f} kHz and "
-        f"{math.sqrt(tail[-1]) * 1e12:.1f} pA/rtHz at {offsets[-1] / 1e6:.0f} MHz; its transfer averages "
-        f"{abs(mean_transfer):.4g} rad/s/A over the cycle against {abs(transfers[best]):.4g} at most")
     vreg = float(numpy.mean([p["vreg"] for p in points]))
+    low = held_frequency(folder, band, control, vreg, "noise_tail_low", -TAIL_STEP)
+    high = held_frequency(folder, band, control, vreg, "noise_tail_high", TAIL_STEP)
+    tail_pushing = (high - low) / (2 * TAIL_STEP)
+    log(f"tail noise {math.sqrt(tail[0]) * 1e12:.1f} pA/rtHz at {offsets[0] / 1e3:.0f} kHz and "
+        f"{math.sqrt(tail[-1]) * 1e12:.1f} pA/rtHz at {offsets[-1] / 1e6:.0f} MHz; tail pushing {tail_pushing / 1e9:.3f} MHz/mA "
+        f"({2 * math.pi * abs(tail_pushing):.4g} rad/s/A, against {abs(mean_transfer):.4g} from the cycle average of the transfer)")
     return {"rate_psd": rate, "rates": rates, "groups": groups, "tail_offsets": offsets, "tail_psd": tail,
-            "tail_transfer": abs(mean_transfer), "carrier": carrier, "vreg": vreg, "isf_rms": rms, "isf_mean": mean,
+            "tail_transfer": 2 * math.pi * abs(tail_pushing), "carrier": carrier, "vreg": vreg, "isf_rms": rms, "isf_mean": mean,
             "linearity": miss, "seed": seed, "phases": phases.tolist(), "shifts": shifts.tolist(),
             "charges": charges.tolist()}
 

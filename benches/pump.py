@@ -15,12 +15,13 @@ REFERENCE_HZ = 125e6
 PERIOD = 1 / REFERENCE_HZ
 STEP = 5e-12
 PILOT_CYCLES = 12
-MEASURE_CYCLES = 32
+MEASURE_CYCLES = 64
 TONE_CYCLES = 6
 CODES = range(16)
 CENTRE_CODE = 8
-# lines at 0.54 and 1.26 V, so that the start and the ripple stay inside the 0.5 to 1.3 V range
-CONTROL_SPAN = 0.72
+# lines at 0.57 and 1.23 V, so that the start, the pilot and charge runs and the ripple stay inside
+# the 0.5 to 1.3 V range
+CONTROL_SPAN = 0.66
 LINE_RANGE = (0.5, 1.3)
 # the state is checked just ahead of the first clock edge at 2 ns
 START = 1.9e-9
@@ -492,9 +493,26 @@ def oxide_stress(devices, voltages):
     return worst
 
 
-def oxide_deck(here):
-    """Operating points of detector and pump over preset, line levels and pulse states, all node voltages printed."""
+def oxide_decks(here):
+    """Operating points of the detector with its clocks held, and of the pump over preset, line levels and pulse states.
+
+    The two blocks are solved apart because the detector and pump together found no
+    operating point at ss_hot. Every case prints all node voltages."""
     vdd = here["vdd"]
+    detector = references(here) + f"""
+* detector with both clocks held low, as ahead of the first edge; with the reference
+* clock high ngspice found no operating point at ss_hot
+vref_p ref_p 0 {vdd - 0.3}
+vref_n ref_n 0 {vdd}
+vdiv_p div_p 0 {vdd - 0.3}
+vdiv_n div_n 0 {vdd}
+xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd pfd_up_p pfd_up_n pfd_dn_p pfd_dn_n pfd
+.control
+op
+echo "oxide case detector"
+print all
+.endc
+"""
     lines = [".control"]
     for pre in (0, 1):
         for high, low in ((0.5, 1.3), (1.3, 0.5), (0.9, 0.9)):
@@ -505,14 +523,7 @@ def oxide_deck(here):
                           "op", f"echo \"oxide case {pre} {high} {low} {state}\"", "print all"]
     lines.append(".endc")
     bits, fl, _ = logic()
-    return references(here) + f"""
-* detector with its clocks held, reference high and divider low
-vref_p ref_p 0 {vdd}
-vref_n ref_n 0 {vdd - 0.3}
-vdiv_p div_p 0 {vdd - 0.3}
-vdiv_n div_n 0 {vdd}
-xpfd vdda 0 ref_p ref_n div_p div_n iref_pfd pfd_up_p pfd_up_n pfd_dn_p pfd_dn_n pfd
-
+    pump = references(here) + f"""
 * pump with up and dn held through 50 ohm, lines held
 vup_p up_source_p 0 {vdd - 0.3}
 vup_n up_source_n 0 {vdd}
@@ -527,28 +538,34 @@ xcpump vdda 0 up_p up_n dn_p dn_n {bits} {fl} pre iref_cp line_p line_n cpump
 vline_p line_p 0 0.9
 vline_n line_n 0 0.9
 """ + "\n".join(lines)
+    return detector, pump
 
 
 PFD_CONNECTIONS = ["vdda", "0", "ref_p", "ref_n", "div_p", "div_n", "iref_pfd", "pfd_up_p", "pfd_up_n", "pfd_dn_p", "pfd_dn_n"]
 
 
 def oxide_check(here):
-    """Largest thin-oxide gate-to-channel voltage in pfd and cpump over the cases of the oxide deck."""
+    """Largest thin-oxide gate-to-channel voltage in pfd and cpump over the cases of the oxide decks.
+
+    A case's voltages cover the block that it solved, so each case is judged on that block's devices."""
     bits, fl, _ = logic()
     pump_connections = ["vdda", "0", "up_p", "up_n", "dn_p", "dn_n", *bits.split(), fl, "pre", "iref_cp", "line_p", "line_n"]
     text = here["netlist"].read_text()
-    devices = thin_oxide_devices(text, "xpfd", "pfd", PFD_CONNECTIONS)
-    devices += thin_oxide_devices(text, "xcpump", "cpump", pump_connections)
-    log = spice.run("oxide", spice.deck("* thin-oxide check", oxide_deck(here)))
+    detector_devices = thin_oxide_devices(text, "xpfd", "pfd", PFD_CONNECTIONS)
+    pump_devices = thin_oxide_devices(text, "xcpump", "cpump", pump_connections)
+    detector, pump = oxide_decks(here)
+    log = spice.run("oxide_detector", spice.deck("* thin-oxide check of the detector", detector))
+    log += spice.run("oxide_pump", spice.deck("* thin-oxide check of the pump", pump))
     cases = re.split(r"(?m)^oxide case ", log)[1:]
-    if len(cases) != 18:
-        raise MeasurementError(f"{len(cases)} operating points of the oxide deck, 18 expected")
+    if len(cases) != 19:
+        raise MeasurementError(f"{len(cases)} operating points of the oxide decks, 19 expected")
     worst = ("", -1.0, "")
     for case in cases:
+        devices = detector_devices if case.startswith("detector") else pump_devices
         name, stress = oxide_stress(devices, node_voltages(case))
         if stress > worst[1]:
             worst = (name, stress, case.splitlines()[0])
-    return worst, len(devices)
+    return worst, len(detector_devices) + len(pump_devices)
 
 
 def main():
@@ -655,7 +672,7 @@ def main():
     print(f"cm_ripple_mv = {max(commons) * 1e3:.3f}")
     print(f"cm_drift_mv = {max(drifts) * 1e3:.3f}")
     print(f"control_pf = {max(capacitance) * 1e12:.3f}")
-    print(f"thin-oxide check over {device_count} devices of pfd and cpump and 18 operating points: worst "
+    print(f"thin-oxide check over {device_count} devices of pfd and cpump and 19 operating points: worst "
           f"{oxide_device} (case pre, ctrl_p, ctrl_n, pulse: {oxide_case})", file=sys.stderr)
     print(f"oxide_v = {oxide:.3f}")
 

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 import time
@@ -126,6 +127,7 @@ def main():
     half_step = model_bench.register_reset("HALF_STEP_RESET")
 
     parameters = block_figures(folder)
+    (folder / "spurs_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     pump = parameters["pump"]
     mismatch = [(up - down) / ((up + down) / 2) for up, down in zip(pump["up_a"], pump["down_a"])]
     log(f"up/down mismatch {100 * min(mismatch):+.2f} to {100 * max(mismatch):+.2f} % over the codes, "

@@ -14,10 +14,12 @@ RETRY_FIRST = "1p"
 SETTLE = 24e-9
 STOP = 30e-9
 
-# the control step for the port capacitance comes after the frequency window
-CONTROL_STEP = 0.025
-CONTROL_STEP_AT = 30e-9
-CONTROL_STOP = 36e-9
+# The control step for the port capacitance comes after the frequency window, and its charge is
+# read from 32 ns, because the swing still drifts by 1 % before that and moves the pins' charge.
+CONTROL_STEP = 0.1
+CONTROL_SETTLE = 32e-9
+CONTROL_STEP_AT = 40e-9
+CONTROL_STOP = 48e-9
 
 EQUIVALENT_DIVIDER = """
 * divider stand-in of kit devices, an rppd rebias and an npn13G2 pair at 1.5 mA, which loads odiv as
@@ -118,12 +120,17 @@ xload out_p out_n Rparasitic r=100 tc1=0
 """
 
 
+def control_step(differential):
+    """The differential control step, taken inward from the upper end so that both lines stay within 0.5 to 1.3 V."""
+    return -CONTROL_STEP if differential > 0 else CONTROL_STEP
+
+
 def body(name, band, differential, common, supply, step, stop, probes, first):
     """The transient deck, seeded in two steps: the references alone, then the whole deck with vreg held
     at the seed's value, because Newton's iteration on the whole deck fails from zero at some corners."""
     high, low = common + differential / 2, common - differential / 2
     if step:
-        delta = CONTROL_STEP / 2
+        delta = control_step(differential) / 2
         at = CONTROL_STEP_AT
         control_p = f"pwl(0 {high} {at} {high} {at + 50e-12} {high + delta})"
         control_n = f"pwl(0 {low} {at} {low} {at + 50e-12} {low - delta})"
@@ -188,8 +195,9 @@ def end_point(name, band, differential, step=False):
             "oxide": max(float(abs(column[time >= SETTLE]).max()) for column in columns[7:]),
         }
         if step:
-            result["capacitance_p"] = step_capacitance(time, current_p, SETTLE, CONTROL_STEP_AT, CONTROL_STEP / 2)
-            result["capacitance_n"] = step_capacitance(time, current_n, SETTLE, CONTROL_STEP_AT, -CONTROL_STEP / 2)
+            delta = control_step(differential) / 2
+            result["capacitance_p"] = step_capacitance(time, current_p, CONTROL_SETTLE, CONTROL_STEP_AT, delta)
+            result["capacitance_n"] = step_capacitance(time, current_n, CONTROL_SETTLE, CONTROL_STEP_AT, -delta)
     except MeasureError as error:
         raise SimulationError(f"{name}: {error}") from None
     return result

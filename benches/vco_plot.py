@@ -25,8 +25,9 @@ def main():
     if len(sys.argv) > 1:
         log = Path(sys.argv[1])
     else:
-        subprocess.run(["signoff", "sim", "signoff/invar_spur.toml", "vco", "--corner", "tt"], cwd=ROOT, check=True)
-        log = ROOT / "build" / "signoff" / "invar_spur.sim.vco" / "spec" / "vco" / "tt" / "command.log"
+        out = ROOT / "build" / "signoff" / "vco_plot"
+        subprocess.run(["signoff", "sim", "signoff/invar_spur.toml", "vco", "--corner", "tt", "--out", str(out)], cwd=ROOT, check=True)
+        log = out / "spec" / "vco" / "tt" / "command.log"
     text = log.read_text()
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
     for band, points in sorted(curves(text).items()):

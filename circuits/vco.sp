@@ -39,9 +39,9 @@ xqpeakn vdda tank_n peak vssa npn13G2 Nx=1
 xqpeaksink peak tailbase peakdeg vssa npn13G2 Nx=1
 xrpeakdeg peakdeg vssa vssa rppd w=2u l=3.6u
 xcpeak peak vssa cap_cmim w=26u l=26u
-* the detector output moves down by 0.45 V (100 uA of the iref copy in 4.5 kohm) to meet the replica,
+* the detector output moves down by 0.38 V (100 uA of the iref copy in 3.8 kohm) to meet the replica,
 * whose base sits at vreg, so that vreg, Vbe and the resistor spread cancel
-xrshift peak shifted vssa rppd w=1u l=17.3u
+xrshift peak shifted vssa rppd w=1u l=14.6u
 xqshiftsink shifted tailbase shiftdeg vssa npn13G2 Nx=1
 xrshiftdeg shiftdeg vssa vssa rppd w=2u l=3.6u
 xqreplica vdda vreg replica vssa npn13G2 Nx=1
@@ -50,14 +50,14 @@ xrreplicadeg replicadeg vssa vssa rppd w=4u l=3.6u
 * thin-oxide PMOS pair with its sources near 1.2 V; the replica side's current is mirrored into the tail's base
 xqaacsink aacsink tailbase aacdeg vssa npn13G2 Nx=1
 xraacdeg aacdeg vssa vssa rppd w=2u l=3.6u
-xmaacmirror aacsink aacsink vdda vdda sg13_hv_pmos w=2u l=2u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaactail aacsource aacsink vdda vdda sg13_hv_pmos w=2u l=2u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaacmirror aacsink aacsink vdda vdda sg13_hv_pmos w=20u l=2u m=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmaactail aacsource aacsink vdda vdda sg13_hv_pmos w=20u l=2u m=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmpeakside vssa shifted aacsource aacsource sg13_lv_pmos w=40u l=0.5u ad=13.6p as=13.6p pd=80.68u ps=80.68u
 xmreplicaside aacdiode replica aacsource aacsource sg13_lv_pmos w=40u l=0.5u ad=13.6p as=13.6p pd=80.68u ps=80.68u
 xmaacdiode aacdiode aacdiode vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 20 uA bled from the diode leaves a dead zone, because the pair's leakage at ss_hot would otherwise
 * trim the tail by several percent where the swing is already smallest
-xmbleedcopy bleeddiode aacsink vdda vdda sg13_hv_pmos w=2u l=2u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmbleedcopy bleeddiode aacsink vdda vdda sg13_hv_pmos w=20u l=2u m=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmbleeddiode bleeddiode bleeddiode vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmbleed aacdiode bleeddiode vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsteal tailcore aacdiode vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -74,11 +74,13 @@ xl4 vbp2 vbn2 vssa rppd w=1u l=17.67u
 xl5 vbn2 vbp1 vssa rppd w=1u l=2.59u
 xl6 vbp1 vbn3 vssa rppd w=1u l=16.67u
 xl7 vbn3 vbn4 vssa rppd w=1u l=13.59u
-* The bottom tap sits at 0.28 V, so that the largest ctrl_n pair still tunes at the top of the
-* control range while its gate stays within 1.27 V of its channel at ctrl_n = 1.3 V.
-xl8 vbn4 vssa vssa rppd w=1u l=19.75u
-* the top tap is vreg itself, filtered by 16 kohm and its 2 pF
-xlbottom vbp4 vreg vssa rppd w=0.5u l=30.51u
+* the bottom tap at 0.38 V mirrors the top one, which holds the common-mode gain near 10 MHz/V
+xl8 vbn4 vssa vssa rppd w=1u l=29.43u
+* The top tap sits 0.13 V above vreg on 10 uA from a PMOS copy of the reference, so it follows vreg
+* and vbg/R and not vdda. The PMOS is wide, so that the 0.18 V left across it at ss_hot still holds
+* its current. The 0.16 V offset that flattens Kvco best would take the gate past 1.3 V at ff_cold.
+xlbottom vbp4 vreg vssa rppd w=0.5u l=25u
+xmtap vbp4 aacsink vdda vdda sg13_hv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 * 2 pF on every tap holds it against the swing coupled back from the tank
 xd1 vbp4 vssa cap_cmim w=36.5u l=36.5u
 xd2 vbp3 vssa cap_cmim w=36.5u l=36.5u
@@ -100,7 +102,8 @@ xdcn ctrl_n vssa cap_cmim w=36.5u l=36.5u
 * 8 um2 units weighted by tap, l = 0.5 um for channel Q; 600 fF coupling passes 80 % of the swing
 * Each varactor is two devices of four fingers, because the kit's rf model puts a fixed gate
 * resistance on every device, and eight fingers on one device halve its Q at 3 GHz.
-* the 19 kohm feeds cost about 4 % of the tank Q; the top pair couples through 380 fF
+* the 19 kohm feeds cost about 4 % of the tank Q; the top pair couples through 290 fF, which holds
+* its gate within 1.3 V of ctrl_p at ff_cold
 xcvp1p tank_p gp1p cap_cmim w=20.0u l=20.0u
 xvp1p ctrl_p gp1p ctrl_p vssa sg13_lv_nmos w=11u l=0.5u ng=4 m=2 rfmode=1 as=2.5p ad=2.09p ps=15.6u pd=12.5u
 xrvp1p gp1p vbp1 vssa rppd w=0.5u l=38u
@@ -119,10 +122,10 @@ xrvp3p gp3p vbp3 vssa rppd w=0.5u l=38u
 xcvp3n tank_n gp3n cap_cmim w=20.0u l=20.0u
 xvp3n ctrl_p gp3n ctrl_p vssa sg13_lv_nmos w=7u l=0.5u ng=4 m=2 rfmode=1 as=1.59p ad=1.33p ps=10.6u pd=8.5u
 xrvp3n gp3n vbp3 vssa rppd w=0.5u l=38u
-xcvp4p tank_p gp4p cap_cmim w=16u l=16u
+xcvp4p tank_p gp4p cap_cmim w=14u l=14u
 xvp4p ctrl_p gp4p ctrl_p vssa sg13_lv_nmos w=18u l=0.5u ng=4 m=2 rfmode=1 as=4.09p ad=3.42p ps=24.3u pd=19.5u
 xrvp4p gp4p vbp4 vssa rppd w=0.5u l=38u
-xcvp4n tank_n gp4n cap_cmim w=16u l=16u
+xcvp4n tank_n gp4n cap_cmim w=14u l=14u
 xvp4n ctrl_p gp4n ctrl_p vssa sg13_lv_nmos w=18u l=0.5u ng=4 m=2 rfmode=1 as=4.09p ad=3.42p ps=24.3u pd=19.5u
 xrvp4n gp4n vbp4 vssa rppd w=0.5u l=38u
 

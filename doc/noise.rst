@@ -35,7 +35,8 @@ cancel. A Fourier series of six harmonics through the 24 small kicks is the
 ISF in rad/C. The 8 larger kicks must fall within 10 % of twice the series
 (scaled to its peak), or the run fails as not linear. The ISF of tank_n is
 taken as that of tank_p half a cycle later, by the symmetry of the core. One run
-outside the bench checked this at tt with 12 kicks of 4 fC into tank_n: after a
+outside the bench checked this at tt, on the oscillator netlist as it stood
+before the run of the results below, with 12 kicks of 4 fC into tank_n: after a
 constant offset that came from that run's control rounded to -0.267 V was
 removed, each shift lay within 5 % of the peak of the shifted tank_p series.
 
@@ -61,16 +62,22 @@ the oscillator, its coil and its bias at once: the tail and its reference, the
 coil's and the varactors' resistances, the base feeds, and the base resistance
 and shot noise of the core pair, whose bias follows the cycle.
 
-Flicker noise moves the phase only through the cycle average of its transfer
-(the DC term of the effective ISF), so it is carried apart. Each bias-point
-deck also has an AC probe current at the tail's emitter node, which gives the
-transfer from tail current to phase rate at 100 kHz with its sign, and noise
-analyses at 100 kHz and 20 MHz, whose difference in the tail group (tail,
-its reference, bias block and bandgap) is that group's flicker. The flicker is
-referred to the tail current through the bias point with the largest transfer,
-taken as 1/f, and multiplied by the square of the transfer averaged over the
-16 points. That gives the 1/f^3 corner of the free-running phase noise, which
-then is L(f) (1 + f_corner / f).
+Low-frequency noise of the tail current moves the phase mostly through the
+amplitude (AM to PM conversion in the varactors), which the kicks see only as
+the small DC term of the ISF, so it is carried apart. The tail's pushing comes
+from two transients with vreg held at its mean and the tail current moved by
++-100 uA with a current source at the tail's collector node. The tail group's
+noise current (tail, its reference, the bias block and the bandgap) comes from
+noise analyses at eight offsets from 10 kHz to 50 MHz at the bias point where
+an AC probe current at that node reaches the phase rate most, referred to the
+tail current through the probe's transfer. The tail's share of the free-running
+phase noise is then
+
+.. math::
+
+   L_\mathrm{tail}(f) = \frac{K_\mathrm{tail}^2\, S_\mathrm{tail}(f)}{2 f^2}
+
+with K_tail in Hz/A, and it is added in power to the form above.
 
 Loop shaping
 ------------
@@ -154,7 +161,7 @@ Results at tt
 -------------
 
 Run: bench ``noise`` at tt (``signoff sim signoff/invar_spur.toml noise
---corner tt``), schematic netlists, one core, 486 s of wall time. The loop
+--corner tt``), schematic netlists, one core, 499 s of wall time. The loop
 parameters are those of ``tests/cases/noise_parameters_tt.json``, a default
 set of planned block figures (first drawn filter, nominal pump currents), and
 not yet those that the model bench measures. The channel is 3.0 GHz in band 2
@@ -171,7 +178,7 @@ estimates from simulated sensitivities and device noise.
      - 0.633
      - 1.0
    * - oscillator
-     - 0.161
+     - 1.857
      - 0.4
    * - pump
      - 0.100
@@ -186,12 +193,20 @@ estimates from simulated sensitivities and device noise.
        detector and divider)
      - 0.179
      - 0.5
-   * - regulator and bandgap
-     - 0.055
+   * - regulator and bandgap through vreg
+     - 0.086
      - 0.2
    * - total
-     - 0.680
+     - 1.972
      - 1.5 (specification)
+
+The estimate misses the specification's 1.5 ps. The oscillator's share is set
+by the bandgap's noise, which reaches the tail through the bias block's
+reference current unfiltered (7.4 nA/rtHz on the 4.5 mA tail at 1 MHz) and
+turns into frequency at -3.95 MHz/mA of tail current. A separate pair of runs
+that moved only the bias block's vbg by +-5 mV gave 38.5 MHz/V, which with the
+bandgap's 0.64 uV/rtHz at 1 MHz gives -95.2 dBc/Hz at 1 MHz from the bandgap
+alone, in line with the bench's -93.7 dBc/Hz.
 
 .. list-table::
    :header-rows: 1
@@ -199,59 +214,67 @@ estimates from simulated sensitivities and device noise.
    * - Figure at tt
      - Value
    * - free-running L(1 MHz) of the oscillator
-     - -116.1 dBc/Hz (budget -108)
+     - -93.7 dBc/Hz (budget -108)
+   * - of which the tail's low-frequency noise
+     - -93.7 dBc/Hz
+   * - of which the noise near the carrier (all groups below)
+     - -116.2 dBc/Hz
+   * - tail pushing
+     - -3.95 MHz/mA
+   * - tail noise current at 10 kHz, 1 MHz and 50 MHz
+     - 14.1, 7.4 and 0.24 nA/rtHz
    * - ISF of tank_p, rms and mean
-     - 3.34e11 and -3.5e9 rad/C
+     - 2.58e11 and 7.0e8 rad/C
    * - miss of the 8 fC kicks
-     - 2.8 %
+     - 5.1 %
    * - pump output noise at 1 MHz, on and off
      - 13.4 and 1.38 pA/rtHz
    * - pushing from vreg
-     - -31.4 MHz/V
+     - -47.1 MHz/V
    * - vreg noise at 1 MHz
-     - 19.1 nV/rtHz
+     - 20.0 nV/rtHz
    * - receiver timing noise
      - 87.5 fs rms a reference edge
    * - total L(f) at 10 kHz, 100 kHz, 1 MHz and 10 MHz
-     - -109.0, -114.9, -113.4 and -115.1 dBc/Hz
+     - -107.7, -100.5, -95.1 and -114.8 dBc/Hz
 
-The oscillator's free-running phase noise at 1 MHz splits by group of devices
-as follows (each group alone, same run).
+The oscillator's phase noise near the carrier at 1 MHz splits by group of
+devices as follows (each group alone, same run).
 
 .. list-table::
    :header-rows: 1
 
    * - Group
      - L(1 MHz) (dBc/Hz)
-   * - tail, its reference, bias and bandgap
-     - -120.4
    * - core pair (shot noise and base resistance)
+     - -121.2
+   * - tail, its reference, bias and bandgap
      - -121.3
    * - base feed resistors and coupling capacitors
-     - -123.6
+     - -122.8
    * - coil
-     - -125.1
-   * - varactors, their feeds and taps
-     - -131.2
-   * - capacitor bank and band switches
-     - -138.2
+     - -127.2
    * - followers, divider stand-in and output buffer
-     - -146.1
+     - -128.5
+   * - varactors, their feeds and taps
+     - -135.0
+   * - capacitor bank and band switches
+     - -140.7
    * - all
-     - -116.1
+     - -116.2
 
 The coil's line is a check of the form. A coil of Q 10 at 3 GHz is 302 ohm
-across the tank, and with the measured rms ISF of 3.34e11 rad/C at each node
-the form gives -125.1 dBc/Hz at 1 MHz, as the bench does.
+across the tank, and with the measured rms ISF of 2.58e11 rad/C at each node
+the form gives -127.3 dBc/Hz at 1 MHz, as the bench does.
 
 .. image:: plots/phase_noise.png
 
 What is not modelled
 --------------------
 
-- Only the flicker of the tail group reaches the 1/f^3 region. The flicker of
-  the core pair, the followers and the band switches is left out, and the tail
-  group's flicker is taken as 1/f from its value at 100 kHz.
+- Only the tail group's low-frequency noise is converted through a pushing.
+  The flicker of the core pair, the followers and the band switches is left
+  out.
 - The detector's flip-flops and the divider are not in the estimate. The whole
   detector has no operating point with its clock input balanced, and no
   bias-point deck was built for the flip-flops or the divider's latches. The

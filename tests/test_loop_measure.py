@@ -201,46 +201,46 @@ def cycles_case(errors, counts):
     return correction_run(+1, errors), numpy.asarray(counts)
 
 
-def test_judge_cycles_passes_falling_corrected_errors():
+def test_check_cycles_passes_falling_corrected_errors():
     frequency = loop.RATIO * loop.REFERENCE
     counts = numpy.array([25, 23, 24, 24, 25, 24, 23, 24, 24, 25])
     modulator = numpy.concatenate([[0.0], numpy.cumsum(counts - loop.RATIO)]) / frequency
     errors = numpy.linspace(200e-12, 90e-12, 11) + modulator
     result, counts = cycles_case(errors, counts)
-    judged = loop.judge_cycles(result, counts, counts, frequency)
-    assert judged["falling"] and judged["count_errors"] == 0 and judged["checked"] >= 8 and judged["wrong"] == 0
+    checked_cycles = loop.check_cycles(result, counts, counts, frequency)
+    assert checked_cycles["falling"] and checked_cycles["count_errors"] == 0 and checked_cycles["checked"] >= 8 and checked_cycles["wrong"] == 0
     other = counts.copy()
     other[4] = 24
-    assert loop.judge_cycles(result, counts, other, frequency)["count_errors"] == 1
+    assert loop.check_cycles(result, counts, other, frequency)["count_errors"] == 1
 
 
-def test_judge_cycles_sees_a_growing_error():
+def test_check_cycles_sees_a_growing_error():
     frequency = loop.RATIO * loop.REFERENCE
     counts = numpy.array([25, 23, 24, 24, 25, 24, 23, 24, 24, 25])
     modulator = numpy.concatenate([[0.0], numpy.cumsum(counts - loop.RATIO)]) / frequency
     result, counts = cycles_case(numpy.linspace(90e-12, 200e-12, 11) + modulator, counts)
-    assert not loop.judge_cycles(result, counts, counts, frequency)["falling"]
+    assert not loop.check_cycles(result, counts, counts, frequency)["falling"]
 
 
-def test_judge_cycles_fails_with_too_few_edges():
+def test_check_cycles_fails_with_too_few_edges():
     counts = numpy.array([25, 23, 24, 24, 25])
     result, counts = cycles_case(numpy.full(6, 100e-12), counts)
     with pytest.raises(waveform.WaveformError):
-        loop.judge_cycles(result, counts, counts, loop.RATIO * loop.REFERENCE)
+        loop.check_cycles(result, counts, counts, loop.RATIO * loop.REFERENCE)
 
 
-def test_judge_cycles_fails_with_errors_under_the_threshold():
+def test_check_cycles_fails_with_errors_under_the_threshold():
     counts = numpy.array([25, 23, 24, 24, 25, 24, 23, 24, 24, 25])
     result, counts = cycles_case(numpy.full(11, 10e-12), counts)
     with pytest.raises(waveform.WaveformError):
-        loop.judge_cycles(result, counts, counts, loop.RATIO * loop.REFERENCE)
+        loop.check_cycles(result, counts, counts, loop.RATIO * loop.REFERENCE)
 
 
-def test_judge_cycles_fails_on_one_ratio():
+def test_check_cycles_fails_on_one_ratio():
     counts = numpy.full(10, 24)
     result, counts = cycles_case(numpy.linspace(200e-12, 90e-12, 11), counts)
     with pytest.raises(waveform.WaveformError):
-        loop.judge_cycles(result, counts, counts, loop.RATIO * loop.REFERENCE)
+        loop.check_cycles(result, counts, counts, loop.RATIO * loop.REFERENCE)
 
 
 def test_check_span_fails_outside_the_fitted_controls():

@@ -78,10 +78,20 @@ def test_band_search_moves_after_a_short_trial_that_reads_a_band_high():
     assert all(count in (131, 132) for _, count in found)
 
 
-def test_band_search_fails_where_no_band_lies_within_half_a_step():
-    # band centres 250 MHz apart leave 3.0 GHz 125 MHz from both neighbours
-    found = channels.band_search(Channel.at(3.0e9), (2.625e9, 2.875e9, 3.125e9, 3.375e9), 55)
+def test_band_search_fails_where_the_target_lies_beyond_every_band():
+    # the highest band runs 200 MHz under 3.0 GHz, so the move and its recount stay low
+    found = channels.band_search(Channel.at(3.0e9), (2.5e9, 2.6e9, 2.7e9, 2.8e9), 55)
     assert any(count is None for _, count in found)
+
+
+def test_band_search_keeps_the_nearer_band_when_the_recount_crosses_the_target():
+    # 3.0 GHz lies 125 MHz from both neighbours: the first long count reads low, the
+    # recount one band up reads high, and the logic keeps the nearer of the two
+    found = channels.band_search(Channel.at(3.0e9), (2.625e9, 2.875e9, 3.125e9, 3.375e9), 55)
+    assert all(count is not None for _, count in found)
+    assert {band for band, _ in found} <= {1, 2}
+    nearer = channels.band_search(Channel.at(3.01e9), (2.625e9, 2.875e9, 3.125e9, 3.375e9), 55)
+    assert (2, None) not in nearer and any(band == 2 for band, _ in nearer)
 
 
 @pytest.mark.parametrize("centres", [CENTRES[::-1], CENTRES[:3], (2.85e9, math.nan, 3.05e9, 3.15e9)])
