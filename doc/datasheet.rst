@@ -10,10 +10,11 @@ differential passive third-order filter tunes an HBT LC oscillator with four
 bands, and a 16-to-31 CML divider is driven by a pipelined MASH 1-1-1
 modulator clocked by the divided clock.
 
-This datasheet describes the first cut on the schematic. The start-up
-sequencer, the band search, lock detection and the register block are not
-written yet, so band, pump scale, fast-lock and preset are driven directly
-in the benches.
+This datasheet describes the second cut on the schematic. The logic
+(sequencer, band search, pump-code choice, lock detection, registers and
+modulator) is written and passes its bench around the loop model; doc/logic.rst
+describes it and its registers. The analog top still takes band, pump scale,
+fast-lock and preset as inputs, and the benches drive them directly.
 
 Operating conditions
 --------------------
@@ -53,9 +54,11 @@ Blocks
      - sg13_hv amplifier, 1.6 mm sg13_hv PMOS pass device, vreg 1.40 V
      - 0.14 mA quiescent
    * - vco
-     - npn13G2 cross-coupled pair, four staggered sg13_lv_nmos varactor
-       pairs a side, 2-bit cap_cmim bank, AC-coupled followers
-     - 4.2 mA from vreg, 2.2 mA from vdda
+     - npn13G2 cross-coupled pair on a 100-unit tail trimmed by a peak
+       detector, four staggered sg13_lv_nmos varactor pairs a side with taps
+       from vreg and a vbg/R copy, 2-bit cap_cmim bank, AC-coupled followers
+     - 8.4 mA from vreg at the operating point before the amplitude control
+       trims it (ldo bench at tt)
    * - coil
      - pi model, 1.6 nH differential, Q 10 at 3 GHz, aluminium temperature
        coefficient
@@ -77,11 +80,13 @@ Blocks
      - 2.1 mA
    * - cpump
      - npn steering pairs with NMOS tails, sg13_hv PMOS common-mode sources,
-       3-bit scale, four times the current in fast-lock, preset
+       4-bit scale of (19 + code) units of 12.5 uA, 3.9 times the current in
+       fast-lock, preset
      - 1.3 mA
    * - lpf
-     - C1 104 pF and R1 8.4 kohm floating, 5.6 pF a line to ground, 4.86 kohm
-       a line into the oscillator
+     - C1 103.8 pF and R1 9.0 kohm floating, 3.0 pF a line to ground,
+       4.0 kohm a line into the oscillator's control port; fast-lock shorts
+       half of R1 and half of R3
      -
 
 Ports
@@ -111,12 +116,12 @@ Ports
    * - p0 to p3
      - in
      - divider program, ratio 16 + p, from the modulator
-   * - icp0 to icp2
+   * - icp0 to icp3
      - in
-     - pump scale, about 6 % a step
+     - pump scale, 244 to 413 uA at tt, 3.6 % a step on average
    * - fl
      - in
-     - fast-lock: four times Icp and half of R1 shorted
+     - fast-lock: 3.9 times Icp, half of R1 and half of R3 shorted
    * - pre
      - in
      - preset: pump tails off, control lines held at 0.9 V
@@ -132,13 +137,13 @@ Results
 
 The results table in the project README lists each figure of the
 specification with its bench, corner, netlist and run. Every figure is from
-the schematic. The lock figure comes from the loop bench's settling run, in
-which the oscillator and divider are behavioural models fitted at the corner,
-cml2cmos, the regulator, the coil and the output buffer are left out, and the
-bandgap, bias, receiver, detector, pump and filter are on transistors, because the whole IP on transistors
-runs at about 7 s a simulated nanosecond. Ten reference cycles of the whole
-IP on transistors, started in lock, show the commanded ratio in every cycle
-and a correction of the right sign.
+the schematic. The loop-gain window, the filter and the pump-code table are
+in doc/loop_window.rst (model), and the jitter estimate by source in
+doc/noise.rst. The loop bench and the model bench give no figure in this cut,
+because the whole transistor IP and the oscillator's tuning decks find no
+operating point since the oscillator gained its amplitude control; those
+rows stand open in signoff/pending. doc/plots/lock.png is the settling run
+of the first cut, kept from its own run and not regenerated.
 
 .. image:: plots/tuning.png
 

@@ -5,9 +5,10 @@ The plan was reviewed twice before circuit work by reviewers who read only
 the specification and the plan. Each finding is a failing case worked through
 the plan with the kit's model cards and the plan's numbers. The first review's
 fixes are part of the plan (findings R1 to R10). The second review's cases
-(S1 to S6) were taken up with the first closed loop. A case is marked built
-when its covering test or run exists and runs in CI, and pending when it
-stands in signoff/pending.
+(S1 to S6) were taken up with the first closed loop, and the reviews of
+that loop (L1 to L15) and of the revised plan (P1 to P5) with the second.
+A case is marked built when its covering test or run exists and runs in CI,
+and pending when it stands in signoff/pending.
 
 First review
 ------------
@@ -28,7 +29,8 @@ First review
      - blocks lock
      - Two short trials, then one 128-cycle count compared exactly (count
        times Nint against 128 N) with one move toward the target.
-     - logic bench with the count window swept, model lock_us (pending)
+     - logic bench with the count window swept (built); model lock_us
+       (pending)
    * - R2
      - Icp = vbg/R cancels R in the loop gain but not in R1 C1. With the RC
        product at 1.235 (ss_hot) and the plan's gain spread the margin falls
@@ -37,8 +39,9 @@ First review
      - Loop gain centred at 0.91 of the design and held to +-12 %: staggered
        varactor offsets for +-6 % Kvco in band, and icp[2:0] chosen from the
        measured band frequency and N.
-     - vco kvco_spread_pct (built; 13 to 16 %, over the 6 % budget); icp
-       from the count and the model rows over 64 channels (pending)
+     - vco kvco_spread_pct (built; 16.9 to 18.7 %, over the 6 % budget);
+       icp from the count in the logic and model/code.py (built); the model
+       rows over 64 channels (pending)
    * - R3
      - Overlap designed at 25 % at tt shrinks to 14 % at ss_hot because the
        step-to-span ratio scales with cap_cmim over varactor oxide.
@@ -64,7 +67,7 @@ First review
      - NFRAC commits both into a shadow, a level request held until clk_div
        acknowledges, both parts loaded on one clk_div edge.
      - modulator tests for a load with clk_div stopped and across an integer
-       boundary (built); logic bench writes with en low (pending)
+       boundary, logic bench writes with en low (built)
    * - R7
      - The RC shift at ss_hot slows the tail pole, and en to lock takes 10.0
        to 10.4 us.
@@ -131,8 +134,8 @@ Second review
      - Restart the divider aligned to refclk at preset release, limits of
        the control lines in the model, one fast-lock acquisition on
        transistors.
-     - model with line limits (built); divider restart, sequencer and a
-       fast-lock transient on transistors (pending)
+     - model with line limits, sequencer (built); divider restart at the
+       analog top and a fast-lock transient on transistors (pending)
    * - S4
      - A channel just past a band end leaves the loop railed 333 ppm off,
        with slips too rare to drop lock.
@@ -140,19 +143,192 @@ Second review
      - Search again when the committed channel is far from the band's
        measured centre, and hold lock low after a slip until a new search
        and acquisition complete.
-     - logic bench (pending)
+     - logic bench relock cases (built)
    * - S5
      - With 66 MHz of overlap a channel midway between two band centres is
        only 33 MHz inside either band, and a 23 MHz count cannot choose
        within 3 MHz.
      - drift margin lost
      - Overlap of at least 107 MHz at every corner, or a finer count.
-     - vco overlap_mhz (built; 71 MHz at ss_hot, still open and listed);
-       logic bench band edges (pending)
+     - vco overlap_pct (built; the MHz figure is listed as band_margin);
+       logic bench band edges (built)
    * - S6
      - A short trial one band off can need two moves after the long count,
        which takes lock past 10 us.
      - blocks lock_time
      - Move by the long-count error rounded to whole bands, then recount
        once; budget 2.7 us for the search.
-     - logic bench and model lock_us over swept count phases (pending)
+     - logic bench over swept count phases (built); model lock_us
+       (pending)
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was reviewed as built: its netlists, benches, model and
+measurement code were read and the model was run on the drawn values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On an AVX-512 host the unbounded log-space filter fit overflows to
+       r3 = inf and raises ValueError instead of SimulationError, so the
+       tests fail and sign-off never starts.
+     - blocks CI
+     - The fit's parameters are bounded, and every failed or non-finite fit
+       raises SimulationError.
+     - built: bounded fit in benches/characterise.py, with tests of a failed and a non-finite fit
+   * - L2
+     - With the oscillator's control port (2.7 pF a line) as C3 the drawn
+       filter gives 57.5 to 59.9 degrees at tt, and at ss_hot no code meets
+       both rows in bands 2 and 3. The common gain window is 0.86 to 0.94
+       of the design against 13 to 16 % of Kvco spread in a band.
+     - blocks bandwidth and margin rows
+     - Filter, pump centre current and a 4-bit code of about 4 % redesigned
+       together, the code chosen from the long count, the channel's offset
+       and N.
+     - built in the model (doc/loop_window.rst: 1.78 to 2.07 MHz and at least 63.3 degrees over the window); the model bench's rows are pending
+   * - L3
+     - The settling run and the filter fit leave out C3 (0.15 pF of wire
+       instead of about 2.9 pF), so the extra pole sits near 220 MHz. The
+       stand-in is fitted over +-0.2 V only and its divider delay is not
+       fitted.
+     - verification gap under the lock and model rows
+     - The control-port impedance is measured at the corner and carried by
+       the stand-in and the filter fit; five tuning points over +-0.8 V and
+       the divider delay are fitted, and a control outside the fitted span
+       fails the run.
+     - built in benches/characterise.py and the settling run; pending, because the loop bench finds no operating point
+   * - L4
+     - The model's pump is ideal, with no mismatch, no sense-load offset and
+       no common-mode state, and the drawn-filter constructor treats C2 and
+       C3 as floating.
+     - blocks model_agreement and frac_spur
+     - The model's pump is built from the measured up and down currents,
+       the lead and lag intercept and the reset pulse, with a common-mode
+       state; the drawn filter has its own constructor with a known-answer
+       test.
+     - built: model.pump.measured, the common-mode state, Filter.from_drawn per line with a known-answer test; model_agreement pending
+   * - L5
+     - The agreement figure is mostly the modulator's start-up, which peaks
+       above the step.
+     - agreement figure without meaning
+     - Modulator running before the step, window fixed at 256 cycles, the
+       same-sequence run without the step subtracted from both.
+     - built in benches/loop.py with tests; model_agreement pending
+   * - L6
+     - The ten transistor cycles stop before the channel load, so every
+       compared count is 24; a divider that stops after one edge also
+       passes.
+     - verification gap in the two-run form
+     - Start with the channel loaded at the fractional channel's control;
+       at least ten counts with two ratios, eight sign-checked cycles and a
+       falling error.
+     - built in benches/loop.py with tests of too few edges and small errors; the run is pending
+   * - L7
+     - The top varactor tap divides vdda, so vdda pushes the frequency by
+       -10.9 MHz/V past the regulator.
+     - costs supply rejection
+     - Every tap from vreg or a vbg/R current; pushing from vdda through
+       the real regulator printed.
+     - built: pushing_mhz_per_v in the vco bench at every corner
+   * - L8
+     - At ss_hot band 3 swings 0.125 V at the divider input against 0.2 V.
+     - costs divider margin and noise
+     - Tank loss found and mended; the divider-input amplitude is a bounded
+       figure.
+     - built: amplitude control, divider_amplitude_v bounded at 0.2 V in the vco bench; 0.206 V at ss_hot is listed as divider_amplitude_margin
+   * - L9
+     - The pump bench's ff_cold figure came from a run out of lock, and its
+       reference currents from F-source copies.
+     - verification gap under ref_spur
+     - Runs that start off preset or leave 0.5 to 1.3 V fail; ripple is
+       measured after the common mode settles; the bias block feeds the pump.
+     - built: pump bench checks its preset, the 0.5 to 1.3 V range and the common mode's settling, with the bias block feeding the pump
+   * - L10
+     - Ideal vreg and vbg sources feed the oscillator in rows called
+       transistors, and no enable transient has run.
+     - verification gap under the range, swing and spur rows
+     - The real bandgap and regulator feed the oscillator in those benches;
+       one enable transient at each corner.
+     - built for the vco, outbuf and pump benches; the enable run into the tank is pending (oscillator_startup_run)
+   * - L11
+     - Thin-oxide switches in cpump and lpf hold 1.39 V across the oxide at
+       ff_cold.
+     - reliability
+     - Gates driven from a level near 1.2 V.
+     - built: oxide_v in the pump bench, the vco bench's thin-oxide maximum, an operating point of lpf at ff_cold (1.30 V)
+   * - L12
+     - Tails starve at slow process, -40 C and 1.71 V, and the divider stops.
+     - blocks the crossings
+     - Mended in the tree.
+     - built in cpump, refrx, cml2cmos and mmd; the crossings run is pending (crossings_run)
+   * - L13
+     - Figures are given when a check could not run (planned Kvco fallback,
+       unbounded time reversals, transient operating-point fallbacks).
+     - verification gap
+     - Each of these fails.
+     - built: each path fails, with tests; the pump bench's planned-Kvco fallback is gone
+   * - L14
+     - lock_corners has no figure at ss_hot and ff_cold: no transient
+       operating point.
+     - blocks lock_corners
+     - Decks start from the IP's power-up state.
+     - pending: the decks start from stated node sets (loop_power_up) and lock_corners has no figure
+   * - L15
+     - Fast-lock moves the crossover to 2.2 to 2.5 MHz with R3 C3 fixed,
+       about 54 degrees.
+     - costs lock-time margin
+     - Switch the extra pole with fl, or show the lock time with that margin.
+     - built in the model: fast-lock shorts half of R3 too (60.4 to 63.2 degrees); lock_time pending
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The search with its move and recount takes 2.69 us, settling 5.6 to
+       6.0 us, and the lock count was not budgeted: 9.3 us before the count.
+     - blocks lock_time
+     - 2.7 us for the search and 0.5 us for the lock count; no larger C1.
+     - pending: lock_time, fast_lock_time, sense_load
+   * - P2
+     - A Kvco from a second long count is known only within +-20 to +-27 %.
+     - blocks that path of the code choice
+     - Dropped; the code comes from COUNT, the channel's offset and N.
+     - built: model/code.py and rtl/pump_code.sv, tested on shared vectors
+   * - P3
+     - A one-cycle shift or a small settled offset barely moves the
+       agreement figure, and its verdict depends on the run's length.
+     - verification gap under model_agreement
+     - Fixed 256-cycle window, settled offset within 3 ps and zero-lag
+       alignment checked apart.
+     - built in benches/loop.py with tests; the figure is pending
+   * - P4
+     - A channel change across the band keeps the old pump code, and the
+       gain moves 12 to 14 %.
+     - blocks the bandwidth and margin rows in use
+     - The code is chosen again on every committed channel, on its load
+       edge.
+     - built: the logic bench's band-end case with a new pump code; the model case is pending with the model bench
+   * - P5
+     - Three bits cannot give steps under 6.7 %, and the model's margin
+       left out the detector's sampling delay (2.7 to 3.5 degrees).
+     - costs the window
+     - A 4-bit code of about 4 % steps; the sampling delay in the model's
+       open loop.
+     - built: 4-bit pump scale (3.56 % mean step at tt, pump bench) and the sampled loop in the model's margin

@@ -70,6 +70,76 @@ Oscillator and regulator operating point
    regulator, the deck had no operating point. The loop decks start vreg at
    1.4 V by an initial condition, and it settles to 1.398 V within 10 ns.
 
+Drawn filter constructor
+   ``Filter.from_drawn`` doubled C2 and C3 as if they floated across the
+   pair, where both are drawn from each line to ground. It now takes them a
+   line, and a test compares it with a nodal analysis of both drawn lines.
+
+Margin without the detector's sampling
+   The model's phase margin was read on the continuous open loop. It now
+   uses the exact sampled loop, checked against the event model. With C2
+   and C3 at the pump node the pump's narrow pulses cost under 0.01 degree
+   at the crossover, not the 2.7 to 3.5 degrees of a held pump.
+
+Common mode out of range in acquisition
+   The model's linear common-mode state ran to -6 V while the loop
+   acquired. It is now held inside the line limits.
+
+Fast-lock too short for the new filter
+   With the redesigned filter, fast-lock held for 2 us leaves 6.9 us of
+   settling at ss_hot from 80 MHz off, 11.1 us from enable (model). The
+   model needs 4 to 5 us of fast-lock. TIMING still resets to 2 us, and
+   this is open.
+
+Sense load
+   The pump's 502 kohm common-mode sense across the pair leaks differential
+   charge: 64 ps of static phase offset at 0.64 V of control and 6.1 us of
+   settling at ss_hot (model). 5 Mohm gives 4.6 us. This is open.
+
+Filter measured in fast-lock
+   The filter deck's inverter drove fl high, so the fit saw the fast-lock
+   network. The deck now ties fl low and fits the fast-lock network apart.
+
+Pump intercept read at the sources
+   The lead and lag charges were referred to the reference and divider
+   sources and gave an intercept of -44.6 ps, which put the model 63 ps away
+   from the run. The timing error is now read at the detector's inputs
+   (+11.5 ps at tt).
+
+Pump gain in pulses
+   The pump's charge a cycle against timing error gives 406 uA at code 7 at
+   tt, 25 % above the 323 uA held on, so a model built from held-on
+   currents settles with an offset (-6.4 ps against the 3 ps check in a
+   settling run outside sign-off). This is open.
+
+Pre-roll pulses hidden
+   The co-simulation wrapper's pre-roll was ORed with clk_div and vanished
+   while clk_div was high or unknown. It now uses an exclusive-or, with
+   clk_div taken as low until it is known.
+
+Counts one edge apart
+   The transistor divider and the stand-in reach their first paired edge
+   one modulator clock apart, so the ten-cycle counts are compared at the
+   best offset of one cycle either way.
+
+Varactor feed relaxation
+   Each varactor's far plate returns to its tap through 19 kohm after a
+   control step, and the frequency was 3 MHz off 8 ns after a ramp (band 0,
+   -0.8 V, tt). Tuning runs wait 30 ns after the ramp.
+
+Filter fit tolerance
+   The split R3 with its switch junctions misses a single pole by 3.7 % at
+   100 MHz. The filter sweep now ends at half the reference, with 2 % held up
+   to 25 MHz and 5 % above.
+
+Whole transistor IP without an operating point
+   With the oscillator's amplitude control and the divider's new rebias, the
+   whole IP finds no operating point at tt (in the oscillator's reference
+   transistor), the pump-gain deck none at ss_hot, and the oscillator decks
+   with the transistor divider none at ff_cold. The tuning runs load odiv
+   with the oscillator bench's kit-device stand-in of the first divider
+   cell. The loop rows have no figure, and this is open.
+
 Oscillator
 ----------
 
@@ -106,6 +176,43 @@ Buffer input bias at ss_hot
    Base current through a high-impedance rebias left the buffer's inputs at
    1.09 V. The rebias is a 300 uA divider with 2 kohm feeds.
 
+Weak tank at ss_hot
+   With one fixed tail current the swing spreads about three times from
+   ss_hot to ff_cold, because the coil's resistance rises with temperature
+   and the tail loses 20 % at ss_hot, so band 3 gave 0.125 V at the divider
+   input against 0.2 V while ff_cold overstressed the varactor gates. The
+   tail now has 100 unit emitters and a peak detector with a dead zone trims
+   it at tt and ff_cold. The least divider-input amplitude is 0.314, 0.206
+   and 0.384 V at tt, ss_hot and ff_cold (vco bench), and the bench fails
+   below 0.2 V.
+
+Varactor gate resistance
+   The kit's rf model puts a fixed gate resistance on every device, so an
+   eight-finger varactor had half the Q of two four-finger devices. Each
+   varactor is now two devices.
+
+Regulator stepped by the amplitude control
+   The amplitude control cut the tail current after start-up, and vreg ran
+   to 1.52 to 1.64 V within 10 ns before the regulator caught it. The
+   oscillator benches read frequency from 24 ns after start.
+
+Top varactor tap from vdda
+   The top tap divided vdda - vreg and pushed the frequency by -10.9 MHz/V
+   of vdda past the regulator. It now sits 0.13 V above vreg on a 10 uA copy
+   of the vbg/R reference. Pushing through the real regulator is +5.2,
+   -0.24 and -3.3 MHz/V at tt, ss_hot and ff_cold (vco bench).
+
+Common-mode gain and Kvco spread
+   With the top tap held to 0.13 V above vreg by the 1.3 V oxide limit at
+   ff_cold, the common-mode gain is -16.7 MHz/V at tt and -24.5 MHz/V at
+   ss_hot, and Kvco varies 16.9 to 18.7 % within a band. Moving the lowest
+   ctrl_n tap to 0.28 V gave about 15 % but -47 to -64 MHz/V. This is open.
+
+Operating point with the real references
+   The oscillator bench had no operating point with the real bandgap and
+   regulator in the deck. It is seeded in two steps: the references alone,
+   then the whole deck with vreg held at the first step's value.
+
 Divider
 -------
 
@@ -120,10 +227,16 @@ Starved tails at ss_hot
    integer m, because wider devices did not scale with width at equal Vds.
 
 Slow, cold and low supply
-   At slow process, -40 C and 1.71 V the divider stops: the clock gates sit
-   near 0.66 V where the clock pairs need 0.79 V. A rebias at vdda - 0.7 V
-   with per-cell level shifts passed the divider bench at that crossing and at
-   ff_cold outside the tree, but is not in the tree yet. This is open.
+   At slow process, -40 C and 1.71 V the divider stopped: the clock gates sat
+   near 0.66 V where the clock pairs need 0.79 V. The first cell is now
+   rebiased at vdda - 0.7 V, and 0.55 V resistive shifts replace the clock
+   followers. The divider bench at that crossing gives no ratio error and
+   1.03 ns of p margin at ratio 20.
+
+Divider start-up counted as errors
+   The first rebias took 14 ns to settle and the bench counted 1602 ratio
+   errors in start-up. The rebias capacitor is smaller and the bench waits
+   20 ns.
 
 Detector and pump
 -----------------
@@ -152,6 +265,44 @@ Spur measurement
    The tone was first taken over one cycle instead of the window and read
    8 dB low, which the known-ripple test caught.
 
+Detector node sets ignored
+   The node sets named the flip-flop outputs by their inner port names,
+   which ngspice ignores, so the operating point left a flip-flop half set
+   (the ff_cold start out of lock) and found no state of the whole deck at
+   ss_hot. The pump bench now holds the detector unpowered in the operating
+   point, ramps its own supply, clears it through its reset by a kit NMOS
+   pulse before the first clock edge, and checks its state at 1.9 ns.
+
+Pump tails in weak inversion
+   Doubling the tails at L = 0.5 um put the diode at 0.27 V of Vgs, and the
+   tails' higher drain voltage gave 31 % more current. The tails are now
+   mirrored 1:4 at L = 2 um from a diode split 4:9 between the scale and the
+   tail.
+
+Starved tails at slow and cold
+   At slow process, -40 C and 1.71 V the pump's tails sat at 0.12 V and ran
+   30 % short, refrx's tail at 0.127 V and cml2cmos's common node at 0.02 V.
+   The pump's input shift is 0.56 V (tails at 0.30 V there), refrx has its
+   threshold at vdda/2 and a wider, shorter tail (0.20 V), and cml2cmos has
+   a 0.6 V resistive shift in place of its followers (0.28 V).
+
+Thin-oxide preset short
+   The preset short's PMOS held its gate at vdda while off. Its NMOS is now
+   driven by pre and its PMOS through an inverter on a 1.2 V vbg/R level;
+   the largest thin-oxide voltage in the pump is 1.30 V with a line at 1.3 V
+   (pump bench at tt).
+
+Oxide-check deck
+   The detector with its reference clock held high had no operating point at
+   ss_hot. The check holds both clocks low and solves detector and pump
+   apart.
+
+Common-mode loop settles slowly
+   At ss_hot the lines were still falling 4.2 mV over the last 6 of 32
+   cycles (time constant about 160 ns), and the pump bench's settling check
+   failed the run. The lock runs are now 64 cycles. The lines settle 15 to
+   65 mV above 0.9 V, and the amplifier's gain is open.
+
 Bandgap and regulator
 ---------------------
 
@@ -175,6 +326,16 @@ Start-up ringing at ff_cold
    vreg rang at about 20 MHz with a 1.49 V peak. 800 ohm in series with the
    Miller capacitor and a soft start in the bypass path leave a 1.42 V peak.
 
+Filtered bandgap output
+   The jitter estimate gave 1.97 ps at tt, 1.86 ps of it from the
+   oscillator, because the bias currents are vbg/R from an unfiltered vbg
+   and the tail carries 7.4 nA/rtHz at 1 MHz. A 10 kHz filter at the
+   bandgap's output with a timed bypass gave 0.72 ps and -110.5 dBc/Hz at
+   1 MHz (noise bench at tt on a copy of the circuits), but vbg then settled
+   too slowly after a slow supply ramp, the bandgap drew 156 uA at ss_hot
+   against 150, and the regulator's operating point failed at ff_cold. It is
+   not in the tree, and the jitter row is open.
+
 Modulator
 ---------
 
@@ -191,3 +352,35 @@ Timing at 6.5 ns
 Dither stuck at zero
    Verilator starts every signal at 0, the reset saw no edge, and the XOR
    LFSR stayed at zero. The LFSR is an XNOR form with a zero seed.
+
+Logic
+-----
+
+Count taken at another NINT
+   A locked step across an integer boundary (NINT 23 to 24) started a new
+   search and dropped lock, because COUNT times NINT used the new channel's
+   NINT. The logic keeps the NINT that the count was taken at.
+
+Channels between two bands
+   One long count is a whole NINT step of the error (about 22.5 MHz), so a
+   channel between two bands (2975 and 2977 MHz) read more than half a band
+   step from both, and 4 of 192 searches failed. When the error changes sign
+   on the recount, the nearer band is kept, and the model bench's band
+   search does the same.
+
+Band-search decision path
+   The decision path was -1.87 ns at the slow library. The count and then
+   its error are registered, two cycles a window, and the first-count
+   registers are no longer gated by the decision (+1.32 ns before layout,
+   ideal clocks).
+
+Pump code at full width
+   The pump-code datapath mapped to 7858 cells. The square and the offset
+   product see the offset held to +-255 counts, and the logic maps to 6013
+   cells. No code outside that range is applied.
+
+Lock time against dither
+   With LSB dither on, the model's frequency over a 1 us window wanders by
+   up to 1.7 ppm, and one channel of the lock-time harness had not settled
+   within 1 ppm at 20 us on the model's tt parameters. With dither off the
+   same case locked in 8.46 us. This is open under lock_time.
