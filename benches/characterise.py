@@ -643,7 +643,7 @@ def pump_gain(folder, path_delay, code=CENTRE_CODE, workers=WORKERS):
     # the timing errors are read at the detector's inputs, as the loop bench reads them
     lead_error, lag_error = detector_error(lead[0], lead[5], lead[6], windows), detector_error(lag[0], lag[5], lag[6], windows)
     if not lead_error - lag_error > PUMP_OFFSET:
-        raise spice.SimulationError(f"the lead and lag runs differ by {(lead_error - lag_error) * 1e12:.0f} ps at the detector, "
+        raise spice.SimulationError(f"lead and lag runs differ by {(lead_error - lag_error) * 1e12:.0f} ps at the detector, "
                                     f"against {2 * PUMP_OFFSET * 1e12:.0f} ps set")
     gain = (lead_charge - lag_charge) / (lead_error - lag_error)
     if not gain > 0:

@@ -211,7 +211,7 @@ measurement code were read and the model was run on the drawn values.
        C3 as floating.
      - blocks model_agreement and frac_spur
      - The model's pump is built from the measured up and down currents,
-       the lead and lag intercept and the reset pulse, with a common-mode
+       lead and lag intercept and the reset pulse, with a common-mode
        state; the drawn filter has its own constructor with a known-answer
        test.
      - built: model.pump.measured, the common-mode state, Filter.from_drawn per line with a known-answer test; model_agreement pending

@@ -101,7 +101,7 @@ Filter measured in fast-lock
    network. The deck now ties fl low and fits the fast-lock network apart.
 
 Pump intercept read at the sources
-   The lead and lag charges were referred to the reference and divider
+   Lead and lag charges were referred to the reference and divider
    sources and gave an intercept of -44.6 ps, which put the model 63 ps away
    from the run. The timing error is now read at the detector's inputs
    (+11.5 ps at tt).

@@ -33,7 +33,7 @@ def mismatched(pump_current, reset_time, imbalance=0.0, offset=0.0):
 
 def measured(up, down, intercept=0.0):
     """Charge of a pump from its bench: the up and down currents of the code and the
-    intercept of the lead and lag charges (the timing error of zero net charge).
+    intercept of lead and lag charges (the timing error of zero net charge).
 
     The slope is the up current for a leading reference and the down current for a
     lagging one, so a mismatch bends the curve at zero error. The minimum pulse's
