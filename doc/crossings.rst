@@ -58,7 +58,7 @@ The run of 2026-12-20 used the netlists of commit 2d59321 for the divider,
 detector, pump, receiver and bias blocks (``build/crossings/netlists.txt``
 holds the checksum of every netlist). It did not finish: the pump bench, which
 signoff ran first, was stopped at the end of the session, so no crossing has a
-vco, ldo or outbuf figure yet. The divider bench was also run alone at ss_cold
+vco or ldo figure yet, and outbuf has only the two runs below. The divider bench was also run alone at ss_cold
 on the same configuration.
 
 .. list-table::
@@ -87,7 +87,18 @@ on the same configuration.
      - ff_hot, ff_rc_slow, ss_rc_fast
      - none
      - not run
-   * - vco, ldo, outbuf
+   * - outbuf
+     - ss_cold, ff_hot
+     - swing_mvppd 709.3 (ss_cold) and 768.0 (ff_hot); run through
+       ``signoff sim`` on the main configuration with ``--at`` for the
+       temperature and supply, so with the corner's own resistor and
+       capacitor settings
+     - met
+   * - outbuf
+     - ff_rc_slow, ss_rc_fast
+     - none
+     - not run
+   * - vco, ldo
      - every crossing
      - none
      - not run
