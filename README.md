@@ -15,29 +15,30 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the CI run of `signoff run signoff/invar_spur.toml` on 2026-12-20, whose worst corner is named. Rows that are not met or not built stand in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet) and from a `.ci/run` of commit 2bcbf27 in a fresh clone with an empty HOME on 2026-12-20 (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN), whose worst corner is named. The benches now feed the oscillator from the real bandgap, bias and regulator. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2925 MHz | 2877 MHz | ff_cold | vco, oscillator with its divider and buffer loads | met |
-| range_high | at least 3075 MHz | 3121 MHz | ss_hot | vco | met |
-| band_overlap | at least 25 % | 45.2 % | ss_hot | vco | met |
-| ref_spur | at most -40 dBc | -65.9 dBc | ff_cold | pump, with the oscillator's measured differential and common-mode gains | met |
-| ref_spur_mismatch | at most -40 dBc | -53.2 dBc | tt, sample 4 of 8 | pump | met |
-| ref_spur_stretch | at most -45 dBc | -65.9 dBc | ff_cold | pump | met (stretch) |
-| supply_rejection | at least 30 dB | 31.9 dB | ss_hot | ldo, oscillator as load | met |
-| output_swing | at least 400 mV | 482 mV | ss_hot | outbuf, oscillator into the buffer and 100 ohm | met |
-| lock_typical | at most 50 ps | -9.4 ps | tt | loop, settling run | met |
-| lock_corners | at most 50 ps | -9.4 ps at tt, no figure at ss_hot and ff_cold | ss_hot | loop | open |
-| model_agreement | at most 20 % | 26.6 % | tt | loop, model against the settling run | open |
-| bandwidth_min, bandwidth_max, phase_margin, lock_time, jitter | | not built | | model | open |
-| frac_spur | | not built | | spurs | open |
+| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads | met |
+| range_high | at least 3075 MHz | 3127 MHz | ss_hot | vco | met |
+| band_overlap | at least 25 % | 44.1 % (67.5 MHz) | ss_hot | vco | met |
+| ref_spur | at most -40 dBc | -69.0 dBc | ff_cold | pump, in lock with the common mode settled, pump fed by the bias block | met |
+| ref_spur_mismatch | at most -40 dBc | -70.3 dBc | tt, sample 1 of 8 | pump | met |
+| ref_spur_stretch | at most -45 dBc | -69.0 dBc | ff_cold | pump | met (stretch) |
+| supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load | met, 0.2 dB to spare |
+| output_swing | at least 400 mV | 491 mV | ss_hot | outbuf, oscillator on the real references into the buffer and 100 ohm | met |
+| logic_bench | 0 failures | 0 of 222 checks | no corner | logic, cocotb around the model, reset test in Icarus | met |
+| lock_typical, lock_corners, model_agreement | | no figure | | loop: no transient operating point (tt in the whole transistor IP, ss_hot in the pump-gain deck, ff_cold in the oscillator decks) | open |
+| bandwidth_min, bandwidth_max, phase_margin, lock_time, jitter | | no figure | | model: no transient operating point in its first oscillator deck | open |
+| frac_spur | | no figure | | spurs (left out of the configuration) | open |
 | power | | not built | | power | open |
-| logic_bench, flow_violations, slack_slow, slack_fast | | not built | | logic, flow | open |
+| flow_violations, slack_slow, slack_fast | | not built | | flow | open |
 
-The lock figure is the mean PFD timing error over the last 64 reference cycles of the loop bench's settling run: 3.3 us after a 300 ps reference step on a fractional channel (24 + 1677722 / 2^24, 3012.5 MHz), with the modulator's RTL in the loop through d_cosim, the oscillator and divider behavioural and fitted to their own runs at the corner. cml2cmos, the regulator, the coil and the output buffer are left out of that run as well (the stand-in makes the logic clock, and only the oscillator loads the regulator), and the bandgap, bias, reference receiver, detector, pump and filter are on transistors. The whole IP on transistors runs at about 7 s a simulated nanosecond, so a 3.3 us run would take about 400 minutes, and the specification's two-run form stands in. Its second run, ten reference cycles of the whole IP on transistors started in lock, gave the commanded ratio in every cycle and no correction of the wrong sign (transistor_count_errors = 0, transistor_sign_errors = 0). The loop bench took 1447 s at tt in the CI run (settling run 1192 s, ten transistor cycles 606 s, run side by side), and the whole sign-off 40 minutes on 8 cores. doc/plots/lock.png is the settling run of a `signoff sim` of the same circuits at tt (made by doc/plots/lock.py), and doc/plots/tuning.png the vco bench at tt (made by benches/vco_plot.py).
+The logic fault (the long count compared with 128 Nint instead of 128 N) is caught by the logic bench. The model alone, on the first oscillator's tuning with the corners derived, gives 1.78 to 2.07 MHz and at least 63.3 degrees over the 64 channels' window at every corner, with the pump code from ICP_TABLE (doc/loop_window.rst), and the jitter estimate from benches/noise.py alone gives 1.97 ps at tt (doc/noise.rst). Neither is a bench figure of this run.
 
-Other figures of the same run at tt: the oscillator's bands span 172 to 229 MHz with 108 to 143 MHz/V and 13 to 16 % of Kvco spread within a band, and the pump gives 404 uA with a 171 ps minimum pulse.
+Other figures of the same run, at tt, ss_hot and ff_cold: the bands span 169 to 227, 150 to 205 and 186 to 246 MHz, Kvco runs 105 to 154 MHz/V with 16 to 19 % within a band, the common-mode gain is -16.7, -24.5 and -8.6 MHz/V, frequency pushing from vdda through the regulator is +5.2, -0.24 and -3.3 MHz/V, the control port is 2.43, 2.77 and 2.28 pF a line at zero control, and the least divider-input amplitude is 0.314, 0.206 and 0.384 V peak a side. The pump gives 335, 290 and 392 uA at code 8 with a 158, 207 and 121 ps minimum pulse.
+
+Bench wall times in that run, on 8 cores shared by every bench (tt, ss_hot, ff_cold): vco 1210, 1370 and 1686 s; pump 1041, 1107 and 1151 s, and 1076 to 1209 s a mismatch sample; ldo 24, 35 and 38 s; outbuf 182, 234 and 265 s; loop 494, 400 and 124 s to its failure; model 73, 88 and 75 s to its failure; logic 51 s. The sign-off took 2404 s and the whole `.ci/run` 43 minutes.
 
 ## Running
 
@@ -45,7 +46,7 @@ On a fresh machine with the kit under `$PDK_ROOT` and the tools named below:
 
 | Command | What it does |
 |---|---|
-| `python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make loop` | the main job: the closed loop at tt, printing its figures and writing doc/plots/lock.png (about 25 minutes) |
+| `python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make loop` | the main job: the closed loop at tt, printing its figures and writing doc/plots/lock.png; in this cut it stops where the whole transistor IP finds no operating point (see Results) |
 | `PATH=$PWD/build/venv/bin:$PATH make test` | the tests that CI runs |
 | `make divider` | the divider bench at the three corners (no row uses it, so `signoff run` leaves it out) |
 | `make crossings` | each block's shortest bench at slow process, -40 C and 1.71 V, at fast process, 125 C and 1.71 V, and with passives against transistors, through benches/crossings.toml (outside CI; doc/crossings.rst records its run) |
