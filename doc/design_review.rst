@@ -305,7 +305,7 @@ Review of the revised plan
        6.0 us, and the lock count was not budgeted: 9.3 us before the count.
      - blocks lock_time
      - 2.7 us for the search and 0.5 us for the lock count; no larger C1.
-     - pending: lock_time, fast_lock_time, sense_load
+     - pending: lock_time and sense_load; TIMING's fast-lock time resets to 4 us
    * - P2
      - A Kvco from a second long count is known only within +-20 to +-27 %.
      - blocks that path of the code choice

@@ -88,8 +88,8 @@ Common mode out of range in acquisition
 Fast-lock too short for the new filter
    With the redesigned filter, fast-lock held for 2 us leaves 6.9 us of
    settling at ss_hot from 80 MHz off, 11.1 us from enable (model). The
-   model needs 4 to 5 us of fast-lock. TIMING still resets to 2 us, and
-   this is open.
+   model needs 4 to 5 us of fast-lock, and TIMING's fast-lock time now
+   resets to 500 reference cycles (4 us).
 
 Sense load
    The pump's 502 kohm common-mode sense across the pair leaks differential

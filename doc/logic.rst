@@ -134,7 +134,7 @@ read only.
      - TIMING
      - [7:0] supply wait, [11:8] trial wait, [21:12] fast-lock time (reference cycles),
        [29:22] half band step (units of 125 MHz / 128)
-     - 125, 4, 250, 55
+     - 125, 4, 500, 55
    * - 6
      - STATUS
      - [0] lock, [1] cal_done, [2] cal_fail, [3] load_pending, [5:4] band, [9:6] icp,
@@ -188,7 +188,7 @@ Sequence
    * - FASTLOCK
      - 6
      - pre low, modulator running, fl (with fastlock_en)
-     - the fast-lock time has passed (2 us)
+     - the fast-lock time has passed (4 us)
    * - DETECT
      - 7
      - lock detection enabled

@@ -53,7 +53,7 @@ module regs (
     localparam logic [7:0]  CENTRE_LIMIT_RESET  = 8'd55;
     localparam logic [7:0]  SUPPLY_WAIT_RESET   = 8'd125;
     localparam logic [3:0]  TRIAL_WAIT_RESET    = 4'd4;
-    localparam logic [9:0]  FASTLOCK_TIME_RESET = 10'd250;
+    localparam logic [9:0]  FASTLOCK_TIME_RESET = 10'd500;
     localparam logic [7:0]  HALF_STEP_RESET     = 8'd55;
 
     logic [4:0] nint;
