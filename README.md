@@ -15,7 +15,7 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from a `.ci/run` of commit 2bcbf27 in a fresh clone with an empty HOME on 2026-12-20 (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN), whose worst corner is named. The benches now feed the oscillator from the real bandgap, bias and regulator. Rows that are not met or not built stand in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet) and from a `.ci/run` of commit 2bcbf27 in a fresh clone with an empty HOME on 2026-12-20 (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN), whose worst corner is named. The benches now feed the oscillator from the real bandgap, bias and regulator. Rows that are not met or not built stand in signoff/pending. The later commits change only documents, one error message and the logic's fast-lock reset value (4 us in place of 2 us), after which the logic bench alone gave 0 failures again and the logic fault 53.
 
 | Row | Limit | Figure | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
