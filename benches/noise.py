@@ -326,18 +326,11 @@ def generators(log):
     return total, own
 
 
-def frozen_noise(folder, band, control, point, weight_p, weight_n, carrier, name):
-    """Density of phase rate at the carrier, rad^2/s^2/Hz, at one bias point of the cycle, in all
-    and by group of devices, and the transfer from the tail current to the phase rate at low
-    frequency.
-
-    The tank and the core bases are held at the point's voltages, and the currents that the
-    rest of the circuit sends into the two tank nodes are weighted by the impulse sensitivity
-    of each node. vreg is held noiseless at its value there, because the regulator's own noise
-    is counted apart through the pushing.
-    """
+def held_point(band, control, point, weight_p, weight_n):
+    """The oscillator's surroundings with vreg, the tank and the core bases held at one bias point
+    of the cycle, and v(rate) the two tank nodes' currents weighted by their impulse sensitivity."""
     regulator = f"vreg vreg 0 {point['vreg']:.6f}"
-    body = oscillator_surroundings(band, control, regulator) + f"""
+    return oscillator_surroundings(band, control, regulator) + f"""
 vtank_p tank_p 0 dc {point['tank_p']:.6f}
 vtank_n tank_n 0 dc {point['tank_n']:.6f}
 * the bases are held only at DC, through 1 H, so that their feeds and couplings stay in the noise
@@ -348,7 +341,20 @@ lbase_n base_n_hold xvco.base_n 1
 hrate_p rate_half 0 vtank_p {weight_p:.6e}
 hrate_n rate rate_half vtank_n {weight_n:.6e}
 * a probe of the tail current, for its transfer at low frequency
-iprobe xvco.emitter 0 dc 0 ac 1
+iprobe xvco.emitter 0 dc 0 ac 1"""
+
+
+def frozen_noise(folder, band, control, point, weight_p, weight_n, carrier, name):
+    """Density of phase rate at the carrier, rad^2/s^2/Hz, at one bias point of the cycle, in all
+    and by group of devices, and the transfer from the tail current to the phase rate at low
+    frequency.
+
+    The tank and the core bases are held at the point's voltages, and the currents that the
+    rest of the circuit sends into the two tank nodes are weighted by the impulse sensitivity
+    of each node. vreg is held noiseless at its value there, because the regulator's own noise
+    is counted apart through the pushing.
+    """
+    body = held_point(band, control, point, weight_p, weight_n) + f"""
 .control
 noise v(rate) iprobe lin 1 {carrier:.6e} {carrier:.6e} 1
 echo carrier_block
@@ -640,21 +646,11 @@ def tail_reference(transfers):
 def tail_noise(folder, band, control, point, weight_p, weight_n):
     """Low-frequency noise current of the tail group (tail, its reference, bias and bandgap),
     A^2/Hz at TAIL_OFFSETS, referred to the tail current through its transfer at one bias point."""
-    regulator = f"vreg vreg 0 {point['vreg']:.6f}"
     analyses = []
     for k, offset in enumerate(TAIL_OFFSETS):
         analyses += [f"noise v(rate) iprobe lin 1 {offset:.6e} {offset:.6e} 1", f"echo noise_block_{k}", "print all",
                      f"ac lin 1 {offset:.6e} {offset:.6e}", f"let transfer_{k} = mag(v(rate))", f"print transfer_{k}"]
-    body = oscillator_surroundings(band, control, regulator) + f"""
-vtank_p tank_p 0 dc {point['tank_p']:.6f}
-vtank_n tank_n 0 dc {point['tank_n']:.6f}
-vbase_p base_p_hold 0 dc {point['base_p']:.6f}
-vbase_n base_n_hold 0 dc {point['base_n']:.6f}
-lbase_p base_p_hold xvco.base_p 1
-lbase_n base_n_hold xvco.base_n 1
-hrate_p rate_half 0 vtank_p {weight_p:.6e}
-hrate_n rate rate_half vtank_n {weight_n:.6e}
-iprobe xvco.emitter 0 dc 0 ac 1
+    body = held_point(band, control, point, weight_p, weight_n) + """
 .control
 """ + "\n".join(analyses) + "\n.endc\n"
     log = run("noise_tail", deck(f"* tail noise at phase {point['phase']:.3f}", body), folder)
