@@ -128,6 +128,18 @@ def zero_crossing(first, second):
     return offset_a - value_a * (offset_b - offset_a) / (value_b - value_a)
 
 
+def held_switches(vdd):
+    """up and dn held off through 50 ohm sources at CML levels; decks alter the sources to switch."""
+    return f"""vup_p up_source_p 0 {vdd - 0.3}
+vup_n up_source_n 0 {vdd}
+vdn_p dn_source_p 0 {vdd - 0.3}
+vdn_n dn_source_n 0 {vdd}
+rup_p up_source_p up_p 50
+rup_n up_source_n up_n 50
+rdn_p dn_source_p dn_p 50
+rdn_n dn_source_n dn_n 50"""
+
+
 def require(*cells):
     """Fail unless signoff lists every cell for this bench, so that its netlist holds it."""
     text = spice.corner()["netlist"].read_text()
@@ -207,14 +219,7 @@ def current_deck(here):
     lines.append(".endc")
     return references(here) + f"""
 * up and dn through 50 ohm
-vup_p up_source_p 0 {vdd - 0.3}
-vup_n up_source_n 0 {vdd}
-vdn_p dn_source_p 0 {vdd - 0.3}
-vdn_n dn_source_n 0 {vdd}
-rup_p up_source_p up_p 50
-rup_n up_source_n up_n 50
-rdn_p dn_source_p dn_p 50
-rdn_n dn_source_n dn_n 50
+{held_switches(vdd)}
 vicp0 icp0 0 0
 vicp1 icp1 0 0
 vicp2 icp2 0 0
@@ -305,15 +310,7 @@ def blocks(here, fl, bits, pre, detector=True):
     if detector:
         head = "xpfd vdda_pfd 0 ref_p ref_n div_p div_n iref_pfd up_p up_n dn_p dn_n pfd\n"
     else:
-        head = f"""vup_p up_source_p 0 {vdd - 0.3}
-vup_n up_source_n 0 {vdd}
-vdn_p dn_source_p 0 {vdd - 0.3}
-vdn_n dn_source_n 0 {vdd}
-rup_p up_source_p up_p 50
-rup_n up_source_n up_n 50
-rdn_p dn_source_p dn_p 50
-rdn_n dn_source_n dn_n 50
-"""
+        head = held_switches(vdd) + "\n"
     return f"""
 * blocks
 xrefrx vdda 0 refclk iref_rx ref_p ref_n refrx
@@ -525,14 +522,7 @@ print all
     bits, fl, _ = logic()
     pump = references(here) + f"""
 * pump with up and dn held through 50 ohm, lines held
-vup_p up_source_p 0 {vdd - 0.3}
-vup_n up_source_n 0 {vdd}
-vdn_p dn_source_p 0 {vdd - 0.3}
-vdn_n dn_source_n 0 {vdd}
-rup_p up_source_p up_p 50
-rup_n up_source_n up_n 50
-rdn_p dn_source_p dn_p 50
-rdn_n dn_source_n dn_n 50
+{held_switches(vdd)}
 vpre pre 0 0
 xcpump vdda 0 up_p up_n dn_p dn_n {bits} {fl} pre iref_cp line_p line_n cpump
 vline_p line_p 0 0.9
@@ -668,7 +658,6 @@ def main():
     print(f"lead_intercept_ps = {lead_intercept * 1e12:.2f}")
     print(f"lag_intercept_ps = {lag_intercept * 1e12:.2f}")
     print(f"intercept_ps = {(lead_intercept + lag_intercept) / 2 * 1e12:.2f}")
-    print(f"cm_charge_fc = {2 * icp * reset * 1e15:.2f}")
     print(f"cm_ripple_mv = {max(commons) * 1e3:.3f}")
     print(f"cm_drift_mv = {max(drifts) * 1e3:.3f}")
     print(f"control_pf = {max(capacitance) * 1e12:.3f}")
