@@ -593,6 +593,8 @@ def pump_charge(moment, drawn, windows):
 def common_mode_charge(moment, common, windows):
     """Charge drawn from both lines together a cycle above the quiet current between pulses."""
     moment, common = waveform._checked(moment, common)
+    if moment[-1] < windows[-1][1]:
+        raise spice.SimulationError("the run ends before the last counted cycle")
     charges = []
     for start, stop in windows:
         inside = (moment >= start) & (moment <= stop)

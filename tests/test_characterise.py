@@ -151,6 +151,14 @@ def test_pulse_width_and_common_mode_charge_known_answer():
     assert characterise.common_mode_charge(time, current, windows) == pytest.approx(800e-6 * 150e-12, rel=0.03)
 
 
+def test_common_mode_charge_short_run_fails():
+    time, signal, windows = pulses([150e-12] * 4)
+    inside = time < windows[-1][0]
+    current = numpy.where(signal > 0, 800e-6, 0.0)
+    with pytest.raises(SimulationError):
+        characterise.common_mode_charge(time[inside], current[inside], windows)
+
+
 def test_pulse_width_two_pulses_in_a_cycle_fail():
     time, signal, windows = pulses([150e-12] * 4)
     start = windows[1][0] + 0.7 * characterise.PERIOD
