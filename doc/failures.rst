@@ -303,6 +303,13 @@ Common-mode loop settles slowly
    failed the run. The lock runs are now 64 cycles. The lines settle 15 to
    65 mV above 0.9 V, and the amplifier's gain is open.
 
+Derived figure printed as a measurement
+   The pump bench printed cm_charge_fc as 2 Icp t_rst, a figure that no run
+   measured. It is no longer printed. The model bench measures the
+   common-mode charge from the pump's line currents in its own pump-gain
+   runs, and that measurement now fails on a run that ends before its last
+   counted cycle, where it used to average empty cycles as zero.
+
 Bandgap and regulator
 ---------------------
 
