@@ -15,7 +15,7 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from a `.ci/run` of commit 2bcbf27 in a fresh clone with an empty HOME on 2026-12-20 (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN), whose worst corner is named. The benches now feed the oscillator from the real bandgap, bias and regulator. Rows that are not met or not built stand in signoff/pending. The later commits change only documents, one error message and the logic's fast-lock reset value (4 us in place of 2 us), after which the logic bench alone gave 0 failures again and the logic fault 53.
+Every figure below is from the schematic (no block is drawn yet) and from a `.ci/run` of commit 2bcbf27 in a fresh clone with an empty HOME on 2026-12-20 (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN), whose worst corner is named. The benches now feed the oscillator from the real bandgap, bias and regulator. Rows that are not met or not built stand in signoff/pending. The later commits change documents, one error message, the logic's fast-lock reset value (4 us in place of 2 us, after which the logic bench alone gave 0 failures again and the logic fault 53), the pump bench's printed figures (the derived cm_charge_fc is gone) and a check on the model bench's common-mode charge. A second `.ci/run` on 8f7522c had passed its 637 tests and repeated every pump figure above at the three corners and the first two samples when the session ended, before its sign-off finished.
 
 | Row | Limit | Figure | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
