@@ -1,8 +1,10 @@
 import concurrent.futures
+import functools
 import math
 import os
 import re
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +12,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import operating  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
@@ -40,6 +43,8 @@ CHARGE_AFTER = (38.0e-9, 40.0e-9)
 FIXED_RATIO = 24
 
 PUMP_OFFSET = 200e-12
+# divider-edge offsets of the pump's charge curve, from the reference path's delay
+CURVE_OFFSETS = (-400e-12, -250e-12, -150e-12, -90e-12, -40e-12, 0.0, 40e-12, 90e-12, 150e-12, 300e-12)
 PUMP_CYCLES = 6
 PUMP_START = 4e-9
 PUMP_SETTLED = 2
@@ -131,9 +136,13 @@ class PumpGain:
 
 
 def run_decks(jobs, folder, workers=WORKERS):
-    """Run (name, text) decks, each ngspice on one thread, workers at a time."""
+    """Run (name, text) decks, each ngspice on one thread, workers at a time; a text may be a function that makes it."""
+    def one(job):
+        name, text = job
+        return spice.run(name, text() if callable(text) else text, folder=folder)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: spice.run(job[0], job[1], folder=folder), jobs))
+        return list(pool.map(one, jobs))
 
 
 def supplies():
@@ -187,38 +196,30 @@ def detector_nodeset():
     return ".nodeset " + " ".join(nodes)
 
 
-def regulator_preset():
-    """The regulator output preset to 1.4 V for the operating point.
-
-    With the oscillator's varactor bias hung from vreg, the operating point of the
-    regulator and oscillator together finds no solution from the default start.
-    """
-    return ".ic v(vreg)=1.4"
-
-
 NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SEEDS = {}
+# The detector's flip-flops find no operating point with the receiver driving them at ss_hot,
+# so decks that hold both are seeded from one part without each.
+DETECTOR_PARTS = (frozenset({"xpfd"}), frozenset({"xrefrx"}))
+SEED_LOCK = threading.Lock()
 
 
-def reference_seed(folder):
-    """A .nodeset line for the bandgap, bias and regulator from their own operating point.
+def reference_values(folder):
+    """The bandgap, bias and regulator's own operating point, the regulator loaded near the oscillator's current.
 
-    The oscillator's decks find no operating point from zero at some corners with the
-    references in place, so their Newton iteration starts from this state of the
-    references alone, the regulator loaded by about the oscillator's current. The decks
-    also allow 400 Newton iterations for the operating point, against ngspice's 100,
-    because gmin stepping from the default limit failed with the divider in place.
+    The held operating points of the decks start from these voltages and hold vreg at this value.
     """
     key = str(folder)
-    if key not in SEEDS:
-        text = f"""
+    with SEED_LOCK:
+        if key not in SEEDS:
+            text = f"""
 {supplies()}
 {logic_levels({"en": 1})}
 xbandgap vdda 0 en vbg bandgap
 xldo vdda 0 en vbg vreg ldo
 xbias vdda 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
 {reference_loads(("vco", "buf", "div", "c2c", "rx", "pfd", "cp"))}
-* about the oscillator core's 6 mA at 1.4 V
+* resistive load near the oscillator core's current
 xload vreg 0 0 rppd w=4u l=1.8u
 .include "{STANDARD_CELLS}"
 .control
@@ -227,19 +228,25 @@ op
 print all
 .endc
 """
-        log_text = spice.run("reference_seed", spice.deck("reference seed", text), folder=folder)
-        found = {}
-        for line in log_text.splitlines():
-            match = NODE.match(line)
-            # iref_vco feeds an npn diode in the oscillator, unlike the seed's load, and misled Newton at ff_cold
-            if match and (match[1] in ("vbg", "vreg") or match[1].startswith(("xbandgap.", "xldo.", "xbias.", "iref_"))) \
-                    and match[1] != "iref_vco" \
-                    and not match[1].endswith((".t", ".s1")) and ".n." not in match[1] and ".q." not in match[1]:
-                found[match[1]] = float(match[2])
-        if "vreg" not in found or "vbg" not in found:
-            raise spice.SimulationError("the reference seed printed no vbg or vreg")
-        SEEDS[key] = ".nodeset " + " ".join(f"v({name})={value:.6f}" for name, value in sorted(found.items()))
-    return SEEDS[key]
+            log_text = spice.run("reference_seed", spice.deck("reference seed", text), folder=folder)
+            found = {}
+            for line in log_text.splitlines():
+                match = NODE.match(line)
+                # iref_vco feeds an npn diode in the oscillator, unlike the seed's load, and misled Newton at ff_cold
+                if match and (match[1] in ("vbg", "vreg") or match[1].startswith(("xbandgap.", "xldo.", "xbias.", "iref_"))) \
+                        and match[1] != "iref_vco" \
+                        and not match[1].endswith((".t", ".s1")) and ".n." not in match[1] and ".q." not in match[1]:
+                    found[match[1]] = float(match[2])
+            if "vreg" not in found or "vbg" not in found:
+                raise spice.SimulationError("the reference seed printed no vbg or vreg")
+            SEEDS[key] = found
+        return dict(SEEDS[key])
+
+
+def seeded(name, circuit, folder, parts=(), fixed=()):
+    """The circuit with a .nodeset for every node from its held operating point (benches/operating.py)."""
+    folder = spice.corner()["folder"] if folder is None else folder
+    return f"{circuit}\n{operating.seed(name, circuit, folder, reference_values(folder), parts, fixed)}"
 
 
 def top_body():
@@ -305,7 +312,7 @@ def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder
         f"vctrl_p ctrl_p 0 {line(1)}",
         f"vctrl_n ctrl_n 0 {line(-1)}",
     ])
-    return f"""
+    circuit = f"""
 .include "{STANDARD_CELLS}"
 .include "{DIVIDER}"
 .options method=trap itl1=400
@@ -313,14 +320,20 @@ def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder
 {logic_levels(levels)}
 {body}
 rload out_p out_n 100
-{regulator_preset()}
-{reference_seed(spice.corner()["folder"] if folder is None else folder)}
+"""
+    return f"""
+{seeded(name, circuit, folder)}
 .control
 set num_threads=1
 tran 6.7p {OSCILLATOR_STOP:.4e} 0 6.7p
 wrdata {name}.txt v(tank_p)-v(tank_n) {"v(div_p)-v(div_n)" if divider else "v(odiv_p)-v(odiv_n)"} i(vctrl_p) i(vctrl_n)
 .endc
 """
+
+
+def oscillator_text(name, band, control, common, folder, divider):
+    return spice.deck(f"oscillator band {band} control {control:+.2f} common {common:.2f}",
+                      oscillator_deck(name, band, control, common, folder=folder, divider=divider))
 
 
 def equivalent_divider():
@@ -412,8 +425,7 @@ def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=
     points = [(band, control, COMMON) for band in bands for control in controls]
     points += [(band, 0.0, COMMON + COMMON_STEP) for band in bands]
     names = [f"oscillator_b{band}_{'cm' if common != COMMON else f'{round(control * 1000):+d}mv'}" for band, control, common in points]
-    jobs = [(name, spice.deck(f"oscillator band {band} control {control:+.2f} common {common:.2f}",
-                              oscillator_deck(name, band, control, common, folder=folder, divider=divider)))
+    jobs = [(name, functools.partial(oscillator_text, name, band, control, common, folder, divider))
             for name, (band, control, common) in zip(names, points)]
     run_decks(jobs, folder, workers)
     measured = {point: tuning_point(Path(folder) / f"{name}.txt", *point, divider=divider) for name, point in zip(names, points)}
@@ -442,8 +454,7 @@ def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=
 def band_centres(folder, bands=BANDS, workers=WORKERS, divider=True):
     """Frequency of each band at zero control, for the choice of a channel's band."""
     names = [f"centre_b{band}" for band in bands]
-    jobs = [(name, spice.deck(f"oscillator band {band} at zero control", oscillator_deck(name, band, 0.0, folder=folder, divider=divider)))
-            for name, band in zip(names, bands)]
+    jobs = [(name, functools.partial(oscillator_text, name, band, 0.0, COMMON, folder, divider)) for name, band in zip(names, bands)]
     run_decks(jobs, folder, workers)
     centres = {band: tuning_point(Path(folder) / f"{name}.txt", band, 0.0, divider=divider).frequency for name, band in zip(names, bands)}
     log("oscillator at zero control: " + ", ".join(f"band {band} {frequency / 1e6:.1f} MHz" for band, frequency in centres.items()))
@@ -530,7 +541,7 @@ def pump_currents(folder, codes=CODES):
     return currents
 
 
-def pump_gain_deck(name, offset, code):
+def pump_gain_deck(name, offset, code, largest=20e-12):
     """Receiver, detector and pump with the lines held at the common mode, the divider edge offset from the reference.
 
     offset is the divider edge's lag behind the reference edge at the detector, the reference path delay included.
@@ -539,7 +550,7 @@ def pump_gain_deck(name, offset, code):
     high, low = here["vdd"], here["vdd"] - 0.3
     edge = PERIOD / 2 - 40e-12
     stop = PUMP_START + PUMP_CYCLES * PERIOD
-    return f"""
+    circuit = f"""
 .include "{STANDARD_CELLS}"
 .options method=trap reltol=1e-4
 {supplies()}
@@ -562,15 +573,41 @@ xwire_dn_p dn_p 0 cparasitic c=20f
 xwire_dn_n dn_n 0 cparasitic c=20f
 vpump_p pump_p 0 {COMMON}
 vpump_n pump_n 0 {COMMON}
-{detector_nodeset()}
+"""
+    return f"""
+{seeded(name, circuit, None, DETECTOR_PARTS)}
 .control
 set num_threads=1
-tran 10p {stop:.4e} 0 20p
+tran 10p {stop:.4e} 0 {largest:.2e}
 let drawn = i(vpump_p) - i(vpump_n)
 let common = -i(vpump_p) - i(vpump_n)
 wrdata {name}.txt drawn common v(up_p)-v(up_n) v(dn_p)-v(dn_n) v(ref_p)-v(ref_n) v(div_p)-v(div_n)
 .endc
 """
+
+
+def pump_gain_text(name, offset, code, largest=20e-12):
+    return spice.deck(name.replace("_", " "), pump_gain_deck(name, offset, code, largest))
+
+
+def run_pump_decks(jobs, folder, workers):
+    """Run (name, offset, code) pump decks; a run that the solver stops on a pulse edge is run again at 5 ps steps.
+
+    At ff_cold a steering transistor stopped one run mid-pulse at 20 ps steps, and the
+    smaller steps carry it through. Each such run is logged.
+    """
+    def one(job):
+        name, offset, code = job
+        try:
+            return spice.run(name, pump_gain_text(name, offset, code), folder=folder)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            log(f"{name}: the solver stopped at 20 ps steps; run again at 5 ps")
+            return spice.run(name, pump_gain_text(name, offset, code, 5e-12), folder=folder)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
 
 
 def cycle_windows(cycles=PUMP_CYCLES, settled=PUMP_SETTLED):
@@ -635,9 +672,7 @@ def pulse_width(moment, signal, windows):
 
 def pump_gain(folder, path_delay, code=CENTRE_CODE, workers=WORKERS):
     """Charge a cycle per second of timing error, intercept, minimum pulse and common-mode charge at a lead and a lag."""
-    jobs = [("pump_lead", spice.deck("pump lead", pump_gain_deck("pump_lead", path_delay + PUMP_OFFSET, code))),
-            ("pump_lag", spice.deck("pump lag", pump_gain_deck("pump_lag", path_delay - PUMP_OFFSET, code)))]
-    run_decks(jobs, folder, workers)
+    run_pump_decks([("pump_lead", path_delay + PUMP_OFFSET, code), ("pump_lag", path_delay - PUMP_OFFSET, code)], folder, workers)
     windows = cycle_windows()
     lead = spice.table(Path(folder) / "pump_lead.txt", 6)
     lag = spice.table(Path(folder) / "pump_lag.txt", 6)
@@ -660,6 +695,47 @@ def pump_gain(folder, path_delay, code=CENTRE_CODE, workers=WORKERS):
         f"at {lag_error * 1e12:+.0f} ps, {gain * 1e6:.0f} uA effective, intercept {intercept * 1e12:+.1f} ps, minimum pulse {reset * 1e12:.0f} ps, "
         f"common-mode charge {common * 1e15:.1f} fC a cycle")
     return result
+
+
+@dataclass(frozen=True)
+class PumpCurve:
+    """Net differential charge a reference cycle at each timing error at the detector, at one code."""
+
+    code: int
+    errors: tuple
+    charges: tuple
+
+
+def pump_curve(folder, path_delay, code=CENTRE_CODE, offsets=CURVE_OFFSETS, workers=WORKERS):
+    """The pump's charge against timing error from runs at several divider-edge offsets.
+
+    The curve carries what the lead and lag runs cannot: each pulse's current overshoots
+    as it starts, so the gain near zero error differs from the held-on current. A curve that
+    does not rise with the error fails.
+    """
+    names = [f"curve_{round(offset * 1e12):+d}ps" for offset in offsets]
+    run_pump_decks([(name, path_delay + offset, code) for name, offset in zip(names, offsets)], folder, workers)
+    windows = cycle_windows()
+    points = []
+    for name in names:
+        data = spice.table(Path(folder) / f"{name}.txt", 6)
+        points.append((detector_error(data[0], data[5], data[6], windows), pump_charge(data[0], data[1], windows)))
+    slopes = curve_slopes(points)
+    log(f"pump code {code} curve: " + ", ".join(f"{e * 1e12:+.0f} ps {q * 1e15:+.1f} fC" for e, q in points)
+        + f"; incremental gain {min(slopes) * 1e6:.0f} to {max(slopes) * 1e6:.0f} uA")
+    errors, charges = zip(*points)
+    return PumpCurve(code=code, errors=tuple(errors), charges=tuple(charges))
+
+
+def curve_slopes(points):
+    """Incremental gain between neighbouring (error, charge) points; a curve that does not rise with the error fails."""
+    if len(points) < 3 or not all(math.isfinite(value) for point in points for value in point):
+        raise spice.SimulationError("the pump curve needs three finite points or more")
+    errors, charges = zip(*points)
+    if any(b <= a for a, b in zip(errors, errors[1:])) or any(b <= a for a, b in zip(charges, charges[1:])):
+        raise spice.SimulationError("the pump's charge does not rise with the timing error: "
+                                    + ", ".join(f"{e * 1e12:+.0f} ps {q * 1e15:+.1f} fC" for e, q in points))
+    return [(q2 - q1) / (e2 - e1) for (e1, q1), (e2, q2) in zip(points, points[1:])]
 
 
 def filter_deck(name, capacitance, fast=False):

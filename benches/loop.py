@@ -12,6 +12,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import characterise  # noqa: E402
+import operating  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 from characterise import (  # noqa: E402
@@ -86,10 +87,6 @@ amodulator [clk_div_d rst_n_d one_d one_d] [p3_d p2_d p1_d p0_d acknowledge_d] m
 * mid-rail through the buffers leaves the divider without an operating point.
 aoutput [p3_d p2_d p1_d p0_d] [p3_level p2_level p1_level p0_level] logic_out
 .model logic_out dac_bridge out_low=0 out_high={{vddl}} out_undef=0 input_load=1e-15 t_rise=50e-12 t_fall=50e-12
-xbuffer_p0 p0 p0_level vddl 0 sg13g2_buf_1
-xbuffer_p1 p1 p1_level vddl 0 sg13g2_buf_1
-xbuffer_p2 p2 p2_level vddl 0 sg13g2_buf_1
-xbuffer_p3 p3 p3_level vddl 0 sg13g2_buf_1
 """
 
 
@@ -105,6 +102,7 @@ class Blocks:
     code: int
     currents: characterise.PumpCurrents
     pump: characterise.PumpGain
+    curve: characterise.PumpCurve
     network: object
     network_fast: object
     port: float
@@ -163,8 +161,10 @@ def measure_blocks(runs, folder, workers=WORKERS):
     path_delay = timed(runs, "reference path", 6e-9, lambda: characterise.reference_delay(folder))
     pump = timed(runs, "pump gain", 2 * (characterise.PUMP_START + characterise.PUMP_CYCLES * PERIOD),
                  lambda: characterise.pump_gain(folder, path_delay, code, workers=min(workers, 2)))
-    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
-                    path_delay=path_delay, transistor_first=math.nan)
+    curve = timed(runs, "pump curve", len(characterise.CURVE_OFFSETS) * (characterise.PUMP_START + characterise.PUMP_CYCLES * PERIOD),
+                  lambda: characterise.pump_curve(folder, path_delay, code, workers=workers))
+    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, curve=curve, network=network, network_fast=network_fast,
+                    port=port, path_delay=path_delay, transistor_first=math.nan)
     first, delay = timed(runs, "transistor start", TRANSISTOR_PROBE, lambda: transistor_probe(folder, blocks))
     log(f"divider delay {delay * 1e12:.0f} ps from the oscillator's edge to the divider's output, whole IP")
     return dataclasses.replace(blocks, band=dataclasses.replace(band, divider_delay=delay), transistor_first=first)
@@ -217,22 +217,46 @@ wrdata {outputs}.txt v(ref_p)-v(ref_n) v(div_p)-v(div_n) v(ctrl_p)-v(ctrl_n) v(p
 """
 
 
-def transistor_deck(blocks, control, delay, stop, outputs):
-    """The whole transistor IP with the modulator in d_cosim, the buffer into 100 ohm."""
+HELD_MODULATOR = """
+* modulator outputs held low for the operating point alone
+""" + "\n".join(f"vheld_{name} {name}_level 0 0" for name in ("p0", "p1", "p2", "p3"))
+
+
+def transistor_circuit(blocks, delay, modulator):
+    # A 1 Tohm shunt on every node, 1 pA a volt, lets the whole IP's operating point converge
+    # at ss_hot, where the receiver and the divider together stopped Newton's iteration.
     return f"""
 .include "{STANDARD_CELLS}"
 .include "{characterise.DIVIDER}"
-.options method=trap itl1=400
+.options method=trap itl1=400 rshunt=1e12
 {supplies()}
 {characterise.reference_source(delay)}
 {logic_levels(presets(blocks.band.band, blocks.code))}
 {top_body()}
 rload out_p out_n 100
-{modulator_cosim()}
+{modulator}
+xbuffer_p0 p0 p0_level vddl 0 sg13g2_buf_1
+xbuffer_p1 p1 p1_level vddl 0 sg13g2_buf_1
+xbuffer_p2 p2 p2_level vddl 0 sg13g2_buf_1
+xbuffer_p3 p3 p3_level vddl 0 sg13g2_buf_1
+"""
+
+
+def transistor_deck(blocks, control, delay, stop, outputs):
+    """The whole transistor IP with the modulator in d_cosim, the buffer into 100 ohm.
+
+    The operating point is seeded from the same circuit with the modulator's outputs held
+    low and the regulator held (benches/operating.py); the lines then start at control
+    from their .ic.
+    """
+    folder = spice.corner()["folder"]
+    held = transistor_circuit(blocks, delay, HELD_MODULATOR)
+    lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
+    seed = operating.seed(outputs, held, folder, characterise.reference_values(folder), characterise.DETECTOR_PARTS, lines)
+    return f"""
+{transistor_circuit(blocks, delay, modulator_cosim())}
 {control_ic(control)}
-{characterise.regulator_preset()}
-{characterise.reference_seed(spice.corner()["folder"])}
-{detector_nodeset()}
+{seed}
 .control
 set num_threads=1
 tran 6.7p {stop:.4e} 0 6.7p
@@ -300,10 +324,17 @@ def model_parameters(blocks):
 
 
 def model_loop(blocks):
-    """The sampled model of the bench's channel, built by the model's constructor from the bench's measured blocks."""
-    from model import parameters
+    """The sampled model of the bench's channel, built by the model's constructor from the bench's measured blocks,
+    with the pump's measured charge curve."""
+    from model import parameters, pump
 
     loop = parameters.loop(model_parameters(blocks), RATIO * REFERENCE, blocks.band.band, blocks.code)
+    if blocks.curve is not None:
+        if blocks.curve.code != blocks.code:
+            raise spice.SimulationError(f"the pump curve was taken at code {blocks.curve.code}, the loop runs at {blocks.code}")
+        # the measured curve replaces the straight lines through the lead and lag runs
+        loop = dataclasses.replace(loop, charge=pump.table(list(blocks.curve.errors), list(blocks.curve.charges),
+                                                           blocks.currents.up[blocks.code], blocks.currents.down[blocks.code]))
     log(f"model: Icp {loop.pump_current * 1e6:.0f} uA (up {blocks.currents.up[blocks.code] * 1e6:.1f}, down "
         f"{blocks.currents.down[blocks.code] * 1e6:.1f}), intercept {blocks.pump.intercept * 1e12:+.1f} ps, minimum pulse "
         f"{blocks.pump.reset * 1e12:.0f} ps, Kvco {loop.vco_gain / 1e6:.1f} MHz/V, centre {loop.free_running / 1e6:.1f} MHz, "
@@ -471,19 +502,28 @@ def transistor_cycles(runs, folder, blocks):
     """Ten reference cycles of the transistor IP started in lock on the fractional channel, the reference leading.
 
     The wrapper's pre-roll loads the channel and starts the modulator before the first
-    divider edge. A first run without the reference finds that edge.
+    divider edge. A first run without the reference finds that edge. The divider's first
+    edge comes from its own start while the tank is still growing, not from a tank edge, so
+    its first count is a part of a cycle (25.67 at tt); the run takes one cycle more and the
+    first cycle is dropped.
     """
     control = blocks.band.control(RATIO * REFERENCE)
     first = blocks.transistor_first
     delay = first - LOCKED_STEP - blocks.path_delay
-    stop = first + (TEN_CYCLES + 0.6) * PERIOD
+    stop = first + (TEN_CYCLES + 1.6) * PERIOD
     _, reversals = timed(runs, "transistor cycles", stop, lambda: spice.run_cosim(
         "transistor", spice.deck("transistor cycles", transistor_deck(blocks, control, delay, stop, "transistor")),
         TEN_CYCLES, folder=folder))
     log(f"transistor cycles: {reversals} co-simulation time reversals")
-    result = loop_errors(folder / "transistor.txt", 5)
+    result = without_first_cycle(loop_errors(folder / "transistor.txt", 5))
     tank = waveform.crossings(result["time"], result["extra"], 0.0, "rise")
     return result, waveform.ratios(tank, result["divider"])
+
+
+def without_first_cycle(result):
+    if result["errors"].size < 2:
+        raise waveform.WaveformError("the transistor run holds fewer than two reference cycles")
+    return {**result, "reference": result["reference"][1:], "errors": result["errors"][1:], "divider": result["divider"][1:]}
 
 
 def correction_signs(result, threshold=SIGN_THRESHOLD):
@@ -575,8 +615,8 @@ def behavioural_loop(runs, folder):
     path_delay = characterise.reference_delay(folder, behavioural)
     pump = characterise.PumpGain(code=code, gain=currents.up[code], intercept=0.0, reset=175e-12, common_mode_charge=0.0,
                                  lead_charge=0.0, lag_charge=0.0)
-    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
-                    path_delay=path_delay, transistor_first=math.nan)
+    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, curve=None, network=network, network_fast=network_fast,
+                    port=port, path_delay=path_delay, transistor_first=math.nan)
     blocks = dataclasses.replace(blocks, band=dataclasses.replace(band, divider_delay=transistor_probe(folder, blocks)[1]))
     return blocks, settling_runs(runs, folder, blocks, behavioural)
 

@@ -16,7 +16,7 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REGISTERS = ROOT / "rtl" / "regs.sv"
-WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 
 
 def log(text):

@@ -67,8 +67,26 @@ Solver stops in the detector
 
 Oscillator and regulator operating point
    With the oscillator's varactor bias ladder hung from vreg and the real
-   regulator, the deck had no operating point. The loop decks start vreg at
-   1.4 V by an initial condition, and it settles to 1.398 V within 10 ns.
+   regulator, the deck had no operating point. The loop decks started vreg
+   at 1.4 V by an initial condition. That stopped working once the
+   oscillator gained its amplitude control: the whole IP at tt, the
+   oscillator decks with the real divider and, at ss_hot, the detector with
+   the receiver driving it all ended in "Transient op failed" (the
+   oscillator's reference transistor, then NaN from the transistors'
+   temperature limit). Every such deck is now seeded in two steps
+   (benches/operating.py): the circuit is solved with vreg held at the
+   references' own value and self-heating off, and every node but the
+   thermal ones seeds the deck with the regulator and self-heating in
+   place. Where the held circuit fails too, the circuit less the detector
+   and the circuit less the receiver are solved and merged. Seeding the
+   thermal nodes without the transistors' inner nodes sent the first
+   iteration to NaN, so they are left to the solver.
+
+Divider's first count
+   The transistor cycles read 25.67 tank cycles in the first divider
+   interval at tt: the divider's first edge comes from its own start while
+   the tank is still growing, not from a tank edge. The run now takes one
+   cycle more and drops the first.
 
 Drawn filter constructor
    ``Filter.from_drawn`` doubled C2 and C3 as if they floated across the
@@ -212,6 +230,15 @@ Operating point with the real references
    The oscillator bench had no operating point with the real bandgap and
    regulator in the deck. It is seeded in two steps: the references alone,
    then the whole deck with vreg held at the first step's value.
+
+Oscillator bench over its time-out
+   The oscillator bench runs 27 transients of the IP's oscillator on the
+   real references, 1686 s at ff_cold in a clean-clone run on 8 cores
+   shared with the other benches, against a 30-minute time-out. The CI run
+   of that commit took 7 % longer in all and ended in SIGNOFF FAIL, with
+   every failure that it printed on the pending list and four more that
+   its printout left out; the oscillator bench's time-out is the likely
+   one. The bench's time-out is now 45 minutes; its decks are unchanged.
 
 Divider
 -------

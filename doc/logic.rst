@@ -331,7 +331,8 @@ Mapped onto the slow sg13g2 library (1.08 V, 125 C) by ``make rtl-cells``
 of which ``pump_code`` alone maps to about 3000 cells and ``mash111`` to 677.
 OpenSTA on that netlist (``make rtl-timing``), with ideal clocks, no wire load
 and no derate, gives 1.32 ns of slack on refclk and 2.72 ns on clk_div. That
-is a check before layout only. The stock OpenROAD flow has not been run on the logic yet.
+is a check before layout only. The routed figures (8119 cells, slack at both
+library corners) are in the logic flow document, from ``benches/flow.py``.
 
 Verification
 ------------

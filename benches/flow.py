@@ -1,0 +1,156 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+WORK = ROOT / "build" / "flow"
+RESULTS = WORK / "results" / "ihp-sg13g2" / "invar_spur_logic" / "base"
+REPORTS = WORK / "reports" / "ihp-sg13g2" / "invar_spur_logic" / "base"
+LOGS = WORK / "logs" / "ihp-sg13g2" / "invar_spur_logic" / "base"
+LIBERTY = {
+    "slow": "platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+
+class FlowError(Exception):
+    pass
+
+
+def one_figure(text, name, pattern=r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"):
+    found = re.findall(rf"^{name} = ({pattern})\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"{name}: {len(found)} values in the report")
+    return float(found[0])
+
+
+def parse_timing(text):
+    """Worst setup and hold slack (ns) and unrouted nets from one corner's timing report."""
+    setup = one_figure(text, "setup_slack_ns")
+    hold = one_figure(text, "hold_slack_ns")
+    unrouted = one_figure(text, "unrouted_nets", r"\d+")
+    # OpenSTA gives a huge slack when no path is constrained at all
+    for slack in (setup, hold):
+        if abs(slack) > 100.0:
+            raise FlowError(f"slack {slack} ns: no constrained path")
+    # check_setup, the SDC's names and the SPEF's nets all warn this way
+    problems = re.findall(r"^(?:Warning|\[WARNING).*$", text, re.MULTILINE)
+    if problems:
+        raise FlowError("; ".join(problems))
+    return setup, hold, int(unrouted)
+
+
+def worst_slack(setup, hold):
+    """The figure of a corner is the worse of its setup and hold slack."""
+    return min(setup, hold)
+
+
+def parse_route_violations(log, report):
+    """DRC violations after the last detailed routing iteration, agreed by its log and report."""
+    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log)
+    if not counts:
+        raise FlowError("route log gives no violation count")
+    count = int(counts[-1])
+    listed = len(re.findall(r"^\s*violation type:", report, re.MULTILINE))
+    if listed != count:
+        raise FlowError(f"route report lists {listed} violations, its log {count}")
+    if count == 0 and report.strip():
+        raise FlowError("route report is not empty with no violations")
+    return count
+
+
+def parse_antenna_violations(text):
+    nets = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations\.", text)
+    if not nets:
+        raise FlowError("antenna check gives no count")
+    return int(nets[-1])
+
+
+def fresh(inputs, outputs):
+    """Every output is newer than every input."""
+    newest_input = max(path.stat().st_mtime for path in inputs)
+    return all(path.exists() and path.stat().st_mtime > newest_input for path in outputs)
+
+
+def flow_inputs():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    sources = re.findall(r"\b(\w+\.sv)\b", config)
+    if not sources:
+        raise FlowError("flow/config.mk lists no sources")
+    return [ROOT / "rtl" / name for name in sources] + sorted((ROOT / "flow").glob("*.*"))
+
+
+def run_flow():
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(WORK / folder, ignore_errors=True)
+    WORK.mkdir(parents=True, exist_ok=True)
+    with open(WORK / "flow.log", "w") as log:
+        status = subprocess.run([str(ROOT / "flow" / "run.sh")], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if status.returncode != 0:
+        raise FlowError(f"the flow failed, see {WORK / 'flow.log'}")
+
+
+def run_timing(corner):
+    environment = dict(os.environ, FLOW_CORNER=corner, FLOW_RESULTS=str(RESULTS),
+                       FLOW_LIBERTY=f"{os.environ['FLOW_HOME']}/{LIBERTY[corner]}",
+                       FLOW_SDC=str(ROOT / "flow" / "invar_spur_logic.sdc"))
+    run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
+                          str(ROOT / "flow" / "timing.tcl")],
+                         cwd=WORK, env=environment, capture_output=True, text=True)
+    log = WORK / f"timing_{corner}.log"
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^\[?ERROR", run.stdout + run.stderr, re.MULTILINE):
+        raise FlowError(f"timing at {corner} failed, see {log}")
+    return run.stdout
+
+
+def main():
+    options = argparse.ArgumentParser(description="stock ORFS flow of the logic, its violations and slack")
+    options.add_argument("--reuse", action="store_true",
+                         help="read the last build if it is newer than every source and flow file")
+    arguments = options.parse_args()
+    started = time.monotonic()
+
+    if arguments.reuse:
+        if not fresh(flow_inputs(), [RESULTS / "6_final.odb", RESULTS / "6_final.spef"]):
+            raise FlowError("the built flow is older than its sources, or missing")
+    else:
+        run_flow()
+    flow_seconds = time.monotonic() - started
+
+    route_violations = parse_route_violations((LOGS / "5_2_route.log").read_text(),
+                                              (REPORTS / "5_route_drc.rpt").read_text())
+    antenna_violations = parse_antenna_violations((LOGS / "5_2_route.log").read_text())
+
+    slack = {}
+    unrouted = {}
+    for corner in LIBERTY:
+        setup, hold, unrouted[corner] = parse_timing(run_timing(corner))
+        print(f"setup_{corner}_ns = {setup:.4f}")
+        print(f"hold_{corner}_ns = {hold:.4f}")
+        slack[corner] = worst_slack(setup, hold)
+    if unrouted["slow"] != unrouted["fast"]:
+        raise FlowError("the two corners count different unrouted nets")
+
+    print(f"route_violations = {route_violations}")
+    print(f"antenna_violations = {antenna_violations}")
+    print(f"unrouted_nets = {unrouted['slow']}")
+    print(f"flow_seconds = {flow_seconds:.0f}")
+    # routing DRC, antenna and unrouted nets
+    print(f"violations = {route_violations + antenna_violations + unrouted['slow']}")
+    # worst of setup and hold at each corner
+    print(f"slack_slow_ns = {slack['slow']:.4f}")
+    print(f"slack_fast_ns = {slack['fast']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, OSError, KeyError) as error:
+        print(f"flow bench cannot run: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,183 @@
+import importlib.util
+import os
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def load(name, path):
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+bench = load("flow_bench", ROOT / "benches" / "flow.py")
+power = load("flow_power", ROOT / "flow" / "power.py")
+
+
+# timing report of one corner
+def test_timing_report_gives_its_figures():
+    setup, hold, unrouted = bench.parse_timing((CASES / "flow_timing_slow.log").read_text())
+    assert (setup, hold, unrouted) == (0.523, 0.0712, 0)
+
+
+def test_timing_report_keeps_a_negative_slack():
+    setup, hold, unrouted = bench.parse_timing((CASES / "flow_timing_negative.log").read_text())
+    assert (setup, hold, unrouted) == (1.88, -0.031, 2)
+    assert bench.worst_slack(setup, hold) == -0.031
+
+
+@pytest.mark.parametrize("setup, hold, worst", [(0.3, 0.1, 0.1), (0.1, 0.3, 0.1), (-0.2, 0.05, -0.2), (0.05, -0.2, -0.2)])
+def test_worst_slack_is_the_lower_in_either_order(setup, hold, worst):
+    assert bench.worst_slack(setup, hold) == worst
+
+
+@pytest.mark.parametrize("case", ["flow_timing_garbled.log", "flow_timing_truncated.log",
+                                  "flow_timing_unconstrained.log", "flow_missing.log"])
+def test_timing_report_that_is_garbled_or_missing_fails(case):
+    with pytest.raises((bench.FlowError, OSError)):
+        bench.parse_timing((CASES / case).read_text())
+
+
+def test_timing_report_with_a_figure_twice_fails():
+    text = (CASES / "flow_timing_slow.log").read_text()
+    with pytest.raises(bench.FlowError):
+        bench.parse_timing(text + "setup_slack_ns = -1.0\n")
+
+
+def test_timing_report_without_constrained_paths_fails():
+    text = (CASES / "flow_timing_slow.log").read_text().replace("0.5230\nhold", "1e+30\nhold")
+    with pytest.raises(bench.FlowError):
+        bench.parse_timing(text)
+
+
+# routing violations
+ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
+[INFO DRT-0199]   Number of violations = 1483.
+[INFO DRT-0195] Start 1st optimization iteration.
+[INFO DRT-0199]   Number of violations = 12.
+[INFO DRT-0195] Start 2nd optimization iteration.
+[INFO DRT-0199]   Number of violations = {last}.
+[INFO ANT-0002] Found {antenna} net violations.
+"""
+VIOLATION = "  violation type: Short\n    srcs: net12 net40\n    bbox = ( 10.1, 20.2 ) - ( 10.3, 20.4 ) on Layer Metal2\n"
+
+
+def test_route_violations_are_the_last_iteration():
+    assert bench.parse_route_violations(ROUTE_LOG.format(last=0, antenna=0), "") == 0
+    assert bench.parse_route_violations(ROUTE_LOG.format(last=2, antenna=0), VIOLATION * 2) == 2
+
+
+def test_route_report_must_agree_with_its_log():
+    with pytest.raises(bench.FlowError):
+        bench.parse_route_violations(ROUTE_LOG.format(last=0, antenna=0), VIOLATION)
+    with pytest.raises(bench.FlowError):
+        bench.parse_route_violations(ROUTE_LOG.format(last=3, antenna=0), VIOLATION * 2)
+    with pytest.raises(bench.FlowError):
+        bench.parse_route_violations(ROUTE_LOG.format(last=0, antenna=0), "garbage\n")
+
+
+def test_route_log_without_a_count_fails():
+    with pytest.raises(bench.FlowError):
+        bench.parse_route_violations("[INFO DRT-0195] Start 0th optimization iteration.\n", "")
+
+
+def test_antenna_violations_are_counted():
+    assert bench.parse_antenna_violations(ROUTE_LOG.format(last=0, antenna=3)) == 3
+    with pytest.raises(bench.FlowError):
+        bench.parse_antenna_violations("[INFO ANT-0001] no count here\n")
+
+
+def test_build_older_than_a_source_is_stale(tmp_path):
+    source = tmp_path / "logic.sv"
+    built = tmp_path / "6_final.odb"
+    built.write_text("")
+    source.write_text("")
+    now = time.time()
+    os.utime(built, (now - 100, now - 100))
+    os.utime(source, (now, now))
+    assert not bench.fresh([source], [built])
+    os.utime(built, (now + 100, now + 100))
+    assert bench.fresh([source], [built])
+    assert not bench.fresh([source], [built, tmp_path / "6_final.spef"])
+
+
+# activity of the locked run
+def activity():
+    return power.signal_activity((CASES / "flow_activity.vcd").read_text())
+
+
+def test_window_and_bit_activity_have_known_answers():
+    signals, window_ns = activity()
+    assert window_ns == pytest.approx(4.0)
+    width, toggles, duty = signals[("locked_bench.dut", "count")]
+    assert (width, toggles) == (2, [4, 2])
+    assert duty == pytest.approx([0.625, 0.5])
+    assert signals[("locked_bench", "refclk")][1:] == ([4], [0.5])
+    assert signals[("locked_bench.dut", "en")][1:] == ([0], [1.0])
+
+
+@pytest.mark.parametrize("instance, toggles, high", [
+    ("\\count[0]$_DFF_PN0_", 4, 0.625),
+    ("\\count[1]$_DFFE_PN0P_", 2, 0.5),
+    ("\\count[0]$_DFF_PN1_", 4, 0.375),
+    ("\\modulator.nint_delay[1]$_DFF_PN0_", 0, 1.0),
+    ("\\modulator.nint_delay[2]$_DFF_PN0_", 0, 1.0),
+    ("\\modulator.nint_delay[3]$_DFF_PN0_", 0, 0.0),
+])
+def test_flop_takes_its_register_bit(instance, toggles, high):
+    signals, _ = activity()
+    found_toggles, found_high = power.flop_bit(instance, signals)
+    assert found_toggles == toggles
+    assert found_high == pytest.approx(high)
+
+
+@pytest.mark.parametrize("instance", ["\\count[2]$_DFF_PN0_", "\\missing.thing$_DFF_PN0_", "_1234_",
+                                      "\\modulator.nint_delay[4]$_DFF_PN0_", "\\count[0]$_DFFSR_PNN_"])
+def test_flop_without_a_register_bit_fails(instance):
+    signals, _ = activity()
+    with pytest.raises(power.PowerError):
+        power.flop_bit(instance, signals)
+
+
+def test_activity_commands_give_density_per_nanosecond():
+    signals, window_ns = activity()
+    lines = power.activity_commands(["\\count[0]$_DFF_PN0_"], ["en", "refclk"], signals, window_ns)
+    assert lines == [
+        "set_power_activity -pins [get_pins {count[0]$_DFF_PN0_/Q}] -density 1 -duty 0.625",
+        "set_power_activity -input_ports [get_ports {en}] -density 0 -duty 1",
+    ]
+
+
+@pytest.mark.parametrize("case", ["flow_activity_garbled.vcd", "flow_activity_no_window.vcd"])
+def test_garbled_or_windowless_vcd_fails(case):
+    with pytest.raises(power.PowerError):
+        power.signal_activity((CASES / case).read_text())
+
+
+def test_unknown_value_in_the_window_fails():
+    text = (CASES / "flow_activity.vcd").read_text().replace("#3000\n0\"", "#3000\nx\"")
+    with pytest.raises(power.PowerError):
+        power.signal_activity(text)
+
+
+# power report
+def test_power_report_gives_the_total():
+    assert power.parse_power((CASES / "flow_power.rpt").read_text()) == pytest.approx(8.690486e-4)
+
+
+@pytest.mark.parametrize("case", ["flow_power_garbled.rpt", "flow_power_truncated.rpt"])
+def test_garbled_or_truncated_power_report_fails(case):
+    with pytest.raises(power.PowerError):
+        power.parse_power((CASES / case).read_text())
+
+
+def test_power_report_that_does_not_add_up_fails():
+    text = (CASES / "flow_power.rpt").read_text().replace("8.690486e-04", "1.690486e-03")
+    with pytest.raises(power.PowerError):
+        power.parse_power(text)
