@@ -43,8 +43,6 @@ CHARGE_AFTER = (38.0e-9, 40.0e-9)
 FIXED_RATIO = 24
 
 PUMP_OFFSET = 200e-12
-# divider-edge offsets of the pump's charge curve, from the reference path's delay
-CURVE_OFFSETS = (-400e-12, -250e-12, -150e-12, -90e-12, -40e-12, 0.0, 40e-12, 90e-12, 150e-12, 300e-12)
 PUMP_CYCLES = 6
 PUMP_START = 4e-9
 PUMP_SETTLED = 2
@@ -201,6 +199,7 @@ SEEDS = {}
 # The detector's flip-flops find no operating point with the receiver driving them at ss_hot,
 # so decks that hold both are seeded from one part without each.
 DETECTOR_PARTS = (frozenset({"xpfd"}), frozenset({"xrefrx"}))
+DIVIDER_PARTS = (frozenset({"xmmd", "xcml2cmos"}),)
 SEED_LOCK = threading.Lock()
 
 
@@ -312,17 +311,20 @@ def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder
         f"vctrl_p ctrl_p 0 {line(1)}",
         f"vctrl_n ctrl_n 0 {line(-1)}",
     ])
+    # With the real divider at ss_hot the held circuit finds no operating point, so the
+    # divider is then solved apart, and a 1 Tohm shunt on every node (1 pA a volt) lets the
+    # deck converge from that seed.
     circuit = f"""
 .include "{STANDARD_CELLS}"
 .include "{DIVIDER}"
-.options method=trap itl1=400
+.options method=trap itl1=400{" rshunt=1e12" if divider else ""}
 {supplies()}
 {logic_levels(levels)}
 {body}
 rload out_p out_n 100
 """
     return f"""
-{seeded(name, circuit, folder)}
+{seeded(name, circuit, folder, DIVIDER_PARTS if divider else ())}
 .control
 set num_threads=1
 tran 6.7p {OSCILLATOR_STOP:.4e} 0 6.7p
@@ -695,47 +697,6 @@ def pump_gain(folder, path_delay, code=CENTRE_CODE, workers=WORKERS):
         f"at {lag_error * 1e12:+.0f} ps, {gain * 1e6:.0f} uA effective, intercept {intercept * 1e12:+.1f} ps, minimum pulse {reset * 1e12:.0f} ps, "
         f"common-mode charge {common * 1e15:.1f} fC a cycle")
     return result
-
-
-@dataclass(frozen=True)
-class PumpCurve:
-    """Net differential charge a reference cycle at each timing error at the detector, at one code."""
-
-    code: int
-    errors: tuple
-    charges: tuple
-
-
-def pump_curve(folder, path_delay, code=CENTRE_CODE, offsets=CURVE_OFFSETS, workers=WORKERS):
-    """The pump's charge against timing error from runs at several divider-edge offsets.
-
-    The curve carries what the lead and lag runs cannot: each pulse's current overshoots
-    as it starts, so the gain near zero error differs from the held-on current. A curve that
-    does not rise with the error fails.
-    """
-    names = [f"curve_{round(offset * 1e12):+d}ps" for offset in offsets]
-    run_pump_decks([(name, path_delay + offset, code) for name, offset in zip(names, offsets)], folder, workers)
-    windows = cycle_windows()
-    points = []
-    for name in names:
-        data = spice.table(Path(folder) / f"{name}.txt", 6)
-        points.append((detector_error(data[0], data[5], data[6], windows), pump_charge(data[0], data[1], windows)))
-    slopes = curve_slopes(points)
-    log(f"pump code {code} curve: " + ", ".join(f"{e * 1e12:+.0f} ps {q * 1e15:+.1f} fC" for e, q in points)
-        + f"; incremental gain {min(slopes) * 1e6:.0f} to {max(slopes) * 1e6:.0f} uA")
-    errors, charges = zip(*points)
-    return PumpCurve(code=code, errors=tuple(errors), charges=tuple(charges))
-
-
-def curve_slopes(points):
-    """Incremental gain between neighbouring (error, charge) points; a curve that does not rise with the error fails."""
-    if len(points) < 3 or not all(math.isfinite(value) for point in points for value in point):
-        raise spice.SimulationError("the pump curve needs three finite points or more")
-    errors, charges = zip(*points)
-    if any(b <= a for a, b in zip(errors, errors[1:])) or any(b <= a for a, b in zip(charges, charges[1:])):
-        raise spice.SimulationError("the pump's charge does not rise with the timing error: "
-                                    + ", ".join(f"{e * 1e12:+.0f} ps {q * 1e15:+.1f} fC" for e, q in points))
-    return [(q2 - q1) / (e2 - e1) for (e1, q1), (e2, q2) in zip(points, points[1:])]
 
 
 def filter_deck(name, capacitance, fast=False):

@@ -102,7 +102,6 @@ class Blocks:
     code: int
     currents: characterise.PumpCurrents
     pump: characterise.PumpGain
-    curve: characterise.PumpCurve
     network: object
     network_fast: object
     port: float
@@ -161,10 +160,8 @@ def measure_blocks(runs, folder, workers=WORKERS):
     path_delay = timed(runs, "reference path", 6e-9, lambda: characterise.reference_delay(folder))
     pump = timed(runs, "pump gain", 2 * (characterise.PUMP_START + characterise.PUMP_CYCLES * PERIOD),
                  lambda: characterise.pump_gain(folder, path_delay, code, workers=min(workers, 2)))
-    curve = timed(runs, "pump curve", len(characterise.CURVE_OFFSETS) * (characterise.PUMP_START + characterise.PUMP_CYCLES * PERIOD),
-                  lambda: characterise.pump_curve(folder, path_delay, code, workers=workers))
-    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, curve=curve, network=network, network_fast=network_fast,
-                    port=port, path_delay=path_delay, transistor_first=math.nan)
+    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
+                    path_delay=path_delay, transistor_first=math.nan)
     first, delay = timed(runs, "transistor start", TRANSISTOR_PROBE, lambda: transistor_probe(folder, blocks))
     log(f"divider delay {delay * 1e12:.0f} ps from the oscillator's edge to the divider's output, whole IP")
     return dataclasses.replace(blocks, band=dataclasses.replace(band, divider_delay=delay), transistor_first=first)
@@ -324,17 +321,10 @@ def model_parameters(blocks):
 
 
 def model_loop(blocks):
-    """The sampled model of the bench's channel, built by the model's constructor from the bench's measured blocks,
-    with the pump's measured charge curve."""
-    from model import parameters, pump
+    """The sampled model of the bench's channel, built by the model's constructor from the bench's measured blocks."""
+    from model import parameters
 
     loop = parameters.loop(model_parameters(blocks), RATIO * REFERENCE, blocks.band.band, blocks.code)
-    if blocks.curve is not None:
-        if blocks.curve.code != blocks.code:
-            raise spice.SimulationError(f"the pump curve was taken at code {blocks.curve.code}, the loop runs at {blocks.code}")
-        # the measured curve replaces the straight lines through the lead and lag runs
-        loop = dataclasses.replace(loop, charge=pump.table(list(blocks.curve.errors), list(blocks.curve.charges),
-                                                           blocks.currents.up[blocks.code], blocks.currents.down[blocks.code]))
     log(f"model: Icp {loop.pump_current * 1e6:.0f} uA (up {blocks.currents.up[blocks.code] * 1e6:.1f}, down "
         f"{blocks.currents.down[blocks.code] * 1e6:.1f}), intercept {blocks.pump.intercept * 1e12:+.1f} ps, minimum pulse "
         f"{blocks.pump.reset * 1e12:.0f} ps, Kvco {loop.vco_gain / 1e6:.1f} MHz/V, centre {loop.free_running / 1e6:.1f} MHz, "
@@ -615,8 +605,8 @@ def behavioural_loop(runs, folder):
     path_delay = characterise.reference_delay(folder, behavioural)
     pump = characterise.PumpGain(code=code, gain=currents.up[code], intercept=0.0, reset=175e-12, common_mode_charge=0.0,
                                  lead_charge=0.0, lag_charge=0.0)
-    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, curve=None, network=network, network_fast=network_fast,
-                    port=port, path_delay=path_delay, transistor_first=math.nan)
+    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
+                    path_delay=path_delay, transistor_first=math.nan)
     blocks = dataclasses.replace(blocks, band=dataclasses.replace(band, divider_delay=transistor_probe(folder, blocks)[1]))
     return blocks, settling_runs(runs, folder, blocks, behavioural)
 

@@ -28,7 +28,8 @@ PHASES = 24
 CHECKS = 8
 KICK = 4e-15
 KICK_HALF_WIDTH = 4e-12
-FIRST_KICK = 8e-9
+# the first kick waits for the amplitude control, which settles about 25 ns after start-up
+FIRST_KICK = 30e-9
 CYCLES_BETWEEN = 9
 SETTLE = 1.2e-9
 GUARD = 0.1e-9

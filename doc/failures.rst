@@ -82,6 +82,35 @@ Oscillator and regulator operating point
    thermal nodes without the transistors' inner nodes sent the first
    iteration to NaN, so they are left to the solver.
 
+Whole IP at ss_hot
+   At ss_hot the held circuit of the whole IP found no operating point,
+   nor did the circuit less the detector; the circuit less the receiver
+   did, but the deck still stopped in the oscillator's reference
+   transistor from that seed. The receiver and the transistor divider
+   together stop Newton's iteration: with the divider's stand-in in its
+   place the same deck converged. A 1 Tohm shunt on every node (rshunt,
+   1 pA a volt) lets the whole IP's deck and the oscillator decks with the
+   real divider converge from the merged seed; gmin at 1e-10 and more
+   stepping did not.
+
+Model's static offset against the settling run
+   Attempt 1 (loop bench, tt, model pump through the lead and lag runs):
+   agreement 3.7 %, peak at zero lag, but the model settles 4.1 ps from
+   the settling run against the 3 ps check. Attempt 2 (same run, model
+   pump from a ten-point charge curve): offset 0.7 ps, but the model's
+   response leads by one cycle (cross-correlation 0.9992 at -1 against
+   0.9982 at 0) and agreement is 6.6 %. The curve's gain near zero error
+   is 1.5 times the held current (next entry), which the closed loop does
+   not show in its step response. The model keeps the lead and lag pump,
+   and model_agreement stays open.
+
+Pump gain near zero error
+   The pump's charge against timing error at tt, code 7, rises at 501 uA
+   within 50 ps of zero and at 331 uA beyond 200 ps (loop bench, ten runs
+   from -344 to +356 ps): each pulse's current overshoots by about 30 %
+   and settles over about 200 ps, and the minimum pulse (110 ps) ends
+   inside the overshoot. This is open (pump_linearity).
+
 Divider's first count
    The transistor cycles read 25.67 tank cycles in the first divider
    interval at tt: the divider's first edge comes from its own start while

@@ -1,4 +1,3 @@
-import bisect
 import math
 
 
@@ -54,39 +53,3 @@ def measured(up, down, intercept=0.0):
 
     return charge
 
-
-def table(errors, charges, up, down):
-    """Charge of a pump from its bench's curve: the net charge a cycle measured at each timing
-    error, joined by straight lines and continued beyond the ends at the up current for a
-    leading reference and the down current for a lagging one.
-
-    The curve holds what two runs cannot: the pulses' own overshoot makes the gain near
-    zero error differ from the held-on currents.
-    """
-    points = []
-    for name, values in (("errors", errors), ("charges", charges)):
-        if not isinstance(values, (list, tuple)) or len(values) < 3:
-            raise ValueError(f"pump curve {name} must hold three numbers or more")
-        for value in values:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ValueError(f"pump curve {name} holds {value!r}, not a number")
-        points.append([float(value) for value in values])
-    errors, charges = points
-    if len(errors) != len(charges):
-        raise ValueError("pump curve errors and charges differ in length")
-    if any(b <= a for a, b in zip(errors, errors[1:])) or any(b <= a for a, b in zip(charges, charges[1:])):
-        raise ValueError("pump curve must rise with the timing error")
-    for name, value in (("up", up), ("down", down)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"pump {name} = {value!r} is not a positive number")
-
-    def charge(error):
-        if error <= errors[0]:
-            return charges[0] + down * (error - errors[0])
-        if error >= errors[-1]:
-            return charges[-1] + up * (error - errors[-1])
-        k = bisect.bisect_right(errors, error) - 1
-        share = (error - errors[k]) / (errors[k + 1] - errors[k])
-        return charges[k] + share * (charges[k + 1] - charges[k])
-
-    return charge

@@ -243,20 +243,3 @@ def test_detector_error_known_answer_and_sign():
     assert characterise.detector_error(time, clock(edges + 120e-12), clock(edges), windows) == pytest.approx(-120e-12, abs=3e-12)
     with pytest.raises(SimulationError):
         characterise.detector_error(time, clock(edges), clock(edges[:-1]), windows)
-
-
-def test_curve_slopes_known_answer():
-    points = [(-100e-12, -33e-15), (0.0, 0.0), (50e-12, 25e-15), (150e-12, 58e-15)]
-    slopes = characterise.curve_slopes(points)
-    assert slopes == pytest.approx([330e-6, 500e-6, 330e-6])
-
-
-@pytest.mark.parametrize("points", [
-    [(-100e-12, -33e-15), (0.0, 0.0)],
-    [(0.0, 0.0), (-100e-12, -33e-15), (50e-12, 25e-15)],
-    [(-100e-12, 10e-15), (0.0, 0.0), (50e-12, 25e-15)],
-    [(-100e-12, -33e-15), (0.0, float("nan")), (50e-12, 25e-15)],
-])
-def test_curve_slopes_fail_on_a_curve_that_does_not_rise(points):
-    with pytest.raises(characterise.spice.SimulationError):
-        characterise.curve_slopes(points)

@@ -39,37 +39,6 @@ def test_measured_pump_rejects_garbled_input(arguments):
         pump.measured(*arguments)
 
 
-CURVE_ERRORS = [-200e-12, -50e-12, 0.0, 50e-12, 200e-12]
-CURVE_CHARGES = [-70e-15, -25e-15, 0.0, 25e-15, 70e-15]
-
-
-def test_curve_known_answers_inside_and_beyond_its_ends():
-    charge = pump.table(CURVE_ERRORS, CURVE_CHARGES, up=330e-6, down=300e-6)
-    assert charge(25e-12) == pytest.approx(12.5e-15)
-    assert charge(-125e-12) == pytest.approx(-47.5e-15)
-    assert charge(300e-12) == pytest.approx(70e-15 + 330e-6 * 100e-12)
-    assert charge(-300e-12) == pytest.approx(-70e-15 - 300e-6 * 100e-12)
-    swapped = pump.table(CURVE_ERRORS, CURVE_CHARGES, up=300e-6, down=330e-6)
-    assert swapped(300e-12) == pytest.approx(70e-15 + 300e-6 * 100e-12)
-    assert swapped(-300e-12) == pytest.approx(-70e-15 - 330e-6 * 100e-12)
-
-
-def test_curve_steeper_near_zero_gives_more_gain_there():
-    charge = pump.table(CURVE_ERRORS, CURVE_CHARGES, up=300e-6, down=300e-6)
-    near = (charge(10e-12) - charge(-10e-12)) / 20e-12
-    far = (charge(150e-12) - charge(100e-12)) / 50e-12
-    assert near == pytest.approx(500e-6)
-    assert far == pytest.approx(300e-6)
-
-
-@pytest.mark.parametrize("errors, charges", [(CURVE_ERRORS[:2], CURVE_CHARGES[:2]), (CURVE_ERRORS[::-1], CURVE_CHARGES),
-                                             (CURVE_ERRORS, CURVE_CHARGES[::-1]), (CURVE_ERRORS, CURVE_CHARGES[:4]),
-                                             (CURVE_ERRORS[:4] + [float("nan")], CURVE_CHARGES), (None, CURVE_CHARGES)])
-def test_curve_rejects_garbled_input(errors, charges):
-    with pytest.raises(ValueError):
-        pump.table(errors, charges, up=300e-6, down=300e-6)
-
-
 def sensed_loop(control, **settings):
     network = Filter.from_drawn(103.8e-12, 9.0e3, 3.0e-12, 4.0e3, 3.1e-12, line=0.1e-12, sense=500e3)
     return Loop(pump_current=331e-6, vco_gain=125e6, ratio=24.0, filter=network, center=3.0e9 - 125e6 * control,
