@@ -453,6 +453,21 @@ def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=
     return tuple(result)
 
 
+def divider_delay_point(folder, band=1):
+    """The divider's delay from the oscillator's edge to its output, from one deck with the transistor divider.
+
+    The tuning runs load odiv with the divider's stand-in, which the oscillator bench rates
+    within 0.1 MHz of the first cell and which runs faster, so the delay comes from this run.
+    """
+    name = f"divider_delay_b{band}"
+    spice.run(name, oscillator_text(name, band, 0.0, COMMON, folder, True), folder=folder)
+    point = tuning_point(Path(folder) / f"{name}.txt", band, 0.0)
+    if not math.isfinite(point.divider_delay) or point.divider_delay <= 0:
+        raise spice.SimulationError(f"{name}: divider delay {point.divider_delay!r} is not a positive number")
+    log(f"divider delay {point.divider_delay * 1e12:.0f} ps in band {band} at zero control")
+    return point.divider_delay
+
+
 def band_centres(folder, bands=BANDS, workers=WORKERS, divider=True):
     """Frequency of each band at zero control, for the choice of a channel's band."""
     names = [f"centre_b{band}" for band in bands]

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import sys
@@ -149,7 +150,9 @@ def assembled(corner, bands, currents, pulses, network, network_fast, icp_table)
 
 def measure(folder, corner, icp_table, workers=2):
     """Every block figure of the parameters file from the corner's transistors, through characterise."""
-    bands = characterise.oscillator(folder, workers=workers)
+    bands = characterise.oscillator(folder, workers=workers, divider=False)
+    divider_delay = characterise.divider_delay_point(folder)
+    bands = tuple(dataclasses.replace(band, divider_delay=divider_delay) for band in bands)
     currents = characterise.pump_currents(folder)
     delay = characterise.reference_delay(folder)
     pulses = characterise.pump_gain(folder, delay, workers=workers)
