@@ -214,6 +214,7 @@ wrdata {outputs}.txt v(ref_p)-v(ref_n) v(div_p)-v(div_n) v(ctrl_p)-v(ctrl_n) v(p
 """
 
 
+TRANSISTOR_SEEDS = {}
 HELD_MODULATOR = """
 * modulator outputs held low for the operating point alone
 """ + "\n".join(f"vheld_{name} {name}_level 0 0" for name in ("p0", "p1", "p2", "p3"))
@@ -247,9 +248,14 @@ def transistor_deck(blocks, control, delay, stop, outputs):
     from their .ic.
     """
     folder = spice.corner()["folder"]
-    held = transistor_circuit(blocks, delay, HELD_MODULATOR)
-    lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
-    seed = operating.seed(outputs, held, folder, characterise.reference_values(folder), characterise.DETECTOR_PARTS, lines)
+    # the reference source is low at the operating point whatever its delay, so one seed serves every run
+    key = (str(folder), blocks.band.band, blocks.code)
+    if key not in TRANSISTOR_SEEDS:
+        held = transistor_circuit(blocks, delay, HELD_MODULATOR)
+        lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
+        TRANSISTOR_SEEDS[key] = operating.seed(outputs, held, folder, characterise.reference_values(folder),
+                                               characterise.DETECTOR_PARTS, lines)
+    seed = TRANSISTOR_SEEDS[key]
     return f"""
 {transistor_circuit(blocks, delay, modulator_cosim())}
 {control_ic(control)}
