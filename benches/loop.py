@@ -240,6 +240,35 @@ xbuffer_p3 p3 p3_level vddl 0 sg13g2_buf_1
 """
 
 
+def detector_reset():
+    """Both detector flip-flops, master and slave, in their reset state.
+
+    The held operating point leaves each flip-flop at its balance point, from which one
+    resolved high at tt and held the pump on until the second divider edge, which put
+    0.3 V on the pump lines.
+    """
+    high = spice.corner()["vdd"]
+    low = high - 0.3
+    state = {}
+    for flop in ("ref", "div"):
+        state.update({f"xpfd.q_{flop}_p": low, f"xpfd.q_{flop}_n": high,
+                      f"xpfd.xff_{flop}.master_p": low, f"xpfd.xff_{flop}.master_n": high})
+    return state
+
+
+def held_lines(control):
+    """Sources that hold the filter's lines at the run's start, for the held operating point alone.
+
+    The deck's .ic holds the lines there while it finds its own operating point, so the
+    seed is solved the same way rather than with the lines at their own point (near 0.26 V).
+    """
+    lines = ["* filter lines held at the start for the seed alone"]
+    for node in ("pump", "ctrl"):
+        lines.append(f"vhold_{node}_p {node}_p 0 {COMMON + control / 2:.5f}")
+        lines.append(f"vhold_{node}_n {node}_n 0 {COMMON - control / 2:.5f}")
+    return "\n".join(lines) + "\n"
+
+
 def transistor_deck(blocks, control, delay, stop, outputs):
     """The whole transistor IP with the modulator in d_cosim, the buffer into 100 ohm.
 
@@ -249,17 +278,19 @@ def transistor_deck(blocks, control, delay, stop, outputs):
     """
     folder = spice.corner()["folder"]
     # the reference source is low at the operating point whatever its delay, so one seed serves every run
-    key = (str(folder), blocks.band.band, blocks.code)
+    key = (str(folder), blocks.band.band, blocks.code, round(control, 6))
+    state = detector_reset()
     if key not in TRANSISTOR_SEEDS:
-        held = transistor_circuit(blocks, delay, HELD_MODULATOR)
+        held = transistor_circuit(blocks, delay, HELD_MODULATOR) + held_lines(control)
         lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
         TRANSISTOR_SEEDS[key] = operating.seed(outputs, held, folder, characterise.reference_values(folder),
-                                               characterise.DETECTOR_PARTS, lines)
+                                               characterise.DETECTOR_PARTS, lines + tuple(state))
     seed = TRANSISTOR_SEEDS[key]
     return f"""
 {transistor_circuit(blocks, delay, modulator_cosim())}
 {control_ic(control)}
 {seed}
+.nodeset {" ".join(f"v({node})={value:.3f}" for node, value in state.items())}
 .control
 set num_threads=1
 tran 6.7p {stop:.4e} 0 6.7p
@@ -489,37 +520,31 @@ def transistor_probe(folder, blocks):
     divider = waveform.crossings(data[0], data[2], 0.0, "rise")
     tank = waveform.crossings(data[0], data[5], 0.0, "rise")
     divider = divider[divider > 2e-9]
-    if divider.size == 0:
-        raise spice.SimulationError("the transistor IP gave no divider edge after 2 ns")
-    return float(divider[0]), characterise.divider_delay(tank, divider)
+    # the divider's first edge comes from its own start while the tank still grows, so its
+    # first count is a part of a cycle (25.67 at tt); the runs align to the second edge
+    if divider.size < 2:
+        raise spice.SimulationError("the transistor IP gave fewer than two divider edges after 2 ns")
+    return float(divider[1]), characterise.divider_delay(tank, divider)
 
 
 def transistor_cycles(runs, folder, blocks):
     """Ten reference cycles of the transistor IP started in lock on the fractional channel, the reference leading.
 
     The wrapper's pre-roll loads the channel and starts the modulator before the first
-    divider edge. A first run without the reference finds that edge. The divider's first
-    edge comes from its own start while the tank is still growing, not from a tank edge, so
-    its first count is a part of a cycle (25.67 at tt); the run takes one cycle more and the
-    first cycle is dropped.
+    divider edge. A first run without the reference finds the divider's second edge, the
+    first after a whole count.
     """
     control = blocks.band.control(RATIO * REFERENCE)
     first = blocks.transistor_first
     delay = first - LOCKED_STEP - blocks.path_delay
-    stop = first + (TEN_CYCLES + 1.6) * PERIOD
+    stop = first + (TEN_CYCLES + 0.6) * PERIOD
     _, reversals = timed(runs, "transistor cycles", stop, lambda: spice.run_cosim(
         "transistor", spice.deck("transistor cycles", transistor_deck(blocks, control, delay, stop, "transistor")),
         TEN_CYCLES, folder=folder))
     log(f"transistor cycles: {reversals} co-simulation time reversals")
-    result = without_first_cycle(loop_errors(folder / "transistor.txt", 5))
+    result = loop_errors(folder / "transistor.txt", 5)
     tank = waveform.crossings(result["time"], result["extra"], 0.0, "rise")
     return result, waveform.ratios(tank, result["divider"])
-
-
-def without_first_cycle(result):
-    if result["errors"].size < 2:
-        raise waveform.WaveformError("the transistor run holds fewer than two reference cycles")
-    return {**result, "reference": result["reference"][1:], "errors": result["errors"][1:], "divider": result["divider"][1:]}
 
 
 def correction_signs(result, threshold=SIGN_THRESHOLD):
