@@ -83,3 +83,14 @@ crossings:
 	BENCH_THREADS=1 $(SIGNOFF) sim benches/crossings.toml divider vco ldo outbuf pump --out build/crossings/signoff -j $(CROSSINGS_JOBS) \
 		> build/crossings/run.log 2>&1; \
 		status=$$?; cat build/crossings/run.log; exit $$status
+
+# the logic through the kit's stock OpenROAD flow on two threads, then its power in a locked run
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+	$(PYTHON) flow/power.py
+
+# the drawn charge pump and the schematic that LVS matches it against, in build/layout
+.PHONY: layout
+layout:
+	$(PYTHON) layout/cpump.py

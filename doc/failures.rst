@@ -447,3 +447,77 @@ Lock time against dither
    up to 1.7 ppm, and one channel of the lock-time harness had not settled
    within 1 ppm at 20 us on the model's tt parameters. With dither off the
    same case locked in 8.46 us. This is open under lock_time.
+
+Logic flow
+----------
+
+Divider program deadline
+   In the first flow, p[3] missed a deadline of 0.62 ns after clk_div (the
+   divider window's opening less 0.5 ns) by 0.69 ns: 0.71 ns of clock-tree
+   latency, then the flip-flop, an inverter and the port buffer. The
+   constraint now times p[3] against the last cell's read of it, 1.21 ns
+   after the window opens, and the slack is +0.62 ns. The gap against the
+   window's opening is listed as p_window_margin.
+
+Clock tree of large buffers
+   Left to itself the clock-tree builder used buf_16 throughout: 4.61 mW in
+   the tree and 10.87 mW for the logic (OpenSTA, typical library). The tree
+   is limited to buf_2, buf_4 and buf_8, which gives 2.72 and 8.95 mW.
+
+Reset input budget
+   An rst_n input delay of 3 ns failed recovery at the falling-edge flip-flop
+   of lock detection by 2.03 ns before placement. rst_n is budgeted at
+   1.0 ns, which places the system's reset synchroniser beside the block.
+
+Locked-run bench for the power activity
+   Reset started low, so the flip-flops never saw it fall, p stayed unknown
+   and the divider model looped at zero delay. Reset now falls after time
+   zero, and the bench stops on an unknown p.
+
+Power
+-----
+
+Detector start state
+   The held operating point leaves each detector flip-flop at its balance
+   point. At tt one resolved high and held the pump on from 0.35 to 11.3 ns,
+   which put 0.3 V on the pump lines before the first compared edge. The
+   whole-IP decks now seed both flip-flops reset and hold the lines at the
+   run's start for the seed.
+
+Oscillator amplitude at the power run's start
+   The tank's amplitude overshoots to 1.1 V and settles at 0.73 V about
+   45 ns after the start, and the oscillator's offset from the band's fit
+   moves from +2.3 to +4.4 MHz meanwhile (power bench, tt). Within a 157 ns
+   run the loop was still pulling in (24.066 to 24.094 cycles a reference
+   period against 24.100) and the timing error less the modulator's phase
+   reached 141 ps against the bench's 50 ps lock bound, so the bench gives
+   no total. This is open under power.
+
+Pump layout
+-----------
+
+Base nodes loaded by the first floorplan
+   Every net ran on a full-height trunk at the right edge and the level
+   shift sat far from the steering pairs, so the base nodes carried 33 to
+   41 fF and the inputs 10 to 18 fF. The detector then gave 61 ps runt
+   pulses into the extracted pump and a pilot line reached 1.309 V. The
+   trunks now sit next to their pins, the steering pairs are turned over,
+   and each input's resistor, capacitor and sinks sit beside its base: 12 to
+   14 fF on the base nodes and a 164 ps minimum pulse (pump_alone, tt).
+
+Shared tracks shorted the base nets
+   A net that used one track from both rows let the straps from the two
+   sides overlap, which LVS caught as base nets shorted to vssa. Each side
+   now has its own track, joined by a Metal4 trunk.
+
+Extracted pump without an operating point at ff_cold
+   The extracted pump's first seed failed gmin and source stepping at
+   ff_cold, where the schematic converged, and more gmin steps only reached
+   ngspice's transient fallback, which the bench rejects. pump_alone then
+   seeds the extracted deck from the schematic pump's operating point; the
+   circuit is unchanged.
+
+First DRC passes
+   Contacts off the 5 nm grid, the well enclosure of the tap inside the
+   thick-oxide layer (NW.e1), Metal3 and Metal4 minimum area and a TopMetal1
+   notch at the capacitor tabs. Each is mended in layout/cpump.py.
