@@ -204,7 +204,7 @@ measurement code were read and the model was run on the drawn values.
        the stand-in and the filter fit; five tuning points over +-0.8 V and
        the divider delay are fitted, and a control outside the fitted span
        fails the run.
-     - built in benches/characterise.py and the settling run; pending, because the loop bench finds no operating point
+     - built in benches/characterise.py and the settling run; run at tt outside CI (loop bench)
    * - L4
      - The model's pump is ideal, with no mismatch, no sense-load offset and
        no common-mode state, and the drawn-filter constructor treats C2 and
@@ -214,14 +214,14 @@ measurement code were read and the model was run on the drawn values.
        lead and lag intercept and the reset pulse, with a common-mode
        state; the drawn filter has its own constructor with a known-answer
        test.
-     - built: model.pump.measured, the common-mode state, Filter.from_drawn per line with a known-answer test; model_agreement pending
+     - built: model.pump.measured, the common-mode state, Filter.from_drawn per line with a known-answer test; model_agreement pending (the model settles 4.1 ps from the settling run at tt; a ten-point charge curve gave 0.7 ps but a one-cycle lead)
    * - L5
      - The agreement figure is mostly the modulator's start-up, which peaks
        above the step.
      - agreement figure without meaning
      - Modulator running before the step, window fixed at 256 cycles, the
        same-sequence run without the step subtracted from both.
-     - built in benches/loop.py with tests; model_agreement pending
+     - built in benches/loop.py with tests; run at tt outside CI (3.7 %, zero lag); model_agreement pending on the offset check
    * - L6
      - The ten transistor cycles stop before the channel load, so every
        compared count is 24; a divider that stops after one edge also
@@ -230,7 +230,7 @@ measurement code were read and the model was run on the drawn values.
      - Start with the channel loaded at the fractional channel's control;
        at least ten counts with two ratios, eight sign-checked cycles and a
        falling error.
-     - built in benches/loop.py with tests of too few edges and small errors; the run is pending
+     - built in benches/loop.py with tests of too few edges and small errors; run at tt outside CI (ten counts, two ratios and more, ten sign-checked cycles, error falling)
    * - L7
      - The top varactor tap divides vdda, so vdda pushes the frequency by
        -10.9 MHz/V past the regulator.
@@ -280,7 +280,7 @@ measurement code were read and the model was run on the drawn values.
        operating point.
      - blocks lock_corners
      - Decks start from the IP's power-up state.
-     - pending: the decks start from stated node sets (loop_power_up) and lock_corners has no figure
+     - built: every whole-IP deck starts from a held operating point (benches/operating.py) with the detector reset; lock_corners pending until its ss_hot and ff_cold runs complete
    * - L15
      - Fast-lock moves the crossover to 2.2 to 2.5 MHz with R3 C3 fixed,
        about 54 degrees.

@@ -15,30 +15,37 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from a `.ci/run` of commit 2bcbf27 in a fresh clone with an empty HOME on 2026-12-20 (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN), whose worst corner is named. The benches now feed the oscillator from the real bandgap, bias and regulator. Rows that are not met or not built stand in signoff/pending. The later commits change documents, one error message, the logic's fast-lock reset value (4 us in place of 2 us, after which the logic bench alone gave 0 failures again and the logic fault 53), the pump bench's printed figures (the derived cm_charge_fc is gone) and a check on the model bench's common-mode charge. A second `.ci/run` on 8f7522c had passed its 637 tests and repeated every pump figure above at the three corners and the first two samples when the session ended, before its sign-off finished.
+Figures are from the schematic unless a row names the drawn pump. Three kinds of run stand behind them: the last whole `.ci/run` that finished, on commit 2bcbf27 in a fresh clone with an empty HOME (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN); `signoff sim` runs of one bench at one corner made on 2026-12-20 after the whole IP gained its held operating point (benches/operating.py), each in its own out folder; and `signoff run signoff/cpump.toml` for the drawn pump. Each row names its run. Rows that are not met or not built stand in signoff/pending.
 
-| Row | Limit | Figure | Worst corner | Bench | Status |
+| Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads | met |
-| range_high | at least 3075 MHz | 3127 MHz | ss_hot | vco | met |
-| band_overlap | at least 25 % | 44.1 % (67.5 MHz) | ss_hot | vco | met |
-| ref_spur | at most -40 dBc | -69.0 dBc | ff_cold | pump, in lock with the common mode settled, pump fed by the bias block | met |
-| ref_spur_mismatch | at most -40 dBc | -70.3 dBc | tt, sample 1 of 8 | pump | met |
-| ref_spur_stretch | at most -45 dBc | -69.0 dBc | ff_cold | pump | met (stretch) |
-| supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load | met, 0.2 dB to spare |
-| output_swing | at least 400 mV | 491 mV | ss_hot | outbuf, oscillator on the real references into the buffer and 100 ohm | met |
-| logic_bench | 0 failures | 0 of 222 checks | no corner | logic, cocotb around the model, reset test in Icarus | met |
-| lock_typical, lock_corners, model_agreement | | no figure | | loop: no transient operating point (tt in the whole transistor IP, ss_hot in the pump-gain deck, ff_cold in the oscillator decks) | open |
-| bandwidth_min, bandwidth_max, phase_margin, lock_time, jitter | | no figure | | model: no transient operating point in its first oscillator deck | open |
-| frac_spur | | no figure | | spurs (left out of the configuration) | open |
-| power | | not built | | power | open |
-| flow_violations, slack_slow, slack_fast | | not built | | flow | open |
+| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads; CI 2bcbf27 | met |
+| range_high | at least 3075 MHz | 3127 MHz | ss_hot | vco; CI 2bcbf27 | met |
+| band_overlap | at least 25 % | 44.1 % (67.5 MHz) | ss_hot | vco; CI 2bcbf27 | met |
+| ref_spur | at most -40 dBc | -69.0 dBc | ff_cold | pump, in lock with the common mode settled; CI 2bcbf27 | met |
+| ref_spur_mismatch | at most -40 dBc | -70.3 dBc | tt, sample 1 of 8 | pump; CI 2bcbf27 | met |
+| ref_spur_stretch | at most -45 dBc | -69.0 dBc | ff_cold | pump; CI 2bcbf27 | met (stretch) |
+| supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load; CI 2bcbf27 | met, 0.2 dB to spare |
+| output_swing | at least 400 mV | 491 mV | ss_hot | outbuf; CI 2bcbf27 | met |
+| logic_bench | 0 failures | 0 of 222 checks | no corner | logic, cocotb around the model; CI 2bcbf27 | met |
+| lock_typical | at most 50 ps | -22.6 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; signoff sim at tt, twice | met |
+| lock_corners | at most 50 ps | -22.6 ps at tt | ss_hot and ff_cold not finished | loop; signoff sim | open |
+| model_agreement | at most 20 % | 3.7 %, not printed | tt | loop: the model settles 4.1 ps from the run against the 3 ps check | open |
+| bandwidth_min | at least 1.5 MHz | 1.58 MHz at tt | ss_hot and ff_cold not finished | model on the schematic's block figures; signoff sim at tt | open |
+| bandwidth_max | at most 2.5 MHz | 1.91 MHz at tt | as above | model; signoff sim at tt | open |
+| phase_margin | at least 60 degrees | 65.8 degrees at tt | as above | model; signoff sim at tt | open |
+| lock_time | at most 10 us | 9.31 us over 144 of 192 runs at tt | | model with the logic's search; stopped by the bench's former 45-minute time-out | open |
+| jitter | at most 1.5 ps | no figure | | model and noise estimate; not finished | open |
+| frac_spur | at most -40 dBc | no figure | | spurs (left out of the configuration) | open |
+| power | at most 90 mW | no total | tt | power: the loop was still pulling in at the end of its run; 51.96 mW analog and 8.95 mW of logic read from that run | open |
+| flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; `python3 benches/flow.py` and signoff sim | met |
+| slack_slow | at least 0 ns | +0.097 ns (hold) | slow library | flow | met |
+| slack_fast | at least 0 ns | +0.056 ns (hold) | fast library | flow | met |
+| pump_spur (cpump.toml) | at most -40 dBc | -73.42 dBc | ff_cold | pump_alone on the extracted pump; `signoff run signoff/cpump.toml`, SIGNOFF PASS, zero DRC errors, LVS match | met |
 
-The logic fault (the long count compared with 128 Nint instead of 128 N) is caught by the logic bench. The model alone, on the first oscillator's tuning with the corners derived, gives 1.78 to 2.07 MHz and at least 63.3 degrees over the 64 channels' window at every corner, with the pump code from ICP_TABLE (doc/loop_window.rst), and the jitter estimate from benches/noise.py alone gives 1.97 ps at tt (doc/noise.rst). Neither is a bench figure of this run.
+The logic fault (the long count compared with 128 Nint instead of 128 N) is caught by the logic bench, and the layout fault (a missing Via2 on a tail drain) by LVS. The drawn pump is 202.5 by 208.8 um (42288 um2).
 
-Other figures of the same run, at tt, ss_hot and ff_cold: the bands span 169 to 227, 150 to 205 and 186 to 246 MHz, Kvco runs 105 to 154 MHz/V with 16 to 19 % within a band, the common-mode gain is -16.7, -24.5 and -8.6 MHz/V, frequency pushing from vdda through the regulator is +5.2, -0.24 and -3.3 MHz/V, the control port is 2.43, 2.77 and 2.28 pF a line at zero control, and the least divider-input amplitude is 0.314, 0.206 and 0.384 V peak a side. The pump gives 335, 290 and 392 uA at code 8 with a 158, 207 and 121 ps minimum pulse.
-
-Bench wall times in that run, on 8 cores shared by every bench (tt, ss_hot, ff_cold): vco 1210, 1370 and 1686 s; pump 1041, 1107 and 1151 s, and 1076 to 1209 s a mismatch sample; ldo 24, 35 and 38 s; outbuf 182, 234 and 265 s; loop 494, 400 and 124 s to its failure; model 73, 88 and 75 s to its failure; logic 51 s. The sign-off took 2404 s and the whole `.ci/run` 43 minutes.
+Other figures of the model bench's tt run: the bands run 2764 to 3268 MHz with 2.37 to 2.88 pF of control port a line and -6.5 to -8.4 MHz/V of common-mode gain; the pump gives 244.5 to 413.1 uA over its codes with a 3.92 fast-lock ratio. The loop bench at tt took 1980 s wall while the machine carried about twelve simulations; the model bench's block figures took 2135 s. The logic flow took 22.5 minutes on two threads.
 
 ## Running
 
@@ -46,13 +53,15 @@ On a fresh machine with the kit under `$PDK_ROOT` and the tools named below:
 
 | Command | What it does |
 |---|---|
-| `python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make loop` | the main job: the closed loop at tt, printing its figures and writing doc/plots/lock.png; in this cut it stops where the whole transistor IP finds no operating point (see Results) |
+| `python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make loop` | the main job: the closed loop at tt, printing its figures and writing doc/plots/lock.png |
 | `PATH=$PWD/build/venv/bin:$PATH make test` | the tests that CI runs |
 | `make divider` | the divider bench at the three corners (no row uses it, so `signoff run` leaves it out) |
 | `make crossings` | each block's shortest bench at slow process, -40 C and 1.71 V, at fast process, 125 C and 1.71 V, and with passives against transistors, through benches/crossings.toml (outside CI; doc/crossings.rst records its run) |
 | `make rtl-cells`, `make rtl-timing` | the logic mapped onto the slow standard cells, with its cell count and its slack before layout |
 | `signoff sim signoff/invar_spur.toml noise --corner tt` | the jitter estimate by source (no row uses the bench alone; the model bench calls it at tt) |
-| `bash .ci/run` | what CI runs: build, tests, `signoff run` on every configuration in signoff/, then the open items |
+| `make layout` | the drawn charge pump (build/layout/cpump.gds) and the schematic that LVS matches it against |
+| `make flow` | the logic through the stock OpenROAD flow and its power in a locked run |
+| `bash .ci/run` | what CI runs: build, the pump's layout, tests, `signoff run` on every configuration in signoff/, then the open items |
 
 The sign-off command `signoff` is a tool that the project needs and does not contain. `signoff run signoff/invar_spur.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification's limits (signoff/invar_spur.limits.toml, a byte-equal copy of the locked file). Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, which CI prints.
 
