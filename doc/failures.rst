@@ -109,7 +109,25 @@ Pump gain near zero error
    within 50 ps of zero and at 331 uA beyond 200 ps (loop bench, ten runs
    from -344 to +356 ps): each pulse's current overshoots by about 30 %
    and settles over about 200 ps, and the minimum pulse (110 ps) ends
-   inside the overshoot. This is open (pump_linearity).
+   inside the overshoot. The detector's output buffers (150 uA in about
+   2.3 kohm) settle with about a 200 ps time constant, so a pulse in lock
+   reaches only 0.135 V of its 0.344 V swing; during each slow base edge the
+   steering tail dips 0.14 V and then recharges through the on transistor
+   (416 uA peak 80 ps after the current starts). Driven from 50 ohm with
+   40 ps edges the same pump peaks at 320 uA on 315 uA. Attempts, lines held
+   at 0.9 V, -300 to +300 ps, gain range against the held current:
+   attempt 1, larger reset capacitors alone: -3 to +10.5 % at tt with a
+   397 ps minimum pulse and -5 to +15 % at ff_cold; attempt 2, faster
+   output buffers (450 uA into 770 ohm) with smaller reset capacitors: -4
+   to +11, -2 to +10 and -4 to +14 % at tt, ss_hot and ff_cold with 221 to
+   380 ps pulses; attempt 3, the same buffers with 10 um capacitors: -5 to
+   +9 and -3 to +8 % at tt and ss_hot, but at ss_hot its 256 fC a cycle of
+   common-mode charge (16 uA a line) overloads the feedback, whose sources
+   top out near 15 uA, and the pump bench's lines fell to 0.448 V. With
+   the feedback's sources doubled the common mode held near 0.85 V but the
+   run failed its start check. The detector is unchanged, and this stays
+   open (pump_linearity); it needs faster edges or less tail capacitance in
+   cpump with a feedback sized to the longer pulse.
 
 Divider's first count
    The transistor cycles read 25.67 tank cycles in the first divider
