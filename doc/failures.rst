@@ -285,7 +285,10 @@ Oscillator bench over its time-out
    of that commit took 7 % longer in all and ended in SIGNOFF FAIL, with
    every failure that it printed on the pending list and four more that
    its printout left out; the oscillator bench's time-out is the likely
-   one. The bench's time-out is now 45 minutes; its decks are unchanged.
+   one. With the loop and model benches now running to the end, the
+   machine carries about sixteen simulations at once, so every bench's
+   time-out now covers a full run at half a core a simulation (the
+   oscillator bench's is 90 minutes); its decks are unchanged.
 
 Divider
 -------
