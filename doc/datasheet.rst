@@ -10,7 +10,9 @@ differential passive third-order filter tunes an HBT LC oscillator with four
 bands, and a 16-to-31 CML divider is driven by a pipelined MASH 1-1-1
 modulator clocked by the divided clock.
 
-This datasheet describes the second cut on the schematic. The logic
+This datasheet describes the third cut: the analog blocks on the schematic
+except the charge pump, which is also drawn (doc/layout.rst), and the logic
+taken through the stock OpenROAD flow (doc/flow.rst). The logic
 (sequencer, band search, pump-code choice, lock detection, registers and
 modulator) is written and passes its bench around the loop model; doc/logic.rst
 describes it and its registers. The analog top still takes band, pump scale,
@@ -136,14 +138,38 @@ Results
 -------
 
 The results table in the project README lists each figure of the
-specification with its bench, corner, netlist and run. Every figure is from
-the schematic. The loop-gain window, the filter and the pump-code table are
-in doc/loop_window.rst (model), and the jitter estimate by source in
-doc/noise.rst. The loop bench and the model bench give no figure in this cut,
-because the whole transistor IP and the oscillator's tuning decks find no
-operating point since the oscillator gained its amplitude control; those
-rows stand open in signoff/pending. doc/plots/lock.png is the settling run
-of the first cut, kept from its own run and not regenerated.
+specification with its bench, corner, netlist and run. The loop-gain window,
+the filter and the pump-code table are in doc/loop_window.rst (model), and
+the jitter estimate by source in doc/noise.rst. Since every whole-IP deck
+starts from a held operating point, the loop bench closes the loop at tt
+(-22.6 ps of mean timing error over the last 64 cycles, schematic, signoff
+sim) and the model bench gives 1.58 to 1.91 MHz and 65.8 degrees over the
+64 channels at tt (model on the schematic's block figures); the ss_hot and
+ff_cold runs were not finished outside CI. doc/plots/lock.png is the
+settling run of the first cut, kept from its own run and not regenerated.
+
+Physical figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Figure
+     - Run
+   * - charge pump, drawn
+     - 202.5 by 208.8 um, 42288 um2; zero DRC errors, LVS match
+     - make layout, signoff run signoff/cpump.toml
+   * - extracted pump alone, reference spur
+     - -76.43, -80.47 and -73.42 dBc at tt, ss_hot and ff_cold
+     - pump_alone, extracted layout
+   * - logic, routed
+     - 8119 cells, 111689 um2 of cells on a 563 um square die; 0 DRC
+       violations; +0.097 and +0.056 ns of slack at the slow and fast
+       libraries
+     - benches/flow.py, stock OpenROAD flow
+   * - logic power
+     - 8.95 mW, typical library, activity of a locked run (estimate)
+     - flow/power.py
 
 .. image:: plots/tuning.png
 
