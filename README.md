@@ -63,7 +63,7 @@ On a fresh machine with the kit under `$PDK_ROOT` and the tools named below:
 | `make flow` | the logic through the stock OpenROAD flow and its power in a locked run |
 | `bash .ci/run` | what CI runs: build, the pump's layout, tests, `signoff run` on every configuration in signoff/, then the open items |
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. `signoff run signoff/invar_spur.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification's limits (signoff/invar_spur.limits.toml, a byte-equal copy of the locked file). Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, which CI prints.
+The sign-off command `signoff` is a tool that the project needs and does not contain. `signoff run signoff/invar_spur.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification's limits (signoff/invar_spur.limits.toml, a byte-equal copy of the locked file). `signoff run signoff/cpump.toml` does the same for the drawn pump alone against its own locked limits (signoff/cpump.limits.toml). Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, which CI prints.
 
 Other tools: ngspice 45, Icarus Verilog, Verilator, Yosys, and Python 3.11 with the packages in requirements.txt.
 
