@@ -132,8 +132,10 @@ Pump gain near zero error
 Divider's first count
    The transistor cycles read 25.67 tank cycles in the first divider
    interval at tt: the divider's first edge comes from its own start while
-   the tank is still growing, not from a tank edge. The run now takes one
-   cycle more and drops the first.
+   the tank is still growing, not from a tank edge, and the reference,
+   placed 200 ps ahead of that edge, met the second divider edge 720 ps
+   late. The transistor runs now place the reference against the divider's
+   second edge, the first after a whole count.
 
 Drawn filter constructor
    ``Filter.from_drawn`` doubled C2 and C3 as if they floated across the
