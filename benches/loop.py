@@ -281,7 +281,9 @@ def transistor_deck(blocks, control, delay, stop, outputs):
     key = (str(folder), blocks.band.band, blocks.code, round(control, 6))
     state = detector_reset()
     if key not in TRANSISTOR_SEEDS:
-        held = transistor_circuit(blocks, delay, HELD_MODULATOR) + held_lines(control)
+        # the lines are left free in the held circuit: held at the control, no part of it found an
+        # operating point at ss_hot or ff_cold
+        held = transistor_circuit(blocks, delay, HELD_MODULATOR)
         lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
         TRANSISTOR_SEEDS[key] = operating.seed(outputs, held, folder, characterise.reference_values(folder),
                                                characterise.DETECTOR_PARTS, lines + tuple(state))
