@@ -281,9 +281,10 @@ def transistor_deck(blocks, control, delay, stop, outputs):
     key = (str(folder), blocks.band.band, blocks.code, round(control, 6))
     state = detector_reset()
     if key not in TRANSISTOR_SEEDS:
-        # the lines are left free in the held circuit: held at the control, no part of it found an
-        # operating point at ss_hot or ff_cold
-        held = transistor_circuit(blocks, delay, HELD_MODULATOR)
+        # The lines are left free in the held circuit, because held at the control no part of it
+        # found an operating point at ss_hot or ff_cold. The shunt is the deck's alone: with it the
+        # whole held circuit found none at tt.
+        held = transistor_circuit(blocks, delay, HELD_MODULATOR).replace(" rshunt=1e12", "")
         lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
         TRANSISTOR_SEEDS[key] = operating.seed(outputs, held, folder, characterise.reference_values(folder),
                                                characterise.DETECTOR_PARTS, lines + tuple(state))
