@@ -82,16 +82,23 @@ Oscillator and regulator operating point
    thermal nodes without the transistors' inner nodes sent the first
    iteration to NaN, so they are left to the solver.
 
-Whole IP at ss_hot
-   At ss_hot the held circuit of the whole IP found no operating point,
-   nor did the circuit less the detector; the circuit less the receiver
-   did, but the deck still stopped in the oscillator's reference
-   transistor from that seed. The receiver and the transistor divider
-   together stop Newton's iteration: with the divider's stand-in in its
-   place the same deck converged. A 1 Tohm shunt on every node (rshunt,
-   1 pA a volt) lets the whole IP's deck and the oscillator decks with the
-   real divider converge from the merged seed; gmin at 1e-10 and more
-   stepping did not.
+Whole IP at ss_hot and ff_cold
+   At ss_hot the held circuit of the whole IP finds no operating point, nor
+   does the circuit less the detector; the circuit less the receiver does,
+   but the deck still stops in the oscillator's reference transistor from
+   that seed. With the divider's stand-in in place of the transistor
+   divider the same deck converged, so the receiver and the divider
+   together stop Newton's iteration. Attempts: a 1 Tohm shunt on every node
+   (rshunt, 1 pA a volt) in the deck let a 20 ps run converge in a scratch
+   deck seeded from every node of the part less the receiver, but the
+   bench's deck, which takes a node only from a part that keeps all its
+   neighbours and starts the detector reset, still stopped; gmin at 1e-10
+   and more stepping did not help; holding the lines at the control in the
+   held circuit left no part with an operating point at ss_hot or ff_cold,
+   and the shunt in the held circuit cost the whole circuit's operating
+   point at tt, so the shunt is the deck's alone and the lines stay free.
+   At ff_cold no part of the held circuit converges. lock_corners is open
+   at both corners.
 
 Model's static offset against the settling run
    Attempt 1 (loop bench, tt, model pump through the lead and lag runs):
