@@ -280,7 +280,7 @@ measurement code were read and the model was run on the drawn values.
        operating point.
      - blocks lock_corners
      - Decks start from the IP's power-up state.
-     - built: every whole-IP deck starts from a held operating point (benches/operating.py) with the detector reset; lock_corners pending until its ss_hot and ff_cold runs complete
+     - built: every whole-IP deck starts from a held operating point (benches/operating.py) with the detector reset; lock_corners pending: the whole IP has no operating point at ss_hot and ff_cold
    * - L15
      - Fast-lock moves the crossover to 2.2 to 2.5 MHz with R3 C3 fixed,
        about 54 degrees.
