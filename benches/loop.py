@@ -279,7 +279,6 @@ def transistor_deck(blocks, control, delay, stop, outputs):
     folder = spice.corner()["folder"]
     # the reference source is low at the operating point whatever its delay, so one seed serves every run
     key = (str(folder), blocks.band.band, blocks.code, round(control, 6))
-    state = detector_reset()
     if key not in TRANSISTOR_SEEDS:
         # The lines are left free in the held circuit, because held at the control no part of it
         # found an operating point at ss_hot or ff_cold. The shunt is the deck's alone: with it the
@@ -287,13 +286,12 @@ def transistor_deck(blocks, control, delay, stop, outputs):
         held = transistor_circuit(blocks, delay, HELD_MODULATOR).replace(" rshunt=1e12", "")
         lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
         TRANSISTOR_SEEDS[key] = operating.seed(outputs, held, folder, characterise.reference_values(folder),
-                                               characterise.DETECTOR_PARTS, lines + tuple(state))
+                                               characterise.DETECTOR_PARTS, lines)
     seed = TRANSISTOR_SEEDS[key]
     return f"""
 {transistor_circuit(blocks, delay, modulator_cosim())}
 {control_ic(control)}
 {seed}
-.nodeset {" ".join(f"v({node})={value:.3f}" for node, value in state.items())}
 .control
 set num_threads=1
 tran 6.7p {stop:.4e} 0 6.7p
@@ -523,31 +521,39 @@ def transistor_probe(folder, blocks):
     divider = waveform.crossings(data[0], data[2], 0.0, "rise")
     tank = waveform.crossings(data[0], data[5], 0.0, "rise")
     divider = divider[divider > 2e-9]
-    # the divider's first edge comes from its own start while the tank still grows, so its
-    # first count is a part of a cycle (25.67 at tt); the runs align to the second edge
-    if divider.size < 2:
-        raise spice.SimulationError("the transistor IP gave fewer than two divider edges after 2 ns")
-    return float(divider[1]), characterise.divider_delay(tank, divider)
+    if divider.size == 0:
+        raise spice.SimulationError("the transistor IP gave no divider edge after 2 ns")
+    return float(divider[0]), characterise.divider_delay(tank, divider)
 
 
 def transistor_cycles(runs, folder, blocks):
     """Ten reference cycles of the transistor IP started in lock on the fractional channel, the reference leading.
 
     The wrapper's pre-roll loads the channel and starts the modulator before the first
-    divider edge. A first run without the reference finds the divider's second edge, the
-    first after a whole count.
+    divider edge. A first run without the reference finds that edge. The divider's first
+    edge comes from its own start while the tank still grows, not from a tank edge, so its
+    first count is a part of a cycle (25.67 at tt) and the second edge meets the reference
+    about 700 ps late; the run takes one cycle more, drops the first, and the ten cycles
+    show the loop taking out that error. Placed against the second edge instead, the
+    reference met the oscillator's amplitude settling (about 45 ns) and the error grew.
     """
     control = blocks.band.control(RATIO * REFERENCE)
     first = blocks.transistor_first
     delay = first - LOCKED_STEP - blocks.path_delay
-    stop = first + (TEN_CYCLES + 0.6) * PERIOD
+    stop = first + (TEN_CYCLES + 1.6) * PERIOD
     _, reversals = timed(runs, "transistor cycles", stop, lambda: spice.run_cosim(
         "transistor", spice.deck("transistor cycles", transistor_deck(blocks, control, delay, stop, "transistor")),
         TEN_CYCLES, folder=folder))
     log(f"transistor cycles: {reversals} co-simulation time reversals")
-    result = loop_errors(folder / "transistor.txt", 5)
+    result = without_first_cycle(loop_errors(folder / "transistor.txt", 5))
     tank = waveform.crossings(result["time"], result["extra"], 0.0, "rise")
     return result, waveform.ratios(tank, result["divider"])
+
+
+def without_first_cycle(result):
+    if result["errors"].size < 2:
+        raise waveform.WaveformError("the transistor run holds fewer than two reference cycles")
+    return {**result, "reference": result["reference"][1:], "errors": result["errors"][1:], "divider": result["divider"][1:]}
 
 
 def correction_signs(result, threshold=SIGN_THRESHOLD):

@@ -141,8 +141,12 @@ Divider's first count
    interval at tt: the divider's first edge comes from its own start while
    the tank is still growing, not from a tank edge, and the reference,
    placed 200 ps ahead of that edge, met the second divider edge 720 ps
-   late. The transistor runs now place the reference against the divider's
-   second edge, the first after a whole count.
+   late. Placed against the second edge instead, the reference met the
+   oscillator's amplitude settling (about 45 ns), and the error less the
+   modulator's phase grew from +290 to +493 ps over the ten cycles (tt).
+   The run now takes one cycle more and drops the first, and the ten
+   cycles show the loop taking out the 700 ps; a start with the oscillator
+   settled is open.
 
 Drawn filter constructor
    ``Filter.from_drawn`` doubled C2 and C3 as if they floated across the
@@ -511,8 +515,9 @@ Detector start state
    The held operating point leaves each detector flip-flop at its balance
    point. At tt one resolved high and held the pump on from 0.35 to 11.3 ns,
    which put 0.3 V on the pump lines before the first compared edge. The
-   whole-IP decks now seed both flip-flops reset and hold the lines at the
-   run's start for the seed.
+   power bench seeds both flip-flops reset and holds the lines at the run's
+   start for the seed. The loop bench does neither: held lines left no part
+   of the held circuit with an operating point at ss_hot or ff_cold.
 
 Oscillator amplitude at the power run's start
    The tank's amplitude overshoots to 1.1 V and settles at 0.73 V about

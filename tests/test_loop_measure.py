@@ -264,3 +264,18 @@ def test_count_mismatch_finds_a_one_edge_offset_in_either_direction():
     assert loop.count_mismatch(broken, expected)[0] >= 1
     assert loop.count_mismatch(numpy.full(10, 24), expected)[0] >= 3
 
+
+def test_first_cycle_is_dropped_from_every_edge_list():
+    result = {"time": numpy.arange(4.0), "reference": numpy.array([1.0, 2.0, 3.0]), "errors": numpy.array([5.0, 6.0, 7.0]),
+              "divider": numpy.array([0.9, 1.9, 2.9, 3.9])}
+    trimmed = loop.without_first_cycle(result)
+    assert trimmed["reference"].tolist() == [2.0, 3.0]
+    assert trimmed["errors"].tolist() == [6.0, 7.0]
+    assert trimmed["divider"].tolist() == [1.9, 2.9, 3.9]
+    assert trimmed["time"] is result["time"]
+
+
+def test_first_cycle_needs_two_cycles():
+    result = {"reference": numpy.array([1.0]), "errors": numpy.array([5.0]), "divider": numpy.array([0.9, 1.9])}
+    with pytest.raises(loop.waveform.WaveformError):
+        loop.without_first_cycle(result)
