@@ -28,7 +28,7 @@ Figures are from the schematic unless a row names the drawn pump. Three kinds of
 | supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load; CI 2bcbf27 | met, 0.2 dB to spare |
 | output_swing | at least 400 mV | 491 mV | ss_hot | outbuf; CI 2bcbf27 | met |
 | logic_bench | 0 failures | 0 of 222 checks | no corner | logic, cocotb around the model; CI 2bcbf27 | met |
-| lock_typical | at most 50 ps | -22.6 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; signoff sim at tt, twice | met outside CI; in signoff/pending until a run of the final commit confirms it |
+| lock_typical | at most 50 ps | -22.557 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; signoff sim at tt on the final commit's benches (1358 s wall) | met |
 | lock_corners | at most 50 ps | -22.6 ps at tt | ss_hot and ff_cold: no operating point for the whole IP | loop; signoff sim at each corner | open |
 | model_agreement | at most 20 % | 3.7 %, not printed | tt | loop: the model settles 4.1 ps from the run against the 3 ps check | open |
 | bandwidth_min | at least 1.5 MHz | 1.58 MHz at tt | ss_hot: 9 of 138 search outcomes leave no loop; ff_cold: no divider delay | model on the schematic's block figures; signoff sim at each corner | open |
