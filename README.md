@@ -31,9 +31,9 @@ Figures are from the schematic unless a row names the drawn pump. Three kinds of
 | lock_typical | at most 50 ps | -22.557 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; signoff sim at tt on the final commit's benches (1358 s wall) | met |
 | lock_corners | at most 50 ps | -22.6 ps at tt | ss_hot and ff_cold: no operating point for the whole IP | loop; signoff sim at each corner | open |
 | model_agreement | at most 20 % | 3.7 %, not printed | tt | loop: the model settles 4.1 ps from the run against the 3 ps check | open |
-| bandwidth_min | at least 1.5 MHz | 1.58 MHz at tt | ss_hot: 9 of 138 search outcomes leave no loop; ff_cold: no divider delay | model on the schematic's block figures; signoff sim at each corner | open |
-| bandwidth_max | at most 2.5 MHz | 1.91 MHz at tt | as above | model; signoff sim | open |
-| phase_margin | at least 60 degrees | 65.8 degrees at tt | as above | model; signoff sim | open |
+| bandwidth_min | at least 1.5 MHz | 1.580 MHz at tt | ss_hot: 9 of 138 search outcomes leave no loop; ff_cold: no divider delay | model on the schematic's block figures; tt from the clean-clone `.ci/run` of 66a0979 (bands fitted on the divider's stand-in), ss_hot and ff_cold from signoff sim and that run | open |
+| bandwidth_max | at most 2.5 MHz | 1.903 MHz at tt | as above | model; signoff sim | open |
+| phase_margin | at least 60 degrees | 65.9 degrees at tt | as above | model; signoff sim | open |
 | lock_time | at most 10 us | 9.31 us over 144 of 192 runs at tt | | model with the logic's search; stopped by the bench's former 45-minute time-out | open |
 | jitter | at most 1.5 ps | no figure | | model and noise estimate; not finished | open |
 | frac_spur | at most -40 dBc | no figure | | spurs (left out of the configuration) | open |
