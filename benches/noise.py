@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import loop_parameters  # noqa: E402
+from operating import node_voltages  # noqa: E402
 from spice import SimulationError, corner, deck, run, table  # noqa: E402
 from vco_deck import EQUIVALENT_DIVIDER  # noqa: E402
 from vco_measure import frequency as measured_frequency  # noqa: E402
@@ -20,7 +21,6 @@ from model import noise as shaping  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_PARAMETERS = ROOT / "tests" / "cases" / "noise_parameters_tt.json"
 FIGURES = "phase_noise.json"
-NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # kicked transient
 STEPS_PER_CYCLE = 200
@@ -46,16 +46,6 @@ PUSH_STEP = 0.01
 
 class MeasureError(ValueError):
     pass
-
-
-def node_voltages(log):
-    """Every 'node = volts' line of a 'print all' after an operating point."""
-    found = {}
-    for line in log.splitlines():
-        match = NODE.match(line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
 
 
 def spectrum_at(frequency, density, at):

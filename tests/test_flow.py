@@ -107,9 +107,14 @@ def test_build_older_than_a_source_is_stale(tmp_path):
     assert not bench.fresh([source], [built, tmp_path / "6_final.spef"])
 
 
-# activity of the locked run
+# activity of the locked run, short value-change dumps written for these tests
+FLOW_ACTIVITY = '$timescale 1ps $end\n$scope module locked_bench $end\n$var reg 1 ! window $end\n$var reg 1 " refclk $end\n$var reg 1 # en $end\n$var real 1 & next_edge $end\n$scope module dut $end\n$var reg 2 $ count [1:0] $end\n$var wire 1 # en $end\n$scope module modulator $end\n$var reg 2 \' \\nint_delay[0] [1:0] $end\n$var reg 2 ( \\nint_delay[1] [1:0] $end\n$upscope $end\n$upscope $end\n$upscope $end\n$enddefinitions $end\n#0\n$dumpvars\n0!\n0"\n0#\nb0 $\nr0 &\nb0 \'\nb0 (\n$end\n#1000\n1!\n1#\nb10 \'\nb1 (\n#2000\n1"\nb1 $\nr2.5 &\n#2500\nb0 $\n#3000\n0"\nb11 $\n#4000\n1"\n#5000\n0"\nb0 $\n0!\n#6000\n1"\nb1 $\n'
+FLOW_ACTIVITY_GARBLED = '$timescale 1 furlong $end\n$scope module locked_bench $end\n$var reg 1 ! window $end\n$var reg 1 " refclk $end\n$var reg 1 # en $end\n$var real 1 & next_edge $end\n$scope module dut $end\n$var reg 2 $ count [1:0] $end\n$var wire 1 # en $end\n$scope module modulator $end\n$var reg 2 \' \\nint_delay[0] [1:0] $end\n$var reg 2 ( \\nint_delay[1] [1:0] $end\n$upscope $end\n$upscope $end\n$upscope $end\n$enddefinitions $end\n#0\n$dumpvars\n0!\n0"\n0#\nb0 $\nr0 &\nb0 \'\nb0 (\n$end\n#1000\n1!\n1#\nb10 \'\nb1 (\n#2000\n'
+FLOW_ACTIVITY_NO_WINDOW = '$timescale 1ps $end\n$scope module locked_bench $end\n$var reg 1 ! window $end\n$var reg 1 " refclk $end\n$var reg 1 # en $end\n$var real 1 & next_edge $end\n$scope module dut $end\n$var reg 2 $ count [1:0] $end\n$var wire 1 # en $end\n$scope module modulator $end\n$var reg 2 \' \\nint_delay[0] [1:0] $end\n$var reg 2 ( \\nint_delay[1] [1:0] $end\n$upscope $end\n$upscope $end\n$upscope $end\n$enddefinitions $end\n#0\n$dumpvars\n0"\n0#\nb0 $\nr0 &\nb0 \'\nb0 (\n$end\n#1000\n1#\nb10 \'\nb1 (\n#2000\n1"\nb1 $\nr2.5 &\n#2500\nb0 $\n#3000\n0"\nb11 $\n#4000\n1"\n#5000\n0"\nb0 $\n#6000\n1"\nb1 $\n'
+
+
 def activity():
-    return power.signal_activity((CASES / "flow_activity.vcd").read_text())
+    return power.signal_activity(FLOW_ACTIVITY)
 
 
 def test_window_and_bit_activity_have_known_answers():
@@ -154,14 +159,14 @@ def test_activity_commands_give_density_per_nanosecond():
     ]
 
 
-@pytest.mark.parametrize("case", ["flow_activity_garbled.vcd", "flow_activity_no_window.vcd"])
-def test_garbled_or_windowless_vcd_fails(case):
+@pytest.mark.parametrize("text", [FLOW_ACTIVITY_GARBLED, FLOW_ACTIVITY_NO_WINDOW])
+def test_garbled_or_windowless_vcd_fails(text):
     with pytest.raises(power.PowerError):
-        power.signal_activity((CASES / case).read_text())
+        power.signal_activity(text)
 
 
 def test_unknown_value_in_the_window_fails():
-    text = (CASES / "flow_activity.vcd").read_text().replace("#3000\n0\"", "#3000\nx\"")
+    text = FLOW_ACTIVITY.replace("#3000\n0\"", "#3000\nx\"")
     with pytest.raises(power.PowerError):
         power.signal_activity(text)
 
