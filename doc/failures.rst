@@ -556,3 +556,20 @@ First DRC passes
    Contacts off the 5 nm grid, the well enclosure of the tap inside the
    thick-oxide layer (NW.e1), Metal3 and Metal4 minimum area and a TopMetal1
    notch at the capacitor tabs. Each is mended in layout/cpump.py.
+
+Review of this cut
+------------------
+
+Held operating point without tests
+   The merge of the held circuit's parts had no test. tests/test_operating.py
+   now gives known answers for the instance nets, the held regulator, a node
+   left out where no part keeps all its neighbours (in both orders of the
+   parts), a part with no operating point, and an unreadable log.
+
+Waveform files in the test cases
+   The flow's activity tests read three value-change dumps from
+   tests/cases. The dumps are now short strings inside tests/test_flow.py.
+
+Node voltages read twice
+   The noise estimate had its own reader of 'print all'; it now uses the one
+   in benches/operating.py, which fails on a log with no node voltage.
