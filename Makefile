@@ -73,6 +73,15 @@ build/rtl/invar_spur_logic_cells.log: $(LOGIC)
 tables:
 	$(PYTHON) sizing/sweep.py
 
+# the fractional spur at the three corners and over the pump's eight mismatch samples at tt,
+# outside CI, one simulation a run and two runs at a time
+SPURS_JOBS ?= 2
+.PHONY: spurs
+spurs:
+	mkdir -p build/spurs
+	$(SIGNOFF) sim benches/spurs.toml spurs --out build/spurs/signoff -j $(SPURS_JOBS) > build/spurs/run.log 2>&1; \
+		status=$$?; cat build/spurs/run.log; exit $$status
+
 # each block's shortest bench at the crossings of the specification's ranges, outside CI,
 # one simulation a bench and two benches at a time
 CROSSINGS_JOBS ?= 2

@@ -133,17 +133,19 @@ def _error(channel, count, window):
     return (LONG_WINDOW - scaled) * channel.nint + (channel.nfrac >> 17), channel.nfrac & 0x1FFFF
 
 
-def band_search(channel, centres, half_step):
+def band_search(channel, centres, half_step, reach):
     """Every (band, count) that the band search can end on, over the phases of its count windows.
 
     centres are the band frequencies at zero differential control, band 0 lowest. Two
     short trials set band[1] then band[0], each going up unless the target lies more than
     half_step below the count. One long count in that band ends the search when it lies
     within half_step of the target; otherwise the band moves toward the target by the
-    error rounded to whole bands (half_step is half a band) and counts once more. A recount
-    whose error has changed sign puts the target between the two bands, and the nearer
-    of the two counts is kept; an error beyond half_step on the same side after that is a
-    failed search, given as count None.
+    error rounded to whole bands (half_step is half a band) and counts once more. A target
+    beyond half_step below band 0's count or above band 3's is kept in that band when its
+    error lies within reach. A recount whose error has changed sign puts the target
+    between the two bands, and the nearer of the two counts is kept; an error beyond
+    half_step on the same side after that, or a move beyond the end bands, is a failed
+    search, given as count None.
     """
     centres = [float(value) for value in centres]
     if len(centres) != BANDS or not all(math.isfinite(value) and value > 0 for value in centres):
@@ -152,6 +154,8 @@ def band_search(channel, centres, half_step):
         raise ChannelError("band centres do not rise with the band code")
     if isinstance(half_step, bool) or not isinstance(half_step, int) or not 0 < half_step < 256:
         raise ChannelError(f"half band step {half_step!r} must be a whole count from 1 to 255")
+    if isinstance(reach, bool) or not isinstance(reach, int) or not 0 <= reach < 256:
+        raise ChannelError(f"end reach {reach!r} must be a whole count from 0 to 255")
 
     def upward(count, window):
         error, fraction = _error(channel, count, window)
@@ -165,6 +169,14 @@ def band_search(channel, centres, half_step):
             return -(3 if -error > 5 * half_step else 2 if -error > 3 * half_step else 1)
         return 0
 
+    def held(band, moves, count):
+        error, fraction = _error(channel, count, LONG_WINDOW)
+        if moves > 0 and band == BANDS - 1:
+            return not (error > reach or (error == reach and fraction != 0))
+        if moves < 0 and band == 0:
+            return not error < -reach
+        return False
+
     outcomes = set()
     for first in _counts(centres[2], channel.nint, SHORT_WINDOW):
         upper = int(upward(first, SHORT_WINDOW))
@@ -172,7 +184,7 @@ def band_search(channel, centres, half_step):
             band = 2 * upper + int(upward(second, SHORT_WINDOW))
             for count in _counts(centres[band], channel.nint, LONG_WINDOW):
                 moves = outside(count)
-                if moves == 0:
+                if moves == 0 or held(band, moves, count):
                     outcomes.add((band, count))
                 elif not 0 <= band + moves < BANDS:
                     outcomes.add((band, None))
@@ -180,7 +192,7 @@ def band_search(channel, centres, half_step):
                     moved = band + moves
                     for recount in _counts(centres[moved], channel.nint, LONG_WINDOW):
                         again = outside(recount)
-                        if again == 0:
+                        if again == 0 or held(moved, again, recount):
                             outcomes.add((moved, recount))
                         elif (again > 0) != (moves > 0):
                             # between the two bands: the nearer one, the new one on a tie

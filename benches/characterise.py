@@ -197,9 +197,17 @@ def detector_nodeset():
 NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SEEDS = {}
 # The detector's flip-flops find no operating point with the receiver driving them at ss_hot,
-# so decks that hold both are seeded from one part without each.
+# and the divider's latches none at ff_cold, so decks that hold them are started from a part
+# without each and the group's own power-up (benches/operating.py).
 DETECTOR_PARTS = (frozenset({"xpfd"}), frozenset({"xrefrx"}))
 DIVIDER_PARTS = (frozenset({"xmmd", "xcml2cmos"}),)
+# the nets that each of those blocks sets, the divider's AC-coupled input among them
+OUTPUTS = {"xmmd": ("div_p", "div_n", "odiv_p", "odiv_n"), "xcml2cmos": ("clk_div",), "xpfd": ("up_p", "up_n", "dn_p", "dn_n"),
+           "xrefrx": ("ref_p", "ref_n")}
+# The detector starts from its own power-up with one edge on each input, so that both
+# flip-flops set and its reset clears them, because a power-up alone does not ensure that
+# it starts in reset.
+TOGGLED = {"xpfd": (("ref_p", "ref_n"), ("div_p", "div_n"))}
 SEED_LOCK = threading.Lock()
 
 
@@ -243,9 +251,9 @@ print all
 
 
 def seeded(name, circuit, folder, parts=(), fixed=()):
-    """The circuit with a .nodeset for every node from its held operating point (benches/operating.py)."""
+    """The circuit with its start from the held operating point (benches/operating.py)."""
     folder = spice.corner()["folder"] if folder is None else folder
-    return f"{circuit}\n{operating.seed(name, circuit, folder, reference_values(folder), parts, fixed)}"
+    return f"{circuit}\n{operating.seed(name, circuit, folder, reference_values(folder), parts, fixed, OUTPUTS, TOGGLED)}"
 
 
 def top_body():
@@ -311,9 +319,10 @@ def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder
         f"vctrl_p ctrl_p 0 {line(1)}",
         f"vctrl_n ctrl_n 0 {line(-1)}",
     ])
-    # With the real divider at ss_hot the held circuit finds no operating point, so the
-    # divider is then solved apart, and a 1 Tohm shunt on every node (1 pA a volt) lets the
-    # deck converge from that seed.
+    # With the real divider at ss_hot and ff_cold the held circuit finds no operating point, so
+    # the deck then starts from initial conditions on every node, the divider's from its own
+    # power-up (benches/operating.py). A 1 Tohm shunt on every node (1 pA a volt) lets the deck
+    # converge from the seed.
     circuit = f"""
 .include "{STANDARD_CELLS}"
 .include "{DIVIDER}"

@@ -1,4 +1,7 @@
 import argparse
+import contextlib
+import fcntl
+import hashlib
 import os
 import re
 import shutil
@@ -12,6 +15,11 @@ WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "invar_spur_logic" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "invar_spur_logic" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "invar_spur_logic" / "base"
+# The flow bench and the power bench share one build, so the lock lies outside the
+# folders that a build empties.
+LOCK = ROOT / "build" / "flow.lock"
+# digests of the sources as a build read them, written when it completes
+STAMP = RESULTS / "sources.sha256"
 LIBERTY = {
     "slow": "platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -71,18 +79,63 @@ def parse_antenna_violations(text):
     return int(nets[-1])
 
 
-def fresh(inputs, outputs):
-    """Every output is newer than every input."""
-    newest_input = max(path.stat().st_mtime for path in inputs)
-    return all(path.exists() and path.stat().st_mtime > newest_input for path in outputs)
-
-
 def flow_inputs():
     config = (ROOT / "flow" / "config.mk").read_text()
     sources = re.findall(r"\b(\w+\.sv)\b", config)
     if not sources:
         raise FlowError("flow/config.mk lists no sources")
-    return [ROOT / "rtl" / name for name in sources] + sorted((ROOT / "flow").glob("*.*"))
+    # the locked run's bench and the power script read the build and do not shape it
+    shaping = [path for path in sorted((ROOT / "flow").glob("*.*")) if path.name not in ("power.py", "locked_bench.sv")]
+    return [ROOT / "rtl" / name for name in sources] + shaping
+
+
+def built_outputs():
+    return [RESULTS / "6_final.odb", RESULTS / "6_final.spef", RESULTS / "6_final.v"]
+
+
+def digests(inputs):
+    """One line for each input, its SHA-256 and path, in the order given."""
+    return "".join(f"{hashlib.sha256(path.read_bytes()).hexdigest()}  {path}\n" for path in inputs)
+
+
+def stamped(inputs, outputs, stamp):
+    """Every output exists and the stamp holds the inputs' digests as they are now."""
+    if not inputs:
+        raise FlowError("the flow has no inputs to compare its build with")
+    stamp = Path(stamp)
+    return stamp.exists() and all(path.exists() for path in outputs) and stamp.read_text() == digests(inputs)
+
+
+@contextlib.contextmanager
+def shared_build(lock=LOCK, inputs=flow_inputs, outputs=built_outputs, build=None, stamp=STAMP):
+    """The routed logic, built first where it is missing or was built from other sources, and held against a rebuild while in use.
+
+    The first caller builds under an exclusive lock and a second waits for it, then finds
+    the build up to date. Both keep a shared lock while they read the results. Yields
+    whether this call built the flow.
+    A build is matched to its sources by their digests, not by file times, because a
+    source edited while the flow runs is newer than the synthesis that read it and
+    older than the results.
+    """
+    build = run_flow if build is None else build
+    lock = Path(lock)
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        made = False
+        if not stamped(inputs(), outputs(), stamp):
+            before = digests(inputs())
+            Path(stamp).unlink(missing_ok=True)
+            build()
+            made = True
+            missing = [str(path) for path in outputs() if not path.exists()]
+            if missing:
+                raise FlowError(f"the flow ran, but {', '.join(missing)} is missing")
+            if digests(inputs()) != before:
+                raise FlowError("a source of the flow changed while it ran, so the build matches neither version")
+            Path(stamp).write_text(before)
+        fcntl.flock(handle, fcntl.LOCK_SH)
+        yield made
 
 
 def run_flow():
@@ -112,28 +165,30 @@ def run_timing(corner):
 def main():
     options = argparse.ArgumentParser(description="stock ORFS flow of the logic, its violations and slack")
     options.add_argument("--reuse", action="store_true",
-                         help="read the last build if it is newer than every source and flow file")
+                         help="read the last build if it is newer than every source and flow file, and never build")
     arguments = options.parse_args()
     started = time.monotonic()
 
-    if arguments.reuse:
-        if not fresh(flow_inputs(), [RESULTS / "6_final.odb", RESULTS / "6_final.spef"]):
-            raise FlowError("the built flow is older than its sources, or missing")
-    else:
-        run_flow()
-    flow_seconds = time.monotonic() - started
+    with contextlib.ExitStack() as stack:
+        if arguments.reuse:
+            if not stamped(flow_inputs(), built_outputs(), STAMP):
+                raise FlowError("the built flow is missing or was built from other sources")
+        else:
+            made = stack.enter_context(shared_build())
+            print(f"flow: {'built' if made else 'up to date, reused'}", file=sys.stderr)
+        flow_seconds = time.monotonic() - started
 
-    route_violations = parse_route_violations((LOGS / "5_2_route.log").read_text(),
-                                              (REPORTS / "5_route_drc.rpt").read_text())
-    antenna_violations = parse_antenna_violations((LOGS / "5_2_route.log").read_text())
+        route_violations = parse_route_violations((LOGS / "5_2_route.log").read_text(),
+                                                  (REPORTS / "5_route_drc.rpt").read_text())
+        antenna_violations = parse_antenna_violations((LOGS / "5_2_route.log").read_text())
 
-    slack = {}
-    unrouted = {}
-    for corner in LIBERTY:
-        setup, hold, unrouted[corner] = parse_timing(run_timing(corner))
-        print(f"setup_{corner}_ns = {setup:.4f}")
-        print(f"hold_{corner}_ns = {hold:.4f}")
-        slack[corner] = worst_slack(setup, hold)
+        slack = {}
+        unrouted = {}
+        for corner in LIBERTY:
+            setup, hold, unrouted[corner] = parse_timing(run_timing(corner))
+            print(f"setup_{corner}_ns = {setup:.4f}")
+            print(f"hold_{corner}_ns = {hold:.4f}")
+            slack[corner] = worst_slack(setup, hold)
     if unrouted["slow"] != unrouted["fast"]:
         raise FlowError("the two corners count different unrouted nets")
 

@@ -26,7 +26,7 @@ def worst(rows, expected):
         raise ValueError(f"{len(rows)} of {expected} runs reported")
     undecided = [row for row in rows if "lock_us" not in row or not math.isfinite(row["lock_us"])]
     if undecided:
-        raise ValueError(f"{len(undecided)} runs did not lock, first {undecided[0]}")
+        raise ValueError(f"{len(undecided)} runs did not lock and settle, first {undecided[0]}")
     return max(rows, key=lambda row: row["lock_us"])
 
 

@@ -14,7 +14,8 @@ MODULES = {
     "test_bench": ("invar_spur_logic", [
         "reset_outputs_known", "target_above_every_band", "target_below_every_band", "dead_oscillator",
         "band_search_sweep", "writes_with_enable_low", "integer_boundary_step", "band_end_to_end",
-        "channel_beyond_band", "relock_after_slip", "slip_without_relock", "commit_during_search"]),
+        "channel_beyond_band", "relock_after_slip", "slip_without_relock", "commit_during_search", "end_band_reach",
+        "end_band_commit"]),
     "test_pump_code": ("pump_code", ["pump_code_vectors", "pump_code_shared_vectors"]),
 }
 

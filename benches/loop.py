@@ -44,6 +44,9 @@ LAGS = 8
 REVERSALS = 4 * RUN_CYCLES
 WORKERS = 3
 TRANSISTOR_PROBE = 16e-9
+# The divider's start state at ff_cold gives an edge at 0.46 ns, before the tank has grown,
+# so the transistor runs pair the reference with divider edges from 2 ns on.
+FIRST_EDGE_AFTER = 2e-9
 
 
 def control_ic(control, nodes=("pump", "ctrl")):
@@ -174,10 +177,11 @@ def behavioural_oscillator(band, port):
             f"divider_delay={band.divider_delay:.4e} c3={port:.4e} common_gain={band.common_mode_gain:.4e}")
 
 
-def settling_deck(blocks, control, delay, stop, outputs, behavioural=(), largest=50e-12):
+def settling_deck(blocks, control, delay, stop, outputs, behavioural=(), largest=50e-12, start=None):
     """Transistor detector, pump, filter and references, with the fitted oscillator and divider.
 
-    Blocks named in behavioural are swapped for their stand-ins of the same ports.
+    Blocks named in behavioural are swapped for their stand-ins of the same ports. start
+    replaces the detector's guessed reset state where the deck has no operating point.
     """
     # cml2cmos is left out as well: its clock is made inside the stand-in, and its
     # input followers stopped the solver on edges of the stand-in's ideal driver.
@@ -205,7 +209,7 @@ def settling_deck(blocks, control, delay, stop, outputs, behavioural=(), largest
 {logic_levels(presets(blocks.band.band, blocks.code))}
 {chr(10).join(lines)}
 {control_ic(control)}
-{"" if "pfd" in behavioural else detector_nodeset()}
+{start if start is not None else "" if "pfd" in behavioural else detector_nodeset()}
 .control
 set num_threads=1
 tran 10p {stop:.4e} 0 {largest:.3e}
@@ -215,6 +219,10 @@ wrdata {outputs}.txt v(ref_p)-v(ref_n) v(div_p)-v(div_n) v(ctrl_p)-v(ctrl_n) v(p
 
 
 TRANSISTOR_SEEDS = {}
+# Where the whole held circuit has no operating point, the part without the divider and the
+# detector is solved, and the divider and then the detector start from their own power-up.
+# The detector's flip-flops had no operating point at ss_hot with both inputs driven.
+TRANSISTOR_PARTS = ((frozenset({"xmmd", "xcml2cmos"}), frozenset({"xpfd"})),)
 HELD_MODULATOR = """
 * modulator outputs held low for the operating point alone
 """ + "\n".join(f"vheld_{name} {name}_level 0 0" for name in ("p0", "p1", "p2", "p3"))
@@ -274,19 +282,22 @@ def transistor_deck(blocks, control, delay, stop, outputs):
 
     The operating point is seeded from the same circuit with the modulator's outputs held
     low and the regulator held (benches/operating.py); the lines then start at control
-    from their .ic.
+    from their .ic. Where that circuit has no operating point (ss_hot, ff_cold) every node
+    starts from an .ic instead: the circuit less the divider and the detector with the lines
+    held, then the divider and the detector each from its own power-up.
     """
     folder = spice.corner()["folder"]
     # the reference source is low at the operating point whatever its delay, so one seed serves every run
     key = (str(folder), blocks.band.band, blocks.code, round(control, 6))
     if key not in TRANSISTOR_SEEDS:
-        # The lines are left free in the held circuit, because held at the control no part of it
-        # found an operating point at ss_hot or ff_cold. The shunt is the deck's alone: with it the
-        # whole held circuit found none at tt.
+        # The lines are left free in the whole held circuit, which found no operating point at ss_hot
+        # or ff_cold with them held, and are held at the start only in the part of the block-wise
+        # start. The shunt is the deck's and the part's alone: with it the whole held circuit found
+        # none at tt.
         held = transistor_circuit(blocks, delay, HELD_MODULATOR).replace(" rshunt=1e12", "")
-        lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
+        lines = {f"{node}_{side}": COMMON + sign * control / 2 for node in ("pump", "ctrl") for side, sign in (("p", 1), ("n", -1))}
         TRANSISTOR_SEEDS[key] = operating.seed(outputs, held, folder, characterise.reference_values(folder),
-                                               characterise.DETECTOR_PARTS, lines)
+                                               TRANSISTOR_PARTS, lines, characterise.OUTPUTS, characterise.TOGGLED)
     seed = TRANSISTOR_SEEDS[key]
     return f"""
 {transistor_circuit(blocks, delay, modulator_cosim())}
@@ -300,12 +311,16 @@ wrdata {outputs}.txt v(ref_p)-v(ref_n) v(div_p)-v(div_n) v(ctrl_p)-v(ctrl_n) v(p
 """
 
 
-def loop_errors(path, columns):
-    """Reference edges, PFD timing errors and the differential control and pump voltages at the detector."""
+def loop_errors(path, columns, after=0.0):
+    """Reference edges, PFD timing errors and the differential control and pump voltages at the detector.
+
+    Divider edges before after are left out.
+    """
     data = spice.table(path, columns)
     moment = data[0]
     reference = waveform.crossings(moment, data[1], 0.0, "rise")
     divider = waveform.crossings(moment, data[2], 0.0, "rise")
+    divider = divider[divider >= after]
     if reference.size == 0:
         raise waveform.WaveformError("no reference edges")
     skip = int(numpy.count_nonzero(divider < reference[0] - PERIOD / 2))
@@ -399,10 +414,43 @@ def record(runs, folder, total):
     (folder / "durations.txt").write_text("run simulated_us wall_s\n" + "\n".join(lines) + "\n")
 
 
+SETTLING_STARTS = {}
+
+
+def settling_seed(blocks, control, behavioural):
+    """The settling deck's start from its held operating point (benches/operating.py).
+
+    At ss_hot the deck's receiver and detector have no operating point from the guessed
+    reset state alone. Where the held circuit has none either, the part without the
+    detector is solved with the lines held at the start, and the detector starts from its
+    own power-up.
+    """
+    folder = spice.corner()["folder"]
+    text = settling_deck(blocks, control, 1e-6, 1e-9, "settling_seed", behavioural, start="")
+    circuit = "\n".join(line for line in text[: text.index(".control")].splitlines() if not line.startswith(".ic "))
+    lines = {f"{node}_{side}": COMMON + sign * control / 2 for node in ("pump", "ctrl") for side, sign in (("p", 1), ("n", -1))}
+    return operating.seed("settling_seed", circuit, folder, characterise.reference_values(folder), characterise.DETECTOR_PARTS,
+                          lines, characterise.OUTPUTS, characterise.TOGGLED)
+
+
 def first_divider_edge(runs, folder, blocks, control, behavioural):
+    """The settling deck's first divider edge; where its operating point fails, the deck starts from settling_seed instead."""
     probe = 12e-9
-    timed(runs, "settling start", probe, lambda: spice.run_cosim("settling_start", spice.deck(
-        "settling start", settling_deck(blocks, control, 1e-6, probe, "settling_start", behavioural)), folder=folder))
+
+    # the same bound on co-simulation time reversals as the settling runs, four a reference cycle
+    def run(start):
+        return spice.run_cosim("settling_start", spice.deck(
+            "settling start", settling_deck(blocks, control, 1e-6, probe, "settling_start", behavioural, start=start)),
+            4 * math.ceil(probe / PERIOD), folder=folder)
+
+    try:
+        timed(runs, "settling start", probe, lambda: run(None))
+    except spice.SimulationError as failure:
+        if "op failed" not in str(failure).lower() and "no operating point" not in str(failure).lower():
+            raise
+        log(f"settling start: {failure}; starting from the held operating point")
+        SETTLING_STARTS[str(folder)] = settling_seed(blocks, control, behavioural)
+        timed(runs, "settling start", probe, lambda: run(SETTLING_STARTS[str(folder)]))
     return characterise.first_crossing(folder / "settling_start.txt", 2, 5, 2e-9)
 
 
@@ -415,7 +463,8 @@ def settling_runs(runs, folder, blocks, behavioural=(), workers=2):
 
     def settling(name):
         return timed(runs, f"{name} run", stop, lambda: spice.run_cosim(name, spice.deck(
-            f"{name} run", settling_deck(blocks, control, delays[name], stop, name, behavioural)), REVERSALS, folder=folder))
+            f"{name} run", settling_deck(blocks, control, delays[name], stop, name, behavioural, start=SETTLING_STARTS.get(str(folder)))),
+            REVERSALS, folder=folder))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         done = dict(zip(delays, pool.map(settling, delays)))
@@ -520,9 +569,9 @@ def transistor_probe(folder, blocks):
     data = spice.table(folder / "transistor_start.txt", 5)
     divider = waveform.crossings(data[0], data[2], 0.0, "rise")
     tank = waveform.crossings(data[0], data[5], 0.0, "rise")
-    divider = divider[divider > 2e-9]
+    divider = divider[divider > FIRST_EDGE_AFTER]
     if divider.size == 0:
-        raise spice.SimulationError("the transistor IP gave no divider edge after 2 ns")
+        raise spice.SimulationError(f"the transistor IP gave no divider edge after {FIRST_EDGE_AFTER * 1e9:.0f} ns")
     return float(divider[0]), characterise.divider_delay(tank, divider)
 
 
@@ -536,6 +585,8 @@ def transistor_cycles(runs, folder, blocks):
     about 700 ps late; the run takes one cycle more, drops the first, and the ten cycles
     show the loop taking out that error. Placed against the second edge instead, the
     reference met the oscillator's amplitude settling (about 45 ns) and the error grew.
+    Divider edges before FIRST_EDGE_AFTER are not paired with the reference, as in the
+    first run.
     """
     control = blocks.band.control(RATIO * REFERENCE)
     first = blocks.transistor_first
@@ -545,7 +596,7 @@ def transistor_cycles(runs, folder, blocks):
         "transistor", spice.deck("transistor cycles", transistor_deck(blocks, control, delay, stop, "transistor")),
         TEN_CYCLES, folder=folder))
     log(f"transistor cycles: {reversals} co-simulation time reversals")
-    result = without_first_cycle(loop_errors(folder / "transistor.txt", 5))
+    result = without_first_cycle(loop_errors(folder / "transistor.txt", 5, FIRST_EDGE_AFTER))
     tank = waveform.crossings(result["time"], result["extra"], 0.0, "rise")
     return result, waveform.ratios(tank, result["divider"])
 

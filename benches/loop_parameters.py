@@ -14,8 +14,6 @@ import spice  # noqa: E402
 REFERENCE = 125e6
 CODES = 16
 BANDS = 4
-COMMON = characterise.COMMON
-COMMON_STEP = characterise.COMMON_STEP
 CONTROLS = (-0.8, -0.4, 0.0, 0.4, 0.8)
 FILTER_KEYS = ("c1", "r1", "c2", "r3", "c3", "line")
 PUMP_KEYS = ("up_a", "down_a", "fast_ratio", "reset_s", "intercept_s", "common_mode_charge_c")
@@ -162,32 +160,3 @@ def measure(folder, corner, icp_table, workers=2):
     centre = (currents.up[pulses.code] + currents.down[pulses.code]) / 2
     characterise.log(f"pump code {pulses.code}: {pulses.gain * 1e6:.0f} uA from the pulse runs against {centre * 1e6:.0f} uA held on")
     return assembled(corner, bands, currents, pulses, network, network_fast, icp_table)
-
-
-def tuning_points(folder, controls, common_band=BANDS - 1, workers=1):
-    """Every band at the given controls, and one band with its common mode raised, without characterise's
-    other common-mode runs.
-
-    The spurs bench uses this lighter sweep, because it measures the oscillator once for each
-    mismatch sample on one core. Returns the bands, the median port capacitance and divider
-    delay, and the common-mode gain of common_band, where Kvco is largest.
-    """
-    points = [(band, control, COMMON) for band in range(BANDS) for control in controls]
-    points.append((common_band, 0.0, COMMON + COMMON_STEP))
-    names = [f"tuning_b{band}_{round(control * 1000):+d}mv_{round(common * 1000)}" for band, control, common in points]
-    jobs = [(name, spice.deck(f"oscillator band {band} control {control:+.2f} common {common:.2f}",
-                             characterise.oscillator_deck(name, band, control, common)))
-            for name, (band, control, common) in zip(names, points)]
-    characterise.run_decks(jobs, folder, workers)
-    measured = {point: characterise.tuning_point(Path(folder) / f"{name}.txt", *point) for name, point in zip(names, points)}
-    bands = []
-    for band in range(BANDS):
-        frequencies = [measured[band, control, COMMON].frequency for control in controls]
-        if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
-            raise ParameterError(f"band {band}: frequency does not rise with ctrl_p - ctrl_n")
-        bands.append({"band": band, "controls_v": list(controls), "frequencies_hz": frequencies})
-        characterise.log(f"band {band}: " + ", ".join(f"{c:+.1f} V {f / 1e6:.1f} MHz" for c, f in zip(controls, frequencies)))
-    tuned = [point for key, point in measured.items() if key[2] == COMMON]
-    common = (measured[common_band, 0.0, COMMON + COMMON_STEP].frequency - measured[common_band, 0.0, COMMON].frequency) / COMMON_STEP
-    return {"bands": bands, "port": float(numpy.median([point.capacitance for point in tuned])),
-            "divider_delay": float(numpy.median([point.divider_delay for point in tuned])), "common_mode_gain": float(common)}

@@ -76,14 +76,19 @@ def model_loop(parameters, channel, band, code):
     return constructor.loop(parameters, channel.frequency, band, code), control, gain
 
 
-def outcomes(parameters, channel, half_step, table, build=model_loop):
-    """Bandwidth and phase margin of every band and count that the search can leave the channel with."""
+def outcomes(parameters, channel, half_step, table, build=model_loop, reach=None):
+    """Bandwidth and phase margin of every band and count that the search can leave the channel with.
+
+    reach is the end bands' reach, the register block's reset value where it is not given.
+    """
     from model.loop import bandwidth, phase_margin
 
+    if reach is None:
+        reach = register_reset("END_REACH_RESET")
     tuning = loop_parameters.tuning(parameters)
     centres = [float(frequencies[list(controls).index(0.0)]) for controls, frequencies in (tuning[band] for band in sorted(tuning))]
     found = []
-    for band, count in channels.band_search(channel, centres, half_step):
+    for band, count in channels.band_search(channel, centres, half_step, reach):
         if count is None:
             found.append(Outcome(channel, band, None, failure="band search fails"))
             continue
@@ -98,11 +103,13 @@ def outcomes(parameters, channel, half_step, table, build=model_loop):
     return found
 
 
-def survey(parameters, half_step, table, channel_list=None, build=model_loop):
+def survey(parameters, half_step, table, channel_list=None, build=model_loop, reach=None):
     """Every outcome over the test channels of the parameters' bands."""
+    if reach is None:
+        reach = register_reset("END_REACH_RESET")
     if channel_list is None:
         channel_list = channels.channel_set(channels.band_edges(loop_parameters.tuning(parameters)))
-    return [item for channel in channel_list for item in outcomes(parameters, channel, half_step, table, build)]
+    return [item for channel in channel_list for item in outcomes(parameters, channel, half_step, table, build, reach)]
 
 
 def extremes(found):
@@ -160,13 +167,14 @@ def main():
     started = time.monotonic()
     table = reset_table()
     half_step = register_reset("HALF_STEP_RESET")
+    reach = register_reset("END_REACH_RESET")
 
     parameters = loop_parameters.measure(folder, here["name"], table, WORKERS)
     path = loop_parameters.write(folder, parameters)
     measured = time.monotonic() - started
     log(f"block figures in {measured:.0f} s, written to {path.name}")
 
-    found = survey(parameters, half_step, table)
+    found = survey(parameters, half_step, table, reach=reach)
     write_table(folder / "channels.txt", found)
     failed = [item for item in found if item.failure]
     if failed:
@@ -179,7 +187,7 @@ def main():
             log(f"no loop: {describe(item)}: {item.failure}")
     narrow, wide, least = extremes(found)
     log(f"{len(found)} search outcomes over {len({item.channel for item in found})} channels, "
-        f"half band step {half_step} counts, ICP_TABLE {table:#010x}")
+        f"half band step {half_step} counts, end reach {reach} counts, ICP_TABLE {table:#010x}")
     log(f"narrowest: {describe(narrow)}")
     log(f"widest: {describe(wide)}")
     log(f"least margin: {describe(least)}")

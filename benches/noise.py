@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import sys
 import time
@@ -14,7 +15,6 @@ import loop_parameters  # noqa: E402
 from operating import node_voltages  # noqa: E402
 from spice import SimulationError, corner, deck, run, table  # noqa: E402
 from vco_deck import EQUIVALENT_DIVIDER  # noqa: E402
-from vco_measure import frequency as measured_frequency  # noqa: E402
 
 from model import noise as shaping  # noqa: E402
 
@@ -34,14 +34,24 @@ CYCLES_BETWEEN = 9
 SETTLE = 1.2e-9
 GUARD = 0.1e-9
 HARMONICS = 6
+BACKGROUND_ORDER = 3
 LINEARITY = 0.1
+
+# tail step at the end of the kicked transient
+TAIL_STEP = 300e-6
+TAIL_EDGE = 50e-12
+STEP_BASELINE = 6e-9
+STEP_RECORD = 20e-9
 
 # bias points over one cycle for the noise decks
 BIAS_POINTS = 16
 TRANSFER_AT = 1e5
-TAIL_STEP = 100e-6
 TAIL_OFFSETS = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 5e7)
+
+# held vreg for the pushing
 PUSH_STEP = 0.01
+PUSH_STOP = 40e-9
+PUSH_WINDOW = 10e-9
 
 
 class MeasureError(ValueError):
@@ -79,24 +89,23 @@ def crossings(time_s, signal):
     return times, numpy.where(right > left, 1, -1)
 
 
-def phase_shifts(kicked_time, kicked, reference_time, reference, kicks):
+def phase_shifts(time_s, signal, kicks):
     """Phase of each kick within the cycle (from the rising crossing, radians) and the phase
-    shift that it leaves (radians, positive for earlier crossings).
+    shift that it leaves (radians, positive for earlier crossings), from one kicked run.
 
-    The kicked waveform's crossings are compared one by one with those of a run without kicks
-    on the same breakpoints, so the regulator's slow settling and the integration error cancel.
-    Each shift is the mean difference after the kick has settled less the mean before it.
+    The crossings from SETTLE after the previous kick to the kick and from SETTLE after the kick
+    to the next are fitted together with a cubic in the crossing count, one offset of the
+    falling crossings and a step at the kick. The cubic takes up the slow wander of the
+    regulated oscillator (up to 0.2 ps over tens of nanoseconds at tt), which a straight line
+    would leave in the step.
     """
     kicks = numpy.asarray(kicks, dtype=float)
     if kicks.ndim != 1 or kicks.size < 2 or numpy.any(numpy.diff(kicks) <= 0):
         raise MeasureError("kick times must be a rising list of at least two")
-    kicked_times, kicked_direction = crossings(kicked_time, kicked)
-    times, direction = crossings(reference_time, reference)
-    count = min(times.size, kicked_times.size)
-    if abs(times.size - kicked_times.size) > 1 or numpy.any(kicked_direction[:count] != direction[:count]):
-        raise MeasureError("the kicked run's crossings do not pair with the reference run's")
-    times, direction = times[:count], direction[:count]
-    difference = kicked_times[:count] - times
+    times, direction = crossings(time_s, signal)
+    if times.size < 4:
+        raise MeasureError("too few crossings in the kicked run")
+    index = numpy.arange(times.size, dtype=float)
     half_period = float(numpy.median(numpy.diff(times)))
     spacing = kicks[1] - kicks[0]
     starts = numpy.insert(kicks, 0, kicks[0] - spacing) + SETTLE
@@ -104,16 +113,77 @@ def phase_shifts(kicked_time, kicked, reference_time, reference, kicks):
 
     phases, shifts = [], []
     for k, kick in enumerate(kicks):
-        before = difference[(times > starts[k]) & (times < ends[k])]
-        after = difference[(times > starts[k + 1]) & (times < ends[k + 1])]
-        if before.size < 4 or after.size < 4:
+        before = (times > starts[k]) & (times < ends[k])
+        after = (times > starts[k + 1]) & (times < ends[k + 1])
+        if before.sum() < 4 or after.sum() < 4:
             raise MeasureError(f"too few crossings around the kick at {kick * 1e9:.3f} ns")
-        shifts.append(-math.pi * (after.mean() - before.mean()) / half_period)
+        window = before | after
+        count = index[window]
+        centred = count - count.mean()
+        design = numpy.stack([centred**n for n in range(BACKGROUND_ORDER + 1)]
+                             + [(direction[window] < 0).astype(float), after[window].astype(float)], axis=1)
+        coefficients, *_ = numpy.linalg.lstsq(design, times[window], rcond=None)
+        if abs(coefficients[1] - half_period) > 0.05 * half_period:
+            raise MeasureError(f"the crossings around the kick at {kick * 1e9:.3f} ns do not follow one period")
+        shifts.append(-math.pi * coefficients[-1] / half_period)
         rising = times[(direction > 0) & (times <= kick)]
         if rising.size == 0:
             raise MeasureError(f"no rising crossing before the kick at {kick * 1e9:.3f} ns")
         phases.append(math.pi * (kick - rising[-1]) / half_period % (2 * math.pi))
     return numpy.array(phases), numpy.array(shifts)
+
+
+def step_response(time_s, signal, step_at, current, baseline):
+    """Frequency shift of a current step into the tail, as the one-pole response that fits the
+    crossings after the step best.
+
+    The crossings from step_at - baseline to the step set the period, and each later crossing's
+    delay against that line is fitted with dc t + (initial - dc) (1 - exp(-p t)) / p, in cycles
+    of the free period, for p on a bounded logarithmic grid. Returns the shift just after the
+    step and once settled (Hz/A) and p (rad/s); an amplitude control shows as a settled shift
+    smaller than the initial one.
+    """
+    if not (math.isfinite(current) and current != 0):
+        raise MeasureError("the tail step must be a finite, nonzero current")
+    times, direction = crossings(time_s, signal)
+    rising = times[direction > 0]
+    base = rising[(rising > step_at - baseline) & (rising < step_at)]
+    later = rising[rising > step_at]
+    if base.size < 6 or later.size < 20:
+        raise MeasureError(f"{base.size} crossings before and {later.size} after the tail step, too few")
+    line = numpy.polyfit(numpy.arange(base.size), base, 1)
+    period = line[0]
+    count = numpy.arange(base.size, base.size + later.size)
+    delay = later - numpy.polyval(line, count)
+    elapsed = later - step_at
+    best = None
+    for pole in numpy.logspace(math.log10(2 * math.pi * 1e5), math.log10(2 * math.pi * 5e9), 400):
+        rise = (1 - numpy.exp(-pole * elapsed)) / pole
+        design = numpy.stack([elapsed - rise, rise], axis=1)
+        coefficients, *_ = numpy.linalg.lstsq(design, -delay / period, rcond=None)
+        miss = float(numpy.sum((design @ coefficients + delay / period) ** 2))
+        if best is None or miss < best[0]:
+            best = (miss, coefficients, pole)
+    _, (settled, initial), pole = best
+    scale = numpy.max(numpy.abs(delay))
+    if not numpy.all(numpy.isfinite(delay)) or scale == 0 or math.sqrt(best[0] / delay.size) * period > 0.2 * scale:
+        raise MeasureError("the crossings after the tail step do not follow a one-pole response")
+    return initial / current, settled / current, float(pole)
+
+
+def pushing_transfer(offsets, initial, settled, pole):
+    """Magnitude of the tail's pushing in rad/s per A at each offset, from the one-pole fit."""
+    omega = 2 * math.pi * numpy.asarray(offsets, dtype=float)
+    return 2 * math.pi * numpy.sqrt((settled**2 + (omega * initial / pole) ** 2) / (1 + (omega / pole) ** 2))
+
+
+def window_frequency(time_s, signal, start, end):
+    """Mean frequency over the whole cycles between two times."""
+    times, direction = crossings(time_s, signal)
+    rising = times[(direction > 0) & (times > start) & (times < end)]
+    if rising.size < 9:
+        raise MeasureError(f"{rising.size} rising crossings from {start * 1e9:.2f} to {end * 1e9:.2f} ns, at least 9 needed")
+    return (rising.size - 1) / (rising[-1] - rising[0])
 
 
 def fourier(phases, values, harmonics=HARMONICS):
@@ -223,41 +293,49 @@ def kick_schedule(period):
     return numpy.array(times), numpy.array(charges), moment
 
 
-def kick_source(times, charges, scale=1.0):
+def kick_source(times, charges):
     points = ["0 0"]
     for moment, charge in zip(times, charges):
-        peak = scale * charge / KICK_HALF_WIDTH
+        peak = charge / KICK_HALF_WIDTH
         points += [f"{moment - KICK_HALF_WIDTH:.6e} 0", f"{moment:.6e} {peak:.6e}", f"{moment + KICK_HALF_WIDTH:.6e} 0"]
     return "ikick 0 tank_p pwl(" + " ".join(points) + ")"
 
 
+def step_time(kicks):
+    """Time of the tail step, a baseline after the last kick has settled."""
+    return float(kicks[-1]) + SETTLE + STEP_BASELINE
+
+
 def kicked_transient(folder, band, control, frequency, seed):
-    """The oscillator with its kicks and again with kicks of zero charge, which keep the same breakpoints."""
+    """One run of the regulated oscillator: its kicks, then a step of the tail current.
+
+    The kicked run is its own reference (see phase_shifts), and the step after the kicks
+    gives the tail's pushing with the amplitude control closed, so the run starts up once.
+    """
     period = 1 / frequency
-    times, charges, stop = kick_schedule(period)
+    times, charges, _ = kick_schedule(period)
+    step_at = step_time(times)
+    stop = step_at + STEP_RECORD
     step = period / STEPS_PER_CYCLE
-    runs = []
-    for name, scale in (("noise_kicks", 1.0), ("noise_unkicked", 0.0)):
-        body = oscillator_surroundings(band, control, REGULATOR) + f"""
+    body = oscillator_surroundings(band, control, REGULATOR) + f"""
 * start-up kick through 20 fF, gone after 150 ps
 vstart start 0 pulse(0 1 100p 50p 50p 1 2)
 xstart start tank_p cparasitic c=20f
-{kick_source(times, charges, scale)}
+{kick_source(times, charges)}
+itail xvco.emitter 0 pwl(0 0 {step_at:.6e} 0 {step_at + TAIL_EDGE:.6e} {TAIL_STEP:.6e})
 {seed}
 .control
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata {name}.dat v(tank_p) v(tank_n) v(xvco.base_p) v(xvco.base_n) v(vreg)
+wrdata noise_kicks.dat v(tank_p) v(tank_n) v(xvco.base_p) v(xvco.base_n) v(vreg) v(xvco.peak)
 .endc
 """
-        run(name, deck("* oscillator kicked for its impulse sensitivity", body), folder)
-        runs.append(table(Path(folder) / f"{name}.dat", 5))
-    kicked, reference = runs
-    return kicked, reference, times, charges
+    run("noise_kicks", deck("* oscillator kicked for its impulse sensitivity, then its tail stepped", body), folder)
+    return table(Path(folder) / "noise_kicks.dat", 6), times, charges, step_at
 
 
 def bias_points(columns, before):
     """Node voltages at evenly spaced phases of the last whole cycle ending before a time."""
-    time_s, tank_p, tank_n, base_p, base_n, vreg = columns
+    time_s, tank_p, tank_n, base_p, base_n, vreg, peak = columns
     times, direction = crossings(time_s, tank_p - tank_n)
     rising = times[(direction > 0) & (times < before)]
     if rising.size < 2:
@@ -265,12 +343,21 @@ def bias_points(columns, before):
     start, end = rising[-2], rising[-1]
     phases = numpy.arange(BIAS_POINTS) * 2 * math.pi / BIAS_POINTS
     moments = start + phases / (2 * math.pi) * (end - start)
+    cycle = (time_s >= start) & (time_s <= end)
+    held_peak = float(numpy.mean(peak[cycle]))
     points = []
     for phase, moment in zip(phases, moments):
         values = [float(numpy.interp(moment, time_s, column)) for column in (tank_p, tank_n, base_p, base_n, vreg)]
         points.append({"phase": float(phase), "tank_p": values[0], "tank_n": values[1], "base_p": values[2],
-                       "base_n": values[3], "vreg": values[4]})
+                       "base_n": values[3], "vreg": values[4], "peak": held_peak})
     return points, 1 / (end - start)
+
+
+AMPLITUDE_CONTROL = {"xqpeakp", "xqpeakn", "xqpeaksink", "xrpeakdeg", "xcpeak", "xrshift", "xqshiftsink", "xrshiftdeg",
+                     "xqreplica", "xqreplicasink", "xrreplicadeg", "xqaacsink", "xraacdeg", "xmaacmirror", "xmaactail",
+                     "xmpeakside", "xmreplicaside", "xmaacdiode", "xmbleedcopy", "xmbleeddiode", "xmbleed", "xmsteal"}
+# these groups reach the phase through the tail current at low offsets
+TAIL_GROUPS = ("tail and bias", "amplitude control")
 
 
 def device_group(name):
@@ -288,8 +375,12 @@ def device_group(name):
         return "core pair"
     if inner in ("xrb1", "xrb2", "xcc1", "xcc2"):
         return "base feeds"
-    if inner in ("xqtail", "xrtail", "xqref", "xrref", "xrfilt", "xcfilt", "xwemitter"):
+    if inner in ("xqtail", "xrtail", "xqref", "xrref", "xrfilt", "xcfilt", "xrcore", "xccore", "xwemitter"):
         return "tail and bias"
+    if inner in AMPLITUDE_CONTROL:
+        return "amplitude control"
+    if inner == "xmtap":
+        return "varactors"
     if inner.startswith(("xv", "xrv", "xcv", "xl", "xd")):
         return "varactors"
     if inner.startswith(("xsw", "xrb0", "xrb1", "xcb", "xi", "xcfix")):
@@ -318,8 +409,9 @@ def generators(log):
 
 
 def held_point(band, control, point, weight_p, weight_n):
-    """The oscillator's surroundings with vreg, the tank and the core bases held at one bias point
-    of the cycle, and v(rate) the two tank nodes' currents weighted by their impulse sensitivity."""
+    """The oscillator's surroundings with vreg, the tank, the core bases and the amplitude
+    detector held at one bias point of the cycle, and v(rate) the two tank nodes' currents
+    weighted by their impulse sensitivity."""
     regulator = f"vreg vreg 0 {point['vreg']:.6f}"
     return oscillator_surroundings(band, control, regulator) + f"""
 vtank_p tank_p 0 dc {point['tank_p']:.6f}
@@ -329,6 +421,9 @@ vbase_p base_p_hold 0 dc {point['base_p']:.6f}
 vbase_n base_n_hold 0 dc {point['base_n']:.6f}
 lbase_p base_p_hold xvco.base_p 1
 lbase_n base_n_hold xvco.base_n 1
+* the amplitude detector's output is held the same way at its mean over the cycle
+vpeak peak_hold 0 dc {point['peak']:.6f}
+lpeak peak_hold xvco.peak 1
 hrate_p rate_half 0 vtank_p {weight_p:.6e}
 hrate_n rate rate_half vtank_n {weight_n:.6e}
 * a probe of the tail current, for its transfer at low frequency
@@ -384,21 +479,27 @@ def measured(log, names):
     return found
 
 
-def held_frequency(folder, band, control, vreg, name, tail_step=0.0):
-    """Frequency with vreg held by a source, and with an extra tail current, for the pushing."""
-    body = oscillator_surroundings(band, control, f"vreg vreg 0 {vreg:.6f}") + f"""
+def vreg_pushing(folder, band, control, vreg):
+    """Pushing from vreg in Hz/V, from two runs with vreg held PUSH_STEP below and above its value.
+
+    The oscillator's frequency still drifts by several kHz/ns from 30 to 40 ns while the
+    amplitude control settles, much the same in both runs, so the two are compared over the
+    same window rather than across a step in one run.
+    """
+    found = []
+    for name, level in (("noise_push_low", vreg - PUSH_STEP), ("noise_push_high", vreg + PUSH_STEP)):
+        body = oscillator_surroundings(band, control, f"vreg vreg 0 {level:.6f}") + f"""
 vstart start 0 pulse(0 1 100p 50p 50p 1 2)
 xstart start tank_p cparasitic c=20f
-itail_step xvco.emitter 0 dc {tail_step:.6e}
-""" + """
 .control
-tran 2p 7n 0 2p
+tran 2p {PUSH_STOP:.4e} 0 2p
 wrdata {name}.dat v(tank_p) v(tank_n)
 .endc
-""".replace("{name}", name)
-    run(name, deck("* oscillator with vreg held", body), folder)
-    time_s, tank_p, tank_n = table(Path(folder) / f"{name}.dat", 2)
-    return measured_frequency(time_s, tank_p - tank_n, start=3e-9)
+"""
+        run(name, deck("* oscillator with vreg held", body), folder)
+        time_s, tank_p, tank_n = table(Path(folder) / f"{name}.dat", 2)
+        found.append(window_frequency(time_s, tank_p - tank_n, PUSH_STOP - PUSH_WINDOW, PUSH_STOP))
+    return (found[1] - found[0]) / (2 * PUSH_STEP)
 
 
 def regulator_noise(folder, band, control, seed):
@@ -465,7 +566,8 @@ meas tran up_other find v(up_n) at=3.9n
 
 
 def pump_noise(folder, code, levels, state, name):
-    """Differential output current noise of the pump, A^2/Hz, with its lines held at 0.9 V."""
+    """Differential and common-mode output current noise of the pump, A^2/Hz, with its lines
+    held at 0.9 V. The common mode is the mean of the two lines' currents."""
     here = corner()
     high, low = levels
     up = (high, low) if state in ("on",) else (low, high)
@@ -487,19 +589,50 @@ xrdn_n dn_n_source dn_n 0 rppd w=1u l=7.7u
 vfl fl 0 0
 vpre pre 0 0
 xcpump vdda 0 up_p up_n dn_p dn_n icp0 icp1 icp2 icp3 fl pre iref_cp ctrl_p ctrl_n cpump
-vctrl_p ctrl_p 0 0.9
+vctrl_p ctrl_p 0 0.9 ac 1
 vctrl_n ctrl_n 0 0.9 ac 1
 hdiff_p difference_half 0 vctrl_p 1
 hdiff_n difference difference_half vctrl_n -1
+hcommon_p common_half 0 vctrl_p 0.5
+hcommon_n common common_half vctrl_n 0.5
 .control
 noise v(difference) vctrl_n dec 10 1e3 1e9
 setplot noise1
 wrdata {name}.dat onoise_spectrum
+noise v(common) vctrl_n dec 10 1e3 1e9
+setplot noise3
+wrdata {name}_common.dat onoise_spectrum
+ac dec 10 1e3 1e9
+let admittance_real = real(v(common))
+let admittance_imag = imag(v(common))
+wrdata {name}_admittance.dat admittance_real admittance_imag
 .endc
 """
     run(name, deck(f"* pump output noise, {state}", body), folder)
     frequency, density = table(Path(folder) / f"{name}.dat", 1)
-    return frequency, density**2
+    common_frequency, common = table(Path(folder) / f"{name}_common.dat", 1)
+    admittance_frequency, real, imaginary = table(Path(folder) / f"{name}_admittance.dat", 2)
+    for other in (common_frequency, admittance_frequency):
+        if other.shape != frequency.shape or not numpy.allclose(other, frequency, rtol=1e-6):
+            raise MeasureError(f"{name}: the common-mode sweeps differ from the differential one")
+    return frequency, density**2, common**2, real + 1j * imaginary
+
+
+def common_mode_voltage(frequency, current_psd, admittance, capacitance, at):
+    """Common-mode voltage noise of the control lines, V^2/Hz at the offsets given, from the
+    pump's common-mode current noise with its lines held and its common-mode output admittance
+    (current out per volt on both lines), into the capacitance of one line."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    admittance = numpy.asarray(admittance, dtype=complex)
+    if admittance.shape != frequency.shape or not numpy.all(numpy.isfinite(admittance)):
+        raise MeasureError("the common-mode admittance is garbled or of another sweep")
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise MeasureError(f"line capacitance {capacitance!r} must be positive")
+    current = spectrum_at(frequency, current_psd, at)
+    logarithm = numpy.log(frequency)
+    where = numpy.log(at)
+    load = numpy.interp(where, logarithm, admittance.real) + 1j * numpy.interp(where, logarithm, admittance.imag)
+    return current / numpy.abs(2j * math.pi * numpy.asarray(at) * capacitance - load) ** 2
 
 
 def filter_noise(folder, band, control):
@@ -635,8 +768,9 @@ def tail_reference(transfers):
 
 
 def tail_noise(folder, band, control, point, weight_p, weight_n):
-    """Low-frequency noise current of the tail group (tail, its reference, bias and bandgap),
-    A^2/Hz at TAIL_OFFSETS, referred to the tail current through its transfer at one bias point."""
+    """Low-frequency noise current of the tail groups (tail, its reference, bias, bandgap and the
+    amplitude control), A^2/Hz at TAIL_OFFSETS, referred to the tail current through its
+    transfer at one bias point."""
     analyses = []
     for k, offset in enumerate(TAIL_OFFSETS):
         analyses += [f"noise v(rate) iprobe lin 1 {offset:.6e} {offset:.6e} 1", f"echo noise_block_{k}", "print all",
@@ -654,7 +788,7 @@ def tail_noise(folder, band, control, point, weight_p, weight_n):
         transfer = measured(block, [f"transfer_{k}"])[f"transfer_{k}"]
         if transfer <= 0:
             raise MeasureError(f"noise_tail: no transfer from the tail at {TAIL_OFFSETS[k]:g} Hz")
-        densities.append(sum(value for name, value in own.items() if device_group(name) == "tail and bias") / transfer**2)
+        densities.append(sum(value for name, value in own.items() if device_group(name) in TAIL_GROUPS) / transfer**2)
     return numpy.array(TAIL_OFFSETS), numpy.array(densities)
 
 
@@ -662,8 +796,8 @@ def tail_noise(folder, band, control, point, weight_p, weight_n):
 
 def oscillator(folder, band, control, frequency, log):
     seed = seeds(folder, band, control)
-    kicked, columns, times, charges = kicked_transient(folder, band, control, frequency, seed)
-    phases, shifts = phase_shifts(kicked[0], kicked[1] - kicked[2], columns[0], columns[1] - columns[2], times)
+    columns, times, charges, step_at = kicked_transient(folder, band, control, frequency, seed)
+    phases, shifts = phase_shifts(columns[0], columns[1] - columns[2], times[times < step_at])
     main = charges == KICK
     series, rms, mean = sensitivity(phases[main], shifts[main], KICK)
     miss = linearity(series, phases[~main], shifts[~main], 2 * KICK)
@@ -690,14 +824,13 @@ def oscillator(folder, band, control, frequency, log):
     best, mean_transfer = tail_reference(transfers)
     offsets, tail = tail_noise(folder, band, control, points[best], *weights[best])
     vreg = float(numpy.mean([p["vreg"] for p in points]))
-    low = held_frequency(folder, band, control, vreg, "noise_tail_low", -TAIL_STEP)
-    high = held_frequency(folder, band, control, vreg, "noise_tail_high", TAIL_STEP)
-    tail_pushing = (high - low) / (2 * TAIL_STEP)
+    initial, settled, pole = step_response(columns[0], columns[1] - columns[2], step_at, TAIL_STEP, STEP_BASELINE)
     log(f"tail noise {math.sqrt(tail[0]) * 1e12:.1f} pA/rtHz at {offsets[0] / 1e3:.0f} kHz and "
-        f"{math.sqrt(tail[-1]) * 1e12:.1f} pA/rtHz at {offsets[-1] / 1e6:.0f} MHz; tail pushing {tail_pushing / 1e9:.3f} MHz/mA "
-        f"({2 * math.pi * abs(tail_pushing):.4g} rad/s/A, against {abs(mean_transfer):.4g} from the cycle average of the transfer)")
+        f"{math.sqrt(tail[-1]) * 1e12:.1f} pA/rtHz at {offsets[-1] / 1e6:.0f} MHz; tail pushing {initial / 1e9:.3f} MHz/mA "
+        f"just after a {TAIL_STEP * 1e6:.0f} uA step and {settled / 1e9:.3f} MHz/mA settled, pole {pole / 2 / math.pi / 1e6:.2f} MHz "
+        f"({2 * math.pi * abs(initial):.4g} rad/s/A, against {abs(mean_transfer):.4g} from the cycle average of the transfer)")
     return {"rate_psd": rate, "rates": rates, "groups": groups, "tail_offsets": offsets, "tail_psd": tail,
-            "tail_transfer": 2 * math.pi * abs(tail_pushing), "carrier": carrier, "vreg": vreg, "isf_rms": rms, "isf_mean": mean,
+            "tail_pushing": (initial, settled, pole), "carrier": carrier, "vreg": vreg, "isf_rms": rms, "isf_mean": mean,
             "linearity": miss, "seed": seed, "phases": phases.tolist(), "shifts": shifts.tolist(),
             "charges": charges.tolist()}
 
@@ -719,7 +852,7 @@ def jitter(parameters, folder, log=None):
 
     # oscillator
     found = oscillator(folder, point["band"], point["control_v"], shaping.CHANNEL, log)
-    upconverted = shaping.upconverted(offsets, found["tail_transfer"],
+    upconverted = shaping.upconverted(offsets, pushing_transfer(offsets, *found["tail_pushing"]),
                                       spectrum_at(found["tail_offsets"], found["tail_psd"], offsets))
     free = shaping.total({"white": shaping.free_running(offsets, found["rate_psd"]), "tail": upconverted})
     at_megahertz = float(numpy.interp(math.log(1e6), numpy.log(offsets), free))
@@ -730,22 +863,31 @@ def jitter(parameters, folder, log=None):
         log(f"  {group}: {value:.2f} dBc/Hz at 1 MHz")
 
     # regulator and bandgap through the pushing
-    low = held_frequency(folder, point["band"], point["control_v"], found["vreg"] - PUSH_STEP, "noise_push_low")
-    high = held_frequency(folder, point["band"], point["control_v"], found["vreg"] + PUSH_STEP, "noise_push_high")
-    pushing = (high - low) / (2 * PUSH_STEP)
+    pushing = vreg_pushing(folder, point["band"], point["control_v"], found["vreg"])
     frequency, density = regulator_noise(folder, point["band"], point["control_v"], found["seed"])
     log(f"pushing from vreg {pushing / 1e6:.2f} MHz/V; vreg noise {math.sqrt(spectrum_at(frequency, density, 1e6)[0]) * 1e9:.1f} nV/rtHz at 1 MHz")
     supply = shaping.control_source(loop, offsets, spectrum_at(frequency, density, offsets), gain=pushing)
 
     # pump, on for the reset pulse of each cycle and off for the rest
     levels = detector_levels(folder)
-    frequency, on = pump_noise(folder, point["code"], levels, "on", "noise_pump_on")
-    _, off = pump_noise(folder, point["code"], levels, "off", "noise_pump_off")
+    frequency, on, on_common, _ = pump_noise(folder, point["code"], levels, "on", "noise_pump_on")
+    _, off, off_common, admittance = pump_noise(folder, point["code"], levels, "off", "noise_pump_off")
     duty = parameters["pump"]["reset_s"] * parameters["reference_hz"]
     current = duty * spectrum_at(frequency, on, offsets) + (1 - duty) * spectrum_at(frequency, off, offsets)
     log(f"pump noise at 1 MHz: {math.sqrt(spectrum_at(frequency, on, 1e6)[0]) * 1e12:.2f} pA/rtHz on, "
         f"{math.sqrt(spectrum_at(frequency, off, 1e6)[0]) * 1e12:.2f} pA/rtHz off, on {duty * 100:.2f} % of the cycle")
     pump = shaping.pump_source(loop, offsets, current)
+
+    # common mode of the lines, held by the pump's feedback against both capacitors of a line
+    line = parameters["filter"]["c2"] + parameters["filter"]["c3"]
+    common = duty * on_common + (1 - duty) * off_common
+    common_voltage = common_mode_voltage(frequency, common, admittance, line, offsets)
+    common_gain = abs(parameters["common_mode_gain_hz_per_v"])
+    log(f"common-mode current noise at 1 MHz {math.sqrt(spectrum_at(frequency, common, 1e6)[0]) * 1e12:.1f} pA/rtHz, "
+        f"feedback {-admittance[0].real * 1e6:.1f} uS, line {line * 1e12:.2f} pF, voltage "
+        f"{math.sqrt(common_mode_voltage(frequency, common, admittance, line, numpy.array([1e6]))[0]) * 1e9:.0f} nV/rtHz, "
+        f"common-mode gain {common_gain / 1e6:.1f} MHz/V")
+    common_mode = shaping.control_source(loop, offsets, common_voltage, gain=common_gain)
 
     # filter
     frequency, density = filter_noise(folder, point["band"], point["control_v"])
@@ -763,6 +905,7 @@ def jitter(parameters, folder, log=None):
         "filter": resistors,
         "receiver": receiver,
         "regulator": supply,
+        "common_mode": common_mode,
     }
     carrier = shaping.CHANNEL
     by_source = {name: shaping.jitter_ps(offsets, values, carrier) for name, values in spectra.items()}
@@ -772,6 +915,9 @@ def jitter(parameters, folder, log=None):
     details = {"corner": parameters["corner"], "channel_hz": carrier, "loop": point, "free_running_1mhz_dbc": at_megahertz,
                "free_running_1mhz_by_group_dbc": by_group,
                "tail_upconverted_1mhz_dbc": float(numpy.interp(math.log(1e6), numpy.log(offsets), upconverted)),
+               "tail_pushing_hz_per_a": {"initial": found["tail_pushing"][0], "settled": found["tail_pushing"][1],
+                                         "pole_rad_per_s": found["tail_pushing"][2]},
+               "tail_offsets_hz": list(TAIL_OFFSETS), "tail_psd_a2_per_hz": numpy.asarray(found["tail_psd"]).tolist(),
                "pushing_hz_per_v": pushing, "receiver_edge_s": edge, "jitter_ps": result, "by_source_ps": by_source,
                "wall_s": wall, "isf_rms": found["isf_rms"], "isf_mean": found["isf_mean"], "linearity": found["linearity"],
                "rates": found["rates"], "oscillator_hz": found["carrier"]}
@@ -789,7 +935,7 @@ def jitter_ps(parameters_path, folder):
 
 def main():
     here = corner()
-    path = Path(sys.argv[1]) if len(sys.argv) > 1 else DEFAULT_PARAMETERS
+    path = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("NOISE_PARAMETERS", DEFAULT_PARAMETERS))
     parameters = loop_parameters.read(path)
     if parameters["corner"] != here["name"]:
         raise MeasureError(f"{path.name} holds parameters of corner {parameters['corner']}, not {here['name']}")

@@ -1,4 +1,3 @@
-import concurrent.futures
 import dataclasses
 import math
 import re
@@ -12,28 +11,38 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import characterise  # noqa: E402
+import flow  # noqa: E402
 import loop  # noqa: E402
 import operating  # noqa: E402
+import spectrum  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 from characterise import PERIOD, REFERENCE, ROOT, log  # noqa: E402
 
 WINDOW = 100e-9
 PROBE = loop.TRANSISTOR_PROBE
+# the probe's reference source starts after the probe ends
+PROBE_DELAY = 1e-6
 # edges in the first 2 ns come from the operating point, not from a count
 SETTLED_EDGES = 2e-9
-# The oscillator's amplitude overshoots to 1.1 V and settles at 0.73 V about 45 ns
-# after the start at tt, and its frequency moves 2 MHz with it, so the offset is
-# read and the window starts after that.
-SETTLED = 40e-9
-SETTLE_STOP = 56e-9
-WINDOW_AFTER = 48e-9
-STOP = WINDOW_AFTER + PERIOD + WINDOW + 1e-9
+# The oscillator's amplitude overshoots to 1.1 V and settles at 0.73 V about 45 ns after
+# the start at tt, and its frequency against the band's fit rises from +1.8 to +4.3 MHz
+# with it, so the offset is read after that.
+SETTLED = 56e-9
+SETTLE_STOP = 80e-9
+# reference cycles from the second divider edge to the window
+SETTLE_CYCLES = 5
 LOCK_BOUND = 50e-12
 # MASH 1-1-1 adds -3 to +4 to the integer part
 COUNT_RANGE = (loop.NINT - 3, loop.NINT + 4)
-REVERSALS = int(math.ceil(STOP / PERIOD)) + 1
-WORKERS = 2
+# the modulator's mean phase is taken over 2048 cycles (16 us) from the counts' place, far longer than the loop's response
+PHASE_HORIZON = 2048
+PHASE_SEARCH = 512
+MATCHED_COUNTS = 5
+PHASE_SPREAD = 2e-12
+EDGE = 40e-12
+# later reference edges must keep one path delay from the source to the detector
+PATH_SPREAD = 10e-12
 FLOW_POWER = ROOT / "flow" / "power.py"
 LOGIC_FIGURE = re.compile(r"^logic_power_mw = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
@@ -109,17 +118,55 @@ def sensed(circuit, pins):
     return "\n".join(lines), [source_name(instance, net) for instance, net in pins]
 
 
-def power_deck(blocks, control, delay, stop, outputs):
-    """The loop bench's transistor deck with the supply senses, seeded the same way.
+def reference_source(edges, level):
+    """The loop bench's reference (50 ohm source, 40 ps edges, two kit inverters) rising at the given times.
+
+    Each pulse is high for half a period. The first period may be longer than the rest,
+    which lets the first reference edge meet the divider's first edge and the second meet
+    the divider's second edge at the locked phase.
+    """
+    edges = numpy.asarray(edges, dtype=float)
+    high = PERIOD / 2 - EDGE
+    if edges.size == 0 or edges[0] <= 0 or numpy.any(numpy.diff(edges) < high + 3 * EDGE):
+        raise PowerError("the reference edges must be positive and at least half a period apart")
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, level), (edge + EDGE + high, level), (edge + 2 * EDGE + high, 0.0)]
+    pairs = [f"{moment:.6e} {value:.4f}" for moment, value in points]
+    rows = "\n+ ".join(" ".join(pairs[k : k + 4]) for k in range(0, len(pairs), 4))
+    return f"""
+* reference, 50 ohm source and kit inverters
+vreference source 0 pwl(
++ {rows})
+rreference source drive 50
+xreference_first drive_bar drive vddl 0 sg13g2_inv_1
+xreference_second refclk drive_bar vddl 0 sg13g2_inv_1
+xwire_refclk refclk 0 cparasitic c=20f
+"""
+
+
+def with_reference(circuit, reference):
+    """The loop bench's circuit with its reference source swapped for the given one."""
+    stock = characterise.reference_source(PROBE_DELAY)
+    if circuit.count(stock) != 1:
+        raise PowerError("the loop bench's circuit holds no reference source of the expected form")
+    return circuit.replace(stock, reference)
+
+
+def power_deck(blocks, control, reference, stop, outputs):
+    """The loop bench's transistor deck with the supply senses and the given reference, seeded the same way.
 
     The seed comes from the held circuit without the senses: with them its operating
     point stopped at tt, and the nets they add are each one source from a supply.
     The held circuit also holds the lines at the start, which the deck's .ic sets.
+    reference is None for no reference edge within the run.
     """
     folder = spice.corner()["folder"]
     pins = supply_pins(characterise.top_body())
-    held = loop.transistor_circuit(blocks, delay, loop.HELD_MODULATOR) + loop.held_lines(control)
-    circuit, sources = sensed(loop.transistor_circuit(blocks, delay, loop.modulator_cosim()), pins)
+    held = loop.transistor_circuit(blocks, PROBE_DELAY, loop.HELD_MODULATOR) + loop.held_lines(control)
+    circuit, sources = sensed(loop.transistor_circuit(blocks, PROBE_DELAY, loop.modulator_cosim()), pins)
+    if reference is not None:
+        circuit = with_reference(circuit, reference)
     lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
     state = loop.detector_reset()
     seed = operating.seed(outputs, held, folder, characterise.reference_values(folder), characterise.DETECTOR_PARTS,
@@ -179,12 +226,63 @@ def frequency_offset(moment, tank, control, band, start=SETTLED):
     return float(numpy.mean(1 / numpy.diff(edges) - fitted))
 
 
-def probe(runs, folder, blocks, control, delay, stop, name):
-    """A short run of the whole IP, as time, the loop signals and the currents."""
+def probe(runs, folder, blocks, control, edges, stop, name):
+    """A run of the whole IP, as time, the loop signals and the currents; edges are the reference source's, or None."""
     pins = supply_pins(characterise.top_body())
+    reference = None if edges is None else reference_source(edges, spice.corner()["vddl"])
+    reversals = int(math.ceil(stop / PERIOD)) + 1
     loop.timed(runs, name.replace("_", " "), stop, lambda: spice.run_cosim(
-        name, spice.deck(name.replace("_", " "), power_deck(blocks, control, delay, stop, name)), REVERSALS, folder=folder))
+        name, spice.deck(name.replace("_", " "), power_deck(blocks, control, reference, stop, name)), reversals, folder=folder))
     return read_run(folder / f"{name}.txt", pins)
+
+
+def source_edges(first, second, stop):
+    """The reference source's edges: first, then second and a period apart until stop."""
+    if not second > first:
+        raise PowerError("the second reference edge must follow the first")
+    return [first] + list(second + PERIOD * numpy.arange(int(math.floor((stop - second) / PERIOD)) + 1))
+
+
+def path_delays(arrivals, edges):
+    """Delay from the reference source to the detector of the first edge, and the mean of the later ones.
+
+    The first edge leaves the receiver from rest and comes later than the rest (23 ps at tt).
+    """
+    arrivals = numpy.asarray(arrivals, dtype=float)
+    edges = numpy.asarray(edges, dtype=float)
+    count = min(arrivals.size, edges.size)
+    if count < 3:
+        raise PowerError(f"{arrivals.size} reference edges at the detector, 3 needed")
+    delays = arrivals[:count] - edges[:count]
+    if numpy.any(delays <= 0) or numpy.any(delays > PERIOD / 2) or numpy.ptp(delays[1:]) > PATH_SPREAD:
+        raise PowerError("the reference edges at the detector do not follow the source's edges")
+    return float(delays[0]), float(numpy.mean(delays[1:]))
+
+
+def modulator_phase_mean(counts, nfrac=loop.NFRAC, nint=loop.NINT, horizon=PHASE_HORIZON):
+    """Mean of the modulator's phase, in oscillator cycles, over the horizon from the first count on.
+
+    The phase is the running sum of each count's excess over the channel's ratio, zero at
+    the first count's start, as the lock check takes it off. Its mean is read from the
+    modulator's own sequence at the place where the counts sit, and every place that
+    matches must give the same mean.
+    """
+    counts = numpy.asarray(counts, dtype=int)
+    if counts.size < MATCHED_COUNTS:
+        raise PowerError(f"{counts.size} counts to place the modulator's sequence, {MATCHED_COUNTS} needed")
+    ratio = nint + nfrac / spectrum.MODULUS
+    sequence = nint + spectrum.mash111(nfrac, PHASE_SEARCH + horizon + counts.size, dither=False)
+    means = []
+    for start in range(PHASE_SEARCH):
+        if numpy.array_equal(sequence[start : start + counts.size], counts):
+            phase = numpy.concatenate([[0.0], numpy.cumsum(sequence[start : start + horizon - 1] - ratio)])
+            means.append(float(numpy.mean(phase)))
+    if not means:
+        raise PowerError(f"the counts {' '.join(map(str, counts))} are not the modulator's sequence")
+    frequency = ratio * REFERENCE
+    if (max(means) - min(means)) / frequency > PHASE_SPREAD:
+        raise PowerError("the counts match places of the modulator's sequence with different mean phases")
+    return means[0]
 
 
 def lock_errors(moment, signals, start, end):
@@ -210,9 +308,13 @@ def lock_errors(moment, signals, start, end):
     return errors[kept], counts, int(numpy.argmax(inside))
 
 
-def check_lock(errors, counts, bound=LOCK_BOUND, first=0):
-    """Timing errors less the modulator's own phase, which must stay within the bound from pair first on,
-    with no slip and legal counts."""
+def check_lock(errors, counts, phase_mean, bound=LOCK_BOUND, first=0):
+    """Timing errors less the modulator's phase about its mean, which must stay within the bound from pair first on,
+    with no slip and legal counts.
+
+    In lock the pump's charge balances, so the timing error averages zero, and the error less
+    the modulator's phase sits at minus that phase's mean (phase_mean, in oscillator cycles).
+    """
     errors = numpy.asarray(errors, dtype=float)
     counts = numpy.asarray(counts)
     slips = waveform.slipped_cycles(errors[first:], PERIOD)
@@ -223,12 +325,15 @@ def check_lock(errors, counts, bound=LOCK_BOUND, first=0):
     outside = counts[(counts < COUNT_RANGE[0]) | (counts > COUNT_RANGE[1])]
     if outside.size:
         raise PowerError(f"count {outside[0]} lies outside the modulator's {COUNT_RANGE[0]} to {COUNT_RANGE[1]}")
-    corrected = loop.corrected_errors(errors, counts, loop.RATIO * REFERENCE)[first:]
-    worst = float(numpy.max(numpy.abs(corrected)))
+    if not math.isfinite(phase_mean):
+        raise PowerError("the modulator's mean phase is not a number")
+    frequency = loop.RATIO * REFERENCE
+    deviation = loop.corrected_errors(errors, counts, frequency)[first:] + phase_mean / frequency
+    worst = float(numpy.max(numpy.abs(deviation)))
     if worst > bound:
-        raise PowerError(f"the timing error less the modulator's phase reaches {worst * 1e12:.0f} ps, "
+        raise PowerError(f"the timing error less the modulator's phase lies {worst * 1e12:.0f} ps from the locked phase, "
                          f"more than {bound * 1e12:.0f} ps: the loop is not in lock over the window")
-    return corrected
+    return deviation
 
 
 def block_power(currents, vdd, vddl):
@@ -257,11 +362,21 @@ def block_power(currents, vdd, vddl):
 
 
 def logic_power(folder):
-    """The routed logic's power in mW from the flow's power script, in a folder of this run's own."""
+    """The routed logic's power in mW from the flow's power script, in a folder of this run's own.
+
+    The flow is built first where it is older than its sources, under the lock that the
+    flow bench shares, so two benches never build it at once.
+    """
     if not FLOW_POWER.exists():
         raise PowerError(f"{FLOW_POWER.relative_to(ROOT)} is missing")
     out = folder / "logic_power"
-    done = subprocess.run([sys.executable, str(FLOW_POWER), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    try:
+        with flow.shared_build() as made:
+            log(f"logic flow {'built' if made else 'up to date, reused'}")
+            done = subprocess.run([sys.executable, str(FLOW_POWER), "--out", str(out)], cwd=ROOT, capture_output=True,
+                                  text=True)
+    except flow.FlowError as failure:
+        raise PowerError(f"the logic's flow failed: {failure}") from None
     (folder / "logic_power.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         reason = (done.stderr.strip().splitlines() or [f"exit {done.returncode}"])[-1]
@@ -280,9 +395,9 @@ def parse_logic(text):
 
 
 def lock_point(runs, folder):
-    """Band, pump code and reference path as the loop bench finds them, and the lines' start on the whole IP."""
+    """Band, pump code, the lines' lock point, the reference's edges and the modulator's mean phase on the whole IP."""
     target = loop.RATIO * REFERENCE
-    band = loop.channel_band(runs, folder, WORKERS)
+    band = loop.channel_band(runs, folder, 1)
     control = band.control(target)
     port = band.capacitance(control)
     currents = loop.timed(runs, "pump currents", 0.0, lambda: characterise.pump_currents(folder))
@@ -294,22 +409,35 @@ def lock_point(runs, folder):
                 "transistor_first": math.nan}
     blocks = loop.Blocks(**{field.name: measured.get(field.name) for field in dataclasses.fields(loop.Blocks)})
     log(f"channel {target / 1e6:.3f} MHz in band {band.band} at {control:+.3f} V from the band's fit, pump code {code}")
-    moment, signals, _ = probe(runs, folder, blocks, control, 1e-6, PROBE, "power_probe")
+
+    # divider edges without the reference
+    moment, signals, _ = probe(runs, folder, blocks, control, None, PROBE, "power_probe")
     edges = divider_edges(moment, signals["divider"])
-    # The first divider interval after the operating point is no modulator count, so the
-    # reference meets the second divider edge.
-    delay = edges[1] - PERIOD - blocks.path_delay
-    if delay <= 0:
-        raise PowerError(f"the second divider edge at {edges[1] * 1e9:.2f} ns comes too early for the reference")
     log(f"divider edges at {edges[0] * 1e9:.3f} and {edges[1] * 1e9:.3f} ns without the reference")
-    # The whole IP's oscillator runs off the band's fit at the fitted control, so the lines
-    # start where the closed loop at the fitted start finds the channel.
-    moment, signals, _ = probe(runs, folder, blocks, control, delay, SETTLE_STOP, "power_settle")
+
+    # The divider's first edge comes from its own start while the tank grows, so its first
+    # interval is no modulator count (25.7 oscillator cycles at tt). The reference's first
+    # period is stretched to match, and each divider edge meets a reference edge.
+    settle_edges = source_edges(edges[0] - path_delay, edges[1] - path_delay, SETTLE_STOP)
+    moment, signals, _ = probe(runs, folder, blocks, control, settle_edges, SETTLE_STOP, "power_settle")
     offset = frequency_offset(moment, signals["tank"], signals["control"], band)
+    first_delay, steady_delay = path_delays(waveform.crossings(moment, signals["reference"], 0.0, "rise"), settle_edges)
+    divider = divider_edges(moment, signals["divider"])
+    tank = waveform.crossings(moment, signals["tank"], 0.0, "rise")
+    counts = waveform.ratios(tank, divider[1:])
+    phase_mean = modulator_phase_mean(counts)
     locked = band.control(target - offset)
-    log(f"whole IP {offset / 1e6:+.2f} MHz from the band's fit after {SETTLED * 1e9:.0f} ns in closed loop; "
-        f"lines start at {locked:+.4f} V")
-    return blocks, locked, delay
+    log(f"whole IP {offset / 1e6:+.2f} MHz from the band's fit after {SETTLED * 1e9:.0f} ns; lines start at {locked:+.4f} V")
+    log(f"reference path {first_delay * 1e12:.0f} ps for the first edge and {steady_delay * 1e12:.0f} ps for the rest; "
+        f"counts from the second divider edge {' '.join(map(str, counts))}, modulator's mean phase "
+        f"{phase_mean / target * 1e12:+.1f} ps")
+
+    # The lines start at the lock point, where the oscillator runs offset slower than in the
+    # probe, so the divider's first interval is that much longer.
+    second = divider[0] + (divider[1] - divider[0]) * (1 + offset / target)
+    stop = second + (SETTLE_CYCLES + 1) * PERIOD + WINDOW + 1e-9
+    locked_edges = source_edges(divider[0] - first_delay, second + phase_mean / target - steady_delay, stop)
+    return blocks, locked, locked_edges, stop
 
 
 def main():
@@ -319,35 +447,34 @@ def main():
     runs = []
     started = time.monotonic()
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            blocks, control, delay = lock_point(runs, folder)
-            # the logic's OpenSTA run shares the second core with the transistor run
-            logic = pool.submit(logic_power, folder)
-            moment, signals, currents = probe(runs, folder, blocks, control, delay, STOP, "power")
-            divider = divider_edges(moment, signals["divider"])
-            later = divider[divider > WINDOW_AFTER]
-            if later.size == 0:
-                raise PowerError(f"no divider edge after {WINDOW_AFTER * 1e9:.0f} ns")
-            start = float(later[0])
-            end = start + WINDOW
-            errors, counts, first = lock_errors(moment, signals, start, end)
-            corrected = check_lock(errors, counts, first=first)
-            log(f"lock over {start * 1e9:.2f} to {end * 1e9:.2f} ns: counts from the second divider edge "
-                f"{' '.join(map(str, counts))}; timing error less the modulator's phase in the window "
-                f"{' '.join(f'{value * 1e12:+.0f}' for value in corrected)} ps, within {LOCK_BOUND * 1e12:.0f} ps")
-            averages = {pin: average(moment, current, start, end) for pin, current in currents.items()}
-            for (instance, net), current in averages.items():
-                log(f"{instance} {net}: {current * 1e3:.4f} mA")
-            shares = block_power(averages, here["vdd"], here["vddl"])
-            analog = sum(shares.values()) * 1e3
-            for block in sorted(shares):
-                print(f"power_{block}_mw = {shares[block] * 1e3:.4f}")
-            print(f"analog_mw = {analog:.4f}")
-            try:
-                logic_mw = logic.result()
-            except (PowerError, OSError) as failure:
-                log(f"the logic's power is missing, so no total is given: {failure}")
-                sys.exit(1)
+        blocks, control, edges, stop = lock_point(runs, folder)
+        moment, signals, currents = probe(runs, folder, blocks, control, edges, stop, "power")
+        divider = divider_edges(moment, signals["divider"])
+        if divider.size < SETTLE_CYCLES + 2:
+            raise PowerError(f"{divider.size} divider edges in the power run")
+        start = float(divider[1 + SETTLE_CYCLES])
+        end = start + WINDOW
+        errors, counts, first = lock_errors(moment, signals, start, end)
+        phase_mean = modulator_phase_mean(counts)
+        deviation = check_lock(errors, counts, phase_mean, first=first)
+        log(f"lock over {start * 1e9:.2f} to {end * 1e9:.2f} ns: counts from the second divider edge "
+            f"{' '.join(map(str, counts))}; timing error less the modulator's phase, about the locked phase "
+            f"({-phase_mean / (loop.RATIO * REFERENCE) * 1e12:+.1f} ps), in the window "
+            f"{' '.join(f'{value * 1e12:+.0f}' for value in deviation)} ps, within {LOCK_BOUND * 1e12:.0f} ps")
+        averages = {pin: average(moment, current, start, end) for pin, current in currents.items()}
+        for (instance, net), current in averages.items():
+            log(f"{instance} {net}: {current * 1e3:.4f} mA")
+        shares = block_power(averages, here["vdd"], here["vddl"])
+        analog = sum(shares.values()) * 1e3
+        for block in sorted(shares):
+            print(f"power_{block}_mw = {shares[block] * 1e3:.4f}")
+        print(f"analog_mw = {analog:.4f}")
+        print(f"lock_deviation_ps = {float(numpy.max(numpy.abs(deviation))) * 1e12:.2f}")
+        try:
+            logic_mw = loop.timed(runs, "logic power", 0.0, lambda: logic_power(folder))
+        except (PowerError, OSError) as failure:
+            log(f"the logic's power is missing, so no total is given: {failure}")
+            sys.exit(1)
         print(f"power_logic_mw = {logic_mw:.4f}")
         print(f"total_mw = {analog + logic_mw:.4f}")
         log(f"total_mw is the whole transistor IP at {here['name']} in lock (schematic blocks as the netlist gives them) "
@@ -359,6 +486,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, waveform.WaveformError, ValueError, ImportError, OSError) as failure:
+    except (spice.SimulationError, waveform.WaveformError, spectrum.SpectrumError, ValueError, ImportError, OSError) as failure:
         print(f"power: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,9 +1,12 @@
+import functools
 import json
 import math
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -56,7 +59,7 @@ def light_loop(parameters, channel, band, code):
     loop = Loop(reference=parameters["reference_hz"], pump_current=(up + down) / 2, reset_time=figures["reset_s"], vco_gain=gain,
                 ratio=channel.ratio, filter=network, center=channel.frequency - gain * control,
                 charge=pump.measured(up, down, figures["intercept_s"]), delay=parameters["divider_delay_s"],
-                common_feedback=constructor.COMMON_FEEDBACK, common_gain=parameters["common_mode_gain_hz_per_v"],
+                common_feedback=constructor.COMMON_FEEDBACK, common_gain=common_gain_at(parameters, band, control),
                 common_charge=figures["common_mode_charge_c"], limits=None)
     return loop, control, gain
 
@@ -101,22 +104,69 @@ def survey(parameters, half_step, table, channel_list=None, cycles=ANALYSIS_CYCL
     return spurs
 
 
+def common_gains(folder, bands):
+    """Common-mode gain of each band at each of its tuning controls.
+
+    The gain changes sign and grows several times over a band's control range (the
+    pump bench reads -37.6 MHz/V at +0.66 V in band 3 at tt and -4.9 MHz/V at -0.66 V),
+    so the zero-control figure that the model bench carries would understate the tone.
+    """
+    points = [(band.band, control) for band in bands for control in band.controls if control != 0.0]
+    names = [f"oscillator_b{band}_cm{round(control * 1000):+d}mv" for band, control in points]
+    raised = characterise.COMMON + characterise.COMMON_STEP
+    jobs = [(name, functools.partial(characterise.oscillator_text, name, band, control, raised, folder, False))
+            for name, (band, control) in zip(names, points)]
+    characterise.run_decks(jobs, folder, workers=1)
+    shifted = {point: characterise.tuning_point(Path(folder) / f"{name}.txt", *point, raised, divider=False).frequency
+               for name, point in zip(names, points)}
+    gains = []
+    for band in bands:
+        row = []
+        for control, frequency in zip(band.controls, band.frequencies):
+            row.append(band.common_mode_gain if control == 0.0
+                       else (shifted[band.band, control] - frequency) / characterise.COMMON_STEP)
+        gains.append(row)
+        log(f"band {band.band}: common-mode gain " + ", ".join(f"{g / 1e6:+.1f}" for g in row) + " MHz/V at "
+            + ", ".join(f"{c:+.1f}" for c in band.controls) + " V")
+    return gains
+
+
 def block_figures(folder):
-    """Tuning, pump and filter of this sample: the pump from its own transistors, the bands at three controls."""
-    oscillator = loop_parameters.tuning_points(folder, TUNING_CONTROLS)
+    """Tuning, pump and filter of this sample, through the model bench's own characterisation.
+
+    The bands are tuned at three controls on the divider's stand-in, and one deck with the
+    transistor divider gives its delay, as the model bench does with five.
+    """
+    bands = characterise.oscillator(folder, controls=TUNING_CONTROLS, workers=1, divider=False)
+    gains = common_gains(folder, bands)
+    delay_divider = characterise.divider_delay_point(folder)
     currents = characterise.pump_currents(folder)
     delay = characterise.reference_delay(folder)
     pulses = characterise.pump_gain(folder, delay, workers=1)
-    network = characterise.filter_network(folder, oscillator["port"])
+    port = float(numpy.median([value for band in bands for value in band.capacitances]))
+    network = characterise.filter_network(folder, port)
     return {
         "reference_hz": loop_parameters.REFERENCE,
-        "bands": oscillator["bands"],
-        "common_mode_gain_hz_per_v": oscillator["common_mode_gain"],
-        "divider_delay_s": oscillator["divider_delay"],
+        "bands": [{"band": band.band, "controls_v": list(band.controls), "frequencies_hz": list(band.frequencies),
+                   "common_mode_gains_hz_per_v": row} for band, row in zip(bands, gains)],
+        "common_mode_gain_hz_per_v": float(max((value for row in gains for value in row), key=abs)),
+        "divider_delay_s": delay_divider,
         "pump": {"up_a": list(currents.up), "down_a": list(currents.down), "fast_ratio": currents.fast_ratio,
                  "reset_s": pulses.reset, "intercept_s": pulses.intercept, "common_mode_charge_c": pulses.common_mode_charge},
         "filter": {"c1": network.c1, "r1": network.r1, "c2": network.c2, "r3": network.r3, "c3": network.c3, "line": 0.0},
     }
+
+
+def common_gain_at(parameters, band, control):
+    """The band's common-mode gain at a control, linear between its tuning controls; one figure for all without them."""
+    item = parameters["bands"][band]
+    if "common_mode_gains_hz_per_v" not in item:
+        return parameters["common_mode_gain_hz_per_v"]
+    controls, gains = numpy.asarray(item["controls_v"], dtype=float), numpy.asarray(item["common_mode_gains_hz_per_v"], dtype=float)
+    if gains.shape != controls.shape or not numpy.all(numpy.isfinite(gains)):
+        raise loop_parameters.ParameterError(f"band {band}: common-mode gains {item['common_mode_gains_hz_per_v']!r} "
+                                             "do not match its controls")
+    return float(numpy.interp(control, controls, gains))
 
 
 def main():

@@ -140,12 +140,16 @@ Results
 The results table in the project README lists each figure of the
 specification with its bench, corner, netlist and run. The loop-gain window,
 the filter and the pump-code table are in doc/loop_window.rst (model), and
-the jitter estimate by source in doc/noise.rst. Since every whole-IP deck
-starts from a held operating point, the loop bench closes the loop at tt
-(-22.6 ps of mean timing error over the last 64 cycles, schematic, signoff
-sim) and the model bench gives 1.58 to 1.91 MHz and 65.8 degrees over the
-64 channels at tt (model on the schematic's block figures); the ss_hot and
-ff_cold runs were not finished outside CI. doc/plots/lock.png is the
+the jitter estimate by source in doc/noise.rst. On this commit's benches
+(signoff sim, schematic, one bench at one corner each): the loop bench closes
+the loop at every corner (-22.6, -7.4 and +22.1 ps of mean timing error over
+the last 64 cycles at tt, ss_hot and ff_cold); the model bench gives 1.58 to
+1.92 MHz and at least 64.5 degrees over the 64 channels at every corner and
+at most 9.42 us of lock time at tt and ss_hot (model on the schematic's block
+figures); the jitter estimate is 0.919 ps at tt (from simulated sensitivities
+and device noise); the power bench reads 61.06 mW at tt in lock; and the
+spurs bench reads a fractional spur of -22.5 dBc at tt (model, open).
+doc/plots/lock.png is the
 settling run of the first cut, kept from its own run and not regenerated.
 
 Physical figures:
@@ -163,12 +167,12 @@ Physical figures:
      - -76.43, -80.47 and -73.42 dBc at tt, ss_hot and ff_cold
      - pump_alone, extracted layout
    * - logic, routed
-     - 8119 cells, 111689 um2 of cells on a 563 um square die; 0 DRC
-       violations; +0.097 and +0.056 ns of slack at the slow and fast
-       libraries
+     - 759 flops (8119 cells and 111689 um2 of cells on a 563 um square
+       die before the end bands' reach); 0 DRC violations; +0.136 and
+       +0.0557 ns of slack at the slow and fast libraries
      - benches/flow.py, stock OpenROAD flow
    * - logic power
-     - 8.95 mW, typical library, activity of a locked run (estimate)
+     - 9.11 mW, typical library, activity of a locked run (estimate)
      - flow/power.py
 
 .. image:: plots/tuning.png

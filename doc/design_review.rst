@@ -30,7 +30,7 @@ First review
      - Two short trials, then one 128-cycle count compared exactly (count
        times Nint against 128 N) with one move toward the target.
      - logic bench with the count window swept (built); model lock_us
-       (pending)
+       (built; 9.416 us at tt and 9.392 us at ss_hot, ff_cold pending)
    * - R2
      - Icp = vbg/R cancels R in the loop gain but not in R1 C1. With the RC
        product at 1.235 (ss_hot) and the plan's gain spread the margin falls
@@ -41,7 +41,7 @@ First review
        measured band frequency and N.
      - vco kvco_spread_pct (built; 16.9 to 18.7 %, over the 6 % budget);
        icp from the count in the logic and model/code.py (built); the model
-       rows over 64 channels (pending)
+       rows over 64 channels (built; met at tt and ss_hot, ff_cold pending)
    * - R3
      - Overlap designed at 25 % at tt shrinks to 14 % at ss_hot because the
        step-to-span ratio scales with cap_cmim over varactor oxide.
@@ -73,7 +73,7 @@ First review
        to 10.4 us.
      - blocks lock_time
      - Fast-lock for 2 us, 1 us supply wait, 4-cycle trial waits.
-     - model lock_us at ss_hot (pending)
+     - model lock_us at ss_hot (built; 9.392 us, model bench, signoff sim)
    * - R8
      - A channel calibrated at -40 C in the top quarter of its band drifts
        past the band's top by 125 C.
@@ -159,7 +159,7 @@ Second review
      - Move by the long-count error rounded to whole bands, then recount
        once; budget 2.7 us for the search.
      - logic bench over swept count phases (built); model lock_us
-       (pending)
+       (built; at most 9.416 us at tt and ss_hot)
 
 Review of the first closed loop
 -------------------------------
@@ -193,7 +193,7 @@ measurement code were read and the model was run on the drawn values.
      - Filter, pump centre current and a 4-bit code of about 4 % redesigned
        together, the code chosen from the long count, the channel's offset
        and N.
-     - built in the model (doc/loop_window.rst: 1.78 to 2.07 MHz and at least 63.3 degrees over the window); the model bench's rows are pending
+     - built in the model (doc/loop_window.rst: 1.78 to 2.07 MHz and at least 63.3 degrees over the window); the model bench's rows are met at tt and ss_hot (1.58 to 1.91 MHz, at least 64.5 degrees), ff_cold pending
    * - L3
      - The settling run and the filter fit leave out C3 (0.15 pF of wire
        instead of about 2.9 pF), so the extra pole sits near 220 MHz. The
@@ -204,7 +204,7 @@ measurement code were read and the model was run on the drawn values.
        the stand-in and the filter fit; five tuning points over +-0.8 V and
        the divider delay are fitted, and a control outside the fitted span
        fails the run.
-     - built in benches/characterise.py and the settling run; run at tt outside CI (loop bench)
+     - built in benches/characterise.py and the settling run, run by the loop bench at every corner
    * - L4
      - The model's pump is ideal, with no mismatch, no sense-load offset and
        no common-mode state, and the drawn-filter constructor treats C2 and
@@ -214,14 +214,14 @@ measurement code were read and the model was run on the drawn values.
        lead and lag intercept and the reset pulse, with a common-mode
        state; the drawn filter has its own constructor with a known-answer
        test.
-     - built: model.pump.measured, the common-mode state, Filter.from_drawn per line with a known-answer test; model_agreement pending (the model settles 4.1 ps from the settling run at tt; a ten-point charge curve gave 0.7 ps but a one-cycle lead)
+     - built: model.pump.measured, the common-mode state, Filter.from_drawn per line with a known-answer test; model_agreement pending (the model settles +4.1, -8.9 and -1.5 ps from the settling run at tt, ss_hot and ff_cold, with lags of 0, 1 and 2; a ten-point charge curve gave 0.7 ps at tt but a one-cycle lead)
    * - L5
      - The agreement figure is mostly the modulator's start-up, which peaks
        above the step.
      - agreement figure without meaning
      - Modulator running before the step, window fixed at 256 cycles, the
        same-sequence run without the step subtracted from both.
-     - built in benches/loop.py with tests; run at tt outside CI (3.7 %, zero lag); model_agreement pending on the offset check
+     - built in benches/loop.py with tests; agreement 3.8, 6.5 and 12.6 % at tt, ss_hot and ff_cold; model_agreement pending on the offset and lag checks
    * - L6
      - The ten transistor cycles stop before the channel load, so every
        compared count is 24; a divider that stops after one edge also
@@ -230,7 +230,7 @@ measurement code were read and the model was run on the drawn values.
      - Start with the channel loaded at the fractional channel's control;
        at least ten counts with two ratios, eight sign-checked cycles and a
        falling error.
-     - built in benches/loop.py with tests of too few edges and small errors; run at tt outside CI (ten counts, two ratios and more, ten sign-checked cycles, error falling)
+     - built in benches/loop.py with tests of too few edges and small errors; at every corner ten counts with no error, two ratios and more, ten or eleven sign-checked cycles, error falling
    * - L7
      - The top varactor tap divides vdda, so vdda pushes the frequency by
        -10.9 MHz/V past the regulator.
@@ -280,13 +280,13 @@ measurement code were read and the model was run on the drawn values.
        operating point.
      - blocks lock_corners
      - Decks start from the IP's power-up state.
-     - built: every whole-IP deck starts from a held operating point (benches/operating.py) with the detector reset; lock_corners pending: the whole IP has no operating point at ss_hot and ff_cold
+     - built: every whole-IP deck starts from a held operating point (benches/operating.py) with the detector reset, or from initial conditions on every node where the whole IP has none; lock_corners -22.6, -7.4 and +22.1 ps at tt, ss_hot and ff_cold (loop bench, signoff sim)
    * - L15
      - Fast-lock moves the crossover to 2.2 to 2.5 MHz with R3 C3 fixed,
        about 54 degrees.
      - costs lock-time margin
      - Switch the extra pole with fl, or show the lock time with that margin.
-     - built in the model: fast-lock shorts half of R3 too (60.4 to 63.2 degrees); lock_time pending
+     - built in the model: fast-lock shorts half of R3 too (60.4 to 63.2 degrees); lock_time 9.416 us at tt and 9.392 us at ss_hot, ff_cold pending
 
 Review of the revised plan
 --------------------------
@@ -305,7 +305,7 @@ Review of the revised plan
        6.0 us, and the lock count was not budgeted: 9.3 us before the count.
      - blocks lock_time
      - 2.7 us for the search and 0.5 us for the lock count; no larger C1.
-     - pending: lock_time and sense_load; TIMING's fast-lock time resets to 4 us
+     - lock_time built (at most 9.416 us at tt and ss_hot); sense_load pending; TIMING's fast-lock time resets to 4 us
    * - P2
      - A Kvco from a second long count is known only within +-20 to +-27 %.
      - blocks that path of the code choice
@@ -317,14 +317,14 @@ Review of the revised plan
      - verification gap under model_agreement
      - Fixed 256-cycle window, settled offset within 3 ps and zero-lag
        alignment checked apart.
-     - built in benches/loop.py with tests; the figure is pending
+     - built in benches/loop.py with tests; no corner passes the offset and lag checks yet, so the figure is pending
    * - P4
      - A channel change across the band keeps the old pump code, and the
        gain moves 12 to 14 %.
      - blocks the bandwidth and margin rows in use
      - The code is chosen again on every committed channel, on its load
        edge.
-     - built: the logic bench's band-end case with a new pump code; the model case is pending with the model bench
+     - built: the logic bench's band-end case with a new pump code; the model bench chooses the code for every channel's outcome (built)
    * - P5
      - Three bits cannot give steps under 6.7 %, and the model's margin
        left out the detector's sampling delay (2.7 to 3.5 degrees).

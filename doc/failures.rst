@@ -97,8 +97,42 @@ Whole IP at ss_hot and ff_cold
    held circuit left no part with an operating point at ss_hot or ff_cold,
    and the shunt in the held circuit cost the whole circuit's operating
    point at tt, so the shunt is the deck's alone and the lines stay free.
-   At ff_cold no part of the held circuit converges. lock_corners is open
-   at both corners.
+   At ff_cold no part of the held circuit converges. Where the held
+   circuit has no operating point, every node of the deck now gets an
+   initial condition instead (benches/operating.py): the circuit less the
+   divider and the detector is solved with the shunt and the lines held at
+   their start, and each of those two blocks is run alone from a 1 ns
+   supply ramp with uic for 20 ns, its inputs held and its outputs free,
+   the detector's inputs given one edge each so that both flip-flops end in
+   reset. The loop bench then gives -7.442 ps at ss_hot and +22.067 ps at
+   ff_cold (signoff sim), and the divider-delay deck 105 ps at ff_cold.
+   tt keeps its operating point: the new start there moved the first
+   divider edge from 2.7 to 7.5 ns and the delay from 200 to 143 ps.
+
+Lines jumped at release
+   With the lines free in the solved part, the inner nodes of the
+   capacitors on them sat near 0.26 V, and the control jumped 0.10 to
+   0.16 V in the first step. The part is solved with the lines held.
+
+Divider ports held at the wrong values
+   Without the divider, its coupled input read 0 V and its bias net the
+   supply, and the first step failed in its first cell. Those nets are left
+   free or taken from the references' seed.
+
+Settling deck without an operating point
+   The settling run's deck (fitted oscillator and divider) had no operating
+   point at ss_hot and fell back to a transient operating point at ff_cold.
+   It now retries from the held operating point, and its 12 ns start run
+   allows four co-simulation time reversals a cycle, as the settling runs
+   do.
+
+Early divider edge at ff_cold
+   The divider's start state at ff_cold gives an edge at 0.46 ns, before the
+   tank has grown. It was paired with the first reference edge, so every
+   error read near -7.7 ns and 7 of 11 signs were wrong. Edges are now
+   paired from 2 ns on. The detector still holds its down output until the
+   first reference edge, and the lines move about 0.3 V before the ten
+   cycles; this is open as transistor_start_edge.
 
 Model's static offset against the settling run
    Attempt 1 (loop bench, tt, model pump through the lead and lag runs):
@@ -209,6 +243,24 @@ Filter fit tolerance
    The split R3 with its switch junctions misses a single pole by 3.7 % at
    100 MHz. The filter sweep now ends at half the reference, with 2 % held up
    to 25 MHz and 5 % above.
+
+Fractional spur through the common mode
+   The spurs bench gives -32.0 dBc at 244 kHz on 3000.244 MHz at tt (no
+   mismatch sample, schematic block figures, sampled model over 8192
+   cycles) against -40 dBc. The pump sinks Icp from one line for the
+   length of each pulse, so the lines' common mode follows the magnitude of
+   the modulator's timing error, and the oscillator's common-mode gain
+   turns it into frequency. On the model bench's tt figures, with a common
+   mode gain of -8.4 MHz/V at zero control, the worst tone is -31.0 dBc;
+   with that gain set to zero it is -60.5 dBc; -2.6 MHz/V gives -41.0 dBc.
+   Four times the common-mode feedback's 50 uS gives -42.7 dBc, and
+   sixteen times -54.7 dBc. The pump bench reads -37.6 MHz/V at +0.66 V of
+   control in band 3 and -4.9 MHz/V at -0.66 V, while the model carries the
+   zero-control figure of the band with the largest, so the model's level is
+   optimistic at high control. The remedy is a pump whose common-mode charge
+   is cancelled in each pulse (a matched source of Icp/2 into each line while
+   either pulse is on) or an oscillator with a flat common-mode response; no
+   attempt has been built yet, and frac_spur is open.
 
 Whole transistor IP without an operating point
    With the oscillator's amplitude control and the divider's new rebias, the
@@ -433,6 +485,23 @@ Filtered bandgap output
    against 150, and the regulator's operating point failed at ff_cold. It is
    not in the tree, and the jitter row is open.
 
+Noise estimate past its time
+   The estimate ran a kicked and an unkicked 126 ns transient at 200 steps a
+   cycle, about 15 minutes each on a loaded machine, and never completed at
+   tt. It now fits each kick's phase shift from the crossings either side of
+   it in one kicked run (checked against a separate reference run: 2.82 and
+   2.86e11 rad/C of impulse sensitivity), and the bench takes 6.5 to 8.5
+   minutes.
+
+Pushing read before the amplitude control settled
+   The tail and vreg pushing decks ran 7 ns, inside the amplitude control's
+   25 ns settling, and read -3.95 MHz/mA and -47 MHz/V. The tail's pushing
+   is now a step inside the kicked run (-3.50 MHz/mA at once, 0.037 MHz/mA
+   settled, a 63.5 MHz pole) and vreg's comes from two 40 ns runs
+   (-23.9 MHz/V). With these, and the control lines' common-mode noise added
+   as a source, the estimate is 0.919 ps at tt (noise bench on the model
+   bench's tt figures); the earlier 1.97 ps came from the early pushing.
+
 Modulator
 ---------
 
@@ -476,11 +545,32 @@ Pump code at full width
    product see the offset held to +-255 counts, and the logic maps to 6013
    cells. No code outside that range is applied.
 
+Targets beyond an end band's half step
+   At ss_hot the model bench's band search failed 9 of 138 outcomes (3055.95
+   to 3075 MHz): the tank sits about 130 MHz below tt there and about
+   136 MHz above at ff_cold, which puts channels of the range 54 to 61 MHz
+   from an end band's centre, beyond half a band step, with no band beyond
+   it. The search and the sequencer's far rule now keep such a target in the
+   end band out to the end reach (LOCK_CFG[27:20], reset 92 counts), and the
+   ss_hot run keeps every outcome.
+
 Lock time against dither
    With LSB dither on, the model's frequency over a 1 us window wanders by
    up to 1.7 ppm, and one channel of the lock-time harness had not settled
    within 1 ppm at 20 us on the model's tt parameters. With dither off the
-   same case locked in 8.46 us. This is open under lock_time.
+   same case locked in 8.46 us.
+
+Lock time scored from a late dip
+   The lock-time survey gave 19.1 us on two channels of the test parameters
+   in tests/cases, which give the pump 2.02 % more up current than down. A
+   run that never held 1 ppm for 1.5 us was scored from a dip in its last
+   windows; such a run is now undecided and fails the survey. The cause is
+   the loop, not the logic: the mismatch folds the modulator's noise into
+   the loop band, and the 1 us frequency error wanders at 0.6 to 0.8 ppm
+   rms (peak 2 to 2.9 ppm) after lock, against 0.15 to 0.21 ppm rms with
+   matched currents, with dither on or off. The model bench's tt and ss_hot
+   figures (mismatch under 0.5 %) give 9.416 and 9.392 us. This is open as
+   lock_time_mismatch.
 
 Logic flow
 ----------
@@ -527,6 +617,22 @@ Oscillator amplitude at the power run's start
    period against 24.100) and the timing error less the modulator's phase
    reached 141 ps against the bench's 50 ps lock bound, so the bench gives
    no total. This is open under power.
+
+Power run judged about the wrong phase
+   A fractional channel settles where the pump's charge balances on
+   average, at minus the mean of the modulator's phase (-132.7 ps on the
+   power run's channel), not at zero error less that phase, and the
+   divider's partial first count of 25.7 cycles put a 560 ps pulse on the
+   filter. The power bench now stretches the reference's first period to
+   meet the first two divider edges at the locked phase and judges lock
+   about it: 37.5 ps against its 50 ps bound (power bench, tt, 61.06 mW).
+
+Flow build judged fresh by file time
+   A source edited while the flow ran is newer than the synthesis that
+   read it and older than the results, so the results looked current. The
+   flow and power benches now share one build under a lock, matched to its
+   sources by their SHA-256 digests, and a build during which a source
+   changes fails.
 
 Pump layout
 -----------

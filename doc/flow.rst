@@ -194,28 +194,32 @@ Results
      - Run
    * - violations
      - 0 (routing DRC 0 after the last iteration, antenna 0, unrouted nets 0)
-     - ``python3 benches/flow.py``, routed layout, flow 22.4 minutes on two
-       threads with the machine shared
+     - ``make flow`` on this commit's logic, routed layout, flow 22.8 minutes
+       on two threads with the machine shared
    * - slack_slow_ns
-     - 0.097 (setup 0.622 at p[3], hold 0.097)
+     - 0.136 (setup 0.609, hold 0.136)
      - the same run, extracted layout (the flow's SPEF), slow library
    * - slack_fast_ns
-     - 0.056 (setup 1.254, hold 0.056)
+     - 0.0557 (setup 1.249, hold 0.0557)
      - the same run, extracted layout (the flow's SPEF), fast library
    * - standard cells
-     - 8119, of which 751 flops and 173 clock buffers
-     - the same run, the flow's final report (fill cells excluded)
+     - 8119, of which 751 flops and 173 clock buffers, in the run before the
+       end bands' reach; this run has 759 flops and its cells were not
+       recounted
+     - the flow's final report (fill cells excluded)
    * - cell area, core, die
-     - 111689 um2, 276917 um2 (40 %), 563 um square
-     - the same run
+     - 111689 um2, 276917 um2 (40 %), 563 um square, in the run before the
+       reach
+     - the flow's final report
    * - logic_power_mw
-     - 8.95 (flops 5.70, clock tree 2.72, gates 0.54, leakage 0.0014)
-     - ``python3 flow/power.py`` on that extracted layout, typical library,
-       5 s
+     - 9.11 (8.95 before the reach's eight flops: flops 5.70, clock tree
+       2.72, gates 0.54, leakage 0.0014)
+     - ``python3 flow/power.py`` on this run's extracted layout, typical
+       library, 3 s
 
 The power is an estimate from the layout, the library and the locked run's
-activity. It is 8.95 mW against the 1.2 mW of the plan's power table. The
-751 flops set it. The reset flop's clock pin costs about 32 fJ a cycle in the
+activity. It is 9.11 mW against the 1.2 mW of the plan's power table. The
+759 flops set it. The reset flop's clock pin costs about 32 fJ a cycle in the
 typical library (11 fJ rising and 21 fJ falling at small slew), so the flops
 take about 3 mW at 125 MHz whether or not they change, and the clock tree
 takes another 2.7 mW. The first layout, built before CTS_BUF_LIST was set,

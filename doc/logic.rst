@@ -128,8 +128,9 @@ read only.
    * - 4
      - LOCK_CFG
      - [7:0] cycles without a break to assert lock, [11:8] breaks to drop it,
-       [19:12] centre limit (largest channel offset from the band's count, units of 125 MHz / 128)
-     - 60, 1, 55
+       [19:12] centre limit (largest channel offset from the band's count, units of 125 MHz / 128),
+       [27:20] end reach (largest error kept on the outer side of band 0 or 3, same units)
+     - 60, 1, 55, 92
    * - 5
      - TIMING
      - [7:0] supply wait, [11:8] trial wait, [21:12] fast-lock time (reference cycles),
@@ -147,7 +148,8 @@ read only.
 
 A write of NINT outside 19 to 27 is ignored and sets err_range, and a legal
 write clears it. The reset values of ICP_TABLE are the model's fit to the first
-drawn bands (base 7, s_offset 1, s_band -1, s_curve 2).
+drawn bands (base 7, s_offset 1, s_band -1, s_curve 2). The reset value of the
+end reach is set in the band search section below.
 
 Sequence
 --------
@@ -230,7 +232,48 @@ direction. When the recount's error has changed sign, the target lies between
 the two bands' frequencies and inside both, and the band with the smaller
 error is kept with its count. This case arises because one long count is
 Nint counts of e (about 22.5 MHz), so a target near the middle of two bands
-can read more than half a step from each.
+can read more than half a step from each. The end bands are an exception,
+described next.
+
+The tank moves by about 130 MHz either way from tt over the corners, while the
+channels stay at 2.925 to 3.075 GHz, so at a corner the range can run past half
+a step from an end band's centre (band 3 at ss_hot, band 0 at ff_cold). A long count in
+band 3 whose error exceeds the half step upward, or in band 0 downward, therefore
+ends the search in that band when the error lies within the end reach
+(LOCK_CFG[27:20]), first count or recount alike, and fails it beyond. The reach
+has the half step's units and the same comparison, fraction included. A reach
+at or below the half step gives the plain rule above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - End band
+     - Outer half-span
+     - Channel farthest out
+     - Its error, by window phase
+   * - ss_hot
+     - 3, centre 3021.1 MHz
+     - 100.1 MHz
+     - 3075 MHz, 54 MHz out
+     - 76.8 or 52.8
+   * - ff_cold
+     - 0, centre 2985.7 MHz
+     - 96.8 MHz
+     - 2925 MHz, 61 MHz out
+     - -63.8 or -40.8
+
+A channel up to 66.8 MHz (68 units) beyond the centre of either band still sits
+the 30 MHz inside its band that a drift after calibration needs. The reset
+value adds one long count (24 units) to that, because the count reads the band
+one count high or low by window phase, so the reach is 92. By the search rule
+of ``benches/channels.py``, every channel of the range in 0.1 MHz steps is kept
+at both corners at every phase. A target more than one count beyond the reach
+is always failed, and one between 68 and 116 units out is kept or failed by the
+phase. Such a target lies outside the range at both corners.
+The half-spans and centres are those of the model bench's tuning runs of the
+schematic oscillator at ss_hot and ff_cold, kept as
+``tests/cases/bands_ss_hot.json`` and ``tests/cases/bands_ff_cold.json``.
 
 The worst search, with a move and a recount, takes 2 x (4 + 32 + 2) +
 2 x (4 + 128 + 2) = 344 reference cycles (2.75 us). The two cycles after each
@@ -259,8 +302,11 @@ which COUNT was taken, so a locked step from Nint 23 to 24 keeps the band's
 measured frequency. Where the two are equal the code is bit-exact with
 ``model/code.py``. The square and the s_offset product see e held to +-255. No
 code outside that range is applied, because a search ends within half a band
-step and one count (Nint), and a channel beyond the centre limit is searched
-again, both well inside 255 at the reset values.
+step and one count (Nint), or at an end band within the end reach, and a
+channel beyond the centre limit or the reach is searched again. The centre
+limit and the reach are 8-bit fields, so neither exceeds 255. With the reset
+table, an error of +92 on a count of 128 at Nint 24 gives code 13 and -92 on a
+count of 133 at Nint 23 gives code 10, both below the clamp at 15.
 
 Channel load
 ------------
@@ -278,7 +324,10 @@ fallen.
 
 A channel loaded while the loop runs is checked against the band's COUNT. With
 |e| within the centre limit, the new code is applied and lock is kept. Beyond
-it, the sequence returns to START for a new search.
+it, the sequence returns to START for a new search. On the outer side of an end
+band (e above zero in band 3, below zero in band 0) the limit is the larger of
+the centre limit and the end reach, so a channel that a search would keep there
+is not searched again.
 
 Lock detection
 --------------
@@ -327,12 +376,12 @@ pipelined over four cycles. The modulator's paths are those of ``mash111`` at
 6.5 ns.
 
 Mapped onto the slow sg13g2 library (1.08 V, 125 C) by ``make rtl-cells``
-(Yosys, ABC with an 8 ns target), the logic takes 6013 cells and 90100 um2,
-of which ``pump_code`` alone maps to about 3000 cells and ``mash111`` to 677.
-OpenSTA on that netlist (``make rtl-timing``), with ideal clocks, no wire load
-and no derate, gives 1.32 ns of slack on refclk and 2.72 ns on clk_div. That
-is a check before layout only. The routed figures (8119 cells, slack at both
-library corners) are in the logic flow document, from ``benches/flow.py``.
+(Yosys, ABC with an 8 ns target), the logic takes 6222 cells and 92600 um2,
+of which ``mash111`` maps to 677. ``pump_code`` alone took about 3000 cells in
+an earlier mapping. OpenSTA on that netlist (``make rtl-timing``), with ideal clocks, no wire
+load and no derate, gives 1.61 ns of slack on refclk and 2.71 ns on clk_div.
+That is a check before layout only. The routed figures (slack at both library
+corners) are in the logic flow document, from ``benches/flow.py``.
 
 Verification
 ------------
@@ -351,7 +400,9 @@ oscillator's common-mode gain. The default parameters
 (``tests/cases/loop_parameters_default.json``) are the first drawn tuning
 curves at tt (bands 0 and 1 from the vco bench's table, bands 2 and 3 read
 from its tuning plot), the first drawn filter with C3 of 2.7 pF, nominal pump
-currents and a divider delay of 0.4 ns (assumed).
+currents and a divider delay of 0.4 ns (assumed). The end-band cases put the
+tuning of ``tests/cases/bands_ss_hot.json`` or ``tests/cases/bands_ff_cold.json``
+in place of the default tuning and keep the rest of the default parameters.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +411,8 @@ currents and a divider delay of 0.4 ns (assumed).
      - Checks
    * - reset_outputs_known
      - every output known in reset, with clocks, and for 8 cycles after it,
-       each signal tested on its own; reset values of the registers; err_range
+       each signal tested on its own; reset values of the registers, LOCK_CFG
+       and TIMING included; err_range
    * - target_above_every_band, target_below_every_band
      - 3375 and 2700 MHz: cal_fail, FAIL state, lock low throughout, pre held
    * - dead_oscillator
@@ -370,6 +422,17 @@ currents and a divider delay of 0.4 ns (assumed).
        a channel between bands) at 4 divider phases: search ends, band and
        COUNT among the outcomes of the search rule over every count phase,
        channel 30 MHz inside the band, icp by the rule
+   * - end_band_reach
+     - tuning as measured at ss_hot (3075, 3100 and 3140 MHz above band 3) and
+       at ff_cold (2925, 2895 and 2865 MHz below band 0), each at 4 divider
+       phases: band 3 or 0, cal_fail exactly when the error of the logic's own
+       COUNT lies beyond the reach, band and COUNT among the outcomes of the
+       search rule; where kept, icp by the rule, lock and frequency within 1 ppm;
+       where failed, FAIL state, lock low, pre held
+   * - end_band_commit
+     - tuning as at ss_hot, locked change from 3040 to 3085 MHz in band 3, an
+       error between the centre limit and the reach: no new search, code by the
+       rule, lock and frequency within 1 ppm; then 3140 MHz: new search, cal_fail
    * - writes_with_enable_low
      - NINT twice and NFRAC twice with the divider stopped: load pending, the
        modulator holds the last channel, lock and frequency within 1 ppm
@@ -408,33 +471,91 @@ Results
      - Value
      - Run
    * - logic bench failures
-     - 0 of 222 checks, every case passed
-     - ``signoff sim signoff/invar_spur.toml logic``, default parameters, 28 s
+     - 0 of 401 checks, every case passed
+     - ``signoff sim signoff/invar_spur.toml logic --corner tt``, default
+       parameters, 45 s
    * - lock time, worst of 192 runs
-     - 8.34 us (2979.76 MHz)
+     - 9.50 us (2984.52 MHz, phase 1/3, band 2)
      - ``benches/lock_time.py --parameters tests/cases/loop_parameters_default.json``,
-       64 test channels at 3 divider phases, 219 s
+       64 test channels at 3 divider phases, 211 s
+   * - lock time on the model bench's tt parameters, worst of 192 runs
+     - 9.42 us (3046.43 MHz, phase 2/3, band 2)
+     - ``benches/lock_time.py`` on the ``loop_parameters.json`` that the model
+       bench wrote at tt from the schematic's block figures, 196 s
+   * - lock time on the model bench's ss_hot parameters, worst of 192 runs
+     - 9.39 us (2960.71 MHz, phase 2/3, band 2)
+     - the same at ss_hot, 206 s
    * - logic fault (long count against 128 x NINT)
-     - 52 failures
-     - the same bench on a copy with ``tests/faults/logic_integer_target.patch``
-   * - lock time on the model's tt parameters
-     - no figure: 191 of 192 runs lock, the slowest at 19.1 us, and one
-       (3036.9 MHz) is still outside 1 ppm at 20 us
-     - ``benches/lock_time.py --parameters tests/cases/loop_parameters_model.json``, 275 s
+     - 78 failures
+     - the logic bench on a copy with ``tests/faults/logic_integer_target.patch``, 63 s
+   * - lock time with 2.02 % pump mismatch
+     - no figure: 5 of 192 runs undecided at 20 us (2999.02 MHz at every
+       phase, 3062.38 MHz at phases 1/3 and 2/3), worst decided run 13.46 us
+     - ``benches/lock_time.py --parameters tests/cases/loop_parameters_model.json``, 217 s
 
-Both figures come from the RTL in Icarus around the harness's loop model with
-the default parameters at tt, not from the model bench's parameters at a
-corner. ``benches/lock_time.py`` takes the 64 test channels of
+The figures come from the RTL in Icarus around the harness's loop model. The
+default parameters are the first drawn blocks at tt, and the model bench's
+parameters have its filter, pump and tuning from the schematic at the corner.
+``benches/lock_time.py`` takes the 64 test channels of
 ``benches/channels.py`` for the parameters' band edges and runs each at three
 divider phases (0, 1/3 and 2/3 of a period at the divider's first start), which
 move the count windows against the divider edges. Lock time is measured from en
 until lock is asserted and the frequency error, the least-squares slope of
 the oscillator's phase error at each reference edge over a 1 us window, stays
 within 1 ppm. Each run goes on for 1.5 us beyond both, so "stays" is shown over
-that time only. A run that does not lock within 20 us is a failure of the
-bench, which then prints no figure. On the model's tt parameters, lock is
-asserted near 7 us on the slow channels (fractions near 0 and 1/2), and the
-frequency error over 1 us windows keeps wandering by up to 1.7 ppm after it.
-The wander comes with the modulator's LSB dither. One run of the slowest
-channel (2999.02 MHz, phase 0) with dither_en cleared before en gave 8.46 us
-against 19.1 us with it set.
+that time only. A run that has not held both for 1.5 us by 20 us is undecided,
+even where its last windows read inside 1 ppm, and the bench then fails and
+prints no figure. The worst default run was 8.34 us in an earlier version of
+the project. The RTL as it was before the end reach gives 9.50 us on the same
+channel and phase, so the rise does not come from the band search.
+
+On all three parameter sets the worst runs end on the settling after
+fast-lock. The search ends near 4.1 us, fast-lock ends 4 us later, lock is
+asserted 0.48 us after that (8.54 us), and the frequency error falls inside
+1 ppm by 9.5 us.
+
+The pump of ``tests/cases/loop_parameters_model.json`` sources 2.02 % more
+current up than down. On its undecided channels each run makes one search,
+keeps band 2, asserts lock at 7.5 to 8.5 us and never slips, and the RTL as it
+was before the end reach gives the same runs. The mismatch folds the
+modulator's shaped noise into the loop band, so the 1 us frequency error keeps
+wandering after lock. The table gives that error from 12 to 30 us after en in
+single 30 us runs of the same harness (dither on unless stated).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - 2999.02 MHz, phase 0, rms and peak (ppm)
+     - 3062.38 MHz, phase 1/3
+     - 2991.67 MHz, phase 2/3
+   * - ``loop_parameters_model.json``
+     - 0.77, 1.98
+     - 0.73, 2.12
+     - 0.58, 1.74
+   * - the same, dither_en low
+     - 0.53, 1.43
+     - 0.84, 2.20
+     - 0.32, 1.22
+   * - the same, down current equal to up
+     - 0.16, 0.54
+     - 0.18, 0.65
+     - 0.18, 0.55
+   * - model bench at tt
+     - 0.16, 0.51
+     - 0.15, 0.50
+     - 0.21, 0.75
+   * - model bench at tt, up current raised 2.02 %
+     - 0.80, 2.02
+     - 0.70, 2.02
+     - 0.75, 2.88
+
+With 2 % of mismatch, every channel's 1 us error crosses 1 ppm in 10 to 23 %
+of its windows, so whether a run settles within 20 us is a matter of chance.
+The 2991.67 MHz run that took 8.54 us in the survey still reads above 1 ppm at
+23.7 us in its long run. The dither is not the cause. The slow runs are the loop's own response to pump mismatch, and
+the logic is unchanged for them.
+
+Setting ``LOCK_TIME_TRACE`` to a file name makes each run of the lock time test
+append the sequencer state and the loop model's filter voltages, oscillator
+frequency and phase at every reference edge.

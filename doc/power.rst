@@ -16,40 +16,96 @@ Measurement
    stand-in as load, the pump currents and filter, the pump code from the
    project's rule, and the delay from the reference source to the detector.
 2. Divider edges. The whole IP runs for 16 ns without the reference at the
-   fit's control for the channel. The reference is then placed so that its
-   edge meets the second divider edge at the detector.
-3. The lines' start. The whole IP runs in closed loop for 56 ns from the
-   fit's control, and the oscillator's cycle frequency from 40 ns on is
-   compared with the band's fit at the control of the same cycle. The lines
-   start at the fit's control for the channel less that mean offset.
-4. The power run, 157 ns from that start. The window starts at the first
-   divider edge after 48 ns and lasts 100 ns; the lock check and the averages
-   are taken over it.
-5. The logic's power: ``flow/power.py`` runs in a folder of the run's own, in
-   parallel with the power run.
+   fit's control for the channel, which gives the divider's first two edges.
+3. Settling run. The whole IP runs in closed loop for 80 ns from the fit's
+   control, with the reference's first edge on the divider's first edge and
+   its second edge on the divider's second. The run gives three things: the
+   oscillator's cycle frequency from 56 ns on against the band's fit at the
+   control of the same cycle, the path delay of the first reference edge and
+   of the later ones, and the counts from the second divider edge on, which
+   place the modulator's sequence and give its mean phase.
+4. Power run. The lines start at the fit's control for the channel less that
+   frequency offset, the lock point. The reference's first edge meets the
+   divider's first edge and its second meets the divider's second edge at the
+   locked phase. The window starts five reference cycles after the second
+   divider edge and lasts 100 ns. The lock check and the averages are taken
+   over it.
+5. The logic's power: ``flow/power.py`` runs in a folder of the run's own,
+   after the power run, on the shared flow build (see below).
 
 Every run of steps 2 to 4 is the loop bench's transistor deck (modulator in
 d_cosim on channel 24 + 1677722 / 2^24, 3012.5 MHz; output buffer into
 100 ohm; bandgap, bias and regulator on transistors) with the senses added and
-the circuit otherwise unchanged. Its operating point is seeded from the held
-circuit without the senses (``benches/operating.py``).
+the reference source replaced. Its operating point is seeded from the held
+circuit without the senses (``benches/operating.py``), with both detector
+flip-flops reset and the lines held at the run's start. Every simulation runs on
+one core.
 
-Four choices keep the run in lock, each found at tt:
+Start in lock
+-------------
 
-- The first divider interval after the operating point is no modulator count
-  (25.7 oscillator cycles in a loop bench run), so the reference is aligned to
-  the second divider edge, and the modulator's phase is summed from there.
-- The held operating point leaves each detector flip-flop at its balance
-  point. One resolved high and held the pump on until the second divider
-  edge, which put 0.3 V on the pump lines. The bench seeds both flip-flops
-  reset.
-- The oscillator's amplitude overshoots to 1.1 V and settles at 0.73 V about
-  45 ns after the start, and its frequency against the band's fit moved from
-  +2.3 to +4.4 MHz with it in a run whose window began at 11 ns, which failed
-  the lock check at 61 ps. The offset is therefore read after 40 ns and the
-  window starts after 48 ns.
-- The deck's .ic holds the lines at the start while it finds its operating
-  point, so the seed is solved with the lines held there too.
+A fractional-N loop does not lock at zero timing error less the modulator's
+phase. The modulator's phase, the running sum of each count's excess over the
+channel's ratio from the second divider edge, has a mean that depends on
+where the sequence stands at that edge. In lock the pump's charge balances
+over the loop's time constant, so the timing error averages zero and the
+error less the modulator's phase settles at minus that mean. For the
+bench's channel the modulator's sequence at the second divider edge has a
+mean phase of -0.400 oscillator cycles (-132.8 ps), so the locked phase is
++132.8 ps.
+
+The mean is read from the modulator's sequence (``spectrum.mash111``, the
+RTL's arithmetic without dither, which matched the Icarus bench of
+``mash111`` over 5900 cycles on this channel) at every place within the
+first 512 cycles where the run's counts match it, over 2048 cycles (16 us,
+far longer than the loop's response). Every matching place must give the
+same mean within 2 ps, and counts that match no place fail the bench.
+
+The divider's first edge comes from its own start while the tank still grows,
+so its first interval is no modulator count (25.7 oscillator cycles at tt,
+560 ps longer than a reference period). A reference of constant period that
+meets the second divider edge therefore meets the first 560 ps late, and that
+pulse lands on the filter before the first count. The bench's reference has
+its first period stretched instead: its first edge meets the first divider
+edge, and every later edge comes one reference period after the one before.
+
+The first reference edge leaves the receiver from rest and reaches the
+detector 23 ps later than the later edges at tt, so the bench places the
+first edge with the first edge's delay and the others with the mean delay of
+the later edges, both measured in the settling run. The lines at the lock
+point run the oscillator slower than the settling run's start did, so the
+divider's first interval is lengthened in proportion before the second edge
+is placed.
+
+Lock check
+----------
+
+The detector's timing error (divider edge less reference edge) of each cycle
+whose divider edge lies in the window, less the modulator's own phase and
+taken about the locked phase, must stay within 50 ps, with no slip of more
+than half a reference period and every count within the modulator's 21 to 28.
+50 ps over 12 cycles holds the oscillator within about 0.05 % (1.6 MHz) of
+the channel on average over the window. The loop's 2 MHz bandwidth corrects
+little in 100 ns, so a start off the lock point shows as a drift, and a bench
+that fails the check gives no figure. The bench prints the largest deviation
+from the locked phase in the window as ``lock_deviation_ps``.
+
+Shared flow build
+-----------------
+
+The flow bench and the power bench both read the routed logic, and one
+sign-off may run them at the same time. Both take ``build/flow.lock`` before
+they use it. The first takes the lock alone and builds the flow unless every
+result (``6_final.odb``, ``6_final.spef``, ``6_final.v``) exists and the
+build's stamp (``sources.sha256`` beside the results) holds the SHA-256 of
+every source listed in ``flow/config.mk`` and every file in ``flow/`` as they
+are now. It then keeps a shared lock while it reads. A second caller waits
+for the build and finds it up to date, and a rebuild waits until every reader
+has finished. The stamp holds the digests taken before the build started, and
+a build during which a source changed, or that leaves a result missing,
+fails and writes no stamp. File times cannot serve here, because a source
+edited while the flow runs is newer than the synthesis that read it but older
+than the results.
 
 Shares
 ------
@@ -89,38 +145,30 @@ and the four buffers on p, which stand for the logic's outputs). The power
 into the 100 ohm load comes from vdda through the output buffer and is in its
 share.
 
-Lock check
-----------
-
-The detector's timing error (divider edge less reference edge) of each cycle
-whose divider edge lies in the window, less the modulator's own phase (the sum
-of each count's excess over the channel's ratio from the second divider edge
-on, divided by the channel's frequency), must stay within 50 ps, with no slip of more than half a reference
-period and every count within the modulator's 21 to 28. 50 ps over 12 cycles
-holds the oscillator within about 0.05 % (1.6 MHz) of the channel on average
-over the window. The loop's 2 MHz bandwidth corrects little in 100 ns, so a
-start off the lock point shows as a drift, and a bench that fails the check
-gives no figure.
-
 Results
 -------
 
-Run: ``signoff sim`` of bench ``power`` at tt, every block from its schematic
-(the pump as ``circuits/cpump.sp``, not the drawn layout), with the bench's
-entry added to a copy of the configuration. The bench took 1572 s, of which
-the 157 ns power run took 875 s.
+Run: ``signoff sim`` of bench ``power`` at tt with the bench's entry added to
+a copy of the configuration, every block from its schematic (the pump as
+``circuits/cpump.sp``, not the drawn layout). The bench took 2054 s: 1590 s
+of simulation, of which the 160 ns power run took 796 s, and 464 s waiting
+for a flow build that another process had started under the shared lock.
 
-The run failed the lock check, so it gives no ``total_mw``. From a start
-+4.07 MHz off the band's fit (read at the fitted control after 40 ns), the
-timing error less the modulator's phase rose from +20 ps at the second divider
-edge to +141 ps at the window's end, while the oscillator's cycles a reference
-period rose from 24.066 to 24.094 against 24.100: the loop was still pulling
-in from a frequency error of about 0.05 %, with no slip and every count legal.
+The settling run read the whole IP +4.37 MHz from the band's fit, so the
+lines started at -0.3049 V. The reference path was 500 ps for the first edge
+and 477 ps for the later ones. The counts from the second divider edge
+(24 24 23 26 22 26 23 25) placed the modulator's sequence with a mean phase of
+-132.7 ps.
 
-The shares below are read from that run's window (transistors, schematic) and
-from ``flow/power.py`` in the same run; they are not a figure of the row.
+In the power run the error less the modulator's phase was +1 ps from the
+locked phase at the second divider edge and rose to +25 to +36 ps over the
+next two cycles, while the oscillator's amplitude settled and its frequency
+ran 1 to 4 MHz slow. It then stayed between +27 and +37 ps over the window
+(50.81 to 150.81 ns) with no drift, so ``lock_deviation_ps`` is 37.5 against
+50. The residue decays on the filter zero's time constant (R1 C1, about
+0.9 us), which is far longer than the run.
 
-.. list-table::
+.. list-table:: Power at tt, transistors (schematic), logic from OpenSTA
    :header-rows: 1
 
    * - Share
@@ -130,7 +178,7 @@ from ``flow/power.py`` in the same run; they are not a figure of the row.
      - 0.19 + 1.53 + 0.25 = 1.96
      - 1.2
    * - vco, core and followers
-     - 12.21
+     - 12.20
      - 10.8
    * - divider
      - 7.20
@@ -147,13 +195,27 @@ from ``flow/power.py`` in the same run; they are not a figure of the row.
    * - filter
      - 0.03
      - none
+   * - analog in all
+     - 51.95
+     - 51.1
    * - logic, OpenSTA on the routed netlist, typical library
-     - 8.95
+     - 9.11
      - 1.2
-   * - sum
-     - 60.92
+   * - ``total_mw``
+     - 61.06
      - 52.3 against 90
 
 The bias share is 1.53 mW against 0.3 mA (0.54 mW) in the plan's block
 table, because it holds the reference currents that it sources into the other
-blocks. The logic's share is 7.5 times its budget.
+blocks. The logic's share is 7.6 times its budget. The routed netlist of
+that logic figure was synthesised 3.5 minutes before an edit of
+``rtl/pump_code.sv`` whose file time still fell before the build's results,
+which the flow's file-time check could not see. Builds are now matched to
+their sources by digest. A build from the edited sources, made under the
+shared lock on one core (1977 s), gave the same 9.1071 mW from the same
+759 flops.
+
+An earlier run placed the reference at zero error less the modulator's phase
+on the second divider edge and judged lock about zero. It started 112 ps
+from the locked phase, and the lock check read 141 ps at the window's end,
+though the loop had settled to within 8 ps of the locked phase by then.

@@ -1,4 +1,5 @@
 import argparse
+import importlib.util
 import os
 import re
 import subprocess
@@ -248,6 +249,13 @@ def parse_power(text):
 INPUTS = ["rst_n", "en", "reg_addr", "reg_wdata", "reg_we"]
 
 
+def flow_bench():
+    specification = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
 def main():
     options = argparse.ArgumentParser(description="power of the routed logic in a locked run")
     options.add_argument("--out", default=str(ROOT / "build" / "flow" / "power"))
@@ -272,13 +280,16 @@ def main():
     if sum(activity[(DUT_SCOPE, "p")][1]) == 0:
         raise PowerError("p never moves in the window, so the channel is not fractional")
 
-    # routed layout, newer than what shapes it
-    shaping = [ROOT / "rtl" / f"{name}.sv" for name in LOGIC] + \
-        [ROOT / "flow" / name for name in ("config.mk", "invar_spur_logic.sdc", "tracks.tcl", "fastroute.tcl")]
-    newest = max(path.stat().st_mtime for path in shaping)
-    for name in ("6_final.odb", "6_final.v", "6_final.spef"):
-        if not (RESULTS / name).exists() or (RESULTS / name).stat().st_mtime < newest:
-            raise PowerError(f"no {name} newer than the RTL and the flow's settings: run the flow first")
+    # routed layout built from the sources as they are now
+    # The build is matched by the digests that the flow bench stamps, not by file times,
+    # because a source edited while the flow ran is older than its results.
+    build = flow_bench()
+    try:
+        current = build.stamped(build.flow_inputs(), build.built_outputs(), build.STAMP)
+    except build.FlowError as failure:
+        raise PowerError(str(failure)) from None
+    if not current:
+        raise PowerError("the routed logic was not built from the sources as they are now: run the flow first")
     flops = netlist_flops((RESULTS / "6_final.v").read_text())
     commands = activity_commands(flops, INPUTS, activity, window_ns)
     (out / "activity.tcl").write_text("\n".join(commands) + "\n")

@@ -160,21 +160,24 @@ def modulator_source(loop, offsets, order=MODULATOR_ORDER):
 
 
 def free_running(offsets, rate_psd):
-    """Oscillator phase noise from the cycle-averaged spectrum of phase rate, rad^2/s^2/Hz.
+    """Oscillator phase noise from the cycle-averaged spectrum of phase rate, rad^2/s^2/Hz, one
+    value or one for each offset.
 
     This is the Hajimiri and Lee form, L = mean(Gamma_eff^2) S_i / (2 q_max^2 dw^2), with the
     impulse sensitivity already folded into the rate.
     """
     offsets = numpy.asarray(offsets, dtype=float)
-    if not (math.isfinite(rate_psd) and rate_psd > 0):
+    rate_psd = numpy.broadcast_to(numpy.asarray(rate_psd, dtype=float), offsets.shape)
+    if not numpy.all(numpy.isfinite(rate_psd)) or numpy.any(rate_psd <= 0):
         raise ValueError("phase-rate spectrum must be positive and finite")
     return to_dbc(rate_psd / (2 * math.pi * offsets) ** 2)
 
 
 def upconverted(offsets, transfer, current_psd):
     """Oscillator phase noise of low-frequency current noise in A^2/Hz, which moves the phase rate
-    by transfer (rad/s per A, the DC term of its effective ISF)."""
+    by transfer (rad/s per A, one value or one for each offset)."""
     offsets = numpy.asarray(offsets, dtype=float)
-    if not (math.isfinite(transfer) and transfer > 0):
-        raise ValueError(f"transfer {transfer!r} must be positive and finite")
+    transfer = numpy.broadcast_to(numpy.asarray(transfer, dtype=float), offsets.shape)
+    if not numpy.all(numpy.isfinite(transfer)) or numpy.any(transfer <= 0):
+        raise ValueError("transfer must be positive and finite")
     return to_dbc(transfer**2 * numpy.asarray(current_psd, dtype=float) / (2 * math.pi * offsets) ** 2)

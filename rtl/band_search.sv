@@ -9,6 +9,7 @@ module band_search (
     input  logic [4:0]  nint,
     input  logic [23:0] nfrac,
     input  logic [7:0]  half_step,
+    input  logic [7:0]  end_reach,
     input  logic [3:0]  trial_wait,
     input  logic [9:0]  edges,
     output logic [1:0]  band,
@@ -67,6 +68,15 @@ module band_search (
     assign above       = error > half || (error == half && error_fraction != '0);
     assign below       = error < -half;
     assign above_trial = error > -half || (error == -half && error_fraction != '0);
+
+    // end bands hold a target out to the reach
+    logic signed [18:0] reach;
+    logic               outward, within_reach;
+
+    assign reach        = $signed({11'b0, end_reach});
+    assign outward      = (above && band == 2'd3) || (below && band == 2'd0);
+    assign within_reach = above ? !(error > reach || (error == reach && error_fraction != '0))
+                                : !(error < -reach);
 
     // whole bands toward the target
     logic [1:0] moves;
@@ -182,6 +192,9 @@ module band_search (
                             long_window <= 1'b1;
                         end
                     end else if (override_en || !(above || below)) begin
+                        done  <= 1'b1;
+                        state <= IDLE;
+                    end else if (outward && within_reach) begin
                         done  <= 1'b1;
                         state <= IDLE;
                     end else if (recounted && crossed) begin

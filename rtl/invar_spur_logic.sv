@@ -28,7 +28,7 @@ module invar_spur_logic (
     logic [23:0] channel_nfrac;
     logic        commit;
     logic [31:0] icp_table;
-    logic [7:0]  lock_cycles, centre_limit, supply_wait, half_step;
+    logic [7:0]  lock_cycles, centre_limit, end_reach, supply_wait, half_step;
     logic [3:0]  drop_misses, trial_wait, state;
     logic [9:0]  fastlock_time, count;
     logic [4:0]  count_nint;
@@ -38,7 +38,7 @@ module invar_spur_logic (
         .refclk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .cal_force, .band_override_en, .band_override, .dither_en, .relock_en, .fastlock_en,
         .channel_nint, .channel_nfrac, .commit,
-        .icp_table, .lock_cycles, .drop_misses, .centre_limit,
+        .icp_table, .lock_cycles, .drop_misses, .centre_limit, .end_reach,
         .supply_wait, .trial_wait, .fastlock_time, .half_step,
         .lock, .cal_done, .cal_fail, .load_pending, .band, .icp, .state, .count
     );
@@ -72,7 +72,7 @@ module invar_spur_logic (
     band_search search (
         .refclk, .rst_n, .start(search_start),
         .override_en(band_override_en), .override_band(band_override),
-        .nint, .nfrac, .half_step, .trial_wait, .edges,
+        .nint, .nfrac, .half_step, .end_reach, .trial_wait, .edges,
         .band, .busy(search_busy), .done(search_done), .fail(search_fail), .count, .count_nint
     );
 
@@ -96,7 +96,7 @@ module invar_spur_logic (
 
     sequencer control (
         .refclk, .rst_n, .en, .cal_force, .relock_en, .fastlock_en,
-        .supply_wait, .fastlock_time, .centre_limit,
+        .supply_wait, .fastlock_time, .centre_limit, .end_reach, .band,
         .load_pending, .loaded, .commit, .load_allow,
         .search_busy, .search_done, .search_fail, .search_start,
         .code_ready, .code, .offset,

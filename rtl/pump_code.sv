@@ -82,8 +82,9 @@ module pump_code (
     // products
     // The offset is held to +-255 for the square and the slope. Outside that
     // the code differs from the rule, but no such code is applied: a search
-    // ends within half a band step and one count, and a committed channel
-    // beyond the centre limit is searched again.
+    // ends within half a band step and one count, or at an end band within the
+    // end reach, and a committed channel beyond the centre limit (the end reach
+    // on the outer side of an end band) is searched again.
     logic signed [8:0]  near;
     logic        [15:0] square;
     logic signed [17:0] offset_term;

@@ -26,6 +26,7 @@ module regs (
     output logic [7:0]  lock_cycles,
     output logic [3:0]  drop_misses,
     output logic [7:0]  centre_limit,
+    output logic [7:0]  end_reach,
     output logic [7:0]  supply_wait,
     output logic [3:0]  trial_wait,
     output logic [9:0]  fastlock_time,
@@ -51,6 +52,11 @@ module regs (
     localparam logic [7:0]  LOCK_CYCLES_RESET   = 8'd60;
     localparam logic [3:0]  DROP_MISSES_RESET   = 4'd1;
     localparam logic [7:0]  CENTRE_LIMIT_RESET  = 8'd55;
+    // The end bands reach 97 MHz (band 0 at ff_cold) and 100 MHz (band 3 at ss_hot)
+    // beyond their centres on the outer side, so a channel 67 MHz (68 units) out still
+    // sits 30 MHz inside. One long count (24 units) is added because the count reads
+    // the band one count high or low by window phase.
+    localparam logic [7:0]  END_REACH_RESET     = 8'd92;
     localparam logic [7:0]  SUPPLY_WAIT_RESET   = 8'd125;
     localparam logic [3:0]  TRIAL_WAIT_RESET    = 4'd4;
     localparam logic [9:0]  FASTLOCK_TIME_RESET = 10'd500;
@@ -81,6 +87,7 @@ module regs (
             lock_cycles      <= LOCK_CYCLES_RESET;
             drop_misses      <= DROP_MISSES_RESET;
             centre_limit     <= CENTRE_LIMIT_RESET;
+            end_reach        <= END_REACH_RESET;
             supply_wait      <= SUPPLY_WAIT_RESET;
             trial_wait       <= TRIAL_WAIT_RESET;
             fastlock_time    <= FASTLOCK_TIME_RESET;
@@ -118,6 +125,7 @@ module regs (
                         lock_cycles  <= reg_wdata[7:0];
                         drop_misses  <= reg_wdata[11:8];
                         centre_limit <= reg_wdata[19:12];
+                        end_reach    <= reg_wdata[27:20];
                     end
                     TIMING: begin
                         supply_wait   <= reg_wdata[7:0];
@@ -142,7 +150,7 @@ module regs (
                 NINT:      reg_rdata <= {27'b0, nint};
                 NFRAC:     reg_rdata <= {8'b0, channel_nfrac};
                 ICP_TABLE: reg_rdata <= icp_table;
-                LOCK_CFG:  reg_rdata <= {12'b0, centre_limit, drop_misses, lock_cycles};
+                LOCK_CFG:  reg_rdata <= {4'b0, end_reach, centre_limit, drop_misses, lock_cycles};
                 TIMING:    reg_rdata <= {2'b0, half_step, fastlock_time, trial_wait, supply_wait};
                 STATUS:    reg_rdata <= {17'b0, err_range, state, icp, band, load_pending,
                                          cal_fail, cal_done, lock};

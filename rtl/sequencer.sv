@@ -10,6 +10,8 @@ module sequencer (
     input  logic [7:0]         supply_wait,
     input  logic [9:0]         fastlock_time,
     input  logic [7:0]         centre_limit,
+    input  logic [7:0]         end_reach,
+    input  logic [1:0]         band,
 
     // channel load
     input  logic               load_pending,
@@ -80,7 +82,15 @@ module sequencer (
     logic       far;
     logic       running;
 
-    assign far     = offset > $signed({9'b0, centre_limit}) || offset < -$signed({9'b0, centre_limit});
+    // The outer side of an end band keeps a channel out to the search's reach,
+    // so that a channel that the search keeps there is not searched again.
+    logic [7:0] outer_limit, limit_up, limit_down;
+
+    assign outer_limit = end_reach > centre_limit ? end_reach : centre_limit;
+    assign limit_up    = band == 2'd3 ? outer_limit : centre_limit;
+    assign limit_down  = band == 2'd0 ? outer_limit : centre_limit;
+
+    assign far     = offset > $signed({9'b0, limit_up}) || offset < -$signed({9'b0, limit_down});
     assign running = current == FASTLOCK || current == DETECT || current == SLIPPED;
 
     always_ff @(posedge refclk or negedge rst_n) begin

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import threading
 import time
 from pathlib import Path
 
@@ -93,18 +94,142 @@ def test_antenna_violations_are_counted():
         bench.parse_antenna_violations("[INFO ANT-0001] no count here\n")
 
 
-def test_build_older_than_a_source_is_stale(tmp_path):
+def test_build_is_current_only_for_the_sources_it_was_stamped_with(tmp_path):
     source = tmp_path / "logic.sv"
     built = tmp_path / "6_final.odb"
+    stamp = tmp_path / "sources.sha256"
+    source.write_text("module logic; endmodule\n")
     built.write_text("")
-    source.write_text("")
-    now = time.time()
-    os.utime(built, (now - 100, now - 100))
-    os.utime(source, (now, now))
-    assert not bench.fresh([source], [built])
-    os.utime(built, (now + 100, now + 100))
-    assert bench.fresh([source], [built])
-    assert not bench.fresh([source], [built, tmp_path / "6_final.spef"])
+    assert not bench.stamped([source], [built], stamp)
+    stamp.write_text(bench.digests([source]))
+    assert bench.stamped([source], [built], stamp)
+    assert not bench.stamped([source], [built, tmp_path / "6_final.spef"], stamp)
+    # an edit counts however the file times fall
+    source.write_text("module logic(input a); endmodule\n")
+    os.utime(source, (0, 0))
+    assert not bench.stamped([source], [built], stamp)
+
+
+# one build shared by the flow and power benches
+class Build:
+    """A stand-in for the flow that takes a while and writes its one result."""
+
+    def __init__(self, folder, seconds=0.3, writes=True):
+        self.source = folder / "logic.sv"
+        self.result = folder / "6_final.odb"
+        self.stamp = folder / "sources.sha256"
+        self.lock = folder / "flow.lock"
+        self.seconds = seconds
+        self.writes = writes
+        self.edit_while_running = False
+        self.started = []
+        self.finished = []
+        self.source.write_text("module logic; endmodule\n")
+
+    def __call__(self):
+        self.started.append(time.monotonic())
+        if self.edit_while_running:
+            self.edit()
+        time.sleep(self.seconds)
+        if self.writes:
+            self.result.write_text("")
+        self.finished.append(time.monotonic())
+
+    def edit(self):
+        self.source.write_text(self.source.read_text() + "// edited\n")
+
+    def shared(self):
+        return bench.shared_build(self.lock, lambda: [self.source], lambda: [self.result], self, self.stamp)
+
+
+def test_a_missing_build_is_made_once_then_reused(tmp_path):
+    build = Build(tmp_path)
+    with build.shared() as made:
+        assert made
+    with build.shared() as made:
+        assert not made
+    assert len(build.started) == 1
+
+
+def test_an_edited_source_builds_again(tmp_path):
+    build = Build(tmp_path)
+    with build.shared():
+        pass
+    build.edit()
+    with build.shared() as made:
+        assert made
+    assert len(build.started) == 2
+
+
+def test_a_source_edited_while_the_flow_runs_fails_and_builds_next_time(tmp_path):
+    build = Build(tmp_path, seconds=0.0)
+    build.edit_while_running = True
+    with pytest.raises(bench.FlowError, match="changed while it ran"):
+        with build.shared():
+            pass
+    assert not build.stamp.exists()
+    build.edit_while_running = False
+    with build.shared() as made:
+        assert made
+
+
+def test_a_second_caller_waits_for_the_build_and_reuses_it(tmp_path):
+    build = Build(tmp_path, seconds=0.5)
+    start = threading.Barrier(2)
+    entered = {}
+
+    def caller(name):
+        start.wait()
+        with build.shared() as made:
+            entered[name] = (made, time.monotonic())
+
+    threads = [threading.Thread(target=caller, args=(name,)) for name in ("flow", "power")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(timeout=10)
+    assert len(build.started) == 1
+    assert sorted(made for made, _ in entered.values()) == [False, True]
+    assert all(moment >= build.finished[0] for _, moment in entered.values())
+
+
+def test_a_rebuild_waits_for_a_reader(tmp_path):
+    build = Build(tmp_path, seconds=0.05)
+    with build.shared():
+        pass
+    reader_left = []
+    reading = threading.Event()
+
+    def reader():
+        with build.shared() as made:
+            assert not made
+            reading.set()
+            time.sleep(0.5)
+            reader_left.append(time.monotonic())
+
+    thread = threading.Thread(target=reader)
+    thread.start()
+    reading.wait(timeout=10)
+    build.edit()
+    with build.shared() as made:
+        assert made
+    thread.join(timeout=10)
+    assert build.started[1] >= reader_left[0]
+
+
+def test_a_build_that_leaves_no_result_fails_and_frees_the_lock(tmp_path):
+    build = Build(tmp_path, seconds=0.0, writes=False)
+    with pytest.raises(bench.FlowError, match="missing"):
+        with build.shared():
+            pass
+    build.writes = True
+    with build.shared() as made:
+        assert made
+
+
+def test_a_flow_without_inputs_fails(tmp_path):
+    with pytest.raises(bench.FlowError):
+        bench.stamped([], [tmp_path / "6_final.odb"], tmp_path / "sources.sha256")
 
 
 # activity of the locked run, short value-change dumps written for these tests

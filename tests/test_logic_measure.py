@@ -69,6 +69,27 @@ def test_lock_time_is_the_later_of_lock_and_settling(lock_at, step):
     assert measure.lock_time(times, phases, lock, CHANNEL, 0.2e-6) == pytest.approx(expected, abs=1 / REFERENCE)
 
 
+# held to the end
+def test_held_needs_lock_and_settling_for_the_hold():
+    times = edges(6e-6)
+    phases = CHANNEL * times + CHANNEL * 3e-6 * numpy.minimum(times, 2e-6)
+    lock = (times >= 1e-6).astype(int)
+    assert measure.held(times, phases, lock, CHANNEL, 1.5e-6)
+    assert not measure.held(times, phases, lock, CHANNEL, 4e-6)
+
+
+def test_held_is_false_for_a_late_dip_or_a_late_drop():
+    times = edges(6e-6)
+    # 3 ppm fast until 5 us, so only the last windows read inside the tolerance
+    late = CHANNEL * times + CHANNEL * 3e-6 * numpy.minimum(times, 5e-6)
+    lock = numpy.ones(len(times), dtype=int)
+    assert not measure.held(times, late, lock, CHANNEL, 1.5e-6)
+    early = CHANNEL * times + CHANNEL * 3e-6 * numpy.minimum(times, 1e-6)
+    assert measure.held(times, early, lock, CHANNEL, 1.5e-6)
+    lock[-3:] = 0
+    assert not measure.held(times, early, lock, CHANNEL, 1.5e-6)
+
+
 # garbled inputs
 def test_measure_rejects_bad_records():
     times = edges(2e-6)
@@ -115,6 +136,30 @@ def test_parameters_reject_a_band_out_of_order():
     data["bands"][0]["frequencies_hz"].reverse()
     with pytest.raises(loop_parameters.ParameterError):
         loop_parameters.parse(data)
+
+
+def test_bands_file_replaces_only_the_bands():
+    values = loop_parameters.read(CASES / "loop_parameters_default.json")
+    hot = loop_parameters.with_bands(values, CASES / "bands_ss_hot.json")
+    cold = loop_parameters.with_bands(values, CASES / "bands_ff_cold.json")
+    assert [round(band.centre / 1e6, 1) for band in hot.bands] == [2719.2, 2809.0, 2910.0, 3021.1]
+    assert [round(band.centre / 1e6, 1) for band in cold.bands] == [2985.7, 3080.2, 3185.2, 3299.6]
+    assert hot.filter == values.filter and hot.up == values.up and cold.icp_table == values.icp_table
+
+
+def test_garbled_bands_file_fails(tmp_path):
+    values = loop_parameters.read(CASES / "loop_parameters_default.json")
+    text = (CASES / "bands_ss_hot.json").read_text()
+    data = json.loads(text)
+    three = dict(data, bands=data["bands"][:3])
+    nameless = {"bands": data["bands"]}
+    cases = {"truncated.json": text[:len(text) // 2], "three.json": json.dumps(three),
+             "nameless.json": json.dumps(nameless)}
+    for name, content in cases.items():
+        (tmp_path / name).write_text(content)
+    for name in [*cases, "no_such_file.json"]:
+        with pytest.raises(loop_parameters.ParameterError):
+            loop_parameters.with_bands(values, tmp_path / name)
 
 
 # pump code rule

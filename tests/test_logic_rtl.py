@@ -23,6 +23,7 @@ def compiled():
 @pytest.mark.parametrize("module, toplevel, case", [
     ("test_bench", "invar_spur_logic", "reset_outputs_known"),
     ("test_bench", "invar_spur_logic", "target_above_every_band"),
+    ("test_bench", "invar_spur_logic", "end_band_commit"),
     ("test_pump_code", "pump_code", "pump_code_vectors"),
 ])
 def test_logic_case_passes(compiled, tmp_path, module, toplevel, case):

@@ -49,6 +49,15 @@ def test_loop_errors_skip_divider_edges_before_the_reference(tmp_path):
     assert result["errors"] == pytest.approx(numpy.full(37, 50e-12), abs=0.2e-12)
 
 
+def test_loop_errors_leave_out_divider_edges_before_after(tmp_path):
+    # an edge 4 ns before the first reference is paired with it unless it lies before after
+    path = detector_run(tmp_path, 50e-12, early=[6.01e-9])
+    assert loop.loop_errors(path, 4)["errors"][0] == pytest.approx(-3.99e-9, abs=1e-12)
+    result = loop.loop_errors(path, 4, after=8e-9)
+    assert result["errors"] == pytest.approx(numpy.full(37, 50e-12), abs=0.2e-12)
+    assert result["divider"][0] == pytest.approx(10.05e-9, abs=1e-12)
+
+
 def test_loop_errors_missing_file_fails(tmp_path):
     with pytest.raises(loop.spice.SimulationError):
         loop.loop_errors(tmp_path / "absent.txt", 4)

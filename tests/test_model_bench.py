@@ -13,6 +13,7 @@ from channels import Channel, ChannelError
 CASES = Path(__file__).resolve().parent / "cases"
 STEP = (channels.HIGHEST - channels.LOWEST) / (channels.COUNT - 1)
 CENTRES = (2.85e9, 2.95e9, 3.05e9, 3.15e9)
+REACH = 92
 
 
 # test channels
@@ -67,42 +68,94 @@ def test_channel_rounds_to_the_fraction_step():
 
 def test_band_search_ends_in_the_band_that_holds_the_channel():
     # 3.05 GHz sits on band 2's centre: 128 cycles hold 130.13 divider edges at ratio 24
-    assert channels.band_search(Channel.at(3.05e9), CENTRES, 55) == [(2, 130), (2, 131)]
+    assert channels.band_search(Channel.at(3.05e9), CENTRES, 55, REACH) == [(2, 130), (2, 131)]
 
 
 def test_band_search_moves_after_a_short_trial_that_reads_a_band_high():
     # at 2.93 GHz the short counts read 2965 or 3058 MHz by window phase, so a trial
     # can end in band 2, whose long count is 105 units low, and the move lands in band 1
-    found = channels.band_search(Channel.at(2.93e9), CENTRES, 55)
+    found = channels.band_search(Channel.at(2.93e9), CENTRES, 55, REACH)
     assert {band for band, _ in found} == {1}
     assert all(count in (131, 132) for _, count in found)
 
 
 def test_band_search_fails_where_the_target_lies_beyond_every_band():
     # the highest band runs 200 MHz under 3.0 GHz, so the move and its recount stay low
-    found = channels.band_search(Channel.at(3.0e9), (2.5e9, 2.6e9, 2.7e9, 2.8e9), 55)
+    found = channels.band_search(Channel.at(3.0e9), (2.5e9, 2.6e9, 2.7e9, 2.8e9), 55, REACH)
     assert any(count is None for _, count in found)
 
 
 def test_band_search_keeps_the_nearer_band_when_the_recount_crosses_the_target():
     # 3.0 GHz lies 125 MHz from both neighbours: the first long count reads low, the
     # recount one band up reads high, and the logic keeps the nearer of the two
-    found = channels.band_search(Channel.at(3.0e9), (2.625e9, 2.875e9, 3.125e9, 3.375e9), 55)
+    found = channels.band_search(Channel.at(3.0e9), (2.625e9, 2.875e9, 3.125e9, 3.375e9), 55, REACH)
     assert all(count is not None for _, count in found)
     assert {band for band, _ in found} <= {1, 2}
-    nearer = channels.band_search(Channel.at(3.01e9), (2.625e9, 2.875e9, 3.125e9, 3.375e9), 55)
+    nearer = channels.band_search(Channel.at(3.01e9), (2.625e9, 2.875e9, 3.125e9, 3.375e9), 55, REACH)
     assert (2, None) not in nearer and any(band == 2 for band, _ in nearer)
 
 
 @pytest.mark.parametrize("centres", [CENTRES[::-1], CENTRES[:3], (2.85e9, math.nan, 3.05e9, 3.15e9)])
 def test_band_search_rejects_garbled_centres(centres):
     with pytest.raises(ChannelError):
-        channels.band_search(Channel.at(3.0e9), centres, 55)
+        channels.band_search(Channel.at(3.0e9), centres, 55, REACH)
 
 
 def test_band_search_rejects_a_half_step_out_of_its_field():
     with pytest.raises(ChannelError):
-        channels.band_search(Channel.at(3.0e9), CENTRES, 300)
+        channels.band_search(Channel.at(3.0e9), CENTRES, 300, REACH)
+
+
+@pytest.mark.parametrize("reach", [256, -1, 9.5, None, True])
+def test_band_search_rejects_a_reach_out_of_its_field(reach):
+    with pytest.raises(ChannelError):
+        channels.band_search(Channel.at(3.0e9), CENTRES, 55, reach)
+
+
+# The end bands' centres give whole long counts, 128 at ratio 24 for band 3 and 133 at
+# ratio 23 for band 0, so a channel sets its error exactly: 2^17 of NFRAC is one unit.
+TOP = (2.7e9, 2.8e9, 2.9e9, 3.0e9)
+BOTTOM = (133 * 23 * 125e6 / 128, 3.1e9, 3.2e9, 3.3e9)
+
+
+@pytest.mark.parametrize("nfrac, expected", [
+    (56 << 17, [(3, 128)]),
+    (REACH << 17, [(3, 128)]),
+    ((REACH << 17) + 1, [(3, None)]),
+    ((REACH + 1) << 17, [(3, None)]),
+])
+def test_band_three_holds_a_target_above_it_out_to_the_reach(nfrac, expected):
+    assert channels.band_search(Channel(24, nfrac), TOP, 55, REACH) == expected
+
+
+@pytest.mark.parametrize("nfrac, expected", [
+    ((133 - 128) * 23 - 56 << 17, [(0, 133)]),
+    ((133 - 128) * 23 - REACH << 17, [(0, 133)]),
+    (((133 - 128) * 23 - REACH << 17) - 1, [(0, None)]),
+    ((133 - 128) * 23 - REACH - 1 << 17, [(0, None)]),
+])
+def test_band_zero_holds_a_target_below_it_out_to_the_reach(nfrac, expected):
+    assert channels.band_search(Channel(23, nfrac), BOTTOM, 55, REACH) == expected
+
+
+def test_a_reach_below_the_half_step_fails_every_target_beyond_an_end_band():
+    assert channels.band_search(Channel(24, 56 << 17), TOP, 55, 0) == [(3, None)]
+    assert channels.band_search(Channel(23, (133 - 128) * 23 - 56 << 17), BOTTOM, 55, 0) == [(0, None)]
+
+
+def test_the_reach_leaves_the_middle_bands_alone():
+    for channel in channels.channel_set():
+        assert channels.band_search(channel, CENTRES, 55, 0) == channels.band_search(channel, CENTRES, 55, 255)
+
+
+@pytest.mark.parametrize("centres, frequency, expected", [
+    ((2.76e9, 2.86e9, 2.96e9, 3.07e9), 3.0e9, [(2, 126), (2, 127), (3, 130)]),
+    ((2.93e9, 3.04e9, 3.14e9, 3.24e9), 3.0e9, [(0, 126), (1, 129), (1, 130)]),
+])
+def test_a_target_on_the_inner_side_of_an_end_band_still_moves(centres, frequency, expected):
+    # a long count that reads band 3 high, or band 0 low, moves one band inward
+    for reach in (0, REACH, 255):
+        assert channels.band_search(Channel.at(frequency), centres, 55, reach) == expected
 
 
 # tuning curve
@@ -160,6 +213,10 @@ def test_parameters_writer_refuses_short_or_falling_tables(tmp_path):
 
 
 # register reset values
+
+def test_end_reach_reset_is_read_from_the_register_block():
+    assert model_bench.register_reset("END_REACH_RESET") == REACH
+
 
 def test_register_reset_reads_the_declared_value(tmp_path):
     path = tmp_path / "regs.sv"

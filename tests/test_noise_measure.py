@@ -14,49 +14,108 @@ OMEGA = 2 * math.pi * FREQUENCY
 THERMAL = 4 * 1.380649e-23 * 300 * 10e3
 
 
-def waveforms(shift_of, stop=None, step=PERIOD / 200):
-    """A reference sine and a copy whose phase steps by shift_of(phase) at each kick."""
+def waveforms(shift_of, stop=None, step=PERIOD / 200, wander=0.0):
+    """A sine whose phase steps by shift_of(phase) at each kick, on a slow wander of the given
+    peak (seconds) like that of the regulated oscillator."""
     kicks, charges, end = noise.kick_schedule(PERIOD)
     stop = end if stop is None else stop
     time_s = numpy.arange(0, stop, step)
-    phase = numpy.zeros_like(time_s)
+    phase = OMEGA * wander * numpy.sin(2 * math.pi * time_s / 80e-9)
     expected = []
     for kick in kicks:
-        within = (OMEGA * kick) % (2 * math.pi)
+        within = (OMEGA * kick + float(numpy.interp(kick, time_s, phase))) % (2 * math.pi)
         jump = shift_of(within)
         phase += numpy.where(time_s >= kick, jump, 0.0)
         expected.append((within, jump))
-    return time_s, numpy.sin(OMEGA * time_s), numpy.sin(OMEGA * time_s + phase), kicks, numpy.array(expected)
+    return time_s, numpy.sin(OMEGA * time_s + phase), kicks, numpy.array(expected)
 
 
 def test_phase_shifts_known_answer():
-    time_s, reference, kicked, kicks, expected = waveforms(lambda x: 2e-3 * math.cos(x) + 0.5e-3)
-    phases, shifts = noise.phase_shifts(time_s, kicked, time_s, reference, kicks)
-    assert numpy.allclose(phases, expected[:, 0], atol=1e-6)
+    time_s, kicked, kicks, expected = waveforms(lambda x: 2e-3 * math.cos(x) + 0.5e-3)
+    phases, shifts = noise.phase_shifts(time_s, kicked, kicks)
+    assert numpy.allclose(numpy.angle(numpy.exp(1j * (phases - expected[:, 0]))), 0, atol=5e-3)
     assert numpy.allclose(shifts, expected[:, 1], atol=2e-6)
 
 
+def test_phase_shifts_see_through_a_slow_wander():
+    time_s, kicked, kicks, expected = waveforms(lambda x: 2e-3 * math.cos(x), wander=0.3e-12)
+    _, shifts = noise.phase_shifts(time_s, kicked, kicks)
+    assert numpy.allclose(shifts, expected[:, 1], atol=2e-5)
+
+
 def test_phase_shift_sign_follows_the_crossings():
-    time_s, reference, kicked, kicks, _ = waveforms(lambda x: 1e-3)
-    _, shifts = noise.phase_shifts(time_s, kicked, time_s, reference, kicks)
-    assert numpy.all(shifts > 0.9e-3)
-    _, swapped = noise.phase_shifts(time_s, reference, time_s, kicked, kicks)
-    assert numpy.allclose(swapped, -shifts, atol=1e-9)
+    time_s, kicked, kicks, _ = waveforms(lambda x: 1e-3)
+    _, shifts = noise.phase_shifts(time_s, kicked, kicks)
+    assert numpy.all(shifts > 0.99e-3) and numpy.all(shifts < 1.01e-3)
+    time_s, kicked, kicks, _ = waveforms(lambda x: -1e-3)
+    _, later = noise.phase_shifts(time_s, kicked, kicks)
+    assert numpy.allclose(later, -shifts, atol=2e-6)
 
 
-def test_phase_shifts_reject_unpaired_or_garbled_runs():
-    time_s, reference, kicked, kicks, _ = waveforms(lambda x: 1e-3)
-    spiked = kicked.copy()
-    trough = numpy.flatnonzero(kicked < -0.9)[len(kicked) // 400]
-    spiked[trough: trough + 3] = 1.0
-    with pytest.raises(noise.MeasureError):
-        noise.phase_shifts(time_s, spiked, time_s, reference, kicks)
+def test_phase_shifts_reject_garbled_or_short_runs():
+    time_s, kicked, kicks, _ = waveforms(lambda x: 1e-3)
     garbled = kicked.copy()
     garbled[100] = numpy.nan
     with pytest.raises(noise.MeasureError):
-        noise.phase_shifts(time_s, garbled, time_s, reference, kicks)
+        noise.phase_shifts(time_s, garbled, kicks)
     with pytest.raises(noise.MeasureError):
-        noise.phase_shifts(time_s[:1000], kicked[:1000], time_s[:1000], reference[:1000], kicks)
+        noise.phase_shifts(time_s[:1000], kicked[:1000], kicks)
+    with pytest.raises(noise.MeasureError):
+        noise.phase_shifts(time_s, kicked, kicks[::-1])
+
+
+def stepped(initial, settled, pole, current=noise.TAIL_STEP, step_at=20e-9, stop=40e-9):
+    """A sine whose frequency moves by current (settled + (initial - settled) exp(-pole t)) after a step."""
+    time_s = numpy.arange(0, stop, PERIOD / 200)
+    elapsed = numpy.clip(time_s - step_at, 0, None)
+    cycles = FREQUENCY * time_s + current * (settled * elapsed + (initial - settled) * (1 - numpy.exp(-pole * elapsed)) / pole)
+    return time_s, numpy.sin(2 * math.pi * cycles), step_at
+
+
+@pytest.mark.parametrize("initial, settled, pole", [(-4e9, -1e9, 2 * math.pi * 20e6), (-1e9, -4e9, 2 * math.pi * 20e6),
+                                                    (2e9, -0.5e9, 2 * math.pi * 5e6)])
+def test_step_response_known_answer(initial, settled, pole):
+    time_s, signal, step_at = stepped(initial, settled, pole)
+    found = noise.step_response(time_s, signal, step_at, noise.TAIL_STEP, noise.STEP_BASELINE)
+    assert found[0] == pytest.approx(initial, rel=0.02)
+    assert found[1] == pytest.approx(settled, rel=0.05)
+    assert found[2] == pytest.approx(pole, rel=0.05)
+
+
+def test_step_response_follows_the_sign_of_the_step():
+    time_s, signal, step_at = stepped(-4e9, -1e9, 2 * math.pi * 20e6)
+    initial, settled, _ = noise.step_response(time_s, signal, step_at, -noise.TAIL_STEP, noise.STEP_BASELINE)
+    assert initial == pytest.approx(4e9, rel=0.02) and settled == pytest.approx(1e9, rel=0.05)
+
+
+def test_step_response_rejects_short_or_garbled_runs():
+    time_s, signal, step_at = stepped(-4e9, -1e9, 2 * math.pi * 20e6)
+    with pytest.raises(noise.MeasureError):
+        noise.step_response(time_s, signal, 39e-9, noise.TAIL_STEP, noise.STEP_BASELINE)
+    with pytest.raises(noise.MeasureError):
+        noise.step_response(time_s, signal, step_at, 0.0, noise.STEP_BASELINE)
+    garbled = signal.copy()
+    garbled[-500] = numpy.inf
+    with pytest.raises(noise.MeasureError):
+        noise.step_response(time_s, garbled, step_at, noise.TAIL_STEP, noise.STEP_BASELINE)
+
+
+def test_pushing_transfer_runs_from_settled_to_initial():
+    pole = 2 * math.pi * 10e6
+    transfer = noise.pushing_transfer(numpy.array([1.0, 10e6, 1e11]), -4e9, -1e9, pole)
+    assert transfer[0] == pytest.approx(2 * math.pi * 1e9, rel=1e-6)
+    assert transfer[1] == pytest.approx(2 * math.pi * math.sqrt((1e18 + 16e18) / 2), rel=1e-6)
+    assert transfer[2] == pytest.approx(2 * math.pi * 4e9, rel=1e-4)
+
+
+def test_window_frequency_known_answer():
+    time_s = numpy.arange(0, 10e-9, PERIOD / 100)
+    signal = numpy.sin(OMEGA * time_s)
+    assert noise.window_frequency(time_s, signal, 1e-9, 9e-9) == pytest.approx(FREQUENCY, rel=1e-6)
+    doubled = numpy.sin(2 * OMEGA * time_s)
+    assert noise.window_frequency(time_s, doubled, 1e-9, 9e-9) == pytest.approx(2 * FREQUENCY, rel=1e-6)
+    with pytest.raises(noise.MeasureError):
+        noise.window_frequency(time_s, signal, 1e-9, 2e-9)
 
 
 def test_sensitivity_of_a_known_series():
@@ -93,7 +152,7 @@ def test_kick_source_carries_the_charge():
     values = [float(item) for item in line.split("pwl(")[1].rstrip(")").split()]
     time_s, current = numpy.array(values[0::2]), numpy.array(values[1::2])
     assert numpy.trapezoid(current, time_s) == pytest.approx(noise.KICK, rel=1e-6)
-    assert noise.kick_source(kicks[:1], charges[:1], 0.0).count(" 0.000000e+00") >= 1
+    assert noise.step_time(kicks) > kicks[-1] + noise.SETTLE + 4e-9
 
 
 def test_spectrum_from_a_noise_file():
@@ -129,14 +188,16 @@ def test_bias_points_follow_one_cycle():
     tank_p = 1.4 + 0.3 * numpy.sin(OMEGA * time_s)
     tank_n = 1.4 - 0.3 * numpy.sin(OMEGA * time_s)
     flat = numpy.full(time_s.size, 1.4)
-    points, frequency = noise.bias_points([time_s, tank_p, tank_n, flat, flat, flat], 8e-9)
+    peak = 1.0 + 0.01 * numpy.sin(OMEGA * time_s)
+    points, frequency = noise.bias_points([time_s, tank_p, tank_n, flat, flat, flat, peak], 8e-9)
     assert frequency == pytest.approx(FREQUENCY, rel=1e-5)
     assert len(points) == noise.BIAS_POINTS
     quarter = points[noise.BIAS_POINTS // 4]
     assert quarter["tank_p"] == pytest.approx(1.7, abs=1e-4)
     assert quarter["tank_n"] == pytest.approx(1.1, abs=1e-4)
+    assert quarter["peak"] == pytest.approx(1.0, abs=1e-3)
     with pytest.raises(noise.MeasureError):
-        noise.bias_points([time_s, tank_p, tank_n, flat, flat, flat], 0.2e-9)
+        noise.bias_points([time_s, tank_p, tank_n, flat, flat, flat, peak], 0.2e-9)
 
 
 def test_generators_add_up_and_group():
@@ -150,6 +211,8 @@ def test_generators_add_up_and_group():
     assert noise.device_group("q.xvco.xqtail.qnpn13g2") == "tail and bias"
     assert noise.device_group("n.xbias.xmvco.nsg13_hv_pmos") == "tail and bias"
     assert noise.device_group("n.xvco.xvp4p.nsg13_lv_nmos") == "varactors"
+    assert noise.device_group("n.xvco.xmsteal.nsg13_lv_nmos") == "amplitude control"
+    assert noise.device_group("n.xvco.xrcore.nr1") == "tail and bias"
 
 
 @pytest.mark.parametrize("name", ["noise_generators_garbled.log", "noise_generators_truncated.log"])
@@ -175,3 +238,34 @@ def test_measured_lines_are_required():
         noise.measured("transfer_real = 1.5e+11\n", ["transfer_real", "transfer_imag"])
     with pytest.raises(noise.MeasureError):
         noise.measured("transfer_real = nan\ntransfer_imag = 0\n", ["transfer_real", "transfer_imag"])
+
+
+
+def test_common_mode_voltage_known_answer():
+    frequency = numpy.logspace(3, 9, 61)
+    current = numpy.full(frequency.size, 1e-22)
+    capacitance = 5e-12
+    held = noise.common_mode_voltage(frequency, current, numpy.full(frequency.size, -50e-6 + 0j), capacitance,
+                                     numpy.array([1e3, 1e6]))
+    assert held[0] == pytest.approx(1e-22 / (50e-6**2 + (2 * math.pi * 1e3 * capacitance) ** 2), rel=1e-6)
+    free = noise.common_mode_voltage(frequency, current, numpy.zeros(frequency.size, dtype=complex), capacitance,
+                                     numpy.array([1e6]))
+    assert free[0] == pytest.approx(1e-22 / (2 * math.pi * 1e6 * capacitance) ** 2, rel=1e-6)
+    assert held[1] < free[0]
+    doubled = noise.common_mode_voltage(frequency, current, numpy.zeros(frequency.size, dtype=complex), 2 * capacitance,
+                                        numpy.array([1e6]))
+    assert doubled[0] == pytest.approx(free[0] / 4, rel=1e-6)
+
+
+def test_common_mode_voltage_rejects_garbled_input():
+    frequency = numpy.logspace(3, 9, 61)
+    current = numpy.full(frequency.size, 1e-22)
+    admittance = numpy.full(frequency.size, -50e-6 + 0j)
+    with pytest.raises(noise.MeasureError):
+        noise.common_mode_voltage(frequency, current, admittance[:-1], 5e-12, numpy.array([1e6]))
+    broken = admittance.copy()
+    broken[3] = numpy.nan
+    with pytest.raises(noise.MeasureError):
+        noise.common_mode_voltage(frequency, current, broken, 5e-12, numpy.array([1e6]))
+    with pytest.raises(noise.MeasureError):
+        noise.common_mode_voltage(frequency, current, admittance, 0.0, numpy.array([1e6]))

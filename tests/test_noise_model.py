@@ -150,6 +150,18 @@ def test_upconverted_tail_noise_known_answer():
         noise.upconverted(offsets, 1e10, numpy.array([1e-20, numpy.nan]))
 
 
+def test_upconverted_with_a_transfer_for_each_offset():
+    offsets = numpy.array([1e5, 1e6])
+    current = numpy.array([1e-20, 1e-21])
+    level = noise.upconverted(offsets, numpy.array([1e10, 4e10]), current)
+    assert level[0] == pytest.approx(noise.upconverted(offsets, 1e10, current)[0], abs=1e-9)
+    assert level[1] == pytest.approx(noise.upconverted(offsets, 4e10, current)[1], abs=1e-9)
+    swapped = noise.upconverted(offsets, numpy.array([4e10, 1e10]), current)
+    assert swapped[0] - level[0] == pytest.approx(20 * math.log10(4), abs=1e-9)
+    with pytest.raises(ValueError):
+        noise.upconverted(offsets, numpy.array([1e10, 0.0]), current)
+
+
 def straight_band(band, zero, gain):
     controls = [-0.8, -0.4, 0.0, 0.4, 0.8]
     return {"band": band, "controls_v": controls, "frequencies_hz": [zero + gain * c for c in controls]}

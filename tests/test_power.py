@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy
@@ -6,6 +7,7 @@ import pytest
 import characterise
 import loop
 import power
+import waveform
 from spice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -106,7 +108,7 @@ COUNTS = [24, 24, 23, 26, 22, 26, 23, 25, 23, 24, 25, 23]
 
 def test_lock_holds_on_the_modulator_phase_alone():
     errors = modulator_errors(COUNTS, offset=10e-12)
-    corrected = power.check_lock(errors, COUNTS)
+    corrected = power.check_lock(errors, COUNTS, 0.0)
     assert numpy.allclose(corrected, 10e-12, atol=1e-15)
     # the raw errors swing by more than the bound, which the modulator's phase explains
     assert numpy.ptp(errors) > power.LOCK_BOUND
@@ -114,33 +116,33 @@ def test_lock_holds_on_the_modulator_phase_alone():
 
 def test_a_drifting_loop_is_not_in_lock():
     with pytest.raises(power.PowerError, match="not in lock"):
-        power.check_lock(modulator_errors(COUNTS, drift=5e-12), COUNTS)
+        power.check_lock(modulator_errors(COUNTS, drift=5e-12), COUNTS, 0.0)
     with pytest.raises(power.PowerError, match="not in lock"):
-        power.check_lock(modulator_errors(COUNTS, drift=-5e-12), COUNTS)
-    power.check_lock(modulator_errors(COUNTS, drift=-4e-12), COUNTS)
+        power.check_lock(modulator_errors(COUNTS, drift=-5e-12), COUNTS, 0.0)
+    power.check_lock(modulator_errors(COUNTS, drift=-4e-12), COUNTS, 0.0)
 
 
 def test_a_slip_or_a_wrong_count_fails():
     errors = modulator_errors(COUNTS)
     errors[6:] += loop.PERIOD
     with pytest.raises(power.PowerError, match="slipped"):
-        power.check_lock(errors, COUNTS)
+        power.check_lock(errors, COUNTS, 0.0)
     wrong = COUNTS[:5] + [29] + COUNTS[6:]
     with pytest.raises(power.PowerError, match="outside"):
-        power.check_lock(modulator_errors(wrong), wrong)
+        power.check_lock(modulator_errors(wrong), wrong, 0.0)
     with pytest.raises(power.PowerError, match="counts for"):
-        power.check_lock(modulator_errors(COUNTS), COUNTS[:-1])
+        power.check_lock(modulator_errors(COUNTS), COUNTS[:-1], 0.0)
 
 
 def test_lock_is_judged_in_the_window_alone():
     # a 70 ps start transient that has died out by the window's first pair
     errors = modulator_errors(COUNTS)
     errors[1:4] += 70e-12
-    power.check_lock(errors, COUNTS, first=4)
+    power.check_lock(errors, COUNTS, 0.0, first=4)
     with pytest.raises(power.PowerError, match="not in lock"):
-        power.check_lock(errors, COUNTS, first=3)
+        power.check_lock(errors, COUNTS, 0.0, first=3)
     # the modulator's phase before the window is still taken off
-    corrected = power.check_lock(modulator_errors(COUNTS, offset=-20e-12), COUNTS, first=6)
+    corrected = power.check_lock(modulator_errors(COUNTS, offset=-20e-12), COUNTS, 0.0, first=6)
     assert corrected.size == len(COUNTS) + 1 - 6
     assert numpy.allclose(corrected, -20e-12, atol=1e-15)
 
@@ -148,7 +150,7 @@ def test_lock_is_judged_in_the_window_alone():
 def test_counts_the_wrong_way_round_break_lock():
     reversed_counts = COUNTS[::-1]
     with pytest.raises(power.PowerError, match="not in lock"):
-        power.check_lock(modulator_errors(COUNTS), reversed_counts)
+        power.check_lock(modulator_errors(COUNTS), reversed_counts, 0.0)
 
 
 def band():
@@ -227,7 +229,7 @@ def test_lock_errors_of_a_locked_run():
     errors, counts, first = power.lock_errors(moment, signals, divider[5], divider[5] + 60e-9)
     assert list(counts) == COUNTS[: counts.size]
     assert first == 4
-    corrected = power.check_lock(errors, counts, first=first)
+    corrected = power.check_lock(errors, counts, 0.0, first=first)
     assert numpy.allclose(corrected, 0.0, atol=1e-12)
 
 
@@ -235,6 +237,121 @@ def test_a_late_reference_shows_as_a_negative_error():
     moment, signals, divider = locked_signals(late=100e-12)
     errors, counts, first = power.lock_errors(moment, signals, divider[5], divider[5] + 60e-9)
     with pytest.raises(power.PowerError, match="not in lock"):
-        power.check_lock(errors, counts, first=first)
-    corrected = power.check_lock(errors, counts, bound=1e-9, first=first)
+        power.check_lock(errors, counts, 0.0, first=first)
+    corrected = power.check_lock(errors, counts, 0.0, bound=1e-9, first=first)
     assert numpy.allclose(corrected, -100e-12, atol=1e-12)
+
+
+# counts of the power run at tt from the second divider edge on
+RUN_COUNTS = [24, 24, 23, 26, 22, 26, 23, 25, 23, 24, 25, 25, 22, 25, 24, 24, 25, 23]
+# mash111's Icarus bench on the same channel gives -0.4000 cycles from the same place
+RUN_PHASE_MEAN = -0.400
+
+
+def test_modulator_phase_mean_of_the_channel():
+    assert power.modulator_phase_mean(RUN_COUNTS) == pytest.approx(RUN_PHASE_MEAN, abs=0.005)
+    assert power.modulator_phase_mean(RUN_COUNTS[:power.MATCHED_COUNTS]) == pytest.approx(RUN_PHASE_MEAN, abs=0.005)
+
+
+def test_modulator_phase_mean_moves_with_the_first_count():
+    # starting one count later takes that count's excess over the ratio off every phase
+    later = power.modulator_phase_mean(RUN_COUNTS[1:])
+    assert later - power.modulator_phase_mean(RUN_COUNTS) == pytest.approx(-(RUN_COUNTS[0] - loop.RATIO), abs=0.005)
+    excess = RUN_COUNTS[3] - loop.RATIO
+    assert power.modulator_phase_mean(RUN_COUNTS[4:]) - power.modulator_phase_mean(RUN_COUNTS[3:]) == pytest.approx(-excess, abs=0.005)
+
+
+def test_modulator_phase_mean_of_an_integer_channel_is_zero():
+    assert power.modulator_phase_mean([24] * 8, nfrac=0) == 0.0
+
+
+def test_counts_outside_the_modulator_sequence_fail():
+    with pytest.raises(power.PowerError, match="not the modulator's sequence"):
+        power.modulator_phase_mean([24, 24, 23, 26, 29, 26])
+    with pytest.raises(power.PowerError, match="not the modulator's sequence"):
+        power.modulator_phase_mean(RUN_COUNTS[::-1])
+    with pytest.raises(power.PowerError, match="needed"):
+        power.modulator_phase_mean(RUN_COUNTS[:3])
+
+
+def locked_run_errors(offset_ps):
+    """Timing errors of a loop locked on the run's counts, plus an offset from the locked phase."""
+    frequency = loop.RATIO * loop.REFERENCE
+    return modulator_errors(RUN_COUNTS, offset=-RUN_PHASE_MEAN / frequency + offset_ps * 1e-12)
+
+
+def test_lock_is_judged_about_the_locked_phase():
+    deviation = power.check_lock(locked_run_errors(+8.0), RUN_COUNTS, RUN_PHASE_MEAN)
+    assert numpy.allclose(deviation, 8e-12, atol=1e-15)
+    with pytest.raises(power.PowerError, match="not in lock"):
+        power.check_lock(locked_run_errors(+60.0), RUN_COUNTS, RUN_PHASE_MEAN)
+    with pytest.raises(power.PowerError, match="not in lock"):
+        power.check_lock(locked_run_errors(-60.0), RUN_COUNTS, RUN_PHASE_MEAN)
+
+
+def test_a_start_at_the_phase_origin_is_not_the_locked_phase():
+    # aligned at zero error on the second divider edge, the loop sits 133 ps from its lock
+    with pytest.raises(power.PowerError, match="133 ps"):
+        power.check_lock(modulator_errors(RUN_COUNTS), RUN_COUNTS, RUN_PHASE_MEAN)
+
+
+def test_the_mean_phase_with_its_sign_swapped_fails():
+    with pytest.raises(power.PowerError, match="not in lock"):
+        power.check_lock(locked_run_errors(0.0), RUN_COUNTS, -RUN_PHASE_MEAN)
+    with pytest.raises(power.PowerError, match="not a number"):
+        power.check_lock(locked_run_errors(0.0), RUN_COUNTS, math.nan)
+
+
+def source_points(text):
+    body = text[text.index("pwl(") + 4 : text.index(")", text.index("pwl("))].replace("\n+", " ")
+    values = [float(word) for word in body.split()]
+    return numpy.array(values[0::2]), numpy.array(values[1::2])
+
+
+def test_reference_source_rises_at_the_given_edges():
+    edges = [2.5e-9, 11.1e-9, 19.1e-9]
+    moment, level = source_points(power.reference_source(edges, 1.2))
+    assert numpy.all(numpy.diff(moment) > 0)
+    rises = waveform.crossings(moment, level, 0.6, "rise")
+    falls = waveform.crossings(moment, level, 0.6, "fall")
+    assert numpy.allclose(rises, numpy.array(edges) + 20e-12, atol=1e-15)
+    assert numpy.allclose(falls - rises, loop.PERIOD / 2, atol=1e-15)
+    assert level.max() == pytest.approx(1.2) and level[0] == 0.0
+
+
+@pytest.mark.parametrize("edges", [[], [0.0, 8e-9], [1e-9, 3e-9], [9e-9, 1e-9]])
+def test_reference_edges_too_close_or_out_of_order_fail(edges):
+    with pytest.raises(power.PowerError):
+        power.reference_source(edges, 1.2)
+
+
+def test_the_stock_reference_is_swapped():
+    stock = characterise.reference_source(power.PROBE_DELAY)
+    assert power.with_reference(f"top\n{stock}\nbottom", "placed") == "top\nplaced\nbottom"
+    with pytest.raises(power.PowerError):
+        power.with_reference(f"top\n{characterise.reference_source(2e-9)}\nbottom", "placed")
+
+
+def test_source_edges_stretch_the_first_period():
+    edges = power.source_edges(1e-9, 10.5e-9, 30e-9)
+    assert numpy.allclose(edges, [1e-9, 10.5e-9, 18.5e-9, 26.5e-9], atol=1e-15)
+    with pytest.raises(power.PowerError):
+        power.source_edges(10e-9, 10e-9, 30e-9)
+
+
+def test_path_delays_of_the_first_and_later_edges():
+    edges = numpy.array([1e-9, 10.5e-9, 18.5e-9, 26.5e-9])
+    first, later = power.path_delays(edges + [522e-12, 500e-12, 501e-12, 502e-12], edges)
+    assert first == pytest.approx(522e-12) and later == pytest.approx(501e-12)
+    # the last source edge may fall after the run's end
+    first, later = power.path_delays(edges[:3] + [490e-12, 510e-12, 512e-12], edges)
+    assert first == pytest.approx(490e-12) and later == pytest.approx(511e-12)
+
+
+def test_path_delays_with_a_missing_edge_fail():
+    edges = numpy.array([1e-9, 10.5e-9, 18.5e-9, 26.5e-9])
+    arrivals = edges + 500e-12
+    with pytest.raises(power.PowerError, match="do not follow"):
+        power.path_delays(numpy.delete(arrivals, 1), edges)
+    with pytest.raises(power.PowerError, match="3 needed"):
+        power.path_delays(arrivals[:2], edges)

@@ -173,3 +173,36 @@ def test_fractional_spur_grows_with_the_common_mode_gain(monkeypatch):
     half, full, other = (case_spur(monkeypatch, 0.0, gain) for gain in (-3e6, -6e6, 6e6))
     assert full[1] - half[1] == pytest.approx(6.0, abs=1.0)
     assert other[1] == pytest.approx(full[1], abs=1.0)
+
+
+# common-mode gain at the channel's control
+
+def gain_parameters(gains, controls=(-0.8, 0.0, 0.8)):
+    band = {"band": 0, "controls_v": list(controls), "frequencies_hz": [2.9e9, 3.0e9, 3.1e9],
+            "common_mode_gains_hz_per_v": list(gains)}
+    return {"bands": [band], "common_mode_gain_hz_per_v": 1e6}
+
+
+def test_common_gain_between_controls_is_linear():
+    parameters = gain_parameters((-4e6, -8e6, -36e6))
+    assert spurs.common_gain_at(parameters, 0, 0.4) == pytest.approx(-22e6)
+    assert spurs.common_gain_at(parameters, 0, -0.4) == pytest.approx(-6e6)
+
+
+def test_common_gain_follows_the_sign_of_the_control():
+    rising = gain_parameters((2e6, 0.0, -30e6))
+    falling = gain_parameters((-30e6, 0.0, 2e6))
+    assert spurs.common_gain_at(rising, 0, 0.6) == pytest.approx(-22.5e6)
+    assert spurs.common_gain_at(falling, 0, 0.6) == pytest.approx(1.5e6)
+
+
+def test_band_without_gains_takes_the_single_figure():
+    parameters = gain_parameters((1.0, 2.0, 3.0))
+    del parameters["bands"][0]["common_mode_gains_hz_per_v"]
+    assert spurs.common_gain_at(parameters, 0, 0.3) == 1e6
+
+
+@pytest.mark.parametrize("gains", [(1e6, math.nan, 2e6), (1e6, 2e6)])
+def test_garbled_common_gains_fail(gains):
+    with pytest.raises(ValueError):
+        spurs.common_gain_at(gain_parameters(gains), 0, 0.1)

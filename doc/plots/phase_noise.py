@@ -1,8 +1,3 @@
-"""Generates doc/plots/phase_noise.png, the estimated phase noise by source at tt.
-
-Reads phase_noise.json that benches/noise.py leaves in its run folder, by default the one of
-`signoff sim signoff/invar_spur.toml noise --corner tt --out build/signoff/noise`.
-"""
 import argparse
 import json
 from pathlib import Path
@@ -15,12 +10,13 @@ import numpy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 RUN = ROOT / "build/signoff/noise/spec/noise/tt/phase_noise.json"
-ORDER = ["modulator", "oscillator", "pump", "filter", "receiver", "regulator"]
+ORDER = ["modulator", "oscillator", "pump", "filter", "receiver", "regulator", "common_mode"]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="plot the estimated phase noise by source")
-    parser.add_argument("run", nargs="?", default=RUN, type=Path, help="phase_noise.json of a noise run")
+    parser = argparse.ArgumentParser(description="plot the estimated phase noise by source from a noise bench run")
+    parser.add_argument("run", nargs="?", default=RUN, type=Path,
+                        help="phase_noise.json that benches/noise.py left in its run folder")
     parser.add_argument("--output", default=Path(__file__).with_name("phase_noise.png"), type=Path)
     arguments = parser.parse_args()
 
@@ -34,7 +30,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for name in ORDER:
         axes.semilogx(offsets, sources[name], linewidth=1.0,
-                      label=f"{name}, {data['by_source_ps'][name]:.3f} ps")
+                      label=f"{name.replace('_', ' ')}, {data['by_source_ps'][name]:.3f} ps")
     axes.semilogx(offsets, sources["total"], color="black", linewidth=1.6, label=f"total, {data['jitter_ps']:.3f} ps")
     axes.semilogx(offsets, data["free_running_dbc"], ":", color="0.5", linewidth=1.0, label="oscillator free-running")
     axes.set_xlabel("offset from 3.0 GHz (Hz)")

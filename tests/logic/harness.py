@@ -46,6 +46,9 @@ class Harness:
         self.pre = []
         self.divider_edges = 0
 
+        # a test may set a list here to keep the sequencer state and the model's lines
+        self.trace = None
+
     # register port
     async def write(self, address, data):
         dut = self.dut
@@ -153,6 +156,9 @@ class Harness:
                 self.icp.append(self.controls[1])
                 self.fl.append(self.controls[2])
                 self.pre.append(self.controls[3])
+                if self.trace is not None:
+                    self.trace.append([self.next_rise - self.period, int(dut.control.state.value),
+                                       *map(float, model.voltages), model.frequency(), model.cycles])
         await Timer(1, unit="ps")
         self.now += 1
         self.end = math.inf

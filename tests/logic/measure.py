@@ -68,6 +68,16 @@ def lock_asserted_time(times, lock):
     return float(times[0] if len(low) == 0 else times[low[-1] + 1])
 
 
+def held(times, phases, lock, frequency, hold, tolerance=TOLERANCE, window=WINDOW):
+    """True when lock is asserted and the frequency is within tolerance from at least hold
+    before the last reference edge to the end of the run."""
+    asserted = lock_asserted_time(times, lock)
+    settled = settled_time(times, phases, frequency, tolerance, window)
+    if asserted is None or settled is None:
+        return False
+    return max(asserted, settled) <= float(numpy.asarray(times)[-1]) - hold
+
+
 def lock_time(times, phases, lock, frequency, enable_time, tolerance=TOLERANCE, window=WINDOW):
     """Time from enable until lock is asserted and the frequency is within tolerance, both
     for the rest of the run. A run that ends before either is raises MeasureError."""

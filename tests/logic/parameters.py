@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
@@ -89,13 +89,7 @@ class Parameters:
     icp_table: int
 
 
-def parse(data):
-    _keys(data, TOP_KEYS, "parameters")
-    if not isinstance(data["corner"], str) or not data["corner"]:
-        raise ParameterError("corner must be a name")
-    reference = _number(data["reference_hz"], "reference_hz", positive=True)
-
-    bands = data["bands"]
+def _bands(bands):
     if not isinstance(bands, list) or len(bands) != 4:
         raise ParameterError("bands must list four bands")
     curves = []
@@ -112,6 +106,15 @@ def parse(data):
         if numpy.any(numpy.diff(frequencies) <= 0):
             raise ParameterError(f"bands[{index}].frequencies_hz must rise with the control")
         curves.append(Band(controls, frequencies))
+    return tuple(curves)
+
+
+def parse(data):
+    _keys(data, TOP_KEYS, "parameters")
+    if not isinstance(data["corner"], str) or not data["corner"]:
+        raise ParameterError("corner must be a name")
+    reference = _number(data["reference_hz"], "reference_hz", positive=True)
+    curves = _bands(data["bands"])
 
     pump = data["pump"]
     _keys(pump, PUMP_KEYS, "pump")
@@ -125,7 +128,7 @@ def parse(data):
     return Parameters(
         corner=data["corner"],
         reference=reference,
-        bands=tuple(curves),
+        bands=curves,
         control_capacitance=_number(data["control_capacitance_f"], "control_capacitance_f", positive=True),
         common_mode_gain=_number(data["common_mode_gain_hz_per_v"], "common_mode_gain_hz_per_v"),
         up=tuple(up),
@@ -141,10 +144,20 @@ def parse(data):
     )
 
 
-def read(path):
+def _load(path):
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise ParameterError(f"{path}: {error}") from error
-    return parse(data)
+
+
+def read(path):
+    return parse(_load(path))
+
+
+def with_bands(parameters, path):
+    """The parameters with the four tuning curves of a bands file ({corner, bands}) in place of their own."""
+    data = _load(path)
+    _keys(data, ("corner", "bands"), "bands file")
+    return replace(parameters, bands=_bands(data["bands"]))

@@ -10,6 +10,7 @@ from checks import Checks
 from harness import Harness, channel_frequency
 from pump_code_reference import offset as channel_offset
 from pump_code_reference import pump_code
+from search_reference import error as search_error
 from search_reference import outcomes as search_outcomes
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -19,6 +20,8 @@ CTRL, NINT, NFRAC, ICP_TABLE, LOCK_CFG, TIMING, STATUS, COUNT = range(8)
 OUTPUTS = ("reg_rdata", "supply_en", "oscillator_en", "divider_en", "detector_en", "band", "icp", "fl", "pre",
            "p", "lock")
 HALF_STEP = 55
+END_REACH = 92
+CASES = ROOT / "tests" / "cases"
 FAILED, SLIPPED = 8, 9
 UPSET_HZ = 100e6
 UPSET_S = 0.4e-6
@@ -39,8 +42,10 @@ def channel_at(frequency, values):
     return steps >> 24, steps & (2**24 - 1)
 
 
-def setup(dut, phase=0.0, dead=False):
+def setup(dut, phase=0.0, dead=False, bands=None):
     values = loop_parameters.read(PARAMETERS)
+    if bands is not None:
+        values = loop_parameters.with_bands(values, CASES / f"bands_{bands}.json")
     for name in ("rst_n", "en", "reg_we", "reg_addr", "reg_wdata", "refclk", "clk_div"):
         getattr(dut, name).value = 0
     return Harness(dut, values, phase=phase, dead=dead), values
@@ -110,7 +115,9 @@ async def reset_outputs_known(dut):
                  and int(dut.pre.value) == 1 and int(dut.lock.value) == 0 and int(dut.fl.value) == 0)
     checks.check("p holds ratio 24 after reset", int(dut.p.value) == 8, dut.p.value)
 
-    expected = {CTRL: 0x70, NINT: 24, NFRAC: 0, ICP_TABLE: values.icp_table, COUNT: 0}
+    expected = {CTRL: 0x70, NINT: 24, NFRAC: 0, ICP_TABLE: values.icp_table,
+                LOCK_CFG: END_REACH << 20 | HALF_STEP << 12 | 1 << 8 | 60,
+                TIMING: HALF_STEP << 22 | 500 << 12 | 4 << 8 | 125, COUNT: 0}
     for address, value in expected.items():
         read = await harness.read(address)
         checks.check(f"register {address} reset value", read == value, f"{read:#x} against {value:#x}")
@@ -179,7 +186,7 @@ async def band_search_sweep(dut, frequency, phase):
     checks.check("cal_done", word["cal_done"] == 1 and word["cal_fail"] == 0, word)
 
     centres = [band.centre for band in values.bands]
-    outcomes = search_outcomes(nint, nfrac, centres, HALF_STEP)
+    outcomes = search_outcomes(nint, nfrac, centres, HALF_STEP, END_REACH)
     checks.check("band and count are a search outcome", (word["band"], count) in outcomes,
                  f"{(word['band'], count)} not in {outcomes}")
     band = values.bands[word["band"]]
@@ -187,6 +194,53 @@ async def band_search_sweep(dut, frequency, phase):
     checks.check("channel 30 MHz inside the chosen band", inside >= 30e6, f"{inside / 1e6:.1f} MHz")
     code = pump_code(count, nint, nfrac, values.icp_table)
     checks.check("pump code by the rule", word["icp"] == code, f"{word['icp']} against {code}")
+    checks.finish()
+
+
+# end bands at the corners, the count window swept
+# Each channel is kept at every window phase (3075 and 2925 MHz), kept or failed by
+# its count (3100 and 2895 MHz), or failed at every phase (3140 and 2865 MHz).
+END_CHANNELS = (("ss_hot", 3075.0e6), ("ss_hot", 3100.0e6), ("ss_hot", 3140.0e6),
+                ("ff_cold", 2925.0e6), ("ff_cold", 2895.0e6), ("ff_cold", 2865.0e6))
+
+
+@cocotb.test()
+@cocotb.parametrize(end=END_CHANNELS, phase=SWEEP_PHASES)
+async def end_band_reach(dut, end, phase):
+    corner, frequency = end
+    checks = Checks(f"end_band_{corner}_{frequency / 1e6:.1f}MHz_phase_{phase:.2f}")
+    harness, values = setup(dut, phase=phase, bands=corner)
+    nint, nfrac = channel_at(frequency, values)
+    task, enable = await begin(harness, 1.0, (nint, nfrac))
+    await harness.until(enable + 4.3e-6)
+    word = status(await harness.read(STATUS))
+    count = await harness.read(COUNT)
+    end_band = 3 if corner == "ss_hot" else 0
+    checks.check("search ends", word["cal_done"] != word["cal_fail"], word)
+    checks.check(f"band {end_band}", word["band"] == end_band, word)
+
+    # kept exactly when the error of the count that the logic took lies within the reach
+    whole, fraction = search_error(nint, nfrac, count)
+    beyond = whole > END_REACH or (whole == END_REACH and fraction != 0) if end_band == 3 else whole < -END_REACH
+    checks.check("kept within the reach, failed beyond it", word["cal_fail"] == int(beyond),
+                 f"error {whole}, cal_fail {word['cal_fail']}")
+    outcomes = search_outcomes(nint, nfrac, [band.centre for band in values.bands], HALF_STEP, END_REACH)
+    ending = (word["band"], None if word["cal_fail"] else count)
+    checks.check("band and count are a search outcome", ending in outcomes, f"{ending} not in {outcomes}")
+
+    if beyond:
+        await harness.until(enable + 6e-6)
+        await stop(harness, task)
+        record = harness.record()
+        checks.check("state is the failed state", int(dut.control.state.value) == FAILED, dut.control.state.value)
+        checks.check("lock low throughout", not record["lock"].any())
+        checks.check("preset held at the end", record["pre"][-1] == 1)
+    else:
+        code = pump_code(count, nint, nfrac, values.icp_table)
+        checks.check("pump code by the rule", word["icp"] == code, f"{word['icp']} against {code}")
+        await harness.until(enable + 16e-6)
+        await stop(harness, task)
+        check_locked_on(checks, harness.record(), frequency)
     checks.finish()
 
 
@@ -215,9 +269,9 @@ async def writes_with_enable_low(dut):
 
 
 # locked channel changes
-async def locked_change(dut, case, first, second, settle=6e-6, control=None):
+async def locked_change(dut, case, first, second, settle=6e-6, control=None, bands=None):
     checks = Checks(case)
-    harness, values = setup(dut, phase=0.35)
+    harness, values = setup(dut, phase=0.35, bands=bands)
     task, enable = await begin(harness, 1.0, first, control)
     locked = await wait_for_lock(harness, enable + 12e-6)
     checks.check("first channel locks", locked)
@@ -282,6 +336,35 @@ async def channel_beyond_band(dut):
     checks.check("new band", record["band"][-1] != band_before, f"{band_before} to {record['band'][-1]}")
     checks.check("channel within the half step of the new count", within)
     check_locked_on(checks, record, frequency_of(*second, values))
+    checks.finish()
+
+
+@cocotb.test()
+async def end_band_commit(dut):
+    values = loop_parameters.with_bands(loop_parameters.read(PARAMETERS), CASES / "bands_ss_hot.json")
+    first, second, third = channel_at(3040e6, values), channel_at(3085e6, values), channel_at(3140e6, values)
+    checks, harness, values, step, band_before, icp_before = await locked_change(
+        dut, "end_band_commit", first, second, settle=8e-6, bands="ss_hot")
+    record = harness.record()
+    count, count_nint = int(dut.search.count.value), int(dut.search.count_nint.value)
+    offset = channel_offset(count, *second, count_nint)
+    checks.check("band 3 before the change", band_before == 3, band_before)
+    checks.check("offset beyond the centre limit and within the reach", HALF_STEP < offset <= END_REACH, offset)
+    checks.check("no new search", not record["pre"][step:].any())
+    code = pump_code(count, *second, values.icp_table, count_nint)
+    checks.check("pump code of the new channel", record["icp"][-1] == code, f"{record['icp'][-1]} against {code}")
+    check_locked_on(checks, record, frequency_of(*second, values))
+
+    # beyond the reach: a new search, which fails
+    task = cocotb.start_soon(harness.run(1.0))
+    await harness.write(NINT, third[0])
+    await harness.write(NFRAC, third[1])
+    await harness.until(harness.now * 1e-12 + 6e-6)
+    word = status(await harness.read(STATUS))
+    await stop(harness, task)
+    record = harness.record()
+    checks.check("cal_fail beyond the reach", word["cal_fail"] == 1 and word["state"] == FAILED, word)
+    checks.check("preset held and lock low at the end", record["pre"][-1] == 1 and record["lock"][-1] == 0)
     checks.finish()
 
 

@@ -29,6 +29,9 @@ async def lock_time(dut, run):
     for name in ("rst_n", "en", "reg_we", "reg_addr", "reg_wdata", "refclk", "clk_div"):
         getattr(dut, name).value = 0
     harness = Harness(dut, values, phase=phase)
+    trace = os.environ.get("LOCK_TIME_TRACE")
+    if trace:
+        harness.trace = []
     frequency = channel_frequency(values, nint, nfrac)
     row = {"nint": nint, "nfrac": nfrac, "phase": phase}
 
@@ -50,22 +53,34 @@ async def lock_time(dut, run):
     while look <= enable + LONGEST and not decided:
         await harness.until(look)
         record = harness.record()
-        asserted = measure.lock_asserted_time(record["time"], record["lock"])
-        settled = measure.settled_time(record["time"], record["phase"], frequency)
-        now = record["time"][-1]
-        decided = asserted is not None and settled is not None and max(asserted, settled) <= now - HOLD
+        decided = measure.held(record["time"], record["phase"], record["lock"], frequency, HOLD)
         look += LOOK_STEP
     harness.end = 0.0
     await task
 
     record = harness.record()
-    try:
-        row["lock_us"] = 1e6 * measure.lock_time(record["time"], record["phase"], record["lock"], frequency, enable)
-    except measure.MeasureError as error:
-        row["error"] = str(error)
+    asserted = measure.lock_asserted_time(record["time"], record["lock"])
+    settled = measure.settled_time(record["time"], record["phase"], frequency)
+    row["asserted_us"] = None if asserted is None else 1e6 * (asserted - enable)
+    row["settled_us"] = None if settled is None else 1e6 * (settled - enable)
+
+    # A run that ends without holding both for HOLD is undecided, even where the
+    # frequency happens to dip inside the tolerance in its last windows.
+    if not decided:
+        row["error"] = f"lock and settling not held for {HOLD * 1e6:g} us within {LONGEST * 1e6:g} us"
+    else:
+        try:
+            row["lock_us"] = 1e6 * measure.lock_time(record["time"], record["phase"], record["lock"],
+                                                     frequency, enable)
+        except measure.MeasureError as error:
+            row["error"] = str(error)
     row["band"] = int(record["band"][-1])
     row["icp"] = int(record["icp"][-1])
     row["state"] = int(dut.control.state.value)
     row["count"] = int(dut.search.count.value)
     record_result(row)
+    if trace:
+        with open(trace, "a") as stream:
+            stream.write(json.dumps({"run": run, "columns": ["time", "state", "zero", "pump", "oscillator",
+                                                             "frequency", "cycles"], "rows": harness.trace}) + "\n")
     assert "error" not in row, row["error"]

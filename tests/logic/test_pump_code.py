@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 VECTORS = ROOT / "tests" / "cases" / "icp_code_vectors.txt"
 SEED = 20261220
 
-# codes are applied only within this offset (half band step and centre limit are 8 bits)
+# codes are applied only within this offset (half band step, centre limit and end reach are 8 bits)
 APPLIED = 255
 
 

@@ -15,37 +15,37 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Figures are from the schematic unless a row names the drawn pump. Three kinds of run stand behind them: the last whole `.ci/run` that finished, on commit 2bcbf27 in a fresh clone with an empty HOME (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN); `signoff sim` runs of one bench at one corner made on 2026-12-20 after the whole IP gained its held operating point (benches/operating.py), each in its own out folder; and `signoff run signoff/cpump.toml` for the drawn pump. Each row names its run. Rows that are not met or not built stand in signoff/pending.
+Figures are from the schematic unless a row names the drawn pump. Three kinds of run stand behind them: the last whole `.ci/run` that finished, on commit 0bcedef in a fresh clone with an empty HOME (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN, 4785 s); `signoff sim` runs of one bench at one corner made on 2026-12-21 on this commit's benches, each in its own out folder; and `signoff run signoff/cpump.toml` for the drawn pump. Each row names its run. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads; CI 2bcbf27 | met |
-| range_high | at least 3075 MHz | 3127 MHz | ss_hot | vco; CI 2bcbf27 | met |
-| band_overlap | at least 25 % | 44.1 % (67.5 MHz) | ss_hot | vco; CI 2bcbf27 | met |
-| ref_spur | at most -40 dBc | -69.0 dBc | ff_cold | pump, in lock with the common mode settled; CI 2bcbf27 | met |
-| ref_spur_mismatch | at most -40 dBc | -70.3 dBc | tt, sample 1 of 8 | pump; CI 2bcbf27 | met |
-| ref_spur_stretch | at most -45 dBc | -69.0 dBc | ff_cold | pump; CI 2bcbf27 | met (stretch) |
-| supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load; CI 2bcbf27 | met, 0.2 dB to spare |
-| output_swing | at least 400 mV | 491 mV | ss_hot | outbuf; CI 2bcbf27 | met |
-| logic_bench | 0 failures | 0 of 222 checks | no corner | logic, cocotb around the model; CI 2bcbf27 | met |
-| lock_typical | at most 50 ps | -22.557 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; signoff sim at tt on the final commit's benches (1358 s wall) | met |
-| lock_corners | at most 50 ps | -22.6 ps at tt | ss_hot and ff_cold: no operating point for the whole IP | loop; signoff sim at each corner | open |
-| model_agreement | at most 20 % | 3.7 %, not printed | tt | loop: the model settles 4.1 ps from the run against the 3 ps check | open |
-| bandwidth_min | at least 1.5 MHz | 1.580 MHz at tt | ss_hot: 9 of 138 search outcomes leave no loop; ff_cold: no divider delay | model on the schematic's block figures; tt from the clean-clone `.ci/run` of 66a0979 (bands fitted on the divider's stand-in), ss_hot and ff_cold from signoff sim and that run | open |
-| bandwidth_max | at most 2.5 MHz | 1.903 MHz at tt | as above | model; signoff sim | open |
-| phase_margin | at least 60 degrees | 65.9 degrees at tt | as above | model; signoff sim | open |
-| lock_time | at most 10 us | 9.31 us over 144 of 192 runs at tt | | model with the logic's search; stopped by the bench's former 45-minute time-out | open |
-| jitter | at most 1.5 ps | no figure | | model and noise estimate; not finished | open |
-| frac_spur | at most -40 dBc | no figure | | spurs (left out of the configuration) | open |
-| power | at most 90 mW | no total | tt | power: the loop was still pulling in at the end of its run; 51.96 mW analog and 8.95 mW of logic read from that run | open |
-| flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; `python3 benches/flow.py` and signoff sim | met |
-| slack_slow | at least 0 ns | +0.097 ns (hold) | slow library | flow | met |
-| slack_fast | at least 0 ns | +0.056 ns (hold) | fast library | flow | met |
+| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads; CI 2bcbf27 and 0bcedef | met |
+| range_high | at least 3075 MHz | 3127 MHz | ss_hot | vco; CI | met |
+| band_overlap | at least 25 % | 44.1 % (67.5 MHz) | ss_hot | vco; CI | met |
+| ref_spur | at most -40 dBc | -69.0 dBc | ff_cold | pump, in lock with the common mode settled; CI | met |
+| ref_spur_mismatch | at most -40 dBc | -70.3 dBc | tt, sample 1 of 8 | pump; CI | met |
+| ref_spur_stretch | at most -45 dBc | -69.0 dBc | ff_cold | pump; CI | met (stretch) |
+| supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load; CI | met, 0.2 dB to spare |
+| output_swing | at least 400 mV | 491 mV | ss_hot | outbuf; CI | met |
+| logic_bench | 0 failures | 0 of 401 checks | no corner | logic, cocotb around the model, with the end bands' cases; signoff sim | met |
+| lock_typical | at most 50 ps | -22.557 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; signoff sim (550 s) | met |
+| lock_corners | at most 50 ps | -22.557, -7.442 and +22.067 ps | tt (27.4 ps to spare) | loop at tt, ss_hot and ff_cold; signoff sim (550, 966 and 1073 s) | met |
+| model_agreement | at most 20 % | 3.8, 6.5 and 12.6 %, not printed | | loop: the model settles +4.1, -8.9 and -1.5 ps from the settling run with lags of 0, 1 and 2 cycles, against 3 ps and zero lag | open |
+| bandwidth_min | at least 1.5 MHz | 1.580 MHz | tt | model on the schematic's block figures: tt 1.580, ss_hot 1.5997, ff_cold 1.654 MHz; signoff sim | met |
+| bandwidth_max | at most 2.5 MHz | 1.916 MHz | ff_cold | model: tt 1.903, ss_hot 1.915, ff_cold 1.916 MHz; signoff sim | met |
+| phase_margin | at least 60 degrees | 64.51 degrees | ss_hot | model: tt 65.91, ss_hot 64.51, ff_cold 66.66 degrees; signoff sim | met |
+| lock_time | at most 10 us | 9.416 us | tt | model with the logic's search over 192 runs: tt 9.416, ss_hot 9.392 us; signoff sim and the lock-time survey | met at tt and ss_hot |
+| jitter | at most 1.5 ps | 0.919 ps | tt | noise estimate on the model bench's tt figures, from simulated sensitivities and device noise; signoff sim of the noise bench (445 s) | met (estimate) |
+| frac_spur | at most -40 dBc | -22.48 dBc | tt | spurs, sampled model over the 64 channels with the common-mode gain at each control; signoff sim of benches/spurs.toml at tt (1198 s), outside CI | open |
+| power | at most 90 mW | 61.06 mW | tt | power, whole transistor IP in lock for 100 ns (37.5 ps from the locked phase) plus the routed logic from OpenSTA; signoff sim (2054 s) | met, 28.9 mW to spare |
+| flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; `make flow` | met |
+| slack_slow | at least 0 ns | +0.136 ns (hold) | slow library | flow | met |
+| slack_fast | at least 0 ns | +0.0557 ns (hold) | fast library | flow | met |
 | pump_spur (cpump.toml) | at most -40 dBc | -73.42 dBc | ff_cold | pump_alone on the extracted pump; `signoff run signoff/cpump.toml`, SIGNOFF PASS, zero DRC errors, LVS match | met |
 
-The logic fault (the long count compared with 128 Nint instead of 128 N) is caught by the logic bench, and the layout fault (a missing Via2 on a tail drain) by LVS. The drawn pump is 202.5 by 208.8 um (42288 um2).
+The faults: the logic fault (the long count compared with 128 Nint instead of 128 N) is caught by the logic bench, the circuit fault (the output buffer's tail degeneration drawn 6 um wide instead of 60 um; 207.4 mV of swing at tt) by output_swing, and the layout fault (a missing Via2 on a tail drain) by LVS. The drawn pump is 202.5 by 208.8 um (42288 um2). On the extracted pump the pump bench gives -73.32 dBc at tt (signoff sim), against -72.90 dBc on the schematic.
 
-Other figures of the model bench's tt run: the bands run 2764 to 3268 MHz with 2.37 to 2.88 pF of control port a line and -6.5 to -8.4 MHz/V of common-mode gain; the pump gives 244.5 to 413.1 uA over its codes with a 3.92 fast-lock ratio. The loop bench at tt took 1980 s wall while the machine carried about twelve simulations; the model bench's block figures took 2135 s. The logic flow took 22.5 minutes on two threads.
+The power by block at tt (power bench): oscillator core and followers 12.20 mW, divider 7.20, output buffer into 100 ohm 23.74, detector, receiver and pump 6.60, bandgap, bias and regulator 1.96, cml2cmos 0.23, logic 9.11. The jitter by source at tt (estimates): modulator 0.860 ps, lines' common mode 0.233, oscillator 0.144, filter 0.138, pump 0.088, regulator 0.043, receiver 0.017; the oscillator's free-running L(1 MHz) is -116.9 dBc/Hz. The logic flow took 23 minutes with the machine shared.
 
 ## Running
 
@@ -59,9 +59,10 @@ On a fresh machine with the kit under `$PDK_ROOT` and the tools named below:
 | `make crossings` | each block's shortest bench at slow process, -40 C and 1.71 V, at fast process, 125 C and 1.71 V, and with passives against transistors, through benches/crossings.toml (outside CI; doc/crossings.rst records its run) |
 | `make rtl-cells`, `make rtl-timing` | the logic mapped onto the slow standard cells, with its cell count and its slack before layout |
 | `signoff sim signoff/invar_spur.toml noise --corner tt` | the jitter estimate by source (no row uses the bench alone; the model bench calls it at tt) |
+| `make spurs` | the fractional spur over the 64 channels at the three corners and the pump's eight mismatch samples (benches/spurs.toml, outside CI because its eleven runs take about twenty minutes each) |
 | `make layout` | the drawn charge pump (build/layout/cpump.gds) and the schematic that LVS matches it against |
 | `make flow` | the logic through the stock OpenROAD flow and its power in a locked run |
-| `bash .ci/run` | what CI runs: build, the pump's layout, tests, `signoff run` on every configuration in signoff/, then the open items |
+| `bash .ci/run` | what CI runs: build, the pump's layout, tests, `signoff run` on every configuration in signoff/ side by side, each log printed whole, then the open items |
 
 The sign-off command `signoff` is a tool that the project needs and does not contain. `signoff run signoff/invar_spur.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification's limits (signoff/invar_spur.limits.toml, a byte-equal copy of the locked file). `signoff run signoff/cpump.toml` does the same for the drawn pump alone against its own locked limits (signoff/cpump.limits.toml). Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, which CI prints.
 
