@@ -31,11 +31,11 @@ Figures are from the schematic unless a row names the drawn pump. Three kinds of
 | lock_typical | at most 50 ps | -22.557 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; signoff sim (550 s) | met |
 | lock_corners | at most 50 ps | -22.557, -7.442 and +22.067 ps | tt (27.4 ps to spare) | loop at tt, ss_hot and ff_cold; signoff sim (550, 966 and 1073 s) | met |
 | model_agreement | at most 20 % | 3.8, 6.5 and 12.6 %, not printed | | loop: the model settles +4.1, -8.9 and -1.5 ps from the settling run with lags of 0, 1 and 2 cycles, against 3 ps and zero lag | open |
-| bandwidth_min | at least 1.5 MHz | 1.580 MHz | tt | model on the schematic's block figures: tt 1.580, ss_hot 1.5997, ff_cold 1.654 MHz; signoff sim | met |
+| bandwidth_min | at least 1.5 MHz | 1.580 MHz | tt | model on the schematic's block figures: tt 1.580, ss_hot 1.5997, ff_cold 1.654 MHz; signoff sim (844, 909 and 803 s) | met, 0.080 MHz to spare |
 | bandwidth_max | at most 2.5 MHz | 1.916 MHz | ff_cold | model: tt 1.903, ss_hot 1.915, ff_cold 1.916 MHz; signoff sim | met |
-| phase_margin | at least 60 degrees | 64.51 degrees | ss_hot | model: tt 65.91, ss_hot 64.51, ff_cold 66.66 degrees; signoff sim | met |
-| lock_time | at most 10 us | 9.416 us | tt | model with the logic's search over 192 runs: tt 9.416, ss_hot 9.392 us; signoff sim and the lock-time survey | met at tt and ss_hot |
-| jitter | at most 1.5 ps | 0.919 ps | tt | noise estimate on the model bench's tt figures, from simulated sensitivities and device noise; signoff sim of the noise bench (445 s) | met (estimate) |
+| phase_margin | at least 60 degrees | 64.51 degrees | ss_hot | model: tt 65.91, ss_hot 64.51, ff_cold 66.66 degrees; signoff sim | met, 4.5 degrees to spare |
+| lock_time | at most 10 us | 9.408 us | tt | model with the logic's search over 192 runs a corner: tt 9.408, ss_hot 9.392, ff_cold 8.952 us; signoff sim | met, 0.59 us to spare |
+| jitter | at most 1.5 ps | 0.920 ps | tt | model bench with the noise estimate from simulated sensitivities and device noise; signoff sim (844 s for the whole model bench) | met (estimate) |
 | frac_spur | at most -40 dBc | -22.48 dBc | tt | spurs, sampled model over the 64 channels with the common-mode gain at each control; signoff sim of benches/spurs.toml at tt (1198 s), outside CI | open |
 | power | at most 90 mW | 61.06 mW | tt | power, whole transistor IP in lock for 100 ns (37.5 ps from the locked phase) plus the routed logic from OpenSTA; signoff sim (2054 s) | met, 28.9 mW to spare |
 | flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; `make flow` | met |
@@ -43,7 +43,7 @@ Figures are from the schematic unless a row names the drawn pump. Three kinds of
 | slack_fast | at least 0 ns | +0.0557 ns (hold) | fast library | flow | met |
 | pump_spur (cpump.toml) | at most -40 dBc | -73.42 dBc | ff_cold | pump_alone on the extracted pump; `signoff run signoff/cpump.toml`, SIGNOFF PASS, zero DRC errors, LVS match | met |
 
-The faults: the logic fault (the long count compared with 128 Nint instead of 128 N) is caught by the logic bench, the circuit fault (the output buffer's tail degeneration drawn 6 um wide instead of 60 um; 207.4 mV of swing at tt) by output_swing, and the layout fault (a missing Via2 on a tail drain) by LVS. The drawn pump is 202.5 by 208.8 um (42288 um2). On the extracted pump the pump bench gives -73.32 dBc at tt (signoff sim), against -72.90 dBc on the schematic.
+The faults: the logic fault (the long count compared with 128 Nint instead of 128 N) is caught by the logic bench, the first circuit fault (the output buffer's tail degeneration drawn 6 um wide instead of 60 um; 207.4 mV of swing at tt, signoff sim on a patched copy) by output_swing, the second (R1 drawn at its half-circuit value; 0.912 MHz of least bandwidth at tt, model bench on a patched copy) by bandwidth_min, and the layout fault (a missing Via2 on a tail drain) by LVS. The drawn pump is 202.5 by 208.8 um (42288 um2). On the extracted pump the pump bench gives -73.32 dBc at tt (signoff sim), against -72.90 dBc on the schematic.
 
 The power by block at tt (power bench): oscillator core and followers 12.20 mW, divider 7.20, output buffer into 100 ohm 23.74, detector, receiver and pump 6.60, bandgap, bias and regulator 1.96, cml2cmos 0.23, logic 9.11. The jitter by source at tt (estimates): modulator 0.860 ps, lines' common mode 0.233, oscillator 0.144, filter 0.138, pump 0.088, regulator 0.043, receiver 0.017; the oscillator's free-running L(1 MHz) is -116.9 dBc/Hz. The logic flow took 23 minutes with the machine shared.
 
