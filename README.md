@@ -15,11 +15,11 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Figures are from the schematic unless a row names the drawn pump. Three kinds of run stand behind them: the last whole `.ci/run` that finished, on commit 0bcedef in a fresh clone with an empty HOME (`signoff run signoff/invar_spur.toml`, SIGNOFF OPEN, 4785 s); `signoff sim` runs of one bench at one corner made on 2026-12-21 on this commit's benches, each in its own out folder; and `signoff run signoff/cpump.toml` for the drawn pump. Each row names its run. Rows that are not met or not built stand in signoff/pending.
+Figures are from the schematic unless a row names the drawn pump. Most come from the last whole `.ci/run`, on commit 3f7a023 in a fresh clone with an empty HOME: `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN with 19 of 21 spec items passed and all three faults caught, and `signoff run signoff/cpump.toml` ended SIGNOFF PASS. The whole run took 105 minutes on 8 cores. The other figures come from `signoff sim` runs of one bench at one corner, each in its own out folder, on 2026-12-21. Each row names its run. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads; CI 2bcbf27 and 0bcedef | met |
+| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads; CI 3f7a023 | met |
 | range_high | at least 3075 MHz | 3127 MHz | ss_hot | vco; CI | met |
 | band_overlap | at least 25 % | 44.1 % (67.5 MHz) | ss_hot | vco; CI | met |
 | ref_spur | at most -40 dBc | -69.0 dBc | ff_cold | pump, in lock with the common mode settled; CI | met |
@@ -27,18 +27,18 @@ Figures are from the schematic unless a row names the drawn pump. Three kinds of
 | ref_spur_stretch | at most -45 dBc | -69.0 dBc | ff_cold | pump; CI | met (stretch) |
 | supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load; CI | met, 0.2 dB to spare |
 | output_swing | at least 400 mV | 491 mV | ss_hot | outbuf; CI | met |
-| logic_bench | 0 failures | 0 of 401 checks | no corner | logic, cocotb around the model, with the end bands' cases; signoff sim | met |
-| lock_typical | at most 50 ps | -22.557 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; signoff sim (550 s) | met |
-| lock_corners | at most 50 ps | -22.557, -7.442 and +22.067 ps | tt (27.4 ps to spare) | loop at tt, ss_hot and ff_cold; signoff sim (550, 966 and 1073 s) | met |
-| model_agreement | at most 20 % | 3.8, 6.5 and 12.6 %, not printed | | loop: the model settles +4.1, -8.9 and -1.5 ps from the settling run with lags of 0, 1 and 2 cycles, against 3 ps and zero lag | open |
-| bandwidth_min | at least 1.5 MHz | 1.580 MHz | tt | model on the schematic's block figures: tt 1.580, ss_hot 1.5997, ff_cold 1.654 MHz; signoff sim (844, 909 and 803 s) | met, 0.080 MHz to spare |
-| bandwidth_max | at most 2.5 MHz | 1.916 MHz | ff_cold | model: tt 1.903, ss_hot 1.915, ff_cold 1.916 MHz; signoff sim | met |
-| phase_margin | at least 60 degrees | 64.51 degrees | ss_hot | model: tt 65.91, ss_hot 64.51, ff_cold 66.66 degrees; signoff sim | met, 4.5 degrees to spare |
-| lock_time | at most 10 us | 9.408 us | tt | model with the logic's search over 192 runs a corner: tt 9.408, ss_hot 9.392, ff_cold 8.952 us; signoff sim | met, 0.59 us to spare |
-| jitter | at most 1.5 ps | 0.920 ps | tt | model bench with the noise estimate from simulated sensitivities and device noise; signoff sim (844 s for the whole model bench) | met (estimate) |
+| logic_bench | 0 failures | 0 of 401 checks | no corner | logic, cocotb around the model, with the end bands' cases; CI | met |
+| lock_typical | at most 50 ps | -22.557 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; CI (907 s) | met |
+| lock_corners | at most 50 ps | -22.557, -7.442 and +22.067 ps | tt (27.4 ps to spare) | loop at tt, ss_hot and ff_cold; CI (907, 1152 and 1332 s) | met |
+| model_agreement | at most 20 % | 3.8, 6.5 and 12.6 %, not printed | | loop, CI: the model settles +4.1, -8.9 and -1.5 ps from the settling run with lags of 0, 1 and 2 cycles, against 3 ps and zero lag | open |
+| bandwidth_min | at least 1.5 MHz | 1.580 MHz | tt | model on the schematic's block figures: tt 1.580, ss_hot 1.5997, ff_cold 1.654 MHz; CI (1902, 1788 and 1781 s) | met, 0.080 MHz to spare |
+| bandwidth_max | at most 2.5 MHz | 1.916 MHz | ff_cold | model: tt 1.903, ss_hot 1.915, ff_cold 1.916 MHz; CI | met |
+| phase_margin | at least 60 degrees | 64.51 degrees | ss_hot | model: tt 65.91, ss_hot 64.51, ff_cold 66.66 degrees; CI | met, 4.5 degrees to spare |
+| lock_time | at most 10 us | 9.408 us | tt | model with the logic's search over 192 runs a corner: tt 9.408, ss_hot 9.392, ff_cold 8.952 us; CI | met, 0.59 us to spare |
+| jitter | at most 1.5 ps | 0.920 ps | tt | model bench with the noise estimate from simulated sensitivities and device noise; CI | met (estimate) |
 | frac_spur | at most -40 dBc | -22.48 dBc | tt | spurs, sampled model over the 64 channels with the common-mode gain at each control; signoff sim of benches/spurs.toml at tt (1198 s), outside CI | open |
-| power | at most 90 mW | 61.06 mW | tt | power, whole transistor IP in lock for 100 ns (37.5 ps from the locked phase) plus the routed logic from OpenSTA; signoff sim (2054 s) | met, 28.9 mW to spare |
-| flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; `make flow` | met |
+| power | at most 90 mW | 61.06 mW | tt | power, whole transistor IP in lock for 100 ns (37.5 ps from the locked phase) plus the routed logic from OpenSTA; CI (1628 s) | met, 28.9 mW to spare |
+| flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; CI (1309 s) | met |
 | slack_slow | at least 0 ns | +0.136 ns (hold) | slow library | flow | met |
 | slack_fast | at least 0 ns | +0.0557 ns (hold) | fast library | flow | met |
 | pump_spur (cpump.toml) | at most -40 dBc | -73.42 dBc | ff_cold | pump_alone on the extracted pump; `signoff run signoff/cpump.toml`, SIGNOFF PASS, zero DRC errors, LVS match | met |
