@@ -135,14 +135,14 @@ Early divider edge at ff_cold
    cycles; this is open as transistor_start_edge.
 
 Model's static offset against the settling run
-   Attempt 1 (loop bench, tt, model pump through the lead and lag runs):
+   Attempt 1 (loop bench, tt, model pump through the leading and lagging runs):
    agreement 3.7 %, peak at zero lag, but the model settles 4.1 ps from
    the settling run against the 3 ps check. Attempt 2 (same run, model
    pump from a ten-point charge curve): offset 0.7 ps, but the model's
-   response leads by one cycle (cross-correlation 0.9992 at -1 against
+   response runs one cycle ahead (cross-correlation 0.9992 at -1 against
    0.9982 at 0) and agreement is 6.6 %. The curve's gain near zero error
    is 1.5 times the held current (next entry), which the closed loop does
-   not show in its step response. The model keeps the lead and lag pump,
+   not show in its step response. The model keeps the leading and lagging pump,
    and model_agreement stays open.
 
 Pump gain near zero error
@@ -213,7 +213,7 @@ Filter measured in fast-lock
    network. The deck now ties fl low and fits the fast-lock network apart.
 
 Pump intercept read at the sources
-   Lead and lag charges were referred to the reference and divider
+   Leading and lagging charges were referred to the reference and divider
    sources and gave an intercept of -44.6 ps, which put the model 63 ps away
    from the run. The timing error is now read at the detector's inputs
    (+11.5 ps at tt).

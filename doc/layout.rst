@@ -213,7 +213,7 @@ as node sets for the extracted one.
      - 54.91
      - 62.12
      - 48.17
-   * - lead at lock, high and low end (ps)
+   * - up pulse ahead at lock, high and low end (ps)
      - 65.6, -65.2
      - 62.1, -62.8
      - 71.5, -69.4
@@ -228,8 +228,8 @@ The schematic column is ``signoff sim signoff/cpump.toml pump_alone --corner
 tt --schematic``, which simulates ``circuits/cpump.sp`` with its estimated wire
 loads. The extracted columns are the corners of ``signoff run
 signoff/cpump.toml``. The mismatch is that of the drawn devices without
-random mismatch, which no run here includes. The lead at lock is how far the
-up pulse must lead for zero net charge a cycle. It is about 60 ps at each end
+random mismatch, which no run here includes. The figure ahead at lock is how far the
+up pulse must run ahead for zero net charge a cycle. It is about 60 ps at each end
 of the range, of opposite sign, on the schematic and the extracted pump alike,
 so it comes from the line levels and not from the layout. The common mode
 settles at 0.83 V at ss_hot and 0.97 V at ff_cold, which leaves the low line
