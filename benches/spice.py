@@ -1,7 +1,11 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck_store  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|measure\s+\S+\s+failed|\bfailed!")
@@ -37,11 +41,28 @@ def deck(title, body, includes=()):
 
 
 def run(name, text, folder=None):
-    """Run one deck in the corner's folder (or the one given) and return its log; any ngspice error raises."""
+    """Run one deck in the corner's folder (or the one given) and return its log; any ngspice error raises.
+
+    A deck whose key matches a passed run's (benches/deck_store.py) takes that run's log and
+    outputs in place of a simulation.
+    """
     folder = Path(folder) if folder is not None else corner()["folder"]
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.sp").write_text(text)
+    stored = deck_store.key(text, folder)
+    if stored is None:
+        return simulate(name, folder)
+    with deck_store.claimed(stored) as entry:
+        log = deck_store.restore(entry, name, folder)
+        if log is not None:
+            print(f"{name}: the result of an identical deck, kept in {entry.parent.name}", file=sys.stderr, flush=True)
+            return log
+        log = simulate(name, folder)
+        deck_store.keep(entry, text, folder, log)
+        return log
+
+
+def simulate(name, folder):
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
