@@ -4,55 +4,13 @@ import sys
 
 import numpy
 
-from spice import SimulationError, corner, deck, run, measures, table
+from decks import fill
+from spice import SimulationError, corner, measures, table
 
 FREQUENCY = 1e6
 TOLERANCE = 0.01
 RAMP = 20e-6
-# the enable run with the oscillator as load resolves each cycle with about 17 steps, which is enough
-# to see the swing build up, and ends 1 us after the enable edge
-OSCILLATOR_STOP = 1.1e-6
 NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-STAND_IN = """
-* the oscillating core would need picosecond steps and its operating point fails in a supply sweep,
-* so 310 ohm (4.5 mA at 1.4 V) and 3 pF stand in for it; an npn sink in its place finds no operating
-* point at ff_cold
-xbandgap supply 0 en vbg bandgap
-xbias supply 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
-xbuf_diode iref_buf iref_buf 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xdiv_diode iref_div iref_div 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xc2c_diode iref_c2c iref_c2c 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xrx_diode iref_rx iref_rx 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xpfd_diode iref_pfd iref_pfd 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xcp_diode iref_cp iref_cp 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xldo supply 0 en vbg vreg ldo
-xload_diode iref_vco iref_vco 0 0 npn13G2 Nx=1 selft=0
-xload vreg 0 0 rppd w=2u l=2.4u
-xload_capacitor vreg 0 cap_cmim w=45u l=45u
-"""
-
-COMPLIANCE = """
-* two outputs held at the ends of their compliance range, the rest into diodes
-vsupply supply 0 {vdd}
-venable en 0 {vddl}
-xbandgap supply 0 en vbg bandgap
-xbias supply 0 vbg iref_vco iref_buf iref_div iref_c2c iref_rx iref_pfd iref_cp bias
-vlow iref_vco 0 0.4
-vhigh iref_buf 0 {vdd-0.4}
-xdiv_diode iref_div iref_div 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xc2c_diode iref_c2c iref_c2c 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xrx_diode iref_rx iref_rx 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xpfd_diode iref_pfd iref_pfd 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xcp_diode iref_cp iref_cp 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-.control
-op
-let iref_low = i(vlow)
-let iref_high = i(vhigh)
-print iref_low iref_high
-.endc
-"""
 
 
 def checked(*columns):
@@ -166,56 +124,13 @@ def node_voltages(log):
     return found
 
 
-def blocks(regulator):
-    """Supply, enable, bandgap, bias with stand-in input diodes, and the oscillator loading vreg."""
-    iref = ["iref_vco", "iref_buf", "iref_div", "iref_c2c", "iref_rx", "iref_pfd", "iref_cp"]
-    lines = [
-        "vsupply supply 0 {vdd} ac 1",
-        "venable enable_source 0 {vddl}",
-        "renable enable_source en 50",
-        "vmeter_bandgap supply vdda_bandgap 0",
-        "vmeter_bias supply vdda_bias 0",
-        "vmeter_ldo supply vdda_ldo 0",
-        "vmeter_vco supply vdda_vco 0",
-        "xbandgap vdda_bandgap 0 en vbg bandgap",
-        "xbias vdda_bias 0 vbg " + " ".join(f"{name}_out" for name in iref) + " bias",
-    ]
-
-    # reference currents
-    for name in iref:
-        lines.append(f"vmeter_{name} {name}_out {name} 0")
-    lines.append("* the other blocks' input diodes, until they are connected here")
-    for name in iref[1:]:
-        lines.append(f"x{name}_diode {name} {name} 0 0 sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u")
-
-    # regulator or its stand-in source
-    lines.append(regulator)
-    lines.append("vmeter_load vreg vreg_load 0")
-
-    # oscillator at its bias point, control at mid-range, band 0, outputs rebiased at their loads
-    lines += [
-        "xcoil tank_p tank_n vreg_load 0 coil",
-        "xvco vreg_load vdda_vco 0 tank_p tank_n ctrl_p ctrl_n 0 0 iref_vco divider_p divider_n buffer_p buffer_n vco",
-        "vcontrol control 0 0.9",
-        "xcontrol_p control ctrl_p 0 rppd w=1u l=18u",
-        "xcontrol_n control ctrl_n 0 rppd w=1u l=18u",
-        "vrebias rebias 0 1.3",
-    ]
-    for output in ["divider_p", "divider_n", "buffer_p", "buffer_n"]:
-        lines.append(f"x{output}_load {output} rebias 0 rppd w=1u l=18u")
-        lines.append(f"x{output}_wire {output} 0 cparasitic c=50f")
-    return "\n".join(lines)
-
-
 def seed_voltages():
     """Operating points that seed the full deck's Newton iteration, which fails from zero at some corners.
 
     The oscillator's nodes come from a deck with vreg held by a source, the regulator's from a deck
     with the oscillator's stand-in load."""
-    body = blocks("vhold vreg 0 1.4") + "\n.control\nop\nprint all\n.endc\n"
-    voltages = node_voltages(run("ldo_seed_oscillator", deck("* ldo seed oscillator", body)))
-    body = STAND_IN + "vsupply supply 0 {vdd}\nvenable en 0 {vddl}\n.control\nop\nprint all\n.endc\n"
-    regulator = node_voltages(run("ldo_seed_regulator", deck("* ldo seed regulator", body)))
+    voltages = node_voltages(fill("ldo_seed_oscillator", "ldo_seed_oscillator")[0])
+    regulator = node_voltages(fill("ldo_seed_regulator", "ldo_seed_regulator")[0])
     voltages.update({name: value for name, value in regulator.items() if name.startswith("xldo.")})
     for fixed in ["supply", "enable_source", "en", "control", "rebias"]:
         voltages.pop(fixed, None)
@@ -224,96 +139,22 @@ def seed_voltages():
 
 def small_signal(seed):
     """Rejection, noise and operating point with the oscillator as load."""
-    here = corner()
-    nodeset = ".nodeset " + " ".join(f"v({name})={value:.6f}" for name, value in seed.items())
-    folder = here["folder"]
-    control = f"""
-.control
-op
-let op_vbg = v(vbg)
-let op_vreg = v(vreg)
-let op_bandgap = i(vmeter_bandgap)
-let op_bias = i(vmeter_bias)
-let op_ldo = i(vmeter_ldo)
-let op_load = i(vmeter_load)
-let op_vco = i(vmeter_vco)
-let op_iref_vco = i(vmeter_iref_vco)
-let op_iref_buf = i(vmeter_iref_buf)
-let op_iref_div = i(vmeter_iref_div)
-let op_iref_c2c = i(vmeter_iref_c2c)
-let op_iref_rx = i(vmeter_iref_rx)
-let op_iref_pfd = i(vmeter_iref_pfd)
-let op_iref_cp = i(vmeter_iref_cp)
-print op_vbg op_vreg op_bandgap op_bias op_ldo op_load op_vco op_iref_vco op_iref_buf op_iref_div op_iref_c2c op_iref_rx op_iref_pfd op_iref_cp
-ac dec 40 10k 100meg
-wrdata {folder}/ldo_ac.txt vm(vreg)
-noise v(vreg) vsupply dec 40 100k 10meg
-setplot noise1
-wrdata {folder}/ldo_noise.txt onoise_spectrum
-.endc
-"""
-    body = blocks("xldo vdda_ldo 0 en vbg vreg ldo") + "\n" + nodeset + "\n" + control
-    log = run("ldo_small_signal", deck("* ldo small signal", body))
-    return log
+    return fill("ldo_small_signal", "ldo_small_signal", nodeset=list(seed.items()))[0]
 
 
 def enable_with_oscillator():
     """Enable edge through bandgap, bias and regulator into the oscillating tank, band 2 at mid control."""
-    folder = corner()["folder"]
-    body = blocks("xldo vdda_ldo 0 en vbg vreg ldo").replace(
-        "venable enable_source 0 {vddl}", "venable enable_source 0 pulse(0 {vddl} 100n 40p 40p 10u 20u)")
-    body = body.replace(" 0 0 iref_vco divider_p", " 0 {vddl} iref_vco divider_p")
-    body += f"""
-* The deck is symmetric and its devices are silent, so from 150 ns a seeded random source of 10 mV
-* steps through 20 fF stands in for the noise that starts the tank once it has its supply and tail.
-vkick kick 0 dc 0 trrandom(2 20p 150n 10m 0)
-xkick kick tank_p cparasitic c=20f
-.control
-tran 20p {OSCILLATOR_STOP:g} 0 20p
-wrdata {folder}/ldo_oscillator.txt v(en) v(vreg) v(tank_p) v(tank_n)
-.endc
-"""
-    run("ldo_oscillator", deck("* ldo enable into the oscillator", body))
+    folder = fill("ldo_oscillator", "ldo_oscillator")[1]
     return folder / "ldo_oscillator.txt"
 
 
 def large_signal():
     """Enable edge into bandgap and regulator, supply sweeps at 4 and 8 mA, and a slow supply ramp with enable held high."""
-    here = corner()
-    folder = here["folder"]
-    enable = f"""
-vsupply supply 0 {{vdd}}
-venable enable_source 0 pulse(0 {{vddl}} 100n 40p 40p 10u 20u)
-renable enable_source en 50
-.control
-tran 0.2n 2.1u 0 1n
-wrdata {folder}/ldo_enable.txt v(en) v(vreg) v(vbg)
-.endc
-"""
-    ramp = f"""
-vsupply supply 0 pwl(0 0 20u {{vdd}})
-venable enable_source 0 pwl(0 0 20u {{vddl}})
-renable enable_source en 50
-.control
-tran 5n 120u 0 20n
-wrdata {folder}/ldo_ramp.txt v(vreg) v(vbg)
-.endc
-"""
-    sweep = f"""
-vsupply supply 0 {{vdd}}
-venable en 0 {{vddl}}
-.control
-dc vsupply {here["vdd"]} 1.2 -0.005
-wrdata {folder}/ldo_dc.txt v(vreg)
-.endc
-"""
-    # a resistor carries the second 4 mA, because a second npn sink fails the sweep's operating point at ff_cold
-    full = sweep.replace(f"{folder}/ldo_dc.txt", f"{folder}/ldo_dc_full.txt").replace(".control", "xextra vreg 0 0 rppd w=10u l=13u\n.control")
-    run("ldo_enable", deck("* ldo enable", STAND_IN + enable))
-    run("ldo_dropout", deck("* ldo dropout", STAND_IN + sweep))
-    run("ldo_dropout_full", deck("* ldo dropout full", STAND_IN + full))
-    run("ldo_ramp", deck("* ldo ramp", STAND_IN + ramp))
-    return folder / "ldo_enable.txt", folder / "ldo_ramp.txt"
+    enable = fill("ldo_enable", "ldo_enable")[1]
+    fill("ldo_dropout", "ldo_dropout")
+    fill("ldo_dropout_full", "ldo_dropout_full")
+    ramp = fill("ldo_ramp", "ldo_ramp")[1]
+    return enable / "ldo_enable.txt", ramp / "ldo_ramp.txt"
 
 
 def startup():
@@ -339,13 +180,13 @@ def main():
     seed = seed_voltages()
     values = measures(small_signal(seed))
 
-    frequency, magnitude = table(folder / "ldo_ac.txt", 1)
-    noise_frequency, noise = table(folder / "ldo_noise.txt", 1)
+    frequency, magnitude = table(folder / "ldo_small_signal" / "ldo_ac.txt", 1)
+    noise_frequency, noise = table(folder / "ldo_small_signal" / "ldo_noise.txt", 1)
     enable_file, ramp_file = large_signal()
     ramp_time, ramp_vreg, ramp_vbg = table(ramp_file, 2)
-    compliance = measures(run("ldo_compliance", deck("* ldo compliance", COMPLIANCE)))
-    supply, output = table(folder / "ldo_dc.txt", 1)
-    supply_full, output_full = table(folder / "ldo_dc_full.txt", 1)
+    compliance = measures(fill("ldo_compliance", "ldo_compliance")[0])
+    supply, output = table(folder / "ldo_dropout" / "ldo_dc.txt", 1)
+    supply_full, output_full = table(folder / "ldo_dropout_full" / "ldo_dc_full.txt", 1)
     time, enable, vreg, vbg = table(enable_file, 3)
 
     current = {name: values[f"op_{name}"] for name in ["bandgap", "bias", "ldo", "load", "vco"]}
