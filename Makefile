@@ -93,6 +93,21 @@ crossings:
 		> build/crossings/run.log 2>&1; \
 		status=$$?; cat build/crossings/run.log; exit $$status
 
+# the oscillator fitted at -40, 27 and 125 C at typical process and supply, outside CI, one
+# simulation a corner and two corners at a time, then the calibration and ramp on those fits
+DRIFT_JOBS ?= 2
+DRIFT_FITS = build/drift/signoff/spec/drift
+.PHONY: drift
+drift:
+	mkdir -p build/drift
+	sha256sum circuits/*.sp > build/drift/netlists.txt
+	BENCH_THREADS=1 $(SIGNOFF) sim benches/drift.toml drift --out build/drift/signoff -j $(DRIFT_JOBS) \
+		> build/drift/fit.log 2>&1; \
+		status=$$?; cat build/drift/fit.log; exit $$status
+	$(PYTHON) benches/drift.py ramp $(DRIFT_FITS)/tt_cold/oscillator_fit.json $(DRIFT_FITS)/tt_hot/oscillator_fit.json \
+		--middle $(DRIFT_FITS)/tt_room/oscillator_fit.json > build/drift/result.txt 2>&1; \
+		status=$$?; cat build/drift/result.txt; exit $$status
+
 # the logic through the kit's stock OpenROAD flow on two threads, then its power in a locked run
 .PHONY: flow
 flow:
