@@ -80,8 +80,12 @@ First review
      - probable loss of lock in use
      - Channels at least 30 MHz inside their band, the coil's metal
        temperature coefficient in its model.
-     - coil model with its metal temperature coefficient (built); f(T) at
-       fixed code and the drift run (pending)
+     - coil model with its metal temperature coefficient (built); the drift
+       run, make drift, outside CI (built; at tt every channel holds or
+       relocks, 3012.6 MHz with 5 mV of control left at 125 C; with the
+       common mode 65 mV high or at slow process, channels slip and some
+       relock into the band they lost, listed as drift_relock and
+       drift_corners)
    * - R9
      - The loop bench with its block benches and model exceeds 30 minutes a
        run.

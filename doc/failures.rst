@@ -259,8 +259,47 @@ Fractional spur through the common mode
    zero-control figure of the band with the largest, so the model's level is
    optimistic at high control. The remedy is a pump whose common-mode charge
    is cancelled in each pulse (a matched source of Icp/2 into each line while
-   either pulse is on) or an oscillator with a flat common-mode response; no
-   attempt has been built yet, and frac_spur is open.
+   either pulse is on) or an oscillator with a flat common-mode response.
+
+Fractional spur attempts
+   Three attempts were simulated on patched copies of the circuits (spurs
+   bench at tt, no mismatch sample, one copy each). The product's model sinks
+   the whole Icp from the lines in every pulse whatever the circuit does, so
+   each copy's model takes the common-mode current per second of pulse
+   measured from its own pump-gain runs (whole integrals of the lead and lag
+   runs: 337.8 uA on today's pump, where Icp is 335 uA), and each figure is a
+   model figure on that copy's measured blocks. The same copied model on
+   today's figures gives -22.89 dBc against the product's -22.48 dBc.
+
+   #. A current-mirror load in the common-mode amplifier (50 uA tail, 40 kohm
+      and 10 pF from its output to vdda), for 1.19 mS of feedback a line at DC
+      and at least 430 uS from 0.2 to 1.3 MHz, against 57.9 uS: -40.30 dBc at
+      972.7 kHz on 3000.977 MHz (1668 s). Its 0.3 dB of margin does not cover
+      the mismatch samples.
+   #. A pump that returns its own common-mode charge: a quarter-scale replica
+      of each steering pair on the same bases and tail gate feeds a PMOS
+      mirror that puts Icp/2 into each line for each pulse, so a pulse moves
+      the lines apart and leaves their sum alone. The residual slope is
+      3.4 uA, the effective gain 426 uA (418 before) and the minimum pulse
+      102 ps (110): -57.92 dBc at 11.5 MHz on 3058.333 MHz (1644 s), a tone
+      that does not pass through the common mode. The pump bench on that copy
+      gives -70.06 dBc of reference spur at tt. It raises the lines' idle
+      differential noise from 20.6 to 48.1 nV/rtHz at 100 kHz and moves the
+      static offset by about 40 ps at +-0.74 V of control; the jitter row was
+      not run on it.
+   #. Both together: -57.92 dBc, the same tone (1836 s).
+
+   Attempt 2 meets the row at tt in the model. It is not in the tree yet: the
+   pump's schematic and layout, the common-mode slope measure of the model
+   bench and its model input, and the pump bench's current reading (which
+   reads one line and would report half of Icp with the return) change
+   together, and the other corners and the eight samples have not run.
+
+Common-mode charge read against the cycle's median
+   The common-mode charge a cycle subtracts the cycle's median current. A
+   return that spreads over the cycle raises the median, and attempt 2's pump
+   read 120.9 fC where the whole integrals differ by about zero. The copies'
+   slope measure uses whole integrals.
 
 Whole transistor IP without an operating point
    With the oscillator's amplitude control and the divider's new rebias, the
@@ -485,6 +524,13 @@ Filtered bandgap output
    against 150, and the regulator's operating point failed at ff_cold. It is
    not in the tree, and the jitter row is open.
 
+Start-up record at ten digits
+   The enable run into the oscillating tank (benches/ldo.py startup, which no
+   bench runs) wrote time at signoff's ten digits, so the last steps before
+   1.1 us printed equal times and the smoothing stopped. The deck now sets
+   numdgt to 15 before wrdata. The run then stops because the swing still
+   moves in the record's last fifth, and has no figure.
+
 Noise estimate past its time
    The estimate ran a kicked and an unkicked 126 ns transient at 200 steps a
    cycle, about 15 minutes each on a loaded machine, and never completed at
@@ -571,6 +617,18 @@ Lock time scored from a late dip
    matched currents, with dither on or off. The model bench's tt and ss_hot
    figures (mismatch under 0.5 %) give 9.416 and 9.392 us. This is open as
    lock_time_mismatch.
+
+Relock keeps the band it lost
+   In the drift run (doc/drift.rst) with the lines' common mode at 0.965 V,
+   3006.7 MHz loses lock at 80.53 C in band 1, 76.9 MHz above the band's
+   centre. The relock's long count reads that band one count high, 54 counts
+   from the target against a half step of 55, so the search keeps band 1,
+   whose usable top now lies below the channel. Lock is never asserted and no
+   new search starts: 3 outcomes at tt and 161 on 128 channels at slow
+   process. At 0.9 V none. The remedy, not yet in the logic, is a relock
+   that moves one band in the direction of the slip, or never commits the
+   band just lost; centring the common mode and a 30 MHz channel margin also
+   remove it.
 
 Logic flow
 ----------
