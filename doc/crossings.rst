@@ -54,12 +54,16 @@ rejection) and outbuf (output swing). Every figure is from the schematic.
 Results
 -------
 
-The run of 2026-12-20 used the netlists of commit 2d59321 for the divider,
-detector, pump, receiver and bias blocks (``build/crossings/netlists.txt``
-holds the checksum of every netlist). It did not finish: the pump bench, which
-signoff ran first, was stopped at the end of the session, so no crossing has a
-vco or ldo figure yet, and outbuf has only the two runs below. The divider bench was also run alone at ss_cold
-on the same configuration.
+The run of 2026-12-21 is the first to complete. It used the netlists of
+commit 6b7bcbd (``build/crossings/netlists.txt`` holds the checksum of every
+netlist). ``make crossings`` ran the pump, divider and ldo benches on two
+cores in 72 minutes. Its vco and outbuf runs failed at once, because the
+configuration still listed their cells without the bandgap and regulator that
+feed the oscillator. With the cell lists mended, ``signoff sim`` ran those two
+benches again on three cores in 30 minutes (``build/crossings/oscillator``).
+Three of those four vco runs started before the oscillator's decks moved to
+benches/decks; the other runs used the plain decks, which give the same
+figures at tt. Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -68,40 +72,43 @@ on the same configuration.
      - Crossing
      - Figures
      - Result
-   * - divider
+   * - pump
      - ss_cold
-     - ratio_errors 0, high_ns 2.986, low_ns 2.125, p_margin_ns 1.032,
-       p_hold_ns 0.684, delay_clk_ns 0.514, mmd_ma 3.33
-     - met, 4.6 minutes on two cores
+     - none: the first pilot run's lines span 0.424 to 1.244 V, outside
+       0.5 to 1.3 V
+     - fails (crossings_pump_ss_cold)
    * - pump
-     - ff_hot
-     - ref_spur_dbc -67.71 (band 3, Kvco 170.0 and 156.8 MHz/V, common-mode
-       gain -38.9 and 0.1 MHz/V), icp_ua 371.9, icp_fast_ratio 3.816,
-       reset_ps 127.6, oxide_v 1.300
-     - met, about 21 minutes on one core
-   * - pump
-     - ss_cold, ff_rc_slow, ss_rc_fast
-     - none
-     - not run
-   * - divider
      - ff_hot, ff_rc_slow, ss_rc_fast
-     - none
-     - not run
-   * - outbuf
-     - ss_cold, ff_hot
-     - swing_mvppd 709.3 (ss_cold) and 768.0 (ff_hot); run through
-       ``signoff sim`` on the main configuration with ``--at`` for the
-       temperature and supply, so with the corner's own resistor and
-       capacitor settings
+     - ref_spur_dbc -67.71, -76.05 and -69.59; reset_ps 127.6, 163.4 and
+       152.0; oxide_v 1.300
      - met
+   * - divider
+     - all four
+     - ratio_errors 0; high_ns 2.986 to 3.120; low_ns 2.036 to 2.126;
+       p_margin_ns 1.032 to 1.343
+     - met
+   * - ldo
+     - ss_cold
+     - none: the enable run has no operating point (ngspice fell back to its
+       transient start)
+     - fails (crossings_ldo_ss_cold)
+   * - ldo
+     - ff_hot, ff_rc_slow, ss_rc_fast
+     - psrr_db 30.28, 34.36 and 34.19; vreg_ramp_us 24.7, 71.1 and 32.5
+     - met; the ramp is ldo_slow_ramp's
+   * - vco
+     - ss_cold, ff_hot, ff_rc_slow, ss_rc_fast
+     - fmin_mhz 2670, 2866, 2639 and 2911; fmax_mhz 3150, 3396, 3133 and
+       3433; overlap_pct 40.6, 55.99, 48.5 and 49.39; Kvco spread 34.47,
+       3.47, 11.65 and 27.51 %; common-mode gain -32.86, -20.73, -21.03 and
+       -12.19 MHz/V; divider input 0.307, 0.306, 0.306 and 0.322 V; thin
+       oxide at most 1.294 V
+     - range and overlap met; Kvco spread and common-mode gain as in
+       vco_kvco_flatness and vco_common_mode_gain
    * - outbuf
-     - ff_rc_slow, ss_rc_fast
-     - none
-     - not run
-   * - vco, ldo
-     - every crossing
-     - none
-     - not run
+     - ss_cold, ff_hot, ff_rc_slow, ss_rc_fast
+     - swing_mvppd 709.3, 768.0, 756.3 and 693.4
+     - met
 
 Before the divider's clock rebias was moved to vdda - 0.7 V, the divider
 stopped at ss_cold with its clock gates near 0.66 V. With the rebias, its
