@@ -716,6 +716,20 @@ Extracted pump without an operating point at ff_cold
    seeds the extracted deck from the schematic pump's operating point; the
    circuit is unchanged.
 
+Extracted pump without an operating point at tt
+   With the extracted pump in the whole IP, gmin stepping, source stepping
+   and the transient start all fail at tt in the oscillator's reference
+   transistor. The extraction draws each 480 um sense resistor as ten 48 um
+   rppd pieces, and splitting the schematic's two sense resistors the same
+   way, with no capacitance, fails in the same place. A node set of the
+   schematic's 670 node voltages, a 1 Tohm shunt on every node and the
+   pieces' floating resistors at 1e12 did not restore it. The loop bench
+   falls back to initial conditions on every node, and its ten transistor
+   cycles then fail the falling-error check (+407 to +496 ps), apparently
+   from a frequency offset while the tank still grows. The extracted pump
+   is not in the IP's configuration; this is open as
+   extracted_pump_operating_point.
+
 First DRC passes
    Contacts off the 5 nm grid, the well enclosure of the tap inside the
    thick-oxide layer (NW.e1), Metal3 and Metal4 minimum area and a TopMetal1
