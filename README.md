@@ -15,16 +15,16 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Figures are from the schematic unless a row names the drawn pump. Most come from the last whole `.ci/run`, on commit 3f7a023 in a fresh clone with an empty HOME: `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN with 19 of 21 spec items passed and all three faults caught, and `signoff run signoff/cpump.toml` ended SIGNOFF PASS. The whole run took 105 minutes on 8 cores. The other figures come from `signoff sim` runs of one bench at one corner, each in its own out folder, on 2026-12-21. Each row names its run. Rows that are not met or not built stand in signoff/pending.
+Figures are from the schematic unless a row names the drawn pump. Most come from the last whole `.ci/run`, on commit 034de85 in a fresh clone with an empty HOME: `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN with 19 of 21 spec items passed and all three faults caught, and `signoff run signoff/cpump.toml` ended SIGNOFF PASS. The whole run took 93 minutes on 8 cores. Its figures equal those of the run on 3f7a023 except the reference spur at ff_cold, -68.92 dBc against -69.03, after the oscillator's decks moved to plain decks that take their numbers through .param; the move was compared figure by figure at tt only. Bench times in parentheses are from the run on 3f7a023. The other figures come from `signoff sim` runs of one bench at one corner, each in its own out folder, on 2026-12-21. Each row names its run. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads; CI 3f7a023 | met |
+| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads; CI 034de85 | met |
 | range_high | at least 3075 MHz | 3127 MHz | ss_hot | vco; CI | met |
 | band_overlap | at least 25 % | 44.1 % (67.5 MHz) | ss_hot | vco; CI | met |
-| ref_spur | at most -40 dBc | -69.0 dBc | ff_cold | pump, in lock with the common mode settled; CI | met |
+| ref_spur | at most -40 dBc | -68.9 dBc | ff_cold | pump, in lock with the common mode settled; CI | met |
 | ref_spur_mismatch | at most -40 dBc | -70.3 dBc | tt, sample 1 of 8 | pump; CI | met |
-| ref_spur_stretch | at most -45 dBc | -69.0 dBc | ff_cold | pump; CI | met (stretch) |
+| ref_spur_stretch | at most -45 dBc | -68.9 dBc | ff_cold | pump; CI | met (stretch) |
 | supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load; CI | met, 0.2 dB to spare |
 | output_swing | at least 400 mV | 491 mV | ss_hot | outbuf; CI | met |
 | logic_bench | 0 failures | 0 of 401 checks | no corner | logic, cocotb around the model, with the end bands' cases; CI | met |
@@ -36,7 +36,7 @@ Figures are from the schematic unless a row names the drawn pump. Most come from
 | phase_margin | at least 60 degrees | 64.51 degrees | ss_hot | model: tt 65.91, ss_hot 64.51, ff_cold 66.66 degrees; CI | met, 4.5 degrees to spare |
 | lock_time | at most 10 us | 9.408 us | tt | model with the logic's search over 192 runs a corner: tt 9.408, ss_hot 9.392, ff_cold 8.952 us; CI | met, 0.59 us to spare |
 | jitter | at most 1.5 ps | 0.920 ps | tt | model bench with the noise estimate from simulated sensitivities and device noise; CI | met (estimate) |
-| frac_spur | at most -40 dBc | -22.48 dBc | tt | spurs, sampled model over the 64 channels with the common-mode gain at each control; signoff sim of benches/spurs.toml at tt (1198 s), outside CI | open |
+| frac_spur | at most -40 dBc | -22.48 dBc | tt | spurs, sampled model over the 64 channels with the common-mode gain at each control; signoff sim of benches/spurs.toml at tt (1198 s), outside CI; three attempts on patched copies, the best -57.92 dBc (model, a pump that returns its common-mode charge), not in the tree | open |
 | power | at most 90 mW | 61.06 mW | tt | power, whole transistor IP in lock for 100 ns (37.5 ps from the locked phase) plus the routed logic from OpenSTA; CI (1628 s) | met, 28.9 mW to spare |
 | flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; CI (1309 s) | met |
 | slack_slow | at least 0 ns | +0.136 ns (hold) | slow library | flow | met |
