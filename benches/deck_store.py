@@ -160,8 +160,25 @@ def key(text, folder):
         used = sorted(reached(body, cells))
     except StoreError:
         return None
-    initial = [file_text(path) for path in (Path(folder) / ".spiceinit", Path.home() / ".spiceinit") if path.is_file()]
+    initial = [initialisation(path) for path in initialisations(folder)]
     return digest(FORMAT, simulator(), *initial, *files, *body, *("\n".join(cells[name]) for name in used))
+
+
+def initialisations(folder):
+    """The start-up files that ngspice reads for a deck in the folder: signoff's, the folder's and the home folder's."""
+    places = [Path(os.environ["SPICE_USERINIT_DIR"])] if os.environ.get("SPICE_USERINIT_DIR") else []
+    places += [Path(folder), Path.home()]
+    return [place / ".spiceinit" for place in places if (place / ".spiceinit").is_file()]
+
+
+def initialisation(path):
+    """A start-up file's lines less the source path, which names the project's root and differs in a fault's copy.
+
+    The source path only finds files that a deck includes by a relative name, and the key
+    already requires every such file beside the deck.
+    """
+    return "\n".join(line for line in Path(path).read_text(errors="replace").splitlines()
+                     if not line.strip().lower().startswith("setcs sourcepath"))
 
 
 def outputs(text):

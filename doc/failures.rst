@@ -266,8 +266,8 @@ Fractional spur attempts
    bench at tt, no mismatch sample, one copy each). The product's model sinks
    the whole Icp from the lines in every pulse whatever the circuit does, so
    each copy's model takes the common-mode current per second of pulse
-   measured from its own pump-gain runs (whole integrals of the lead and lag
-   runs: 337.8 uA on today's pump, where Icp is 335 uA), and each figure is a
+   measured from its own pump-gain runs (whole integrals of the leading and
+   lagging runs: 337.8 uA on today's pump, where Icp is 335 uA), and each figure is a
    model figure on that copy's measured blocks. The same copied model on
    today's figures gives -22.89 dBc against the product's -22.48 dBc.
 
@@ -747,6 +747,14 @@ Held operating point without tests
 Waveform files in the test cases
    The flow's activity tests read three value-change dumps from
    tests/cases. The dumps are now short strings inside tests/test_flow.py.
+
+Deck store blind to signoff's start-up file
+   The deck store's key held the run folder's and the home folder's
+   .spiceinit but not signoff's, which ngspice reads through
+   SPICE_USERINIT_DIR and which sets the printed digits and loads the kit's
+   device models, so a change there would have reused results made without
+   it. The key now holds that file too, less its source path, which names the
+   project's root and moves in a fault's copy.
 
 Node voltages read twice
    The noise estimate had its own reader of 'print all'; it now uses the one

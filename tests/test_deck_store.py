@@ -156,3 +156,18 @@ def test_oversized_outputs_are_not_kept(tmp_path, monkeypatch):
     monkeypatch.setattr(deck_store, "LARGEST_OUTPUT", 2**20)
     assert deck_store.keep(entry, deck(first), first, "log")
     assert deck_store.restore(entry, "divider", tmp_path / "first") == "log"
+
+
+def test_signoff_start_up_file_keys_the_deck(tmp_path, monkeypatch):
+    first = folder_with(tmp_path / "first")
+    start = tmp_path / "spice"
+    start.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(start))
+    (start / ".spiceinit").write_text("set num_threads=1\nsetcs sourcepath = ( $sourcepath '/one/root' )\n")
+    base = deck_store.key(deck(first), first)
+    # the project's root moves in a fault's copy and keeps the key
+    (start / ".spiceinit").write_text("set num_threads=1\nsetcs sourcepath = ( $sourcepath '/other/root' )\n")
+    assert deck_store.key(deck(first), first) == base
+    # any other start-up line changes it
+    (start / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\nsetcs sourcepath = ( $sourcepath '/one/root' )\n")
+    assert deck_store.key(deck(first), first) != base
