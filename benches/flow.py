@@ -166,13 +166,8 @@ def main():
     options = argparse.ArgumentParser(description="stock ORFS flow of the logic, its violations and slack")
     options.add_argument("--reuse", action="store_true",
                          help="read the last build if it is newer than every source and flow file, and never build")
-    options.add_argument("--build", action="store_true", help="build the flow, or find it up to date, and print no figures")
     arguments = options.parse_args()
     started = time.monotonic()
-    if arguments.build:
-        with shared_build() as made:
-            print(f"flow: {'built' if made else 'up to date'} in {time.monotonic() - started:.0f} s", file=sys.stderr)
-        return
 
     with contextlib.ExitStack() as stack:
         if arguments.reuse:

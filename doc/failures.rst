@@ -756,6 +756,15 @@ Deck store blind to signoff's start-up file
    it. The key now holds that file too, less its source path, which names the
    project's root and moves in a fault's copy.
 
+Flow built beside the sign-off
+   Starting the logic's flow build beside the sign-off, so that the flow and
+   power benches at the end of the specification's order would find it
+   built, stretched the build from 22 to 52 minutes and slowed the first
+   benches (spec phase 79 minutes against 76). In the next run the drawn
+   pump's bench at ff_cold passed its 40-minute budget and CI failed. The
+   flow is built by its bench again, and the pump bench's budget is 90
+   minutes, as the IP's pump bench has.
+
 Node voltages read twice
    The noise estimate had its own reader of 'print all'; it now uses the one
    in benches/operating.py, which fails on a log with no node voltage.
