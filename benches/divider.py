@@ -334,6 +334,9 @@ def main():
 
 
 if __name__ == "__main__":
+    import bench_time
+
+    bench_time.start()
     try:
         main()
     except (spice.SimulationError, MeasurementError) as failure:

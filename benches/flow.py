@@ -204,6 +204,9 @@ def main():
 
 
 if __name__ == "__main__":
+    import bench_time
+
+    bench_time.start()
     try:
         main()
     except (FlowError, OSError, KeyError) as error:

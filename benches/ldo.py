@@ -217,6 +217,9 @@ def main():
 
 
 if __name__ == "__main__":
+    import bench_time
+
+    bench_time.start()
     try:
         startup() if sys.argv[1:] == ["startup"] else main()
     except (SimulationError, ValueError, KeyError) as failure:

@@ -82,6 +82,9 @@ def main():
 
 
 if __name__ == "__main__":
+    import bench_time
+
+    bench_time.start()
     try:
         main()
     except (runner.RunError, loop_parameters.ParameterError, OSError, ValueError) as error:

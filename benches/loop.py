@@ -798,6 +798,9 @@ def closed_loop(arguments, folder, runs, started):
     print(f"model_error_pct = {compared['error_pct']:.3f}")
 
 if __name__ == "__main__":
+    import bench_time
+
+    bench_time.start()
     try:
         main()
     except (spice.SimulationError, waveform.WaveformError, ValueError, ImportError) as failure:

@@ -215,6 +215,9 @@ def main():
 
 
 if __name__ == "__main__":
+    import bench_time
+
+    bench_time.start()
     try:
         main()
     except (spice.SimulationError, channels.ChannelError, loop_parameters.ParameterError, ValueError,

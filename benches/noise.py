@@ -950,6 +950,9 @@ def main():
 
 
 if __name__ == "__main__":
+    import bench_time
+
+    bench_time.start()
     try:
         main()
     except (SimulationError, MeasureError, loop_parameters.ParameterError, ValueError, OSError) as failure:

@@ -26,6 +26,9 @@ def main():
 
 
 if __name__ == "__main__":
+    import bench_time
+
+    bench_time.start()
     try:
         main()
     except (SimulationError, MeasureError) as error:

@@ -484,6 +484,9 @@ def main():
 
 
 if __name__ == "__main__":
+    import bench_time
+
+    bench_time.start()
     try:
         main()
     except (spice.SimulationError, waveform.WaveformError, spectrum.SpectrumError, ValueError, ImportError, OSError) as failure:

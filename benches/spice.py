@@ -1,15 +1,18 @@
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import deck_store  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|measure\s+\S+\s+failed|\bfailed!")
 FALLBACK = re.compile(r"(?i)transient op started|transient operation point converge|source stepping failed")
+
+
+SHARE = 4
 
 
 class SimulationError(RuntimeError):
@@ -41,28 +44,61 @@ def deck(title, body, includes=()):
 
 
 def run(name, text, folder=None):
-    """Run one deck in the corner's folder (or the one given) and return its log; any ngspice error raises.
-
-    A deck whose key matches a passed run's (benches/deck_store.py) takes that run's log and
-    outputs in place of a simulation.
-    """
+    """Run one deck in the corner's folder (or the one given) and return its log; any ngspice error raises."""
     folder = Path(folder) if folder is not None else corner()["folder"]
     (folder / f"{name}.sp").write_text(text)
-    stored = deck_store.key(text, folder)
-    if stored is None:
-        return simulate(name, folder)
-    with deck_store.claimed(stored) as entry:
-        log = deck_store.restore(entry, name, folder)
-        if log is not None:
-            print(f"{name}: the result of an identical deck, kept in {entry.parent.name}", file=sys.stderr, flush=True)
-            return log
-        log = simulate(name, folder)
-        deck_store.keep(entry, text, folder, log)
-        return log
+    return simulate(name, folder)
+
+
+def cores():
+    """Cores that this process may run on."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def workers(jobs, share=SHARE):
+    """Worker pool for a bench: its jobs, at most its share of the cores, at least one.
+
+    signoff runs several benches side by side, so a bench takes a share of the cores and
+    the slots below hold the whole machine to one ngspice run a core.
+    """
+    return max(1, min(int(jobs), cores() // share))
+
+
+@contextlib.contextmanager
+def slot(folder=None):
+    """One of the machine's ngspice slots, one a core, held for the length of a run.
+
+    The slots are lock files that every bench and every signoff configuration on the
+    machine take in turn, so that benches run side by side never start more simulations
+    than there are cores. A lock is released by the kernel when its holder exits.
+    """
+    folder = Path(folder or os.environ.get("INVAR_SPUR_SLOTS", "/tmp/invar_spur_slots"))
+    folder.mkdir(parents=True, exist_ok=True)
+    count = cores()
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.2)
+
+
+def ngspice(path, folder):
+    with slot():
+        return subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
 
 
 def simulate(name, folder):
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    done = ngspice(f"{name}.sp", folder)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
@@ -125,7 +161,7 @@ def run_cosim(name, text, reversals=0, folder=None):
     folder = Path(folder) if folder is not None else corner()["folder"]
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    done = ngspice(path.name, folder)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     lines = log.splitlines()

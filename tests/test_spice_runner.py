@@ -91,3 +91,40 @@ def test_run_cosim_bounds_time_reversals(tmp_path, monkeypatch):
         spice.run_cosim("cosim", "deck\n.end\n", reversals=2)
     with pytest.raises(spice.SimulationError):
         spice.run_cosim("cosim", "deck\n.end\n")
+
+
+def test_workers_take_a_share_of_the_cores(monkeypatch):
+    monkeypatch.setattr(spice, "cores", lambda: 8)
+    assert spice.workers(6) == 2
+    assert spice.workers(1) == 1
+    assert spice.workers(6, share=1) == 6
+    monkeypatch.setattr(spice, "cores", lambda: 2)
+    assert spice.workers(6) == 1
+
+
+def test_slots_are_held_one_a_core(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "cores", lambda: 2)
+    with spice.slot(tmp_path) as first:
+        with spice.slot(tmp_path) as second:
+            assert {first, second} == {0, 1}
+    with spice.slot(tmp_path) as again:
+        assert again == 0
+
+
+def test_run_simulates_every_time(tmp_path, monkeypatch):
+    calls = []
+
+    class Done:
+        returncode = 0
+        stdout = "x = 1\n"
+        stderr = ""
+
+    def fake(path, folder):
+        calls.append(path)
+        return Done()
+
+    monkeypatch.setattr(spice, "ngspice", fake)
+    text = "title\n.end\n"
+    assert spice.run("same", text, folder=tmp_path) == "x = 1\n"
+    assert spice.run("same", text, folder=tmp_path) == "x = 1\n"
+    assert calls == ["same.sp", "same.sp"]

@@ -67,7 +67,7 @@ On a fresh machine with the kit under `$PDK_ROOT` and the tools named below:
 
 The sign-off command `signoff` is a tool that the project needs and does not contain. `signoff run signoff/invar_spur.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification's limits (signoff/invar_spur.limits.toml, a byte-equal copy of the locked file). `signoff run signoff/cpump.toml` does the same for the drawn pump alone against its own locked limits (signoff/cpump.limits.toml). Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, which CI prints.
 
-Benches share decks. The model, loop, power and noise benches at one corner characterise the same oscillator, divider and pump decks, so `spice.run` keeps each passed deck's log and outputs (up to 2 MB) in build/deck_store under a SHA-256 key of the deck's own lines, the corner's header, the top-level lines of every file it includes and only the subcircuits that it reaches. A deck with the same key takes the kept result in place of a simulation, and says so in the bench's log; a change to any cell that the deck reaches, to the corner, to the simulator or to ngspice's start-up files (signoff's, less its source path, which names the project's root) gives a new key. Decks that read other files (a `file=` source, co-simulation, `load`) are always simulated. A fault planted in the filter therefore simulates only the decks that hold the filter. Delete build/deck_store to simulate everything again.
+Benches share no results and keep no cache: each bench simulates what it measures in its own run folder. Each sizes its worker pool to a share of the cores (`spice.workers`), and every ngspice run takes one of the machine's slots, one a core, held as lock files under /tmp/invar_spur_slots, so that the benches that signoff runs side by side never run more simulations than there are cores. Each bench writes its wall and CPU time into its run folder (benches/bench_time.py), and `.ci/run` prints them with their totals.
 
 Other tools: ngspice 45, Icarus Verilog, Verilator, Yosys, and Python 3.11 with the packages in requirements.txt.
 
