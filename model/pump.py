@@ -1,9 +1,23 @@
 import math
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Line:
+    """Net differential charge a cycle against PFD timing error: slope up for a leading
+    reference, slope down for a lagging one, and a fixed charge offset."""
+
+    up: float
+    down: float
+    offset: float = 0.0
+
+    def __call__(self, error):
+        return (self.up * error if error > 0 else self.down * error) + self.offset
 
 
 def ideal(pump_current):
     """Net differential charge a cycle against PFD timing error, equal currents."""
-    return lambda error: pump_current * error
+    return Line(pump_current, pump_current)
 
 
 def mismatched(pump_current, reset_time, imbalance=0.0, offset=0.0):
@@ -22,13 +36,8 @@ def mismatched(pump_current, reset_time, imbalance=0.0, offset=0.0):
 
     up = pump_current * (1 + imbalance / 2)
     down = pump_current * (1 - imbalance / 2)
-
-    def charge(error):
-        up_time = reset_time + max(error, 0.0)
-        down_time = reset_time + max(-error, 0.0)
-        return up * up_time - down * down_time + offset
-
-    return charge
+    # up * (reset + lead) - down * (reset + lag), one line each side of zero
+    return Line(up, down, (up - down) * reset_time + offset)
 
 
 def measured(up, down, intercept=0.0):
@@ -46,10 +55,5 @@ def measured(up, down, intercept=0.0):
     if up <= 0 or down <= 0:
         raise ValueError("pump up and down currents must be positive")
 
-    offset = -(up + down) / 2 * intercept
-
-    def charge(error):
-        return (up * error if error > 0 else down * error) + offset
-
-    return charge
+    return Line(up, down, -(up + down) / 2 * intercept)
 
