@@ -1,6 +1,5 @@
 import concurrent.futures
 import math
-import os
 import re
 import subprocess
 import sys
@@ -8,15 +7,24 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import channels  # noqa: E402
 import loop_parameters  # noqa: E402
+import spectrum  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REGISTERS = ROOT / "rtl" / "regs.sv"
-WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+# the oscillator's tuning decks are the characterisation's largest set of jobs
+CHARACTERISATION_JOBS = 20
+SETTLE_CYCLES = 1024
+ANALYSIS_CYCLES = 8192
+# tones from 200 kHz up: 13 bins of 15.3 kHz above zero, and below the 244 kHz
+# tones of the channels nearest an integer and one half
+LOWEST_TONE = 200e3
 
 
 def log(text):
@@ -127,6 +135,41 @@ def extremes(found):
             min(found, key=lambda item: item.margin))
 
 
+def distinct(found):
+    """One outcome for each channel, band and code, in the order found."""
+    seen = set()
+    kept = []
+    for item in found:
+        key = (item.channel, item.band, item.code)
+        if key not in seen:
+            seen.add(key)
+            kept.append(item)
+    return kept
+
+
+def tones(parameters, found, cycles=ANALYSIS_CYCLES, settle=SETTLE_CYCLES, lowest=LOWEST_TONE):
+    """Frequency and level of the largest tone of the oscillator's phase for each outcome,
+    every outcome in one run of the fast sampled model from its settled control, and the
+    model's reference cycles a second over the run."""
+    from model import fast
+    from model.loop import State
+
+    if not found:
+        raise channels.ChannelError("no outcome to simulate")
+    total = settle + cycles
+    ratios = numpy.array([item.channel.nint + spectrum.mash111(item.channel.nfrac, total) for item in found])
+    starts = [State(voltages=(item.control,) * 3) for item in found]
+    began = time.monotonic()
+    response = fast.simulate([item.loop for item in found], total, ratios=ratios, initial=starts)
+    rate = fast.cycles_per_second(len(found), total, time.monotonic() - began)
+    reference = parameters["reference_hz"]
+    found_tones = []
+    for item, row, error in zip(found, ratios, response.error):
+        phase = spectrum.oscillator_phase(row[settle:total], error[settle:], item.channel.ratio, reference)
+        found_tones.append(spectrum.largest_tone(phase, reference, lowest))
+    return found_tones, rate
+
+
 def write_table(path, found):
     lines = ["frequency_mhz nint nfrac band count code control_v kvco_mhz_per_v icp_ua bandwidth_mhz margin_deg failure"]
     for item in found:
@@ -169,7 +212,7 @@ def main():
     half_step = register_reset("HALF_STEP_RESET")
     reach = register_reset("END_REACH_RESET")
 
-    parameters = loop_parameters.measure(folder, here["name"], table, WORKERS)
+    parameters = loop_parameters.measure(folder, here["name"], table, spice.workers(CHARACTERISATION_JOBS))
     path = loop_parameters.write(folder, parameters)
     measured = time.monotonic() - started
     log(f"block figures in {measured:.0f} s, written to {path.name}")
@@ -200,8 +243,17 @@ def main():
     print(f"pm_min_channel_mhz = {least.channel.frequency / 1e6:.3f}")
     sys.stdout.flush()
 
+    # the survey's outcomes in the fast sampled model: the largest tone of each on these blocks
+    simulated = distinct(found)
+    found_tones, rate = tones(parameters, simulated)
+    level, item = max(((level, item) for (_, level), item in zip(found_tones, simulated)), key=lambda pair: pair[0])
+    log(f"fast model: {len(simulated)} outcomes of {SETTLE_CYCLES + ANALYSIS_CYCLES} reference cycles at "
+        f"{rate:.0f} reference cycles a second")
+    log(f"largest tone on these blocks (no mismatch sample): {level:.2f} dBc on {describe(item)}")
+    print(f"model_cycles_per_s = {rate:.0f}", flush=True)
+
     # lock time and the noise estimate run side by side, one core each
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
         lock = pool.submit(figure, ROOT / "benches" / "lock_time.py", ["--parameters", path, "--out", folder / "lock_time"], "lock_us")
         noise = pool.submit(figure, ROOT / "benches" / "noise.py", [path], "jitter_ps") if here["name"] == "tt" else None
         lock_us = lock.result()

@@ -18,11 +18,9 @@ import spectrum  # noqa: E402
 import spice  # noqa: E402
 
 TUNING_CONTROLS = (-0.8, 0.0, 0.8)
-SETTLE_CYCLES = 1024
-ANALYSIS_CYCLES = 8192
-# tones from 200 kHz up: 13 bins of 15.3 kHz above zero, and below the 244 kHz
-# tones of the channels nearest an integer and one half
-LOWEST_TONE = 200e3
+SETTLE_CYCLES = model_bench.SETTLE_CYCLES
+ANALYSIS_CYCLES = model_bench.ANALYSIS_CYCLES
+LOWEST_TONE = model_bench.LOWEST_TONE
 
 
 def log(text):
@@ -66,16 +64,8 @@ def light_loop(parameters, channel, band, code):
 
 def channel_spur(parameters, outcome, cycles=ANALYSIS_CYCLES, settle=SETTLE_CYCLES, lowest=LOWEST_TONE):
     """Frequency and level of the largest tone of the oscillator's phase on one channel, from the sampled model."""
-    from model.loop import State, simulate
-
-    loop = outcome.loop
-    total = settle + cycles
-    offsets = spectrum.mash111(outcome.channel.nfrac, total + 8)
-    ratios = outcome.channel.nint + offsets
-    start = State(voltages=(outcome.control, outcome.control, outcome.control))
-    response = simulate(loop, total, ratios=ratios, initial=start)
-    phase = spectrum.oscillator_phase(ratios[settle:total], response.error[settle:], outcome.channel.ratio, parameters["reference_hz"])
-    return spectrum.largest_tone(phase, parameters["reference_hz"], lowest)
+    found, _ = model_bench.tones(parameters, [outcome], cycles, settle, lowest)
+    return found[0]
 
 
 def worst(spurs):
@@ -89,19 +79,15 @@ def worst(spurs):
 
 
 def survey(parameters, half_step, table, channel_list=None, cycles=ANALYSIS_CYCLES):
-    """The largest tone of every channel, over each band and code that its search can leave."""
+    """The largest tone of every channel, over each band and code that its search can leave,
+    and the fast model's reference cycles a second."""
     found = model_bench.survey(parameters, half_step, table, channel_list, light_loop)
     model_bench.extremes(found)
-    spurs = []
-    seen = set()
-    for outcome in found:
-        key = (outcome.channel, outcome.band, outcome.code)
-        if key in seen:
-            continue
-        seen.add(key)
-        frequency, level = channel_spur(parameters, outcome, cycles)
-        spurs.append(Spur(outcome.channel, outcome.band, outcome.code, frequency, level))
-    return spurs
+    simulated = model_bench.distinct(found)
+    found_tones, rate = model_bench.tones(parameters, simulated, cycles)
+    spurs = [Spur(item.channel, item.band, item.code, frequency, level)
+             for item, (frequency, level) in zip(simulated, found_tones)]
+    return spurs, rate
 
 
 def common_gains(folder, bands):
@@ -184,7 +170,9 @@ def main():
         f"intercept {pump['intercept_s'] * 1e12:+.1f} ps, common-mode charge {pump['common_mode_charge_c'] * 1e15:.1f} fC a cycle")
     log(f"block figures in {time.monotonic() - started:.0f} s")
 
-    spurs = survey(parameters, half_step, table)
+    spurs, rate = survey(parameters, half_step, table)
+    log(f"fast model: {len(spurs)} outcomes of {SETTLE_CYCLES + ANALYSIS_CYCLES} reference cycles at "
+        f"{rate:.0f} reference cycles a second")
     lines = ["frequency_mhz nint nfrac band code tone_khz level_dbc"]
     lines += [f"{item.channel.frequency / 1e6:.6f} {item.channel.nint} {item.channel.nfrac} {item.band} {item.code} "
               f"{item.frequency / 1e3:.1f} {item.level:.2f}" for item in spurs]
@@ -196,6 +184,7 @@ def main():
         f"schematic's block figures; the largest bin above {LOWEST_TONE / 1e3:.0f} kHz reads as the tone")
     print(f"frac_spur_dbc = {largest.level:.3f}")
     print(f"frac_spur_channel_mhz = {largest.channel.frequency / 1e6:.3f}")
+    print(f"model_cycles_per_s = {rate:.0f}")
     log(f"spurs bench: {time.monotonic() - started:.0f} s wall in all")
 
 

@@ -63,7 +63,7 @@ class Stack:
         self.vco_gain = column([loop.vco_gain for loop in self.loops])
         self.frequency = column([loop.free_running for loop in self.loops]) + detune
         self.swing = column([loop.swing for loop in self.loops])
-        self.limited = bool(numpy.any(numpy.isfinite(self.swing)))
+        self.limited = bool(numpy.isfinite(self.swing).any())
         self.common = numpy.array([loop.common_feedback is not None for loop in self.loops])
         lines = [_line(loop) for loop in self.loops]
         self.up, self.down, self.offset = (column(values) for values in zip(*lines))
@@ -146,7 +146,7 @@ class Stack:
         # rates too slow to tell from zero over a period take the series
         small = numpy.abs(rates * self.period[:, None]) < 1e-6
         reciprocal = 1 / numpy.where(small, 1.0, rates)
-        return Network(rates, vectors, inverse, pump_column, common_column, weight, small, bool(numpy.any(small)),
+        return Network(rates, vectors, inverse, pump_column, common_column, weight, small, bool(small.any()),
                        reciprocal, reciprocal * reciprocal, numpy.ones_like(rates))
 
     def charge(self, error):
@@ -248,11 +248,11 @@ class Segment:
         held = (direction != 0) & (direction * _pump(stack, start) >= stack.swing * (1 - 1e-12))
         end, _, _ = self._free(longest)
         reaching = ~held & (direction != 0) & (direction * _pump(stack, end) > stack.swing)
-        if not (numpy.any(held) or numpy.any(reaching)):
+        if not (held.any() or reaching.any()):
             return
         limit = numpy.full(len(current), numpy.inf)
         limit[held] = 0.0
-        if numpy.any(reaching):
+        if reaching.any():
             low = numpy.zeros(len(current))
             high = numpy.where(reaching, longest, 0.0)
             for _ in range(LIMIT_STEPS):
@@ -300,16 +300,6 @@ class Segment:
                 numpy.where(before, first[2], frequency))
 
 
-def _reaches(stack, start, end, current):
-    """True where a driven pump node starts at its limit or ends beyond it, so that the
-    span needs the event model's limit."""
-    if not stack.limited:
-        return False
-    direction = numpy.sign(current)
-    return bool(numpy.any((direction != 0) & ((direction * _pump(stack, start) >= stack.swing * (1 - 1e-12))
-                                              | (direction * _pump(stack, end) > stack.swing))))
-
-
 def _pump(stack, state):
     return numpy.einsum("ni,ni->n", stack.pump_row, state)
 
@@ -320,19 +310,33 @@ def _clipped(stack, physical):
     return physical
 
 
-def bounded(stack, state):
+def bounded(stack, state, rows=None):
     """The common mode held where both lines stay inside their limits, as the event model holds it."""
     if not stack.limited:
         return state
-    rows = numpy.einsum("nij,nj->ni", stack.limit_rows, state)
+    if rows is None:
+        rows = numpy.einsum("nij,nj->ni", stack.limit_rows, state)
     half = numpy.abs(rows[:, 0]) / 2
     low = (stack.low + half)[:, None]
     high = (stack.high - half)[:, None]
     common = rows[:, 1:]
-    if not (numpy.any(common < low) or numpy.any(common > high)):
+    if not ((common < low) | (common > high)).any():
         return state
     moved = numpy.clip(common, low, high) - common
     return state + numpy.einsum("nij,nj->ni", stack.free.inverse[:, :, COMMON:], moved)
+
+
+def _settled(stack, start, end, current):
+    """The end state bounded, or None where a driven pump node starts at its limit or ends
+    beyond it, so that the span needs the event model's limit."""
+    if not stack.limited:
+        return end
+    rows = numpy.einsum("nij,nj->ni", stack.limit_rows, end)
+    direction = numpy.sign(current)
+    if ((direction != 0) & ((direction * _pump(stack, start) >= stack.swing * (1 - 1e-12))
+                            | (direction * rows[:, 0] > stack.swing))).any():
+        return None
+    return bounded(stack, end, rows)
 
 
 def _divider_time(segment, remaining, longest, frequency):
@@ -349,9 +353,9 @@ def _divider_time(segment, remaining, longest, frequency):
     for _ in range(NEWTON_STEPS):
         cycles, frequency = segment.phase(span)
         miss = cycles - remaining
-        if numpy.all(numpy.abs(miss) <= TOLERANCE):
+        if (numpy.abs(miss) <= TOLERANCE).all():
             return span, segment.state(), cycles
-        if numpy.any(frequency <= 0):
+        if (frequency <= 0).any():
             raise ValueError("oscillator frequency fell to zero; the control ran away")
         span = numpy.clip(span - miss / frequency, 0.0, longest)
     if numpy.any((span >= longest) & (miss < 0)):
@@ -370,12 +374,14 @@ def _pulse(stack, start, current, sink, longest, remaining=None, span=None):
         span, end, cycles = _divider_time(segment, remaining, longest, frequency)
     else:
         end, cycles, _ = segment.at(span)
-    if _reaches(stack, start, end, current):
-        segment = Segment(stack, start, current, sink, longest)
-        if remaining is not None:
-            span, end, cycles = _divider_time(segment, remaining, longest, frequency)
-        else:
-            end, cycles, _ = segment.at(span)
+    settled = _settled(stack, start, end, current)
+    if settled is not None:
+        return span, settled, cycles
+    segment = Segment(stack, start, current, sink, longest)
+    if remaining is not None:
+        span, end, cycles = _divider_time(segment, remaining, longest, frequency)
+    else:
+        end, cycles, _ = segment.at(span)
     return span, bounded(stack, end), cycles
 
 
@@ -383,7 +389,7 @@ def _cycle(stack, state, cycles, target):
     """One reference cycle of every channel from its window's start: the pulse, the reset
     overlap and the rest of the window, each in closed form."""
     lead = stack.lead
-    if numpy.any(cycles >= target):
+    if (cycles >= target).any():
         raise RangeError("a divider edge fell before its reference window")
 
     # free running to the reference edge
@@ -391,7 +397,7 @@ def _cycle(stack, state, cycles, target):
     at_edge = bounded(stack, state * idle.grown + idle.force)
     edge_cycles = idle.cycles + numpy.einsum("ni,ni->n", stack.free.weight * state, idle.once)
     early = cycles + edge_cycles >= target
-    any_early = bool(numpy.any(early))
+    any_early = bool(early.any())
 
     # the first edge to the divider edge: idle for an early divider, up for a late one
     if any_early:
@@ -416,19 +422,18 @@ def _cycle(stack, state, cycles, target):
     overlap = (stack.charge(error) - stack.current * error) / stack.reset
     reset = stack.reset_step
     force = overlap[:, None] * stack.free.pump_column + reset.force
-    after = paired * reset.grown + force * reset.once
-    if _reaches(stack, paired, after, overlap):
+    after = _settled(stack, paired, paired * reset.grown + force * reset.once, overlap)
+    if after is None:
         _, after, run = _pulse(stack, paired, overlap, stack.overlap, stack.reset, span=stack.reset)
     else:
         run = reset.cycles + numpy.einsum("ni,ni->n", stack.free.weight, paired * reset.once + force * reset.twice)
-        after = bounded(stack, after)
     counted = counted + run
 
     rest = stack.half + lead - numpy.maximum(error, 0.0) - stack.reset
-    if numpy.any(rest < 0):
+    if (rest < 0).any():
         raise RangeError("a pulse runs past its reference window")
     final, run, frequency = _advance(stack.free, stack.frequency, after, stack.rest_force, rest)
-    if numpy.any(frequency <= 0):
+    if (frequency <= 0).any():
         raise ValueError("oscillator frequency fell to zero; the control ran away")
     return bounded(stack, final), counted + run, error
 
@@ -441,14 +446,14 @@ def _ratios(ratios, count, cycles, loops):
         sequence = numpy.broadcast_to(sequence, (count, sequence.size))
     if sequence.ndim != 2 or sequence.shape[0] != count or sequence.shape[1] < cycles:
         raise ValueError(f"ratio sequences must be {count} rows of at least {cycles} numbers")
-    if not numpy.all(numpy.isfinite(sequence)) or numpy.any(sequence <= 0):
+    if not numpy.isfinite(sequence).all() or (sequence <= 0).any():
         raise ValueError("ratio sequences must hold positive numbers only")
     return sequence[:, :cycles]
 
 
 def _column(value, count, name):
     values = numpy.broadcast_to(numpy.asarray(value, dtype=float), (count,)) if numpy.ndim(value) <= 1 else None
-    if values is None or not numpy.all(numpy.isfinite(values)):
+    if values is None or not numpy.isfinite(values).all():
         raise ValueError(f"{name} {value!r} is not one finite number or one a channel")
     return numpy.array(values)
 
@@ -466,14 +471,14 @@ def _start(loops, initial, ratios, lead, stack):
     for n, (loop, item) in enumerate(zip(loops, initial)):
         rest = (loop.ratio * loop.reference - loop.free_running) / loop.vco_gain
         voltages = numpy.full(3, rest) if item.voltages is None else numpy.array(item.voltages, dtype=float)
-        if voltages.shape != (3,) or not numpy.all(numpy.isfinite(voltages)):
+        if voltages.shape != (3,) or not numpy.isfinite(voltages).all():
             raise ValueError(f"initial voltages {item.voltages!r} are not three numbers")
         if abs(voltages[PUMP]) > loop.swing:
             raise ValueError("initial pump-node voltage lies outside the line limits")
         state[n, :3] = voltages
         if item.common is not None:
             common = numpy.array(item.common, dtype=float)
-            if common.shape != (2,) or not numpy.all(numpy.isfinite(common)):
+            if common.shape != (2,) or not numpy.isfinite(common).all():
                 raise ValueError(f"initial common mode {item.common!r} is not two numbers")
             if loop.common_feedback is not None:
                 state[n, COMMON:] = common
@@ -481,7 +486,7 @@ def _start(loops, initial, ratios, lead, stack):
             raise ValueError(f"initial phase {item.phase!r} is not a number")
         phase[n] = item.phase
     frequency = stack.frequency + stack.vco_gain * state[:, OSCILLATOR] + stack.common_gain * state[:, PORT]
-    if numpy.any(frequency <= 0):
+    if (frequency <= 0).any():
         raise ValueError("oscillator frequency at the start is not positive")
     cycles = ratios[:, 0] - frequency * (stack.period / 2 + phase)
     return numpy.einsum("nij,nj->ni", stack.free.inverse, state), cycles
@@ -526,7 +531,7 @@ def simulate(loops, cycles, ratios=None, lead=0.0, detune=0.0, initial=None, fas
     sequence = _ratios(ratios, count, cycles, loops)
     periods = numpy.array([loop.period for loop in loops])
     resets = numpy.array([loop.reset_time for loop in loops])
-    if numpy.any(numpy.abs(lead) >= periods / 2 - resets):
+    if (numpy.abs(lead) >= periods / 2 - resets).any():
         raise ValueError("reference step must lie within half a period less the reset time")
 
     switches = numpy.zeros(count, dtype=int)
@@ -535,7 +540,7 @@ def simulate(loops, cycles, ratios=None, lead=0.0, detune=0.0, initial=None, fas
         if len(fast_loops) != count:
             raise ValueError(f"{len(fast_loops)} fast loops for {count} channels")
         switches = numpy.broadcast_to(numpy.asarray(fast_cycles), (count,)).copy()
-        if switches.dtype.kind not in "iu" or numpy.any(switches < 0) or numpy.any(switches > cycles):
+        if switches.dtype.kind not in "iu" or (switches < 0).any() or (switches > cycles).any():
             raise ValueError(f"fast_cycles {fast_cycles!r} must be whole numbers from 0 to the cycles")
         for fast, loop in zip(fast_loops, loops):
             _switchable(fast, loop)
