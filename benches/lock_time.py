@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 for folder in (ROOT, ROOT / "benches", ROOT / "tests" / "logic"):
     sys.path.insert(0, str(folder))
 import channels  # noqa: E402
-import parameters as loop_parameters  # noqa: E402
+from model import parameters as loop_parameters  # noqa: E402
 import runner  # noqa: E402
 
 PHASES = (0.0, 1 / 3, 2 / 3)
@@ -36,7 +36,7 @@ def main():
     options.add_argument("--out", default=str(ROOT / "build" / "logic" / "lock_time"))
     arguments = options.parse_args()
 
-    values = loop_parameters.read(arguments.parameters)
+    values = loop_parameters.read_acquisition(arguments.parameters)
     runs = test_runs(values)
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 for folder in (ROOT, ROOT / "tests" / "logic"):
     sys.path.insert(0, str(folder))
-import parameters as loop_parameters  # noqa: E402
+from model import parameters as loop_parameters  # noqa: E402
 import runner  # noqa: E402
 
 # every case of the bench, so a case that never ran still counts
@@ -55,7 +55,7 @@ def main():
     options.add_argument("--out", default=str(ROOT / "build" / "logic" / "bench"))
     arguments = options.parse_args()
 
-    loop_parameters.read(arguments.parameters)
+    loop_parameters.read_acquisition(arguments.parameters)
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     checks_path = out / "checks.jsonl"

@@ -1,6 +1,5 @@
 import dataclasses
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -10,94 +9,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import characterise  # noqa: E402
 import spice  # noqa: E402
+from model import parameters as reader  # noqa: E402
 
 REFERENCE = 125e6
-CODES = 16
-BANDS = 4
+CODES = reader.CODES
+BANDS = reader.BANDS
 CONTROLS = (-0.8, -0.4, 0.0, 0.4, 0.8)
-FILTER_KEYS = ("c1", "r1", "c2", "r3", "c3", "line")
-PUMP_KEYS = ("up_a", "down_a", "fast_ratio", "reset_s", "intercept_s", "common_mode_charge_c")
-KEYS = ("corner", "reference_hz", "bands", "control_capacitance_f", "common_mode_gain_hz_per_v", "pump",
-        "filter", "filter_fast", "divider_delay_s", "icp_table")
+FILTER_KEYS = reader.FILTER_KEYS
+PUMP_KEYS = reader.PUMP_KEYS
+KEYS = reader.KEYS
 FILE_NAME = "loop_parameters.json"
-
-
-class ParameterError(ValueError):
-    pass
-
-
-def _number(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ParameterError(f"{name} = {value!r} is not a finite number")
-    return float(value)
-
-
-def _numbers(values, name, count):
-    if not isinstance(values, (list, tuple)) or len(values) != count:
-        raise ParameterError(f"{name} must hold {count} numbers")
-    return [_number(value, f"{name}[{k}]") for k, value in enumerate(values)]
-
-
-def _network(values, name):
-    if not isinstance(values, dict) or set(values) != set(FILTER_KEYS):
-        raise ParameterError(f"{name} must hold exactly {', '.join(FILTER_KEYS)}")
-    checked = {key: _number(values[key], f"{name}.{key}") for key in FILTER_KEYS}
-    if any(checked[key] <= 0 for key in FILTER_KEYS if key != "line") or checked["line"] < 0:
-        raise ParameterError(f"{name} holds a value that is not positive")
-    return checked
+ParameterError = reader.ParameterError
+tuning = reader.tuning
 
 
 def checked(parameters):
     """The loop parameters in the shared file's layout, each key present and every number finite."""
-    if not isinstance(parameters, dict):
-        raise ParameterError("loop parameters must be a mapping")
-    missing = [key for key in KEYS if key not in parameters]
-    extra = [key for key in parameters if key not in KEYS]
-    if missing or extra:
-        raise ParameterError(f"loop parameters missing {missing}, unknown {extra}")
-    if not isinstance(parameters["corner"], str) or not parameters["corner"]:
-        raise ParameterError("corner must be a name")
-
-    bands = parameters["bands"]
-    if not isinstance(bands, list) or [item.get("band") if isinstance(item, dict) else None for item in bands] != list(range(BANDS)):
-        raise ParameterError(f"bands must list bands 0 to {BANDS - 1} in order")
-    tidy_bands = []
-    for item in bands:
-        if set(item) != {"band", "controls_v", "frequencies_hz"}:
-            raise ParameterError(f"band {item['band']} must hold band, controls_v and frequencies_hz")
-        controls = _numbers(item["controls_v"], f"band {item['band']} controls_v", len(CONTROLS))
-        frequencies = _numbers(item["frequencies_hz"], f"band {item['band']} frequencies_hz", len(CONTROLS))
-        if any(b <= a for a, b in zip(controls, controls[1:])) or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
-            raise ParameterError(f"band {item['band']} tuning does not rise with the control")
-        tidy_bands.append({"band": item["band"], "controls_v": controls, "frequencies_hz": frequencies})
-
-    pump = parameters["pump"]
-    if not isinstance(pump, dict) or set(pump) != set(PUMP_KEYS):
-        raise ParameterError(f"pump must hold exactly {', '.join(PUMP_KEYS)}")
-    tidy_pump = {"up_a": _numbers(pump["up_a"], "pump up_a", CODES), "down_a": _numbers(pump["down_a"], "pump down_a", CODES)}
-    for key in PUMP_KEYS[2:]:
-        tidy_pump[key] = _number(pump[key], f"pump {key}")
-    if min(tidy_pump["up_a"] + tidy_pump["down_a"]) <= 0 or tidy_pump["fast_ratio"] <= 0 or tidy_pump["reset_s"] <= 0:
-        raise ParameterError("pump currents, fast ratio and reset time must be positive")
-
-    icp_table = parameters["icp_table"]
-    if isinstance(icp_table, bool) or not isinstance(icp_table, int) or not 0 <= icp_table < 1 << 28:
-        raise ParameterError(f"icp_table = {icp_table!r} is not a 28-bit word")
-    tidy = {
-        "corner": parameters["corner"],
-        "reference_hz": _number(parameters["reference_hz"], "reference_hz"),
-        "bands": tidy_bands,
-        "control_capacitance_f": _number(parameters["control_capacitance_f"], "control_capacitance_f"),
-        "common_mode_gain_hz_per_v": _number(parameters["common_mode_gain_hz_per_v"], "common_mode_gain_hz_per_v"),
-        "pump": tidy_pump,
-        "filter": _network(parameters["filter"], "filter"),
-        "filter_fast": _network(parameters["filter_fast"], "filter_fast"),
-        "divider_delay_s": _number(parameters["divider_delay_s"], "divider_delay_s"),
-        "icp_table": icp_table,
-    }
-    if tidy["reference_hz"] <= 0 or tidy["control_capacitance_f"] <= 0:
-        raise ParameterError("reference and control capacitance must be positive")
-    return tidy
+    return reader.layout(parameters)
 
 
 def write(folder, parameters):
@@ -107,15 +35,7 @@ def write(folder, parameters):
 
 
 def read(path):
-    try:
-        return checked(json.loads(Path(path).read_text()))
-    except (OSError, json.JSONDecodeError) as failure:
-        raise ParameterError(f"{path}: {failure}") from None
-
-
-def tuning(parameters):
-    """{band: (controls, frequencies)} from the parameters' bands."""
-    return {item["band"]: (numpy.array(item["controls_v"]), numpy.array(item["frequencies_hz"])) for item in parameters["bands"]}
+    return reader.read_layout(path)
 
 
 def assembled(corner, bands, currents, pulses, network, network_fast, icp_table):

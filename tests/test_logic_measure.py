@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import measure  # noqa: E402
-import parameters as loop_parameters  # noqa: E402
+from model import parameters as loop_parameters  # noqa: E402
 from pump_code_reference import offset, pump_code  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -112,7 +112,7 @@ def test_measure_rejects_bad_records():
 
 # loop parameters
 def test_default_parameters_read():
-    values = loop_parameters.read(CASES / "loop_parameters_default.json")
+    values = loop_parameters.read_acquisition(CASES / "loop_parameters_default.json")
     assert values.reference == 125e6
     assert [round(band.centre / 1e6, 1) for band in values.bands] == [2837.0, 2930.0, 3034.0, 3149.0]
     assert values.bands[1].frequency(-0.2) == pytest.approx(2907.4e6)
@@ -124,22 +124,22 @@ def test_default_parameters_read():
                                   "loop_parameters_truncated.json", "no_such_file.json"])
 def test_bad_parameters_fail(name):
     with pytest.raises(loop_parameters.ParameterError):
-        loop_parameters.read(CASES / name)
+        loop_parameters.read_acquisition(CASES / name)
 
 
 def test_parameters_reject_a_band_out_of_order():
     data = json.loads((CASES / "loop_parameters_default.json").read_text())
     data["bands"][1]["band"] = 2
     with pytest.raises(loop_parameters.ParameterError):
-        loop_parameters.parse(data)
+        loop_parameters.acquisition(data)
     data = json.loads((CASES / "loop_parameters_default.json").read_text())
     data["bands"][0]["frequencies_hz"].reverse()
     with pytest.raises(loop_parameters.ParameterError):
-        loop_parameters.parse(data)
+        loop_parameters.acquisition(data)
 
 
 def test_bands_file_replaces_only_the_bands():
-    values = loop_parameters.read(CASES / "loop_parameters_default.json")
+    values = loop_parameters.read_acquisition(CASES / "loop_parameters_default.json")
     hot = loop_parameters.with_bands(values, CASES / "bands_ss_hot.json")
     cold = loop_parameters.with_bands(values, CASES / "bands_ff_cold.json")
     assert [round(band.centre / 1e6, 1) for band in hot.bands] == [2719.2, 2809.0, 2910.0, 3021.1]
@@ -148,7 +148,7 @@ def test_bands_file_replaces_only_the_bands():
 
 
 def test_garbled_bands_file_fails(tmp_path):
-    values = loop_parameters.read(CASES / "loop_parameters_default.json")
+    values = loop_parameters.read_acquisition(CASES / "loop_parameters_default.json")
     text = (CASES / "bands_ss_hot.json").read_text()
     data = json.loads(text)
     three = dict(data, bands=data["bands"][:3])

@@ -4,7 +4,7 @@ import numpy
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from loop_model import LoopModel
+from model.acquisition import Acquisition
 
 CLOCK_HIGH = 3e-9
 PICO = 1e-12
@@ -22,7 +22,7 @@ class Harness:
     def __init__(self, dut, parameters, phase=0.0, dead=False):
         self.dut = dut
         self.parameters = parameters
-        self.model = LoopModel(parameters, phase=phase, dead=dead)
+        self.model = Acquisition(parameters, phase=phase, dead=dead)
         self.period = 1 / parameters.reference
         self.origin = None
         self.now = 0

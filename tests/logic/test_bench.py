@@ -5,7 +5,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 import measure
-import parameters as loop_parameters
+from model import parameters as loop_parameters
 from checks import Checks
 from harness import Harness, channel_frequency
 from pump_code_reference import offset as channel_offset
@@ -43,7 +43,7 @@ def channel_at(frequency, values):
 
 
 def setup(dut, phase=0.0, dead=False, bands=None):
-    values = loop_parameters.read(PARAMETERS)
+    values = loop_parameters.read_acquisition(PARAMETERS)
     if bands is not None:
         values = loop_parameters.with_bands(values, CASES / f"bands_{bands}.json")
     for name in ("rst_n", "en", "reg_we", "reg_addr", "reg_wdata", "refclk", "clk_div"):
@@ -302,7 +302,7 @@ async def integer_boundary_step(dut):
 
 @cocotb.test()
 async def band_end_to_end(dut):
-    values = loop_parameters.read(PARAMETERS)
+    values = loop_parameters.read_acquisition(PARAMETERS)
     first, second = channel_at(2985e6, values), channel_at(3075e6, values)
     # 2985 MHz also lies within band 1, so band 2 is set by override to hold both ends in one band
     checks, harness, values, step, band_before, icp_before = await locked_change(
@@ -324,7 +324,7 @@ async def band_end_to_end(dut):
 
 @cocotb.test()
 async def channel_beyond_band(dut):
-    values = loop_parameters.read(PARAMETERS)
+    values = loop_parameters.read_acquisition(PARAMETERS)
     first, second = channel_at(2950e6, values), channel_at(3060e6, values)
     checks, harness, values, step, band_before, icp_before = await locked_change(
         dut, "channel_beyond_band", first, second, settle=9e-6)
@@ -341,7 +341,7 @@ async def channel_beyond_band(dut):
 
 @cocotb.test()
 async def end_band_commit(dut):
-    values = loop_parameters.with_bands(loop_parameters.read(PARAMETERS), CASES / "bands_ss_hot.json")
+    values = loop_parameters.with_bands(loop_parameters.read_acquisition(PARAMETERS), CASES / "bands_ss_hot.json")
     first, second, third = channel_at(3040e6, values), channel_at(3085e6, values), channel_at(3140e6, values)
     checks, harness, values, step, band_before, icp_before = await locked_change(
         dut, "end_band_commit", first, second, settle=8e-6, bands="ss_hot")

@@ -4,7 +4,7 @@ import os
 import cocotb
 
 import measure
-import parameters as loop_parameters
+from model import parameters as loop_parameters
 from harness import Harness, channel_frequency
 
 CTRL, NINT, NFRAC, ICP_TABLE = range(4)
@@ -25,7 +25,7 @@ def record_result(row):
 @cocotb.parametrize(run=RUNS)
 async def lock_time(dut, run):
     nint, nfrac, phase = run
-    values = loop_parameters.read(os.environ["LOGIC_PARAMETERS"])
+    values = loop_parameters.read_acquisition(os.environ["LOGIC_PARAMETERS"])
     for name in ("rst_n", "en", "reg_we", "reg_addr", "reg_wdata", "refclk", "clk_div"):
         getattr(dut, name).value = 0
     harness = Harness(dut, values, phase=phase)

@@ -13,7 +13,7 @@ def _network(network_filter):
     return Network(-network_filter.conductances() / capacitance[:, None]), capacitance[PUMP]
 
 
-class LoopModel:
+class Acquisition:
     """Event-driven loop around the logic: tri-state detector, pump, filter, banded oscillator
     and a divider whose ratio comes from the logic's p.
 
