@@ -389,8 +389,8 @@ Verification
 ``benches/logic.py`` runs the cocotb bench in ``tests/logic/`` on Icarus and
 prints ``failures``, the number of failed checks plus one for every case that
 failed without a failed check or never reported. The harness closes the loop
-around the RTL: it makes refclk at 125 MHz and clk_div from an event-driven
-loop model with a tri-state detector, the pump currents of each code, the
+around the RTL: it makes refclk at 125 MHz and clk_div from the acquisition
+model of ``model/acquisition.py``, an event-driven loop with a tri-state detector, the pump currents of each code, the
 filter of ``model/filter.py`` solved exactly between events, a banded
 oscillator interpolated from the tuning tables, and a divider whose ratio is
 16 + p read after each clk_div edge. pre holds the filter at zero, fl selects

@@ -352,3 +352,42 @@ def test_assembled_file_refuses_a_missing_band_figure():
     currents.up = currents.up[:15]
     with pytest.raises(loop_parameters.ParameterError):
         loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+
+
+# tones of the survey's outcomes in the fast model
+
+def survey_outcomes(monkeypatch, frequencies):
+    monkeypatch.setattr(model_bench, "pump_code", fixed_code(8))
+    parameters = loop_parameters.read(CASES / "model_parameters.json")
+    return parameters, [model_bench.outcomes(parameters, Channel.at(value), 55, 0)[0] for value in frequencies]
+
+
+def test_distinct_keeps_the_first_of_each_channel_band_and_code():
+    first, second = outcome(3.0e9, 2e6, 60), outcome(3.1e9, 2e6, 60)
+    again = outcome(3.0e9, 1e6, 50)
+    assert model_bench.distinct([first, second, again]) == [first, second]
+    assert model_bench.distinct([again, second, first]) == [again, second]
+
+
+def test_tones_of_two_outcomes_match_each_alone_in_either_order(monkeypatch):
+    parameters, found = survey_outcomes(monkeypatch, (2.93848e9, 3.00024e9))
+    settings = dict(cycles=8192, settle=256, lowest=150e3)
+    both, rate = model_bench.tones(parameters, found, **settings)
+    swapped, _ = model_bench.tones(parameters, found[::-1], **settings)
+    alone = [model_bench.tones(parameters, [item], **settings)[0][0] for item in found]
+    assert rate > 0
+    # the Newton steps stop when every channel of a run is within the tolerance
+    for pair, single in zip(both, alone):
+        assert pair[0] == single[0] and pair[1] == pytest.approx(single[1], abs=1e-3)
+    assert numpy.array(swapped[::-1]) == pytest.approx(numpy.array(both), abs=1e-3)
+    assert both[0][0] != both[1][0]
+
+
+def test_tones_fail_without_outcomes_or_with_a_garbled_loop(monkeypatch):
+    parameters, found = survey_outcomes(monkeypatch, (3.00024e9,))
+    with pytest.raises(ChannelError):
+        model_bench.tones(parameters, [])
+    broken = model_bench.Outcome(found[0].channel, found[0].band, found[0].count, found[0].code, found[0].control,
+                                 found[0].gain, found[0].current, found[0].bandwidth, found[0].margin, loop=None)
+    with pytest.raises(ValueError):
+        model_bench.tones(parameters, [broken], cycles=4096, settle=256, lowest=150e3)
