@@ -56,7 +56,10 @@ class Stack:
     def __init__(self, loops, detune, lead):
         self.loops = tuple(loops)
         count = len(self.loops)
-        column = lambda values: numpy.array(values, dtype=float)
+
+        def column(values):
+            return numpy.array(values, dtype=float)
+
         self.period = column([loop.period for loop in self.loops])
         self.current = column([loop.pump_current for loop in self.loops])
         self.reset = column([loop.reset_time for loop in self.loops])
@@ -68,6 +71,7 @@ class Stack:
         lines = [_line(loop) for loop in self.loops]
         self.up, self.down, self.offset = (column(values) for values in zip(*lines))
 
+        # a channel without a common-mode state or line limits has bounds that never act
         low = numpy.full(count, -1e300)
         high = numpy.full(count, 1e300)
         hold = numpy.zeros(count)
@@ -111,7 +115,6 @@ class Stack:
         self.rest_force = self.hold[:, None] * self.free.common_column
 
         # spans that every cycle repeats: the reference edge's wait and the reset
-        self.zero = numpy.zeros(count)
         self.half = self.period / 2
         self.lead = lead
         self.late = self.half + lead - self.reset
@@ -147,7 +150,7 @@ class Stack:
         small = numpy.abs(rates * self.period[:, None]) < 1e-6
         reciprocal = 1 / numpy.where(small, 1.0, rates)
         return Network(rates, vectors, inverse, pump_column, common_column, weight, small, bool(small.any()),
-                       reciprocal, reciprocal * reciprocal, numpy.ones_like(rates))
+                       reciprocal, reciprocal * reciprocal)
 
     def charge(self, error):
         return numpy.where(error > 0, self.up, self.down) * error + self.offset
@@ -165,7 +168,6 @@ class Network:
     any_small: bool
     reciprocal: numpy.ndarray
     reciprocal_squared: numpy.ndarray
-    ones: numpy.ndarray
 
 
 @dataclass(frozen=True)
@@ -458,14 +460,14 @@ def _column(value, count, name):
     return numpy.array(values)
 
 
-def _start(loops, initial, ratios, lead, stack):
+def _start(loops, initial, ratios, stack):
     count = len(loops)
     if initial is None:
         initial = [State()] * count
     elif isinstance(initial, State):
         initial = [initial] * count
-    if len(initial) != count:
-        raise ValueError(f"{len(initial)} initial states for {count} channels")
+    if len(initial) != count or not all(isinstance(item, State) for item in initial):
+        raise ValueError(f"initial must be one State or one a channel for {count} channels")
     state = numpy.zeros((count, STATES))
     phase = numpy.empty(count)
     for n, (loop, item) in enumerate(zip(loops, initial)):
@@ -551,7 +553,7 @@ def simulate(loops, cycles, ratios=None, lead=0.0, detune=0.0, initial=None, fas
         return Stack(chosen, detune, lead)
 
     stack = stack_at(0)
-    state, counted = _start(loops, initial, sequence, lead, stack)
+    state, counted = _start(loops, initial, sequence, stack)
     changes = set(int(value) for value in switches if value > 0)
 
     error = numpy.empty((count, cycles))

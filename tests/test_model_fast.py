@@ -134,7 +134,7 @@ def test_a_charge_curve_without_its_slopes_is_refused():
     dict(lead=math.nan), dict(lead=[1e-12, 2e-12, 3e-12]), dict(lead=4e-9),
     dict(detune=math.inf), dict(ratios=[24.0] * 5), dict(ratios=[[24.0] * 20] * 3),
     dict(ratios=[24.0] * 19 + [math.nan]), dict(ratios=[24.0] * 19 + [-1.0]),
-    dict(initial=[State(), State(), State()]), dict(initial=State(voltages=(0.0, math.nan, 0.0))),
+    dict(initial=[State(), State(), State()]), dict(initial=[State(), None]), dict(initial=State(voltages=(0.0, math.nan, 0.0))),
     dict(initial=State(voltages=(0.0, 0.0))), dict(initial=State(phase=math.inf)),
     dict(initial=State(common=(0.0, 0.0, 0.0))),
     dict(fast_loops=[Loop()], fast_cycles=5), dict(fast_loops=[Loop(), Loop()], fast_cycles=-1),
