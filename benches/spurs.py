@@ -102,7 +102,7 @@ def common_gains(folder, bands):
     raised = characterise.COMMON + characterise.COMMON_STEP
     jobs = [(name, functools.partial(characterise.oscillator_text, name, band, control, raised, folder, False))
             for name, (band, control) in zip(names, points)]
-    characterise.run_decks(jobs, folder, workers=1)
+    characterise.run_decks(jobs, folder, workers=spice.workers(len(jobs)))
     shifted = {point: characterise.tuning_point(Path(folder) / f"{name}.txt", *point, raised, divider=False).frequency
                for name, point in zip(names, points)}
     gains = []
@@ -123,12 +123,14 @@ def block_figures(folder):
     The bands are tuned at three controls on the divider's stand-in, and one deck with the
     transistor divider gives its delay, as the model bench does with five.
     """
-    bands = characterise.oscillator(folder, controls=TUNING_CONTROLS, workers=1, divider=False)
+    bands = characterise.oscillator(folder, controls=TUNING_CONTROLS, workers=spice.workers(4 * len(TUNING_CONTROLS)),
+                                    divider=False)
     gains = common_gains(folder, bands)
     delay_divider = characterise.divider_delay_point(folder)
     currents = characterise.pump_currents(folder)
     delay = characterise.reference_delay(folder)
-    pulses = characterise.pump_gain(folder, delay, workers=1)
+    # a lead and a lag deck
+    pulses = characterise.pump_gain(folder, delay, workers=spice.workers(2))
     port = float(numpy.median([value for band in bands for value in band.capacitances]))
     network = characterise.filter_network(folder, port)
     return {
