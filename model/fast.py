@@ -556,18 +556,21 @@ def simulate(loops, cycles, ratios=None, lead=0.0, detune=0.0, initial=None, fas
     state, counted = _start(loops, initial, sequence, stack)
     changes = set(int(value) for value in switches if value > 0)
 
+    # states stay in each stretch's eigenvector coordinates until the stretch ends
     error = numpy.empty((count, cycles))
-    control = numpy.empty((count, cycles, 3))
-    common = numpy.empty((count, cycles, 2))
+    states = numpy.empty((count, cycles, STATES))
+    physical = numpy.empty((count, cycles, STATES))
+    begun = 0
     for k in range(cycles):
         if k in changes:
-            physical = numpy.einsum("nij,nj->ni", stack.free.vectors, state)
+            physical[:, begun:k] = numpy.einsum("nij,nkj->nki", stack.free.vectors, states[:, begun:k])
             stack = stack_at(k)
-            state = numpy.einsum("nij,nj->ni", stack.free.inverse, physical)
+            state = numpy.einsum("nij,nj->ni", stack.free.inverse, physical[:, k - 1])
+            begun = k
         state, counted, error[:, k] = _cycle(stack, state, counted, sequence[:, k])
-        physical = numpy.einsum("nij,nj->ni", stack.free.vectors, state)
-        control[:, k] = physical[:, :3]
-        common[:, k] = physical[:, COMMON:]
+        states[:, k] = state
+    physical[:, begun:] = numpy.einsum("nij,nkj->nki", stack.free.vectors, states[:, begun:])
+    control, common = physical[:, :, :3], physical[:, :, COMMON:]
     return Response(error=error, control=control, common=common if all(stack.common) else None)
 
 
