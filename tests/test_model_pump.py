@@ -199,3 +199,45 @@ def test_common_mode_stays_inside_the_line_limits_during_acquisition():
     free = simulate(Loop(common_feedback=50e-6, limits=None), 300, detune=100e6)
     below = free.common[:, 0] - (LINE_RANGE[0] - 0.9 + numpy.abs(free.control[:, 1]) / 2)
     assert numpy.min(below) < -0.1
+
+
+# one reader for the file's layout, the model and the acquisition model
+
+def case_data():
+    return json.loads(CASE.read_text())
+
+
+def test_one_reading_serves_every_form():
+    data = case_data()
+    tidy = parameters.layout(data)
+    model_form = parameters.checked(data)
+    acquisition = parameters.acquisition(data)
+    assert tidy["pump"]["up_a"][8] == model_form["pump"]["up_a"][8] == acquisition.up[8] == data["pump"]["up_a"][8]
+    assert model_form["filter"] == acquisition.filter == Filter(**data["filter"])
+    assert list(model_form["bands"][2][1]) == tidy["bands"][2]["frequencies_hz"] == list(acquisition.bands[2].frequencies)
+
+
+def test_a_single_band_serves_the_model_but_not_the_file_or_the_logic():
+    data = case_data()
+    data["bands"] = [data["bands"][2]]
+    assert sorted(parameters.checked(data)["bands"]) == [2]
+    with pytest.raises(parameters.ParameterError):
+        parameters.layout(data)
+    with pytest.raises(parameters.ParameterError):
+        parameters.acquisition(data)
+
+
+@pytest.mark.parametrize("change", ["unknown key", "repeated band", "negative current", "short controls"])
+def test_garbled_layout_fails_every_form(change):
+    data = case_data()
+    if change == "unknown key":
+        data["pump"]["spare"] = 1.0
+    elif change == "repeated band":
+        data["bands"][1]["band"] = 0
+    elif change == "negative current":
+        data["pump"]["down_a"][3] = -1e-4
+    else:
+        data["bands"][0]["controls_v"] = data["bands"][0]["controls_v"][:4]
+    for reader in (parameters.layout, parameters.checked, parameters.acquisition):
+        with pytest.raises(parameters.ParameterError):
+            reader(copy.deepcopy(data))
