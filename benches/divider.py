@@ -16,8 +16,6 @@ PERIODS = 4
 SETTLE_NS = 20.0
 # the test resistor at tt and 27 C, where the bias block gives exactly 100 uA
 RESISTOR_TYPICAL = 3007.18
-# simulations at a time; a run that shares its cores with other benches sets 1
-THREADS = int(os.environ.get("BENCH_THREADS", "2"))
 AVERAGE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s+from=")
 
 
@@ -283,7 +281,7 @@ def main():
     errors = 0
     high, low, delay_div, delay_clock, mmd_current, c2c_current = [], [], [], [], [], []
 
-    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(len(RATIOS) + 1)) as pool:
         fixed = {}
         for ratio in RATIOS:
             bits = [(ratio - 16) >> bit & 1 for bit in range(4)]

@@ -3,6 +3,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy
@@ -16,6 +17,10 @@ PERIOD = 1 / REFERENCE_HZ
 STEP = 5e-12
 PILOT_CYCLES = 12
 MEASURE_CYCLES = 64
+# A mismatch sample's lock runs stop here: at tt the spur of the nominal's lock runs moves by under
+# 0.01 dB from 24 to 64 cycles, and their common mode by at most 0.35 mV over the tone window.
+# A sample run that has not settled or is not in lock by then runs again for MEASURE_CYCLES.
+SAMPLE_CYCLES = 24
 TONE_CYCLES = 6
 CODES = range(16)
 CENTRE_CODE = 8
@@ -35,8 +40,9 @@ PILOTS = (0.0, 40e-12)
 ERRORS = (-80e-12, -40e-12, 40e-12, 80e-12)
 # the top band has the least fixed capacitance, so the largest Kvco
 BAND = 3
-# simulations at a time; a run that shares its cores with other benches sets 1
-THREADS = int(os.environ.get("BENCH_THREADS", "2"))
+# what a mismatch sample leaves out, because signoff judges only ref_spur_dbc in it
+SAMPLE_SKIPS = ("the currents of codes other than the centre, the fast-lock ratios, the preset, the thin-oxide check, "
+                "the charge runs, and cm_drift_mv, which depends on the length of the lock runs")
 
 
 class MeasurementError(ValueError):
@@ -186,27 +192,58 @@ rdiv_n div_source_n div_n 50
 """
 
 
-def oscillator_gain(side):
-    """Differential and common-mode gain near one end of the control range, oscillator fed by the real bandgap and ldo."""
-    points = [(CONTROL_SPAN, 0.9), (CONTROL_SPAN - 0.2, 0.9), (CONTROL_SPAN, 0.95)]
-    found = [vco_deck.tank_frequency(f"oscillator_{side:+d}_{number}", BAND, side * differential, common)
-             for number, (differential, common) in enumerate(points)]
-    kvco = abs(found[0] - found[1]) / 0.2
-    kcommon = (found[2] - found[0]) / 0.05
+# control points of the oscillator near each end, as (differential, common) for the +1 end
+GAIN_POINTS = ((CONTROL_SPAN, 0.9), (CONTROL_SPAN - 0.2, 0.9), (CONTROL_SPAN, 0.95))
+
+
+def oscillator_point(side, number):
+    differential, common = GAIN_POINTS[number]
+    return vco_deck.tank_frequency(f"oscillator_{side:+d}_{number}", BAND, side * differential, common)
+
+
+def oscillator_gain(found):
+    """Differential and common-mode gain from the frequencies at the three gain points of one end."""
+    if len(found) != len(GAIN_POINTS) or not all(math.isfinite(value) and value > 0 for value in found):
+        raise MeasurementError("oscillator gain needs a positive frequency at each of its three points")
+    kvco = abs(found[0] - found[1]) / (GAIN_POINTS[0][0] - GAIN_POINTS[1][0])
+    kcommon = (found[2] - found[0]) / (GAIN_POINTS[2][1] - GAIN_POINTS[0][1])
     return kvco, kcommon, found[0]
 
 
 def control_capacitance():
-    """Capacitance of each control pin of the oscillator at the +1 end, from a small step on both lines."""
-    found = vco_deck.end_point("control_port", BAND, CONTROL_SPAN, step=True)
-    return found["capacitance_p"], found["capacitance_n"]
+    """Capacitance of each control pin of the oscillator at the +1 end, from a small step on both lines, and the frequency there.
+
+    The step comes after the frequency window, so the frequency is that of the first gain point of the +1 end."""
+    found = vco_deck.end_point("control_port", BAND, GAIN_POINTS[0][0], step=True)
+    return found["capacitance_p"], found["capacitance_n"], found["frequency"]
 
 
-def current_deck(here):
+def sample_seed(environment=None):
+    """The mismatch sample's seed that signoff set, or None in the nominal run, which has it empty."""
+    environment = os.environ if environment is None else environment
+    if "SIGNOFF_SEED" not in environment:
+        raise spice.SimulationError("not run by signoff: SIGNOFF_SEED is unset")
+    text = environment["SIGNOFF_SEED"].strip()
+    if not text:
+        return None
+    try:
+        return int(text)
+    except ValueError:
+        raise spice.SimulationError(f"unreadable mismatch seed {text!r}") from None
+
+
+def current_cases(full=True):
+    """(code, fast, line level) of each current case; without full, the centre code at 0.9 V alone."""
+    if not full:
+        return [(CENTRE_CODE, 0, 0.9)]
+    cases = [(code, 0, 0.9) for code in CODES] + [(CENTRE_CODE, 0, level) for level in (0.5, 1.3)]
+    return cases + [(code, 1, 0.9) for code in (0, CENTRE_CODE, 15)]
+
+
+def current_deck(here, full=True):
     """Operating points of the pump alone, up and dn held by CML levels through 50 ohm."""
     vdd = here["vdd"]
-    cases = [(code, 0, 0.9) for code in CODES] + [(CENTRE_CODE, 0, level) for level in (0.5, 1.3)]
-    cases += [(code, 1, 0.9) for code in (0, CENTRE_CODE, 15)]
+    cases = current_cases(full)
     lines = [".control"]
     for code, fast, level in cases:
         bits = [here["vddl"] if code >> k & 1 else 0 for k in range(4)]
@@ -390,6 +427,27 @@ def check_start(columns, high, low, name, start=START):
         raise MeasurementError(f"{name}: lines span {lowest:.3f} to {highest:.3f} V, outside {LINE_RANGE[0]} to {LINE_RANGE[1]} V")
 
 
+def lock_state(columns, icp):
+    """Common-mode drift over the tone window, net charge a cycle as time at Icp, and whether both are within their limits."""
+    time, ctrl_p, ctrl_n, *_, current_p, current_n = columns
+    drift, steady = settled(time, (ctrl_p + ctrl_n) / 2, TONE_CYCLES)
+    residual = charge_per_cycle(time, current_p - current_n, TONE_CYCLES) / icp
+    return drift, residual, steady and abs(residual) <= LOCK_ERROR
+
+
+def sample_lock(run, icp, name, cycles=SAMPLE_CYCLES, longest=MEASURE_CYCLES):
+    """A sample's lock run of the given cycles, run again for the longest when it has not settled or is not in lock by then.
+
+    run(cycles, name) simulates one lock run and returns its columns."""
+    columns = run(cycles, name)
+    drift, residual, good = lock_state(columns, icp)
+    if good:
+        return columns
+    print(f"{name}: after {cycles} cycles the common mode moved {drift * 1e3:.2f} mV and the net charge a cycle is "
+          f"{residual * 1e12:+.1f} ps of Icp, so it runs again for {longest} cycles", file=sys.stderr)
+    return run(longest, f"{name}_long")
+
+
 def charge_per_cycle(time, current, cycles, period=PERIOD):
     """Mean charge a reference cycle over the last whole cycles, from a current record."""
     time, current = _waveform(time, current)
@@ -561,20 +619,31 @@ def oxide_check(here):
 def main():
     here = spice.corner()
     require("bandgap", "bias", "ldo", "vco", "coil", "refrx", "pfd", "cpump", "lpf")
+    seed = sample_seed()
+    full = seed is None
+    if not full:
+        print(f"mismatch sample {seed}: signoff judges only ref_spur_dbc in a sample, so this run leaves out {SAMPLE_SKIPS}; "
+              f"it measures the sample's own oscillator gains, control pins, centre current, pilots and lock runs of {SAMPLE_CYCLES} cycles",
+              file=sys.stderr)
 
-    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+    # The pilots wait for the control pins and the lock runs for the pilots, so the oscillator's
+    # gain points queue behind them, with one to fill the wait for the control pins.
+    with ThreadPoolExecutor(max_workers=spice.workers(len(ERRORS) + 2)) as pool:
         capacitance_job = pool.submit(control_capacitance)
-        currents_job = pool.submit(spice.run, "currents", spice.deck("* pump currents", current_deck(here)))
-        preset_job = pool.submit(preset_resistance, here)
-        oxide_job = pool.submit(oxide_check, here)
-        gain_jobs = {side: pool.submit(oscillator_gain, side) for side in (1, -1)}
-        capacitance = capacitance_job.result()
+        currents_job = pool.submit(spice.run, "currents", spice.deck("* pump currents", current_deck(here, full)))
+        if full:
+            preset_job = pool.submit(preset_resistance, here)
+            oxide_job = pool.submit(oxide_check, here)
+        points = [(side, number) for side in (1, -1) for number in range(len(GAIN_POINTS)) if (side, number) != (1, 0)]
+        point_jobs = {points[0]: pool.submit(oscillator_point, *points[0])}
+        *capacitance, control_hz = capacitance_job.result()
         print(f"control pins at the +1 end: {capacitance[0] * 1e12:.3f} pF (ctrl_p), {capacitance[1] * 1e12:.3f} pF (ctrl_n); "
               "the -1 end takes them swapped", file=sys.stderr)
 
         # pilots find each end's lock offset, then charge against timing error about it at the +1 end
         pilot_jobs = {(side, offset): pool.submit(lock, here, side, offset, PILOT_CYCLES, f"pilot_{side:+d}_{number}", capacitance)
                       for side in (1, -1) for number, offset in enumerate(PILOTS)}
+        point_jobs.update({point: pool.submit(oscillator_point, *point) for point in points[1:]})
         offsets = {}
         for side in (1, -1):
             pilots = []
@@ -582,29 +651,33 @@ def main():
                 time, *_, current_p, current_n = pilot_jobs[side, offset].result()
                 pilots.append((offset, charge_per_cycle(time, current_p - current_n, TONE_CYCLES)))
             offsets[side] = zero_crossing(*pilots)
-        lock_jobs = {side: pool.submit(lock, here, side, offsets[side], MEASURE_CYCLES, f"lock_{side:+d}", capacitance)
-                     for side in (1, -1)}
-        charge_jobs = {error: pool.submit(lock, here, 1, offsets[1] + error, PILOT_CYCLES, f"charge_{number}", capacitance)
-                       for number, error in enumerate(ERRORS)}
-        charges = {}
-        for error, job in charge_jobs.items():
-            time, *_, current_p, current_n = job.result()
-            charges[error] = charge_per_cycle(time, current_p - current_n, TONE_CYCLES)
-        lead_gain, lead_intercept = charge_line([(error, charges[error]) for error in ERRORS if error > 0])
-        lag_gain, lag_intercept = charge_line([(error, charges[error]) for error in ERRORS if error < 0])
+        if full:
+            lock_jobs = {side: pool.submit(lock, here, side, offsets[side], MEASURE_CYCLES, f"lock_{side:+d}", capacitance)
+                         for side in (1, -1)}
+            charge_jobs = {error: pool.submit(lock, here, 1, offsets[1] + error, PILOT_CYCLES, f"charge_{number}", capacitance)
+                           for number, error in enumerate(ERRORS)}
+            charges = {}
+            for error, job in charge_jobs.items():
+                time, *_, current_p, current_n = job.result()
+                charges[error] = charge_per_cycle(time, current_p - current_n, TONE_CYCLES)
+            lead_gain, lead_intercept = charge_line([(error, charges[error]) for error in ERRORS if error > 0])
+            lag_gain, lag_intercept = charge_line([(error, charges[error]) for error in ERRORS if error < 0])
+            preset = preset_job.result()
+            (oxide_device, oxide, oxide_case), device_count = oxide_job.result()
+        else:
+            def lock_run(side, cycles, name):
+                return lock(here, side, offsets[side], cycles, name, capacitance)
+
+            icp = sum(line_currents(currents_job.result())[CENTRE_CODE, 0, 0.9]) / 2
+            lock_jobs = {side: pool.submit(sample_lock, partial(lock_run, side), icp, f"lock_{side:+d}") for side in (1, -1)}
         currents = line_currents(currents_job.result())
-        preset = preset_job.result()
-        (oxide_device, oxide, oxide_case), device_count = oxide_job.result()
-        gains = {side: job.result() for side, job in gain_jobs.items()}
+        found = {point: job.result() for point, job in point_jobs.items()}
+        found[1, 0] = control_hz
+        gains = {side: oscillator_gain([found[side, number] for number in range(len(GAIN_POINTS))]) for side in (1, -1)}
         locks = {side: job.result() for side, job in lock_jobs.items()}
 
-    centre = [currents[code, 0, 0.9] for code in CODES]
-    means = [(up + down) / 2 for up, down in centre]
-    step, smallest, largest = step_size(means)
     up, down = currents[CENTRE_CODE, 0, 0.9]
     icp = (up + down) / 2
-    spread = max(abs(currents[CENTRE_CODE, 0, level][k] / reference - 1)
-                 for level in (0.5, 1.3) for k, reference in enumerate((up, down)))
     spurs, commons, resets, drifts = [], [], [], []
     for side in (1, -1):
         kvco, kcommon, oscillator_hz = gains[side]
@@ -632,38 +705,48 @@ def main():
         print(f"end {side:+d}: offset {offsets[side] * 1e12:.1f} ps, ctrl {ctrl_p[-1]:.3f} / {ctrl_n[-1]:.3f} V, "
               f"ripple {differential * 1e6:.1f} uV differential, {common * 1e6:.1f} uV common, "
               f"spur {spurs[-1]:.1f} dBc", file=sys.stderr)
-
-    fast = {code: sum(currents[code, 1, 0.9]) / 2 / means[code] for code in (0, CENTRE_CODE, 15)}
     reset = max(resets)
-    print("lead and lag: differential charge a cycle against timing error about the +1 end's lock offset, "
-          "from runs at " + ", ".join(f"{error * 1e12:+.0f}" for error in ERRORS) + " ps", file=sys.stderr)
-    print(f"codes 0 to 15 at 0.9 V, each from its own operating point; steps {smallest * 100:.2f} to "
-          f"{largest * 100:.2f} %; preset {preset:.0f} ohm between the lines", file=sys.stderr)
-    for code, (up_code, down_code) in zip(CODES, centre):
-        print(f"icp_up_{code}_ua = {up_code * 1e6:.2f}")
-        print(f"icp_down_{code}_ua = {down_code * 1e6:.2f}")
+
+    if full:
+        centre = [currents[code, 0, 0.9] for code in CODES]
+        means = [(up_code + down_code) / 2 for up_code, down_code in centre]
+        step, smallest, largest = step_size(means)
+        spread = max(abs(currents[CENTRE_CODE, 0, level][k] / reference - 1)
+                     for level in (0.5, 1.3) for k, reference in enumerate((up, down)))
+        fast = {code: sum(currents[code, 1, 0.9]) / 2 / means[code] for code in (0, CENTRE_CODE, 15)}
+        print("lead and lag: differential charge a cycle against timing error about the +1 end's lock offset, "
+              "from runs at " + ", ".join(f"{error * 1e12:+.0f}" for error in ERRORS) + " ps", file=sys.stderr)
+        print(f"codes 0 to 15 at 0.9 V, each from its own operating point; steps {smallest * 100:.2f} to "
+              f"{largest * 100:.2f} %; preset {preset:.0f} ohm between the lines", file=sys.stderr)
+        for code, (up_code, down_code) in zip(CODES, centre):
+            print(f"icp_up_{code}_ua = {up_code * 1e6:.2f}")
+            print(f"icp_down_{code}_ua = {down_code * 1e6:.2f}")
 
     print(f"ref_spur_dbc = {worst(spurs):.2f}")
     print(f"icp_ua = {icp * 1e6:.1f}")
     print(f"icp_mismatch_pct = {(up - down) / icp * 100:.2f}")
-    print(f"icp_range_pct = {spread * 100:.2f}")
-    print(f"icp_step_pct = {step * 100:.2f}")
-    print(f"icp_fast_ratio = {fast[CENTRE_CODE]:.3f}")
-    print(f"icp_fast_ratio_min = {min(fast.values()):.3f}")
+    if full:
+        print(f"icp_range_pct = {spread * 100:.2f}")
+        print(f"icp_step_pct = {step * 100:.2f}")
+        print(f"icp_fast_ratio = {fast[CENTRE_CODE]:.3f}")
+        print(f"icp_fast_ratio_min = {min(fast.values()):.3f}")
     print(f"reset_ps = {reset * 1e12:.1f}")
     print(f"lock_offset_high_ps = {offsets[1] * 1e12:.1f}")
     print(f"lock_offset_low_ps = {offsets[-1] * 1e12:.1f}")
-    print(f"lead_gain_ua = {lead_gain * 1e6:.1f}")
-    print(f"lag_gain_ua = {lag_gain * 1e6:.1f}")
-    print(f"lead_intercept_ps = {lead_intercept * 1e12:.2f}")
-    print(f"lag_intercept_ps = {lag_intercept * 1e12:.2f}")
-    print(f"intercept_ps = {(lead_intercept + lag_intercept) / 2 * 1e12:.2f}")
+    if full:
+        print(f"lead_gain_ua = {lead_gain * 1e6:.1f}")
+        print(f"lag_gain_ua = {lag_gain * 1e6:.1f}")
+        print(f"lead_intercept_ps = {lead_intercept * 1e12:.2f}")
+        print(f"lag_intercept_ps = {lag_intercept * 1e12:.2f}")
+        print(f"intercept_ps = {(lead_intercept + lag_intercept) / 2 * 1e12:.2f}")
     print(f"cm_ripple_mv = {max(commons) * 1e3:.3f}")
-    print(f"cm_drift_mv = {max(drifts) * 1e3:.3f}")
+    if full:
+        print(f"cm_drift_mv = {max(drifts) * 1e3:.3f}")
     print(f"control_pf = {max(capacitance) * 1e12:.3f}")
-    print(f"thin-oxide check over {device_count} devices of pfd and cpump and 19 operating points: worst "
-          f"{oxide_device} (case pre, ctrl_p, ctrl_n, pulse: {oxide_case})", file=sys.stderr)
-    print(f"oxide_v = {oxide:.3f}")
+    if full:
+        print(f"thin-oxide check over {device_count} devices of pfd and cpump and 19 operating points: worst "
+              f"{oxide_device} (case pre, ctrl_p, ctrl_n, pulse: {oxide_case})", file=sys.stderr)
+        print(f"oxide_v = {oxide:.3f}")
 
 
 if __name__ == "__main__":

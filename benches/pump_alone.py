@@ -208,7 +208,7 @@ def main():
     here = spice.corner()
     require("bandgap", "bias", "pfd", "cpump", "lpf")
 
-    with ThreadPoolExecutor(max_workers=pump.THREADS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(2 * len(PILOTS))) as pool:
         currents_job = pool.submit(currents, here)
         width = detector_pulse(here)
         print(f"detector minimum pulse into the pump: {width * 1e12:.1f} ps", file=sys.stderr)

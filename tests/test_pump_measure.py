@@ -209,3 +209,67 @@ def test_oxide_stress_picks_the_worst_in_either_order():
     assert pump.oxide_stress(devices[::-1], voltages) == ("m1", pytest.approx(1.8))
     voltages["g1"] = 0.0
     assert pump.oxide_stress(devices, voltages) == ("m2", pytest.approx(1.0))
+
+
+def test_sample_seed_from_signoff():
+    assert pump.sample_seed({"SIGNOFF_SEED": ""}) is None
+    assert pump.sample_seed({"SIGNOFF_SEED": "3"}) == 3
+    for broken in ({"SIGNOFF_SEED": "three"}, {"SIGNOFF_SEED": "1.5"}, {}):
+        with pytest.raises(pump.spice.SimulationError):
+            pump.sample_seed(broken)
+
+
+def test_sample_keeps_the_centre_current_alone():
+    full = pump.current_cases()
+    assert len(full) == 21 and len(set(full)) == 21
+    assert pump.current_cases(full=False) == [(pump.CENTRE_CODE, 0, 0.9)]
+
+
+def test_oscillator_gain_of_known_points():
+    # 30 MHz over 0.2 V differential, 0.5 MHz over 50 mV common mode
+    kvco, kcommon, at = pump.oscillator_gain([3.0e9, 2.97e9, 3.0005e9])
+    assert kvco == pytest.approx(150e6, rel=1e-6)
+    assert kcommon == pytest.approx(10e6, rel=1e-6)
+    assert at == 3.0e9
+    kvco, kcommon, _ = pump.oscillator_gain([2.97e9, 3.0e9, 2.9695e9])
+    assert kvco == pytest.approx(150e6, rel=1e-6)
+    assert kcommon == pytest.approx(-10e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("found", [[3.0e9, 2.97e9], [3.0e9, math.nan, 3.0e9], [3.0e9, 2.97e9, 0.0]])
+def test_oscillator_gain_rejects_missing_points(found):
+    with pytest.raises(pump.MeasurementError):
+        pump.oscillator_gain(found)
+
+
+def lock_columns(drift=0.0, width=10e-12, icp=330e-6, cycles=10):
+    time = numpy.arange(0, cycles * PERIOD, 1e-12)
+    common = 0.9 + drift * time + 1e-4 * numpy.sin(2 * math.pi * time / PERIOD)
+    # a net charge of width at Icp, spread over the first nanosecond of each cycle
+    net = numpy.where((time % PERIOD) < 1e-9, icp * width / 1e-9, 0.0)
+    quiet = numpy.full(time.size, -0.3)
+    return [time, common + 0.2, common - 0.2, quiet, quiet, net, numpy.zeros(time.size)]
+
+
+def test_lock_state_reads_drift_and_net_charge():
+    drift, residual, good = pump.lock_state(lock_columns(), 330e-6)
+    assert abs(drift) < 1e-5 and residual == pytest.approx(10e-12, rel=0.05) and good
+    drift, residual, good = pump.lock_state(lock_columns(drift=1e6), 330e-6)
+    assert drift == pytest.approx(5 * PERIOD * 1e6, rel=0.02) and not good
+    drift, residual, good = pump.lock_state(lock_columns(width=30e-12), 330e-6)
+    assert residual == pytest.approx(30e-12, rel=0.05) and not good
+
+
+@pytest.mark.parametrize("first, runs", [({}, [(24, "lock_+1")]),
+                                         ({"drift": 1e6}, [(24, "lock_+1"), (64, "lock_+1_long")]),
+                                         ({"width": 30e-12}, [(24, "lock_+1"), (64, "lock_+1_long")])])
+def test_sample_lock_runs_again_only_when_unsettled(first, runs):
+    made = []
+
+    def run(cycles, name):
+        made.append((cycles, name))
+        return lock_columns(**(first if len(made) == 1 else {}))
+
+    columns = pump.sample_lock(run, 330e-6, "lock_+1", cycles=24, longest=64)
+    assert made == runs
+    assert pump.lock_state(columns, 330e-6)[2]
