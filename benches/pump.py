@@ -17,10 +17,11 @@ PERIOD = 1 / REFERENCE_HZ
 STEP = 5e-12
 PILOT_CYCLES = 12
 MEASURE_CYCLES = 64
-# A mismatch sample's lock runs stop here: at tt the spur of the nominal's lock runs moves by under
-# 0.01 dB from 24 to 64 cycles, and their common mode by at most 0.35 mV over the tone window.
-# A sample run that has not settled or is not in lock by then runs again for MEASURE_CYCLES.
-SAMPLE_CYCLES = 24
+# A mismatch sample's lock runs stop here. At tt the nominal's spur moves by 0.001 dB from 32 to
+# 64 cycles. The first sample's common mode closes only 8 % of its gap a cycle and still drifted
+# 1.9 mV over the tone window after 24 cycles, against the 2 mV limit, so 24 would send many
+# samples round twice. A sample that has not settled or is not in lock runs again for MEASURE_CYCLES.
+SAMPLE_CYCLES = 32
 TONE_CYCLES = 6
 CODES = range(16)
 CENTRE_CODE = 8
