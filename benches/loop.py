@@ -42,7 +42,6 @@ LAGS = 8
 # ratio sequence is checked against the modulator's bounds and between the two runs.
 # A settling run at tt showed 1.5 reversals a reference cycle; four are let pass.
 REVERSALS = 4 * RUN_CYCLES
-WORKERS = 3
 TRANSISTOR_PROBE = 16e-9
 # The divider's start state at ff_cold gives an edge at 0.46 ns, before the tank has grown,
 # so the transistor runs pair the reference with divider edges from 2 ns on.
@@ -136,21 +135,21 @@ def pump_code(band, currents, network):
     return min(scores)[1]
 
 
-def channel_band(runs, folder, workers=WORKERS):
+def channel_band(runs, folder):
     """The band nearest the channel at zero control, fitted over the whole control range with the divider's stand-in as load."""
     target = RATIO * REFERENCE
     centres = timed(runs, "band centres", 4 * characterise.OSCILLATOR_STOP,
-                    lambda: characterise.band_centres(folder, workers=workers, divider=False))
+                    lambda: characterise.band_centres(folder, workers=spice.workers(4), divider=False))
     nearest = min(centres, key=lambda number: abs(centres[number] - target))
     bands = timed(runs, "oscillator fit", 6 * characterise.OSCILLATOR_STOP,
-                  lambda: characterise.oscillator(folder, bands=(nearest,), workers=workers, divider=False))
+                  lambda: characterise.oscillator(folder, bands=(nearest,), workers=spice.workers(len(characterise.CONTROLS)), divider=False))
     return characterise.choose_band(bands, target)
 
 
-def measure_blocks(runs, folder, workers=WORKERS):
+def measure_blocks(runs, folder):
     """Band, pump, filter with the oscillator's port, and reference path at the corner."""
     target = RATIO * REFERENCE
-    band = channel_band(runs, folder, workers)
+    band = channel_band(runs, folder)
     control = band.control(target)
     port = band.capacitance(control)
     log(f"channel {target / 1e6:.3f} MHz in band {band.band} at {control:+.3f} V, Kvco {band.gain(control) / 1e6:.1f} MHz/V, "
@@ -162,7 +161,7 @@ def measure_blocks(runs, folder, workers=WORKERS):
     log(f"pump code {code}")
     path_delay = timed(runs, "reference path", 6e-9, lambda: characterise.reference_delay(folder))
     pump = timed(runs, "pump gain", 2 * (characterise.PUMP_START + characterise.PUMP_CYCLES * PERIOD),
-                 lambda: characterise.pump_gain(folder, path_delay, code, workers=min(workers, 2)))
+                 lambda: characterise.pump_gain(folder, path_delay, code, workers=spice.workers(2)))
     blocks = Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
                     path_delay=path_delay, transistor_first=math.nan)
     first, delay = timed(runs, "transistor start", TRANSISTOR_PROBE, lambda: transistor_probe(folder, blocks))
@@ -454,7 +453,7 @@ def first_divider_edge(runs, folder, blocks, control, behavioural):
     return characterise.first_crossing(folder / "settling_start.txt", 2, 5, 2e-9)
 
 
-def settling_runs(runs, folder, blocks, behavioural=(), workers=2):
+def settling_runs(runs, folder, blocks, behavioural=()):
     """The settling run with the reference stepped ahead of the first divider edge, and the same run without the step."""
     control = blocks.band.control(RATIO * REFERENCE)
     first = first_divider_edge(runs, folder, blocks, control, behavioural)
@@ -466,7 +465,7 @@ def settling_runs(runs, folder, blocks, behavioural=(), workers=2):
             f"{name} run", settling_deck(blocks, control, delays[name], stop, name, behavioural, start=SETTLING_STARTS.get(str(folder)))),
             REVERSALS, folder=folder))
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(len(delays))) as pool:
         done = dict(zip(delays, pool.map(settling, delays)))
     results = {}
     for name in delays:
@@ -545,6 +544,13 @@ def settled_offset(transistor, model, cycles=LOCK_CYCLES):
     if transistor.size < cycles or model.size < cycles:
         raise waveform.WaveformError(f"fewer than {cycles} cycles to read the settled offset")
     return float(numpy.mean(model[-cycles:]) - numpy.mean(transistor[-cycles:]))
+
+
+def phase_error_ps(offset):
+    """The lock figure: the magnitude of the settled offset between model and transistors, in ps."""
+    if not math.isfinite(offset):
+        raise waveform.WaveformError(f"settled offset {offset} is not finite")
+    return abs(offset) * 1e12
 
 
 def lock_window(errors, response, cycles=LOCK_CYCLES, limit=SETTLED_LIMIT):
@@ -670,12 +676,12 @@ def check_cycles(result, counts, expected, frequency):
             "early": early, "late": late, "falling": falling}
 
 
-def two_run(runs, folder, workers=WORKERS):
+def two_run(runs, folder):
     """Settling runs with the fitted oscillator and divider, and beside them ten cycles on transistors alone in lock."""
     modulator_vvp()
-    blocks = measure_blocks(runs, folder, workers)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(settling_runs, runs, folder, blocks, (), 2)
+    blocks = measure_blocks(runs, folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
+        settled = pool.submit(settling_runs, runs, folder, blocks, ())
         transistor = pool.submit(transistor_cycles, runs, folder, blocks)
         results = settled.result()
         cycles, cycle_counts = transistor.result()
@@ -779,9 +785,8 @@ def closed_loop(arguments, folder, runs, started):
                              f"more than {OFFSET_LIMIT * 1e12:.0f} ps")
     if compared["lag"] != 0:
         disagreements.append(f"the model's response is shifted by {compared['lag']} cycles from the {source}'s")
-    phase_error = waveform.phase_error_ps(stepped["errors"], LOCK_CYCLES)
     if arguments.behavioural:
-        print(f"behavioural_phase_error_ps = {phase_error:.3f}")
+        print(f"behavioural_phase_error_ps = {waveform.phase_error_ps(stepped['errors'], LOCK_CYCLES):.3f}")
         print(f"behavioural_model_error_pct = {compared['error_pct']:.3f}")
         return
     for failure in failures + disagreements:
@@ -789,8 +794,12 @@ def closed_loop(arguments, folder, runs, started):
     if failures:
         log("no lock or agreement figure is given")
         sys.exit(1)
-    log(f"phase_error_ps comes from the {source} (schematic, behavioural oscillator and divider)")
-    print(f"phase_error_ps = {phase_error:.3f}")
+    # A designed static offset is judged against the model's prediction on the same blocks,
+    # so the lock figure is the settled offset's magnitude, not the run's own mean error.
+    log(f"{source}: mean timing error {waveform.phase_error_ps(stepped['errors'], LOCK_CYCLES):+.3f} ps over the last "
+        f"{LOCK_CYCLES} cycles, model {waveform.phase_error_ps(compared['modelled'], LOCK_CYCLES):+.3f} ps")
+    log(f"phase_error_ps is the magnitude of the model less the {source} (schematic, behavioural oscillator and divider)")
+    print(f"phase_error_ps = {phase_error_ps(compared['offset']):.3f}")
     if disagreements:
         log("model_error_pct is not given, because the offset or alignment check failed")
         return

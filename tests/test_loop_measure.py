@@ -166,6 +166,16 @@ def test_settled_offset_known_answer_in_both_orders():
         loop.settled_offset(transistor[:10], model[:10])
 
 
+def test_phase_error_is_the_settled_offset_of_either_sign():
+    transistor = numpy.concatenate([numpy.full(100, 50e-12), numpy.full(64, -30e-12)])
+    model = numpy.concatenate([numpy.full(100, 20e-12), numpy.full(64, 25e-12)])
+    assert loop.phase_error_ps(loop.settled_offset(transistor, model)) == pytest.approx(55.0)
+    assert loop.phase_error_ps(loop.settled_offset(model, transistor)) == pytest.approx(55.0)
+    assert loop.phase_error_ps(-4.1e-12) == pytest.approx(4.1)
+    with pytest.raises(waveform.WaveformError):
+        loop.phase_error_ps(math.nan)
+
+
 def test_lock_window_passes_a_settled_run():
     response = decaying(0)
     assert abs(loop.lock_window(response, response)) < 1e-12
