@@ -135,14 +135,52 @@ def pump_code(band, currents, network):
     return min(scores)[1]
 
 
+def nearest_band(centres, target, bands=characterise.BANDS):
+    """The band nearest the target among the measured centres, or the next band to measure when that is not yet known.
+
+    The bands' centres must fall or rise steadily with the band's number. Then a target
+    between two measured neighbours, or beyond the last band, has its nearest band among
+    those measured; otherwise the next band outward toward the target is returned to
+    measure.
+    """
+    numbers = sorted(centres)
+    if len(numbers) < 2:
+        raise spice.SimulationError("the band's choice needs two measured bands")
+    frequencies = [centres[number] for number in numbers]
+    steps = numpy.diff(frequencies)
+    if numpy.any(numpy.diff(numbers) != 1) or not (numpy.all(steps > 0) or numpy.all(steps < 0)):
+        raise spice.SimulationError("the measured bands are not neighbours with centres in a steady order: "
+                                    + ", ".join(f"band {n} {f / 1e6:.1f} MHz" for n, f in zip(numbers, frequencies)))
+    rising = steps[0] > 0
+    lowest, highest = (numbers[0], numbers[-1]) if rising else (numbers[-1], numbers[0])
+    outward = None
+    if target < min(frequencies):
+        outward = lowest - 1 if rising else lowest + 1
+    elif target > max(frequencies):
+        outward = highest + 1 if rising else highest - 1
+    if outward is not None and outward in bands:
+        return None, outward
+    return min(numbers, key=lambda number: abs(centres[number] - target)), None
+
+
 def channel_band(runs, folder):
-    """The band nearest the channel at zero control, fitted over the whole control range with the divider's stand-in as load."""
+    """The band nearest the channel at zero control, fitted over the whole control range with the divider's stand-in as load.
+
+    The two middle bands' centres are measured first and a third only when the channel
+    lies beyond both, rather than all four.
+    """
     target = RATIO * REFERENCE
-    centres = timed(runs, "band centres", 4 * characterise.OSCILLATOR_STOP,
-                    lambda: characterise.band_centres(folder, workers=spice.workers(4), divider=False))
-    nearest = min(centres, key=lambda number: abs(centres[number] - target))
+    middle = characterise.BANDS[len(characterise.BANDS) // 2 - 1 : len(characterise.BANDS) // 2 + 1]
+    centres = timed(runs, "band centres", len(middle) * characterise.OSCILLATOR_STOP, lambda: characterise.band_centres(
+        folder, bands=middle, workers=spice.workers(len(middle)), divider=False))
+    nearest, further = nearest_band(centres, target)
+    while further is not None:
+        centres.update(timed(runs, "band centres", characterise.OSCILLATOR_STOP, lambda: characterise.band_centres(
+            folder, bands=(further,), workers=1, divider=False)))
+        nearest, further = nearest_band(centres, target)
     bands = timed(runs, "oscillator fit", 6 * characterise.OSCILLATOR_STOP,
-                  lambda: characterise.oscillator(folder, bands=(nearest,), workers=spice.workers(len(characterise.CONTROLS)), divider=False))
+                  lambda: characterise.oscillator(folder, bands=(nearest,), workers=spice.workers(len(characterise.CONTROLS)),
+                                                  divider=False))
     return characterise.choose_band(bands, target)
 
 

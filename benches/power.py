@@ -397,7 +397,7 @@ def parse_logic(text):
 def lock_point(runs, folder):
     """Band, pump code, the lines' lock point, the reference's edges and the modulator's mean phase on the whole IP."""
     target = loop.RATIO * REFERENCE
-    band = loop.channel_band(runs, folder, 1)
+    band = loop.channel_band(runs, folder)
     control = band.control(target)
     port = band.capacitance(control)
     currents = loop.timed(runs, "pump currents", 0.0, lambda: characterise.pump_currents(folder))

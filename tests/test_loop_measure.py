@@ -298,3 +298,28 @@ def test_first_cycle_needs_two_cycles():
     result = {"reference": numpy.array([1.0]), "errors": numpy.array([5.0]), "divider": numpy.array([0.9, 1.9])}
     with pytest.raises(loop.waveform.WaveformError):
         loop.without_first_cycle(result)
+
+
+@pytest.mark.parametrize("order", (+1, -1))
+def test_nearest_band_from_two_neighbours_or_the_next_outward(order):
+    # bands 80 MHz apart, rising or falling with the band's number
+    centre = {band: 3000e6 + order * (band - 1.5) * 80e6 for band in range(4)}
+    middle = {1: centre[1], 2: centre[2]}
+    assert loop.nearest_band(middle, 3012.5e6) == (2 if order > 0 else 1, None)
+    assert loop.nearest_band(middle, 2985e6) == (1 if order > 0 else 2, None)
+    assert loop.nearest_band(middle, 3090e6) == (None, 3 if order > 0 else 0)
+    assert loop.nearest_band(middle, 2900e6) == (None, 0 if order > 0 else 3)
+    outer = {**middle, 3 if order > 0 else 0: centre[3 if order > 0 else 0]}
+    assert loop.nearest_band(outer, 3090e6) == (3 if order > 0 else 0, None)
+    assert loop.nearest_band(outer, 3300e6) == (3 if order > 0 else 0, None)
+
+
+def test_nearest_band_fails_on_bands_out_of_order_or_too_few():
+    with pytest.raises(SimulationError):
+        loop.nearest_band({1: 3000e6, 2: 3000e6}, 3012.5e6)
+    with pytest.raises(SimulationError):
+        loop.nearest_band({0: 2900e6, 1: 3000e6, 2: 2950e6}, 3012.5e6)
+    with pytest.raises(SimulationError):
+        loop.nearest_band({1: 3000e6, 3: 3100e6}, 3012.5e6)
+    with pytest.raises(SimulationError):
+        loop.nearest_band({1: 3000e6}, 3012.5e6)
