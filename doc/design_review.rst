@@ -336,3 +336,170 @@ Review of the revised plan
      - A 4-bit code of about 4 % steps; the sampling delay in the model's
        open loop.
      - built: 4-bit pump scale (3.56 % mean step at tt, pump bench) and the sampled loop in the model's margin
+
+Review of the loop with its logic, model and drawn pump
+-------------------------------------------------------
+
+The third landing was reviewed as built, one subject at a time (the pump
+and the fractional spur, the lock rows and agreement, the logic and its
+flow, the tree and its documents), with the project's model run on changed
+copies and a clean-clone CI run on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Each pulse sinks Icp from one line, so the common-mode charge a cycle
+       follows the magnitude of the detector's error and rectifies the
+       modulator's noise; the oscillator's common-mode gain turns it into a
+       -22.48 dBc tone at 248 kHz on 3000.244 MHz at tt.
+     - blocks frac_spur
+     - A pump whose common-mode charge does not follow the error, chosen on
+       the model over the 64 channels and eight samples before it is drawn.
+     - pending: frac_spur (spurs bench outside CI)
+   * - T2
+     - The detector's outputs reach 0.135 V of their 0.344 V swing in a
+       minimum pulse, so the charge gain within 50 ps of lock is 1.26 to
+       1.34 times the held current, which alone gives about -31 dBc.
+     - blocks frac_spur, bends the loop gain
+     - Steer the pump fully within the minimum pulse, or keep the detector
+       off the bend; the pump bench prints the charge curve.
+     - pending: pump_linearity
+   * - T3
+     - The bandwidth and margin rows use the held current, while the gain
+       averaged over the modulator's errors is 1.11 to 1.19 times that.
+     - bandwidth_max may be wrong, phase margin smaller
+     - Rows from the measured incremental gain at each channel, the worse of
+       that and the held-current figure printed.
+     - pending: pump_linearity
+   * - T4
+     - The lock-time harness restarts the divider aligned to refclk, which
+       the analog top cannot do; free-running, the model's control reaches
+       its ideal clamp in 122 of 192 starts.
+     - the lock_time row's evidence
+     - A harness that makes the IP's start, or a divider restart port.
+     - pending: divider_restart, logic_enables
+   * - T5
+     - A search can keep a band that cannot reach the channel, and nothing
+       times the acquisition; a late oscillator latches cal_fail.
+     - blocks lock in use
+     - An acquisition timeout with a long count, a move and a new search;
+       START retries.
+     - pending: drift_relock
+   * - T6
+     - Enable to an oscillating tank has never run, so the supply wait is a
+       guess.
+     - the lock_time row's evidence
+     - An enable run into the real oscillator and divider at each corner,
+       booked in lock_us.
+     - pending: oscillator_startup_run
+   * - T7
+     - The ten transistor cycles open at +718 ps at tt from the divider's
+       partial first count, the tank starts from DC, the falling check is
+       weak and every checked error is positive.
+     - the two-run form under lock_typical and lock_corners
+     - A saved state of the whole IP with the lines held, the reference at
+       the locked phase, checks against the model's decay from the same
+       start with both signs of deviation.
+     - pending: transistor_first_count, transistor_start_edge,
+       transistor_saved_state (the saved-state start is not in the tree:
+       it fails its model check by 77.8 ps at tt)
+   * - T8
+     - The settling run's stand-in oscillator and the model hold different
+       tuning laws and pump slopes, so the lags of 1 and 2 cycles at ss_hot
+       and ff_cold are a gain difference.
+     - blocks model_agreement
+     - One tuning law, the measured charge curve, the leak measured at the
+       corner.
+     - pending: model_agreement
+   * - T9
+     - spice.run restored kept deck results across benches and fault runs
+       from build/deck_store.
+     - every figure a kept deck served
+     - The store is removed. Each bench simulates what it measures, sizes
+       its pool to a share of the cores, and every ngspice run holds one of
+       the machine's slots, one a core.
+     - built: tests/test_spice_runner.py; each bench's wall and CPU time in
+       its run folder, printed by .ci/run (benches/bench_time.py, with
+       tests)
+   * - T10
+     - The event model runs about 4,500 reference cycles a second, so the
+       spurs bench takes about twenty minutes a run and stays out of CI.
+     - keeps frac_spur out of CI
+     - A sampled model in closed form each cycle, vectorised over channels,
+       with the event model kept as the reference.
+     - built: model/fast.py, checked against the event model in
+       tests/test_model_fast.py (within 0.1 ps on steps, 0.5 dB on a spur);
+       the model bench prints model_cycles_per_s. Pending: the spurs row in
+       CI (frac_spur), and the rate is 30 to 77 times the event model's,
+       not 100
+   * - T11
+     - The oscillator is measured by two deck sets and lock_us comes from a
+       second loop model under tests/, with three readers of the
+       parameters file.
+     - the range, bandwidth and lock_time rows can disagree unseen
+     - One oscillator deck set, one loop model and one reader in model/.
+     - built: one reader (model/parameters.py), the logic harness and the
+       lock-time runs import model/. Pending: one_oscillator and one_model
+       (the lock-time runs use model/acquisition.py, not the fast model)
+   * - T12
+     - The README's opening and the datasheet say more than the runs show.
+     - what a user takes the IP to be
+     - Each claim and figure from a named run.
+     - pending: documents_runs
+
+Review of the plan as revised after the third landing
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A one-sided bleed of 0.1 Icp raises the lines' average sink from
+       about 25 uA to about 80 uA (340 uA in fast-lock) against about 15 uA
+       a line of feedback, which the model's linear feedback cannot show.
+     - blocks the control range and the spur rows
+     - The model's feedback carries its measured current limit, each
+       candidate reports its common-mode current.
+     - pending: pump_common_mode
+   * - U2
+     - With the supply wait measured, the lock-time budget reaches 10.3 us.
+     - blocks lock_time
+     - End the wait on the divider's first edges from a running tank.
+     - pending: oscillator_startup_run
+   * - U3
+     - A tone that just meets -40 dBc moves the frequency by 1.5 to 2.6 ppm
+       over the 1 us window, which breaks lock's 1 ppm.
+     - blocks lock on a real part
+     - Choose the pump's remedy against -50 dBc, run lock_us on the eight
+       samples.
+     - pending: frac_spur, lock_time_mismatch
+   * - U4
+     - With a designed offset the charge curve, the sign checks and the
+       3 ps offset check as first written pass only by luck.
+     - blocks model_agreement and the two-run form
+     - Curve over the offset plus and minus the modulator's span, sign
+       checks on each cycle's deviation from the predicted locked error, the
+       model given the measured bleed and Icp.
+     - pending: pump_linearity, transistor_saved_state
+   * - U5
+     - Eight spur samples do not fit: signoff reruns the whole bench once a
+       sample, and block simulation is most of a spurs run.
+     - keeps frac_spur out of CI
+     - A spurs bench that measures only what the spur needs, each run's
+       cost counted.
+     - built: each bench's wall and CPU time printed by .ci/run; a pump
+       mismatch sample simulates only what ref_spur_dbc needs. Pending:
+       the spurs bench in CI (frac_spur)

@@ -735,6 +735,64 @@ First DRC passes
    thick-oxide layer (NW.e1), Metal3 and Metal4 minimum area and a TopMetal1
    notch at the capacitor tabs. Each is mended in layout/cpump.py.
 
+Sign-off budget
+---------------
+
+Results shared between benches
+   spice.run kept each passed deck's log and outputs in build/deck_store and
+   gave them to any later deck with the same key, in another bench or in a
+   fault's copy, so a figure could rest on a simulation that its own bench
+   never ran. The store is removed and every bench simulates what it
+   measures. The time it saved is taken back from pools sized to a share
+   of the cores, a machine-wide limit of one ngspice run a core, and a pump
+   mismatch sample that simulates only what ref_spur_dbc needs.
+
+Sampled model too slow for CI
+   The event model stepped every detector and divider event in Python, about
+   4,500 reference cycles a second in the 64-channel survey, so the spurs
+   bench took about twenty minutes a run. model/fast.py computes each
+   reference cycle of every channel at once in closed form from the
+   network's rates, with Newton steps for the divider edge, and
+   tests/test_model_fast.py holds it to the event model. Its rate is 30 to
+   77 times the event model's, held by numpy's cost a call.
+
+Acquisition outside the fast model's window
+   The lock-time harness changes the pump and filter at a reference edge in
+   the middle of a window, and an acquisition's errors leave the half period
+   that the fast model's one pulse a window covers. The lock-time runs keep
+   the acquisition model (model/acquisition.py), which leaves out the pump's
+   intercept, common-mode charge and common-mode gain.
+
+Transistor cycles off the model from a saved state
+   A 72 ns hold of the whole transistor IP with the lines held at the band
+   fit's control, restarted from every node's final value, put the ten
+   cycles in lock on counts and signs (nine sign-checked cycles, six above
+   and three below the predicted locked error), but the errors drifted from
+   the model run from the same start by about 8 ps a cycle at tt, 77.8 ps in
+   all against a 25 ps bound (26.3 ps at ss_hot). The whole IP's oscillator
+   runs about 3 MHz off the band fit at the held control, and the fit's deck
+   loads odiv with a stand-in of the divider. The saved-state start is not
+   in the tree.
+
+Whole-IP restart with uic
+   Restarting the held whole IP with uic from its saved node values stopped
+   at the first step (NaN in the oscillator's reference transistor), because
+   ngspice takes no .ic on the transistors' inner nodes. The restart solves
+   the operating point with .ic on every node but the coil's inner nodes,
+   with the tank ends at the inner nodes' values.
+
+Hold too short for the tank
+   A 56 ns hold left the tank's amplitude moving 1.1 % over its last 8 ns at
+   tt; 72 ns moved it 0.18 %.
+
+Divider input below 0.2 V with the transistor divider
+   With the oscillator decks loaded by the transistor divider and cml2cmos
+   and the top's 30 fF odiv wire, in place of the stand-in of the first
+   cell, the least divider input at ss_hot is 0.191 V (band 0 at -0.8 V)
+   against the bench's 0.2 V bound, and each oscillator run costs about 2.3
+   times the CPU. The two loads are not separated, and the change is not in
+   the tree.
+
 Review of this cut
 ------------------
 
