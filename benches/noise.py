@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -13,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import loop_parameters  # noqa: E402
 from operating import node_voltages  # noqa: E402
-from spice import SimulationError, corner, deck, run, table  # noqa: E402
+from spice import SimulationError, corner, deck, run, table, workers  # noqa: E402
 from vco_deck import EQUIVALENT_DIVIDER  # noqa: E402
 
 from model import noise as shaping  # noqa: E402
@@ -486,8 +487,8 @@ def vreg_pushing(folder, band, control, vreg):
     amplitude control settles, much the same in both runs, so the two are compared over the
     same window rather than across a step in one run.
     """
-    found = []
-    for name, level in (("noise_push_low", vreg - PUSH_STEP), ("noise_push_high", vreg + PUSH_STEP)):
+    def held(case):
+        name, level = case
         body = oscillator_surroundings(band, control, f"vreg vreg 0 {level:.6f}") + f"""
 vstart start 0 pulse(0 1 100p 50p 50p 1 2)
 xstart start tank_p cparasitic c=20f
@@ -498,7 +499,11 @@ wrdata {name}.dat v(tank_p) v(tank_n)
 """
         run(name, deck("* oscillator with vreg held", body), folder)
         time_s, tank_p, tank_n = table(Path(folder) / f"{name}.dat", 2)
-        found.append(window_frequency(time_s, tank_p - tank_n, PUSH_STOP - PUSH_WINDOW, PUSH_STOP))
+        return window_frequency(time_s, tank_p - tank_n, PUSH_STOP - PUSH_WINDOW, PUSH_STOP)
+
+    cases = (("noise_push_low", vreg - PUSH_STEP), ("noise_push_high", vreg + PUSH_STEP))
+    with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
+        found = list(pool.map(held, cases))
     return (found[1] - found[0]) / (2 * PUSH_STEP)
 
 
@@ -808,14 +813,17 @@ def oscillator(folder, band, control, frequency, log):
 
     points, carrier = bias_points(columns, FIRST_KICK - 0.05e-9)
     log(f"oscillator {carrier / 1e9:.4f} GHz, vreg {numpy.mean([p['vreg'] for p in points]):.4f} V at the bias points")
-    rates, groups, transfers, weights = [], {}, [], []
-    for k, point in enumerate(points):
-        weight_p = float(series(point["phase"])[0])
-        weight_n = float(series(point["phase"] + math.pi)[0])
-        total, parts, transfer = frozen_noise(folder, band, control, point, weight_p, weight_n, carrier, f"noise_bias_{k:02d}")
+    weights = [(float(series(point["phase"])[0]), float(series(point["phase"] + math.pi)[0])) for point in points]
+
+    def frozen(k):
+        return frozen_noise(folder, band, control, points[k], *weights[k], carrier, f"noise_bias_{k:02d}")
+
+    with ThreadPoolExecutor(max_workers=workers(len(points))) as pool:
+        found = list(pool.map(frozen, range(len(points))))
+    rates, groups, transfers = [], {}, []
+    for total, parts, transfer in found:
         rates.append(total)
         transfers.append(transfer)
-        weights.append((weight_p, weight_n))
         for group, value in parts.items():
             groups[group] = groups.get(group, 0.0) + value / len(points)
     rate = float(numpy.mean(rates))

@@ -12,7 +12,7 @@ FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\
 FALLBACK = re.compile(r"(?i)transient op started|transient operation point converge|source stepping failed")
 
 
-SHARE = 4
+SHARE = 2
 
 
 class SimulationError(RuntimeError):
@@ -58,8 +58,10 @@ def cores():
 def workers(jobs, share=SHARE):
     """Worker pool for a bench: its jobs, at most its share of the cores, at least one.
 
-    signoff runs several benches side by side, so a bench takes a share of the cores and
-    the slots below hold the whole machine to one ngspice run a core.
+    signoff runs several benches side by side, so a bench takes half the cores at most and
+    the slots below hold the whole machine to one ngspice run a core. A pool larger than a
+    quarter costs nothing while the machine is full, because its runs wait for slots, and
+    shortens the fault runs, which signoff starts on two cores each at the end.
     """
     return max(1, min(int(jobs), cores() // share))
 

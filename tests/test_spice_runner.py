@@ -95,7 +95,8 @@ def test_run_cosim_bounds_time_reversals(tmp_path, monkeypatch):
 
 def test_workers_take_a_share_of_the_cores(monkeypatch):
     monkeypatch.setattr(spice, "cores", lambda: 8)
-    assert spice.workers(6) == 2
+    assert spice.workers(6) == 4
+    assert spice.workers(3) == 3
     assert spice.workers(1) == 1
     assert spice.workers(6, share=1) == 6
     monkeypatch.setattr(spice, "cores", lambda: 2)
