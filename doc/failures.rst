@@ -771,8 +771,14 @@ Transistor cycles off the model from a saved state
    the model run from the same start by about 8 ps a cycle at tt, 77.8 ps in
    all against a 25 ps bound (26.3 ps at ss_hot). The whole IP's oscillator
    runs about 3 MHz off the band fit at the held control, and the fit's deck
-   loads odiv with a stand-in of the divider. The saved-state start is not
-   in the tree.
+   loads odiv with a stand-in of the divider. With the model's tuning moved
+   to the whole IP's frequency measured over the hold's last 8 ns (+6.6 MHz
+   from the fit at tt, +5.8 MHz at ss_hot), the misses were 31.6 and 34.2
+   ps. The hold drives the control lines from ideal sources; once released,
+   the lines carry 24.5 mV of ripple at the tank's frequency behind R3, and
+   the IP runs 1 to 2 MHz from the held frequency. Holding only the pump
+   pair, so that the control sits behind the real filter, is the next try.
+   The saved-state start is not in the tree.
 
 Whole-IP restart with uic
    Restarting the held whole IP with uic from its saved node values stopped
