@@ -1,9 +1,10 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spice import SimulationError  # noqa: E402
+from spice import SimulationError, workers  # noqa: E402
 from vco_deck import output_swing  # noqa: E402
 from vco_measure import MeasureError  # noqa: E402
 
@@ -15,8 +16,9 @@ WINDOW = (2.9e9, 3.1e9)
 
 def main():
     swings = []
-    for band in BANDS:
-        value, swing = output_swing(f"swing_band{band}", band, 0.0)
+    with ThreadPoolExecutor(max_workers=workers(len(BANDS))) as pool:
+        found = list(pool.map(lambda band: output_swing(f"swing_band{band}", band, 0.0), BANDS))
+    for band, (value, swing) in zip(BANDS, found):
         print(f"band {band} at {value / 1e6:.1f} MHz: {swing * 1e3:.1f} mV peak-to-peak differential")
         if WINDOW[0] <= value <= WINDOW[1]:
             swings.append(swing)

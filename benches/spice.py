@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -66,31 +67,40 @@ def workers(jobs, share=SHARE):
     return max(1, min(int(jobs), cores() // share))
 
 
+WAITING = threading.Lock()
+
+
 @contextlib.contextmanager
 def slot(folder=None):
     """One of the machine's ngspice slots, one a core, held for the length of a run.
 
     The slots are lock files that every bench and every signoff configuration on the
     machine take in turn, so that benches run side by side never start more simulations
-    than there are cores. A lock is released by the kernel when its holder exits.
+    than there are cores. A lock is released by the kernel when its holder exits. One
+    thread of a process waits for a slot at a time, so that a bench that runs its decks
+    one after another waits no longer than one with a full pool.
     """
     folder = Path(folder or os.environ.get("INVAR_SPUR_SLOTS", "/tmp/invar_spur_slots"))
     folder.mkdir(parents=True, exist_ok=True)
-    count = cores()
+    with WAITING:
+        handle, index = _free_slot(folder)
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def _free_slot(folder):
     while True:
-        for index in range(count):
+        for index in range(cores()):
             handle = open(folder / f"slot{index}", "a")
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
                 handle.close()
                 continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
+            return handle, index
         time.sleep(0.2)
 
 

@@ -1,9 +1,10 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from spice import SimulationError  # noqa: E402
+from spice import SimulationError, workers  # noqa: E402
 from vco_deck import end_point, tank_frequency  # noqa: E402
 from vco_measure import MeasureError, common_mode_gain, pushing, tuning_figures  # noqa: E402
 
@@ -20,42 +21,53 @@ DIVIDER_AMPLITUDE_MIN = 0.2
 
 
 def main():
-    curves, ends = {}, {}
-    for band in range(BANDS):
-        points = []
-        for control in CONTROLS:
+    tuning = [(band, control) for band in range(BANDS) for control in CONTROLS]
+    with ThreadPoolExecutor(max_workers=workers(len(tuning))) as pool:
+        jobs = {}
+        for band, control in tuning:
             name = f"band{band}_{control:+.1f}"
             if control in ENDS:
-                ends[band, control] = end_point(name, band, control, step=band == MIDDLE)
-                points.append((control, ends[band, control]["frequency"]))
+                jobs[band, control] = pool.submit(end_point, name, band, control, step=band == MIDDLE)
             else:
-                points.append((control, tank_frequency(name, band, control)))
-        curves[band] = points
-        for control, value in points:
-            print(f"band {band} control {control:+.1f} V: {value / 1e6:.1f} MHz")
-    for (band, control), result in sorted(ends.items()):
-        print(f"band {band} control {control:+.1f} V: tank {result['tank']:.3f} V, divider input {result['divider']:.3f} V "
-              f"peak a side, thin oxide {result['oxide']:.3f} V")
+                jobs[band, control] = pool.submit(tank_frequency, name, band, control)
+        middle_job = pool.submit(end_point, f"band{MIDDLE}_+0.0_step", MIDDLE, 0.0, step=True)
+        common_jobs = [(pool.submit(tank_frequency, f"common_low_{control:+.1f}", BANDS - 1, control, 0.9 - COMMON_STEP),
+                        pool.submit(tank_frequency, f"common_high_{control:+.1f}", BANDS - 1, control, 0.9 + COMMON_STEP))
+                       for control in COMMON_ENDS]
+        supply_jobs = [(supply, pool.submit(tank_frequency, f"supply_{supply:.2f}", MIDDLE, 0.0, supply=supply))
+                       for supply in SUPPLY_RANGE]
 
-    # port capacitance at zero control
-    middle = end_point(f"band{MIDDLE}_+0.0_step", MIDDLE, 0.0, step=True)
-    capacitances = {0.0: middle}
-    capacitances.update({control: ends[MIDDLE, control] for control in ENDS})
-    for control, result in sorted(capacitances.items()):
-        print(f"band {MIDDLE} control {control:+.1f} V: port capacitance ctrl_p {result['capacitance_p'] * 1e12:.3f} pF, "
-              f"ctrl_n {result['capacitance_n'] * 1e12:.3f} pF")
+        curves, ends = {}, {}
+        for band in range(BANDS):
+            points = []
+            for control in CONTROLS:
+                if control in ENDS:
+                    ends[band, control] = jobs[band, control].result()
+                    points.append((control, ends[band, control]["frequency"]))
+                else:
+                    points.append((control, jobs[band, control].result()))
+            curves[band] = points
+            for control, value in points:
+                print(f"band {band} control {control:+.1f} V: {value / 1e6:.1f} MHz")
+        for (band, control), result in sorted(ends.items()):
+            print(f"band {band} control {control:+.1f} V: tank {result['tank']:.3f} V, divider input {result['divider']:.3f} V "
+                  f"peak a side, thin oxide {result['oxide']:.3f} V")
 
-    # common-mode gain in the highest band, where Kvco is largest
-    pairs = []
-    for control in COMMON_ENDS:
-        low = tank_frequency(f"common_low_{control:+.1f}", BANDS - 1, control, 0.9 - COMMON_STEP)
-        high = tank_frequency(f"common_high_{control:+.1f}", BANDS - 1, control, 0.9 + COMMON_STEP)
-        pairs.append((2 * COMMON_STEP, low, high))
+        # port capacitance at zero control
+        middle = middle_job.result()
+        capacitances = {0.0: middle}
+        capacitances.update({control: ends[MIDDLE, control] for control in ENDS})
+        for control, result in sorted(capacitances.items()):
+            print(f"band {MIDDLE} control {control:+.1f} V: port capacitance ctrl_p {result['capacitance_p'] * 1e12:.3f} pF, "
+                  f"ctrl_n {result['capacitance_n'] * 1e12:.3f} pF")
 
-    # pushing over the supply range through the regulator
-    supplies = [(supply, tank_frequency(f"supply_{supply:.2f}", MIDDLE, 0.0, supply=supply)) for supply in SUPPLY_RANGE]
-    for supply, value in supplies:
-        print(f"band {MIDDLE} control +0.0 V at vdda {supply:.2f} V: {value / 1e6:.3f} MHz")
+        # common-mode gain in the highest band, where Kvco is largest
+        pairs = [(2 * COMMON_STEP, low.result(), high.result()) for low, high in common_jobs]
+
+        # pushing over the supply range through the regulator
+        supplies = [(supply, job.result()) for supply, job in supply_jobs]
+        for supply, value in supplies:
+            print(f"band {MIDDLE} control +0.0 V at vdda {supply:.2f} V: {value / 1e6:.3f} MHz")
 
     figures = tuning_figures(curves)
     figures["kcm_mhz_per_v"] = common_mode_gain(pairs)

@@ -1,5 +1,6 @@
 import re
 import sys
+import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -50,6 +51,7 @@ def references(supply):
 
 
 SEEDS = {}
+SEED_LOCK = threading.Lock()
 
 
 def nodeset(voltages):
@@ -57,7 +59,15 @@ def nodeset(voltages):
 
 
 def seed(supply):
-    """The bandgap, bias and regulator's operating point into a resistive load about the oscillator's current."""
+    """The bandgap, bias and regulator's operating point into a resistive load about the oscillator's current.
+
+    Runs in a pool share one seed a supply, so the first caller solves it while the others wait.
+    """
+    with SEED_LOCK:
+        return dict(_seed(supply))
+
+
+def _seed(supply):
     if supply not in SEEDS:
         references(supply)
         voltages = node_voltages(fill("oscillator_seed", f"seed_{supply:.2f}", {"supply": supply})[0])

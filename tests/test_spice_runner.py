@@ -129,3 +129,17 @@ def test_run_simulates_every_time(tmp_path, monkeypatch):
     assert spice.run("same", text, folder=tmp_path) == "x = 1\n"
     assert spice.run("same", text, folder=tmp_path) == "x = 1\n"
     assert calls == ["same.sp", "same.sp"]
+
+
+def test_one_thread_of_a_process_waits_for_a_slot(tmp_path, monkeypatch):
+    import threading
+
+    monkeypatch.setattr(spice, "cores", lambda: 1)
+    order = []
+    with spice.slot(tmp_path):
+        waiter = threading.Thread(target=lambda: order.append(spice.slot(tmp_path).__enter__()))
+        waiter.start()
+        waiter.join(0.5)
+        assert waiter.is_alive() and spice.WAITING.locked()
+    waiter.join(5)
+    assert order == [0]
