@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import json
 import math
 import sys
@@ -9,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 for folder in (ROOT, ROOT / "benches", ROOT / "tests" / "logic"):
     sys.path.insert(0, str(folder))
 import channels  # noqa: E402
+import spice  # noqa: E402
 from model import parameters as loop_parameters  # noqa: E402
 import runner  # noqa: E402
 
@@ -30,6 +32,28 @@ def worst(rows, expected):
     return max(rows, key=lambda row: row["lock_us"])
 
 
+def parts(runs, count):
+    """The runs dealt into count parts of nearly equal size, in order within each."""
+    count = max(1, min(int(count), len(runs)))
+    return [runs[k::count] for k in range(count)]
+
+
+def run_parts(parameters, runs, out, count):
+    """Each part of the runs in its own simulation and folder, side by side; the results file of each part."""
+    def one(item):
+        number, part = item
+        results = out / f"runs_{number}.jsonl"
+        if results.exists():
+            results.unlink()
+        environment = {"LOGIC_PARAMETERS": str(Path(parameters).resolve()),
+                       "LOCK_TIME_RESULTS": str(results), "LOCK_TIME_RUNS": json.dumps(part)}
+        runner.run("test_lock_time", "invar_spur_logic", out / f"sim_{number}", environment, log_file=out / f"sim_{number}.log")
+        return results
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
+        return list(pool.map(one, enumerate(parts(runs, count))))
+
+
 def main():
     options = argparse.ArgumentParser(description="lock time of the logic around the loop model")
     options.add_argument("--parameters", required=True, help="loop parameters file (JSON)")
@@ -40,15 +64,10 @@ def main():
     runs = test_runs(values)
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    results = out / "runs.jsonl"
-    if results.exists():
-        results.unlink()
-    environment = {"LOGIC_PARAMETERS": str(Path(arguments.parameters).resolve()),
-                   "LOCK_TIME_RESULTS": str(results), "LOCK_TIME_RUNS": json.dumps(runs)}
-
     start = time.time()
-    runner.run("test_lock_time", "invar_spur_logic", out / "sim", environment, log_file=out / "sim.log")
-    rows = [json.loads(line) for line in results.read_text().splitlines()] if results.exists() else []
+    rows = []
+    for part in run_parts(arguments.parameters, runs, out, spice.workers(len(runs))):
+        rows += [json.loads(line) for line in part.read_text().splitlines()] if part.exists() else []
     for row in rows:
         frequency = values.reference * (row["nint"] + row["nfrac"] / 2**24)
         figure = f"{row['lock_us']:.3f} us" if "lock_us" in row else row.get("error")

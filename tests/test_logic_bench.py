@@ -77,3 +77,12 @@ def test_logic_bench_fails_on_a_garbled_parameters_file():
                           capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
     assert "failures" not in done.stdout
+
+
+def test_lock_time_parts_hold_every_run_once():
+    runs = [[24, k, 0.0] for k in range(7)]
+    split = lock_time.parts(runs, 3)
+    assert [len(part) for part in split] == [3, 2, 2]
+    assert sorted(run[1] for part in split for run in part) == list(range(7))
+    assert lock_time.parts(runs, 20) == [[run] for run in runs]
+    assert lock_time.parts(runs, 0) == [runs]
