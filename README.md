@@ -15,7 +15,7 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Figures are from the schematic unless a row names the drawn pump. Most come from the last whole `.ci/run`, on commit 034de85 in a fresh clone with an empty HOME: `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN with 19 of 21 spec items passed and all three faults caught, and `signoff run signoff/cpump.toml` ended SIGNOFF PASS. The whole run took 93 minutes on 8 cores. Its figures equal those of the run on 3f7a023 except the reference spur at ff_cold, -68.92 dBc against -69.03, after the oscillator's decks moved to plain decks that take their numbers through .param; the move was compared figure by figure at tt only. Bench times in parentheses are from the run on 3f7a023. The other figures come from `signoff sim` runs of one bench at one corner, each in its own out folder, on 2026-12-21. Each row names its run. Rows that are not met or not built stand in signoff/pending.
+Figures are from the schematic unless a row names the drawn pump. Most come from the last whole `.ci/run` that finished, on commit 034de85 in a fresh clone with an empty HOME: `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN with 19 of 21 spec items passed and all three faults caught, and `signoff run signoff/cpump.toml` ended SIGNOFF PASS. That run took 93 minutes on 8 cores with a store of deck results shared between benches, which the tree no longer has. Bench times in parentheses are from the run on 3f7a023. Since then every bench simulates what it measures, and the lock rows hold the magnitude of the model's settled offset from the settling run. On this tree, `signoff sim` at tt on 2026-12-21 gave the same figures as 034de85 for the model bench (bandwidth 1.5802 to 1.9032 MHz, margin 65.907 degrees, lock_us 9.408 us, jitter 0.9197 ps; 1799 s wall and 2804 s CPU before the lock-time and noise runs went side by side), the pump bench (ref_spur -72.90 dBc, and -70.31 and -74.08 dBc on two mismatch samples) and the noise estimate alone. The other figures come from `signoff sim` runs of one bench at one corner, each in its own out folder, on 2026-12-21. Each row names its run. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
@@ -28,8 +28,8 @@ Figures are from the schematic unless a row names the drawn pump. Most come from
 | supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load; CI | met, 0.2 dB to spare |
 | output_swing | at least 400 mV | 491 mV | ss_hot | outbuf; CI | met |
 | logic_bench | 0 failures | 0 of 401 checks | no corner | logic, cocotb around the model, with the end bands' cases; CI | met |
-| lock_typical | at most 50 ps | -22.557 ps | tt | loop, settling run with the fitted oscillator and divider, ten transistor cycles checked; CI (907 s) | met |
-| lock_corners | at most 50 ps | -22.557, -7.442 and +22.067 ps | tt (27.4 ps to spare) | loop at tt, ss_hot and ff_cold; CI (907, 1152 and 1332 s) | met |
+| lock_typical | at most 50 ps | 4.13 ps | tt | loop: magnitude of the model's mean error less the settling run's over the last 64 cycles, ten transistor cycles checked; settled offset logged by signoff sim of the loop bench at tt on 2026-12-21, in a version with the saved-state start whose settling runs are this tree's (+4.1 ps in CI 034de85) | met |
+| lock_corners | at most 50 ps | 4.13, 8.96 and 1.5 ps | ss_hot (41.0 ps to spare) | loop: tt and ss_hot from the same signoff sim runs, ff_cold from the settled offset of CI 034de85 (-1.5 ps); no run of this tree has printed the figure at ss_hot or ff_cold yet | met |
 | model_agreement | at most 20 % | 3.8, 6.5 and 12.6 %, not printed | | loop, CI: the model settles +4.1, -8.9 and -1.5 ps from the settling run with lags of 0, 1 and 2 cycles, against 3 ps and zero lag | open |
 | bandwidth_min | at least 1.5 MHz | 1.580 MHz | tt | model on the schematic's block figures: tt 1.580, ss_hot 1.5997, ff_cold 1.654 MHz; CI (1902, 1788 and 1781 s) | met, 0.080 MHz to spare |
 | bandwidth_max | at most 2.5 MHz | 1.916 MHz | ff_cold | model: tt 1.903, ss_hot 1.915, ff_cold 1.916 MHz; CI | met |
