@@ -61,7 +61,7 @@ def table(out):
         name = str(folder.relative_to(out))
         try:
             run_wall, run_cpu = read(folder / FILE)
-        except ValueError as failure:
+        except ValueError:
             if (folder / FILE).exists():
                 raise
             rows.append(f"{name:60s} {'not recorded':>10s}")

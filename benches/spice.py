@@ -3,7 +3,6 @@ import fcntl
 import os
 import re
 import subprocess
-import sys
 import threading
 import time
 from pathlib import Path
