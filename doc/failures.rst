@@ -791,6 +791,19 @@ Hold too short for the tank
    A 56 ns hold left the tank's amplitude moving 1.1 % over its last 8 ns at
    tt; 72 ns moved it 0.18 %.
 
+Serial benches starved of simulation slots
+   With every thread of every bench polling for one of the eight ngspice
+   slots, the oscillator bench, which ran its 27 decks one after another,
+   finished 11 of them in the first 40 minutes of a clean-clone run while
+   pooled benches took most slots. Its decks and the buffer's bands now
+   run in a pool, and one thread of a process waits for a slot at a time,
+   so that each bench gets its turn.
+
+KLU on the pump decks
+   With .options klu, a pump pilot deck at tt stopped with "doAnalyses: out
+   of memory" where the default sparse solver finished in 83 s of CPU. The
+   benches keep the default solver.
+
 Divider input below 0.2 V with the transistor divider
    With the oscillator decks loaded by the transistor divider and cml2cmos
    and the top's 30 fF odiv wire, in place of the stand-in of the first
