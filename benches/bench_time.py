@@ -15,15 +15,25 @@ def used():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+OWNER = "INVAR_SPUR_BENCH_TIMED"
+
+
 def start():
-    """Write the bench's wall and CPU time into its run folder when it exits, whatever its outcome."""
+    """Write the bench's wall and CPU time into its run folder when it exits, whatever its outcome.
+
+    A bench script that another bench runs (the noise estimate under the model bench) only
+    prints its time, because the outer bench's file counts it already and would otherwise
+    share the folder with it.
+    """
     began = time.monotonic()
+    outer = OWNER in os.environ
+    os.environ[OWNER] = "1"
 
     def record():
         wall, cpu = time.monotonic() - began, used()
         print(f"bench time: {wall:.0f} s wall, {cpu:.0f} s CPU", file=sys.stderr, flush=True)
         folder = os.environ.get("SIGNOFF_DIR")
-        if folder and Path(folder).is_dir():
+        if folder and Path(folder).is_dir() and not outer:
             (Path(folder) / FILE).write_text(f"wall_s = {wall:.1f}\ncpu_s = {cpu:.1f}\n")
 
     atexit.register(record)

@@ -799,6 +799,12 @@ Serial benches starved of simulation slots
    run in a pool, and one thread of a process waits for a slot at a time,
    so that each bench gets its turn.
 
+Bench time written twice
+   The noise estimate is a bench script that the model bench runs in the
+   same run folder, and both wrote bench_time.txt there, so a model bench
+   stopped by its time-out would have left the noise estimate's time under
+   its own name. A bench run by another bench now only prints its time.
+
 KLU on the pump decks
    With .options klu, a pump pilot deck at tt stopped with "doAnalyses: out
    of memory" where the default sparse solver finished in 83 s of CPU. The

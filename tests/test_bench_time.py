@@ -60,7 +60,18 @@ def test_start_writes_the_time_file(tmp_path, monkeypatch):
     registered = []
     monkeypatch.setattr(bench_time.atexit, "register", registered.append)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv(bench_time.OWNER, raising=False)
     bench_time.start()
     registered[0]()
     wall, cpu = bench_time.read(tmp_path / bench_time.FILE)
     assert 0 <= wall < 60 and cpu > 0
+
+
+def test_a_bench_run_by_another_writes_no_file(tmp_path, monkeypatch):
+    registered = []
+    monkeypatch.setattr(bench_time.atexit, "register", registered.append)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv(bench_time.OWNER, "1")
+    bench_time.start()
+    registered[0]()
+    assert not (tmp_path / bench_time.FILE).exists()
