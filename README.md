@@ -15,7 +15,7 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Figures are from the schematic unless a row names the drawn pump. Most come from the last whole `.ci/run` that finished, on commit 034de85 in a fresh clone with an empty HOME: `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN with 19 of 21 spec items passed and all three faults caught, and `signoff run signoff/cpump.toml` ended SIGNOFF PASS. That run took 93 minutes on 8 cores with a store of deck results shared between benches, which the tree no longer has. Bench times in parentheses are from the run on 3f7a023. Since then every bench simulates what it measures, and the lock rows hold the magnitude of the model's settled offset from the settling run. On this tree, `signoff sim` at tt on 2026-12-21 gave the same figures as 034de85 for the model bench (bandwidth 1.5802 to 1.9032 MHz, margin 65.907 degrees, lock_us 9.408 us, jitter 0.9197 ps; 1799 s wall and 2804 s CPU before the lock-time and noise runs went side by side), the pump bench (ref_spur -72.90 dBc, and -70.31 and -74.08 dBc on two mismatch samples) and the noise estimate alone. The other figures come from `signoff sim` runs of one bench at one corner, each in its own out folder, on 2026-12-21. Each row names its run. Rows that are not met or not built stand in signoff/pending.
+Figures are from the schematic unless a row names the drawn pump. Most come from the last whole `.ci/run` that finished, on commit 034de85 in a fresh clone with an empty HOME: `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN with 19 of 21 spec items passed and all three faults caught, and `signoff run signoff/cpump.toml` ended SIGNOFF PASS. That run took 93 minutes on 8 cores with a store of deck results shared between benches, which the tree no longer has. Bench times in parentheses are from the run on 3f7a023. Since then every bench simulates what it measures, and the lock rows hold the magnitude of the model's settled offset from the settling run. On this tree, `signoff sim` at tt on 2026-12-21 gave the same figures as 034de85 for the model bench (bandwidth 1.5802 to 1.9032 MHz, margin 65.907 degrees, lock_us 9.408 us, jitter 0.9197 ps; 1799 s wall and 2804 s CPU before the lock-time and noise runs went side by side), the pump bench (ref_spur -72.90 dBc, and -70.31 and -74.08 dBc on two mismatch samples) and the noise estimate alone. A clean-clone `.ci/run` of this tree was stopped before its end, so no whole run of it has a time or a verdict; the runs it finished gave the same vco, pump, ldo, outbuf, logic and model figures as 034de85 (signoff/pending, ci_time). The other figures come from `signoff sim` runs of one bench at one corner, each in its own out folder, on 2026-12-21. Each row names its run. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
