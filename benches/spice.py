@@ -3,6 +3,7 @@ import fcntl
 import os
 import re
 import subprocess
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -103,9 +104,26 @@ def _free_slot(folder):
         time.sleep(0.2)
 
 
+RUN_TIMES = "run_times.txt"
+RUN_TIMES_LOCK = threading.Lock()
+
+
 def ngspice(path, folder):
+    """Run ngspice on one deck in a slot, and add its wall and CPU seconds to the folder's run_times.txt."""
     with slot():
-        return subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+        began = time.monotonic()
+        with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+            process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=err, text=True)
+            # wait4 rather than wait, because only it gives this child's own CPU time
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            out.seek(0)
+            err.seek(0)
+            done = subprocess.CompletedProcess(process.args, process.returncode, out.read(), err.read())
+    wall, cpu = time.monotonic() - began, usage.ru_utime + usage.ru_stime
+    with RUN_TIMES_LOCK, open(Path(folder) / RUN_TIMES, "a") as record:
+        record.write(f"{Path(path).stem} {wall:.1f} {cpu:.1f}\n")
+    return done
 
 
 def simulate(name, folder):

@@ -58,6 +58,9 @@ def test_run_reports_ngspice_error(tmp_path, monkeypatch):
         spice.run("broken", "broken\nr1 a 0 1k\nxq1 a b c nosuchmodel\n.op\n.end\n")
     log = spice.run("divider", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet mid = v(b)\necho \"mid = $&mid\"\n.endc\n.end\n")
     assert spice.measures(log)["mid"] == pytest.approx(0.5)
+    rows = [line.split() for line in (tmp_path / spice.RUN_TIMES).read_text().splitlines()]
+    assert [row[0] for row in rows] == ["broken", "divider"]
+    assert all(0 <= float(row[2]) <= float(row[1]) + 1 for row in rows)
 
 
 def test_operating_point_fallback_is_seen():
@@ -85,7 +88,7 @@ def test_run_cosim_bounds_time_reversals(tmp_path, monkeypatch):
         def __init__(self, count):
             self.stdout = reversal_log(count)
 
-    monkeypatch.setattr(spice.subprocess, "run", lambda *arguments, **options: Done(3))
+    monkeypatch.setattr(spice, "ngspice", lambda path, folder: Done(3))
     assert spice.run_cosim("cosim", "deck\n.end\n", reversals=3)[1] == 3
     with pytest.raises(spice.SimulationError):
         spice.run_cosim("cosim", "deck\n.end\n", reversals=2)
