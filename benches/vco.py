@@ -21,16 +21,19 @@ DIVIDER_AMPLITUDE_MIN = 0.2
 
 
 def main():
+    # The middle band's centre frequency comes from its control-step run, whose step follows the
+    # frequency window. The long step runs go first, so that they do not finish the bench alone.
     tuning = [(band, control) for band in range(BANDS) for control in CONTROLS]
+    tuning.sort(key=lambda point: point[0] != MIDDLE or point[1] not in ENDS)
     with ThreadPoolExecutor(max_workers=workers(len(tuning))) as pool:
         jobs = {}
+        middle_job = pool.submit(end_point, f"band{MIDDLE}_+0.0_step", MIDDLE, 0.0, step=True)
         for band, control in tuning:
             name = f"band{band}_{control:+.1f}"
             if control in ENDS:
                 jobs[band, control] = pool.submit(end_point, name, band, control, step=band == MIDDLE)
-            else:
+            elif (band, control) != (MIDDLE, 0.0):
                 jobs[band, control] = pool.submit(tank_frequency, name, band, control)
-        middle_job = pool.submit(end_point, f"band{MIDDLE}_+0.0_step", MIDDLE, 0.0, step=True)
         common_jobs = [(pool.submit(tank_frequency, f"common_low_{control:+.1f}", BANDS - 1, control, 0.9 - COMMON_STEP),
                         pool.submit(tank_frequency, f"common_high_{control:+.1f}", BANDS - 1, control, 0.9 + COMMON_STEP))
                        for control in COMMON_ENDS]
@@ -44,6 +47,8 @@ def main():
                 if control in ENDS:
                     ends[band, control] = jobs[band, control].result()
                     points.append((control, ends[band, control]["frequency"]))
+                elif (band, control) == (MIDDLE, 0.0):
+                    points.append((control, middle_job.result()["frequency"]))
                 else:
                     points.append((control, jobs[band, control].result()))
             curves[band] = points
