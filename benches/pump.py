@@ -14,7 +14,11 @@ import vco_deck  # noqa: E402
 
 REFERENCE_HZ = 125e6
 PERIOD = 1 / REFERENCE_HZ
-STEP = 5e-12
+# Largest time step of the lock, pilot and charge runs. Side by side at tt against 5 ps, the pilot's
+# charge a cycle was -55.50 fC at 5 ps and -55.53 at 20, and a 64-cycle lock run at 10 and 20 ps gave
+# 257.5 and 256.2 uV of differential tone, 657.7 and 654.4 uV common and a 158.1 and 157.2 ps reset
+# pulse, at a fifth of the CPU; 40 ps was not usable.
+STEP = 20e-12
 PILOT_CYCLES = 12
 MEASURE_CYCLES = 64
 # A mismatch sample's lock runs stop here. At tt the nominal's spur moves by 0.001 dB from 32 to
@@ -437,7 +441,7 @@ def lock_state(columns, icp):
 
 
 def sample_lock(run, icp, name, cycles=SAMPLE_CYCLES, longest=MEASURE_CYCLES):
-    """A sample's lock run of the given cycles, run again for the longest when it has not settled or is not in lock by then.
+    """A lock run of the given cycles, run again for the longest when it has not settled or is not in lock by then.
 
     run(cycles, name) simulates one lock run and returns its columns."""
     columns = run(cycles, name)
