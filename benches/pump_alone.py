@@ -2,6 +2,7 @@ import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy
@@ -14,6 +15,9 @@ from pump import MeasurementError  # noqa: E402
 SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "cpump.sp"
 PERIOD = pump.PERIOD
 STEP = pump.STEP
+# Largest time step of the detector's minimum-pulse run. At tt the pulse was 164.1 ps at 5 ps,
+# 163.9 at 10 and 163.2 at 20, for 83, 39 and 22 s of CPU.
+DETECTOR_STEP = 10e-12
 # the drawn pump's row takes the ripple through these oscillator gains
 KVCO = 150e6
 KCOMMON = 10e6
@@ -22,8 +26,12 @@ CONTROL_PORT = 2.9e-12
 EDGE = 40e-12
 FIRST_EDGE = pump.START + 0.1e-9
 DETECTOR_CYCLES = 3
-PILOT_CYCLES = pump.PILOT_CYCLES
+PILOT_CYCLES = 12
 MEASURE_CYCLES = pump.MEASURE_CYCLES
+# The lock runs stop here, and run again for MEASURE_CYCLES when they have not settled or are not
+# in lock by then. From a 64-cycle run at tt cut at 32 cycles, the spur moved by 0.003 dB at either
+# end (-76.425 against -76.428 dBc), and the common mode drifted 0.63 mV over the tone window.
+LOCK_CYCLES = 32
 TONE_CYCLES = pump.TONE_CYCLES
 PILOTS = (0.0, 40e-12)
 CENTRE_CODE = pump.CENTRE_CODE
@@ -114,7 +122,7 @@ vline_p ctrl_p 0 0.9
 vline_n ctrl_n 0 0.9
 .ic v(xlpf.c1_p)=0.9 v(xlpf.c1_n)=0.9
 .control
-tran {STEP} {FIRST_EDGE + DETECTOR_CYCLES * PERIOD}
+tran {DETECTOR_STEP} {FIRST_EDGE + DETECTOR_CYCLES * PERIOD}
 wrdata detector.txt v(up_p)-v(up_n) v(dn_p)-v(dn_n)
 .endc
 """
@@ -222,9 +230,14 @@ def main():
                 time, *_, current_p, current_n = pilot_jobs[side, lead].result()
                 points.append((lead, pump.charge_per_cycle(time, current_p - current_n, TONE_CYCLES)))
             leads[side] = pump.zero_crossing(*points)
-        lock_jobs = {side: pool.submit(lock, here, side, width, leads[side], MEASURE_CYCLES, f"lock_{side:+d}") for side in (1, -1)}
-        locks = {side: job.result() for side, job in lock_jobs.items()}
         up, down = currents_job.result()
+
+        def lock_run(side, cycles, name):
+            return lock(here, side, width, leads[side], cycles, name)
+
+        lock_jobs = {side: pool.submit(pump.sample_lock, partial(lock_run, side), (up + down) / 2, f"lock_{side:+d}",
+                                       LOCK_CYCLES, MEASURE_CYCLES) for side in (1, -1)}
+        locks = {side: job.result() for side, job in lock_jobs.items()}
 
     icp = (up + down) / 2
     spurs, differentials, commons = [], [], []
