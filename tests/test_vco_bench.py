@@ -217,3 +217,33 @@ def test_bench_refuses_a_netlist_without_the_regulator(monkeypatch, tmp_path):
         monkeypatch.setenv(name, value)
     with pytest.raises(SimulationError, match="no ldo"):
         vco_deck.references(1.8)
+
+
+def test_middle_centre_comes_from_its_control_step_run(monkeypatch, capsys):
+    import vco
+
+    simulated = []
+
+    def hertz(band, differential, common=0.9, supply=1.8):
+        return 2700e6 + 100e6 * band + 120e6 * differential + 10e6 * (common - 0.9) + 5e6 * (supply - 1.8)
+
+    def tank_frequency(name, band, differential, common=0.9, supply=None, stop=None):
+        simulated.append(name)
+        return hertz(band, differential, common, 1.8 if supply is None else supply)
+
+    def end_point(name, band, differential, step=False):
+        simulated.append(name)
+        # the step run reads 0.3 MHz high, so that its frequency can be told from the curve's
+        shift = 0.3e6 if name.endswith("_step") else 0.0
+        result = {"frequency": hertz(band, differential) + shift, "tank": 0.35, "divider": 0.31, "oxide": 1.0}
+        if step:
+            result.update(capacitance_p=2.4e-12, capacitance_n=2.5e-12)
+        return result
+
+    monkeypatch.setattr(vco, "tank_frequency", tank_frequency)
+    monkeypatch.setattr(vco, "end_point", end_point)
+    vco.main()
+    out = capsys.readouterr().out
+    assert f"band 2 control +0.0 V: {(hertz(2, 0.0) + 0.3e6) / 1e6:.1f} MHz" in out
+    assert "band2_+0.0" not in simulated and "band2_+0.0_step" in simulated
+    assert len(simulated) == len(set(simulated)) == 4 * 5 + 4 + 2
