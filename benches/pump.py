@@ -17,9 +17,16 @@ PERIOD = 1 / REFERENCE_HZ
 # Largest time step of the lock, pilot and charge runs. Side by side at tt against 5 ps, the pilot's
 # charge a cycle was -55.50 fC at 5 ps and -55.53 at 20, and a 64-cycle lock run at 10 and 20 ps gave
 # 257.5 and 256.2 uV of differential tone, 657.7 and 654.4 uV common and a 158.1 and 157.2 ps reset
-# pulse, at a fifth of the CPU; 40 ps was not usable.
+# pulse, at a fifth of the CPU; 40 ps was not usable. The whole bench at tt gave a spur of -72.90 dBc
+# at 5 ps and -72.89 at 20, and mismatch sample 1 gave -70.31 and -70.49 dBc, its +1 lock offset
+# moving from 147.5 to 145.7 ps.
 STEP = 20e-12
-PILOT_CYCLES = 12
+# The pilots stop here. Cut at 8 cycles, the 12-cycle pilots of a tt run gave lock offsets of
+# 132.85 and 26.81 ps against 132.81 and 26.64 ps, and those of mismatch sample 1 gave 147.42 and
+# 38.53 ps against 147.53 and 38.48 ps. With them the whole bench at tt gave -72.92 dBc.
+PILOT_CYCLES = 8
+# the charge runs, whose charge a cycle drifts by 0.3 % from 8 to 12 cycles as the lines move
+CHARGE_CYCLES = 12
 MEASURE_CYCLES = 64
 # A mismatch sample's lock runs stop here. At tt the nominal's spur moves by 0.001 dB from 32 to
 # 64 cycles. The first sample's common mode closes only 8 % of its gap a cycle and still drifted
@@ -659,7 +666,7 @@ def main():
         if full:
             lock_jobs = {side: pool.submit(lock, here, side, offsets[side], MEASURE_CYCLES, f"lock_{side:+d}", capacitance)
                          for side in (1, -1)}
-            charge_jobs = {error: pool.submit(lock, here, 1, offsets[1] + error, PILOT_CYCLES, f"charge_{number}", capacitance)
+            charge_jobs = {error: pool.submit(lock, here, 1, offsets[1] + error, CHARGE_CYCLES, f"charge_{number}", capacitance)
                            for number, error in enumerate(ERRORS)}
             charges = {}
             for error, job in charge_jobs.items():
