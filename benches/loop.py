@@ -43,6 +43,12 @@ LAGS = 8
 # A settling run at tt showed 1.5 reversals a reference cycle; four are let pass.
 REVERSALS = 4 * RUN_CYCLES
 TRANSISTOR_PROBE = 16e-9
+# A 100 ps largest step instead of 50 ps cut a settling run's steps by a fifth. The same pair
+# of settling runs at tt moved the phase error from 4.133 to 4.124 ps, the model error from
+# 3.744 to 3.725 % and the step response over the lock window from -6.01 to -5.98 ps; the
+# whole bench at tt then gave 4.156 ps and 3.7 %. At 200 ps, and at 100 ps with trtol raised
+# for the event-driven devices, the detector's flip-flops stopped the solver.
+SETTLING_LARGEST = 100e-12
 # The divider's start state at ff_cold gives an edge at 0.46 ns, before the tank has grown,
 # so the transistor runs pair the reference with divider edges from 2 ns on.
 FIRST_EDGE_AFTER = 2e-9
@@ -185,26 +191,35 @@ def channel_band(runs, folder):
 
 
 def measure_blocks(runs, folder):
-    """Band, pump, filter with the oscillator's port, and reference path at the corner."""
+    """Band, pump, filter with the oscillator's port, and reference path at the corner.
+
+    The pump currents and the reference path run beside the band's fit, and the pump gain
+    beside the transistor start, because neither needs the other's result. The pump gain
+    is read only by the model, so it is left running for the caller to collect.
+    """
     target = RATIO * REFERENCE
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(2))
+    currents_run = pool.submit(timed, runs, "pump currents", 0.0, lambda: characterise.pump_currents(folder))
+    path_run = pool.submit(timed, runs, "reference path", 6e-9, lambda: characterise.reference_delay(folder))
     band = channel_band(runs, folder)
     control = band.control(target)
     port = band.capacitance(control)
     log(f"channel {target / 1e6:.3f} MHz in band {band.band} at {control:+.3f} V, Kvco {band.gain(control) / 1e6:.1f} MHz/V, "
         f"control port {port * 1e12:.2f} pF a line, divider delay {band.divider_delay * 1e12:.0f} ps")
-    currents = timed(runs, "pump currents", 0.0, lambda: characterise.pump_currents(folder))
     network = timed(runs, "filter", 0.0, lambda: characterise.filter_network(folder, port))
     network_fast = characterise.filter_network(folder, port, fast=True)
+    currents = currents_run.result()
     code = pump_code(band, currents, network)
     log(f"pump code {code}")
-    path_delay = timed(runs, "reference path", 6e-9, lambda: characterise.reference_delay(folder))
-    pump = timed(runs, "pump gain", 2 * (characterise.PUMP_START + characterise.PUMP_CYCLES * PERIOD),
-                 lambda: characterise.pump_gain(folder, path_delay, code, workers=spice.workers(2)))
-    blocks = Blocks(band=band, code=code, currents=currents, pump=pump, network=network, network_fast=network_fast, port=port,
+    path_delay = path_run.result()
+    pump = pool.submit(timed, runs, "pump gain", 2 * (characterise.PUMP_START + characterise.PUMP_CYCLES * PERIOD),
+                       lambda: characterise.pump_gain(folder, path_delay, code, workers=spice.workers(2)))
+    pool.shutdown(wait=False)
+    blocks = Blocks(band=band, code=code, currents=currents, pump=None, network=network, network_fast=network_fast, port=port,
                     path_delay=path_delay, transistor_first=math.nan)
     first, delay = timed(runs, "transistor start", TRANSISTOR_PROBE, lambda: transistor_probe(folder, blocks))
     log(f"divider delay {delay * 1e12:.0f} ps from the oscillator's edge to the divider's output, whole IP")
-    return dataclasses.replace(blocks, band=dataclasses.replace(band, divider_delay=delay), transistor_first=first)
+    return dataclasses.replace(blocks, band=dataclasses.replace(band, divider_delay=delay), transistor_first=first), pump
 
 
 def behavioural_oscillator(band, port):
@@ -214,7 +229,7 @@ def behavioural_oscillator(band, port):
             f"divider_delay={band.divider_delay:.4e} c3={port:.4e} common_gain={band.common_mode_gain:.4e}")
 
 
-def settling_deck(blocks, control, delay, stop, outputs, behavioural=(), largest=50e-12, start=None):
+def settling_deck(blocks, control, delay, stop, outputs, behavioural=(), largest=SETTLING_LARGEST, start=None):
     """Transistor detector, pump, filter and references, with the fitted oscillator and divider.
 
     Blocks named in behavioural are swapped for their stand-ins of the same ports. start
@@ -717,13 +732,13 @@ def check_cycles(result, counts, expected, frequency):
 def two_run(runs, folder):
     """Settling runs with the fitted oscillator and divider, and beside them ten cycles on transistors alone in lock."""
     modulator_vvp()
-    blocks = measure_blocks(runs, folder)
+    blocks, pump = measure_blocks(runs, folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
         settled = pool.submit(settling_runs, runs, folder, blocks, ())
         transistor = pool.submit(transistor_cycles, runs, folder, blocks)
         results = settled.result()
         cycles, cycle_counts = transistor.result()
-    return blocks, results, (cycles, cycle_counts)
+    return dataclasses.replace(blocks, pump=pump.result()), results, (cycles, cycle_counts)
 
 
 def behavioural_loop(runs, folder):
