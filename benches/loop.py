@@ -46,8 +46,9 @@ TRANSISTOR_PROBE = 16e-9
 # A 100 ps largest step instead of 50 ps cut a settling run's steps by a fifth. The same pair
 # of settling runs at tt moved the phase error from 4.133 to 4.124 ps, the model error from
 # 3.744 to 3.725 % and the step response over the lock window from -6.01 to -5.98 ps; the
-# whole bench at tt then gave 4.156 ps and 3.7 %. At 200 ps, and at 100 ps with trtol raised
-# for the event-driven devices, the detector's flip-flops stopped the solver.
+# whole bench then gave 4.156 ps and 3.7 % at tt, and 8.958 ps at ss_hot (8.96 at 50 ps).
+# At 200 ps, and at 100 ps with trtol raised for the event-driven devices, the detector's
+# flip-flops stopped the solver.
 SETTLING_LARGEST = 100e-12
 # The divider's start state at ff_cold gives an edge at 0.46 ns, before the tank has grown,
 # so the transistor runs pair the reference with divider edges from 2 ns on.
