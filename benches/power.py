@@ -1,4 +1,6 @@
+import concurrent.futures
 import dataclasses
+import functools
 import math
 import re
 import subprocess
@@ -394,16 +396,71 @@ def parse_logic(text):
     return value
 
 
+def tuning_points(folder, points):
+    """The oscillator with the divider's stand-in at each (band, control), side by side."""
+    names = [f"oscillator_b{band}_{round(control * 1000):+d}mv" for band, control in points]
+    jobs = [(name, functools.partial(characterise.oscillator_text, name, band, control, characterise.COMMON, folder, False))
+            for name, (band, control) in zip(names, points)]
+    characterise.run_decks(jobs, folder, spice.workers(len(jobs)))
+    return {point: characterise.tuning_point(folder / f"{name}.txt", *point, divider=False) for name, point in zip(names, points)}
+
+
+def tuned_band(band, points):
+    """A band's tuning from its points by control; the common-mode gain and the divider delay serve the model alone."""
+    controls = tuple(sorted(points))
+    frequencies = numpy.array([points[control].frequency for control in controls])
+    if numpy.any(numpy.diff(frequencies) <= 0):
+        raise spice.SimulationError(f"band {band}: frequency does not rise with ctrl_p - ctrl_n "
+                                    + ", ".join(f"{f / 1e6:.1f}" for f in frequencies))
+    return characterise.Band(band=band, controls=tuple(float(c) for c in controls),
+                             frequencies=tuple(float(f) for f in frequencies),
+                             capacitances=tuple(points[control].capacitance for control in controls),
+                             divider_delay=math.nan, common_mode_gain=math.nan)
+
+
+def channel_band(runs, folder, controls=characterise.CONTROLS):
+    """The band nearest the channel at zero control, fitted over the whole control range with the divider's stand-in as load.
+
+    This is the loop bench's choice and fit less two runs: the chosen band's centre run is
+    the zero-control point of its fit, and the common-mode point, which only the model
+    uses, is not run.
+    """
+    target = loop.RATIO * REFERENCE
+    if 0.0 not in controls:
+        raise PowerError("the band's fit needs the zero-control point, which is its centre")
+    middle = characterise.BANDS[len(characterise.BANDS) // 2 - 1 : len(characterise.BANDS) // 2 + 1]
+    measured = loop.timed(runs, "band centres", len(middle) * characterise.OSCILLATOR_STOP,
+                          lambda: tuning_points(folder, [(band, 0.0) for band in middle]))
+    nearest, further = loop.nearest_band({band: point.frequency for (band, _), point in measured.items()}, target)
+    while further is not None:
+        measured.update(loop.timed(runs, "band centres", characterise.OSCILLATOR_STOP,
+                                   lambda: tuning_points(folder, [(further, 0.0)])))
+        nearest, further = loop.nearest_band({band: point.frequency for (band, _), point in measured.items()}, target)
+    log("oscillator at zero control: " + ", ".join(f"band {band} {point.frequency / 1e6:.1f} MHz"
+                                                  for (band, _), point in sorted(measured.items())))
+    rest = [(nearest, control) for control in controls if control != 0.0]
+    measured.update(loop.timed(runs, "oscillator fit", len(rest) * characterise.OSCILLATOR_STOP,
+                               lambda: tuning_points(folder, rest)))
+    band = tuned_band(nearest, {control: point for (number, control), point in measured.items() if number == nearest})
+    log(f"band {nearest}: " + ", ".join(f"{c:+.1f} V {f / 1e6:.1f} MHz" for c, f in zip(band.controls, band.frequencies))
+        + f"; port {min(band.capacitances) * 1e12:.2f} to {max(band.capacitances) * 1e12:.2f} pF a line")
+    return characterise.choose_band((band,), target)
+
+
 def lock_point(runs, folder):
     """Band, pump code, the lines' lock point, the reference's edges and the modulator's mean phase on the whole IP."""
     target = loop.RATIO * REFERENCE
-    band = loop.channel_band(runs, folder)
+    # the pump and the reference path do not depend on the band, so they run beside its fit
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
+        pumped = pool.submit(loop.timed, runs, "pump currents", 0.0, lambda: characterise.pump_currents(folder))
+        delayed = pool.submit(loop.timed, runs, "reference path", 6e-9, lambda: characterise.reference_delay(folder))
+        band = channel_band(runs, folder)
+        currents = pumped.result()
+        path_delay = delayed.result()
     control = band.control(target)
     port = band.capacitance(control)
-    currents = loop.timed(runs, "pump currents", 0.0, lambda: characterise.pump_currents(folder))
     network = loop.timed(runs, "filter", 0.0, lambda: characterise.filter_network(folder, port))
     code = loop.pump_code(band, currents, network)
-    path_delay = loop.timed(runs, "reference path", 6e-9, lambda: characterise.reference_delay(folder))
     # the pump's gain and curve and the fast-lock filter serve the model alone, and stay empty here
     measured = {"band": band, "code": code, "currents": currents, "network": network, "port": port, "path_delay": path_delay,
                 "transistor_first": math.nan}

@@ -355,3 +355,62 @@ def test_path_delays_with_a_missing_edge_fail():
         power.path_delays(numpy.delete(arrivals, 1), edges)
     with pytest.raises(power.PowerError, match="3 needed"):
         power.path_delays(arrivals[:2], edges)
+
+
+# band choice and fit
+class Tuning:
+    """Stand-in for the oscillator runs: each band's frequency is its centre plus 125 MHz a volt, and every call is kept."""
+
+    def __init__(self, centres, slope=125e6):
+        self.centres = centres
+        self.slope = slope
+        self.calls = []
+
+    def __call__(self, folder, points):
+        self.calls.append(list(points))
+        return {(band, control): characterise.TuningPoint(band, control, characterise.COMMON,
+                                                          self.centres[band] + self.slope * control, 2.7e-12, math.nan)
+                for band, control in points}
+
+
+@pytest.mark.parametrize("centres, chosen", [({1: 2942.4e6, 2: 3046.5e6}, 2), ({1: 3000.0e6, 2: 3100.0e6}, 1)])
+def test_band_fit_reuses_the_centre_and_skips_the_common_mode(monkeypatch, tmp_path, centres, chosen):
+    tuning = Tuning(centres)
+    monkeypatch.setattr(power, "tuning_points", tuning)
+    band = power.channel_band([], tmp_path)
+    assert band.band == chosen
+    assert tuning.calls[0] == [(1, 0.0), (2, 0.0)]
+    assert tuning.calls[1:] == [[(chosen, -0.8), (chosen, -0.4), (chosen, 0.4), (chosen, 0.8)]]
+    assert band.controls == characterise.CONTROLS
+    assert band.frequency(0.0) == centres[chosen]
+    assert band.frequency(0.4) == pytest.approx(centres[chosen] + 50e6)
+    assert band.control(loop.RATIO * characterise.REFERENCE) == pytest.approx((loop.RATIO * characterise.REFERENCE
+                                                                                - centres[chosen]) / 125e6)
+
+
+def test_a_channel_beyond_both_centres_measures_the_next_band(monkeypatch, tmp_path):
+    tuning = Tuning({1: 2850e6, 2: 2950e6, 3: 3030e6})
+    monkeypatch.setattr(power, "tuning_points", tuning)
+    band = power.channel_band([], tmp_path)
+    assert tuning.calls[1] == [(3, 0.0)]
+    assert band.band == 3
+
+
+def test_a_band_that_does_not_rise_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(power, "tuning_points", Tuning({1: 2942.4e6, 2: 3046.5e6}, slope=-125e6))
+    with pytest.raises(SimulationError, match="does not rise"):
+        power.channel_band([], tmp_path)
+
+
+def test_a_fit_without_the_centre_fails(tmp_path):
+    with pytest.raises(power.PowerError, match="zero-control"):
+        power.channel_band([], tmp_path, controls=(-0.8, -0.4, 0.4, 0.8))
+
+
+def test_tuned_band_sorts_its_controls():
+    points = {control: characterise.TuningPoint(2, control, characterise.COMMON, 3.0e9 + 125e6 * control, 2.5e-12 + control * 1e-13,
+                                                math.nan) for control in (0.8, -0.8, 0.0, 0.4, -0.4)}
+    band = power.tuned_band(2, points)
+    assert band.controls == (-0.8, -0.4, 0.0, 0.4, 0.8)
+    assert band.capacitances[0] < band.capacitances[-1]
+    assert math.isnan(band.common_mode_gain)
