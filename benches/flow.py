@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import contextlib
 import fcntl
 import hashlib
@@ -11,6 +12,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
 WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "invar_spur_logic" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "invar_spur_logic" / "base"
@@ -70,6 +74,14 @@ def parse_route_violations(log, report):
     if count == 0 and report.strip():
         raise FlowError("route report is not empty with no violations")
     return count
+
+
+def parse_route_runs(log):
+    """Detailed routing runs in the route log; each antenna repair after the first routes the whole block again."""
+    runs = len(re.findall(r"^\[INFO DRT-0194\] Start detail routing\.", log, re.MULTILINE))
+    if runs == 0:
+        raise FlowError("route log shows no detailed routing")
+    return runs
 
 
 def parse_antenna_violations(text):
@@ -162,6 +174,14 @@ def run_timing(corner):
     return run.stdout
 
 
+def time_corners(corners=tuple(LIBERTY), run=None):
+    """Setup and hold slack and unrouted nets of each corner, from sessions run side by side."""
+    run = run_timing if run is None else run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(len(corners))) as pool:
+        reports = list(pool.map(run, corners))
+    return {corner: parse_timing(report) for corner, report in zip(corners, reports)}
+
+
 def main():
     options = argparse.ArgumentParser(description="stock ORFS flow of the logic, its violations and slack")
     options.add_argument("--reuse", action="store_true",
@@ -181,11 +201,11 @@ def main():
         route_violations = parse_route_violations((LOGS / "5_2_route.log").read_text(),
                                                   (REPORTS / "5_route_drc.rpt").read_text())
         antenna_violations = parse_antenna_violations((LOGS / "5_2_route.log").read_text())
+        route_runs = parse_route_runs((LOGS / "5_2_route.log").read_text())
 
         slack = {}
         unrouted = {}
-        for corner in LIBERTY:
-            setup, hold, unrouted[corner] = parse_timing(run_timing(corner))
+        for corner, (setup, hold, unrouted[corner]) in time_corners().items():
             print(f"setup_{corner}_ns = {setup:.4f}")
             print(f"hold_{corner}_ns = {hold:.4f}")
             slack[corner] = worst_slack(setup, hold)
@@ -196,6 +216,7 @@ def main():
     print(f"antenna_violations = {antenna_violations}")
     print(f"unrouted_nets = {unrouted['slow']}")
     print(f"flow_seconds = {flow_seconds:.0f}")
+    print(f"route_runs = {route_runs}")
     # routing DRC, antenna and unrouted nets
     print(f"violations = {route_violations + antenna_violations + unrouted['slow']}")
     # worst of setup and hold at each corner

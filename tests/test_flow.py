@@ -57,6 +57,34 @@ def test_timing_report_without_constrained_paths_fails():
         bench.parse_timing(text)
 
 
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_corners_timed_side_by_side_keep_their_own_reports(order):
+    reports = {order[0]: (CASES / "flow_timing_slow.log").read_text(), order[1]: (CASES / "flow_timing_negative.log").read_text()}
+    started = []
+
+    def run(corner):
+        started.append(corner)
+        # the first corner finishes last, so a result taken in finishing order would swap them
+        time.sleep(0.2 if corner == order[0] else 0.0)
+        return reports[corner]
+
+    timed = bench.time_corners(order, run)
+    assert sorted(started) == sorted(order)
+    assert list(timed) == list(order)
+    assert timed[order[0]] == (0.523, 0.0712, 0)
+    assert timed[order[1]] == (1.88, -0.031, 2)
+
+
+def test_a_corner_whose_timing_fails_fails_the_bench():
+    def run(corner):
+        if corner == "fast":
+            raise bench.FlowError("timing at fast failed")
+        return (CASES / "flow_timing_slow.log").read_text()
+
+    with pytest.raises(bench.FlowError, match="fast"):
+        bench.time_corners(("slow", "fast"), run)
+
 # routing violations
 ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
 [INFO DRT-0199]   Number of violations = 1483.
@@ -87,6 +115,14 @@ def test_route_log_without_a_count_fails():
     with pytest.raises(bench.FlowError):
         bench.parse_route_violations("[INFO DRT-0195] Start 0th optimization iteration.\n", "")
 
+
+
+def test_route_runs_count_each_detailed_routing():
+    once = "[INFO DRT-0194] Start detail routing.\n[INFO DRT-0199]   Number of violations = 0.\n"
+    assert bench.parse_route_runs(once) == 1
+    assert bench.parse_route_runs(once + "[INFO GRT-0015] Inserted 1 diodes.\n" + once) == 2
+    with pytest.raises(bench.FlowError):
+        bench.parse_route_runs("[INFO DRT-0199]   Number of violations = 0.\n")
 
 def test_antenna_violations_are_counted():
     assert bench.parse_antenna_violations(ROUTE_LOG.format(last=0, antenna=3)) == 3
