@@ -22,6 +22,11 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
+# The stage reports feed no figure, and skipping them leaves every stage's database
+# bit for bit the same (odb digests from synthesis to global route and of 6_final);
+# it saves about 160 s of CPU a build.
+export SKIP_REPORT_METRICS = 1
+
 # the liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
