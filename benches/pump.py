@@ -21,6 +21,10 @@ PERIOD = 1 / REFERENCE_HZ
 # at 5 ps and -72.89 at 20, and mismatch sample 1 gave -70.31 and -70.49 dBc, its +1 lock offset
 # moving from 147.5 to 145.7 ps.
 STEP = 20e-12
+# A run that stops with the solver's time step too small runs again at this largest step. At
+# ff_cold a charge run at 20 ps stopped at 2.3 ns in the detector's master latch, and every
+# run of the bench had passed at 5 ps.
+FINE_STEP = 5e-12
 # The pilots stop here. Cut at 8 cycles, the 12-cycle pilots of a tt run gave lock offsets of
 # 132.85 and 26.81 ps against 132.81 and 26.64 ps, and those of mismatch sample 1 gave 147.42 and
 # 38.53 ps against 147.53 and 38.48 ps. With them the whole bench at tt gave -72.92 dBc.
@@ -408,19 +412,36 @@ def lock(here, side, offset, cycles, name, capacitance):
     bits, fl, pre = logic()
     high, low = 0.9 + side * CONTROL_SPAN / 2, 0.9 - side * CONTROL_SPAN / 2
     capacitance = capacitance if side > 0 else capacitance[::-1]
-    body = references(here) + clocks(here, offset) + blocks(here, fl, bits, pre) + loads(capacitance) + clear(here) + f"""
+    start = references(here) + clocks(here, offset) + blocks(here, fl, bits, pre) + loads(capacitance) + clear(here) + f"""
 * C1 charged to the end of the range, everything else from the seed
 .ic v(xlpf.c1_p)={high} v(xlpf.c1_n)={low}
 .nodeset {seed(here, high, low, capacitance, name)}
+"""
+
+    def text(step):
+        return spice.deck(f"* pump in lock {name}", start + f"""
 .control
-tran {STEP} {2e-9 + cycles * PERIOD}
+tran {step} {2e-9 + cycles * PERIOD}
 wrdata {name}.txt v(ctrl_p) v(ctrl_n) v(up_p)-v(up_n) v(dn_p)-v(dn_n) i(vprobe_p) i(vprobe_n)
 .endc
-"""
-    spice.run(name, spice.deck(f"* pump in lock {name}", body))
+""")
+
+    run_stepped(name, text)
     columns = spice.table(here["folder"] / f"{name}.txt", 6)
     check_start(columns, high, low, name)
     return columns
+
+
+def run_stepped(name, text, steps=(STEP, FINE_STEP)):
+    """Run the deck that text(step) gives at each step in turn until one passes; only a time step too small moves on."""
+    for step, finer in zip(steps, steps[1:]):
+        try:
+            return spice.run(name, text(step))
+        except spice.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower():
+                raise
+            print(f"{name}: {failure}; it runs again at a {finer * 1e12:g} ps largest step", file=sys.stderr)
+    return spice.run(name, text(steps[-1]))
 
 
 def check_start(columns, high, low, name, start=START):

@@ -14,7 +14,6 @@ from pump import MeasurementError  # noqa: E402
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "cpump.sp"
 PERIOD = pump.PERIOD
-STEP = pump.STEP
 # Largest time step of the detector's minimum-pulse run. At tt the pulse was 164.1 ps at 5 ps,
 # 163.9 at 10 and 163.2 at 20, for 83, 39 and 22 s of CPU.
 DETECTOR_STEP = 10e-12
@@ -179,16 +178,21 @@ rhold_n hold_n ctrl_n 1
 def lock(here, side, width, lead, cycles, name):
     """The pump alone near one end of the control range, driven by the pulse pair of the given lead."""
     high, low = 0.9 + side * pump.CONTROL_SPAN / 2, 0.9 - side * pump.CONTROL_SPAN / 2
-    body = supplies(here) + cml_pulses(here, width, lead) + pump_and_filter(here) + f"""
+    start = supplies(here) + cml_pulses(here, width, lead) + pump_and_filter(here) + f"""
 * C1 charged to the end of the range, everything else from the seed
 .ic v(xlpf.c1_p)={high} v(xlpf.c1_n)={low}
 .nodeset {seed(here, high, low, name)}
+"""
+
+    def text(step):
+        return spice.deck(f"* pump alone {name}", start + f"""
 .control
-tran {STEP} {FIRST_EDGE - 0.1e-9 + cycles * PERIOD}
+tran {step} {FIRST_EDGE - 0.1e-9 + cycles * PERIOD}
 wrdata {name}.txt v(ctrl_p) v(ctrl_n) v(up_p)-v(up_n) v(dn_p)-v(dn_n) i(vprobe_p) i(vprobe_n)
 .endc
-"""
-    spice.run(name, spice.deck(f"* pump alone {name}", body))
+""")
+
+    pump.run_stepped(name, text)
     columns = spice.table(here["folder"] / f"{name}.txt", 6)
     pump.check_start(columns, high, low, name)
     return columns

@@ -273,3 +273,43 @@ def test_sample_lock_runs_again_only_when_unsettled(first, runs):
     columns = pump.sample_lock(run, 330e-6, "lock_+1", cycles=24, longest=64)
     assert made == runs
     assert pump.lock_state(columns, 330e-6)[2]
+
+
+def test_run_stepped_moves_to_the_fine_step_only_on_a_small_time_step(monkeypatch):
+    ran = []
+
+    def fake(name, text):
+        ran.append(text)
+        if len(ran) == 1:
+            raise pump.spice.SimulationError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 2.3e-09)")
+        return "log"
+
+    monkeypatch.setattr(pump.spice, "run", fake)
+    assert pump.run_stepped("lock", lambda step: f"tran {step:g}") == "log"
+    assert ran == [f"tran {pump.STEP:g}", f"tran {pump.FINE_STEP:g}"]
+
+    ran.clear()
+    assert pump.run_stepped("lock", lambda step: f"tran {step:g}", steps=(20e-12, 10e-12, 5e-12)) == "log"
+    assert ran == ["tran 2e-11", "tran 1e-11"]
+
+
+def test_run_stepped_raises_other_failures_at_once(monkeypatch):
+    ran = []
+
+    def fake(name, text):
+        ran.append(text)
+        raise pump.spice.SimulationError(f"{name}: ngspice failed (Error: no such model)")
+
+    monkeypatch.setattr(pump.spice, "run", fake)
+    with pytest.raises(pump.spice.SimulationError, match="no such model"):
+        pump.run_stepped("lock", lambda step: f"tran {step:g}")
+    assert len(ran) == 1
+
+
+def test_run_stepped_fails_when_the_fine_step_fails(monkeypatch):
+    def fake(name, text):
+        raise pump.spice.SimulationError(f"{name}: ngspice failed (Timestep too small)")
+
+    monkeypatch.setattr(pump.spice, "run", fake)
+    with pytest.raises(pump.spice.SimulationError):
+        pump.run_stepped("lock", lambda step: f"tran {step:g}")
