@@ -805,10 +805,52 @@ Bench time written twice
    stopped by its time-out would have left the noise estimate's time under
    its own name. A bench run by another bench now only prints its time.
 
-KLU on the pump decks
+KLU on the pump and oscillator decks
    With .options klu, a pump pilot deck at tt stopped with "doAnalyses: out
-   of memory" where the default sparse solver finished in 83 s of CPU. The
-   benches keep the default solver.
+   of memory" where the default sparse solver finished in 83 s of CPU, and
+   an oscillator end-point deck at tt stopped the same way after ngspice
+   warned that KLU cannot add a matrix element for a .nodeset. The benches
+   keep the default sparse solver.
+
+Sign-off past its hard limit
+   The clean-clone CI of e20452c was stopped at its 7200 s limit. Its bench
+   runs added to about 55,000 s of CPU (specification, the pump's eight
+   mismatch samples, the drawn pump and the faults), more than 8 cores give
+   in two hours; the pump's lock, pilot and charge runs at a 5 ps largest
+   step were the largest part. Each deck's cost is now written to its run
+   folder's run_times.txt. The pump runs take 20 ps (a fifth of the CPU, the spur within 0.2
+   dB at tt and on a mismatch sample), the pilots 8 cycles, the drawn
+   pump's lock runs 32 cycles with a 64-cycle rerun when unsettled, and the
+   loop's settling runs a 100 ps largest step; the oscillator and power
+   benches no longer run one deck twice, and signoff starts every bench run
+   at once.
+
+Solver stop at a 20 ps step
+   At ff_cold a pump charge run at a 20 ps largest step stopped at 2.3 ns
+   with "Timestep too small" in the detector's master latch. A pump or
+   drawn-pump lock run that stops so runs again at 5 ps, at which every run
+   had passed; any other failure still stops the bench.
+
+Settling runs past 100 ps
+   The loop's settling runs at a 200 ps largest step stopped the solver in
+   the detector's flip-flops in the first nanosecond. ngspice sets trtol to
+   1 when the deck holds event-driven devices, and raising it with xtrtol
+   to 3 or 7 stopped the solver the same way. The runs stay at 100 ps.
+
+Settling runs shorter than the window
+   Cut offline to a 192-cycle window, the tt settling run's response over
+   the lock window read -11.4 ps against the 10 ps limit, and a 224-cycle
+   window moved the ss_hot phase error from -8.96 to -13.5 ps. The runs
+   keep their 272 cycles.
+
+Detailed routing run twice
+   After the first detailed routing of the logic, the stock repair finds one
+   antenna violation on the D input of one read-data register, adds one
+   diode and routes the whole block again: about 958 s of the flow's 4,301
+   s of CPU. The net passes at global route with a 30-fold margin, so a
+   margin on the global route's repair does not catch it. A placement
+   density of 0.45 in place of 0.60 did not lower the first pass's
+   violations. Open.
 
 Divider input below 0.2 V with the transistor divider
    With the oscillator decks loaded by the transistor divider and cml2cmos

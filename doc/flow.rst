@@ -57,6 +57,10 @@ Flow settings
    * - FILL_CELLS
      - fill_1, fill_2
      - decap cells placed after routing break the kit's deck
+   * - SKIP_REPORT_METRICS
+     - 1
+     - the stage reports feed no figure; every stage's database from
+       synthesis to global route, and the final one, is the same without them
 
 Constraints
 -----------
@@ -154,6 +158,9 @@ then prints these figures.
        the crossings' max delays and the output delays, hold includes removal
    * - setup_CORNER_ns, hold_CORNER_ns
      - the two parts
+   * - route_runs
+     - detailed routing runs in the route log; two where the repair after the
+       first adds an antenna diode and the block is routed again
 
 A report that is missing or does not parse, a check_setup warning, a failed
 OpenROAD session or a failed flow stops the bench with a non-zero exit and no
