@@ -33,6 +33,8 @@ WORKERS = 2
 # oscillator runs: the lines leave the preset common mode, wait for the varactor feeds, then
 # the frequency window, then a small step for the port's charge
 CONTROL_RAMP = (0.5e-9, 1.5e-9)
+# The amplitude control still rings in the window: an 80 ns run of band 3 at +0.8 V, tt, reads
+# 3268.2 MHz and 2.43 pF a line here, and 3273.7 MHz at 72 to 76 ns with 2.38 pF after a late step.
 OSCILLATOR_START = 32e-9
 OSCILLATOR_STEP_AT = 36.4e-9
 OSCILLATOR_STOP = 40e-9
@@ -293,7 +295,7 @@ def spice_value(text):
     return float(text)
 
 
-def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder=None, divider=True):
+def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder=None, divider=True, step=True):
     """The IP's oscillator, regulator, divider and buffer at a fixed ratio, loop blocks left out.
 
     The operating point is the power-up state, both lines at the filter's preset common
@@ -301,16 +303,20 @@ def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder
     plate follows a control step through its coupling capacitor and returns to its tap
     through 19 kohm with a time constant near 10 ns (3 MHz off at 8 ns, 0.3 MHz at 32 ns
     in band 0 at -0.8 V, tt). After the frequency window both lines step apart by
-    CONTROL_STEP, and the charge that their sources deliver gives the port's capacitance a line.
+    CONTROL_STEP, and the charge that their sources deliver gives the port's capacitance a
+    line; without step the run ends with the frequency window.
     """
     bits = [(FIXED_RATIO - 16) >> k & 1 for k in range(4)]
     levels = {**code_levels(code), "band0": band & 1, "band1": band >> 1 & 1, **{f"p{k}": bits[k] for k in range(4)}}
     ramp = OSCILLATOR_STEP_AT + 100e-12
+    stop = OSCILLATOR_STOP if step else OSCILLATOR_STEP_AT
 
     def line(sign):
         level = common + sign * control / 2
-        return (f"pwl(0 {COMMON:.5f} {CONTROL_RAMP[0]:.4e} {COMMON:.5f} {CONTROL_RAMP[1]:.4e} {level:.5f} "
-                f"{OSCILLATOR_STEP_AT:.4e} {level:.5f} {ramp:.4e} {level + sign * CONTROL_STEP / 2:.5f})")
+        held = f"pwl(0 {COMMON:.5f} {CONTROL_RAMP[0]:.4e} {COMMON:.5f} {CONTROL_RAMP[1]:.4e} {level:.5f}"
+        if not step:
+            return held + ")"
+        return f"{held} {OSCILLATOR_STEP_AT:.4e} {level:.5f} {ramp:.4e} {level + sign * CONTROL_STEP / 2:.5f})"
 
     removed = {"xrefrx", "xpfd", "xcpump", "xlpf"} | (set() if divider else {"xmmd", "xcml2cmos"})
     load = [] if divider else [equivalent_divider(), reference_loads(("c2c",))]
@@ -336,15 +342,15 @@ rload out_p out_n 100
 {seeded(name, circuit, folder, DIVIDER_PARTS if divider else ())}
 .control
 set num_threads=1
-tran 6.7p {OSCILLATOR_STOP:.4e} 0 6.7p
+tran 6.7p {stop:.4e} 0 6.7p
 wrdata {name}.txt v(tank_p)-v(tank_n) {"v(div_p)-v(div_n)" if divider else "v(odiv_p)-v(odiv_n)"} i(vctrl_p) i(vctrl_n)
 .endc
 """
 
 
-def oscillator_text(name, band, control, common, folder, divider):
+def oscillator_text(name, band, control, common, folder, divider, step=True):
     return spice.deck(f"oscillator band {band} control {control:+.2f} common {common:.2f}",
-                      oscillator_deck(name, band, control, common, folder=folder, divider=divider))
+                      oscillator_deck(name, band, control, common, folder=folder, divider=divider, step=step))
 
 
 def equivalent_divider():
@@ -410,10 +416,11 @@ def divider_delay(tank_edges, divider_edges):
     return float(numpy.median(delays))
 
 
-def tuning_point(path, band, control, common=COMMON, divider=True):
+def tuning_point(path, band, control, common=COMMON, divider=True, step=True):
+    """One oscillator run's frequency, port capacitance and divider delay; a run without the step has no capacitance."""
     moment, tank, divider_output, current_p, current_n = spice.table(path, 4)
     frequency = oscillator_frequency(moment, tank, OSCILLATOR_START, OSCILLATOR_STEP_AT - 0.2e-9)
-    capacitance = port_capacitance(moment, current_p, current_n, CONTROL_STEP)
+    capacitance = port_capacitance(moment, current_p, current_n, CONTROL_STEP) if step else math.nan
     if not divider:
         return TuningPoint(band, control, common, frequency, capacitance, math.nan)
     tank_edges = waveform.crossings(moment, tank, 0.0, "rise")
@@ -427,39 +434,71 @@ def tuning_point(path, band, control, common=COMMON, divider=True):
     return TuningPoint(band, control, common, frequency, capacitance, delay)
 
 
-def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=True):
+def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=True, common_bands=None):
     """Tuning, port capacitance, divider delay and common-mode gain of the named bands at the corner.
 
     Without the transistor divider the odiv load is its stand-in and the divider delay is
-    not a number, to be measured elsewhere.
+    not a number, to be measured elsewhere. common_bands names the bands whose common-mode
+    gain is measured, every band where it is not given; see common_mode_bands for the rest.
     """
+    if 0.0 not in controls:
+        raise spice.SimulationError("the common-mode gain needs the zero-control point")
+    common_bands = tuple(bands) if common_bands is None else tuple(band for band in bands if band in common_bands)
     points = [(band, control, COMMON) for band in bands for control in controls]
-    points += [(band, 0.0, COMMON + COMMON_STEP) for band in bands]
-    names = [f"oscillator_b{band}_{'cm' if common != COMMON else f'{round(control * 1000):+d}mv'}" for band, control, common in points]
-    jobs = [(name, functools.partial(oscillator_text, name, band, control, common, folder, divider))
-            for name, (band, control, common) in zip(names, points)]
-    run_decks(jobs, folder, workers)
-    measured = {point: tuning_point(Path(folder) / f"{name}.txt", *point, divider=divider) for name, point in zip(names, points)}
+    measured = run_tuning(folder, points + [(band, 0.0, COMMON + COMMON_STEP) for band in common_bands], divider, workers)
+    frequencies = {band: numpy.array([measured[(band, control, COMMON)].frequency for control in controls]) for band in bands}
+    for band in bands:
+        if numpy.any(numpy.diff(frequencies[band]) <= 0):
+            raise spice.SimulationError(f"band {band}: frequency does not rise with ctrl_p - ctrl_n "
+                                        + ", ".join(f"{f / 1e6:.1f}" for f in frequencies[band]))
+    spans = {band: float(frequencies[band][-1] - frequencies[band][0]) for band in bands}
+    further = [band for band in common_mode_bands(spans, common_bands) if band not in common_bands]
+    if further:
+        log(f"bands {', '.join(map(str, further))} tune as far as band {max(common_bands, key=spans.get)}; "
+            "their common-mode gain is measured too")
+        measured.update(run_tuning(folder, [(band, 0.0, COMMON + COMMON_STEP) for band in further], divider, workers))
 
     result = []
     for band in bands:
         tuned = [measured[(band, control, COMMON)] for control in controls]
-        frequencies = numpy.array([point.frequency for point in tuned])
-        if numpy.any(numpy.diff(frequencies) <= 0):
-            raise spice.SimulationError(f"band {band}: frequency does not rise with ctrl_p - ctrl_n "
-                                        + ", ".join(f"{f / 1e6:.1f}" for f in frequencies))
-        centre = measured[(band, 0.0, COMMON)] if 0.0 in controls else None
-        if centre is None:
-            raise spice.SimulationError("the common-mode gain needs the zero-control point")
-        shifted = measured[(band, 0.0, COMMON + COMMON_STEP)]
-        result.append(Band(band=band, controls=tuple(float(c) for c in controls), frequencies=tuple(float(f) for f in frequencies),
+        centre = measured[(band, 0.0, COMMON)]
+        shifted = measured.get((band, 0.0, COMMON + COMMON_STEP))
+        result.append(Band(band=band, controls=tuple(float(c) for c in controls), frequencies=tuple(float(f) for f in frequencies[band]),
                            capacitances=tuple(point.capacitance for point in tuned),
                            divider_delay=float(numpy.median([point.divider_delay for point in tuned])),
-                           common_mode_gain=(shifted.frequency - centre.frequency) / COMMON_STEP))
-        log(f"band {band}: " + ", ".join(f"{c:+.1f} V {f / 1e6:.1f} MHz" for c, f in zip(controls, frequencies))
+                           common_mode_gain=(shifted.frequency - centre.frequency) / COMMON_STEP if shifted else math.nan))
+        common = f"common mode {result[-1].common_mode_gain / 1e6:+.1f} MHz/V" if shifted else "common mode not measured"
+        log(f"band {band}: " + ", ".join(f"{c:+.1f} V {f / 1e6:.1f} MHz" for c, f in zip(controls, frequencies[band]))
             + f"; port {min(result[-1].capacitances) * 1e12:.2f} to {max(result[-1].capacitances) * 1e12:.2f} pF a line"
-            + f", divider delay {result[-1].divider_delay * 1e12:.0f} ps, common mode {result[-1].common_mode_gain / 1e6:+.1f} MHz/V")
+            + f", divider delay {result[-1].divider_delay * 1e12:.0f} ps, {common}")
     return tuple(result)
+
+
+def run_tuning(folder, points, divider, workers):
+    """Tuning points (band, control, common) from their oscillator runs; a shifted common mode needs no step."""
+    def name(band, control, common):
+        return f"oscillator_b{band}_{'cm' if common != COMMON else f'{round(control * 1000):+d}mv'}"
+
+    jobs = [(name(*point), functools.partial(oscillator_text, name(*point), *point, folder, divider, point[2] == COMMON))
+            for point in points]
+    run_decks(jobs, folder, workers)
+    return {point: tuning_point(Path(folder) / f"{name(*point)}.txt", *point, divider=divider, step=point[2] == COMMON)
+            for point in points}
+
+
+def common_mode_bands(spans, chosen):
+    """The chosen bands and every other band that tunes at least as far as the widest of them.
+
+    The common mode moves both varactors of a line, so its gain scales with the varactors'
+    share of the tank, as the differential tuning does, and the band that tunes farthest has
+    the largest. The loop takes the largest, so the others are measured only where their
+    tuning does not rule them out.
+    """
+    chosen = tuple(chosen)
+    if not chosen:
+        return ()
+    widest = max(spans[band] for band in chosen)
+    return tuple(sorted(set(chosen) | {band for band, span in spans.items() if span >= widest}))
 
 
 def divider_delay_point(folder, band=1):
@@ -469,8 +508,8 @@ def divider_delay_point(folder, band=1):
     within 0.1 MHz of the first cell and which runs faster, so the delay comes from this run.
     """
     name = f"divider_delay_b{band}"
-    spice.run(name, oscillator_text(name, band, 0.0, COMMON, folder, True), folder=folder)
-    point = tuning_point(Path(folder) / f"{name}.txt", band, 0.0)
+    spice.run(name, oscillator_text(name, band, 0.0, COMMON, folder, True, step=False), folder=folder)
+    point = tuning_point(Path(folder) / f"{name}.txt", band, 0.0, step=False)
     if not math.isfinite(point.divider_delay) or point.divider_delay <= 0:
         raise spice.SimulationError(f"{name}: divider delay {point.divider_delay!r} is not a positive number")
     log(f"divider delay {point.divider_delay * 1e12:.0f} ps in band {band} at zero control")
@@ -480,9 +519,10 @@ def divider_delay_point(folder, band=1):
 def band_centres(folder, bands=BANDS, workers=WORKERS, divider=True):
     """Frequency of each band at zero control, for the choice of a channel's band."""
     names = [f"centre_b{band}" for band in bands]
-    jobs = [(name, functools.partial(oscillator_text, name, band, 0.0, COMMON, folder, divider)) for name, band in zip(names, bands)]
+    jobs = [(name, functools.partial(oscillator_text, name, band, 0.0, COMMON, folder, divider, False)) for name, band in zip(names, bands)]
     run_decks(jobs, folder, workers)
-    centres = {band: tuning_point(Path(folder) / f"{name}.txt", band, 0.0, divider=divider).frequency for name, band in zip(names, bands)}
+    centres = {band: tuning_point(Path(folder) / f"{name}.txt", band, 0.0, divider=divider, step=False).frequency
+               for name, band in zip(names, bands)}
     log("oscillator at zero control: " + ", ".join(f"band {band} {frequency / 1e6:.1f} MHz" for band, frequency in centres.items()))
     return centres
 

@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -42,10 +43,13 @@ def assembled(corner, bands, currents, pulses, network, network_fast, icp_table)
     """The parameters file's mapping from characterise's band, pump and filter figures.
 
     The control port's capacitance and the divider delay are the medians over every
-    tuning point, and the common-mode gain is that of the band with the largest.
+    tuning point, and the common-mode gain is the largest of the bands that measured it.
     """
     port = float(numpy.median([value for band in bands for value in band.capacitances]))
-    common = max((band.common_mode_gain for band in bands), key=abs)
+    gains = [band.common_mode_gain for band in bands if math.isfinite(band.common_mode_gain)]
+    if not gains:
+        raise ParameterError("no band has a measured common-mode gain")
+    common = max(gains, key=abs)
 
     def half_circuit(network):
         return {"c1": network.c1, "r1": network.r1, "c2": network.c2, "r3": network.r3, "c3": network.c3,
@@ -68,7 +72,7 @@ def assembled(corner, bands, currents, pulses, network, network_fast, icp_table)
 
 def measure(folder, corner, icp_table, workers=2):
     """Every block figure of the parameters file from the corner's transistors, through characterise."""
-    bands = characterise.oscillator(folder, workers=workers, divider=False)
+    bands = characterise.oscillator(folder, workers=workers, divider=False, common_bands=(characterise.BANDS[-1],))
     divider_delay = characterise.divider_delay_point(folder)
     bands = tuple(dataclasses.replace(band, divider_delay=divider_delay) for band in bands)
     currents = characterise.pump_currents(folder)

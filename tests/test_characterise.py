@@ -243,3 +243,74 @@ def test_detector_error_known_answer_and_sign():
     assert characterise.detector_error(time, clock(edges + 120e-12), clock(edges), windows) == pytest.approx(-120e-12, abs=3e-12)
     with pytest.raises(SimulationError):
         characterise.detector_error(time, clock(edges), clock(edges[:-1]), windows)
+
+
+def test_common_mode_bands_keep_the_widest_band_alone():
+    spans = {0: 166e6, 1: 182e6, 2: 201e6, 3: 222e6}
+    assert characterise.common_mode_bands(spans, (3,)) == (3,)
+    assert characterise.common_mode_bands(spans, (2,)) == (2, 3)
+    assert characterise.common_mode_bands(spans, ()) == ()
+
+
+@pytest.mark.parametrize("spans, expected", [({0: 230e6, 1: 182e6, 2: 201e6, 3: 222e6}, (0, 3)),
+                                             ({0: 166e6, 1: 182e6, 2: 222e6, 3: 222e6}, (2, 3))])
+def test_common_mode_bands_add_a_band_that_tunes_as_far(spans, expected):
+    assert characterise.common_mode_bands(spans, (3,)) == expected
+
+
+def synthetic_tuning(spans, gains):
+    """A run_tuning stand-in: each band tunes linearly over its span, and a raised common mode moves it by its gain."""
+    asked = []
+
+    def run_tuning(folder, points, divider, workers):
+        asked.append(list(points))
+        found = {}
+        for band, control, common in points:
+            frequency = 2.85e9 + 0.1e9 * band + spans[band] * control / 1.6 + gains[band] * (common - characterise.COMMON)
+            found[(band, control, common)] = characterise.TuningPoint(band, control, common, frequency, 2.6e-12, math.nan)
+        return found
+
+    return run_tuning, asked
+
+
+def test_oscillator_measures_the_common_mode_in_the_chosen_band(monkeypatch):
+    spans, gains = {0: 166e6, 1: 182e6, 2: 201e6, 3: 222e6}, {0: -6e6, 1: -6.5e6, 2: -7e6, 3: -7.7e6}
+    run_tuning, asked = synthetic_tuning(spans, gains)
+    monkeypatch.setattr(characterise, "run_tuning", run_tuning)
+    bands = characterise.oscillator("unused", common_bands=(3,))
+    assert len(asked) == 1
+    assert [point for point in asked[0] if point[2] != characterise.COMMON] == [(3, 0.0, characterise.COMMON + characterise.COMMON_STEP)]
+    assert bands[3].common_mode_gain == pytest.approx(-7.7e6)
+    assert all(math.isnan(band.common_mode_gain) for band in bands[:3])
+    assert bands[0].frequencies[-1] - bands[0].frequencies[0] == pytest.approx(166e6)
+
+
+def test_oscillator_measures_a_band_that_tunes_farther_as_well(monkeypatch):
+    spans, gains = {0: 166e6, 1: 240e6, 2: 201e6, 3: 222e6}, {0: -6e6, 1: -9e6, 2: -7e6, 3: -7.7e6}
+    run_tuning, asked = synthetic_tuning(spans, gains)
+    monkeypatch.setattr(characterise, "run_tuning", run_tuning)
+    bands = characterise.oscillator("unused", common_bands=(3,))
+    assert asked[1] == [(1, 0.0, characterise.COMMON + characterise.COMMON_STEP)]
+    assert bands[1].common_mode_gain == pytest.approx(-9e6)
+    assert bands[3].common_mode_gain == pytest.approx(-7.7e6)
+
+
+def test_oscillator_measures_every_band_by_default(monkeypatch):
+    spans, gains = {0: 166e6, 1: 182e6, 2: 201e6, 3: 222e6}, {0: -6e6, 1: -6.5e6, 2: -7e6, 3: -7.7e6}
+    run_tuning, asked = synthetic_tuning(spans, gains)
+    monkeypatch.setattr(characterise, "run_tuning", run_tuning)
+    bands = characterise.oscillator("unused")
+    assert len(asked) == 1
+    assert [band.common_mode_gain for band in bands] == pytest.approx([-6e6, -6.5e6, -7e6, -7.7e6])
+
+
+def test_tuning_point_without_the_step_has_no_capacitance(tmp_path):
+    time = numpy.arange(0, characterise.OSCILLATOR_STEP_AT, 5e-12)
+    tank = numpy.sin(2 * math.pi * 3.05e9 * time)
+    columns = [time, tank, time, numpy.sin(2 * math.pi * 0.127e9 * time), time, numpy.zeros(time.size), time, numpy.zeros(time.size)]
+    numpy.savetxt(tmp_path / "run.txt", numpy.column_stack(columns))
+    point = characterise.tuning_point(tmp_path / "run.txt", 3, 0.0, characterise.COMMON + characterise.COMMON_STEP, divider=False, step=False)
+    assert point.frequency == pytest.approx(3.05e9, rel=1e-4)
+    assert math.isnan(point.capacitance)
+    with pytest.raises(SimulationError):
+        characterise.tuning_point(tmp_path / "run.txt", 3, 0.0, divider=False)

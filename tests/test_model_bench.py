@@ -345,6 +345,19 @@ def test_assembled_file_takes_medians_and_the_largest_common_mode_gain(gains, la
     assert parameters["filter"]["r1"] == 4.5e3 and parameters["filter"]["line"] == 0.0
 
 
+@pytest.mark.parametrize("gains, largest", [((math.nan, math.nan, -6e6, -7e6), -7e6), ((math.nan, -7e6, math.nan, 6e6), -7e6)])
+def test_assembled_file_takes_the_largest_of_the_measured_common_mode_gains(gains, largest):
+    bands, currents, pulses, network = block_figures(gains)
+    parameters = loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+    assert parameters["common_mode_gain_hz_per_v"] == largest
+
+
+def test_assembled_file_refuses_bands_without_a_common_mode_gain():
+    bands, currents, pulses, network = block_figures((math.nan,) * 4)
+    with pytest.raises(loop_parameters.ParameterError):
+        loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+
+
 def test_assembled_file_refuses_a_missing_band_figure():
     bands, currents, pulses, network = block_figures((1e6, 2e6, 3e6, 4e6))
     with pytest.raises(loop_parameters.ParameterError):
@@ -391,3 +404,29 @@ def test_tones_fail_without_outcomes_or_with_a_garbled_loop(monkeypatch):
                                  found[0].gain, found[0].current, found[0].bandwidth, found[0].margin, loop=None)
     with pytest.raises(ValueError):
         model_bench.tones(parameters, [broken], cycles=4096, settle=256, lowest=150e3)
+
+
+def test_measure_asks_the_top_band_alone_for_its_common_mode_gain(monkeypatch):
+    from types import SimpleNamespace
+
+    import characterise
+
+    bands, currents, pulses, network = block_figures((math.nan, math.nan, math.nan, -7e6))
+    asked = {}
+
+    def oscillator(folder, workers, divider, common_bands):
+        asked.update(divider=divider, common_bands=common_bands)
+        return tuple(characterise.Band(band=item.band, controls=item.controls, frequencies=item.frequencies,
+                                       capacitances=item.capacitances, divider_delay=math.nan,
+                                       common_mode_gain=item.common_mode_gain) for item in bands)
+
+    monkeypatch.setattr(characterise, "oscillator", oscillator)
+    monkeypatch.setattr(characterise, "divider_delay_point", lambda folder: 150e-12)
+    monkeypatch.setattr(characterise, "pump_currents", lambda folder: currents)
+    monkeypatch.setattr(characterise, "reference_delay", lambda folder: 300e-12)
+    monkeypatch.setattr(characterise, "pump_gain", lambda folder, delay, workers: SimpleNamespace(code=8, gain=300e-6, **vars(pulses)))
+    monkeypatch.setattr(characterise, "filter_network", lambda folder, port, fast=False: network)
+    parameters = loop_parameters.measure("unused", "tt", 0x000FEFF8)
+    assert asked == {"divider": False, "common_bands": (3,)}
+    assert parameters["common_mode_gain_hz_per_v"] == -7e6
+    assert parameters["divider_delay_s"] == 150e-12
