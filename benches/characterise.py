@@ -434,18 +434,19 @@ def tuning_point(path, band, control, common=COMMON, divider=True, step=True):
     return TuningPoint(band, control, common, frequency, capacitance, delay)
 
 
-def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=True, common_bands=None):
+def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=True, common_bands=None, also=()):
     """Tuning, port capacitance, divider delay and common-mode gain of the named bands at the corner.
 
     Without the transistor divider the odiv load is its stand-in and the divider delay is
     not a number, to be measured elsewhere. common_bands names the bands whose common-mode
     gain is measured, every band where it is not given; see common_mode_bands for the rest.
+    also holds other (name, text) jobs for the same pool, which start first.
     """
     if 0.0 not in controls:
         raise spice.SimulationError("the common-mode gain needs the zero-control point")
     common_bands = tuple(bands) if common_bands is None else tuple(band for band in bands if band in common_bands)
     points = [(band, control, COMMON) for band in bands for control in controls]
-    measured = run_tuning(folder, points + [(band, 0.0, COMMON + COMMON_STEP) for band in common_bands], divider, workers)
+    measured = run_tuning(folder, points + [(band, 0.0, COMMON + COMMON_STEP) for band in common_bands], divider, workers, also)
     frequencies = {band: numpy.array([measured[(band, control, COMMON)].frequency for control in controls]) for band in bands}
     for band in bands:
         if numpy.any(numpy.diff(frequencies[band]) <= 0):
@@ -474,14 +475,14 @@ def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=
     return tuple(result)
 
 
-def run_tuning(folder, points, divider, workers):
-    """Tuning points (band, control, common) from their oscillator runs; a shifted common mode needs no step."""
+def run_tuning(folder, points, divider, workers, also=()):
+    """Tuning points (band, control, common) from their oscillator runs, after the other jobs given; a shifted common mode needs no step."""
     def name(band, control, common):
         return f"oscillator_b{band}_{'cm' if common != COMMON else f'{round(control * 1000):+d}mv'}"
 
     jobs = [(name(*point), functools.partial(oscillator_text, name(*point), *point, folder, divider, point[2] == COMMON))
             for point in points]
-    run_decks(jobs, folder, workers)
+    run_decks(list(also) + jobs, folder, workers)
     return {point: tuning_point(Path(folder) / f"{name(*point)}.txt", *point, divider=divider, step=point[2] == COMMON)
             for point in points}
 
@@ -501,19 +502,30 @@ def common_mode_bands(spans, chosen):
     return tuple(sorted(set(chosen) | {band for band, span in spans.items() if span >= widest}))
 
 
+def divider_delay_job(folder, band=1):
+    """The divider delay's run as a (name, text) job, for a pool that runs it beside the tuning runs."""
+    name = f"divider_delay_b{band}"
+    return name, functools.partial(oscillator_text, name, band, 0.0, COMMON, folder, True, False)
+
+
+def read_divider_delay(folder, band=1):
+    """The divider's delay from the oscillator's edge to its output, from the run of divider_delay_job."""
+    name = f"divider_delay_b{band}"
+    point = tuning_point(Path(folder) / f"{name}.txt", band, 0.0, step=False)
+    if not math.isfinite(point.divider_delay) or point.divider_delay <= 0:
+        raise spice.SimulationError(f"{name}: divider delay {point.divider_delay!r} is not a positive number")
+    log(f"divider delay {point.divider_delay * 1e12:.0f} ps in band {band} at zero control")
+    return point.divider_delay
+
+
 def divider_delay_point(folder, band=1):
     """The divider's delay from the oscillator's edge to its output, from one deck with the transistor divider.
 
     The tuning runs load odiv with the divider's stand-in, which the oscillator bench rates
     within 0.1 MHz of the first cell and which runs faster, so the delay comes from this run.
     """
-    name = f"divider_delay_b{band}"
-    spice.run(name, oscillator_text(name, band, 0.0, COMMON, folder, True, step=False), folder=folder)
-    point = tuning_point(Path(folder) / f"{name}.txt", band, 0.0, step=False)
-    if not math.isfinite(point.divider_delay) or point.divider_delay <= 0:
-        raise spice.SimulationError(f"{name}: divider delay {point.divider_delay!r} is not a positive number")
-    log(f"divider delay {point.divider_delay * 1e12:.0f} ps in band {band} at zero control")
-    return point.divider_delay
+    run_decks([divider_delay_job(folder, band)], folder, 1)
+    return read_divider_delay(folder, band)
 
 
 def band_centres(folder, bands=BANDS, workers=WORKERS, divider=True):

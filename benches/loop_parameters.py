@@ -72,8 +72,10 @@ def assembled(corner, bands, currents, pulses, network, network_fast, icp_table)
 
 def measure(folder, corner, icp_table, workers=2):
     """Every block figure of the parameters file from the corner's transistors, through characterise."""
-    bands = characterise.oscillator(folder, workers=workers, divider=False, common_bands=(characterise.BANDS[-1],))
-    divider_delay = characterise.divider_delay_point(folder)
+    # the divider delay's run, the longest, starts first in the tuning runs' pool
+    bands = characterise.oscillator(folder, workers=workers, divider=False, common_bands=(characterise.BANDS[-1],),
+                                    also=[characterise.divider_delay_job(folder)])
+    divider_delay = characterise.read_divider_delay(folder)
     bands = tuple(dataclasses.replace(band, divider_delay=divider_delay) for band in bands)
     currents = characterise.pump_currents(folder)
     delay = characterise.reference_delay(folder)

@@ -262,7 +262,7 @@ def synthetic_tuning(spans, gains):
     """A run_tuning stand-in: each band tunes linearly over its span, and a raised common mode moves it by its gain."""
     asked = []
 
-    def run_tuning(folder, points, divider, workers):
+    def run_tuning(folder, points, divider, workers, also=()):
         asked.append(list(points))
         found = {}
         for band, control, common in points:
@@ -314,3 +314,25 @@ def test_tuning_point_without_the_step_has_no_capacitance(tmp_path):
     assert math.isnan(point.capacitance)
     with pytest.raises(SimulationError):
         characterise.tuning_point(tmp_path / "run.txt", 3, 0.0, divider=False)
+
+
+def test_oscillator_starts_the_other_jobs_first(monkeypatch):
+    asked = []
+    monkeypatch.setattr(characterise, "run_decks", lambda jobs, folder, workers: asked.extend(name for name, _ in jobs))
+    monkeypatch.setattr(characterise, "tuning_point", lambda path, band, control, common, divider=True, step=True:
+                        characterise.TuningPoint(band, control, common, 2.85e9 + 0.1e9 * band + (1 + 0.1 * band) * 1e8 * control + 1e6 * common,
+                                                 2.6e-12 if step else math.nan, math.nan))
+    bands = characterise.oscillator("unused", divider=False, common_bands=(3,), also=[("divider_delay_b1", "text")])
+    assert asked[0] == "divider_delay_b1" and len(asked) == 22
+    assert asked[-1] == "oscillator_b3_cm"
+    assert bands[3].common_mode_gain == pytest.approx(1e6) and math.isnan(bands[2].common_mode_gain)
+
+
+def test_divider_delay_that_is_not_a_number_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "tuning_point", lambda path, band, control, step: characterise.TuningPoint(
+        band, control, characterise.COMMON, 2.9e9, math.nan, math.nan))
+    with pytest.raises(SimulationError):
+        characterise.read_divider_delay(tmp_path)
+    monkeypatch.setattr(characterise, "tuning_point", lambda path, band, control, step: characterise.TuningPoint(
+        band, control, characterise.COMMON, 2.9e9, math.nan, 139e-12))
+    assert characterise.read_divider_delay(tmp_path) == 139e-12

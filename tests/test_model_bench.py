@@ -414,19 +414,19 @@ def test_measure_asks_the_top_band_alone_for_its_common_mode_gain(monkeypatch):
     bands, currents, pulses, network = block_figures((math.nan, math.nan, math.nan, -7e6))
     asked = {}
 
-    def oscillator(folder, workers, divider, common_bands):
-        asked.update(divider=divider, common_bands=common_bands)
+    def oscillator(folder, workers, divider, common_bands, also):
+        asked.update(divider=divider, common_bands=common_bands, also=[name for name, _ in also])
         return tuple(characterise.Band(band=item.band, controls=item.controls, frequencies=item.frequencies,
                                        capacitances=item.capacitances, divider_delay=math.nan,
                                        common_mode_gain=item.common_mode_gain) for item in bands)
 
     monkeypatch.setattr(characterise, "oscillator", oscillator)
-    monkeypatch.setattr(characterise, "divider_delay_point", lambda folder: 150e-12)
+    monkeypatch.setattr(characterise, "read_divider_delay", lambda folder: 150e-12)
     monkeypatch.setattr(characterise, "pump_currents", lambda folder: currents)
     monkeypatch.setattr(characterise, "reference_delay", lambda folder: 300e-12)
     monkeypatch.setattr(characterise, "pump_gain", lambda folder, delay, workers: SimpleNamespace(code=8, gain=300e-6, **vars(pulses)))
     monkeypatch.setattr(characterise, "filter_network", lambda folder, port, fast=False: network)
     parameters = loop_parameters.measure("unused", "tt", 0x000FEFF8)
-    assert asked == {"divider": False, "common_bands": (3,)}
+    assert asked == {"divider": False, "common_bands": (3,), "also": ["divider_delay_b1"]}
     assert parameters["common_mode_gain_hz_per_v"] == -7e6
     assert parameters["divider_delay_s"] == 150e-12
