@@ -32,9 +32,6 @@ KICK_HALF_WIDTH = 4e-12
 # the first kick waits for the amplitude control, which settles about 25 ns after start-up
 FIRST_KICK = 30e-9
 CYCLES_BETWEEN = 9
-# The kicks run as this many transients side by side, each started up as the one long run was
-# and each kick kept at its phase in the cycle, so that the longest run is about half the long one.
-KICK_PARTS = 4
 SETTLE = 1.2e-9
 GUARD = 0.1e-9
 HARMONICS = 6
@@ -297,23 +294,6 @@ def kick_schedule(period):
     return numpy.array(times), numpy.array(charges), moment
 
 
-def kick_parts(period, parts=KICK_PARTS):
-    """The kick schedule dealt into parts, every parts-th kick to each, each part's kicks moved
-    earlier by whole cycles so that they follow one another CYCLES_BETWEEN cycles apart or a
-    little more, from FIRST_KICK on. Each kick keeps its phase in the cycle and its charge."""
-    if parts < 1 or PHASES % parts or CHECKS % parts:
-        raise MeasureError(f"{parts} parts do not divide {PHASES} phases and {CHECKS} check kicks")
-    times, charges, _ = kick_schedule(period)
-    found = []
-    for part in range(parts):
-        moved = []
-        for moment in times[part::parts]:
-            earliest = moved[-1] + CYCLES_BETWEEN * period if moved else FIRST_KICK
-            moved.append(moment - math.floor((moment - earliest) / period + 1e-9) * period)
-        found.append((numpy.array(moved), charges[part::parts].copy()))
-    return found
-
-
 def kick_source(times, charges):
     points = ["0 0"]
     for moment, charge in zip(times, charges):
@@ -327,31 +307,31 @@ def step_time(kicks):
     return float(kicks[-1]) + SETTLE + STEP_BASELINE
 
 
-def kicked_transient(folder, band, control, frequency, seed, times, charges, name="noise_kicks", tail=True):
-    """One run of the regulated oscillator: its kicks, then with tail a step of the tail current.
+def kicked_transient(folder, band, control, frequency, seed):
+    """One run of the regulated oscillator: its kicks, then a step of the tail current.
 
     The kicked run is its own reference (see phase_shifts), and the step after the kicks
-    gives the tail's pushing with the amplitude control closed. A run without the tail step
-    ends where the step would come, past the window after its last kick; its step_at is None.
+    gives the tail's pushing with the amplitude control closed, so the run starts up once.
     """
     period = 1 / frequency
+    times, charges, _ = kick_schedule(period)
     step_at = step_time(times)
-    stop = step_at + STEP_RECORD if tail else step_at
+    stop = step_at + STEP_RECORD
     step = period / STEPS_PER_CYCLE
     body = oscillator_surroundings(band, control, REGULATOR) + f"""
 * start-up kick through 20 fF, gone after 150 ps
 vstart start 0 pulse(0 1 100p 50p 50p 1 2)
 xstart start tank_p cparasitic c=20f
 {kick_source(times, charges)}
-itail xvco.emitter 0 pwl(0 0 {step_at:.6e} 0 {step_at + TAIL_EDGE:.6e} {TAIL_STEP if tail else 0:.6e})
+itail xvco.emitter 0 pwl(0 0 {step_at:.6e} 0 {step_at + TAIL_EDGE:.6e} {TAIL_STEP:.6e})
 {seed}
 .control
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata {name}.dat v(tank_p) v(tank_n) v(xvco.base_p) v(xvco.base_n) v(vreg) v(xvco.peak)
+wrdata noise_kicks.dat v(tank_p) v(tank_n) v(xvco.base_p) v(xvco.base_n) v(vreg) v(xvco.peak)
 .endc
 """
-    run(name, deck("* oscillator kicked for its impulse sensitivity" + (", then its tail stepped" if tail else ""), body), folder)
-    return table(Path(folder) / f"{name}.dat", 6), times, charges, step_at if tail else None
+    run("noise_kicks", deck("* oscillator kicked for its impulse sensitivity, then its tail stepped", body), folder)
+    return table(Path(folder) / "noise_kicks.dat", 6), times, charges, step_at
 
 
 def bias_points(columns, before):
@@ -821,22 +801,8 @@ def tail_noise(folder, band, control, point, weight_p, weight_n):
 
 def oscillator(folder, band, control, frequency, log):
     seed = seeds(folder, band, control)
-
-    # kicked runs side by side, the last with the tail step
-    schedule = kick_parts(1 / frequency)
-
-    def kicked(part):
-        times, charges = schedule[part]
-        return kicked_transient(folder, band, control, frequency, seed, times, charges, f"noise_kicks_{part}",
-                                tail=part == len(schedule) - 1)
-
-    with ThreadPoolExecutor(max_workers=workers(len(schedule))) as pool:
-        runs = list(pool.map(kicked, range(len(schedule))))
-    measured = [phase_shifts(columns[0], columns[1] - columns[2], times) for columns, times, _, _ in runs]
-    phases = numpy.concatenate([part_phases for part_phases, _ in measured])
-    shifts = numpy.concatenate([part_shifts for _, part_shifts in measured])
-    charges = numpy.concatenate([part_charges for _, _, part_charges, _ in runs])
-    columns, step_at = runs[-1][0], runs[-1][3]
+    columns, times, charges, step_at = kicked_transient(folder, band, control, frequency, seed)
+    phases, shifts = phase_shifts(columns[0], columns[1] - columns[2], times[times < step_at])
     main = charges == KICK
     series, rms, mean = sensitivity(phases[main], shifts[main], KICK)
     miss = linearity(series, phases[~main], shifts[~main], 2 * KICK)

@@ -21,19 +21,16 @@ divider delay of the parameters.
 Oscillator
 ----------
 
-The oscillator is measured in transients with its real bandgap, bias and
+The oscillator is measured in one transient with its real bandgap, bias and
 regulator, its coil, the divider stand-in and the output buffer into 100 ohm.
 Trapezoidal integration runs at 200 steps a cycle. The amplitude control
-settles about 25 ns after start-up, so the first kick comes at 30 ns. The
-schedule holds 24 charge kicks of 4 fC into tank_p, each a triangle 8 ps wide,
-stepping through the cycle 1/24 of a cycle apart, and 8 kicks of 8 fC at
-every third phase. It is dealt into four runs side by side, every fourth
-kick to each, six small and two large, 9 cycles or a little more apart, each
-kick kept at its phase in the cycle. The last of the four then steps the
-tail current (see below); it is the longest, about half as long as the one
-run that held every kick before.
+settles about 25 ns after start-up, so the first kick comes at 30 ns. From
+there 24 charge kicks of 4 fC into tank_p, each a triangle 8 ps wide, step
+through the cycle at 9 cycles and 1/24 of a cycle apart, and 8 kicks of 8 fC
+follow at every third phase. The same run then steps the tail current (see
+below), so the oscillator starts up once for both.
 
-Each kicked run is its own reference. For each kick, the zero crossings of
+The kicked run is its own reference. For each kick, the zero crossings of
 tank_p - tank_n from 1.2 ns after the previous kick to the kick, and from
 1.2 ns after the kick to the next one, are fitted together with a cubic in the
 crossing count, an offset of the falling crossings and a step at the kick. The

@@ -269,33 +269,3 @@ def test_common_mode_voltage_rejects_garbled_input():
         noise.common_mode_voltage(frequency, current, broken, 5e-12, numpy.array([1e6]))
     with pytest.raises(noise.MeasureError):
         noise.common_mode_voltage(frequency, current, admittance, 0.0, numpy.array([1e6]))
-
-
-def test_kick_parts_keep_every_kick_at_its_phase():
-    kicks, charges, _ = noise.kick_schedule(PERIOD)
-    parts = noise.kick_parts(PERIOD, 4)
-    assert len(parts) == 4
-    moved = numpy.concatenate([times for times, _ in parts])
-    dealt = numpy.concatenate([part_charges for _, part_charges in parts])
-    assert moved.size == kicks.size and numpy.count_nonzero(dealt == 2 * noise.KICK) == noise.CHECKS
-    phase = lambda times: numpy.sort(numpy.round((times - noise.FIRST_KICK) / PERIOD % 1 * noise.PHASES, 6) % noise.PHASES)
-    assert numpy.allclose(phase(moved), phase(kicks))
-    for times, part_charges in parts:
-        gaps = numpy.diff(times) / PERIOD
-        assert times[0] >= noise.FIRST_KICK - 1e-15 and times[0] < noise.FIRST_KICK + PERIOD
-        assert numpy.all(gaps >= noise.CYCLES_BETWEEN - 1e-6) and numpy.all(gaps < noise.CYCLES_BETWEEN + 1)
-        assert part_charges[-1] == 2 * noise.KICK and part_charges[0] == noise.KICK
-    assert max(times[-1] for times, _ in parts) < kicks[-1] / 2
-
-
-def test_kick_parts_of_one_are_the_schedule():
-    kicks, charges, _ = noise.kick_schedule(PERIOD)
-    (times, part_charges), = noise.kick_parts(PERIOD, 1)
-    assert numpy.allclose(times, kicks, rtol=0, atol=1e-18) and numpy.array_equal(part_charges, charges)
-
-
-def test_kick_parts_must_divide_the_schedule():
-    with pytest.raises(noise.MeasureError):
-        noise.kick_parts(PERIOD, 5)
-    with pytest.raises(noise.MeasureError):
-        noise.kick_parts(PERIOD, 0)
