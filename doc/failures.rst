@@ -859,6 +859,17 @@ Tuning read before the amplitude control settles
    longer records read after about 44 ns and the loop redrawn from the
    settled tuning, costs more CPU and is not made.
 
+Kicked run split in four
+   Dealing the noise estimate's 32 kicks into four runs side by side, each
+   kick at its phase, left the impulse sensitivity within 0.3 % rms (noise
+   bench at tt), but the last run's tail step came at 58 ns in place of
+   about 130 ns, inside the amplitude control's ringing, and read 0.558
+   MHz/mA settled against 0.039, with L(1 MHz) -109.6 dBc/Hz against
+   -116.9. The figures it was set against came from a run of an earlier
+   tree at another operating point, so the comparison is not clean. The
+   split saved no time once the tail step is kept late, and the one run
+   stays.
+
 Detailed routing run twice
    After the first detailed routing of the logic, the stock repair finds one
    antenna violation on the D input of one read-data register, adds one
