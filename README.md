@@ -63,7 +63,7 @@ On a fresh machine with the kit under `$PDK_ROOT` and the tools named below:
 | `make spurs` | the fractional spur over the 64 channels at the three corners and the pump's eight mismatch samples (benches/spurs.toml, outside CI because its eleven runs take about twenty minutes each) |
 | `make layout` | the drawn charge pump (build/layout/cpump.gds) and the schematic that LVS matches it against |
 | `make flow` | the logic through the stock OpenROAD flow and its power in a locked run |
-| `bash .ci/run` | what CI runs: build, the pump's layout, tests, `signoff run` on every configuration in signoff/ side by side with up to twice as many benches as cores, each log printed whole, then each bench run's wall and CPU time and the open items |
+| `bash .ci/run` | what CI runs: build, the pump's layout, tests, `signoff run` on every configuration in signoff/ side by side with up to four times as many benches as cores, each log printed whole, then each bench run's wall and CPU time and the open items |
 
 The sign-off command `signoff` is a tool that the project needs and does not contain. `signoff run signoff/invar_spur.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification's limits (signoff/invar_spur.limits.toml, a byte-equal copy of the locked file). `signoff run signoff/cpump.toml` does the same for the drawn pump alone against its own locked limits (signoff/cpump.limits.toml). Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, which CI prints.
 
