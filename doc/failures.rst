@@ -825,6 +825,16 @@ Sign-off past its hard limit
    benches no longer run one deck twice, and signoff starts every bench run
    at once.
 
+Every bench run started at once
+   With signoff starting all of about 35 bench runs at once and each taking
+   the eight ngspice slots in turn, each run held about a quarter of a slot.
+   The model bench at tt, whose noise estimate waits for its 24 tuning runs,
+   had its block figures only after 5025 s, and its one long kicked run then
+   ran near the end of the specification on a machine that was otherwise
+   idle; the faults, which signoff starts after the specification, rerun the
+   same chain. Not fixed: the benches with the longest serial chains (the
+   model and loop benches) are to take free slots ahead of the others.
+
 Solver stop at a 20 ps step
    At ff_cold a pump charge run at a 20 ps largest step stopped at 2.3 ns
    with "Timestep too small" in the detector's master latch. A pump or

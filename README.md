@@ -15,21 +15,21 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Figures are from the schematic unless a row names the drawn pump. Most come from the last whole `.ci/run` that finished, on commit 034de85 in a fresh clone with an empty HOME: `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN with 19 of 21 spec items passed and all three faults caught, and `signoff run signoff/cpump.toml` ended SIGNOFF PASS. That run took 93 minutes on 8 cores with a store of deck results shared between benches, which the tree no longer has. Bench times in parentheses are from the run on 3f7a023. Since then every bench simulates what it measures, and the lock rows hold the magnitude of the model's settled offset from the settling run. On this tree, `signoff sim` at tt on 2026-12-21 gave the same figures as 034de85 for the model bench (bandwidth 1.5802 to 1.9032 MHz, margin 65.907 degrees, lock_us 9.408 us, jitter 0.9197 ps; 1799 s wall and 2804 s CPU before the lock-time and noise runs went side by side), the pump bench (ref_spur -72.90 dBc, and -70.31 and -74.08 dBc on two mismatch samples) and the noise estimate alone. A clean-clone `.ci/run` of this tree was stopped before its end, so no whole run of it has a time or a verdict; the runs it finished gave the same vco, pump, ldo, outbuf, logic and model figures as 034de85 (signoff/pending, ci_time). The other figures come from `signoff sim` runs of one bench at one corner, each in its own out folder, on 2026-12-21. Each row names its run. Rows that are not met or not built stand in signoff/pending.
+Figures are from the schematic unless a row names the drawn pump. Most come from the last whole `.ci/run` that finished, on commit 034de85 in a fresh clone with an empty HOME: `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN with 19 of 21 spec items passed and all three faults caught, and `signoff run signoff/cpump.toml` ended SIGNOFF PASS. That run took 93 minutes on 8 cores with a store of deck results shared between benches, which the tree no longer has. Bench times in parentheses are from the run on 3f7a023. Since then every bench simulates what it measures, and the lock rows hold the magnitude of the model's settled offset from the settling run. On this tree, `signoff sim` at tt on 2026-12-21 gave the same figures as 034de85 for the model bench (bandwidth 1.5802 to 1.9032 MHz, margin 65.907 degrees, lock_us 9.408 us, jitter 0.9197 ps; 1799 s wall and 2804 s CPU before the lock-time and noise runs went side by side), the pump bench (ref_spur -72.90 dBc, and -70.31 and -74.08 dBc on two mismatch samples) and the noise estimate alone. The newest rows name the clean-clone `.ci/run` of 1372ec1 on 2026-12-22 (CI 1372ec1 below), whose bench runs gave the same figures as 034de85 but for the pump's, which moved by at most 0.2 dB with its larger time step; that run is past the two hours that CI allows (Sign-off time, and signoff/pending, ci_time). The other figures come from `signoff sim` runs of one bench at one corner, each in its own out folder, on 2026-12-21. Each row names its run. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads; CI 034de85 | met |
+| range_low | at most 2925 MHz | 2892 MHz | ff_cold | vco, oscillator on the real bandgap and ldo with its divider and buffer loads; CI 034de85 and CI 1372ec1 (tt 2766, ss_hot 2647, ff_cold 2892 MHz) | met |
 | range_high | at least 3075 MHz | 3127 MHz | ss_hot | vco; CI | met |
 | band_overlap | at least 25 % | 44.1 % (67.5 MHz) | ss_hot | vco; CI | met |
-| ref_spur | at most -40 dBc | -68.9 dBc | ff_cold | pump, in lock with the common mode settled; CI | met |
-| ref_spur_mismatch | at most -40 dBc | -70.3 dBc | tt, sample 1 of 8 | pump; CI | met |
-| ref_spur_stretch | at most -45 dBc | -68.9 dBc | ff_cold | pump; CI | met (stretch) |
+| ref_spur | at most -40 dBc | -68.74 dBc | ff_cold | pump, in lock with the common mode settled: tt -72.92, ss_hot -74.13, ff_cold -68.74 dBc; CI 1372ec1 (-68.92 dBc at ff_cold in CI 034de85, at a 5 ps step) | met |
+| ref_spur_mismatch | at most -40 dBc | -70.49 dBc | tt, sample 1 of 8 | pump: samples -70.49 to -75.99 dBc; CI 1372ec1 | met |
+| ref_spur_stretch | at most -45 dBc | -68.74 dBc | ff_cold | pump; CI 1372ec1 | met (stretch) |
 | supply_rejection | at least 30 dB | 30.2 dB | ss_hot | ldo, oscillator as load; CI | met, 0.2 dB to spare |
 | output_swing | at least 400 mV | 491 mV | ss_hot | outbuf; CI | met |
 | logic_bench | 0 failures | 0 of 401 checks | no corner | logic, cocotb around the model, with the end bands' cases; CI | met |
-| lock_typical | at most 50 ps | 4.13 ps | tt | loop: magnitude of the model's mean error less the settling run's over the last 64 cycles, ten transistor cycles checked; settled offset logged by signoff sim of the loop bench at tt on 2026-12-21, in a version with the saved-state start whose settling runs are this tree's (+4.1 ps in CI 034de85) | met |
-| lock_corners | at most 50 ps | 4.13, 8.96 and 1.5 ps | ss_hot (41.0 ps to spare) | loop: tt and ss_hot from the same signoff sim runs, ff_cold from the settled offset of CI 034de85 (-1.5 ps); no run of this tree has printed the figure at ss_hot or ff_cold yet | met |
+| lock_typical | at most 50 ps | 4.156 ps | tt | loop: magnitude of the model's mean error less the settling run's over the last 64 cycles, ten transistor cycles checked (0 count and 0 sign errors, 10 cycles sign-checked); CI 1372ec1 | met |
+| lock_corners | at most 50 ps | 4.156, 8.958 and 1.493 ps | ss_hot (41.0 ps to spare) | loop, CI 1372ec1: 0 count and 0 sign errors at every corner, 10, 11 and 11 cycles sign-checked | met |
 | model_agreement | at most 20 % | 3.8, 6.5 and 12.6 %, not printed | | loop, CI: the model settles +4.1, -8.9 and -1.5 ps from the settling run with lags of 0, 1 and 2 cycles, against 3 ps and zero lag | open |
 | bandwidth_min | at least 1.5 MHz | 1.580 MHz | tt | model on the schematic's block figures: tt 1.580, ss_hot 1.5997, ff_cold 1.654 MHz; CI (1902, 1788 and 1781 s) | met, 0.080 MHz to spare |
 | bandwidth_max | at most 2.5 MHz | 1.916 MHz | ff_cold | model: tt 1.903, ss_hot 1.915, ff_cold 1.916 MHz; CI | met |
@@ -41,7 +41,7 @@ Figures are from the schematic unless a row names the drawn pump. Most come from
 | flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; CI (1309 s) | met |
 | slack_slow | at least 0 ns | +0.136 ns (hold) | slow library | flow | met |
 | slack_fast | at least 0 ns | +0.0557 ns (hold) | fast library | flow | met |
-| pump_spur (cpump.toml) | at most -40 dBc | -73.42 dBc | ff_cold | pump_alone on the extracted pump; `signoff run signoff/cpump.toml`, SIGNOFF PASS, zero DRC errors, LVS match | met |
+| pump_spur (cpump.toml) | at most -40 dBc | -73.32 dBc | ff_cold | pump_alone on the extracted pump: tt -76.40, ss_hot -80.45, ff_cold -73.32 dBc; `signoff run signoff/cpump.toml` in CI 1372ec1, SIGNOFF PASS, zero DRC errors, LVS match | met |
 
 The faults: the logic fault (the long count compared with 128 Nint instead of 128 N) is caught by the logic bench, the first circuit fault (the output buffer's tail degeneration drawn 6 um wide instead of 60 um; 207.4 mV of swing at tt, signoff sim on a patched copy) by output_swing, the second (R1 drawn at its half-circuit value; 0.912 MHz of least bandwidth at tt, model bench on a patched copy) by bandwidth_min, and the layout fault (a missing Via2 on a tail drain) by LVS. The drawn pump is 202.5 by 208.8 um (42288 um2). On the extracted pump the pump bench gives -73.32 dBc at tt (signoff sim), against -72.90 dBc on the schematic.
 
@@ -68,6 +68,24 @@ On a fresh machine with the kit under `$PDK_ROOT` and the tools named below:
 The sign-off command `signoff` is a tool that the project needs and does not contain. `signoff run signoff/invar_spur.toml` runs every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification's limits (signoff/invar_spur.limits.toml, a byte-equal copy of the locked file). `signoff run signoff/cpump.toml` does the same for the drawn pump alone against its own locked limits (signoff/cpump.limits.toml). Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, which CI prints.
 
 Benches share no results and keep no cache: each bench simulates what it measures in its own run folder. Each sizes its worker pool to a share of the cores (`spice.workers`), and every ngspice run takes one of the machine's slots, one a core, held as lock files under /tmp/invar_spur_slots, so that the benches that signoff runs side by side never run more simulations than there are cores. Each bench writes its wall and CPU time into its run folder (benches/bench_time.py), and `.ci/run` prints them with their totals.
+
+### Sign-off time
+
+The clean-clone `.ci/run` of 1372ec1 on 2026-12-22, on 8 cores with an empty HOME, built and tested in 189 s and started every bench run at once. The specification's bench runs, as each wrote its time (benches/bench_time.py; each ngspice run's own time is in run_times.txt beside its deck):
+
+| Bench | tt CPU s | ss_hot CPU s | ff_cold CPU s | Longest wall s |
+|---|---|---|---|---|
+| vco | 1306 | 1548 | 1764 | 5347 |
+| model | [MODEL_TT] | 2458 | 2729 | [MODEL_WALL] |
+| pump | 914 | 992 | 1157 | 4406 |
+| pump, 8 mismatch samples at tt | 596 to 650 each, 4939 in all | | | 3422 |
+| loop | 2905 | 3456 | 4257 | 5671 |
+| power | 2736 | | | 5007 |
+| flow (once) | 4500 | | | 3451 |
+| ldo, outbuf, logic | 28, 178, 118 | 37, 202 | 34, 269 | 687 |
+| pump_alone (cpump.toml) | 414 | 906 | 799 | 1384 |
+
+Against the last CI's times these are lower for the pump (1887 to 2375 s a corner before), its samples (1151 to 1462 s each) and the drawn pump (1679 to 1925 s), and about the same elsewhere. The model bench at tt waited for slots among some 35 bench runs, so its noise estimate started only after about 84 minutes and ran on an otherwise idle machine; the faults, which signoff runs after the specification, then rerun the model bench at all three corners. [CI_OUTCOME] The 60-minute bound is not met (signoff/pending, ci_time).
 
 Other tools: ngspice 45, Icarus Verilog, Verilator, Yosys, and Python 3.11 with the packages in requirements.txt.
 
