@@ -161,14 +161,12 @@ vhold_n hold_n 0 {low}
 rhold_p hold_p ctrl_p 1
 rhold_n hold_n ctrl_n 1
 """
-    try:
-        log = spice.run(f"{name}_seed", spice.deck("* pump alone seed", body + OPERATING_POINT))
-    except spice.SimulationError:
-        # ngspice finds no operating point of the extracted pump at ff_cold from its own start, so the
-        # schematic pump's operating point, whose nets carry the same names, is its node set
-        guess = pump.node_voltages(spice.run(f"{name}_seed_schematic", schematic_deck("* pump alone seed, schematic", body)))
-        log = spice.run(f"{name}_seed_guided", spice.deck("* pump alone seed from the schematic's",
-                                                          body + f".nodeset {known_nodes(guess)}\n" + OPERATING_POINT))
+    # ngspice finds no operating point of the extracted pump at ff_cold from its own start, and the
+    # failed attempt cost about 370 s of CPU there, so at every corner the schematic pump's operating
+    # point, whose nets carry the same names, is the node set of the netlist's
+    guess = pump.node_voltages(spice.run(f"{name}_seed_schematic", schematic_deck("* pump alone seed, schematic", body)))
+    log = spice.run(f"{name}_seed_guided", spice.deck("* pump alone seed from the schematic's",
+                                                      body + f".nodeset {known_nodes(guess)}\n" + OPERATING_POINT))
     voltages = pump.node_voltages(log)
     skip = ("vdda", "vddl", "0", "hold_p", "hold_n")
     return " ".join(f"v({node})={value:.6g}" for node, value in sorted(voltages.items())

@@ -714,7 +714,9 @@ Extracted pump without an operating point at ff_cold
    ff_cold, where the schematic converged, and more gmin steps only reached
    ngspice's transient fallback, which the bench rejects. pump_alone then
    seeds the extracted deck from the schematic pump's operating point; the
-   circuit is unchanged.
+   circuit is unchanged. The failed first attempt still cost about 370 s of
+   CPU at ff_cold (CI of 1372ec1), so the schematic's operating point now
+   seeds the extracted deck at every corner.
 
 Extracted pump without an operating point at tt
    With the extracted pump in the whole IP, gmin stepping, source stepping
