@@ -29,8 +29,10 @@ FINE_STEP = 5e-12
 # 132.85 and 26.81 ps against 132.81 and 26.64 ps, and those of mismatch sample 1 gave 147.42 and
 # 38.53 ps against 147.53 and 38.48 ps. With them the whole bench at tt gave -72.92 dBc.
 PILOT_CYCLES = 8
-# the charge runs, whose charge a cycle drifts by 0.3 % from 8 to 12 cycles as the lines move
-CHARGE_CYCLES = 12
+# The charge run takes the four timing errors in turn, one a cycle, and reads three cycles of each
+# after two cycles of start.
+CHARGE_CYCLES = 14
+CHARGE_WINDOW = 12
 MEASURE_CYCLES = 64
 # A mismatch sample's lock runs stop here. At tt the nominal's spur moves by 0.001 dB from 32 to
 # 64 cycles. The first sample's common mode closes only 8 % of its gap a cycle and still drifted
@@ -46,12 +48,19 @@ CONTROL_SPAN = 0.66
 LINE_RANGE = (0.5, 1.3)
 # the state is checked just ahead of the first clock edge at 2 ns
 START = 1.9e-9
+FIRST_EDGE = START + 0.1e-9
 START_TOLERANCE = 0.05
 # common mode may move at most this much over the tone window
 SETTLED_DRIFT = 2e-3
 # net differential charge a cycle in a lock run, as time at Icp
 LOCK_ERROR = 20e-12
-# divider edge delays of the two pilot runs, and timing errors about the lock point of the charge runs
+# Divider edge delays that each end's pilot run takes in turn, one a cycle, and timing errors about the
+# lock point that the charge run takes in turn, so that one run gives the charge at each offset. Against
+# a run at each offset (the clean-clone run of 1372ec1), signoff sim at tt gave lock offsets of 131.8
+# and 26.8 ps against 132.8 and 26.8 ps and a spur of -73.09 against -72.92 dBc, and lead and lag gains
+# of 356.0 and 452.6 uA against 353.9 and 460.0 uA with a mean intercept of -7.51 against -9.45 ps, 1 ps
+# of which follows the moved lock offset. The lines now stay near the lock point, where a run at one
+# offset drifted.
 PILOTS = (0.0, 40e-12)
 ERRORS = (-80e-12, -40e-12, 40e-12, 80e-12)
 # the top band has the least fixed capacitance, so the largest Kvco
@@ -190,19 +199,43 @@ def logic(icp_code=CENTRE_CODE, fl=0, pre=0):
     return bits, "vddl" if fl else "0", "vddl" if pre else "0"
 
 
-def clocks(here, offset):
-    """Reference at 1.2 V CMOS and divider at CML levels, both through 50 ohm with 40 ps edges."""
+def divider_edges(offsets, cycles, start=FIRST_EDGE, period=PERIOD):
+    """Corner times of the divider's rising pulse in each cycle, the offsets taken in turn, as (time, high) pairs."""
+    offsets = [float(offset) for offset in offsets]
+    if not offsets or not all(abs(offset) < period / 4 for offset in offsets):
+        raise MeasurementError("each divider offset must lie within a quarter period")
+    high = period / 2 - 40e-12
+    corners = [(0.0, False)]
+    for cycle in range(cycles + 1):
+        edge = start + cycle * period + offsets[cycle % len(offsets)]
+        corners += [(edge, False), (edge + 40e-12, True), (edge + 40e-12 + high, True), (edge + 80e-12 + high, False)]
+    return corners
+
+
+def clocks(here, offset, cycles=None):
+    """Reference at 1.2 V CMOS and divider at CML levels, both through 50 ohm with 40 ps edges.
+
+    A tuple of offsets moves the divider's edge of each cycle by the next offset in turn, so
+    that one run gives the charge at several offsets; cycles then bounds the edges written."""
     vdd, vddl = here["vdd"], here["vddl"]
     high = PERIOD / 2 - 40e-12
-    start = START + 0.1e-9
+    start = FIRST_EDGE
+    if isinstance(offset, (tuple, list)):
+        corners = divider_edges(offset, cycles)
+        levels = {True: (vdd, vdd - 0.3), False: (vdd - 0.3, vdd)}
+        wave_p = " ".join(f"{time:.9e} {levels[up][0]}" for time, up in corners)
+        wave_n = " ".join(f"{time:.9e} {levels[up][1]}" for time, up in corners)
+        divider = f"vdiv_p div_source_p 0 pwl({wave_p})\nvdiv_n div_source_n 0 pwl({wave_n})"
+    else:
+        divider = (f"vdiv_p div_source_p 0 pulse({vdd - 0.3} {vdd} {start + offset} 40p 40p {high} {PERIOD})\n"
+                   f"vdiv_n div_source_n 0 pulse({vdd} {vdd - 0.3} {start + offset} 40p 40p {high} {PERIOD})")
     return f"""
 * reference clock through 50 ohm
 vrefclk refclk_source 0 pulse(0 {vddl} {start} 40p 40p {high} {PERIOD})
 rrefclk refclk_source refclk 50
 
 * divider output at CML levels through 50 ohm, its edge moved by the offset
-vdiv_p div_source_p 0 pulse({vdd - 0.3} {vdd} {start + offset} 40p 40p {high} {PERIOD})
-vdiv_n div_source_n 0 pulse({vdd} {vdd - 0.3} {start + offset} 40p 40p {high} {PERIOD})
+{divider}
 rdiv_p div_source_p div_p 50
 rdiv_n div_source_n div_n 50
 """
@@ -412,7 +445,7 @@ def lock(here, side, offset, cycles, name, capacitance):
     bits, fl, pre = logic()
     high, low = 0.9 + side * CONTROL_SPAN / 2, 0.9 - side * CONTROL_SPAN / 2
     capacitance = capacitance if side > 0 else capacitance[::-1]
-    start = references(here) + clocks(here, offset) + blocks(here, fl, bits, pre) + loads(capacitance) + clear(here) + f"""
+    start = references(here) + clocks(here, offset, cycles) + blocks(here, fl, bits, pre) + loads(capacitance) + clear(here) + f"""
 * C1 charged to the end of the range, everything else from the seed
 .ic v(xlpf.c1_p)={high} v(xlpf.c1_n)={low}
 .nodeset {seed(here, high, low, capacitance, name)}
@@ -492,6 +525,25 @@ def charge_per_cycle(time, current, cycles, period=PERIOD):
     grid = start + numpy.arange(400 * cycles + 1) * period / 400
     sampled = numpy.interp(grid, time, current)
     return float(numpy.trapezoid(sampled, grid)) / cycles
+
+
+def phase_charges(time, current, cycles, phases, first=FIRST_EDGE, period=PERIOD):
+    """Mean charge a cycle of each phase over the last whole cycles of a run whose divider offset takes phases turns.
+
+    Cycle k counts from the first edge, and its phase is k modulo phases, as in divider_edges."""
+    time, current = _waveform(time, current)
+    total = (time[-1] - first) / period
+    if abs(total - round(total)) > 1e-3:
+        raise MeasurementError("the record does not end on a reference edge")
+    total = int(round(total))
+    if phases < 1 or cycles < phases or cycles % phases or cycles > total or time[-1] - cycles * period < time[0]:
+        raise MeasurementError(f"{cycles} cycles cannot be shared among {phases} phases in a record of {total}")
+    charges = [[] for _ in range(phases)]
+    for cycle in range(total - cycles, total):
+        begin = first + cycle * period
+        grid = begin + numpy.arange(401) * period / 400
+        charges[cycle % phases].append(float(numpy.trapezoid(numpy.interp(grid, time, current), grid)))
+    return [float(numpy.mean(values)) for values in charges]
 
 
 def settled(time, common, cycles, limit=SETTLED_DRIFT, period=PERIOD):
@@ -676,25 +728,20 @@ def main():
               "the -1 end takes them swapped", file=sys.stderr)
 
         # pilots find each end's lock offset, then charge against timing error about it at the +1 end
-        pilot_jobs = {(side, offset): pool.submit(lock, here, side, offset, PILOT_CYCLES, f"pilot_{side:+d}_{number}", capacitance)
-                      for side in (1, -1) for number, offset in enumerate(PILOTS)}
+        pilot_jobs = {side: pool.submit(lock, here, side, PILOTS, PILOT_CYCLES, f"pilot_{side:+d}", capacitance)
+                      for side in (1, -1)}
         point_jobs.update({point: pool.submit(oscillator_point, *point) for point in points[1:]})
         offsets = {}
         for side in (1, -1):
-            pilots = []
-            for offset in PILOTS:
-                time, *_, current_p, current_n = pilot_jobs[side, offset].result()
-                pilots.append((offset, charge_per_cycle(time, current_p - current_n, TONE_CYCLES)))
-            offsets[side] = zero_crossing(*pilots)
+            time, *_, current_p, current_n = pilot_jobs[side].result()
+            charges = phase_charges(time, current_p - current_n, TONE_CYCLES, len(PILOTS))
+            offsets[side] = zero_crossing(*zip(PILOTS, charges))
         if full:
             lock_jobs = {side: pool.submit(lock, here, side, offsets[side], MEASURE_CYCLES, f"lock_{side:+d}", capacitance)
                          for side in (1, -1)}
-            charge_jobs = {error: pool.submit(lock, here, 1, offsets[1] + error, CHARGE_CYCLES, f"charge_{number}", capacitance)
-                           for number, error in enumerate(ERRORS)}
-            charges = {}
-            for error, job in charge_jobs.items():
-                time, *_, current_p, current_n = job.result()
-                charges[error] = charge_per_cycle(time, current_p - current_n, TONE_CYCLES)
+            errors = tuple(offsets[1] + error for error in ERRORS)
+            time, *_, current_p, current_n = pool.submit(lock, here, 1, errors, CHARGE_CYCLES, "charge", capacitance).result()
+            charges = dict(zip(ERRORS, phase_charges(time, current_p - current_n, CHARGE_WINDOW, len(ERRORS))))
             lead_gain, lead_intercept = charge_line([(error, charges[error]) for error in ERRORS if error > 0])
             lag_gain, lag_intercept = charge_line([(error, charges[error]) for error in ERRORS if error < 0])
             preset = preset_job.result()
@@ -750,7 +797,7 @@ def main():
                      for level in (0.5, 1.3) for k, reference in enumerate((up, down)))
         fast = {code: sum(currents[code, 1, 0.9]) / 2 / means[code] for code in (0, CENTRE_CODE, 15)}
         print("lead and lag: differential charge a cycle against timing error about the +1 end's lock offset, "
-              "from runs at " + ", ".join(f"{error * 1e12:+.0f}" for error in ERRORS) + " ps", file=sys.stderr)
+              "from one run at " + ", ".join(f"{error * 1e12:+.0f}" for error in ERRORS) + " ps in turn", file=sys.stderr)
         print(f"codes 0 to 15 at 0.9 V, each from its own operating point; steps {smallest * 100:.2f} to "
               f"{largest * 100:.2f} %; preset {preset:.0f} ohm between the lines", file=sys.stderr)
         for code, (up_code, down_code) in zip(CODES, centre):

@@ -313,3 +313,61 @@ def test_run_stepped_fails_when_the_fine_step_fails(monkeypatch):
     monkeypatch.setattr(pump.spice, "run", fake)
     with pytest.raises(pump.spice.SimulationError):
         pump.run_stepped("lock", lambda step: f"tran {step:g}")
+
+
+def alternating_charges(charges, cycles=8, first=2e-9):
+    # 330 uA for the width that gives each cycle's charge, the charges taken in turn from the first edge
+    time = numpy.arange(0, first + cycles * PERIOD + 0.5e-12, 1e-12)
+    cycle = numpy.floor((time - first) / PERIOD).astype(int)
+    width = numpy.array([charges[k % len(charges)] / 330e-6 for k in range(cycles + 1)])
+    inside = (cycle >= 0) & ((time - first) % PERIOD < width[numpy.clip(cycle, 0, cycles)])
+    return time, numpy.where(inside, 330e-6, 0.0)
+
+
+def test_phase_charges_of_alternating_pulses_either_order():
+    time, current = alternating_charges([33e-15, 66e-15])
+    assert pump.phase_charges(time, current, 6, 2) == pytest.approx([33e-15, 66e-15], rel=0.03)
+    time, current = alternating_charges([66e-15, 33e-15])
+    assert pump.phase_charges(time, current, 6, 2) == pytest.approx([66e-15, 33e-15], rel=0.03)
+    assert pump.phase_charges(time, -current, 6, 2) == pytest.approx([-66e-15, -33e-15], rel=0.03)
+
+
+def test_phase_charges_of_four_phases():
+    charges = [20e-15, 40e-15, 60e-15, 80e-15]
+    time, current = alternating_charges(charges, cycles=14)
+    assert pump.phase_charges(time, current, 12, 4) == pytest.approx(charges, rel=0.03)
+
+
+@pytest.mark.parametrize("call", [
+    lambda time, current: pump.phase_charges(time, current, 6, 4),
+    lambda time, current: pump.phase_charges(time, current, 10, 2),
+    lambda time, current: pump.phase_charges(time[:-100], current[:-100], 6, 2),
+    lambda time, current: pump.phase_charges(time, numpy.where(time > 30e-9, math.nan, current), 6, 2),
+    lambda time, current: pump.phase_charges(time[::-1], current, 6, 2),
+])
+def test_phase_charges_reject_what_cannot_be_shared(call):
+    with pytest.raises(pump.MeasurementError):
+        call(*alternating_charges([33e-15, 66e-15]))
+
+
+def test_divider_edges_take_the_offsets_in_turn():
+    corners = pump.divider_edges((0.0, 40e-12), 3)
+    rising = [time for (time, high), (_, later) in zip(corners, corners[1:]) if not high and later]
+    assert rising == pytest.approx([2e-9, 2e-9 + PERIOD + 40e-12, 2e-9 + 2 * PERIOD, 2e-9 + 3 * PERIOD + 40e-12], abs=1e-16)
+    times = [time for time, _ in corners]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    # the swapped order moves the other cycles
+    rising = [time for (time, high), (_, later) in zip(pump.divider_edges((40e-12, 0.0), 1), pump.divider_edges((40e-12, 0.0), 1)[1:])
+              if not high and later]
+    assert rising == pytest.approx([2e-9 + 40e-12, 2e-9 + PERIOD], abs=1e-16)
+    with pytest.raises(pump.MeasurementError):
+        pump.divider_edges((0.0, 3e-9), 3)
+    with pytest.raises(pump.MeasurementError):
+        pump.divider_edges((), 3)
+
+
+def test_clocks_keep_the_pulse_for_one_offset():
+    here = {"vdd": 1.8, "vddl": 1.2}
+    assert "pulse(1.5 1.8 2.1e-09 " in pump.clocks(here, 100e-12)
+    text = pump.clocks(here, (0.0, 40e-12), 2)
+    assert "pwl(" in text and "2.040000000e-09 1.8" in text and "1.004000000e-08 1.5" in text
