@@ -34,6 +34,12 @@ PILOT_CYCLES = 8
 CHARGE_CYCLES = 14
 CHARGE_WINDOW = 12
 MEASURE_CYCLES = 64
+# The nominal's lock runs stop here. The 64-cycle lock runs of the clean-clone run of 1372ec1, read
+# to 48 cycles, gave the same spur at tt (-72.915 dBc, common mode moving 0.045 against 0.012 mV over
+# the tone window) and at ff_cold (-68.738 dBc, 0.04 against 0.006 mV), and at ss_hot -74.121 against
+# -74.134 dBc with the common mode moving 1.84 against 0.81 mV. A run that has not settled or is not
+# in lock by then runs again for MEASURE_CYCLES.
+NOMINAL_CYCLES = 48
 # A mismatch sample's lock runs stop here. At tt the nominal's spur moves by 0.001 dB from 32 to
 # 64 cycles. The first sample's common mode closes only 8 % of its gap a cycle and still drifted
 # 1.9 mV over the tone window after 24 cycles, against the 2 mV limit, so 24 would send many
@@ -736,9 +742,13 @@ def main():
             time, *_, current_p, current_n = pilot_jobs[side].result()
             charges = phase_charges(time, current_p - current_n, TONE_CYCLES, len(PILOTS))
             offsets[side] = zero_crossing(*zip(PILOTS, charges))
+        def lock_run(side, cycles, name):
+            return lock(here, side, offsets[side], cycles, name, capacitance)
+
+        icp = sum(line_currents(currents_job.result())[CENTRE_CODE, 0, 0.9]) / 2
+        lock_jobs = {side: pool.submit(sample_lock, partial(lock_run, side), icp, f"lock_{side:+d}",
+                                       NOMINAL_CYCLES if full else SAMPLE_CYCLES) for side in (1, -1)}
         if full:
-            lock_jobs = {side: pool.submit(lock, here, side, offsets[side], MEASURE_CYCLES, f"lock_{side:+d}", capacitance)
-                         for side in (1, -1)}
             errors = tuple(offsets[1] + error for error in ERRORS)
             time, *_, current_p, current_n = pool.submit(lock, here, 1, errors, CHARGE_CYCLES, "charge", capacitance).result()
             charges = dict(zip(ERRORS, phase_charges(time, current_p - current_n, CHARGE_WINDOW, len(ERRORS))))
@@ -746,12 +756,6 @@ def main():
             lag_gain, lag_intercept = charge_line([(error, charges[error]) for error in ERRORS if error < 0])
             preset = preset_job.result()
             (oxide_device, oxide, oxide_case), device_count = oxide_job.result()
-        else:
-            def lock_run(side, cycles, name):
-                return lock(here, side, offsets[side], cycles, name, capacitance)
-
-            icp = sum(line_currents(currents_job.result())[CENTRE_CODE, 0, 0.9]) / 2
-            lock_jobs = {side: pool.submit(sample_lock, partial(lock_run, side), icp, f"lock_{side:+d}") for side in (1, -1)}
         currents = line_currents(currents_job.result())
         found = {point: job.result() for point, job in point_jobs.items()}
         found[1, 0] = control_hz
