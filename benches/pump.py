@@ -37,8 +37,9 @@ MEASURE_CYCLES = 64
 # The nominal's lock runs stop here. The 64-cycle lock runs of the clean-clone run of 1372ec1, read
 # to 48 cycles, gave the same spur at tt (-72.915 dBc, common mode moving 0.045 against 0.012 mV over
 # the tone window) and at ff_cold (-68.738 dBc, 0.04 against 0.006 mV), and at ss_hot -74.121 against
-# -74.134 dBc with the common mode moving 1.84 against 0.81 mV. A run that has not settled or is not
-# in lock by then runs again for MEASURE_CYCLES.
+# -74.134 dBc with the common mode moving 1.84 against 0.81 mV. Side by side at tt, signoff sim gave
+# -73.09 dBc at 48 and at 64 cycles. A run that has not settled or is not in lock by then runs again
+# for MEASURE_CYCLES.
 NOMINAL_CYCLES = 48
 # A mismatch sample's lock runs stop here. At tt the nominal's spur moves by 0.001 dB from 32 to
 # 64 cycles. The first sample's common mode closes only 8 % of its gap a cycle and still drifted
@@ -742,6 +743,7 @@ def main():
             time, *_, current_p, current_n = pilot_jobs[side].result()
             charges = phase_charges(time, current_p - current_n, TONE_CYCLES, len(PILOTS))
             offsets[side] = zero_crossing(*zip(PILOTS, charges))
+
         def lock_run(side, cycles, name):
             return lock(here, side, offsets[side], cycles, name, capacitance)
 
