@@ -14,6 +14,10 @@ NODESET_WIDTH = 8
 BLOCK_STOP = 20e-9
 NETLIST_LOCK = threading.Lock()
 SHUNT = ".options rshunt=1e12"
+# ngspice's first iteration and gmin stepping alone, without its source stepping and
+# transient operating point (a step of 0 turns that off), which took about 420 of the 450 s
+# that the whole held IP took to fail at ss_hot; a transient operating point is never taken
+GMIN_ONLY = "optran 1 1 0 0 10u 0"
 TRANSISTOR = re.compile(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2\b(?:(?!selft=).)*)$")
 
 
@@ -187,14 +191,18 @@ def block_state(name, circuit, group, held, outputs, folder, stop=BLOCK_STOP, to
     return inside
 
 
-def solve(name, circuit, folder, references, removed=frozenset(), shunt=False):
-    """Node voltages of the circuit less the removed instances, with self-heating off, from the references' voltages."""
+def solve(name, circuit, folder, references, removed=frozenset(), shunt=False, stepping=True):
+    """Node voltages of the circuit less the removed instances, with self-heating off, from the references' voltages.
+
+    Without stepping, ngspice stops after gmin stepping.
+    """
     part = without(circuit, {instance.lower() for instance in removed})
     inside = instance_nets(part)
     start = {key: value for key, value in references.items()
              if key == "vbg" or key.split(".", 1)[0] in ("xbandgap", "xbias") and key.split(".", 1)[0] in inside}
     text = "\n".join([f"* {name} operating point", f'.include "{spice.corner()["header"]}"', f'.include "{cool_netlist(folder)}"',
-                      part, SHUNT if shunt else "", nodeset(start), ".control", "op", "print all", ".endc", ".end", ""])
+                      part, SHUNT if shunt else "", nodeset(start), ".control"]
+                     + ([] if stepping else [GMIN_ONLY]) + ["op", "print all", ".endc", ".end", ""])
     return node_voltages(spice.run(name, text, folder=folder))
 
 
@@ -249,7 +257,7 @@ def block_start(name, circuit, folder, references, parts, outputs, starts, toggl
     raise spice.SimulationError(f"{name}: no part of the held circuit has an operating point")
 
 
-def seed(name, circuit, folder, references, parts=(), fixed=(), outputs=None, toggled=None):
+def seed(name, circuit, folder, references, parts=(), fixed=(), outputs=None, toggled=None, stepping=True):
     """The start of a deck: a .nodeset line from its held operating point, or an .ic line on every node where it has none.
 
     The whole IP finds no operating point from ngspice's own start: the oscillator's
@@ -266,13 +274,16 @@ def seed(name, circuit, folder, references, parts=(), fixed=(), outputs=None, to
     Thermal nodes are never seeded, because seeding them without the transistors' inner
     nodes sent the first iteration to NaN. Nodes in fixed carry the deck's own .ic; where
     fixed maps them to those values, the parts are solved with them held there.
+    Without stepping, the held circuit's solve stops after gmin stepping, so that a circuit
+    that then has no operating point goes to its parts at once; the parts keep ngspice's
+    every method.
     """
     regulated = REGULATOR.search(circuit) is not None
     circuit = held_regulator(circuit, references["vreg"])
     starts = dict(fixed) if isinstance(fixed, dict) else {}
     card = ".nodeset"
     try:
-        chosen = solve(f"{name}_seed", circuit, folder, references)
+        chosen = solve(f"{name}_seed", circuit, folder, references, stepping=stepping)
     except spice.SimulationError:
         if not parts:
             raise

@@ -154,8 +154,8 @@ def held_solutions(monkeypatch, converging, block=None):
     """solve() that converges for the named parts alone, and a block run with a known answer."""
     calls = []
 
-    def solve(name, circuit, folder, references, removed=frozenset(), shunt=False):
-        calls.append((name, frozenset(removed), shunt, circuit))
+    def solve(name, circuit, folder, references, removed=frozenset(), shunt=False, stepping=True):
+        calls.append((name, frozenset(removed), shunt, circuit, stepping))
         if frozenset(removed) not in converging:
             raise spice.SimulationError(f"{name}: no operating point")
         values = {"vdda": 1.71, "in": 0.9, "mid": 0.45, "out": 0.2, "xa.inner": 0.6, "xb.inner": 0.3, "xa.q1.t": 0.0}
@@ -244,3 +244,30 @@ def test_no_converging_part_fails_the_start(monkeypatch):
         operating.seed("deck", CIRCUIT, ".", {"vreg": 1.39}, [{"xa"}, {"xb"}], (), {"xb": ("out",)})
     with pytest.raises(spice.SimulationError):
         operating.seed("deck", CIRCUIT, ".", {"vreg": 1.39})
+
+
+
+def test_without_stepping_the_held_solve_stops_after_gmin_stepping(monkeypatch):
+    calls = held_solutions(monkeypatch, {frozenset({"xb"})}, {"xb.inner": 0.8})
+    operating.seed("deck", CIRCUIT, ".", {"vreg": 1.39}, [{"xb"}], (), {"xb": ("out",)}, stepping=False)
+    solved = [(call[0], call[1], call[4]) for call in calls if len(call) == 5]
+    # the parts keep every method
+    assert solved == [("deck_seed", frozenset(), False), ("deck_seed0", frozenset({"xb"}), True)]
+    held_solutions(monkeypatch, {frozenset()})
+    assert operating.seed("deck", CIRCUIT, ".", {"vreg": 1.39}, [{"xb"}], stepping=False).startswith(".nodeset ")
+
+
+@pytest.mark.parametrize("stepping", (True, False))
+def test_solve_leaves_out_source_stepping_and_the_transient_operating_point_only_when_asked(corner, monkeypatch, stepping):
+    decks = []
+
+    def run(name, text, folder=None):
+        decks.append(text)
+        return "vdda = 1.71\nmid = 4.5e-01\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    found = operating.solve("deck", CIRCUIT, corner, {"vbg": 1.2}, stepping=stepping)
+    assert found == {"vdda": 1.71, "mid": 0.45}
+    lines = decks[0].splitlines()
+    assert lines[lines.index(".control") + 1] == ("op" if stepping else "optran 1 1 0 0 10u 0")
+    assert lines.count("op") == 1
