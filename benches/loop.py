@@ -170,25 +170,58 @@ def nearest_band(centres, target, bands=characterise.BANDS):
     return min(numbers, key=lambda number: abs(centres[number] - target)), None
 
 
+def tuning_points(folder, points):
+    """Oscillator runs at (band, control, common) with the divider's stand-in as load, side by side."""
+    return characterise.run_tuning(folder, points, False, spice.workers(len(points)))
+
+
+def fitted_band(number, measured):
+    """A band's tuning from its points at the preset common mode, and its common-mode gain at zero control."""
+    points = {control: point for (band, control, common), point in measured.items() if band == number and common == COMMON}
+    controls = tuple(sorted(points))
+    if controls != tuple(sorted(characterise.CONTROLS)):
+        raise spice.SimulationError(f"band {number}: tuning points at {controls}, {characterise.CONTROLS} needed")
+    shifted = measured.get((number, 0.0, COMMON + characterise.COMMON_STEP))
+    if shifted is None:
+        raise spice.SimulationError(f"band {number}: no common-mode point")
+    frequencies = numpy.array([points[control].frequency for control in controls])
+    if numpy.any(numpy.diff(frequencies) <= 0):
+        raise spice.SimulationError(f"band {number}: frequency does not rise with ctrl_p - ctrl_n "
+                                    + ", ".join(f"{f / 1e6:.1f}" for f in frequencies))
+    band = characterise.Band(band=number, controls=tuple(float(c) for c in controls), frequencies=tuple(float(f) for f in frequencies),
+                             capacitances=tuple(points[control].capacitance for control in controls), divider_delay=math.nan,
+                             common_mode_gain=(shifted.frequency - points[0.0].frequency) / characterise.COMMON_STEP)
+    log(f"band {number}: " + ", ".join(f"{c:+.1f} V {f / 1e6:.1f} MHz" for c, f in zip(band.controls, band.frequencies))
+        + f"; port {min(band.capacitances) * 1e12:.2f} to {max(band.capacitances) * 1e12:.2f} pF a line"
+        + f", divider delay nan ps, common mode {band.common_mode_gain / 1e6:+.1f} MHz/V")
+    return band
+
+
 def channel_band(runs, folder):
     """The band nearest the channel at zero control, fitted over the whole control range with the divider's stand-in as load.
 
     The two middle bands' centres are measured first and a third only when the channel
-    lies beyond both, rather than all four.
+    lies beyond both, rather than all four. A centre is a whole tuning point, control
+    step and all, so the chosen band's centre is the zero-control point of its fit.
     """
     target = RATIO * REFERENCE
     middle = characterise.BANDS[len(characterise.BANDS) // 2 - 1 : len(characterise.BANDS) // 2 + 1]
-    centres = timed(runs, "band centres", len(middle) * characterise.OSCILLATOR_STOP, lambda: characterise.band_centres(
-        folder, bands=middle, workers=spice.workers(len(middle)), divider=False))
-    nearest, further = nearest_band(centres, target)
+    measured = timed(runs, "band centres", len(middle) * characterise.OSCILLATOR_STOP,
+                     lambda: tuning_points(folder, [(band, 0.0, COMMON) for band in middle]))
+
+    def centres():
+        return {band: point.frequency for (band, control, common), point in measured.items() if control == 0.0 and common == COMMON}
+
+    nearest, further = nearest_band(centres(), target)
     while further is not None:
-        centres.update(timed(runs, "band centres", characterise.OSCILLATOR_STOP, lambda: characterise.band_centres(
-            folder, bands=(further,), workers=1, divider=False)))
-        nearest, further = nearest_band(centres, target)
-    bands = timed(runs, "oscillator fit", 6 * characterise.OSCILLATOR_STOP,
-                  lambda: characterise.oscillator(folder, bands=(nearest,), workers=spice.workers(len(characterise.CONTROLS)),
-                                                  divider=False))
-    return characterise.choose_band(bands, target)
+        measured.update(timed(runs, "band centres", characterise.OSCILLATOR_STOP,
+                              lambda: tuning_points(folder, [(further, 0.0, COMMON)])))
+        nearest, further = nearest_band(centres(), target)
+    log("oscillator at zero control: " + ", ".join(f"band {band} {frequency / 1e6:.1f} MHz" for band, frequency in sorted(centres().items())))
+    rest = [(nearest, control, COMMON) for control in characterise.CONTROLS if control != 0.0]
+    rest.append((nearest, 0.0, COMMON + characterise.COMMON_STEP))
+    measured.update(timed(runs, "oscillator fit", len(rest) * characterise.OSCILLATOR_STOP, lambda: tuning_points(folder, rest)))
+    return characterise.choose_band((fitted_band(nearest, measured),), target)
 
 
 def measure_blocks(runs, folder):

@@ -323,3 +323,67 @@ def test_nearest_band_fails_on_bands_out_of_order_or_too_few():
         loop.nearest_band({1: 3000e6, 3: 3100e6}, 3012.5e6)
     with pytest.raises(SimulationError):
         loop.nearest_band({1: 3000e6}, 3012.5e6)
+
+
+def tuning(band, frequencies, common_mode_gain, capacitance=2.5e-12):
+    """Tuning points as the oscillator runs give them: five controls and a common-mode point."""
+    from characterise import COMMON, COMMON_STEP, CONTROLS, TuningPoint
+
+    points = {(band, c, COMMON): TuningPoint(band, c, COMMON, f, capacitance + c * 1e-13, math.nan)
+              for c, f in zip(CONTROLS, frequencies)}
+    centre = frequencies[CONTROLS.index(0.0)]
+    points[(band, 0.0, COMMON + COMMON_STEP)] = TuningPoint(band, 0.0, COMMON + COMMON_STEP,
+                                                            centre + common_mode_gain * COMMON_STEP, math.nan, math.nan)
+    return points
+
+
+@pytest.mark.parametrize("gain", (-7.1e6, +2.0e6))
+def test_fitted_band_takes_the_centre_as_its_zero_point_and_the_common_mode_gain_of_either_sign(gain):
+    frequencies = (2943.5e6, 2996.1e6, 3046.5e6, 3102.3e6, 3144.4e6)
+    # another band's points beside it are left out
+    measured = {**tuning(2, frequencies, gain), **tuning(1, tuple(f - 100e6 for f in frequencies), 0.0)}
+    band = loop.fitted_band(2, measured)
+    assert band.band == 2 and band.frequencies == frequencies and band.controls == (-0.8, -0.4, 0.0, 0.4, 0.8)
+    assert band.common_mode_gain == pytest.approx(gain, rel=1e-6)
+    assert band.capacitance(0.4) == pytest.approx(2.54e-12) and math.isnan(band.divider_delay)
+    assert band.frequency(0.0) == 3046.5e6 and band.control(3012.5e6) == pytest.approx(-0.27, abs=0.01)
+
+
+def test_fitted_band_fails_on_a_missing_point_or_a_falling_tuning():
+    from characterise import COMMON, COMMON_STEP
+
+    frequencies = (2943.5e6, 2996.1e6, 3046.5e6, 3102.3e6, 3144.4e6)
+    measured = tuning(2, frequencies, -7.1e6)
+    for missing in ((2, 0.4, COMMON), (2, 0.0, COMMON), (2, 0.0, COMMON + COMMON_STEP)):
+        with pytest.raises(SimulationError):
+            loop.fitted_band(2, {key: point for key, point in measured.items() if key != missing})
+    with pytest.raises(SimulationError, match="does not rise"):
+        loop.fitted_band(2, tuning(2, (2943.5e6, 3046.5e6, 2996.1e6, 3102.3e6, 3144.4e6), -7.1e6))
+    with pytest.raises(SimulationError):
+        loop.fitted_band(3, measured)
+
+
+@pytest.mark.parametrize("offset, chosen", ((0.0, 2), (-90e6, 3)))
+def test_channel_band_runs_each_point_once_and_fits_the_centre(monkeypatch, tmp_path, offset, chosen):
+    import characterise
+
+    # band centres 100 MHz apart, the channel in band 2 or, with every band 90 MHz low, in band 3
+    def point(band, control, common):
+        frequency = 2846.5e6 + 100e6 * band + 125e6 * control + offset + (common - characterise.COMMON) * -40e6
+        return characterise.TuningPoint(band, control, common, frequency, 2.5e-12, math.nan)
+
+    calls = []
+
+    def run_tuning(folder, points, divider, workers, also=()):
+        calls.append(list(points))
+        assert divider is False and 1 <= workers <= len(points)
+        return {key: point(*key) for key in points}
+
+    monkeypatch.setattr(characterise, "run_tuning", run_tuning)
+    band = loop.channel_band([], tmp_path)
+    common = characterise.COMMON
+    zero = [[(1, 0.0, common), (2, 0.0, common)]] + ([[(3, 0.0, common)]] if chosen == 3 else [])
+    assert calls[:-1] == zero
+    assert calls[-1] == [(chosen, c, common) for c in (-0.8, -0.4, 0.4, 0.8)] + [(chosen, 0.0, common + characterise.COMMON_STEP)]
+    assert band.band == chosen and band.frequency(0.0) == point(chosen, 0.0, common).frequency
+    assert band.common_mode_gain == pytest.approx(-40e6)
