@@ -370,7 +370,11 @@ def transistor_deck(blocks, control, delay, stop, outputs):
     low and the regulator held (benches/operating.py); the lines then start at control
     from their .ic. Where that circuit has no operating point (ss_hot, ff_cold) every node
     starts from an .ic instead: the circuit less the divider and the detector with the lines
-    held, then the divider and the detector each from its own power-up.
+    held, then the divider and the detector each from its own power-up. The held circuit's
+    solve stops after gmin stepping, by which it converged at tt; its source stepping and
+    transient operating point took about 420 s to fail at ss_hot. The block-wise start at
+    tt as well gave a first divider edge at 7.5 ns and ten cycles whose error less the
+    modulator's phase grew from +329 to +449 ps, so tt keeps its own operating point.
     """
     folder = spice.corner()["folder"]
     # the reference source is low at the operating point whatever its delay, so one seed serves every run
@@ -383,7 +387,8 @@ def transistor_deck(blocks, control, delay, stop, outputs):
         held = transistor_circuit(blocks, delay, HELD_MODULATOR).replace(" rshunt=1e12", "")
         lines = {f"{node}_{side}": COMMON + sign * control / 2 for node in ("pump", "ctrl") for side, sign in (("p", 1), ("n", -1))}
         TRANSISTOR_SEEDS[key] = operating.seed(outputs, held, folder, characterise.reference_values(folder),
-                                               TRANSISTOR_PARTS, lines, characterise.OUTPUTS, characterise.TOGGLED)
+                                               TRANSISTOR_PARTS, lines, characterise.OUTPUTS, characterise.TOGGLED,
+                                               stepping=False)
     seed = TRANSISTOR_SEEDS[key]
     return f"""
 {transistor_circuit(blocks, delay, modulator_cosim())}
