@@ -1,5 +1,7 @@
 import concurrent.futures
 import functools
+import heapq
+import itertools
 import math
 import os
 import re
@@ -145,6 +147,69 @@ def run_decks(jobs, folder, workers=WORKERS):
         return list(pool.map(one, jobs))
 
 
+class Pool:
+    """A bench's runs, workers at a time: the lowest rank first, and in the order submitted within a rank.
+
+    Only runs go into the pool. Whatever waits on a run's result waits outside it, so that
+    no worker waits on a run queued behind it. Leaving the pool on an error cancels the
+    runs that have not started and waits for those that have.
+    """
+
+    def __init__(self, workers):
+        self.workers = max(1, int(workers))
+        self.queue = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+        self.threads = []
+        self.closed = False
+
+    def submit(self, rank, function, *arguments):
+        future = concurrent.futures.Future()
+        with self.condition:
+            if self.closed:
+                raise spice.SimulationError("the bench's pool is closed")
+            heapq.heappush(self.queue, (rank, next(self.order), future, function, arguments))
+            if len(self.threads) < self.workers:
+                thread = threading.Thread(target=self._work, daemon=True)
+                self.threads.append(thread)
+                thread.start()
+            self.condition.notify()
+        return future
+
+    def _work(self):
+        while True:
+            with self.condition:
+                while not self.queue and not self.closed:
+                    self.condition.wait()
+                if not self.queue:
+                    return
+                _, _, future, function, arguments = heapq.heappop(self.queue)
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                future.set_result(function(*arguments))
+            except BaseException as failure:
+                future.set_exception(failure)
+
+    def close(self, cancel=False):
+        with self.condition:
+            self.closed = True
+            if cancel:
+                for item in self.queue:
+                    item[2].cancel()
+                self.queue.clear()
+            self.condition.notify_all()
+        for thread in self.threads:
+            thread.join()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(cancel=kind is not None)
+        return False
+
+
 def supplies():
     return "vdda vdda 0 {vdd}\nvddl vddl 0 {vddl}\n"
 
@@ -258,6 +323,61 @@ def seeded(name, circuit, folder, parts=(), fixed=()):
     return f"{circuit}\n{operating.seed(name, circuit, folder, reference_values(folder), parts, fixed, OUTPUTS, TOGGLED)}"
 
 
+OSCILLATOR_STARTS = {}
+HELD_LINE = re.compile(r"(?m)^(vctrl_[pn] ctrl_[pn] 0) pwl\(0 ([-+0-9.eE]+) [^)]*\)$")
+
+
+def oscillator_start(name, band, circuit, folder, divider):
+    """An oscillator deck with its start, which every deck of a band in a folder shares.
+
+    The lines' sources hold the preset common mode at the operating point whatever the
+    tuning point, so the held circuit is the same for each control of a band and is solved
+    once, with the lines as sources at that level. A deck with the transistor divider
+    starts from its parts' power-up at every corner (divider_start).
+    """
+    folder = spice.corner()["folder"] if folder is None else folder
+    held, count = HELD_LINE.subn(r"\1 \2", circuit)
+    if count != 2:
+        raise spice.SimulationError(f"{name}: {count} control line sources of the expected form, not 2")
+    with SEED_LOCK:
+        names = [entry["name"] for (place, _), entry in OSCILLATOR_STARTS.items() if place == str(folder)]
+        entry = OSCILLATOR_STARTS.get((str(folder), held))
+        if entry is None:
+            shared = name if divider else f"oscillator_b{band}"
+            shared = shared if shared not in names else f"{shared}_{len(names)}"
+            entry = OSCILLATOR_STARTS[(str(folder), held)] = {"name": shared, "lock": threading.Lock(), "text": None}
+    with entry["lock"]:
+        if entry["text"] is None:
+            if divider:
+                entry["text"] = divider_start(entry["name"], held, folder)
+            else:
+                entry["text"] = operating.seed(entry["name"], held, folder, reference_values(folder), (), (), OUTPUTS, TOGGLED)
+    return f"{circuit}\n{entry['text']}"
+
+
+def divider_start(name, circuit, folder):
+    """Initial conditions on every node of a deck with the transistor divider, from the circuit without the divider and its power-up.
+
+    The held circuit with the divider has no operating point at ss_hot and ff_cold, and
+    ngspice spends about 180 s of CPU there before it gives up, so the deck takes the
+    start that benches/operating.py falls back to at every corner, without that attempt.
+    """
+    references = reference_values(folder)
+    if operating.REGULATOR.search(circuit) is None:
+        raise spice.SimulationError(f"{name}: the circuit has no regulator to hold")
+    held = operating.held_regulator(circuit, references["vreg"])
+    chosen = operating.block_start(name, held, folder, references, DIVIDER_PARTS, OUTPUTS, {}, TOGGLED)
+    chosen.update({key: value for key, value in references.items() if key.startswith("xldo.")})
+    chosen["vreg"] = references["vreg"]
+    sources = operating.source_nets(held)
+    kept = {key: value for key, value in chosen.items()
+            if not key.endswith(".t") and not key.startswith("vhold_") and key not in sources}
+    missing = sorted(set().union(*operating.instance_nets(held).values()) - {"0"} - sources - set(kept))
+    if missing:
+        raise spice.SimulationError(f"{name}: no initial condition for {', '.join(missing[:8])}")
+    return operating.nodeset(kept, ".ic")
+
+
 def top_body():
     """Instance and wire-load lines of the analog top, flattened so that its nets are the deck's."""
     text = (ROOT / "circuits/invar_spur.sp").read_text()
@@ -339,7 +459,7 @@ def oscillator_deck(name, band, control, common=COMMON, code=CENTRE_CODE, folder
 rload out_p out_n 100
 """
     return f"""
-{seeded(name, circuit, folder, DIVIDER_PARTS if divider else ())}
+{oscillator_start(name, band, circuit, folder, divider)}
 .control
 set num_threads=1
 tran 6.7p {stop:.4e} 0 6.7p
@@ -445,8 +565,18 @@ def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=
     if 0.0 not in controls:
         raise spice.SimulationError("the common-mode gain needs the zero-control point")
     common_bands = tuple(bands) if common_bands is None else tuple(band for band in bands if band in common_bands)
-    points = [(band, control, COMMON) for band in bands for control in controls]
-    measured = run_tuning(folder, points + [(band, 0.0, COMMON + COMMON_STEP) for band in common_bands], divider, workers, also)
+    measured = run_tuning(folder, tuning_points(bands, controls, common_bands), divider, workers, also)
+    return band_figures(measured, bands, controls, common_bands, lambda points: run_tuning(folder, points, divider, workers))
+
+
+def tuning_points(bands, controls, common_bands):
+    """(band, control, common) of every run of the tuning: each control of each band, then the shifted common modes."""
+    return [(band, control, COMMON) for band in bands for control in controls] + [(band, 0.0, COMMON + COMMON_STEP)
+                                                                                   for band in common_bands]
+
+
+def band_figures(measured, bands, controls, common_bands, more):
+    """Each band's figures from its tuning points; more(points) runs the shifted common modes that common_mode_bands adds."""
     frequencies = {band: numpy.array([measured[(band, control, COMMON)].frequency for control in controls]) for band in bands}
     for band in bands:
         if numpy.any(numpy.diff(frequencies[band]) <= 0):
@@ -454,10 +584,11 @@ def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=
                                         + ", ".join(f"{f / 1e6:.1f}" for f in frequencies[band]))
     spans = {band: float(frequencies[band][-1] - frequencies[band][0]) for band in bands}
     further = [band for band in common_mode_bands(spans, common_bands) if band not in common_bands]
+    measured = dict(measured)
     if further:
         log(f"bands {', '.join(map(str, further))} tune as far as band {max(common_bands, key=spans.get)}; "
             "their common-mode gain is measured too")
-        measured.update(run_tuning(folder, [(band, 0.0, COMMON + COMMON_STEP) for band in further], divider, workers))
+        measured.update(more([(band, 0.0, COMMON + COMMON_STEP) for band in further]))
 
     result = []
     for band in bands:
@@ -475,15 +606,24 @@ def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=
     return tuple(result)
 
 
+def tuning_name(band, control, common):
+    return f"oscillator_b{band}_{'cm' if common != COMMON else f'{round(control * 1000):+d}mv'}"
+
+
+def tuning_run(folder, point, divider=False):
+    """One tuning point (band, control, common) from its oscillator run; a shifted common mode needs no step."""
+    name = tuning_name(*point)
+    step = point[2] == COMMON
+    spice.run(name, oscillator_text(name, *point, folder, divider, step), folder=folder)
+    return tuning_point(Path(folder) / f"{name}.txt", *point, divider=divider, step=step)
+
+
 def run_tuning(folder, points, divider, workers, also=()):
     """Tuning points (band, control, common) from their oscillator runs, after the other jobs given; a shifted common mode needs no step."""
-    def name(band, control, common):
-        return f"oscillator_b{band}_{'cm' if common != COMMON else f'{round(control * 1000):+d}mv'}"
-
-    jobs = [(name(*point), functools.partial(oscillator_text, name(*point), *point, folder, divider, point[2] == COMMON))
+    jobs = [(tuning_name(*point), functools.partial(oscillator_text, tuning_name(*point), *point, folder, divider, point[2] == COMMON))
             for point in points]
     run_decks(list(also) + jobs, folder, workers)
-    return {point: tuning_point(Path(folder) / f"{name(*point)}.txt", *point, divider=divider, step=point[2] == COMMON)
+    return {point: tuning_point(Path(folder) / f"{tuning_name(*point)}.txt", *point, divider=divider, step=point[2] == COMMON)
             for point in points}
 
 
@@ -506,6 +646,13 @@ def divider_delay_job(folder, band=1):
     """The divider delay's run as a (name, text) job, for a pool that runs it beside the tuning runs."""
     name = f"divider_delay_b{band}"
     return name, functools.partial(oscillator_text, name, band, 0.0, COMMON, folder, True, False)
+
+
+def divider_delay_run(folder, band=1):
+    """The divider delay's run and its figure, as one job of a bench's pool."""
+    name, text = divider_delay_job(folder, band)
+    spice.run(name, text(), folder=folder)
+    return read_divider_delay(folder, band)
 
 
 def read_divider_delay(folder, band=1):
@@ -674,18 +821,18 @@ def run_pump_decks(jobs, folder, workers):
     At ff_cold a steering transistor stopped one run mid-pulse at 20 ps steps, and the
     smaller steps carry it through. Each such run is logged.
     """
-    def one(job):
-        name, offset, code = job
-        try:
-            return spice.run(name, pump_gain_text(name, offset, code), folder=folder)
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            log(f"{name}: the solver stopped at 20 ps steps; run again at 5 ps")
-            return spice.run(name, pump_gain_text(name, offset, code, 5e-12), folder=folder)
-
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, jobs))
+        return list(pool.map(lambda job: pump_deck_run(folder, *job), jobs))
+
+
+def pump_deck_run(folder, name, offset, code):
+    try:
+        return spice.run(name, pump_gain_text(name, offset, code), folder=folder)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        log(f"{name}: the solver stopped at 20 ps steps; run again at 5 ps")
+        return spice.run(name, pump_gain_text(name, offset, code, 5e-12), folder=folder)
 
 
 def cycle_windows(cycles=PUMP_CYCLES, settled=PUMP_SETTLED):
@@ -750,7 +897,17 @@ def pulse_width(moment, signal, windows):
 
 def pump_gain(folder, path_delay, code=CENTRE_CODE, workers=WORKERS):
     """Charge a cycle per second of timing error, intercept, minimum pulse and common-mode charge at a lead and a lag."""
-    run_pump_decks([("pump_lead", path_delay + PUMP_OFFSET, code), ("pump_lag", path_delay - PUMP_OFFSET, code)], folder, workers)
+    run_pump_decks(pump_gain_jobs(path_delay, code), folder, workers)
+    return read_pump_gain(folder, code)
+
+
+def pump_gain_jobs(path_delay, code=CENTRE_CODE):
+    """(name, offset, code) of the lead and the lag run of pump_gain."""
+    return [("pump_lead", path_delay + PUMP_OFFSET, code), ("pump_lag", path_delay - PUMP_OFFSET, code)]
+
+
+def read_pump_gain(folder, code=CENTRE_CODE):
+    """The figures of pump_gain from its lead and lag runs."""
     windows = cycle_windows()
     lead = spice.table(Path(folder) / "pump_lead.txt", 6)
     lag = spice.table(Path(folder) / "pump_lag.txt", 6)

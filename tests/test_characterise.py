@@ -336,3 +336,88 @@ def test_divider_delay_that_is_not_a_number_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "tuning_point", lambda path, band, control, step: characterise.TuningPoint(
         band, control, characterise.COMMON, 2.9e9, math.nan, 139e-12))
     assert characterise.read_divider_delay(tmp_path) == 139e-12
+
+
+# the bench's pool
+
+def test_pool_runs_the_lowest_rank_first_in_submission_order():
+    import threading
+
+    ran = []
+    gate = threading.Event()
+    with characterise.Pool(1) as pool:
+        pool.submit(0, gate.wait)
+        futures = [pool.submit(rank, ran.append, name) for rank, name in ((2, "late"), (0, "first"), (1, "middle"), (0, "second"))]
+        gate.set()
+        for future in futures:
+            future.result()
+    assert ran == ["first", "second", "middle", "late"]
+
+
+def test_pool_gives_a_run_its_error_and_cancels_the_queue_on_leaving():
+    import threading
+
+    def broken():
+        raise SimulationError("oscillator_b0_+0mv: ngspice failed")
+
+    gate, hold = threading.Event(), threading.Event()
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        with characterise.Pool(1) as pool:
+            pool.submit(0, gate.wait)
+            failed = pool.submit(0, broken)
+            pool.submit(0, hold.wait, 0.5)
+            waiting = pool.submit(1, lambda: "never")
+            gate.set()
+            failed.result()
+    assert waiting.cancelled()
+    with pytest.raises(SimulationError, match="closed"):
+        pool.submit(0, lambda: None)
+
+
+# the oscillator decks' start
+
+def oscillator_circuit(control, band_bits="band0 0"):
+    level = 0.9 + control / 2
+    return (f"xband {band_bits}\nvctrl_p ctrl_p 0 pwl(0 0.90000 5.0000e-10 0.90000 1.5000e-09 {level:.5f})\n"
+            f"vctrl_n ctrl_n 0 pwl(0 0.90000 5.0000e-10 0.90000 1.5000e-09 {1.8 - level:.5f})\nxldo vdda 0 en vbg vreg ldo\n")
+
+
+def test_every_control_of_a_band_shares_one_start(monkeypatch, tmp_path):
+    solved = []
+    monkeypatch.setattr(characterise, "OSCILLATOR_STARTS", {})
+    monkeypatch.setattr(characterise, "reference_values", lambda folder: {"vreg": 1.4})
+    monkeypatch.setattr(characterise.operating, "seed", lambda name, held, *rest: solved.append((name, held)) or f".nodeset {name}")
+    texts = [characterise.oscillator_start(f"oscillator_b0_{k}", 0, oscillator_circuit(control), tmp_path, False)
+             for k, control in enumerate((-0.8, 0.0, 0.8))]
+    other = characterise.oscillator_start("oscillator_b1_+0mv", 1, oscillator_circuit(0.0, "band0 vddl"), tmp_path, False)
+    assert [name for name, _ in solved] == ["oscillator_b0", "oscillator_b1"]
+    assert all(text.endswith("\n.nodeset oscillator_b0") and "pwl(" in text for text in texts)
+    assert other.endswith(".nodeset oscillator_b1")
+    # the held circuit holds both lines at the preset common mode
+    assert "vctrl_p ctrl_p 0 0.90000\nvctrl_n ctrl_n 0 0.90000" in solved[0][1]
+    with pytest.raises(SimulationError, match="control line sources"):
+        characterise.oscillator_start("oscillator_b2_+0mv", 2, "vctrl_p ctrl_p 0 0.9\n", tmp_path, False)
+
+
+def test_a_deck_with_the_divider_starts_from_its_parts_at_every_corner(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "OSCILLATOR_STARTS", {})
+    monkeypatch.setattr(characterise, "reference_values", lambda folder: {"vreg": 1.4, "xldo.n1": 1.1, "vbg": 1.2})
+    monkeypatch.setattr(characterise.operating, "seed", lambda *arguments: pytest.fail("the held operating point was tried"))
+    asked = []
+
+    def block_start(name, circuit, folder, references, parts, outputs, starts, toggled):
+        asked.append((name, parts))
+        assert "vhold_regulator vreg 0 1.400000" in circuit
+        return {"band0": 0.0, "ctrl_p": 0.9, "xband.t": 30.0, "vhold_x": 1.0, "en": 1.2, "vdda": 1.8, "vbg": 1.2}
+
+    monkeypatch.setattr(characterise.operating, "block_start", block_start)
+    text = characterise.oscillator_start("divider_delay_b1", 1, oscillator_circuit(0.0, "band0 en vdda"), tmp_path, True)
+    assert asked == [("divider_delay_b1", characterise.DIVIDER_PARTS)]
+    card = text[text.index("\n.ic ") + 1:]
+    assert "v(vreg)=1.400000" in card and "v(xldo.n1)=1.100000" in card and "v(band0)=0.000000" in card
+    assert "ctrl_p" not in card and "xband.t" not in card and "vhold_x" not in card
+    # a net of the deck that the start leaves without a value fails
+    monkeypatch.setattr(characterise, "OSCILLATOR_STARTS", {})
+    monkeypatch.setattr(characterise.operating, "block_start", lambda *arguments: {"band0": 0.0})
+    with pytest.raises(SimulationError, match="no initial condition for .*en"):
+        characterise.oscillator_start("divider_delay_b1", 1, oscillator_circuit(0.0, "band0 en vdda"), tmp_path, True)
