@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import sys
+import threading
 from pathlib import Path
 
 import numpy
@@ -10,12 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import characterise  # noqa: E402
 import spice  # noqa: E402
+from model import noise as shaping  # noqa: E402
 from model import parameters as reader  # noqa: E402
 
 REFERENCE = 125e6
 CODES = reader.CODES
 BANDS = reader.BANDS
 CONTROLS = (-0.8, -0.4, 0.0, 0.4, 0.8)
+# the bands whose centres are measured first for the channel's band
+MIDDLE = characterise.BANDS[1:3]
 FILTER_KEYS = reader.FILTER_KEYS
 PUMP_KEYS = reader.PUMP_KEYS
 KEYS = reader.KEYS
@@ -70,19 +74,90 @@ def assembled(corner, bands, currents, pulses, network, network_fast, icp_table)
     })
 
 
-def measure(folder, corner, icp_table, workers=2):
-    """Every block figure of the parameters file from the corner's transistors, through characterise."""
-    # the divider delay's run, the longest, starts first in the tuning runs' pool
-    bands = characterise.oscillator(folder, workers=workers, divider=False, common_bands=(characterise.BANDS[-1],),
-                                    also=[characterise.divider_delay_job(folder)])
-    divider_delay = characterise.read_divider_delay(folder)
+# ranks in the bench's pool: the channel's band and the runs that wait on it, then the
+# other centres and the divider's long run, then the rest
+FIRST, EARLY, LATER = 0, 1, 2
+
+
+def measure(folder, corner, icp_table, pool, channel=None):
+    """Every block figure of the parameters file from the corner's transistors, through characterise, in the bench's pool.
+
+    channel, where given, is (frequency, started): as soon as the band nearest the frequency
+    at zero control has all its tuning points, started(band, controls, frequencies, centres)
+    is called, and the other tuning runs queue behind the runs of rank FIRST that it submits.
+    """
+    bands, controls = characterise.BANDS, characterise.CONTROLS
+    common_bands = (characterise.BANDS[-1],)
+    runs = {}
+    lock = threading.Lock()
+    chosen = {}
+    decided = threading.Event()
+
+    def tune(point, rank):
+        with lock:
+            if point not in runs:
+                runs[point] = pool.submit(rank, characterise.tuning_run, folder, point)
+            return runs[point]
+
+    def centre_run(band):
+        return runs[(band, 0.0, characterise.COMMON)]
+
+    def choose(_):
+        # This runs in the worker that ends a centre's run, before it takes its next run, so
+        # that the channel's band is queued ahead of the runs of lower rank.
+        with lock:
+            if decided.is_set():
+                return
+            done = {band: centre_run(band).result().frequency for band in bands
+                    if (band, 0.0, characterise.COMMON) in runs and centre_run(band).done() and centre_run(band).exception() is None}
+            known = {band: done[band] for band in MIDDLE if band in done}
+            nearest = shaping.nearest_centre(known, channel[0]) if len(known) == len(MIDDLE) else None
+            if nearest is None and len(done) == len(bands):
+                known = done
+                nearest = shaping.nearest_centre(known, channel[0], every=True)
+            if nearest is None:
+                return
+            chosen.update(band=nearest, centres=known)
+        for control in controls:
+            tune((nearest, control, characterise.COMMON), FIRST)
+        decided.set()
+
+    # the pool's first worker starts with the first run submitted, so the middle centres go first
+    for band in sorted(bands, key=lambda band: band not in MIDDLE):
+        tune((band, 0.0, characterise.COMMON), FIRST if band in MIDDLE or channel is None else EARLY)
+        if channel is not None:
+            centre_run(band).add_done_callback(choose)
+    divider = pool.submit(EARLY, characterise.divider_delay_run, folder)
+    currents = pool.submit(LATER, characterise.pump_currents, folder)
+    delay = pool.submit(LATER, characterise.reference_delay, folder)
+    if channel is not None:
+        while not decided.wait(1.0):
+            for band in bands:
+                if centre_run(band).done():
+                    centre_run(band).result()
+        nearest = chosen["band"]
+        points = [runs[(nearest, control, characterise.COMMON)].result() for control in controls]
+        channel[1](nearest, controls, [point.frequency for point in points], chosen["centres"])
+    for point in characterise.tuning_points(bands, controls, common_bands):
+        tune(point, LATER)
+    pulses = [pool.submit(LATER, characterise.pump_deck_run, folder, *job) for job in characterise.pump_gain_jobs(delay.result())]
+
+    def more(points):
+        for point in points:
+            tune(point, FIRST)
+        return {point: runs[point].result() for point in points}
+
+    measured = {point: run.result() for point, run in list(runs.items())}
+    bands = characterise.band_figures(measured, bands, controls, common_bands, more)
+    divider_delay = divider.result()
     bands = tuple(dataclasses.replace(band, divider_delay=divider_delay) for band in bands)
-    currents = characterise.pump_currents(folder)
-    delay = characterise.reference_delay(folder)
-    pulses = characterise.pump_gain(folder, delay, workers=workers)
     port = float(numpy.median([value for band in bands for value in band.capacitances]))
-    network = characterise.filter_network(folder, port)
-    network_fast = characterise.filter_network(folder, port, fast=True)
+    networks = [pool.submit(FIRST, characterise.filter_network, folder, port, fast) for fast in (False, True)]
+    for run in pulses:
+        run.result()
+    pulses = characterise.read_pump_gain(folder)
+    currents = currents.result()
+    network, network_fast = (run.result() for run in networks)
     centre = (currents.up[pulses.code] + currents.down[pulses.code]) / 2
     characterise.log(f"pump code {pulses.code}: {pulses.gain * 1e6:.0f} uA from the pulse runs against {centre * 1e6:.0f} uA held on")
     return assembled(corner, bands, currents, pulses, network, network_fast, icp_table)

@@ -3,6 +3,7 @@ import math
 import re
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import channels  # noqa: E402
+import characterise  # noqa: E402
 import loop_parameters  # noqa: E402
 import spectrum  # noqa: E402
 import spice  # noqa: E402
@@ -204,6 +206,37 @@ def figure(script, arguments, name):
     return value
 
 
+class NoiseStart:
+    """The noise estimate's runs, started in the bench's pool as soon as the channel's band is tuned."""
+
+    def __init__(self, folder, pool, table):
+        self.folder, self.pool, self.table = folder, pool, table
+        self.measured = concurrent.futures.Future()
+
+    def __call__(self, band, controls, frequencies, centres):
+        from model import noise as shaping
+
+        control, _, zero = shaping.band_control(band, controls, frequencies, shaping.CHANNEL)
+        _, code = shaping.channel_code(zero, shaping.CHANNEL, loop_parameters.REFERENCE, self.table)
+        log(f"noise runs start in band {band} at {control:+.4f} V, pump code {code}, from the centres of bands "
+            + ", ".join(map(str, sorted(centres))))
+        threading.Thread(target=self._measure, args=(band, control, code), daemon=True).start()
+
+    def _measure(self, band, control, code):
+        import noise
+
+        try:
+            self.measured.set_result(noise.measure(self.folder, band, control, code, self.pool, log))
+        except BaseException as failure:
+            self.measured.set_exception(failure)
+
+    def jitter_ps(self, parameters):
+        import noise
+
+        result, _, _ = noise.combine(parameters, self.measured.result(), self.folder, log)
+        return result
+
+
 def main():
     here = spice.corner()
     folder = here["folder"]
@@ -212,52 +245,58 @@ def main():
     half_step = register_reset("HALF_STEP_RESET")
     reach = register_reset("END_REACH_RESET")
 
-    parameters = loop_parameters.measure(folder, here["name"], table, spice.workers(CHARACTERISATION_JOBS))
-    path = loop_parameters.write(folder, parameters)
-    measured = time.monotonic() - started
-    log(f"block figures in {measured:.0f} s, written to {path.name}")
+    with characterise.Pool(spice.workers(CHARACTERISATION_JOBS)) as pool:
+        from model import noise as shaping
 
-    found = survey(parameters, half_step, table, reach=reach)
-    write_table(folder / "channels.txt", found)
-    failed = [item for item in found if item.failure]
-    if failed:
-        locked = [item for item in found if not item.failure]
-        if locked:
-            narrow, wide, least = extremes(locked)
-            log(f"without the failed outcomes: {narrow.bandwidth / 1e6:.3f} to {wide.bandwidth / 1e6:.3f} MHz, "
-                f"{least.margin:.2f} degrees least; no figure is printed")
-        for item in failed:
-            log(f"no loop: {describe(item)}: {item.failure}")
-    narrow, wide, least = extremes(found)
-    log(f"{len(found)} search outcomes over {len({item.channel for item in found})} channels, "
-        f"half band step {half_step} counts, end reach {reach} counts, ICP_TABLE {table:#010x}")
-    log(f"narrowest: {describe(narrow)}")
-    log(f"widest: {describe(wide)}")
-    log(f"least margin: {describe(least)}")
-    log("bandwidth and phase margin are from the model, on the schematic's block figures at this corner")
-    print(f"bw_min_mhz = {narrow.bandwidth / 1e6:.4f}")
-    print(f"bw_max_mhz = {wide.bandwidth / 1e6:.4f}")
-    print(f"pm_min_deg = {least.margin:.3f}")
-    print(f"bw_min_channel_mhz = {narrow.channel.frequency / 1e6:.3f}")
-    print(f"bw_max_channel_mhz = {wide.channel.frequency / 1e6:.3f}")
-    print(f"pm_min_channel_mhz = {least.channel.frequency / 1e6:.3f}")
-    sys.stdout.flush()
+        estimate = NoiseStart(folder, pool, table) if here["name"] == "tt" else None
+        channel = (shaping.CHANNEL, estimate) if estimate else None
+        parameters = loop_parameters.measure(folder, here["name"], table, pool, channel)
+        path = loop_parameters.write(folder, parameters)
+        measured = time.monotonic() - started
+        log(f"block figures in {measured:.0f} s, written to {path.name}")
 
-    # the survey's outcomes in the fast sampled model: the largest tone of each on these blocks
-    simulated = distinct(found)
-    found_tones, rate = tones(parameters, simulated)
-    level, item = max(((level, item) for (_, level), item in zip(found_tones, simulated)), key=lambda pair: pair[0])
-    log(f"fast model: {len(simulated)} outcomes of {SETTLE_CYCLES + ANALYSIS_CYCLES} reference cycles at "
-        f"{rate:.0f} reference cycles a second")
-    log(f"largest tone on these blocks (no mismatch sample): {level:.2f} dBc on {describe(item)}")
-    print(f"model_cycles_per_s = {rate:.0f}", flush=True)
+        found = survey(parameters, half_step, table, reach=reach)
+        write_table(folder / "channels.txt", found)
+        failed = [item for item in found if item.failure]
+        if failed:
+            locked = [item for item in found if not item.failure]
+            if locked:
+                narrow, wide, least = extremes(locked)
+                log(f"without the failed outcomes: {narrow.bandwidth / 1e6:.3f} to {wide.bandwidth / 1e6:.3f} MHz, "
+                    f"{least.margin:.2f} degrees least; no figure is printed")
+            for item in failed:
+                log(f"no loop: {describe(item)}: {item.failure}")
+        narrow, wide, least = extremes(found)
+        log(f"{len(found)} search outcomes over {len({item.channel for item in found})} channels, "
+            f"half band step {half_step} counts, end reach {reach} counts, ICP_TABLE {table:#010x}")
+        log(f"narrowest: {describe(narrow)}")
+        log(f"widest: {describe(wide)}")
+        log(f"least margin: {describe(least)}")
+        log("bandwidth and phase margin are from the model, on the schematic's block figures at this corner")
+        print(f"bw_min_mhz = {narrow.bandwidth / 1e6:.4f}")
+        print(f"bw_max_mhz = {wide.bandwidth / 1e6:.4f}")
+        print(f"pm_min_deg = {least.margin:.3f}")
+        print(f"bw_min_channel_mhz = {narrow.channel.frequency / 1e6:.3f}")
+        print(f"bw_max_channel_mhz = {wide.channel.frequency / 1e6:.3f}")
+        print(f"pm_min_channel_mhz = {least.channel.frequency / 1e6:.3f}")
+        sys.stdout.flush()
 
-    # lock time and the noise estimate run side by side, one core each
-    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
-        lock = pool.submit(figure, ROOT / "benches" / "lock_time.py", ["--parameters", path, "--out", folder / "lock_time"], "lock_us")
-        noise = pool.submit(figure, ROOT / "benches" / "noise.py", [path], "jitter_ps") if here["name"] == "tt" else None
-        lock_us = lock.result()
-        jitter_ps = noise.result() if noise else None
+        # the lock-time runs in Icarus go beside the noise runs still in the pool
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+            lock = side.submit(figure, ROOT / "benches" / "lock_time.py", ["--parameters", path, "--out", folder / "lock_time"],
+                               "lock_us")
+
+            # the survey's outcomes in the fast sampled model: the largest tone of each on these blocks
+            simulated = distinct(found)
+            found_tones, rate = tones(parameters, simulated)
+            level, item = max(((level, item) for (_, level), item in zip(found_tones, simulated)), key=lambda pair: pair[0])
+            log(f"fast model: {len(simulated)} outcomes of {SETTLE_CYCLES + ANALYSIS_CYCLES} reference cycles at "
+                f"{rate:.0f} reference cycles a second")
+            log(f"largest tone on these blocks (no mismatch sample): {level:.2f} dBc on {describe(item)}")
+            print(f"model_cycles_per_s = {rate:.0f}", flush=True)
+
+            jitter_ps = estimate.jitter_ps(parameters) if estimate else None
+            lock_us = lock.result()
     log("lock_us is from the model with the logic's band search, on the schematic's block figures")
     print(f"lock_us = {lock_us:.4f}", flush=True)
     if jitter_ps is not None:

@@ -1,10 +1,10 @@
+import contextlib
 import json
 import math
 import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -12,6 +12,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import characterise  # noqa: E402
 import loop_parameters  # noqa: E402
 from operating import node_voltages  # noqa: E402
 from spice import SimulationError, corner, deck, run, table, workers  # noqa: E402
@@ -431,40 +432,52 @@ hrate_n rate rate_half vtank_n {weight_n:.6e}
 iprobe xvco.emitter 0 dc 0 ac 1"""
 
 
-def frozen_noise(folder, band, control, point, weight_p, weight_n, carrier, name):
-    """Density of phase rate at the carrier, rad^2/s^2/Hz, at one bias point of the cycle, in all
+def frozen_noise(folder, band, control, points, weights, carrier, name="noise_bias"):
+    """Density of phase rate at the carrier, rad^2/s^2/Hz, at each bias point of the cycle, in all
     and by group of devices, and the transfer from the tail current to the phase rate at low
-    frequency.
+    frequency, as (total, groups, transfer) a point.
 
     The tank and the core bases are held at the point's voltages, and the currents that the
     rest of the circuit sends into the two tank nodes are weighted by the impulse sensitivity
     of each node. vreg is held noiseless at its value there, because the regulator's own noise
-    is counted apart through the pushing.
+    is counted apart through the pushing. One deck takes every point in turn, its held
+    sources and weights altered between the analyses, because the models' loading costs
+    most of a single point's run.
     """
-    body = held_point(band, control, point, weight_p, weight_n) + f"""
-.control
-noise v(rate) iprobe lin 1 {carrier:.6e} {carrier:.6e} 1
-echo carrier_block
-print all
-ac lin 1 {TRANSFER_AT:.6e} {TRANSFER_AT:.6e}
-let transfer_real = real(v(rate))
-let transfer_imag = imag(v(rate))
-echo transfer_block
-print transfer_real transfer_imag
-.endc
-"""
-    log = run(name, deck(f"* oscillator noise at phase {point['phase']:.3f}", body), folder)
+    if not points or len(points) != len(weights):
+        raise MeasureError(f"{len(points)} bias points against {len(weights)} weights")
+    lines = []
+    for k, (point, (weight_p, weight_n)) in enumerate(zip(points, weights)):
+        lines += [f"alter vtank_p dc = {point['tank_p']:.6f}", f"alter vtank_n dc = {point['tank_n']:.6f}",
+                  f"alter vbase_p dc = {point['base_p']:.6f}", f"alter vbase_n dc = {point['base_n']:.6f}",
+                  f"alter vpeak dc = {point['peak']:.6f}", f"alter vreg dc = {point['vreg']:.6f}",
+                  f"alter hrate_p gain = {weight_p:.6e}", f"alter hrate_n gain = {weight_n:.6e}",
+                  f"noise v(rate) iprobe lin 1 {carrier:.6e} {carrier:.6e} 1", f"echo carrier_block_{k:02d}", "print all",
+                  f"ac lin 1 {TRANSFER_AT:.6e} {TRANSFER_AT:.6e}", f"let transfer_real_{k:02d} = real(v(rate))",
+                  f"let transfer_imag_{k:02d} = imag(v(rate))", f"echo transfer_block_{k:02d}",
+                  f"print transfer_real_{k:02d} transfer_imag_{k:02d}", f"echo point_end_{k:02d}"]
+    body = held_point(band, control, points[0], *weights[0]) + "\n.control\n" + "\n".join(lines) + "\n.endc\n"
+    log = run(name, deck(f"* oscillator noise at {len(points)} phases of the cycle", body), folder)
+    return [point_noise(log, k, name) for k in range(len(points))]
+
+
+def point_noise(log, k, name="noise_bias"):
+    """(total, groups, transfer) of bias point k from the log of frozen_noise."""
+    markers = (f"carrier_block_{k:02d}", f"transfer_block_{k:02d}", f"point_end_{k:02d}")
+    if any(log.count(marker) != 1 for marker in markers):
+        raise MeasureError(f"{name}: the analyses of bias point {k} did not all print")
+    carrier_part = log.split(markers[0], 1)[1].split(markers[1], 1)[0]
+    transfer_part = log.split(markers[1], 1)[1].split(markers[2], 1)[0]
     try:
-        carrier_part, transfer_part = log.split("carrier_block", 1)[1].split("transfer_block", 1)
         total, own = generators(carrier_part)
-        values = measured(transfer_part, ["transfer_real", "transfer_imag"])
+        values = measured(transfer_part, [f"transfer_real_{k:02d}", f"transfer_imag_{k:02d}"])
     except ValueError as failure:
-        raise MeasureError(f"{name}: {failure}") from None
+        raise MeasureError(f"{name}, bias point {k}: {failure}") from None
     groups = {}
     for generator, value in own.items():
         group = device_group(generator)
         groups[group] = groups.get(group, 0.0) + value
-    return total, groups, complex(values["transfer_real"], values["transfer_imag"])
+    return total, groups, complex(values[f"transfer_real_{k:02d}"], values[f"transfer_imag_{k:02d}"])
 
 
 def measured(log, names):
@@ -480,16 +493,31 @@ def measured(log, names):
     return found
 
 
-def vreg_pushing(folder, band, control, vreg):
+def vreg_pushing(folder, band, control, vreg, pool=None):
     """Pushing from vreg in Hz/V, from two runs with vreg held PUSH_STEP below and above its value.
 
     The oscillator's frequency still drifts by several kHz/ns from 30 to 40 ns while the
     amplitude control settles, much the same in both runs, so the two are compared over the
     same window rather than across a step in one run.
     """
-    def held(case):
-        name, level = case
-        body = oscillator_surroundings(band, control, f"vreg vreg 0 {level:.6f}") + f"""
+    runs = pushing_runs(folder, band, control, vreg, pool)
+    return pushing_of([run.result() for run in runs])
+
+
+def pushing_runs(folder, band, control, vreg, pool=None):
+    cases = (("noise_push_low", vreg - PUSH_STEP), ("noise_push_high", vreg + PUSH_STEP))
+    with pool_or_own(pool, len(cases)) as runs:
+        return [runs.submit(FIRST, held_frequency, folder, band, control, name, level) for name, level in cases]
+
+
+def pushing_of(frequencies):
+    low, high = frequencies
+    return (high - low) / (2 * PUSH_STEP)
+
+
+def held_frequency(folder, band, control, name, level):
+    """The oscillator's frequency over the last PUSH_WINDOW of a run with vreg held at a level."""
+    body = oscillator_surroundings(band, control, f"vreg vreg 0 {level:.6f}") + f"""
 vstart start 0 pulse(0 1 100p 50p 50p 1 2)
 xstart start tank_p cparasitic c=20f
 .control
@@ -497,14 +525,9 @@ tran 2p {PUSH_STOP:.4e} 0 2p
 wrdata {name}.dat v(tank_p) v(tank_n)
 .endc
 """
-        run(name, deck("* oscillator with vreg held", body), folder)
-        time_s, tank_p, tank_n = table(Path(folder) / f"{name}.dat", 2)
-        return window_frequency(time_s, tank_p - tank_n, PUSH_STOP - PUSH_WINDOW, PUSH_STOP)
-
-    cases = (("noise_push_low", vreg - PUSH_STEP), ("noise_push_high", vreg + PUSH_STEP))
-    with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
-        found = list(pool.map(held, cases))
-    return (found[1] - found[0]) / (2 * PUSH_STEP)
+    run(name, deck("* oscillator with vreg held", body), folder)
+    time_s, tank_p, tank_n = table(Path(folder) / f"{name}.dat", 2)
+    return window_frequency(time_s, tank_p - tank_n, PUSH_STOP - PUSH_WINDOW, PUSH_STOP)
 
 
 def regulator_noise(folder, band, control, seed):
@@ -621,6 +644,11 @@ wrdata {name}_admittance.dat admittance_real admittance_imag
         if other.shape != frequency.shape or not numpy.allclose(other, frequency, rtol=1e-6):
             raise MeasureError(f"{name}: the common-mode sweeps differ from the differential one")
     return frequency, density**2, common**2, real + 1j * imaginary
+
+
+def pump_noise_after(levels, folder, code, state):
+    """pump_noise once the run of the detector's levels, queued ahead of this one, has given them."""
+    return pump_noise(folder, code, levels.result(), state, f"noise_pump_{state}")
 
 
 def common_mode_voltage(frequency, current_psd, admittance, capacitance, at):
@@ -799,9 +827,32 @@ def tail_noise(folder, band, control, point, weight_p, weight_n):
 
 # the estimate
 
-def oscillator(folder, band, control, frequency, log):
+# ranks in the bench's pool: the oscillator's chain first, the short decks after the rest
+FIRST, LAST = 0, 3
+
+
+@contextlib.contextmanager
+def pool_or_own(pool, jobs):
+    """The pool given, or a pool of the estimate's own for the jobs, closed on leaving."""
+    if pool is not None:
+        yield pool
+        return
+    with characterise.Pool(workers(jobs)) as own:
+        yield own
+
+
+def oscillator(folder, band, control, frequency, log, pool=None):
+    """The oscillator's impulse sensitivity, phase-rate noise at its bias points, tail noise and pushings.
+
+    The pushing runs from vreg start as soon as the kicked run gives its mean, beside the
+    bias points.
+    """
     seed = seeds(folder, band, control)
     columns, times, charges, step_at = kicked_transient(folder, band, control, frequency, seed)
+    return oscillator_figures(folder, band, control, log, pool, seed, columns, times, charges, step_at)
+
+
+def oscillator_figures(folder, band, control, log, pool, seed, columns, times, charges, step_at):
     phases, shifts = phase_shifts(columns[0], columns[1] - columns[2], times[times < step_at])
     main = charges == KICK
     series, rms, mean = sensitivity(phases[main], shifts[main], KICK)
@@ -812,26 +863,25 @@ def oscillator(folder, band, control, frequency, log):
         raise MeasureError(f"kicks are not linear: the larger kicks miss by {miss * 100:.1f} %")
 
     points, carrier = bias_points(columns, FIRST_KICK - 0.05e-9)
-    log(f"oscillator {carrier / 1e9:.4f} GHz, vreg {numpy.mean([p['vreg'] for p in points]):.4f} V at the bias points")
+    vreg = float(numpy.mean([p["vreg"] for p in points]))
+    log(f"oscillator {carrier / 1e9:.4f} GHz, vreg {vreg:.4f} V at the bias points")
     weights = [(float(series(point["phase"])[0]), float(series(point["phase"] + math.pi)[0])) for point in points]
 
-    def frozen(k):
-        return frozen_noise(folder, band, control, points[k], *weights[k], carrier, f"noise_bias_{k:02d}")
+    with pool_or_own(pool, len(points)) as runs:
+        pushes = pushing_runs(folder, band, control, vreg, runs)
+        found = runs.submit(FIRST, frozen_noise, folder, band, control, points, weights, carrier).result()
+        rates, groups, transfers = [], {}, []
+        for total, parts, transfer in found:
+            rates.append(total)
+            transfers.append(transfer)
+            for group, value in parts.items():
+                groups[group] = groups.get(group, 0.0) + value / len(points)
+        rate = float(numpy.mean(rates))
 
-    with ThreadPoolExecutor(max_workers=workers(len(points))) as pool:
-        found = list(pool.map(frozen, range(len(points))))
-    rates, groups, transfers = [], {}, []
-    for total, parts, transfer in found:
-        rates.append(total)
-        transfers.append(transfer)
-        for group, value in parts.items():
-            groups[group] = groups.get(group, 0.0) + value / len(points)
-    rate = float(numpy.mean(rates))
-
-    # low-frequency tail noise, through the tail's pushing
-    best, mean_transfer = tail_reference(transfers)
-    offsets, tail = tail_noise(folder, band, control, points[best], *weights[best])
-    vreg = float(numpy.mean([p["vreg"] for p in points]))
+        # low-frequency tail noise, through the tail's pushing
+        best, mean_transfer = tail_reference(transfers)
+        offsets, tail = runs.submit(FIRST, tail_noise, folder, band, control, points[best], *weights[best]).result()
+        pushing = pushing_of([run.result() for run in pushes])
     initial, settled, pole = step_response(columns[0], columns[1] - columns[2], step_at, TAIL_STEP, STEP_BASELINE)
     log(f"tail noise {math.sqrt(tail[0]) * 1e12:.1f} pA/rtHz at {offsets[0] / 1e3:.0f} kHz and "
         f"{math.sqrt(tail[-1]) * 1e12:.1f} pA/rtHz at {offsets[-1] / 1e6:.0f} MHz; tail pushing {initial / 1e9:.3f} MHz/mA "
@@ -840,26 +890,54 @@ def oscillator(folder, band, control, frequency, log):
     return {"rate_psd": rate, "rates": rates, "groups": groups, "tail_offsets": offsets, "tail_psd": tail,
             "tail_pushing": (initial, settled, pole), "carrier": carrier, "vreg": vreg, "isf_rms": rms, "isf_mean": mean,
             "linearity": miss, "seed": seed, "phases": phases.tolist(), "shifts": shifts.tolist(),
-            "charges": charges.tolist()}
+            "charges": charges.tolist(), "pushing": pushing}
 
 
-def jitter(parameters, folder, log=None):
-    """Integrated jitter in ps and the phase noise of each source on the offset grid.
+def measure(folder, band, control, code, pool=None, log=None, frequency=shaping.CHANNEL):
+    """Every simulation of the estimate for the channel in a band at a control and pump code, in the pool given.
+
+    The oscillator's chain (seed, kicked run, bias points, tail and pushings) takes rank
+    FIRST, and the pump, filter, regulator and receiver decks, which no other run waits
+    for, rank LAST. Returns the figures that combine turns into the estimate.
+    """
+    log = log or (lambda text: print(text, file=sys.stderr, flush=True))
+    folder = Path(folder)
+    started = time.monotonic()
+    with pool_or_own(pool, 4) as runs:
+        levels = runs.submit(LAST, detector_levels, folder)
+        receiver = runs.submit(LAST, receiver_jitter, folder)
+        filtered = runs.submit(LAST, filter_noise, folder, band, control)
+        seed = runs.submit(FIRST, seeds, folder, band, control).result()
+        kicked = runs.submit(FIRST, kicked_transient, folder, band, control, frequency, seed)
+        regulator = runs.submit(LAST, regulator_noise, folder, band, control, seed)
+        pumps = [runs.submit(LAST, pump_noise_after, levels, folder, code, state) for state in ("on", "off")]
+        found = oscillator_figures(folder, band, control, log, runs, seed, *kicked.result())
+        return {"band": band, "control_v": control, "code": code, "started": started, "oscillator": found,
+                "regulator": regulator.result(), "pump_on": pumps[0].result(), "pump_off": pumps[1].result(),
+                "filter": filtered.result(), "receiver": receiver.result()}
+
+
+def combine(parameters, measured, folder, log=None):
+    """Integrated jitter in ps and the phase noise of each source on the offset grid, from the runs of measure.
 
     Returns (jitter_ps, {source: dBc/Hz}, details); every figure is an estimate from simulated
-    sensitivities and device noise, not a noise simulation of the loop.
+    sensitivities and device noise, not a noise simulation of the loop. The runs must be of
+    the band, control and code that the parameters give the channel.
     """
     log = log or (lambda text: print(text, file=sys.stderr, flush=True))
     folder = Path(folder)
     parameters = loop_parameters.checked(parameters)
     loop, point = shaping.loop_at(parameters)
+    ran = (measured["band"], measured["control_v"], measured["code"])
+    if ran != (point["band"], point["control_v"], point["code"]):
+        raise MeasureError(f"the noise runs are of band {ran[0]} at {ran[1]:+.4f} V and code {ran[2]}, the parameters put the "
+                           f"channel in band {point['band']} at {point['control_v']:+.4f} V and code {point['code']}")
     offsets = shaping.grid()
     log(f"channel {shaping.CHANNEL / 1e9:.3f} GHz: band {point['band']}, control {point['control_v']:+.3f} V, "
         f"Kvco {point['vco_gain_hz_per_v'] / 1e6:.1f} MHz/V, code {point['code']}, Icp {point['pump_current_a'] * 1e6:.1f} uA")
-    started = time.monotonic()
 
     # oscillator
-    found = oscillator(folder, point["band"], point["control_v"], shaping.CHANNEL, log)
+    found = measured["oscillator"]
     upconverted = shaping.upconverted(offsets, pushing_transfer(offsets, *found["tail_pushing"]),
                                       spectrum_at(found["tail_offsets"], found["tail_psd"], offsets))
     free = shaping.total({"white": shaping.free_running(offsets, found["rate_psd"]), "tail": upconverted})
@@ -871,15 +949,14 @@ def jitter(parameters, folder, log=None):
         log(f"  {group}: {value:.2f} dBc/Hz at 1 MHz")
 
     # regulator and bandgap through the pushing
-    pushing = vreg_pushing(folder, point["band"], point["control_v"], found["vreg"])
-    frequency, density = regulator_noise(folder, point["band"], point["control_v"], found["seed"])
+    pushing = found["pushing"]
+    frequency, density = measured["regulator"]
     log(f"pushing from vreg {pushing / 1e6:.2f} MHz/V; vreg noise {math.sqrt(spectrum_at(frequency, density, 1e6)[0]) * 1e9:.1f} nV/rtHz at 1 MHz")
     supply = shaping.control_source(loop, offsets, spectrum_at(frequency, density, offsets), gain=pushing)
 
     # pump, on for the reset pulse of each cycle and off for the rest
-    levels = detector_levels(folder)
-    frequency, on, on_common, _ = pump_noise(folder, point["code"], levels, "on", "noise_pump_on")
-    _, off, off_common, admittance = pump_noise(folder, point["code"], levels, "off", "noise_pump_off")
+    frequency, on, on_common, _ = measured["pump_on"]
+    _, off, off_common, admittance = measured["pump_off"]
     duty = parameters["pump"]["reset_s"] * parameters["reference_hz"]
     current = duty * spectrum_at(frequency, on, offsets) + (1 - duty) * spectrum_at(frequency, off, offsets)
     log(f"pump noise at 1 MHz: {math.sqrt(spectrum_at(frequency, on, 1e6)[0]) * 1e12:.2f} pA/rtHz on, "
@@ -898,11 +975,11 @@ def jitter(parameters, folder, log=None):
     common_mode = shaping.control_source(loop, offsets, common_voltage, gain=common_gain)
 
     # filter
-    frequency, density = filter_noise(folder, point["band"], point["control_v"])
+    frequency, density = measured["filter"]
     resistors = shaping.control_source(loop, offsets, spectrum_at(frequency, density, offsets))
 
     # reference receiver, one edge a reference cycle
-    edge, rms, threshold = receiver_jitter(folder)
+    edge, rms, threshold = measured["receiver"]
     log(f"receiver: {rms * 1e3:.3f} mV rms at its {threshold:.3f} V threshold, {edge * 1e15:.1f} fs a reference edge")
     receiver = shaping.timing_source(loop, offsets, numpy.full(offsets.size, 2 * edge**2 / parameters["reference_hz"]))
 
@@ -919,7 +996,7 @@ def jitter(parameters, folder, log=None):
     by_source = {name: shaping.jitter_ps(offsets, values, carrier) for name, values in spectra.items()}
     spectra["total"] = shaping.total({name: values for name, values in spectra.items()})
     result = shaping.jitter_ps(offsets, spectra["total"], carrier)
-    wall = time.monotonic() - started
+    wall = time.monotonic() - measured["started"]
     details = {"corner": parameters["corner"], "channel_hz": carrier, "loop": point, "free_running_1mhz_dbc": at_megahertz,
                "free_running_1mhz_by_group_dbc": by_group,
                "tail_upconverted_1mhz_dbc": float(numpy.interp(math.log(1e6), numpy.log(offsets), upconverted)),
@@ -933,6 +1010,14 @@ def jitter(parameters, folder, log=None):
                "sources_dbc": {name: numpy.asarray(values).tolist() for name, values in spectra.items()}, **details}
     (folder / FIGURES).write_text(json.dumps(figures, indent=1) + "\n")
     return result, spectra, details
+
+
+def jitter(parameters, folder, log=None):
+    """Integrated jitter in ps and the phase noise of each source, from the parameters' channel; see combine."""
+    parameters = loop_parameters.checked(parameters)
+    _, point = shaping.loop_at(parameters)
+    measured = measure(folder, point["band"], point["control_v"], point["code"], log=log)
+    return combine(parameters, measured, folder, log)
 
 
 def jitter_ps(parameters_path, folder):

@@ -84,20 +84,52 @@ def tuning_point(parameters, frequency):
     """
     bands = parameters["bands"]
     band = min(bands, key=lambda item: abs(numpy.interp(0.0, item["controls_v"], item["frequencies_hz"]) - frequency))
-    controls = numpy.asarray(band["controls_v"], dtype=float)
-    frequencies = numpy.asarray(band["frequencies_hz"], dtype=float)
+    control, gain, zero = band_control(band["band"], band["controls_v"], band["frequencies_hz"], frequency)
+    return band["band"], control, gain, zero
+
+
+def nearest_centre(centres, frequency, every=False):
+    """The band whose zero-control frequency lies nearest the channel, from the centres measured so far, or None.
+
+    Where the centres measured are of adjacent bands and hold the channel between them, no
+    other band can lie nearer, because the centres rise with the band; every says that the
+    centres hold every band, and the nearest is then taken whatever the channel.
+    """
+    if not centres:
+        raise ValueError("no band centre to choose from")
+    measured = sorted(centres)
+    adjacent = measured == list(range(measured[0], measured[-1] + 1))
+    inside = centres[measured[0]] <= frequency <= centres[measured[-1]]
+    if not every and not (adjacent and inside):
+        return None
+    return min(measured, key=lambda band: abs(centres[band] - frequency))
+
+
+def band_control(band, controls, frequencies, frequency):
+    """Control and gain where one band reaches the channel, from a cubic through its tuning points, and its zero-control frequency."""
+    controls = numpy.asarray(controls, dtype=float)
+    frequencies = numpy.asarray(frequencies, dtype=float)
     if not frequencies[0] <= frequency <= frequencies[-1]:
-        raise ValueError(f"channel {frequency:g} Hz lies outside band {band['band']}")
+        raise ValueError(f"channel {frequency:g} Hz lies outside band {band}")
     fit = numpy.polynomial.Polynomial.fit(controls, frequencies, 3)
     roots = [root.real for root in (fit - frequency).roots() if abs(root.imag) < 1e-9 and controls[0] <= root.real <= controls[-1]]
     if not roots:
-        raise ValueError(f"no control in band {band['band']} reaches {frequency:g} Hz")
+        raise ValueError(f"no control in band {band} reaches {frequency:g} Hz")
     control = min(roots, key=abs)
     gain = float(fit.deriv()(control))
     if gain <= 0:
-        raise ValueError(f"band {band['band']} has no positive gain at {control:+.3f} V")
+        raise ValueError(f"band {band} has no positive gain at {control:+.3f} V")
     zero = float(numpy.interp(0.0, controls, frequencies))
-    return band["band"], float(control), gain, zero
+    return float(control), gain, zero
+
+
+def channel_code(zero, frequency, reference, table):
+    """The long count of the channel's band and the pump code that the logic's ICP_TABLE rule gives for it."""
+    ratio = frequency / reference
+    nint = int(math.floor(ratio))
+    nfrac = int(round((ratio - nint) * 2**24))
+    count = int(zero / nint * COUNT_CYCLES / reference)
+    return count, pump_code.code(count, nint, nfrac, table)
 
 
 def loop_at(parameters, frequency=CHANNEL):
@@ -105,11 +137,8 @@ def loop_at(parameters, frequency=CHANNEL):
     logic's ICP_TABLE rule gives for it."""
     reference = parameters["reference_hz"]
     ratio = frequency / reference
-    nint = int(math.floor(ratio))
-    nfrac = int(round((ratio - nint) * 2**24))
     band, control, gain, zero = tuning_point(parameters, frequency)
-    count = int(zero / nint * COUNT_CYCLES / reference)
-    code = pump_code.code(count, nint, nfrac, parameters["icp_table"])
+    count, code = channel_code(zero, frequency, reference, parameters["icp_table"])
     current = (parameters["pump"]["up_a"][code] + parameters["pump"]["down_a"][code]) / 2
     loop = Loop(reference=reference, pump_current=current, reset_time=parameters["pump"]["reset_s"], vco_gain=gain,
                 ratio=ratio, filter=Filter.from_mapping(parameters["filter"]), delay=parameters["divider_delay_s"])

@@ -1,5 +1,6 @@
 import json
 import math
+import time
 from pathlib import Path
 
 import numpy
@@ -406,27 +407,102 @@ def test_tones_fail_without_outcomes_or_with_a_garbled_loop(monkeypatch):
         model_bench.tones(parameters, [broken], cycles=4096, settle=256, lowest=150e3)
 
 
-def test_measure_asks_the_top_band_alone_for_its_common_mode_gain(monkeypatch):
+def stand_in_blocks(monkeypatch, centres=CENTRES, slopes=(100e6, 105e6, 110e6, 115e6), gains=(-6e6, -6.5e6, -7e6, -7.7e6)):
+    """Stand-ins for characterise's runs: straight bands, the top one tuning farthest, and every run kept in the order
+    that the pool starts it."""
     from types import SimpleNamespace
 
     import characterise
 
-    bands, currents, pulses, network = block_figures((math.nan, math.nan, math.nan, -7e6))
-    asked = {}
+    _, currents, pulses, network = block_figures((math.nan,) * 4)
+    started = []
 
-    def oscillator(folder, workers, divider, common_bands, also):
-        asked.update(divider=divider, common_bands=common_bands, also=[name for name, _ in also])
-        return tuple(characterise.Band(band=item.band, controls=item.controls, frequencies=item.frequencies,
-                                       capacitances=item.capacitances, divider_delay=math.nan,
-                                       common_mode_gain=item.common_mode_gain) for item in bands)
+    def tuning_run(folder, point):
+        band, control, common = point
+        started.append(point)
+        time.sleep(0.01)
+        shifted = gains[band] * (common - characterise.COMMON)
+        return characterise.TuningPoint(band, control, common, centres[band] + slopes[band] * control + shifted, 2.6e-12 + band * 1e-13,
+                                        math.nan)
 
-    monkeypatch.setattr(characterise, "oscillator", oscillator)
-    monkeypatch.setattr(characterise, "read_divider_delay", lambda folder: 150e-12)
-    monkeypatch.setattr(characterise, "pump_currents", lambda folder: currents)
-    monkeypatch.setattr(characterise, "reference_delay", lambda folder: 300e-12)
-    monkeypatch.setattr(characterise, "pump_gain", lambda folder, delay, workers: SimpleNamespace(code=8, gain=300e-6, **vars(pulses)))
-    monkeypatch.setattr(characterise, "filter_network", lambda folder, port, fast=False: network)
-    parameters = loop_parameters.measure("unused", "tt", 0x000FEFF8)
-    assert asked == {"divider": False, "common_bands": (3,), "also": ["divider_delay_b1"]}
-    assert parameters["common_mode_gain_hz_per_v"] == -7e6
+    def named(name, value):
+        def run(*arguments):
+            started.append(name)
+            return value
+        return run
+
+    monkeypatch.setattr(characterise, "tuning_run", tuning_run)
+    monkeypatch.setattr(characterise, "divider_delay_run", named("divider", 150e-12))
+    monkeypatch.setattr(characterise, "pump_currents", named("currents", currents))
+    monkeypatch.setattr(characterise, "reference_delay", named("reference", 300e-12))
+    monkeypatch.setattr(characterise, "pump_deck_run", lambda folder, name, offset, code: started.append((name, offset)))
+    monkeypatch.setattr(characterise, "read_pump_gain", lambda folder: SimpleNamespace(code=8, gain=300e-6, **vars(pulses)))
+    monkeypatch.setattr(characterise, "filter_network", lambda folder, port, fast=False: started.append(("filter", port, fast)) or network)
+    return started
+
+
+def test_measure_asks_the_top_band_alone_for_its_common_mode_gain(monkeypatch):
+    import characterise
+
+    started = stand_in_blocks(monkeypatch)
+    with characterise.Pool(1) as pool:
+        parameters = loop_parameters.measure("unused", "ss_hot", 0x000FEFF8, pool)
+    shifted = [item for item in started if isinstance(item, tuple) and isinstance(item[0], int)
+               and item[2] == characterise.COMMON + characterise.COMMON_STEP]
+    assert shifted == [(3, 0.0, characterise.COMMON + characterise.COMMON_STEP)]
+    assert parameters["common_mode_gain_hz_per_v"] == pytest.approx(-7.7e6)
     assert parameters["divider_delay_s"] == 150e-12
+    assert parameters["bands"][1]["frequencies_hz"][3] == pytest.approx(CENTRES[1] + 0.4 * 105e6)
+    # the centres first, then the divider's run, then the rest; the pump's pulse runs at the path delay
+    assert started[:5] == [(band, 0.0, characterise.COMMON) for band in (1, 2, 0, 3)] + ["divider"]
+    assert ("pump_lead", 300e-12 + characterise.PUMP_OFFSET) in started and ("pump_lag", 300e-12 - characterise.PUMP_OFFSET) in started
+    filters = [k for k, item in enumerate(started) if isinstance(item, tuple) and item[0] == "filter"]
+    tuned = [k for k, item in enumerate(started) if isinstance(item, tuple) and isinstance(item[0], int)]
+    assert [started[k] for k in filters] == [("filter", pytest.approx(2.75e-12), False), ("filter", pytest.approx(2.75e-12), True)]
+    assert min(filters) > max(tuned)
+
+
+@pytest.mark.parametrize("centres, nearest, first", [(CENTRES, 1, (1, 2)), ((2.80e9, 2.88e9, 2.96e9, 3.03e9), 3, (1, 2, 0, 3))])
+def test_measure_tunes_the_channels_band_first_and_starts_the_channel_there(monkeypatch, centres, nearest, first):
+    import characterise
+
+    started = stand_in_blocks(monkeypatch, centres=centres)
+    calls = []
+
+    def begin(band, controls, frequencies, known):
+        calls.append((band, tuple(controls), tuple(frequencies), dict(known), len(started)))
+
+    with characterise.Pool(1) as pool:
+        loop_parameters.measure("unused", "tt", 0x000FEFF8, pool, (3.0e9, begin))
+    assert len(calls) == 1
+    band, controls, frequencies, known, count = calls[0]
+    assert band == nearest and controls == characterise.CONTROLS
+    assert frequencies == pytest.approx(tuple(centres[nearest] + (100e6 + 5e6 * nearest) * control for control in controls))
+    assert sorted(known) == sorted(first)
+    # the centres and the channel's band ran before the start, and no other band's tuning
+    ran = [item for item in started[:count] if isinstance(item, tuple) and isinstance(item[0], int)]
+    assert all(point[1] == 0.0 for point in ran if point[0] != nearest)
+    assert {point[1] for point in ran if point[0] == nearest} == set(characterise.CONTROLS)
+    # the channel's band queues ahead of the outer centres once the middle ones decide it
+    if len(first) == 2:
+        order = [item for item in started if isinstance(item, tuple) and isinstance(item[0], int)]
+        assert order[:7] == [(1, 0.0, characterise.COMMON), (2, 0.0, characterise.COMMON)] + [
+            (nearest, control, characterise.COMMON) for control in characterise.CONTROLS if control != 0.0] + [
+            (0, 0.0, characterise.COMMON)]
+
+
+def test_a_failed_run_fails_the_measure_and_cancels_the_rest(monkeypatch):
+    import characterise
+    import spice
+
+    started = stand_in_blocks(monkeypatch)
+
+    def broken(folder, point):
+        started.append(point)
+        raise spice.SimulationError("oscillator_b2_+0mv: ngspice failed")
+
+    monkeypatch.setattr(characterise, "tuning_run", broken)
+    with pytest.raises(spice.SimulationError, match="ngspice failed"):
+        with characterise.Pool(1) as pool:
+            loop_parameters.measure("unused", "tt", 0x000FEFF8, pool, (3.0e9, lambda *arguments: None))
+    assert len(started) < 10

@@ -269,3 +269,43 @@ def test_common_mode_voltage_rejects_garbled_input():
         noise.common_mode_voltage(frequency, current, broken, 5e-12, numpy.array([1e6]))
     with pytest.raises(noise.MeasureError):
         noise.common_mode_voltage(frequency, current, admittance, 0.0, numpy.array([1e6]))
+
+
+def bias_log(k, total=2.0, core=1.0, coil=math.sqrt(3.0), real=1.5, imag=-0.5):
+    return (f"carrier_block_{k:02d}\nonoise_spectrum = {total}\nonoise_n.xvco.xq1 = {core}\nonoise_n.xvco.xq1_ib = 0.9\n"
+            f"onoise_r.xcoil.xr1 = {coil}\ntransfer_block_{k:02d}\ntransfer_real_{k:02d} = {real}\n"
+            f"transfer_imag_{k:02d} = {imag}\npoint_end_{k:02d}\n")
+
+
+def test_point_noise_reads_each_point_of_the_one_deck():
+    log = bias_log(0) + bias_log(1, total=math.sqrt(8.0), core=2.0, coil=2.0, real=-3.0, imag=0.25)
+    total, groups, transfer = noise.point_noise(log, 0)
+    assert total == pytest.approx(4.0) and transfer == complex(1.5, -0.5)
+    assert groups == pytest.approx({"core pair": 1.0, "coil": 3.0})
+    total, groups, transfer = noise.point_noise(log, 1)
+    assert total == pytest.approx(8.0) and transfer == complex(-3.0, 0.25)
+    assert groups == pytest.approx({"core pair": 4.0, "coil": 4.0})
+
+
+def test_point_noise_of_a_missing_or_garbled_point_fails():
+    with pytest.raises(noise.MeasureError, match="bias point 2"):
+        noise.point_noise(bias_log(0) + bias_log(1), 2)
+    with pytest.raises(noise.MeasureError, match="bias point 0"):
+        noise.point_noise(bias_log(0, total=5.0), 0)
+    with pytest.raises(noise.MeasureError, match="bias point 0"):
+        noise.point_noise(bias_log(0).replace("transfer_imag_00 = -0.5\n", ""), 0)
+    with pytest.raises(noise.MeasureError, match="bias point 0"):
+        noise.point_noise(bias_log(0) + bias_log(0), 0)
+
+
+def test_combine_refuses_runs_of_another_band_control_or_code(tmp_path):
+    import json
+
+    from model import noise as shaping
+
+    parameters = json.loads((CASES / "noise_parameters_tt.json").read_text())
+    _, point = shaping.loop_at(parameters)
+    ran = {"band": point["band"], "control_v": point["control_v"], "code": point["code"]}
+    for changed in ({"band": point["band"] - 1}, {"control_v": point["control_v"] + 1e-6}, {"code": point["code"] + 1}):
+        with pytest.raises(noise.MeasureError, match="the parameters put the channel"):
+            noise.combine(parameters, {**ran, **changed}, tmp_path, lambda text: None)

@@ -190,3 +190,29 @@ def test_loop_at_the_default_parameters():
     del broken["filter"]
     with pytest.raises(KeyError):
         noise.loop_at(broken)
+
+
+@pytest.mark.parametrize("centres, expected", [({1: 2.95e9, 2: 3.02e9}, 2), ({2: 3.04e9, 1: 2.99e9}, 1),
+                                               ({1: 2.90e9, 2: 2.98e9}, None), ({0: 2.85e9, 2: 3.05e9}, None),
+                                               ({1: 2.90e9, 2: 2.98e9, 3: 3.01e9}, 3)])
+def test_nearest_centre_decides_only_between_adjacent_centres(centres, expected):
+    assert noise.nearest_centre(centres, 3.0e9) == expected
+
+
+def test_nearest_centre_of_every_band_takes_the_nearest_whatever_the_channel():
+    assert noise.nearest_centre({0: 2.85e9, 1: 2.90e9, 2: 2.98e9, 3: 3.09e9}, 3.0e9, every=True) == 2
+    assert noise.nearest_centre({0: 2.85e9, 1: 2.90e9}, 3.0e9, every=True) == 1
+    with pytest.raises(ValueError):
+        noise.nearest_centre({}, 3.0e9)
+
+
+def test_channel_code_and_band_control_agree_with_loop_at():
+    parameters = json.loads((CASES / "noise_parameters_tt.json").read_text())
+    _, point = noise.loop_at(parameters)
+    band = parameters["bands"][point["band"]]
+    control, gain, zero = noise.band_control(point["band"], band["controls_v"], band["frequencies_hz"], noise.CHANNEL)
+    assert (control, gain) == (point["control_v"], point["vco_gain_hz_per_v"])
+    assert noise.channel_code(zero, noise.CHANNEL, parameters["reference_hz"], parameters["icp_table"]) == (point["count"], point["code"])
+    # twice the long count's band centre moves the count by a factor of two
+    count, _ = noise.channel_code(2 * zero, noise.CHANNEL, parameters["reference_hz"], parameters["icp_table"])
+    assert abs(count - 2 * point["count"]) <= 1
