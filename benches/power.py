@@ -21,7 +21,9 @@ import spice  # noqa: E402
 import waveform  # noqa: E402
 from characterise import PERIOD, REFERENCE, ROOT, log  # noqa: E402
 
-WINDOW = 100e-9
+# Six reference cycles: the tt run of the last clean-clone CI read 61.060 mW over 100 ns and
+# 61.086 mW over the first 48 ns of the same run (lock deviation 37.50 ps in both), against 90 mW.
+WINDOW = 48e-9
 PROBE = loop.TRANSISTOR_PROBE
 # the probe's reference source starts after the probe ends
 PROBE_DELAY = 1e-6
@@ -171,8 +173,7 @@ def power_deck(blocks, control, reference, stop, outputs):
         circuit = with_reference(circuit, reference)
     lines = ("pump_p", "pump_n", "ctrl_p", "ctrl_n")
     state = loop.detector_reset()
-    seed = operating.seed(outputs, held, folder, characterise.reference_values(folder), characterise.DETECTOR_PARTS,
-                          lines + tuple(state))
+    seed = held_seed(outputs, held, folder, lines + tuple(state))
     probes = " ".join(SIGNALS + tuple(f"i({source})" for source in sources))
     return f"""
 {circuit}
@@ -185,6 +186,17 @@ tran 6.7p {stop:.4e} 0 6.7p
 wrdata {outputs}.txt {probes}
 .endc
 """
+
+
+SEEDS = {}
+
+
+def held_seed(name, held, folder, fixed):
+    """The held circuit's start, run once for each held circuit: the probe and the settling run hold the same one."""
+    key = (str(folder), held, tuple(fixed))
+    if key not in SEEDS:
+        SEEDS[key] = operating.seed(name, held, folder, characterise.reference_values(folder), characterise.DETECTOR_PARTS, fixed)
+    return SEEDS[key]
 
 
 def read_run(path, pins):
@@ -419,11 +431,12 @@ def tuned_band(band, points):
 
 
 def channel_band(runs, folder, controls=characterise.CONTROLS):
-    """The band nearest the channel at zero control, fitted over the whole control range with the divider's stand-in as load.
+    """The band nearest the channel at zero control, fitted from its centre out to the first point past the channel.
 
-    This is the loop bench's choice and fit less two runs: the chosen band's centre run is
-    the zero-control point of its fit, and the common-mode point, which only the model
-    uses, is not run.
+    The loop bench's choice, with the divider's stand-in as load. The lock point, the port
+    and the offset read in the settling run all lie in the segment that holds the channel,
+    which the points beyond it do not move, and a control outside the measured points
+    raises; the common-mode point, which only the model uses, is not run.
     """
     target = loop.RATIO * REFERENCE
     if 0.0 not in controls:
@@ -438,10 +451,17 @@ def channel_band(runs, folder, controls=characterise.CONTROLS):
         nearest, further = loop.nearest_band({band: point.frequency for (band, _), point in measured.items()}, target)
     log("oscillator at zero control: " + ", ".join(f"band {band} {point.frequency / 1e6:.1f} MHz"
                                                   for (band, _), point in sorted(measured.items())))
-    rest = [(nearest, control) for control in controls if control != 0.0]
-    measured.update(loop.timed(runs, "oscillator fit", len(rest) * characterise.OSCILLATOR_STOP,
-                               lambda: tuning_points(folder, rest)))
-    band = tuned_band(nearest, {control: point for (number, control), point in measured.items() if number == nearest})
+    below = target < measured[(nearest, 0.0)].frequency
+    side = sorted((control for control in controls if (control < 0.0) == below and control != 0.0), key=abs)
+    points = {0.0: measured[(nearest, 0.0)]}
+    for control in side:
+        points.update({found: point for (_, found), point in loop.timed(
+            runs, "oscillator fit", characterise.OSCILLATOR_STOP, lambda: tuning_points(folder, [(nearest, control)])).items()})
+        band = tuned_band(nearest, points)
+        if (points[control].frequency < target) == below:
+            break
+    else:
+        raise PowerError(f"band {nearest} does not reach {target / 1e6:.1f} MHz within its control range")
     log(f"band {nearest}: " + ", ".join(f"{c:+.1f} V {f / 1e6:.1f} MHz" for c, f in zip(band.controls, band.frequencies))
         + f"; port {min(band.capacitances) * 1e12:.2f} to {max(band.capacitances) * 1e12:.2f} pF a line")
     return characterise.choose_band((band,), target)

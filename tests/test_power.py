@@ -373,19 +373,29 @@ class Tuning:
                 for band, control in points}
 
 
-@pytest.mark.parametrize("centres, chosen", [({1: 2942.4e6, 2: 3046.5e6}, 2), ({1: 3000.0e6, 2: 3100.0e6}, 1)])
-def test_band_fit_reuses_the_centre_and_skips_the_common_mode(monkeypatch, tmp_path, centres, chosen):
+@pytest.mark.parametrize("centres, chosen, controls", [({1: 2942.4e6, 2: 3046.5e6}, 2, (-0.4, 0.0)),
+                                                       ({1: 3000.0e6, 2: 3100.0e6}, 1, (0.0, 0.4)),
+                                                       ({1: 2942.4e6, 2: 3070.0e6}, 2, (-0.8, -0.4, 0.0))])
+def test_band_fit_runs_out_to_the_channel_and_skips_the_common_mode(monkeypatch, tmp_path, centres, chosen, controls):
     tuning = Tuning(centres)
     monkeypatch.setattr(power, "tuning_points", tuning)
     band = power.channel_band([], tmp_path)
     assert band.band == chosen
     assert tuning.calls[0] == [(1, 0.0), (2, 0.0)]
-    assert tuning.calls[1:] == [[(chosen, -0.8), (chosen, -0.4), (chosen, 0.4), (chosen, 0.8)]]
-    assert band.controls == characterise.CONTROLS
+    assert tuning.calls[1:] == [[(chosen, control)] for control in sorted(controls, key=abs) if control != 0.0]
+    assert band.controls == controls
     assert band.frequency(0.0) == centres[chosen]
-    assert band.frequency(0.4) == pytest.approx(centres[chosen] + 50e6)
+    assert band.frequency(controls[0]) == pytest.approx(centres[chosen] + 125e6 * controls[0])
     assert band.control(loop.RATIO * characterise.REFERENCE) == pytest.approx((loop.RATIO * characterise.REFERENCE
                                                                                 - centres[chosen]) / 125e6)
+    with pytest.raises(SimulationError, match="fitted span"):
+        band.frequency(controls[0] - 0.1 if controls[0] < 0 else controls[-1] + 0.1)
+
+
+def test_a_band_that_does_not_reach_the_channel_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(power, "tuning_points", Tuning({1: 2900.0e6, 2: 3200.0e6}))
+    with pytest.raises(power.PowerError, match="does not reach"):
+        power.channel_band([], tmp_path)
 
 
 def test_a_channel_beyond_both_centres_measures_the_next_band(monkeypatch, tmp_path):
@@ -414,3 +424,14 @@ def test_tuned_band_sorts_its_controls():
     assert band.controls == (-0.8, -0.4, 0.0, 0.4, 0.8)
     assert band.capacitances[0] < band.capacitances[-1]
     assert math.isnan(band.common_mode_gain)
+
+
+def test_the_held_start_runs_once_for_each_held_circuit(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(power.operating, "seed", lambda name, held, *rest: calls.append(name) or f".nodeset from {name}")
+    monkeypatch.setattr(power.characterise, "reference_values", lambda folder: {})
+    monkeypatch.setattr(power, "SEEDS", {})
+    assert power.held_seed("power_probe", "held at -0.27 V", tmp_path, ("pump_p",)) == ".nodeset from power_probe"
+    assert power.held_seed("power_settle", "held at -0.27 V", tmp_path, ("pump_p",)) == ".nodeset from power_probe"
+    assert power.held_seed("power", "held at -0.30 V", tmp_path, ("pump_p",)) == ".nodeset from power"
+    assert calls == ["power_probe", "power"]
