@@ -852,6 +852,12 @@ def oscillator(folder, band, control, frequency, log, pool=None):
     return oscillator_figures(folder, band, control, log, pool, seed, columns, times, charges, step_at)
 
 
+def seeded_kicks(folder, band, control, frequency):
+    """The start and the kicked run in one job, so that no other run of the pool comes between them."""
+    seed = seeds(folder, band, control)
+    return (seed, *kicked_transient(folder, band, control, frequency, seed))
+
+
 def oscillator_figures(folder, band, control, log, pool, seed, columns, times, charges, step_at):
     phases, shifts = phase_shifts(columns[0], columns[1] - columns[2], times[times < step_at])
     main = charges == KICK
@@ -907,11 +913,10 @@ def measure(folder, band, control, code, pool=None, log=None, frequency=shaping.
         levels = runs.submit(LAST, detector_levels, folder)
         receiver = runs.submit(LAST, receiver_jitter, folder)
         filtered = runs.submit(LAST, filter_noise, folder, band, control)
-        seed = runs.submit(FIRST, seeds, folder, band, control).result()
-        kicked = runs.submit(FIRST, kicked_transient, folder, band, control, frequency, seed)
-        regulator = runs.submit(LAST, regulator_noise, folder, band, control, seed)
         pumps = [runs.submit(LAST, pump_noise_after, levels, folder, code, state) for state in ("on", "off")]
-        found = oscillator_figures(folder, band, control, log, runs, seed, *kicked.result())
+        seed, *kicked = runs.submit(FIRST, seeded_kicks, folder, band, control, frequency).result()
+        regulator = runs.submit(LAST, regulator_noise, folder, band, control, seed)
+        found = oscillator_figures(folder, band, control, log, runs, seed, *kicked)
         return {"band": band, "control_v": control, "code": code, "started": started, "oscillator": found,
                 "regulator": regulator.result(), "pump_on": pumps[0].result(), "pump_off": pumps[1].result(),
                 "filter": filtered.result(), "receiver": receiver.result()}
