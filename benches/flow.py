@@ -76,6 +76,14 @@ def parse_route_violations(log, report):
     return count
 
 
+def parse_first_iteration_violations(log):
+    """Violations after the first iteration of the first detailed routing, which set how long the router takes."""
+    first = re.search(r"Start 0th optimization iteration\.\n(?:.*\n)*?\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log)
+    if not first:
+        raise FlowError("route log gives no count after the first iteration")
+    return int(first.group(1))
+
+
 def parse_route_runs(log):
     """Detailed routing runs in the route log; each antenna repair after the first routes the whole block again."""
     runs = len(re.findall(r"^\[INFO DRT-0194\] Start detail routing\.", log, re.MULTILINE))
@@ -202,6 +210,7 @@ def main():
                                                   (REPORTS / "5_route_drc.rpt").read_text())
         antenna_violations = parse_antenna_violations((LOGS / "5_2_route.log").read_text())
         route_runs = parse_route_runs((LOGS / "5_2_route.log").read_text())
+        first_violations = parse_first_iteration_violations((LOGS / "5_2_route.log").read_text())
 
         slack = {}
         unrouted = {}
@@ -217,6 +226,7 @@ def main():
     print(f"unrouted_nets = {unrouted['slow']}")
     print(f"flow_seconds = {flow_seconds:.0f}")
     print(f"route_runs = {route_runs}")
+    print(f"route_first_iteration_violations = {first_violations}")
     # routing DRC, antenna and unrouted nets
     print(f"violations = {route_violations + antenna_violations + unrouted['slow']}")
     # worst of setup and hold at each corner

@@ -124,6 +124,19 @@ def test_route_runs_count_each_detailed_routing():
     with pytest.raises(bench.FlowError):
         bench.parse_route_runs("[INFO DRT-0199]   Number of violations = 0.\n")
 
+def test_first_iteration_violations_are_the_first_count():
+    assert bench.parse_first_iteration_violations(ROUTE_LOG.format(last=0, antenna=0)) == 1483
+    rerouted = ROUTE_LOG.format(last=0, antenna=0) + ROUTE_LOG.replace("1483", "40").format(last=0, antenna=0)
+    assert bench.parse_first_iteration_violations(rerouted) == 1483
+
+
+@pytest.mark.parametrize("log", ["", "[INFO DRT-0199]   Number of violations = 7.\n",
+                                 "[INFO DRT-0195] Start 0th optimization iteration.\n    Completing 10% with 3 violations.\n"])
+def test_route_log_without_a_first_count_fails(log):
+    with pytest.raises(bench.FlowError):
+        bench.parse_first_iteration_violations(log)
+
+
 def test_antenna_violations_are_counted():
     assert bench.parse_antenna_violations(ROUTE_LOG.format(last=0, antenna=3)) == 3
     with pytest.raises(bench.FlowError):
