@@ -46,8 +46,13 @@ Flow settings
        of 0.48 um in x and 0.42 um in y
    * - FASTROUTE_TCL
      - ``flow/fastroute.tcl``
-     - layer adjustment 0.3 in place of the platform's 0.05, so that global
-       routing leaves room on every layer for the detailed router
+     - layer adjustment 0.85 on Metal2, 0.7 on Metal3, 0.1 on Metal4 and
+       Metal5. With 0.3 on every layer global routing kept nearly all wire on
+       Metal2 and Metal3 (120, 109, 11 and 2 mm on Metal2 to Metal5), the first
+       detailed-routing iteration left 2696 violations at the pins of small
+       multi-input cells, and routing ran twice; now it leaves about 1490 and
+       the block routes clean in one run (flow bench, signoff sim, 1120 s of
+       CPU against 4500 in the CI of 1372ec1)
    * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
      - 8, 100 um
      - the library's fanout limit of 8 applies to the clock tree too

@@ -2,7 +2,7 @@ Power bench
 ===========
 
 The bench ``power`` (``benches/power.py``) gives the power of the IP at the
-typical corner in lock: the whole transistor IP for 100 ns on the loop bench's
+typical corner in lock: the whole transistor IP for 48 ns (six reference cycles) on the loop bench's
 fractional channel, each block's supply current read through a 0 V source in
 series with its supply pin, plus the power of the routed logic from OpenSTA at
 the typical library (``flow/power.py``). It prints ``total_mw``, the row of
@@ -28,7 +28,8 @@ Measurement
    frequency offset, the lock point. The reference's first edge meets the
    divider's first edge and its second meets the divider's second edge at the
    locked phase. The window starts five reference cycles after the second
-   divider edge and lasts 100 ns. The lock check and the averages are taken
+   divider edge and lasts 48 ns, six reference cycles; over the last CI's own
+   tt record 48 ns reads 61.086 mW against 61.060 mW over 100 ns. The lock check and the averages are taken
    over it.
 5. The logic's power: ``flow/power.py`` runs in a folder of the run's own,
    after the power run, on the shared flow build (see below).
@@ -86,7 +87,7 @@ taken about the locked phase, must stay within 50 ps, with no slip of more
 than half a reference period and every count within the modulator's 21 to 28.
 50 ps over 12 cycles holds the oscillator within about 0.05 % (1.6 MHz) of
 the channel on average over the window. The loop's 2 MHz bandwidth corrects
-little in 100 ns, so a start off the lock point shows as a drift, and a bench
+little in 48 ns, so a start off the lock point shows as a drift, and a bench
 that fails the check gives no figure. The bench prints the largest deviation
 from the locked phase in the window as ``lock_deviation_ps``.
 

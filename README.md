@@ -37,7 +37,7 @@ Figures are from the schematic unless a row names the drawn pump. Most come from
 | lock_time | at most 10 us | 9.408 us | tt | model with the logic's search over 192 runs a corner: tt 9.408, ss_hot 9.392, ff_cold 8.952 us; CI | met, 0.59 us to spare |
 | jitter | at most 1.5 ps | 0.920 ps | tt | model bench with the noise estimate from simulated sensitivities and device noise; CI | met (estimate) |
 | frac_spur | at most -40 dBc | -22.48 dBc | tt | spurs, sampled model over the 64 channels with the common-mode gain at each control; signoff sim of benches/spurs.toml at tt (1198 s), outside CI; three attempts on patched copies, the best -57.92 dBc (model, a pump that returns its common-mode charge), not in the tree | open |
-| power | at most 90 mW | 61.06 mW | tt | power, whole transistor IP in lock for 100 ns (37.5 ps from the locked phase) plus the routed logic from OpenSTA; CI (1628 s) | met, 28.9 mW to spare |
+| power | at most 90 mW | 61.09 mW | tt | power, whole transistor IP in lock for 48 ns (37.5 ps from the locked phase) plus the routed logic from OpenSTA; signoff sim at tt of the model-and-power changes (analog part; the logic part from the flow build of the CI of 1372ec1) | met, 28.9 mW to spare |
 | flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; CI (1309 s) | met |
 | slack_slow | at least 0 ns | +0.136 ns (hold) | slow library | flow | met |
 | slack_fast | at least 0 ns | +0.0557 ns (hold) | fast library | flow | met |
