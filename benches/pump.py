@@ -336,11 +336,15 @@ def line_currents(log):
     keys = {key[1:] for key in found}
     if not keys or any((state,) + key not in found for state in ("off", "up", "dn") for key in keys):
         raise MeasurementError(f"{len(found)} operating points, not three for each case")
+    # The change of ctrl_p less that of ctrl_n, because the common-mode return puts half of each
+    # pulse's current into the line that the pulse does not sink from.
     currents = {}
     for key in keys:
         off_p, off_n = found[("off",) + key]
-        up = off_n - found[("up",) + key][1]
-        down = off_p - found[("dn",) + key][0]
+        up_p, up_n = found[("up",) + key]
+        dn_p, dn_n = found[("dn",) + key]
+        up = (off_n - up_n) - (off_p - up_p)
+        down = (off_p - dn_p) - (off_n - dn_n)
         if not (math.isfinite(up) and math.isfinite(down)) or up <= 0 or down <= 0:
             raise MeasurementError(f"no pump current at code {key[0]}, fast {key[1]}, line {key[2]} V")
         currents[key] = (up, down)

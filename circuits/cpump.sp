@@ -21,15 +21,23 @@ XMswitch3 scaled icp3 bit3 vssa sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=1
 * 24 uA a finger at most
 XPscale scaled scaled vdda vdda sg13_hv_pmos w=10u l=1u m=9 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
-* tail reference, four times while fl is high
+* tail references, four times while fl is high
+* Up and dn each have their own diode and gate. With one gate for both, each tail's dip at a
+* switching edge kicked the other tail's current through the gate, and the charge gain within
+* 50 ps of lock was 6 % above its large-error slope.
 * 13 fingers in place of 12 make up for the tails' lower drain voltage at four times the current
-XPtail tail_gate scaled vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XPfast fast scaled vdda vdda sg13_hv_pmos w=10u l=1u m=13 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XPfast_switch tail_gate fl_low fast vdda sg13_hv_pmos w=20u l=0.45u ad=5.8p as=5.8p pd=40.58u ps=40.58u
+XPtail_up gate_up scaled vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPfast_up fast_up scaled vdda vdda sg13_hv_pmos w=10u l=1u m=13 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPfast_switch_up gate_up fl_low fast_up vdda sg13_hv_pmos w=20u l=0.45u ad=5.8p as=5.8p pd=40.58u ps=40.58u
+XPtail_dn gate_dn scaled vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPfast_dn fast_dn scaled vdda vdda sg13_hv_pmos w=10u l=1u m=13 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPfast_switch_dn gate_dn fl_low fast_dn vdda sg13_hv_pmos w=20u l=0.45u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 * 2 um length because the mirror's diode and tails sit at Vds 0.3 and 0.45 V at tt,
 * which a short device turns into 15 % of extra current
-XMtail_diode tail_gate tail_gate vssa vssa sg13_lv_nmos w=10u l=2u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XMpreset_off tail_gate pre vssa vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMdiode_up gate_up gate_up vssa vssa sg13_lv_nmos w=10u l=2u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMpreset_up gate_up pre vssa vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMdiode_dn gate_dn gate_dn vssa vssa sg13_lv_nmos w=10u l=2u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMpreset_dn gate_dn pre vssa vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * input level shift
 * Each CML input is moved down by 0.56 V (19 uA in 30 kohm), which leaves the tails 0.3 V at
@@ -56,8 +64,25 @@ XQup_off vdda base_up_n tail_up vssa npn13G2 Nx=4
 XQdn_on ctrl_p base_dn_p tail_dn vssa npn13G2 Nx=4
 XQdn_off vdda base_dn_n tail_dn vssa npn13G2 Nx=4
 * 1:4 with the diode, 160 um for matching of up against dn
-XMtail_up tail_up tail_gate vssa vssa sg13_lv_nmos w=10u l=2u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XMtail_dn tail_dn tail_gate vssa vssa sg13_lv_nmos w=10u l=2u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMtail_up tail_up gate_up vssa vssa sg13_lv_nmos w=10u l=2u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XMtail_dn tail_dn gate_dn vssa vssa sg13_lv_nmos w=10u l=2u m=16 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* common-mode return
+* A quarter-scale replica of each steering pair on the same bases and tail gate draws Icp/4
+* for the length of each pulse from a PMOS mirror that puts Icp/2 into each line, so a pulse
+* moves the lines apart and leaves their sum alone. The mirror's gate smooths the pulses over
+* several cycles, but its charge a cycle equals the replica's once the gate is back where it
+* started, so the returned charge follows the sunk charge at every rate the loop sees.
+XQup_return return base_up_p return_up vssa npn13G2 Nx=1
+XQup_return_off vdda base_up_n return_up vssa npn13G2 Nx=1
+XMreturn_up return_up gate_up vssa vssa sg13_lv_nmos w=10u l=2u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XQdn_return return base_dn_p return_dn vssa npn13G2 Nx=1
+XQdn_return_off vdda base_dn_n return_dn vssa npn13G2 Nx=1
+XMreturn_dn return_dn gate_dn vssa vssa sg13_lv_nmos w=10u l=2u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* 1:2 to each line, sized to stay saturated at the average return of fast-lock with a line at 1.3 V
+XPreturn return return vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPreturn_p ctrl_p return vdda vdda sg13_hv_pmos w=10u l=1u m=8 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPreturn_n ctrl_n return vdda vdda sg13_hv_pmos w=10u l=1u m=8 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * fixed currents
 XMfixed fixed iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -83,14 +108,14 @@ XPamp_sense amp_sense amp_sense vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9
 XPamp_ref source_gate source_gate vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * common-mode sources
-* 7.5 uA a line at balance against Icp t_rst / T of pump charge (7 uA at 331 uA and 170 ps),
-* and four times that in fast-lock, so that the amplifier stays near balance in both modes
+* 7.5 uA a line at balance against the fixed sinks below, in and out of fast-lock, because the
+* return leaves the feedback only its own residue of the pulses' charge
 XPsource_p ctrl_p source_gate vdda vdda sg13_hv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 XPsource_n ctrl_n source_gate vdda vdda sg13_hv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-XPsource_fast_p source_fast_p source_gate vdda vdda sg13_hv_pmos w=6u l=1u m=3 ad=1.74p as=1.74p pd=12.58u ps=12.58u
-XPsource_fast_n source_fast_n source_gate vdda vdda sg13_hv_pmos w=6u l=1u m=3 ad=1.74p as=1.74p pd=12.58u ps=12.58u
-XPsource_switch_p ctrl_p fl_low source_fast_p vdda sg13_hv_pmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XPsource_switch_n ctrl_n fl_low source_fast_n vdda sg13_hv_pmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* The sinks give the feedback a current to replace. Without them the return's residue can be
+* a net source that the feedback, which only sources, cannot take back.
+XMsink_p ctrl_p iref vssa vssa sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMsink_n ctrl_n iref vssa vssa sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * preset
 * The 25 uA bleed stands in for the pump's common-mode charge while the tails are off.
@@ -116,9 +141,13 @@ XPfl_load fl_low fixed vdda vdda sg13_hv_pmos w=2.5u l=1u ad=0.73p as=0.73p pd=5
 * wire loads
 XCwire_ctrl_p ctrl_p vssa cparasitic c=60f
 XCwire_ctrl_n ctrl_n vssa cparasitic c=60f
-XCwire_tail_gate tail_gate vssa cparasitic c=40f
+XCwire_gate_up gate_up vssa cparasitic c=40f
+XCwire_gate_dn gate_dn vssa cparasitic c=40f
 XCwire_tail_up tail_up vssa cparasitic c=20f
 XCwire_tail_dn tail_dn vssa cparasitic c=20f
+XCwire_return_up return_up vssa cparasitic c=10f
+XCwire_return_dn return_dn vssa cparasitic c=10f
+XCwire_return return vssa cparasitic c=30f
 XCwire_common common vssa cparasitic c=10f
 XCwire_source_gate source_gate vssa cparasitic c=30f
 .ends cpump

@@ -86,6 +86,15 @@ def test_line_currents_from_case():
     assert currents[0, 0, 0.9] == pytest.approx((238e-6, 236e-6))
 
 
+def test_line_currents_count_the_return_into_the_other_line():
+    # each pulse sinks from one line and puts half of its current back into both
+    currents = pump.line_currents((CASES / "pump_current_return.log").read_text())
+    up, down = currents[8, 0, 0.9]
+    assert up == pytest.approx(330e-6)
+    assert down == pytest.approx(326e-6)
+    assert currents[0, 0, 0.9] == pytest.approx((238e-6, 236e-6))
+
+
 @pytest.mark.parametrize("name", ["pump_current_truncated.log", "pump_current_garbled.log"])
 def test_line_currents_reject_broken_log(name):
     with pytest.raises(pump.MeasurementError):
