@@ -114,8 +114,17 @@ XQslave_release vdda reset_n slave_reset_tail vssa npn13G2 Nx=1
 XMslave_reset_tail slave_reset_tail bias vssa vssa sg13_lv_nmos w=2u l=1u m=16 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * wire loads
+* The emitter and tail nodes carry their wire too. Without it the solver stopped at a clock
+* edge in the master at a 20 ps step once the slave ran 200 uA.
 XCwire_master_p master_p vssa cparasitic c=10f
 XCwire_master_n master_n vssa cparasitic c=10f
 XCwire_q_p q_p vssa cparasitic c=20f
 XCwire_q_n q_n vssa cparasitic c=20f
+XCwire_master_emitter master_emitter vssa cparasitic c=5f
+XCwire_master_hold master_hold vssa cparasitic c=5f
+XCwire_master_reset_tail master_reset_tail vssa cparasitic c=5f
+XCwire_slave_emitter slave_emitter vssa cparasitic c=5f
+XCwire_slave_track slave_track vssa cparasitic c=5f
+XCwire_slave_hold slave_hold vssa cparasitic c=5f
+XCwire_slave_reset_tail slave_reset_tail vssa cparasitic c=5f
 .ends pfd_flipflop
