@@ -4,8 +4,7 @@ from typing import Optional
 
 import numpy
 
-from model import pump
-from model.loop import OSCILLATOR, PUMP, Loop, State
+from model.loop import OSCILLATOR, PUMP, Loop, State, common_matrix
 
 # state columns: zero node, pump node, oscillator node, then the lines' common mode at
 # the pump node and at the oscillator's port
@@ -68,14 +67,17 @@ class Stack:
         self.swing = column([loop.swing for loop in self.loops])
         self.limited = bool(numpy.isfinite(self.swing).any())
         self.common = numpy.array([loop.common_feedback is not None for loop in self.loops])
-        lines = [_line(loop) for loop in self.loops]
-        self.up, self.down, self.offset = (column(values) for values in zip(*lines))
+        self.curve = Curves([loop.curve for loop in self.loops])
+        followed = [loop.common_curve is not None for loop in self.loops]
+        self.common_curve = Curves([loop.common_curve for loop in self.loops]) if any(followed) else None
+        self.followed = numpy.array(followed)
 
         # a channel without a common-mode state or line limits has bounds that never act
         low = numpy.full(count, -1e300)
         high = numpy.full(count, 1e300)
         hold = numpy.zeros(count)
         overlap = numpy.zeros(count)
+        lock = numpy.zeros(count)
         filters = numpy.empty((count, 3, 3))
         commons = numpy.empty((count, 2, 2))
         pump_capacitance = numpy.empty(count)
@@ -89,20 +91,15 @@ class Stack:
                 # a common mode that nothing drives and nothing reads
                 commons[n] = -numpy.eye(2) / loop.period
                 continue
-            network = loop.filter
-            lines_capacitance = numpy.array([network.c2 + network.line, network.c3])
-            g3 = 1 / network.r3
-            conductance = numpy.array([[g3 + loop.common_feedback, -g3], [-g3, g3]])
-            commons[n] = -conductance / lines_capacitance[:, None]
-            common_capacitance[n] = lines_capacitance[0]
+            commons[n], common_capacitance[n] = common_matrix(loop.filter, loop.common_feedback)
             common_gain[n] = loop.common_gain
-            charge = 2 * loop.pump_current * loop.reset_time if loop.common_charge is None else loop.common_charge
-            hold[n] = charge / (2 * loop.period)
-            overlap[n] = charge / loop.reset_time
+            lock[n] = loop.lock_charge
+            hold[n] = loop.lock_charge / (2 * loop.period)
+            overlap[n] = loop.lock_charge / loop.reset_time
             if loop.limits is not None:
                 low[n] = loop.limits[0] - loop.common_mode
                 high[n] = loop.limits[1] - loop.common_mode
-        self.hold, self.overlap, self.low, self.high = hold, overlap, low, high
+        self.hold, self.overlap, self.lock, self.low, self.high = hold, overlap, lock, low, high
         self.common_gain = common_gain
 
         clamped = filters.copy()
@@ -119,8 +116,7 @@ class Stack:
         self.lead = lead
         self.late = self.half + lead - self.reset
         self.idle = self._step(self.half - lead, self.hold[:, None] * self.free.common_column)
-        self.reset_step = self._step(self.reset, (self.hold - self.overlap / 2)[:, None] * self.free.common_column,
-                                     forced=False)
+        self.reset_step = self._step(self.reset, numpy.zeros_like(self.free.rates), forced=False)
 
     def _step(self, span, force, forced=True):
         """Transition over a fixed span under a fixed common-mode force, with its share of the
@@ -153,7 +149,42 @@ class Stack:
                        reciprocal, reciprocal * reciprocal)
 
     def charge(self, error):
-        return numpy.where(error > 0, self.up, self.down) * error + self.offset
+        return self.curve(error)
+
+    def common_sink(self, error):
+        """Current sunk from both lines together while both detector outputs are high, as
+        model.pump.common_overlap_current gives it for each channel."""
+        if self.common_curve is None:
+            return self.overlap
+        followed = (self.lock + self.common_curve(error) - self.current * numpy.abs(error)) / self.reset
+        return numpy.where(self.followed & self.common, followed, self.overlap)
+
+
+class Curves:
+    """Piecewise-linear curves of many channels, one a row, each continued with its end slopes.
+
+    Rows are padded to the longest curve with points along their last slope, which leaves
+    each curve as it was. A channel without a curve has a row of zeros.
+    """
+
+    def __init__(self, curves):
+        size = max(len(curve.errors) for curve in curves if curve is not None)
+        self.errors = numpy.zeros((len(curves), size))
+        self.charges = numpy.zeros((len(curves), size))
+        for n, curve in enumerate(curves):
+            if curve is None:
+                self.errors[n] = numpy.arange(size)
+                continue
+            errors, charges = curve.points
+            extra = numpy.arange(1, size - len(errors) + 1)
+            self.errors[n] = numpy.concatenate([errors, errors[-1] + extra])
+            self.charges[n] = numpy.concatenate([charges, charges[-1] + curve.slopes[-1] * extra])
+        self.slopes = numpy.diff(self.charges, axis=1) / numpy.diff(self.errors, axis=1)
+        self.rows = numpy.arange(len(curves))
+
+    def __call__(self, error):
+        index = numpy.clip(numpy.count_nonzero(self.errors <= error[:, None], axis=1) - 1, 0, self.errors.shape[1] - 2)
+        return self.charges[self.rows, index] + self.slopes[self.rows, index] * (error - self.errors[self.rows, index])
 
 
 @dataclass(frozen=True)
@@ -177,15 +208,6 @@ class Step:
     twice: numpy.ndarray
     force: numpy.ndarray
     cycles: numpy.ndarray
-
-
-def _line(loop):
-    curve = loop.charge
-    if curve is None:
-        return loop.pump_current, loop.pump_current, 0.0
-    if isinstance(curve, pump.Line):
-        return curve.up, curve.down, curve.offset
-    raise ValueError("the fast model needs the pump's charge as a model.pump.Line")
 
 
 class Span:
@@ -422,11 +444,12 @@ def _cycle(stack, state, cycles, target):
 
     # both outputs high for the reset time
     overlap = (stack.charge(error) - stack.current * error) / stack.reset
+    sink = stack.common_sink(error)
     reset = stack.reset_step
-    force = overlap[:, None] * stack.free.pump_column + reset.force
+    force = overlap[:, None] * stack.free.pump_column + (stack.hold - sink / 2)[:, None] * stack.free.common_column
     after = _settled(stack, paired, paired * reset.grown + force * reset.once, overlap)
     if after is None:
-        _, after, run = _pulse(stack, paired, overlap, stack.overlap, stack.reset, span=stack.reset)
+        _, after, run = _pulse(stack, paired, overlap, sink, stack.reset, span=stack.reset)
     else:
         run = reset.cycles + numpy.einsum("ni,ni->n", stack.free.weight, paired * reset.once + force * reset.twice)
     counted = counted + run

@@ -12,6 +12,7 @@ EVENTS_PER_CYCLE = 64
 PUMP, OSCILLATOR = 1, 2
 ZERO_ALLOWED = {"delay", "common_charge"}
 OPTIONAL = {"center", "common_feedback", "common_charge"}
+CURVES = ("charge", "common_curve")
 
 
 def default_filter():
@@ -23,15 +24,16 @@ class Loop:
     """Loop parameters in SI units; vco_gain is in hertz per volt of ctrl_p - ctrl_n.
 
     center is the oscillator frequency with ctrl_p = ctrl_n (None puts it at ratio times
-    reference). charge maps PFD timing error to net differential charge a cycle and is
-    not scaled by pump_current (None is an ideal pump). limits bound each control line at
-    the pump node, or None for an unbounded pump. delay is the loop's own delay beyond the
-    sampling (divider and detector).
+    reference). charge, a model.pump.Curve, maps PFD timing error to net differential
+    charge a cycle and is not scaled by pump_current (None is an ideal pump). limits bound
+    each control line at the pump node, or None for an unbounded pump. delay is the loop's
+    own delay beyond the sampling (divider and detector).
 
     common_feedback, the common-mode feedback's transconductance a line, gives the model
     a common-mode state (None leaves it out): the pump sinks its current from the lines
     during each pulse, common_charge a cycle in lock (None for twice the pump current over
-    the reset time), the feedback returns it, and the oscillator moves by common_gain
+    the reset time) and common_curve(error) more (a Curve; None for the pump current per
+    second of error), the feedback returns it, and the oscillator moves by common_gain
     hertz per volt of the lines' common mode at its port.
     """
 
@@ -49,14 +51,16 @@ class Loop:
     common_feedback: Optional[float] = None
     common_gain: float = 0.0
     common_charge: Optional[float] = None
+    common_curve: Optional[pump.Curve] = None
 
     def __post_init__(self):
         if not isinstance(self.filter, Filter):
             raise ValueError(f"loop filter is {type(self.filter).__name__}, not Filter")
-        if self.charge is not None and not callable(self.charge):
-            raise ValueError("loop charge must be a function of timing error")
+        for name in CURVES:
+            if getattr(self, name) is not None and not isinstance(getattr(self, name), pump.Curve):
+                raise ValueError(f"loop {name} must be a model.pump.Curve of timing error")
         for item in fields(self):
-            if item.name in ("filter", "charge", "limits") or (item.name in OPTIONAL and getattr(self, item.name) is None):
+            if item.name in ("filter", "limits") + CURVES or (item.name in OPTIONAL and getattr(self, item.name) is None):
                 continue
             value = getattr(self, item.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -84,8 +88,30 @@ class Loop:
         low, high = self.limits
         return 2 * min(high - self.common_mode, self.common_mode - low)
 
-    def pump_charge(self, error):
-        return (self.charge or pump.ideal(self.pump_current))(error)
+    @property
+    def curve(self):
+        """The pump's charge a cycle against timing error, ideal where none is given."""
+        return self.charge or pump.ideal(self.pump_current)
+
+    @property
+    def lock_charge(self):
+        """Charge sunk from both lines together a cycle in lock."""
+        return 2 * self.pump_current * self.reset_time if self.common_charge is None else self.common_charge
+
+
+def common_matrix(network, feedback):
+    """State matrix and pump-node capacitance of a line's common mode: the pump node, fed back
+    by the common-mode loop's transconductance a line, and R3 into the oscillator's port."""
+    capacitance = numpy.array([network.c2 + network.line, network.c3])
+    g3 = 1 / network.r3
+    conductance = numpy.array([[g3 + feedback, -g3], [-g3, g3]])
+    return -conductance / capacitance[:, None], capacitance[0]
+
+
+def held_common(common, differential, low, high):
+    """Common mode held where both lines stay inside low and high (from the lock common mode)."""
+    half = abs(differential) / 2
+    return numpy.clip(common, low + half, high - half)
 
 
 def continuous_open_loop(loop, frequency):
@@ -347,15 +373,10 @@ class Sampled:
         if loop.common_feedback is None:
             self.common_free = None
             return
-        network = loop.filter
-        capacitance = numpy.array([network.c2 + network.line, network.c3])
-        g3 = 1 / network.r3
-        conductance = numpy.array([[g3 + loop.common_feedback, -g3], [-g3, g3]])
-        self.common_free = Network(-conductance / capacitance[:, None])
-        self.common_capacitance = capacitance[0]
-        charge = 2 * loop.pump_current * loop.reset_time if loop.common_charge is None else loop.common_charge
-        self.common_hold = charge / (2 * loop.period)
-        self.common_overlap = charge / loop.reset_time
+        matrix, self.common_capacitance = common_matrix(loop.filter, loop.common_feedback)
+        self.common_free = Network(matrix)
+        self.common_hold = loop.lock_charge / (2 * loop.period)
+        self.common_overlap = loop.lock_charge / loop.reset_time
 
     def _bounded(self, common, voltages):
         """Common mode held where both lines stay inside their limits.
@@ -367,8 +388,7 @@ class Sampled:
         if self.common_free is None or self.loop.limits is None:
             return common
         low, high = self.loop.limits
-        half = abs(voltages[PUMP]) / 2
-        return numpy.clip(common, low - self.loop.common_mode + half, high - self.loop.common_mode - half)
+        return held_common(common, voltages[PUMP], low - self.loop.common_mode, high - self.loop.common_mode)
 
     def _common_drive(self):
         """Common-mode current a line: the feedback's hold current less half of what the pump sinks."""
@@ -499,9 +519,12 @@ class Sampled:
         """Both detector outputs high: reset after the delay, with the pump's overlap charge."""
         if self.up and self.down:
             error = self.down_time - self.up_time
-            reset = self.loop.reset_time
-            self.reset_at = self.time + reset
-            self.overlap = (self.loop.pump_charge(error) - self.loop.pump_current * error) / reset
+            loop = self.loop
+            self.reset_at = self.time + loop.reset_time
+            self.overlap = pump.overlap_current(loop.curve, loop.pump_current, loop.reset_time, error)
+            if self.common_free is not None:
+                self.common_overlap = pump.common_overlap_current(loop.common_curve, loop.pump_current, loop.reset_time,
+                                                                  loop.lock_charge, error)
 
     def cycle(self, index):
         period = self.loop.period

@@ -80,12 +80,57 @@ def test_fast_lock_switch_agrees_with_the_event_model():
     assert worst_gap(never.error[0], reference.error) > 5 * PICO
 
 
-def test_ratio_sequence_agrees_with_the_event_model():
-    loop = case_loop(ratio=23.6)
+# the pump's gain 1.6 times its held current within 50 ps of zero and 1.05 times beyond,
+# and a common-mode charge that grows by about the held current per second of error
+BENT = pump.Curve((-700e-12, -150e-12, -50e-12, 0.0, 50e-12, 150e-12, 700e-12),
+                  (-250e-15, -65e-15, -30e-15, -3e-15, 24e-15, 60e-15, 245e-15))
+COMMON = pump.Curve((-700e-12, -150e-12, 0.0, 150e-12, 700e-12), (230e-15, 48e-15, 0.0, 52e-15, 240e-15))
+
+
+def bent_loop(**changes):
+    return case_loop(**{"charge": BENT, "common_curve": COMMON, "common_gain": -30e6, **changes})
+
+
+@pytest.mark.parametrize("build", [case_loop, bent_loop])
+def test_ratio_sequence_agrees_with_the_event_model(build):
+    loop = build(ratio=23.6)
     ratios = 23 + spectrum.mash111(1 << 23 | 1 << 21, 400)
     reference = event.simulate(loop, 300, ratios=ratios)
     response = fast.simulate([loop], 300, ratios=ratios)
     assert worst_gap(response.error[0], reference.error) < 0.1 * PICO
+    assert worst_gap(response.common[0], reference.common) < 1e-6
+
+
+# a bent charge curve and a common-mode curve against the event model
+
+@pytest.mark.parametrize("step", [dict(lead=300e-12), dict(lead=-40e-12), dict(detune=3e6), dict(detune=-1e6)])
+def test_bent_curve_and_common_mode_curve_agree_with_the_event_model(step):
+    loop = bent_loop()
+    reference = event.simulate(loop, 300, **step)
+    response = fast.simulate([loop], 300, **step)
+    assert worst_gap(response.error[0], reference.error) < 0.1 * PICO
+    assert worst_gap(response.common[0], reference.common) < 1e-6
+    # the curve and the common-mode curve each move the response
+    plain = event.simulate(case_loop(common_gain=-30e6), 300, **step)
+    flat = event.simulate(bent_loop(common_curve=COMMON.scaled(1e-3)), 300, **step)
+    assert worst_gap(plain.error, reference.error) > 1 * PICO
+    assert worst_gap(flat.common, reference.common) > 1e-3
+
+
+def test_curves_of_unequal_lengths_in_one_call_match_each_alone_in_either_order():
+    first, second = bent_loop(), case_loop()
+    both = fast.simulate([first, second], 200, lead=250e-12)
+    swapped = fast.simulate([second, first], 200, lead=250e-12)
+    alone = [fast.simulate([loop], 200, lead=250e-12).error[0] for loop in (first, second)]
+    assert worst_gap(both.error, alone) < 1e-15
+    assert worst_gap(swapped.error[::-1], alone) < 1e-15
+    assert worst_gap(alone[0], alone[1]) > 1 * PICO
+
+
+def test_padded_curves_keep_their_values_beyond_their_points():
+    curves = fast.Curves([BENT, COMMON, pump.ideal(300e-6)])
+    errors = numpy.array([-2e-9, 100e-12, 1.5e-9])
+    assert curves(errors) == pytest.approx([BENT(-2e-9), COMMON(100e-12), 300e-6 * 1.5e-9])
 
 
 # a spur against the event model
@@ -123,10 +168,9 @@ def test_a_pulse_beyond_its_window_is_out_of_range():
         fast.simulate([case_loop()], 20, initial=State(phase=3.9e-9))
 
 
-def test_a_charge_curve_without_its_slopes_is_refused():
-    loop = case_loop(charge=lambda error: 380e-6 * error)
-    with pytest.raises(ValueError, match="Line"):
-        fast.simulate([loop], 10)
+def test_a_charge_that_is_not_a_curve_is_refused():
+    with pytest.raises(ValueError, match="Curve"):
+        case_loop(charge=lambda error: 380e-6 * error)
 
 
 @pytest.mark.parametrize("arguments", [
