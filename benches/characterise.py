@@ -317,14 +317,22 @@ print all
         return dict(SEEDS[key])
 
 
-def seeded(name, circuit, folder, parts=(), fixed=()):
-    """The circuit with its start from the held operating point (benches/operating.py)."""
-    folder = spice.corner()["folder"] if folder is None else folder
-    return f"{circuit}\n{operating.seed(name, circuit, folder, reference_values(folder), parts, fixed, OUTPUTS, TOGGLED)}"
-
-
-OSCILLATOR_STARTS = {}
+STARTS = {}
 HELD_LINE = re.compile(r"(?m)^(vctrl_[pn] ctrl_[pn] 0) pwl\(0 ([-+0-9.eE]+) [^)]*\)$")
+
+
+def held_start(folder, held, name, make):
+    """The start of a held circuit, solved once a folder by make(name, held) and shared by every deck that holds to it."""
+    with SEED_LOCK:
+        names = [entry["name"] for (place, _), entry in STARTS.items() if place == str(folder)]
+        entry = STARTS.get((str(folder), held))
+        if entry is None:
+            shared = name if name not in names else f"{name}_{len(names)}"
+            entry = STARTS[(str(folder), held)] = {"name": shared, "lock": threading.Lock(), "text": None}
+    with entry["lock"]:
+        if entry["text"] is None:
+            entry["text"] = make(entry["name"], held)
+    return entry["text"]
 
 
 def oscillator_start(name, band, circuit, folder, divider):
@@ -339,20 +347,13 @@ def oscillator_start(name, band, circuit, folder, divider):
     held, count = HELD_LINE.subn(r"\1 \2", circuit)
     if count != 2:
         raise spice.SimulationError(f"{name}: {count} control line sources of the expected form, not 2")
-    with SEED_LOCK:
-        names = [entry["name"] for (place, _), entry in OSCILLATOR_STARTS.items() if place == str(folder)]
-        entry = OSCILLATOR_STARTS.get((str(folder), held))
-        if entry is None:
-            shared = name if divider else f"oscillator_b{band}"
-            shared = shared if shared not in names else f"{shared}_{len(names)}"
-            entry = OSCILLATOR_STARTS[(str(folder), held)] = {"name": shared, "lock": threading.Lock(), "text": None}
-    with entry["lock"]:
-        if entry["text"] is None:
-            if divider:
-                entry["text"] = divider_start(entry["name"], held, folder)
-            else:
-                entry["text"] = operating.seed(entry["name"], held, folder, reference_values(folder), (), (), OUTPUTS, TOGGLED)
-    return f"{circuit}\n{entry['text']}"
+
+    def make(shared, text):
+        if divider:
+            return divider_start(shared, text, folder)
+        return operating.seed(shared, text, folder, reference_values(folder), (), (), OUTPUTS, TOGGLED)
+
+    return f"{circuit}\n{held_start(folder, held, name if divider else f'oscillator_b{band}', make)}"
 
 
 def divider_start(name, circuit, folder):
@@ -766,14 +767,37 @@ def pump_currents(folder, codes=CODES):
     return currents
 
 
-def pump_gain_deck(name, offset, code, largest=20e-12):
-    """Receiver, detector and pump with the lines held at the common mode, the divider edge offset from the reference.
+def divider_source(name, path_delay, lag, first, second):
+    """A CML divider output from first to second at each edge: one edge with the reference at the detector, then each lag later.
 
-    offset is the divider edge's lag behind the reference edge at the detector, the reference path delay included.
+    The detector's flip-flops may leave the operating point in any state, and a tri-state
+    detector keeps whatever pairing of edges its first cycles give it: from its down output
+    set, a reference edge more than its reset time ahead of the divider edge clears it and
+    the divider edge then sets it for a whole cycle. The first edge pair at the detector
+    is less than its reset time apart, so that the pair clears any state, and the lag
+    starts from the next cycle.
     """
+    high = PERIOD / 2 - 40e-12
+    points = [(0.0, first)]
+    for k in range(PUMP_CYCLES + 1):
+        edge = PUMP_START + path_delay + (k * PERIOD + lag if k else 0.0)
+        points += [(edge, first), (edge + 40e-12, second), (edge + 40e-12 + high, second), (edge + 80e-12 + high, first)]
+    return f"{name} pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
+
+
+HELD_DIVIDER = re.compile(r"(?m)^(vdiv_[pn] div_source_[pn] 0) pwl\(0\.000000e\+00 ([-+0-9.eE]+) [^)]*\)$")
+
+
+def pump_gain_deck(name, path_delay, lag, code, largest=20e-12):
+    """Receiver, detector and pump with the lines held at the common mode, the divider edge lag behind the reference edge at the detector.
+
+    path_delay is the reference path's delay from its source to the detector, which the
+    divider's source edges add to their lag.
+    """
+    if not abs(lag) < PERIOD / 2 - 80e-12:
+        raise spice.SimulationError(f"{name}: a divider lag of {lag * 1e12:+.0f} ps leaves no room in the reference cycle")
     here = spice.corner()
     high, low = here["vdd"], here["vdd"] - 0.3
-    edge = PERIOD / 2 - 40e-12
     stop = PUMP_START + PUMP_CYCLES * PERIOD
     circuit = f"""
 .include "{STANDARD_CELLS}"
@@ -781,9 +805,9 @@ def pump_gain_deck(name, offset, code, largest=20e-12):
 {supplies()}
 {logic_levels(code_levels(code))}
 {reference_source(PUMP_START)}
-* divider output at CML levels through 200 ohm, the edge moved by the offset
-vdiv_p div_source_p 0 pulse({low} {high} {PUMP_START + offset:.6e} 40p 40p {edge:.6e} {PERIOD:.6e})
-vdiv_n div_source_n 0 pulse({high} {low} {PUMP_START + offset:.6e} 40p 40p {edge:.6e} {PERIOD:.6e})
+* divider output at CML levels through 200 ohm
+{divider_source("vdiv_p div_source_p 0", path_delay, lag, low, high)}
+{divider_source("vdiv_n div_source_n 0", path_delay, lag, high, low)}
 rdiv_p div_source_p div_p 200
 rdiv_n div_source_n div_n 200
 xbandgap vdda 0 en vbg bandgap
@@ -800,7 +824,8 @@ vpump_p pump_p 0 {COMMON}
 vpump_n pump_n 0 {COMMON}
 """
     return f"""
-{seeded(name, circuit, None, DETECTOR_PARTS)}
+{circuit}
+{pump_start(name, code, circuit)}
 .control
 set num_threads=1
 tran 10p {stop:.4e} 0 {largest:.2e}
@@ -811,28 +836,36 @@ wrdata {name}.txt drawn common v(up_p)-v(up_n) v(dn_p)-v(dn_n) v(ref_p)-v(ref_n)
 """
 
 
-def pump_gain_text(name, offset, code, largest=20e-12):
-    return spice.deck(name.replace("_", " "), pump_gain_deck(name, offset, code, largest))
+def pump_start(name, code, circuit):
+    """The start of a pump deck, which every lag at a code in a folder shares: the divider's sources hold their first level."""
+    folder = spice.corner()["folder"]
+    held, count = HELD_DIVIDER.subn(r"\1 \2", circuit)
+    if count != 2:
+        raise spice.SimulationError(f"{name}: {count} divider sources of the expected form, not 2")
+
+    def make(shared, text):
+        return operating.seed(shared, text, folder, reference_values(folder), DETECTOR_PARTS, (), OUTPUTS, TOGGLED)
+
+    return held_start(folder, held, f"pump_code{code}", make)
 
 
-def run_pump_decks(jobs, folder, workers):
-    """Run (name, offset, code) pump decks; a run that the solver stops on a pulse edge is run again at 5 ps steps.
+def pump_gain_text(name, path_delay, lag, code, largest=20e-12):
+    return spice.deck(name.replace("_", " "), pump_gain_deck(name, path_delay, lag, code, largest))
+
+
+def pump_deck_run(folder, name, path_delay, lag, code):
+    """One pump deck; a run that the solver stops on a pulse edge is run again at 5 ps steps.
 
     At ff_cold a steering transistor stopped one run mid-pulse at 20 ps steps, and the
     smaller steps carry it through. Each such run is logged.
     """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: pump_deck_run(folder, *job), jobs))
-
-
-def pump_deck_run(folder, name, offset, code):
     try:
-        return spice.run(name, pump_gain_text(name, offset, code), folder=folder)
+        return spice.run(name, pump_gain_text(name, path_delay, lag, code), folder=folder)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         log(f"{name}: the solver stopped at 20 ps steps; run again at 5 ps")
-        return spice.run(name, pump_gain_text(name, offset, code, 5e-12), folder=folder)
+        return spice.run(name, pump_gain_text(name, path_delay, lag, code, 5e-12), folder=folder)
 
 
 def cycle_windows(cycles=PUMP_CYCLES, settled=PUMP_SETTLED):
@@ -897,13 +930,14 @@ def pulse_width(moment, signal, windows):
 
 def pump_gain(folder, path_delay, code=CENTRE_CODE, workers=WORKERS):
     """Charge a cycle per second of timing error, intercept, minimum pulse and common-mode charge at a lead and a lag."""
-    run_pump_decks(pump_gain_jobs(path_delay, code), folder, workers)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(lambda job: pump_deck_run(folder, *job), pump_gain_jobs(path_delay, code)))
     return read_pump_gain(folder, code)
 
 
 def pump_gain_jobs(path_delay, code=CENTRE_CODE):
-    """(name, offset, code) of the lead and the lag run of pump_gain."""
-    return [("pump_lead", path_delay + PUMP_OFFSET, code), ("pump_lag", path_delay - PUMP_OFFSET, code)]
+    """(name, path delay, lag, code) of the lead and the lag run of pump_gain."""
+    return [("pump_lead", path_delay, PUMP_OFFSET, code), ("pump_lag", path_delay, -PUMP_OFFSET, code)]
 
 
 def read_pump_gain(folder, code=CENTRE_CODE):

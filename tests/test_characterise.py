@@ -384,7 +384,7 @@ def oscillator_circuit(control, band_bits="band0 0"):
 
 def test_every_control_of_a_band_shares_one_start(monkeypatch, tmp_path):
     solved = []
-    monkeypatch.setattr(characterise, "OSCILLATOR_STARTS", {})
+    monkeypatch.setattr(characterise, "STARTS", {})
     monkeypatch.setattr(characterise, "reference_values", lambda folder: {"vreg": 1.4})
     monkeypatch.setattr(characterise.operating, "seed", lambda name, held, *rest: solved.append((name, held)) or f".nodeset {name}")
     texts = [characterise.oscillator_start(f"oscillator_b0_{k}", 0, oscillator_circuit(control), tmp_path, False)
@@ -400,7 +400,7 @@ def test_every_control_of_a_band_shares_one_start(monkeypatch, tmp_path):
 
 
 def test_a_deck_with_the_divider_starts_from_its_parts_at_every_corner(monkeypatch, tmp_path):
-    monkeypatch.setattr(characterise, "OSCILLATOR_STARTS", {})
+    monkeypatch.setattr(characterise, "STARTS", {})
     monkeypatch.setattr(characterise, "reference_values", lambda folder: {"vreg": 1.4, "xldo.n1": 1.1, "vbg": 1.2})
     monkeypatch.setattr(characterise.operating, "seed", lambda *arguments: pytest.fail("the held operating point was tried"))
     asked = []
@@ -417,7 +417,52 @@ def test_a_deck_with_the_divider_starts_from_its_parts_at_every_corner(monkeypat
     assert "v(vreg)=1.400000" in card and "v(xldo.n1)=1.100000" in card and "v(band0)=0.000000" in card
     assert "ctrl_p" not in card and "xband.t" not in card and "vhold_x" not in card
     # a net of the deck that the start leaves without a value fails
-    monkeypatch.setattr(characterise, "OSCILLATOR_STARTS", {})
+    monkeypatch.setattr(characterise, "STARTS", {})
     monkeypatch.setattr(characterise.operating, "block_start", lambda *arguments: {"band0": 0.0})
     with pytest.raises(SimulationError, match="no initial condition for .*en"):
         characterise.oscillator_start("divider_delay_b1", 1, oscillator_circuit(0.0, "band0 en vdda"), tmp_path, True)
+
+# pump decks
+
+CORNER = {"name": "tt", "vdd": 1.8, "vddl": 1.2, "folder": None}
+
+
+def pwl_points(line):
+    values = [float(word) for word in line[line.index("pwl(") + 4:line.index(")")].split()]
+    return numpy.array(values[0::2]), numpy.array(values[1::2])
+
+
+@pytest.mark.parametrize("lag", [300e-12, -700e-12, 700e-12])
+def test_divider_source_puts_its_first_edge_with_the_reference_and_the_rest_at_the_lag(lag):
+    times, levels = pwl_points(characterise.divider_source("vdiv_p div_source_p 0", 500e-12, lag, 1.5, 1.8))
+    assert numpy.all(numpy.diff(times) >= 0)
+    rises = times[1:][(levels[1:] == 1.8) & (levels[:-1] == 1.5)] - 40e-12
+    expected = [characterise.PUMP_START + 500e-12] + [characterise.PUMP_START + k * characterise.PERIOD + 500e-12 + lag
+                                                      for k in range(1, characterise.PUMP_CYCLES + 1)]
+    assert rises == pytest.approx(expected, abs=1e-15)
+    # the complementary line falls where this one rises
+    times_n, levels_n = pwl_points(characterise.divider_source("vdiv_n div_source_n 0", 500e-12, lag, 1.8, 1.5))
+    falls = times_n[1:][(levels_n[1:] == 1.5) & (levels_n[:-1] == 1.8)] - 40e-12
+    assert falls == pytest.approx(expected, abs=1e-15)
+
+
+def test_pump_deck_refuses_a_lag_that_leaves_no_room(monkeypatch):
+    monkeypatch.setattr(characterise.spice, "corner", lambda: CORNER)
+    with pytest.raises(SimulationError):
+        characterise.pump_gain_deck("pump_curve", 500e-12, characterise.PERIOD / 2, 8)
+
+
+def test_pump_decks_of_a_code_share_one_start(monkeypatch, tmp_path):
+    solved = []
+    monkeypatch.setattr(characterise.spice, "corner", lambda: {**CORNER, "folder": tmp_path})
+    monkeypatch.setattr(characterise, "STARTS", {})
+    monkeypatch.setattr(characterise, "reference_values", lambda folder: {"vreg": 1.4})
+    monkeypatch.setattr(characterise.operating, "seed", lambda name, held, *rest: solved.append((name, held)) or f".nodeset {name}")
+    texts = [characterise.pump_gain_deck(f"pump_{k}", 500e-12, lag, 8) for k, lag in enumerate((-700e-12, 0.0, 700e-12))]
+    other = characterise.pump_gain_deck("pump_other", 500e-12, 100e-12, 3)
+    assert [name for name, _ in solved] == ["pump_code8", "pump_code3"]
+    assert all(".nodeset pump_code8" in text for text in texts) and ".nodeset pump_code3" in other
+    # the held circuit holds the divider's sources at their first level
+    assert "vdiv_p div_source_p 0 1.5000\n" in solved[0][1] and "vdiv_n div_source_n 0 1.8000\n" in solved[0][1]
+    assert all("vdiv_p div_source_p 0 pwl(" in text for text in texts)
+

@@ -435,7 +435,8 @@ def stand_in_blocks(monkeypatch, centres=CENTRES, slopes=(100e6, 105e6, 110e6, 1
     monkeypatch.setattr(characterise, "divider_delay_run", named("divider", 150e-12))
     monkeypatch.setattr(characterise, "pump_currents", named("currents", currents))
     monkeypatch.setattr(characterise, "reference_delay", named("reference", 300e-12))
-    monkeypatch.setattr(characterise, "pump_deck_run", lambda folder, name, offset, code: started.append((name, offset)))
+    monkeypatch.setattr(characterise, "pump_deck_run", lambda folder, name, path_delay, lag, code:
+                        started.append((name, path_delay + lag)))
     monkeypatch.setattr(characterise, "read_pump_gain", lambda folder: SimpleNamespace(code=8, gain=300e-6, **vars(pulses)))
     monkeypatch.setattr(characterise, "filter_network", lambda folder, port, fast=False: started.append(("filter", port, fast)) or network)
     return started
@@ -455,7 +456,8 @@ def test_measure_asks_the_top_band_alone_for_its_common_mode_gain(monkeypatch):
     assert parameters["bands"][1]["frequencies_hz"][3] == pytest.approx(CENTRES[1] + 0.4 * 105e6)
     # the centres first, then the divider's run, then the rest; the pump's pulse runs at the path delay
     assert started[:5] == [(band, 0.0, characterise.COMMON) for band in (1, 2, 0, 3)] + ["divider"]
-    assert ("pump_lead", 300e-12 + characterise.PUMP_OFFSET) in started and ("pump_lag", 300e-12 - characterise.PUMP_OFFSET) in started
+    assert ("pump_lead", pytest.approx(300e-12 + characterise.PUMP_OFFSET)) in started
+    assert ("pump_lag", pytest.approx(300e-12 - characterise.PUMP_OFFSET)) in started
     filters = [k for k, item in enumerate(started) if isinstance(item, tuple) and item[0] == "filter"]
     tuned = [k for k, item in enumerate(started) if isinstance(item, tuple) and isinstance(item[0], int)]
     assert [started[k] for k in filters] == [("filter", pytest.approx(2.75e-12), False), ("filter", pytest.approx(2.75e-12), True)]
