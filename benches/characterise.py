@@ -51,6 +51,17 @@ PUMP_CYCLES = 6
 PUMP_START = 4e-9
 PUMP_SETTLED = 2
 
+# charge curve: lags of the divider edge out to the modulator's span, the lead and lag runs
+# among them, then fine lags about the zero that they give
+CURVE_COARSE = (-700e-12, -400e-12, -PUMP_OFFSET, -130e-12, 130e-12, PUMP_OFFSET, 400e-12, 700e-12)
+CURVE_FINE = tuple(k * 16e-12 for k in range(-6, 7))
+# a fine lag this close to a coarse one is left out
+CURVE_APART = 8e-12
+# the curve must hold this many points within CURVE_NEAR of its zero, and reach CURVE_SPAN either side
+CURVE_NEAR = 100e-12
+CURVE_NEAR_POINTS = 10
+CURVE_SPAN = 600e-12
+
 # filter fit: bounds of the half-circuit values, far outside any drawn filter
 FIT_BOUNDS = {"c1": (10e-12, 2e-9), "r1": (100.0, 200e3), "c2": (0.1e-12, 100e-12), "r3": (100.0, 200e3), "c3": (0.1e-12, 100e-12)}
 # the fit must match within 2 % up to ten times the crossover and 5 % up to half the reference
@@ -75,7 +86,8 @@ class TuningPoint:
 
 @dataclass(frozen=True)
 class Band:
-    """Tuning of one band over ctrl_p - ctrl_n, with the control port's capacitance a line."""
+    """Tuning of one band over ctrl_p - ctrl_n, with the control port's capacitance a line, and
+    the common-mode gain at zero control and at each control where measured."""
 
     band: int
     controls: tuple
@@ -83,6 +95,7 @@ class Band:
     capacitances: tuple
     divider_delay: float
     common_mode_gain: float
+    common_mode_gains: tuple = ()
 
     def _inside(self, control):
         if not self.controls[0] <= control <= self.controls[-1]:
@@ -117,6 +130,21 @@ class PumpCurrents:
     up: tuple
     down: tuple
     fast_ratio: float
+
+
+@dataclass(frozen=True)
+class PumpCurve:
+    """Receiver, detector and pump at one code: net differential charge and charge drawn from
+    both lines together a cycle (whole-cycle integrals) against the timing error at the
+    detector's inputs. The common-mode charges are referred to their value at the zero of
+    the differential charge, and gain is the incremental gain there."""
+
+    code: int
+    errors: tuple
+    charges: tuple
+    common_charges: tuple
+    zero: float
+    gain: float
 
 
 @dataclass(frozen=True)
@@ -555,52 +583,60 @@ def tuning_point(path, band, control, common=COMMON, divider=True, step=True):
     return TuningPoint(band, control, common, frequency, capacitance, delay)
 
 
-def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=True, common_bands=None, also=()):
+def oscillator(folder, bands=BANDS, controls=CONTROLS, workers=WORKERS, divider=True, common_bands=None, also=(),
+               common_controls=None):
     """Tuning, port capacitance, divider delay and common-mode gain of the named bands at the corner.
 
     Without the transistor divider the odiv load is its stand-in and the divider delay is
     not a number, to be measured elsewhere. common_bands names the bands whose common-mode
-    gain is measured, every band where it is not given; see common_mode_bands for the rest.
-    also holds other (name, text) jobs for the same pool, which start first.
+    gain is measured, every band where it is not given, and common_controls the controls
+    at which it is, every control where it is not given. also holds other (name, text)
+    jobs for the same pool, which start first.
     """
     if 0.0 not in controls:
         raise spice.SimulationError("the common-mode gain needs the zero-control point")
     common_bands = tuple(bands) if common_bands is None else tuple(band for band in bands if band in common_bands)
-    measured = run_tuning(folder, tuning_points(bands, controls, common_bands), divider, workers, also)
-    return band_figures(measured, bands, controls, common_bands, lambda points: run_tuning(folder, points, divider, workers))
+    points = tuning_points(bands, controls, common_bands, common_controls)
+    return band_figures(run_tuning(folder, points, divider, workers, also), bands, controls, common_bands)
 
 
-def tuning_points(bands, controls, common_bands):
-    """(band, control, common) of every run of the tuning: each control of each band, then the shifted common modes."""
-    return [(band, control, COMMON) for band in bands for control in controls] + [(band, 0.0, COMMON + COMMON_STEP)
-                                                                                   for band in common_bands]
+def tuning_points(bands, controls, common_bands, common_controls=None):
+    """(band, control, common) of every run of the tuning: each control of each band, then each
+    common control (every control where none are given, and zero control always) of the common
+    bands with the common mode raised."""
+    common_controls = controls if common_controls is None else [control for control in controls
+                                                                 if control in common_controls or control == 0.0]
+    return [(band, control, COMMON) for band in bands for control in controls] + [
+        (band, control, COMMON + COMMON_STEP) for band in common_bands for control in common_controls]
 
 
-def band_figures(measured, bands, controls, common_bands, more):
-    """Each band's figures from its tuning points; more(points) runs the shifted common modes that common_mode_bands adds."""
+def band_figures(measured, bands, controls, common_bands):
+    """Each band's figures from its tuning points, the common-mode gain from the raised common mode.
+
+    The gain changes sign and grows several times over a band's control range (-37.6 MHz/V
+    at +0.66 V in band 3 at tt and -4.9 MHz/V at -0.66 V, pump bench), so a band raised
+    at every control carries the gain of each; common_mode_gain is the zero-control figure.
+    """
     frequencies = {band: numpy.array([measured[(band, control, COMMON)].frequency for control in controls]) for band in bands}
     for band in bands:
         if numpy.any(numpy.diff(frequencies[band]) <= 0):
             raise spice.SimulationError(f"band {band}: frequency does not rise with ctrl_p - ctrl_n "
                                         + ", ".join(f"{f / 1e6:.1f}" for f in frequencies[band]))
-    spans = {band: float(frequencies[band][-1] - frequencies[band][0]) for band in bands}
-    further = [band for band in common_mode_bands(spans, common_bands) if band not in common_bands]
-    measured = dict(measured)
-    if further:
-        log(f"bands {', '.join(map(str, further))} tune as far as band {max(common_bands, key=spans.get)}; "
-            "their common-mode gain is measured too")
-        measured.update(more([(band, 0.0, COMMON + COMMON_STEP) for band in further]))
-
     result = []
     for band in bands:
-        tuned = [measured[(band, control, COMMON)] for control in controls]
-        centre = measured[(band, 0.0, COMMON)]
-        shifted = measured.get((band, 0.0, COMMON + COMMON_STEP))
+        tuned = {control: measured[(band, control, COMMON)] for control in controls}
+        raised = {control: measured[(band, control, COMMON + COMMON_STEP)] for control in controls
+                  if band in common_bands and (band, control, COMMON + COMMON_STEP) in measured}
+        gains = {control: (point.frequency - tuned[control].frequency) / COMMON_STEP for control, point in raised.items()}
+        if band in common_bands and 0.0 not in gains:
+            raise spice.SimulationError(f"band {band}: no raised common mode at zero control")
+        every = tuple(gains[control] for control in controls) if len(gains) == len(controls) else ()
         result.append(Band(band=band, controls=tuple(float(c) for c in controls), frequencies=tuple(float(f) for f in frequencies[band]),
-                           capacitances=tuple(point.capacitance for point in tuned),
-                           divider_delay=float(numpy.median([point.divider_delay for point in tuned])),
-                           common_mode_gain=(shifted.frequency - centre.frequency) / COMMON_STEP if shifted else math.nan))
-        common = f"common mode {result[-1].common_mode_gain / 1e6:+.1f} MHz/V" if shifted else "common mode not measured"
+                           capacitances=tuple(point.capacitance for point in tuned.values()),
+                           divider_delay=float(numpy.median([point.divider_delay for point in tuned.values()])),
+                           common_mode_gain=gains.get(0.0, math.nan), common_mode_gains=every))
+        common = ("common mode " + ", ".join(f"{gain / 1e6:+.1f} MHz/V at {control:+.1f} V" for control, gain in sorted(gains.items()))
+                  if gains else "common mode not measured")
         log(f"band {band}: " + ", ".join(f"{c:+.1f} V {f / 1e6:.1f} MHz" for c, f in zip(controls, frequencies[band]))
             + f"; port {min(result[-1].capacitances) * 1e12:.2f} to {max(result[-1].capacitances) * 1e12:.2f} pF a line"
             + f", divider delay {result[-1].divider_delay * 1e12:.0f} ps, {common}")
@@ -608,11 +644,11 @@ def band_figures(measured, bands, controls, common_bands, more):
 
 
 def tuning_name(band, control, common):
-    return f"oscillator_b{band}_{'cm' if common != COMMON else f'{round(control * 1000):+d}mv'}"
+    return f"oscillator_b{band}_{'cm' if common != COMMON else ''}{round(control * 1000):+d}mv"
 
 
 def tuning_run(folder, point, divider=False):
-    """One tuning point (band, control, common) from its oscillator run; a shifted common mode needs no step."""
+    """One tuning point (band, control, common) from its oscillator run; a raised common mode needs no step."""
     name = tuning_name(*point)
     step = point[2] == COMMON
     spice.run(name, oscillator_text(name, *point, folder, divider, step), folder=folder)
@@ -620,27 +656,12 @@ def tuning_run(folder, point, divider=False):
 
 
 def run_tuning(folder, points, divider, workers, also=()):
-    """Tuning points (band, control, common) from their oscillator runs, after the other jobs given; a shifted common mode needs no step."""
+    """Tuning points (band, control, common) from their oscillator runs, after the other jobs given; a raised common mode needs no step."""
     jobs = [(tuning_name(*point), functools.partial(oscillator_text, tuning_name(*point), *point, folder, divider, point[2] == COMMON))
             for point in points]
     run_decks(list(also) + jobs, folder, workers)
     return {point: tuning_point(Path(folder) / f"{tuning_name(*point)}.txt", *point, divider=divider, step=point[2] == COMMON)
             for point in points}
-
-
-def common_mode_bands(spans, chosen):
-    """The chosen bands and every other band that tunes at least as far as the widest of them.
-
-    The common mode moves both varactors of a line, so its gain scales with the varactors'
-    share of the tank, as the differential tuning does, and the band that tunes farthest has
-    the largest. The loop takes the largest, so the others are measured only where their
-    tuning does not rule them out.
-    """
-    chosen = tuple(chosen)
-    if not chosen:
-        return ()
-    widest = max(spans[band] for band in chosen)
-    return tuple(sorted(set(chosen) | {band for band, span in spans.items() if span >= widest}))
 
 
 def divider_delay_job(folder, band=1):
@@ -964,6 +985,97 @@ def read_pump_gain(folder, code=CENTRE_CODE):
         f"at {lag_error * 1e12:+.0f} ps, {gain * 1e6:.0f} uA effective, intercept {intercept * 1e12:+.1f} ps, minimum pulse {reset * 1e12:.0f} ps, "
         f"common-mode charge {common * 1e15:.1f} fC a cycle")
     return result
+
+
+def curve_name(lag):
+    """The run of a lag: the lead and lag runs of pump_gain by their own names."""
+    if lag == PUMP_OFFSET:
+        return "pump_lead"
+    if lag == -PUMP_OFFSET:
+        return "pump_lag"
+    return f"pump_curve_{'p' if lag >= 0 else 'm'}{abs(round(lag * 1e12)):03d}ps"
+
+
+def curve_jobs(path_delay, lags, code=CENTRE_CODE):
+    """(name, path delay, lag, code) of the charge curve's runs at the lags."""
+    return [(curve_name(lag), path_delay, lag, code) for lag in lags]
+
+
+def curve_run(folder, name, path_delay, lag, code):
+    """One run of the charge curve and its point."""
+    pump_deck_run(folder, name, path_delay, lag, code)
+    return curve_point(folder, name)
+
+
+def curve_point(folder, name):
+    """Timing error at the detector's inputs, and net differential and common-mode charge a cycle, of one run."""
+    windows = cycle_windows()
+    data = spice.table(Path(folder) / f"{name}.txt", 6)
+    return (detector_error(data[0], data[5], data[6], windows), pump_charge(data[0], data[1], windows),
+            pump_charge(data[0], data[2], windows))
+
+
+def _ordered(points):
+    """Lags, errors, charges and common-mode charges in order of lag; errors and charges must rise with the lag."""
+    from model import pump
+
+    lags = sorted(points)
+    errors, charges, commons = (numpy.array([points[lag][k] for lag in lags]) for k in range(3))
+    if numpy.any(numpy.diff(errors) <= 0):
+        raise spice.SimulationError("the timing error at the detector does not rise with the divider's lag: "
+                                    + ", ".join(f"{lag * 1e12:+.0f}:{error * 1e12:+.1f}" for lag, error in zip(lags, errors)) + " ps")
+    if numpy.any(numpy.diff(charges) <= 0):
+        raise spice.SimulationError("the pump's charge does not rise with the timing error: "
+                                    + ", ".join(f"{error * 1e12:+.1f}:{charge * 1e15:+.2f}" for error, charge in zip(errors, charges))
+                                    + " ps:fC")
+    try:
+        zero = pump.Curve(errors, charges).zero
+    except pump.CurveError as error:
+        raise spice.SimulationError(f"pump charge curve: {error}") from None
+    return numpy.array(lags), errors, charges, commons, zero
+
+
+def fine_lags(points):
+    """Lags about the zero of the coarse runs' curve (points: lag to error, charge and common-mode charge),
+    whole picoseconds, less those next to a coarse lag."""
+    lags, errors, _, _, zero = _ordered(points)
+    centre = round(float(numpy.interp(zero, errors, lags)) * 1e12) * 1e-12
+    return [centre + step for step in CURVE_FINE if numpy.all(numpy.abs(lags - (centre + step)) >= CURVE_APART)]
+
+
+def assembled_curve(points, code):
+    """The charge curve from its runs (points: lag to error, charge and common-mode charge); too few
+    points near its zero or a span short of CURVE_SPAN either side raises."""
+    from model import pump
+
+    _, errors, charges, commons, zero = _ordered(points)
+    near = int(numpy.count_nonzero(numpy.abs(errors - zero) <= CURVE_NEAR))
+    if near < CURVE_NEAR_POINTS:
+        raise spice.SimulationError(f"the charge curve holds {near} points within {CURVE_NEAR * 1e12:.0f} ps of its zero, "
+                                    f"not {CURVE_NEAR_POINTS}")
+    if errors[0] > zero - CURVE_SPAN or errors[-1] < zero + CURVE_SPAN:
+        raise spice.SimulationError(f"the charge curve spans {(errors[0] - zero) * 1e12:+.0f} to {(errors[-1] - zero) * 1e12:+.0f} ps "
+                                    f"about its zero, not {CURVE_SPAN * 1e12:.0f} ps either side")
+    common = commons - pump.Curve(errors, commons)(zero)
+    gain = pump.Curve(errors, charges).gain(zero)
+    result = PumpCurve(code=code, errors=tuple(map(float, errors)), charges=tuple(map(float, charges)),
+                       common_charges=tuple(map(float, common)), zero=zero, gain=gain)
+    log(f"pump code {code} charge curve, error ps: differential fC, common-mode fC from the zero's: "
+        + ", ".join(f"{e * 1e12:+.1f}: {q * 1e15:+.2f}, {c * 1e15:+.2f}" for e, q, c in zip(errors, charges, common)))
+    log(f"pump code {code}: curve zero {zero * 1e12:+.2f} ps, incremental gain {gain * 1e6:.0f} uA there, "
+        f"{near} points within {CURVE_NEAR * 1e12:.0f} ps of it")
+    return result
+
+
+def pump_curve(folder, path_delay, code=CENTRE_CODE, workers=WORKERS):
+    """The charge curve at a code: the coarse runs, then the fine runs about their zero."""
+    def run(lags):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            return dict(zip(lags, pool.map(lambda job: curve_run(folder, *job), curve_jobs(path_delay, lags, code))))
+
+    points = run(CURVE_COARSE)
+    points.update(run(fine_lags(points)))
+    return assembled_curve(points, code)
 
 
 def filter_deck(name, capacitance, fast=False):

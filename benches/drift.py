@@ -84,7 +84,7 @@ def fit():
 
     here = spice.corner()
     started = time.monotonic()
-    bands = characterise.oscillator(here["folder"], controls=CONTROLS, workers=WORKERS, divider=False)
+    bands = characterise.oscillator(here["folder"], controls=CONTROLS, workers=WORKERS, divider=False, common_controls=(0.0,))
     result = checked_fit({
         "corner": here["name"],
         "temperature_c": here["temp"],

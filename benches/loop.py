@@ -441,22 +441,34 @@ def start_state(result, network, first=1):
 
 
 def model_parameters(blocks):
-    """The bench's block figures in the form of the loop parameters file, for the model's own constructor."""
+    """The bench's block figures in the form of the loop parameters file, for the model's own constructor.
+
+    The bench measures its pump by a lead and a lag at its code alone, so the model's charge
+    curve is the code's held up and down currents bent at zero error with the measured
+    intercept, and its common-mode charge grows by the held current per second of error. Its
+    band's common-mode gain is measured at zero control alone and stands for every control.
+    """
     from model import code as rule
+    from model import pump
 
     def half_circuit(network):
         return {"c1": network.c1, "r1": network.r1, "c2": network.c2, "r3": network.r3, "c3": network.c3, "line": network.line}
 
-    band = blocks.band
+    band, code = blocks.band, blocks.code
+    up, down = blocks.currents.up[code], blocks.currents.down[code]
+    curve = pump.measured(up, down, blocks.pump.intercept)
     return {
         "corner": spice.corner()["name"],
         "reference_hz": REFERENCE,
-        "bands": [{"band": band.band, "controls_v": list(band.controls), "frequencies_hz": list(band.frequencies)}],
+        "bands": [{"band": band.band, "controls_v": list(band.controls), "frequencies_hz": list(band.frequencies),
+                   "common_mode_gains_hz_per_v": [band.common_mode_gain] * len(band.controls)}],
         "control_capacitance_f": blocks.port,
         "common_mode_gain_hz_per_v": band.common_mode_gain,
         "pump": {"up_a": list(blocks.currents.up), "down_a": list(blocks.currents.down), "fast_ratio": blocks.currents.fast_ratio,
                  "reset_s": blocks.pump.reset, "intercept_s": blocks.pump.intercept,
-                 "common_mode_charge_c": blocks.pump.common_mode_charge},
+                 "common_mode_charge_c": blocks.pump.common_mode_charge, "curve_code": code,
+                 "curve_errors_s": list(curve.errors), "curve_charges_c": list(curve.charges),
+                 "curve_common_charges_c": [(up + down) / 2 * abs(error) for error in curve.errors]},
         "filter": half_circuit(blocks.network),
         "filter_fast": half_circuit(blocks.network_fast),
         "divider_delay_s": band.divider_delay,

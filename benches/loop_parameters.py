@@ -1,6 +1,6 @@
+import concurrent.futures
 import dataclasses
 import json
-import math
 import sys
 import threading
 from pathlib import Path
@@ -43,17 +43,18 @@ def read(path):
     return reader.read_layout(path)
 
 
-def assembled(corner, bands, currents, pulses, network, network_fast, icp_table):
-    """The parameters file's mapping from characterise's band, pump and filter figures.
+def assembled(corner, bands, currents, pulses, curve, network, network_fast, icp_table):
+    """The parameters file's mapping from characterise's band, pump, charge curve and filter figures.
 
     The control port's capacitance and the divider delay are the medians over every
-    tuning point, and the common-mode gain is the largest of the bands that measured it.
+    tuning point. Each band carries its common-mode gain at each control, and the file's
+    one figure is the largest of the bands' at zero control.
     """
     port = float(numpy.median([value for band in bands for value in band.capacitances]))
-    gains = [band.common_mode_gain for band in bands if math.isfinite(band.common_mode_gain)]
-    if not gains:
-        raise ParameterError("no band has a measured common-mode gain")
-    common = max(gains, key=abs)
+    missing = [band.band for band in bands if len(band.common_mode_gains) != len(band.controls)]
+    if missing:
+        raise ParameterError(f"bands {missing} have no common-mode gain at each control")
+    common = max((band.common_mode_gain for band in bands), key=abs)
 
     def half_circuit(network):
         return {"c1": network.c1, "r1": network.r1, "c2": network.c2, "r3": network.r3, "c3": network.c3,
@@ -62,11 +63,14 @@ def assembled(corner, bands, currents, pulses, network, network_fast, icp_table)
     return checked({
         "corner": corner,
         "reference_hz": REFERENCE,
-        "bands": [{"band": band.band, "controls_v": list(band.controls), "frequencies_hz": list(band.frequencies)} for band in bands],
+        "bands": [{"band": band.band, "controls_v": list(band.controls), "frequencies_hz": list(band.frequencies),
+                   "common_mode_gains_hz_per_v": list(band.common_mode_gains)} for band in bands],
         "control_capacitance_f": port,
         "common_mode_gain_hz_per_v": float(common),
         "pump": {"up_a": list(currents.up), "down_a": list(currents.down), "fast_ratio": currents.fast_ratio,
-                 "reset_s": pulses.reset, "intercept_s": pulses.intercept, "common_mode_charge_c": pulses.common_mode_charge},
+                 "reset_s": pulses.reset, "intercept_s": pulses.intercept, "common_mode_charge_c": pulses.common_mode_charge,
+                 "curve_code": curve.code, "curve_errors_s": list(curve.errors), "curve_charges_c": list(curve.charges),
+                 "curve_common_charges_c": list(curve.common_charges)},
         "filter": half_circuit(network),
         "filter_fast": half_circuit(network_fast),
         "divider_delay_s": float(numpy.median([band.divider_delay for band in bands])),
@@ -74,8 +78,9 @@ def assembled(corner, bands, currents, pulses, network, network_fast, icp_table)
     })
 
 
-# ranks in the bench's pool: the channel's band and the runs that wait on it, then the
-# other centres and the divider's long run, then the rest
+# ranks in the bench's pool: the channel's band, the charge curve's fine runs and the runs
+# that wait on them, then the other centres, the divider's long run and the charge curve's
+# coarse runs, then the rest
 FIRST, EARLY, LATER = 0, 1, 2
 
 
@@ -87,7 +92,6 @@ def measure(folder, corner, icp_table, pool, channel=None):
     is called, and the other tuning runs queue behind the runs of rank FIRST that it submits.
     """
     bands, controls = characterise.BANDS, characterise.CONTROLS
-    common_bands = (characterise.BANDS[-1],)
     runs = {}
     lock = threading.Lock()
     chosen = {}
@@ -138,26 +142,41 @@ def measure(folder, corner, icp_table, pool, channel=None):
         nearest = chosen["band"]
         points = [runs[(nearest, control, characterise.COMMON)].result() for control in controls]
         channel[1](nearest, controls, [point.frequency for point in points], chosen["centres"])
-    for point in characterise.tuning_points(bands, controls, common_bands):
+    for point in characterise.tuning_points(bands, controls, bands):
         tune(point, LATER)
-    pulses = [pool.submit(LATER, characterise.pump_deck_run, folder, *job) for job in characterise.pump_gain_jobs(delay.result())]
+    path_delay = delay.result()
 
-    def more(points):
-        for point in points:
-            tune(point, FIRST)
-        return {point: runs[point].result() for point in points}
+    def curve_runs(lags, rank):
+        return {lag: pool.submit(rank, characterise.curve_run, folder, *job)
+                for lag, job in zip(lags, characterise.curve_jobs(path_delay, lags))}
 
+    coarse = curve_runs(characterise.CURVE_COARSE, EARLY)
+    fine = concurrent.futures.Future()
+
+    def refine(_):
+        # This runs in the worker that ends the last coarse run, so that the fine runs queue at once.
+        with lock:
+            if fine.done() or not all(run.done() for run in coarse.values()):
+                return
+            try:
+                fine.set_result(curve_runs(characterise.fine_lags({lag: run.result() for lag, run in coarse.items()}), FIRST))
+            except BaseException as failure:
+                fine.set_exception(failure)
+
+    for run in coarse.values():
+        run.add_done_callback(refine)
     measured = {point: run.result() for point, run in list(runs.items())}
-    bands = characterise.band_figures(measured, bands, controls, common_bands, more)
+    bands = characterise.band_figures(measured, bands, controls, bands)
     divider_delay = divider.result()
     bands = tuple(dataclasses.replace(band, divider_delay=divider_delay) for band in bands)
     port = float(numpy.median([value for band in bands for value in band.capacitances]))
     networks = [pool.submit(FIRST, characterise.filter_network, folder, port, fast) for fast in (False, True)]
-    for run in pulses:
-        run.result()
+    points = {lag: run.result() for lag, run in {**coarse, **fine.result()}.items()}
+    curve = characterise.assembled_curve(points, characterise.CENTRE_CODE)
     pulses = characterise.read_pump_gain(folder)
     currents = currents.result()
     network, network_fast = (run.result() for run in networks)
     centre = (currents.up[pulses.code] + currents.down[pulses.code]) / 2
-    characterise.log(f"pump code {pulses.code}: {pulses.gain * 1e6:.0f} uA from the pulse runs against {centre * 1e6:.0f} uA held on")
-    return assembled(corner, bands, currents, pulses, network, network_fast, icp_table)
+    characterise.log(f"pump code {pulses.code}: {pulses.gain * 1e6:.0f} uA from the lead and lag runs, {curve.gain * 1e6:.0f} uA "
+                     f"at the curve's zero, against {centre * 1e6:.0f} uA held on")
+    return assembled(corner, bands, currents, pulses, curve, network, network_fast, icp_table)

@@ -151,8 +151,9 @@ def distinct(found):
 
 def tones(parameters, found, cycles=ANALYSIS_CYCLES, settle=SETTLE_CYCLES, lowest=LOWEST_TONE):
     """Frequency and level of the largest tone of the oscillator's phase for each outcome,
-    every outcome in one run of the fast sampled model from its settled control, and the
-    model's reference cycles a second over the run."""
+    every outcome in one run of the fast sampled model from its settled control, the
+    model's reference cycles a second over the run, and each outcome's timing errors
+    after the settling cycles."""
     from model import fast
     from model.loop import State
 
@@ -169,7 +170,7 @@ def tones(parameters, found, cycles=ANALYSIS_CYCLES, settle=SETTLE_CYCLES, lowes
     for item, row, error in zip(found, ratios, response.error):
         phase = spectrum.oscillator_phase(row[settle:total], error[settle:], item.channel.ratio, reference)
         found_tones.append(spectrum.largest_tone(phase, reference, lowest))
-    return found_tones, rate
+    return found_tones, rate, response.error[:, settle:]
 
 
 def write_table(path, found):
@@ -288,7 +289,7 @@ def main():
 
             # the survey's outcomes in the fast sampled model: the largest tone of each on these blocks
             simulated = distinct(found)
-            found_tones, rate = tones(parameters, simulated)
+            found_tones, rate, _ = tones(parameters, simulated)
             level, item = max(((level, item) for (_, level), item in zip(found_tones, simulated)), key=lambda pair: pair[0])
             log(f"fast model: {len(simulated)} outcomes of {SETTLE_CYCLES + ANALYSIS_CYCLES} reference cycles at "
                 f"{rate:.0f} reference cycles a second")

@@ -1,4 +1,3 @@
-import functools
 import json
 import math
 import sys
@@ -41,30 +40,24 @@ def light_loop(parameters, channel, band, code):
 
     The bench tunes each band at three controls, fewer than the parameters file holds,
     so the control and Kvco come from the monotone cubic through them, and the loop is
-    built from the same parts as the model's own constructor.
+    built by the model's own constructor from there.
     """
     from model import parameters as constructor
-    from model import pump
     from model.filter import Filter
-    from model.loop import Loop
 
     controls, frequencies = loop_parameters.tuning(parameters)[band]
     control = channels.settled_control(controls, frequencies, channel.frequency)
     gain = channels.gain_at(controls, frequencies, control)
-    figures = parameters["pump"]
-    up, down = figures["up_a"][code], figures["down_a"][code]
-    network = Filter(**{**parameters["filter"], "sense": 2 / constructor.SENSE})
-    loop = Loop(reference=parameters["reference_hz"], pump_current=(up + down) / 2, reset_time=figures["reset_s"], vco_gain=gain,
-                ratio=channel.ratio, filter=network, center=channel.frequency - gain * control,
-                charge=pump.measured(up, down, figures["intercept_s"]), delay=parameters["divider_delay_s"],
-                common_feedback=constructor.COMMON_FEEDBACK, common_gain=common_gain_at(parameters, band, control),
-                common_charge=figures["common_mode_charge_c"], limits=None)
+    item = next(item for item in parameters["bands"] if item["band"] == band)
+    common_gain = constructor.common_gain_at(item["controls_v"], item["common_mode_gains_hz_per_v"], control)
+    loop = constructor.channel_loop(parameters["reference_hz"], parameters["pump"], code, Filter(**parameters["filter"]),
+                                    channel.frequency, control, gain, parameters["divider_delay_s"], common_gain, limits=None)
     return loop, control, gain
 
 
 def channel_spur(parameters, outcome, cycles=ANALYSIS_CYCLES, settle=SETTLE_CYCLES, lowest=LOWEST_TONE):
     """Frequency and level of the largest tone of the oscillator's phase on one channel, from the sampled model."""
-    found, _ = model_bench.tones(parameters, [outcome], cycles, settle, lowest)
+    found, _, _ = model_bench.tones(parameters, [outcome], cycles, settle, lowest)
     return found[0]
 
 
@@ -84,77 +77,51 @@ def survey(parameters, half_step, table, channel_list=None, cycles=ANALYSIS_CYCL
     found = model_bench.survey(parameters, half_step, table, channel_list, light_loop)
     model_bench.extremes(found)
     simulated = model_bench.distinct(found)
-    found_tones, rate = model_bench.tones(parameters, simulated, cycles)
+    found_tones, rate, _ = model_bench.tones(parameters, simulated, cycles)
     spurs = [Spur(item.channel, item.band, item.code, frequency, level)
              for item, (frequency, level) in zip(simulated, found_tones)]
     return spurs, rate
 
 
-def common_gains(folder, bands):
-    """Common-mode gain of each band at each of its tuning controls.
-
-    The gain changes sign and grows several times over a band's control range (the
-    pump bench reads -37.6 MHz/V at +0.66 V in band 3 at tt and -4.9 MHz/V at -0.66 V),
-    so the zero-control figure that the model bench carries would understate the tone.
-    """
-    points = [(band.band, control) for band in bands for control in band.controls if control != 0.0]
-    names = [f"oscillator_b{band}_cm{round(control * 1000):+d}mv" for band, control in points]
-    raised = characterise.COMMON + characterise.COMMON_STEP
-    jobs = [(name, functools.partial(characterise.oscillator_text, name, band, control, raised, folder, False))
-            for name, (band, control) in zip(names, points)]
-    characterise.run_decks(jobs, folder, workers=spice.workers(len(jobs)))
-    shifted = {point: characterise.tuning_point(Path(folder) / f"{name}.txt", *point, raised, divider=False).frequency
-               for name, point in zip(names, points)}
-    gains = []
-    for band in bands:
-        row = []
-        for control, frequency in zip(band.controls, band.frequencies):
-            row.append(band.common_mode_gain if control == 0.0
-                       else (shifted[band.band, control] - frequency) / characterise.COMMON_STEP)
-        gains.append(row)
-        log(f"band {band.band}: common-mode gain " + ", ".join(f"{g / 1e6:+.1f}" for g in row) + " MHz/V at "
-            + ", ".join(f"{c:+.1f}" for c in band.controls) + " V")
-    return gains
-
-
 def block_figures(folder):
-    """Tuning, pump and filter of this sample, through the model bench's own characterisation.
+    """Tuning, common-mode gains, pump and filter of this sample, through the model bench's own characterisation.
 
-    The bands are tuned at three controls on the divider's stand-in, and one deck with the
-    transistor divider gives its delay, as the model bench does with five.
+    The bands are tuned at three controls on the divider's stand-in, with the common-mode
+    gain at each, and one deck with the transistor divider gives its delay, as the model
+    bench does with five. The pump's charge curve comes from the model bench's runs.
     """
-    bands = characterise.oscillator(folder, controls=TUNING_CONTROLS, workers=spice.workers(4 * len(TUNING_CONTROLS)),
+    bands = characterise.oscillator(folder, controls=TUNING_CONTROLS, workers=spice.workers(8 * len(TUNING_CONTROLS)),
                                     divider=False)
-    gains = common_gains(folder, bands)
     delay_divider = characterise.divider_delay_point(folder)
     currents = characterise.pump_currents(folder)
     delay = characterise.reference_delay(folder)
-    # a lead and a lag deck
-    pulses = characterise.pump_gain(folder, delay, workers=spice.workers(2))
+    curve = characterise.pump_curve(folder, delay, workers=spice.workers(len(characterise.CURVE_COARSE)))
+    pulses = characterise.read_pump_gain(folder)
     port = float(numpy.median([value for band in bands for value in band.capacitances]))
     network = characterise.filter_network(folder, port)
-    return {
+    parameters = {
         "reference_hz": loop_parameters.REFERENCE,
         "bands": [{"band": band.band, "controls_v": list(band.controls), "frequencies_hz": list(band.frequencies),
-                   "common_mode_gains_hz_per_v": row} for band, row in zip(bands, gains)],
-        "common_mode_gain_hz_per_v": float(max((value for row in gains for value in row), key=abs)),
+                   "common_mode_gains_hz_per_v": list(band.common_mode_gains)} for band in bands],
         "divider_delay_s": delay_divider,
         "pump": {"up_a": list(currents.up), "down_a": list(currents.down), "fast_ratio": currents.fast_ratio,
-                 "reset_s": pulses.reset, "intercept_s": pulses.intercept, "common_mode_charge_c": pulses.common_mode_charge},
+                 "reset_s": pulses.reset, "intercept_s": pulses.intercept, "common_mode_charge_c": pulses.common_mode_charge,
+                 "curve_code": curve.code, "curve_errors_s": list(curve.errors), "curve_charges_c": list(curve.charges),
+                 "curve_common_charges_c": list(curve.common_charges)},
         "filter": {"c1": network.c1, "r1": network.r1, "c2": network.c2, "r3": network.r3, "c3": network.c3, "line": 0.0},
     }
+    return checked(parameters)
 
 
-def common_gain_at(parameters, band, control):
-    """The band's common-mode gain at a control, linear between its tuning controls; one figure for all without them."""
-    item = parameters["bands"][band]
-    if "common_mode_gains_hz_per_v" not in item:
-        return parameters["common_mode_gain_hz_per_v"]
-    controls, gains = numpy.asarray(item["controls_v"], dtype=float), numpy.asarray(item["common_mode_gains_hz_per_v"], dtype=float)
-    if gains.shape != controls.shape or not numpy.all(numpy.isfinite(gains)):
-        raise loop_parameters.ParameterError(f"band {band}: common-mode gains {item['common_mode_gains_hz_per_v']!r} "
-                                             "do not match its controls")
-    return float(numpy.interp(control, controls, gains))
+def checked(parameters):
+    """The spurs bench's figures with its bands and pump checked as the parameters file's are, at three controls a band."""
+    from model import parameters as constructor
+
+    tidy = dict(parameters)
+    tidy["bands"] = [constructor.band_layout(item, f"bands[{index}]", points=len(TUNING_CONTROLS))
+                     for index, item in enumerate(parameters["bands"])]
+    tidy["pump"] = constructor.pump_layout(parameters["pump"])
+    return tidy
 
 
 def main():
@@ -169,7 +136,8 @@ def main():
     pump = parameters["pump"]
     mismatch = [(up - down) / ((up + down) / 2) for up, down in zip(pump["up_a"], pump["down_a"])]
     log(f"up/down mismatch {100 * min(mismatch):+.2f} to {100 * max(mismatch):+.2f} % over the codes, "
-        f"intercept {pump['intercept_s'] * 1e12:+.1f} ps, common-mode charge {pump['common_mode_charge_c'] * 1e15:.1f} fC a cycle")
+        f"intercept {pump['intercept_s'] * 1e12:+.1f} ps, common-mode charge {pump['common_mode_charge_c'] * 1e15:.1f} fC a cycle "
+        f"in lock")
     log(f"block figures in {time.monotonic() - started:.0f} s")
 
     spurs, rate = survey(parameters, half_step, table)

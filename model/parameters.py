@@ -7,16 +7,19 @@ import numpy
 
 from model import pump
 from model.filter import Filter
-from model.loop import Loop
+from model.loop import LINE_RANGE, Loop
 
 KEYS = ("corner", "reference_hz", "bands", "control_capacitance_f", "common_mode_gain_hz_per_v", "pump", "filter",
         "filter_fast", "divider_delay_s", "icp_table")
-PUMP_KEYS = ("up_a", "down_a", "fast_ratio", "reset_s", "intercept_s", "common_mode_charge_c")
+PUMP_KEYS = ("up_a", "down_a", "fast_ratio", "reset_s", "intercept_s", "common_mode_charge_c", "curve_code",
+             "curve_errors_s", "curve_charges_c", "curve_common_charges_c")
 FILTER_KEYS = ("c1", "r1", "c2", "r3", "c3", "line")
-BAND_KEYS = ("band", "controls_v", "frequencies_hz")
+BAND_KEYS = ("band", "controls_v", "frequencies_hz", "common_mode_gains_hz_per_v")
 BANDS = 4
 CODES = 16
 POINTS = 5
+# the fewest points of a pump curve that can bend at its zero
+CURVE_POINTS = 3
 CONTROL_SPAN = 0.8
 # cpump's sense resistors, 251 kohm from each line to the sense node
 SENSE = 502e3
@@ -52,22 +55,27 @@ def _mapping(values, keys, name):
     return values
 
 
-def _band(item, index):
-    _mapping(item, BAND_KEYS, f"bands[{index}]")
+def band_layout(item, name, points=POINTS, gains=True):
+    """One band's tuning and, where gains, its common-mode gains at points controls, checked."""
+    _mapping(item, BAND_KEYS if gains else BAND_KEYS[:3], name)
     number = item["band"]
     if isinstance(number, bool) or not isinstance(number, int):
-        raise ParameterError(f"loop parameters: bands[{index}].band = {number!r} is not a band number")
-    controls = _numbers(item["controls_v"], f"band {number} controls_v", POINTS)
-    frequencies = _numbers(item["frequencies_hz"], f"band {number} frequencies_hz", POINTS, positive=True)
+        raise ParameterError(f"loop parameters: {name}.band = {number!r} is not a band number")
+    controls = _numbers(item["controls_v"], f"band {number} controls_v", points)
+    frequencies = _numbers(item["frequencies_hz"], f"band {number} frequencies_hz", points, positive=True)
     if any(b <= a for a, b in zip(controls, controls[1:])) or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
         raise ParameterError(f"loop parameters: band {number} tuning does not rise with the control")
-    return {"band": number, "controls_v": controls, "frequencies_hz": frequencies}
+    tidy = {"band": number, "controls_v": controls, "frequencies_hz": frequencies}
+    if gains:
+        tidy["common_mode_gains_hz_per_v"] = _numbers(item["common_mode_gains_hz_per_v"],
+                                                      f"band {number} common_mode_gains_hz_per_v", points)
+    return tidy
 
 
-def _bands(bands, complete):
+def _bands(bands, complete, gains=True):
     if not isinstance(bands, list) or not bands:
         raise ParameterError("loop parameters: bands is not a list of bands")
-    tidy = [_band(item, index) for index, item in enumerate(bands)]
+    tidy = [band_layout(item, f"bands[{index}]", gains=gains) for index, item in enumerate(bands)]
     numbers = [item["band"] for item in tidy]
     if complete and numbers != list(range(BANDS)):
         raise ParameterError(f"loop parameters: bands must list bands 0 to {BANDS - 1} in order, not {numbers}")
@@ -86,17 +94,46 @@ def _network(values, name):
     return tidy
 
 
+def _curve(values, name, count):
+    if not isinstance(values, list) or len(values) != count:
+        raise ParameterError(f"loop parameters: {name} must be a list of {count} numbers, one a curve error")
+    return [_number(value, f"{name}[{k}]") for k, value in enumerate(values)]
+
+
+def pump_layout(values):
+    """The pump's figures in the file's layout, checked: the held currents of every code, the
+    lock figures, and the charge curve (errors rising, a differential and a common-mode
+    charge at each, one zero of the differential charge) with the code it was measured at."""
+    _mapping(values, PUMP_KEYS, "pump")
+    tidy = {"up_a": _numbers(values["up_a"], "pump.up_a", CODES, positive=True),
+            "down_a": _numbers(values["down_a"], "pump.down_a", CODES, positive=True)}
+    for key in ("fast_ratio", "reset_s", "intercept_s", "common_mode_charge_c"):
+        tidy[key] = _number(values[key], f"pump.{key}", positive=key in ("fast_ratio", "reset_s"))
+    code = values["curve_code"]
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise ParameterError(f"loop parameters: pump.curve_code = {code!r} is not a code from 0 to {CODES - 1}")
+    tidy["curve_code"] = code
+    errors = values["curve_errors_s"]
+    if not isinstance(errors, list) or len(errors) < CURVE_POINTS:
+        raise ParameterError(f"loop parameters: pump.curve_errors_s must be a list of at least {CURVE_POINTS} numbers")
+    tidy["curve_errors_s"] = _curve(errors, "pump.curve_errors_s", len(errors))
+    for key in ("curve_charges_c", "curve_common_charges_c"):
+        tidy[key] = _curve(values[key], f"pump.{key}", len(errors))
+    try:
+        pump.Curve(tidy["curve_errors_s"], tidy["curve_common_charges_c"])
+        pump.Curve(tidy["curve_errors_s"], tidy["curve_charges_c"]).zero
+    except pump.CurveError as error:
+        raise ParameterError(f"loop parameters: pump curve: {error}") from None
+    return tidy
+
+
 def layout(parameters, complete=True):
     """The loop parameters in the file's own layout, every key present and no other, every
     number finite; complete asks for bands 0 to 3 in order, else any distinct bands."""
     _mapping(parameters, KEYS, "file")
     if not isinstance(parameters["corner"], str) or not parameters["corner"]:
         raise ParameterError("loop parameters: corner is not a name")
-    values = _mapping(parameters["pump"], PUMP_KEYS, "pump")
-    tidy_pump = {"up_a": _numbers(values["up_a"], "pump.up_a", CODES, positive=True),
-                 "down_a": _numbers(values["down_a"], "pump.down_a", CODES, positive=True)}
-    for key in PUMP_KEYS[2:]:
-        tidy_pump[key] = _number(values[key], f"pump.{key}", positive=key in ("fast_ratio", "reset_s"))
+    tidy_pump = pump_layout(parameters["pump"])
     table = parameters["icp_table"]
     if isinstance(table, bool) or not isinstance(table, int) or not 0 <= table < 1 << 28:
         raise ParameterError(f"loop parameters: icp_table = {table!r} is not a 28-bit register value")
@@ -139,6 +176,7 @@ def checked(parameters):
                                          "common_mode_gain_hz_per_v", "divider_delay_s", "icp_table")}
     result["bands"] = {item["band"]: (numpy.array(item["controls_v"]), numpy.array(item["frequencies_hz"]))
                        for item in tidy["bands"]}
+    result["common_gains"] = {item["band"]: numpy.array(item["common_mode_gains_hz_per_v"]) for item in tidy["bands"]}
     result["pump"] = dict(tidy["pump"])
     result["filter"] = Filter(**tidy["filter"])
     result["filter_fast"] = Filter(**tidy["filter_fast"])
@@ -156,12 +194,22 @@ def tuning(parameters):
             for item in parameters["bands"]}
 
 
+def common_gain_at(controls, gains, control):
+    """A band's common-mode gain at a control, linear between its tuning controls and held beyond them."""
+    return float(numpy.interp(control, controls, gains))
+
+
 @dataclass(frozen=True)
 class Band:
-    """One band's tuning curve, straight between its points and continued with its end slopes."""
+    """One band's tuning curve, straight between its points and continued with its end slopes,
+    and its common-mode gain at each tuning control."""
 
     controls: numpy.ndarray
     frequencies: numpy.ndarray
+    common_gains: numpy.ndarray
+
+    def common_gain(self, control):
+        return common_gain_at(self.controls, self.common_gains, control)
 
     def frequency(self, control):
         return float(numpy.interp(control, self.controls, self.frequencies)
@@ -180,7 +228,8 @@ class Band:
 
 @dataclass(frozen=True)
 class Parameters:
-    """The loop parameters as the logic's acquisition model takes them."""
+    """The loop parameters as the logic's acquisition model takes them; pump holds the pump's
+    figures in the file's layout, for pump_at."""
 
     corner: str
     reference: float
@@ -193,20 +242,23 @@ class Parameters:
     reset_time: float
     intercept: float
     common_mode_charge: float
+    pump: dict
     filter: Filter
     filter_fast: Filter
     divider_delay: float
     icp_table: int
 
 
-def _curves(bands):
+def _curves(bands, kept=None):
+    """Bands from their layout, with the common-mode gains of the bands kept where given."""
     curves = []
-    for item in bands:
+    for index, item in enumerate(bands):
         controls = numpy.array(item["controls_v"])
         if controls[0] > -CONTROL_SPAN + 1e-9 or controls[-1] < CONTROL_SPAN - 1e-9:
             raise ParameterError(f"loop parameters: band {item['band']} controls_v must span "
                                  f"-{CONTROL_SPAN} to {CONTROL_SPAN} V")
-        curves.append(Band(controls, numpy.array(item["frequencies_hz"])))
+        gains = numpy.array(item["common_mode_gains_hz_per_v"]) if kept is None else kept[index].common_gains
+        curves.append(Band(controls, numpy.array(item["frequencies_hz"]), gains))
     return tuple(curves)
 
 
@@ -219,7 +271,7 @@ def acquisition(parameters):
         control_capacitance=tidy["control_capacitance_f"], common_mode_gain=tidy["common_mode_gain_hz_per_v"],
         up=tuple(settings["up_a"]), down=tuple(settings["down_a"]), fast_ratio=settings["fast_ratio"],
         reset_time=settings["reset_s"], intercept=settings["intercept_s"],
-        common_mode_charge=settings["common_mode_charge_c"], filter=Filter(**tidy["filter"]),
+        common_mode_charge=settings["common_mode_charge_c"], pump=settings, filter=Filter(**tidy["filter"]),
         filter_fast=Filter(**tidy["filter_fast"]), divider_delay=tidy["divider_delay_s"], icp_table=tidy["icp_table"])
 
 
@@ -230,11 +282,11 @@ def read_acquisition(path):
 
 def with_bands(parameters, path):
     """The acquisition parameters with the four tuning curves of a bands file ({corner,
-    bands}, and its source) in place of their own."""
+    bands}, and its source) in place of their own; each band keeps its common-mode gains."""
     data = _load(path)
     if not isinstance(data, dict) or not {"corner", "bands"} <= set(data):
         raise ParameterError(f"loop parameters: {Path(path).name} is not a bands file of a corner and its bands")
-    return replace(parameters, bands=_curves(_bands(data["bands"], complete=True)))
+    return replace(parameters, bands=_curves(_bands(data["bands"], complete=True, gains=False), parameters.bands))
 
 
 def lock_point(controls, frequencies, frequency):
@@ -250,13 +302,54 @@ def lock_point(controls, frequencies, frequency):
     return control, float(numpy.polyval(numpy.polyder(fit), control))
 
 
+@dataclass(frozen=True)
+class Pump:
+    """The pump at one code: held current, charge curve, common-mode curve, lock charge and minimum pulse."""
+
+    current: float
+    charge: pump.Curve
+    common: pump.Curve
+    lock_charge: float
+    reset: float
+
+
+def pump_at(values, code, fast=False):
+    """The pump of a code from the file's pump figures (checked by pump_layout).
+
+    The curves are scaled from the code they were measured at by the ratio of the two codes'
+    held currents, and in fast-lock by fast_ratio; the lock charge by fast_ratio alone, as
+    measured at the centre code.
+    """
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise ValueError(f"pump code {code!r} is not 0 to {CODES - 1}")
+    held = [(up + down) / 2 for up, down in zip(values["up_a"], values["down_a"])]
+    scale = values["fast_ratio"] if fast else 1.0
+    ratio = scale * held[code] / held[values["curve_code"]]
+    errors = values["curve_errors_s"]
+    return Pump(current=scale * held[code], charge=pump.Curve(errors, values["curve_charges_c"]).scaled(ratio),
+                common=pump.Curve(errors, values["curve_common_charges_c"]).scaled(ratio),
+                lock_charge=scale * values["common_mode_charge_c"], reset=values["reset_s"])
+
+
+def channel_loop(reference, pump_values, code, network, frequency, control, gain, delay, common_gain, fast=False,
+                 sense=SENSE, common_feedback=COMMON_FEEDBACK, limits=LINE_RANGE):
+    """Loop of one channel at its settled control and Kvco, from the pump's figures in the
+    file's layout and a filter's half circuit; the sense load goes across the filter's pump pair."""
+    settings = pump_at(pump_values, code, fast)
+    network = Filter(**{**{name: getattr(network, name) for name in FILTER_KEYS}, "sense": 2 / sense})
+    return Loop(reference=reference, pump_current=settings.current, reset_time=settings.reset, vco_gain=gain,
+                ratio=frequency / reference, filter=network, center=frequency - gain * control, charge=settings.charge,
+                delay=delay, common_feedback=common_feedback, common_gain=common_gain, common_charge=settings.lock_charge,
+                common_curve=settings.common, limits=limits)
+
+
 def loop(parameters, frequency, band, code, fast=False, sense=SENSE, common_feedback=COMMON_FEEDBACK):
     """Loop of one channel (its oscillator frequency in hertz) in a band at a pump code, built
     from the loop parameters file (a path or a mapping).
 
-    The pump is the code's measured up and down currents with the measured intercept, and the
-    oscillator the tangent of the band's curve at the channel. The sense load goes across the
-    filter's pump pair.
+    The pump is the measured charge curve and common-mode curve scaled to the code, the
+    oscillator the tangent of the band's curve at the channel, and its common-mode gain the
+    band's at that control.
     """
     values = read(parameters) if isinstance(parameters, (str, Path)) else checked(parameters)
     if band not in values["bands"]:
@@ -265,15 +358,9 @@ def loop(parameters, frequency, band, code, fast=False, sense=SENSE, common_feed
         raise ValueError(f"pump code {code!r} is not 0 to {CODES - 1}")
     frequency = _number(frequency, "frequency")
 
-    control, gain = lock_point(*values["bands"][band], frequency)
-    settings = values["pump"]
-    scale = settings["fast_ratio"] if fast else 1.0
-    up, down = scale * settings["up_a"][code], scale * settings["down_a"][code]
+    controls, frequencies = values["bands"][band]
+    control, gain = lock_point(controls, frequencies, frequency)
     network = values["filter_fast" if fast else "filter"]
-    network = Filter(**{**{name: getattr(network, name) for name in FILTER_KEYS}, "sense": 2 / sense})
-    reference = values["reference_hz"]
-    return Loop(reference=reference, pump_current=(up + down) / 2, reset_time=settings["reset_s"], vco_gain=gain,
-                ratio=frequency / reference, filter=network, center=frequency - gain * control,
-                charge=pump.measured(up, down, settings["intercept_s"]), delay=values["divider_delay_s"],
-                common_feedback=common_feedback, common_gain=values["common_mode_gain_hz_per_v"],
-                common_charge=scale * settings["common_mode_charge_c"])
+    return channel_loop(values["reference_hz"], values["pump"], code, network, frequency, control, gain,
+                        values["divider_delay_s"], common_gain_at(controls, values["common_gains"][band], control), fast,
+                        sense, common_feedback)

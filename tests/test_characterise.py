@@ -245,63 +245,58 @@ def test_detector_error_known_answer_and_sign():
         characterise.detector_error(time, clock(edges), clock(edges[:-1]), windows)
 
 
-def test_common_mode_bands_keep_the_widest_band_alone():
-    spans = {0: 166e6, 1: 182e6, 2: 201e6, 3: 222e6}
-    assert characterise.common_mode_bands(spans, (3,)) == (3,)
-    assert characterise.common_mode_bands(spans, (2,)) == (2, 3)
-    assert characterise.common_mode_bands(spans, ()) == ()
-
-
-@pytest.mark.parametrize("spans, expected", [({0: 230e6, 1: 182e6, 2: 201e6, 3: 222e6}, (0, 3)),
-                                             ({0: 166e6, 1: 182e6, 2: 222e6, 3: 222e6}, (2, 3))])
-def test_common_mode_bands_add_a_band_that_tunes_as_far(spans, expected):
-    assert characterise.common_mode_bands(spans, (3,)) == expected
-
-
-def synthetic_tuning(spans, gains):
-    """A run_tuning stand-in: each band tunes linearly over its span, and a raised common mode moves it by its gain."""
+def synthetic_tuning(spans, gains, turn=0.0):
+    """A run_tuning stand-in: each band tunes linearly over its span, and a raised common mode moves it by its gain,
+    which changes by turn a volt of control."""
     asked = []
 
     def run_tuning(folder, points, divider, workers, also=()):
         asked.append(list(points))
         found = {}
         for band, control, common in points:
-            frequency = 2.85e9 + 0.1e9 * band + spans[band] * control / 1.6 + gains[band] * (common - characterise.COMMON)
+            gain = gains[band] + turn * control
+            frequency = 2.85e9 + 0.1e9 * band + spans[band] * control / 1.6 + gain * (common - characterise.COMMON)
             found[(band, control, common)] = characterise.TuningPoint(band, control, common, frequency, 2.6e-12, math.nan)
         return found
 
     return run_tuning, asked
 
 
-def test_oscillator_measures_the_common_mode_in_the_chosen_band(monkeypatch):
-    spans, gains = {0: 166e6, 1: 182e6, 2: 201e6, 3: 222e6}, {0: -6e6, 1: -6.5e6, 2: -7e6, 3: -7.7e6}
-    run_tuning, asked = synthetic_tuning(spans, gains)
+SPANS, GAINS = {0: 166e6, 1: 182e6, 2: 201e6, 3: 222e6}, {0: -6e6, 1: -6.5e6, 2: -7e6, 3: -7.7e6}
+
+
+def test_oscillator_measures_the_common_mode_at_every_control_of_the_chosen_band(monkeypatch):
+    run_tuning, asked = synthetic_tuning(SPANS, GAINS, turn=-20e6)
     monkeypatch.setattr(characterise, "run_tuning", run_tuning)
     bands = characterise.oscillator("unused", common_bands=(3,))
     assert len(asked) == 1
-    assert [point for point in asked[0] if point[2] != characterise.COMMON] == [(3, 0.0, characterise.COMMON + characterise.COMMON_STEP)]
+    raised = characterise.COMMON + characterise.COMMON_STEP
+    assert [point for point in asked[0] if point[2] != characterise.COMMON] == [(3, control, raised) for control in characterise.CONTROLS]
+    # -7.7 MHz/V at zero control, -20 MHz/V more a volt: +8.3 at -0.8 V, -23.7 at +0.8 V
+    assert bands[3].common_mode_gains == pytest.approx([-7.7e6 - 20e6 * control for control in characterise.CONTROLS])
+    assert bands[3].common_mode_gains[0] > 0 > bands[3].common_mode_gains[-1]
     assert bands[3].common_mode_gain == pytest.approx(-7.7e6)
-    assert all(math.isnan(band.common_mode_gain) for band in bands[:3])
+    assert all(math.isnan(band.common_mode_gain) and band.common_mode_gains == () for band in bands[:3])
     assert bands[0].frequencies[-1] - bands[0].frequencies[0] == pytest.approx(166e6)
 
 
-def test_oscillator_measures_a_band_that_tunes_farther_as_well(monkeypatch):
-    spans, gains = {0: 166e6, 1: 240e6, 2: 201e6, 3: 222e6}, {0: -6e6, 1: -9e6, 2: -7e6, 3: -7.7e6}
-    run_tuning, asked = synthetic_tuning(spans, gains)
-    monkeypatch.setattr(characterise, "run_tuning", run_tuning)
-    bands = characterise.oscillator("unused", common_bands=(3,))
-    assert asked[1] == [(1, 0.0, characterise.COMMON + characterise.COMMON_STEP)]
-    assert bands[1].common_mode_gain == pytest.approx(-9e6)
-    assert bands[3].common_mode_gain == pytest.approx(-7.7e6)
-
-
-def test_oscillator_measures_every_band_by_default(monkeypatch):
-    spans, gains = {0: 166e6, 1: 182e6, 2: 201e6, 3: 222e6}, {0: -6e6, 1: -6.5e6, 2: -7e6, 3: -7.7e6}
-    run_tuning, asked = synthetic_tuning(spans, gains)
+def test_oscillator_measures_every_band_at_every_control_by_default(monkeypatch):
+    run_tuning, asked = synthetic_tuning(SPANS, GAINS, turn=5e6)
     monkeypatch.setattr(characterise, "run_tuning", run_tuning)
     bands = characterise.oscillator("unused")
-    assert len(asked) == 1
+    assert len(asked) == 1 and len(asked[0]) == 2 * 4 * len(characterise.CONTROLS)
     assert [band.common_mode_gain for band in bands] == pytest.approx([-6e6, -6.5e6, -7e6, -7.7e6])
+    for band in bands:
+        assert band.common_mode_gains == pytest.approx([GAINS[band.band] + 5e6 * control for control in characterise.CONTROLS])
+
+
+def test_tuning_names_tell_the_raised_common_mode_and_the_control_apart():
+    raised = characterise.COMMON + characterise.COMMON_STEP
+    names = {characterise.tuning_name(band, control, common) for band in (0, 3) for control in characterise.CONTROLS
+             for common in (characterise.COMMON, raised)}
+    assert len(names) == 2 * 2 * len(characterise.CONTROLS)
+    assert characterise.tuning_name(3, -0.4, raised) == "oscillator_b3_cm-400mv"
+    assert characterise.tuning_name(3, -0.4, characterise.COMMON) == "oscillator_b3_-400mv"
 
 
 def test_tuning_point_without_the_step_has_no_capacitance(tmp_path):
@@ -323,8 +318,8 @@ def test_oscillator_starts_the_other_jobs_first(monkeypatch):
                         characterise.TuningPoint(band, control, common, 2.85e9 + 0.1e9 * band + (1 + 0.1 * band) * 1e8 * control + 1e6 * common,
                                                  2.6e-12 if step else math.nan, math.nan))
     bands = characterise.oscillator("unused", divider=False, common_bands=(3,), also=[("divider_delay_b1", "text")])
-    assert asked[0] == "divider_delay_b1" and len(asked) == 22
-    assert asked[-1] == "oscillator_b3_cm"
+    assert asked[0] == "divider_delay_b1" and len(asked) == 1 + 20 + 5
+    assert asked[-1] == "oscillator_b3_cm+800mv"
     assert bands[3].common_mode_gain == pytest.approx(1e6) and math.isnan(bands[2].common_mode_gain)
 
 
@@ -422,6 +417,7 @@ def test_a_deck_with_the_divider_starts_from_its_parts_at_every_corner(monkeypat
     with pytest.raises(SimulationError, match="no initial condition for .*en"):
         characterise.oscillator_start("divider_delay_b1", 1, oscillator_circuit(0.0, "band0 en vdda"), tmp_path, True)
 
+
 # pump decks
 
 CORNER = {"name": "tt", "vdd": 1.8, "vddl": 1.2, "folder": None}
@@ -466,3 +462,148 @@ def test_pump_decks_of_a_code_share_one_start(monkeypatch, tmp_path):
     assert "vdiv_p div_source_p 0 1.5000\n" in solved[0][1] and "vdiv_n div_source_n 0 1.8000\n" in solved[0][1]
     assert all("vdiv_p div_source_p 0 pwl(" in text for text in texts)
 
+
+# charge curve
+
+ZERO_ERROR = 1e-12
+PATH_OFFSET = 56e-12
+
+
+def bent_point(lag):
+    """Error lag + 56 ps; 500 uA a second of error within 50 ps of zero at +1 ps and 335 uA beyond; common 335 uA a second less 40 fC."""
+    error = lag + PATH_OFFSET
+    distance = error - ZERO_ERROR
+    near = numpy.clip(distance, -50e-12, 50e-12)
+    charge = 500e-6 * near + 335e-6 * (distance - near)
+    return error, charge, 335e-6 * abs(distance) - 40e-15
+
+
+def test_curve_names_keep_the_lead_and_lag_runs_and_tell_every_lag_apart():
+    names = [name for name, _, _, _ in characterise.curve_jobs(500e-12, characterise.CURVE_COARSE)]
+    assert "pump_lead" in names and "pump_lag" in names
+    assert characterise.PUMP_OFFSET in characterise.CURVE_COARSE and -characterise.PUMP_OFFSET in characterise.CURVE_COARSE
+    lags = characterise.CURVE_COARSE + tuple(-55e-12 + step for step in characterise.CURVE_FINE)
+    assert len({characterise.curve_name(lag) for lag in lags}) == len(lags)
+    assert characterise.curve_name(-130e-12) == "pump_curve_m130ps" and characterise.curve_name(130e-12) == "pump_curve_p130ps"
+
+
+def test_fine_lags_sit_about_the_coarse_zero_apart_from_the_coarse_lags():
+    coarse = {lag: bent_point(lag) for lag in characterise.CURVE_COARSE}
+    fine = characterise.fine_lags(coarse)
+    true_lag = ZERO_ERROR - PATH_OFFSET
+    assert len(fine) >= 10
+    centre = fine[len(fine) // 2]
+    assert abs(numpy.median(fine) - true_lag) < 20e-12 and abs(centre - true_lag) < 30e-12
+    assert all(min(abs(lag - other) for other in characterise.CURVE_COARSE) >= characterise.CURVE_APART for lag in fine)
+    assert all(abs(round(lag * 1e12) - lag * 1e12) < 1e-6 for lag in fine)
+
+
+def test_assembled_curve_known_answer():
+    points = {lag: bent_point(lag) for lag in characterise.CURVE_COARSE}
+    points.update({lag: bent_point(lag) for lag in characterise.fine_lags(points)})
+    curve = characterise.assembled_curve(points, 8)
+    assert curve.code == 8
+    assert curve.zero == pytest.approx(ZERO_ERROR, abs=0.01e-12)
+    assert curve.gain == pytest.approx(500e-6, rel=1e-6)
+    assert list(curve.errors) == sorted(curve.errors) and len(curve.errors) == len(points)
+    # common-mode charge referred to its value at the zero, read straight between the points either side
+    sink = [335e-6 * abs(error - ZERO_ERROR) for error in curve.errors]
+    at_zero = numpy.interp(ZERO_ERROR, curve.errors, sink)
+    assert 0 < at_zero < 335e-6 * 16e-12
+    assert curve.common_charges == pytest.approx([value - at_zero for value in sink], abs=1e-20)
+    assert numpy.interp(curve.zero, curve.errors, curve.common_charges) == pytest.approx(0.0, abs=1e-20)
+    assert curve.charges[0] == pytest.approx(bent_point(-700e-12)[1])
+
+
+def test_assembled_curve_in_either_order_of_its_points():
+    points = {lag: bent_point(lag) for lag in characterise.CURVE_COARSE}
+    points.update({lag: bent_point(lag) for lag in characterise.fine_lags(points)})
+    backwards = dict(reversed(list(points.items())))
+    assert characterise.assembled_curve(backwards, 8) == characterise.assembled_curve(points, 8)
+
+
+def test_curve_with_too_few_points_near_zero_or_a_short_span_fails():
+    coarse = {lag: bent_point(lag) for lag in characterise.CURVE_COARSE}
+    with pytest.raises(SimulationError, match="within"):
+        characterise.assembled_curve(coarse, 8)
+    whole = dict(coarse)
+    whole.update({lag: bent_point(lag) for lag in characterise.fine_lags(coarse)})
+    short = {lag: point for lag, point in whole.items() if abs(lag) < 500e-12}
+    with pytest.raises(SimulationError, match="spans"):
+        characterise.assembled_curve(short, 8)
+
+
+def test_curve_whose_errors_or_charges_do_not_rise_fails():
+    points = {lag: bent_point(lag) for lag in characterise.CURVE_COARSE}
+    swapped = dict(points)
+    swapped[700e-12], swapped[400e-12] = points[400e-12], points[700e-12]
+    with pytest.raises(SimulationError, match="does not rise with the divider"):
+        characterise.fine_lags(swapped)
+    # a detector that pairs the far lead with the next divider edge reads a whole-cycle down pulse
+    wrapped = dict(points)
+    wrapped[700e-12] = (points[700e-12][0], -2.4e-12, points[700e-12][2])
+    with pytest.raises(SimulationError, match="charge does not rise"):
+        characterise.fine_lags(wrapped)
+
+
+def write_run(path, reference_edges, divider_edges, current, quiet):
+    """A pump run's wrdata listing: the up pulse from each reference edge to its divider edge, and both lines' sink."""
+    windows = characterise.cycle_windows()
+    time = numpy.arange(0, windows[-1][1] + 1e-9, 1e-12)
+    drawn = numpy.zeros(time.size)
+    for first, second in zip(reference_edges, divider_edges):
+        drawn[(time >= min(first, second)) & (time < max(first, second))] = current if second > first else -current
+
+    def clock(edges):
+        value = numpy.full(time.size, -0.3)
+        for edge in edges:
+            value[(time >= edge) & (time < edge + characterise.PERIOD / 2)] = 0.3
+        return value
+
+    columns = [drawn, numpy.abs(drawn) + quiet, numpy.zeros(time.size), numpy.zeros(time.size), clock(reference_edges),
+               clock(divider_edges)]
+    numpy.savetxt(path, numpy.column_stack([value for column in columns for value in (time, column)]))
+
+
+@pytest.mark.parametrize("lag", [120e-12, -250e-12])
+def test_curve_point_known_answer_and_sign(tmp_path, lag):
+    edges = numpy.array([characterise.PUMP_START + k * characterise.PERIOD for k in range(characterise.PUMP_CYCLES + 1)])
+    write_run(tmp_path / "pump_curve_x.txt", edges, edges + lag, 335e-6, 10e-6)
+    error, charge, common = characterise.curve_point(tmp_path, "pump_curve_x")
+    assert error == pytest.approx(lag, abs=1.5e-12)
+    assert charge == pytest.approx(335e-6 * lag, rel=0.02)
+    assert common == pytest.approx(335e-6 * abs(lag) + 10e-6 * characterise.PERIOD, rel=0.01)
+
+
+def test_pump_curve_runs_the_coarse_lags_then_the_fine_ones(monkeypatch):
+    asked = []
+
+    def curve_run(folder, name, path_delay, lag, code):
+        asked.append((name, path_delay, lag, code))
+        return bent_point(lag)
+
+    monkeypatch.setattr(characterise, "curve_run", curve_run)
+    curve = characterise.pump_curve("unused", 480e-12, code=8, workers=2)
+    coarse = len(characterise.CURVE_COARSE)
+    assert sorted(lag for _, _, lag, _ in asked[:coarse]) == sorted(characterise.CURVE_COARSE)
+    assert all(path == 480e-12 and code == 8 for _, path, _, code in asked)
+    assert len(asked) > coarse + 9 and len(curve.errors) == len(asked)
+    assert curve.zero == pytest.approx(ZERO_ERROR, abs=0.01e-12)
+
+
+def test_oscillator_raises_the_common_mode_at_zero_control_alone_where_asked(monkeypatch):
+    run_tuning, asked = synthetic_tuning(SPANS, GAINS, turn=5e6)
+    monkeypatch.setattr(characterise, "run_tuning", run_tuning)
+    bands = characterise.oscillator("unused", common_controls=(0.0,))
+    raised = characterise.COMMON + characterise.COMMON_STEP
+    assert [point for point in asked[0] if point[2] == raised] == [(band, 0.0, raised) for band in range(4)]
+    assert [band.common_mode_gain for band in bands] == pytest.approx([-6e6, -6.5e6, -7e6, -7.7e6])
+    assert all(band.common_mode_gains == () for band in bands)
+
+
+def test_band_figures_without_the_zero_control_common_mode_fail():
+    run_tuning, _ = synthetic_tuning(SPANS, GAINS)
+    raised = characterise.COMMON + characterise.COMMON_STEP
+    points = [point for point in characterise.tuning_points(range(4), characterise.CONTROLS, (3,)) if point != (3, 0.0, raised)]
+    with pytest.raises(SimulationError, match="zero control"):
+        characterise.band_figures(run_tuning("unused", points, False, 1), range(4), characterise.CONTROLS, (3,))

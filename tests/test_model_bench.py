@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import time
@@ -322,11 +323,12 @@ def block_figures(common_gains):
     from model.filter import Filter
 
     bands = []
+    controls = (-0.8, -0.4, 0.0, 0.4, 0.8)
     for band, common in enumerate(common_gains):
-        controls = (-0.8, -0.4, 0.0, 0.4, 0.8)
+        gains = () if math.isnan(common) else tuple(common * (1 + control) for control in controls)
         bands.append(SimpleNamespace(band=band, controls=controls, frequencies=tuple(2.85e9 + 0.1e9 * band + 1.15e8 * c for c in controls),
                                      capacitances=(2.6e-12, 2.7e-12, 2.8e-12, 2.9e-12, 3.0e-12), divider_delay=40e-12 + band * 1e-12,
-                                     common_mode_gain=common))
+                                     common_mode_gain=common, common_mode_gains=gains))
     currents = SimpleNamespace(up=tuple((19 + c) * 12.5e-6 for c in range(16)), down=tuple((19 + c) * 12.4e-6 for c in range(16)),
                                fast_ratio=3.9)
     pulses = SimpleNamespace(reset=170e-12, intercept=-20e-12, common_mode_charge=110e-15)
@@ -334,38 +336,49 @@ def block_figures(common_gains):
     return bands, currents, pulses, network
 
 
+def measured_curve():
+    import characterise
+
+    return characterise.PumpCurve(code=8, errors=(-700e-12, -50e-12, 0.0, 50e-12, 700e-12),
+                                  charges=(-240e-15, -27e-15, -2e-15, 23e-15, 250e-15),
+                                  common_charges=(230e-15, 16e-15, 0.0, 18e-15, 236e-15), zero=4e-12, gain=500e-6)
+
+
 @pytest.mark.parametrize("gains, largest", [((2e6, -7e6, 5e6, 1e6), -7e6), ((1e6, 5e6, -7e6, 2e6), -7e6), ((-1e6, 8e6, -7e6, 2e6), 8e6)])
-def test_assembled_file_takes_medians_and_the_largest_common_mode_gain(gains, largest):
+def test_assembled_file_takes_medians_the_curve_and_the_largest_common_mode_gain(gains, largest):
     bands, currents, pulses, network = block_figures(gains)
-    parameters = loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+    parameters = loop_parameters.assembled("tt", bands, currents, pulses, measured_curve(), network, network, 0x000FEFF8)
     assert parameters["common_mode_gain_hz_per_v"] == largest
+    assert parameters["bands"][1]["common_mode_gains_hz_per_v"] == pytest.approx([gains[1] * (1 + c) for c in bands[1].controls])
     assert parameters["control_capacitance_f"] == pytest.approx(2.8e-12)
     assert parameters["divider_delay_s"] == pytest.approx(41.5e-12)
     assert parameters["pump"]["down_a"][15] == pytest.approx(34 * 12.4e-6)
     assert parameters["pump"]["intercept_s"] == -20e-12
+    assert parameters["pump"]["curve_code"] == 8
+    assert parameters["pump"]["curve_charges_c"] == list(measured_curve().charges)
+    assert parameters["pump"]["curve_common_charges_c"][3] == 18e-15
     assert parameters["filter"]["r1"] == 4.5e3 and parameters["filter"]["line"] == 0.0
 
 
-@pytest.mark.parametrize("gains, largest", [((math.nan, math.nan, -6e6, -7e6), -7e6), ((math.nan, -7e6, math.nan, 6e6), -7e6)])
-def test_assembled_file_takes_the_largest_of_the_measured_common_mode_gains(gains, largest):
+@pytest.mark.parametrize("gains", [(math.nan, math.nan, -6e6, -7e6), (math.nan,) * 4, (1e6, 2e6, 3e6, math.nan)])
+def test_assembled_file_refuses_bands_without_a_common_mode_gain_at_each_control(gains):
     bands, currents, pulses, network = block_figures(gains)
-    parameters = loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
-    assert parameters["common_mode_gain_hz_per_v"] == largest
-
-
-def test_assembled_file_refuses_bands_without_a_common_mode_gain():
-    bands, currents, pulses, network = block_figures((math.nan,) * 4)
     with pytest.raises(loop_parameters.ParameterError):
-        loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+        loop_parameters.assembled("tt", bands, currents, pulses, measured_curve(), network, network, 0x000FEFF8)
 
 
-def test_assembled_file_refuses_a_missing_band_figure():
+def test_assembled_file_refuses_a_missing_band_figure_or_a_garbled_curve():
     bands, currents, pulses, network = block_figures((1e6, 2e6, 3e6, 4e6))
+    curve = measured_curve()
     with pytest.raises(loop_parameters.ParameterError):
-        loop_parameters.assembled("tt", bands[:3], currents, pulses, network, network, 0x000FEFF8)
+        loop_parameters.assembled("tt", bands[:3], currents, pulses, curve, network, network, 0x000FEFF8)
+    for garbled in (dataclasses.replace(curve, charges=curve.charges[:4]), dataclasses.replace(curve, errors=curve.errors[::-1]),
+                    dataclasses.replace(curve, code=16)):
+        with pytest.raises(loop_parameters.ParameterError):
+            loop_parameters.assembled("tt", bands, currents, pulses, garbled, network, network, 0x000FEFF8)
     currents.up = currents.up[:15]
     with pytest.raises(loop_parameters.ParameterError):
-        loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+        loop_parameters.assembled("tt", bands, currents, pulses, curve, network, network, 0x000FEFF8)
 
 
 # tones of the survey's outcomes in the fast model
@@ -386,10 +399,10 @@ def test_distinct_keeps_the_first_of_each_channel_band_and_code():
 def test_tones_of_two_outcomes_match_each_alone_in_either_order(monkeypatch):
     parameters, found = survey_outcomes(monkeypatch, (2.93848e9, 3.00024e9))
     settings = dict(cycles=8192, settle=256, lowest=150e3)
-    both, rate = model_bench.tones(parameters, found, **settings)
-    swapped, _ = model_bench.tones(parameters, found[::-1], **settings)
+    both, rate, errors = model_bench.tones(parameters, found, **settings)
+    swapped, _, _ = model_bench.tones(parameters, found[::-1], **settings)
     alone = [model_bench.tones(parameters, [item], **settings)[0][0] for item in found]
-    assert rate > 0
+    assert rate > 0 and errors.shape == (2, 8192)
     # the Newton steps stop when every channel of a run is within the tolerance
     for pair, single in zip(both, alone):
         assert pair[0] == single[0] and pair[1] == pytest.approx(single[1], abs=1e-3)
@@ -407,6 +420,13 @@ def test_tones_fail_without_outcomes_or_with_a_garbled_loop(monkeypatch):
         model_bench.tones(parameters, [broken], cycles=4096, settle=256, lowest=150e3)
 
 
+def stand_in_point(lag):
+    """A charge curve point: error lag + 56 ps, 500 uA a second of error within 50 ps of +1 ps and 335 uA beyond."""
+    error = lag + 56e-12
+    near = min(max(error - 1e-12, -50e-12), 50e-12)
+    return error, 500e-6 * near + 335e-6 * (error - 1e-12 - near), 335e-6 * abs(error - 1e-12) - 40e-15
+
+
 def stand_in_blocks(monkeypatch, centres=CENTRES, slopes=(100e6, 105e6, 110e6, 115e6), gains=(-6e6, -6.5e6, -7e6, -7.7e6)):
     """Stand-ins for characterise's runs: straight bands, the top one tuning farthest, and every run kept in the order
     that the pool starts it."""
@@ -421,7 +441,7 @@ def stand_in_blocks(monkeypatch, centres=CENTRES, slopes=(100e6, 105e6, 110e6, 1
         band, control, common = point
         started.append(point)
         time.sleep(0.01)
-        shifted = gains[band] * (common - characterise.COMMON)
+        shifted = (gains[band] + 10e6 * control) * (common - characterise.COMMON)
         return characterise.TuningPoint(band, control, common, centres[band] + slopes[band] * control + shifted, 2.6e-12 + band * 1e-13,
                                         math.nan)
 
@@ -435,23 +455,29 @@ def stand_in_blocks(monkeypatch, centres=CENTRES, slopes=(100e6, 105e6, 110e6, 1
     monkeypatch.setattr(characterise, "divider_delay_run", named("divider", 150e-12))
     monkeypatch.setattr(characterise, "pump_currents", named("currents", currents))
     monkeypatch.setattr(characterise, "reference_delay", named("reference", 300e-12))
-    monkeypatch.setattr(characterise, "pump_deck_run", lambda folder, name, path_delay, lag, code:
-                        started.append((name, path_delay + lag)))
+    monkeypatch.setattr(characterise, "curve_run", lambda folder, name, path_delay, lag, code:
+                        started.append((name, path_delay + lag)) or stand_in_point(lag))
     monkeypatch.setattr(characterise, "read_pump_gain", lambda folder: SimpleNamespace(code=8, gain=300e-6, **vars(pulses)))
     monkeypatch.setattr(characterise, "filter_network", lambda folder, port, fast=False: started.append(("filter", port, fast)) or network)
     return started
 
 
-def test_measure_asks_the_top_band_alone_for_its_common_mode_gain(monkeypatch):
+def test_measure_asks_every_band_for_its_common_mode_gain_at_every_control(monkeypatch):
     import characterise
 
     started = stand_in_blocks(monkeypatch)
     with characterise.Pool(1) as pool:
         parameters = loop_parameters.measure("unused", "ss_hot", 0x000FEFF8, pool)
-    shifted = [item for item in started if isinstance(item, tuple) and isinstance(item[0], int)
-               and item[2] == characterise.COMMON + characterise.COMMON_STEP]
-    assert shifted == [(3, 0.0, characterise.COMMON + characterise.COMMON_STEP)]
+    raised = characterise.COMMON + characterise.COMMON_STEP
+    shifted = [item for item in started if isinstance(item, tuple) and isinstance(item[0], int) and item[2] == raised]
+    assert sorted(shifted) == sorted((band, control, raised) for band in range(4) for control in characterise.CONTROLS)
     assert parameters["common_mode_gain_hz_per_v"] == pytest.approx(-7.7e6)
+    assert parameters["bands"][2]["common_mode_gains_hz_per_v"] == pytest.approx([-7e6 + 10e6 * c for c in characterise.CONTROLS])
+    # the charge curve's coarse runs, the lead and lag among them, then its fine runs about the zero
+    curve = [item for item in started if isinstance(item, tuple) and str(item[0]).startswith("pump_")]
+    assert len(curve) == len(parameters["pump"]["curve_errors_s"]) > len(characterise.CURVE_COARSE) + 9
+    assert parameters["pump"]["curve_code"] == characterise.CENTRE_CODE
+    assert loop_parameters.reader.pump_at(parameters["pump"], 8).charge.zero == pytest.approx(1e-12, abs=0.01e-12)
     assert parameters["divider_delay_s"] == 150e-12
     assert parameters["bands"][1]["frequencies_hz"][3] == pytest.approx(CENTRES[1] + 0.4 * 105e6)
     # the centres first, then the divider's run, then the rest; the pump's pulse runs at the path delay
@@ -508,3 +534,4 @@ def test_a_failed_run_fails_the_measure_and_cancels_the_rest(monkeypatch):
         with characterise.Pool(1) as pool:
             loop_parameters.measure("unused", "tt", 0x000FEFF8, pool, (3.0e9, lambda *arguments: None))
     assert len(started) < 10
+

@@ -141,12 +141,19 @@ def mismatched_case(mismatch, common_gain=0.0):
     from pathlib import Path
 
     import loop_parameters
+    from model import pump
 
     parameters = loop_parameters.read(Path(__file__).resolve().parent / "cases" / "model_parameters.json")
     parameters = json.loads(json.dumps(parameters))
-    parameters["pump"]["up_a"] = [337.5e-6 * (1 + mismatch / 2)] * 16
-    parameters["pump"]["down_a"] = [337.5e-6 * (1 - mismatch / 2)] * 16
-    parameters["common_mode_gain_hz_per_v"] = common_gain
+    up, down = 337.5e-6 * (1 + mismatch / 2), 337.5e-6 * (1 - mismatch / 2)
+    parameters["pump"]["up_a"] = [up] * 16
+    parameters["pump"]["down_a"] = [down] * 16
+    curve = pump.measured(up, down)
+    parameters["pump"]["curve_errors_s"] = list(curve.errors)
+    parameters["pump"]["curve_charges_c"] = list(curve.charges)
+    parameters["pump"]["curve_common_charges_c"] = [337.5e-6 * abs(error) for error in curve.errors]
+    for band in parameters["bands"]:
+        band["common_mode_gains_hz_per_v"] = [common_gain] * len(band["controls_v"])
     return parameters
 
 
@@ -175,34 +182,42 @@ def test_fractional_spur_grows_with_the_common_mode_gain(monkeypatch):
     assert other[1] == pytest.approx(full[1], abs=1.0)
 
 
-# common-mode gain at the channel's control
+# the spurs bench's lighter figures through the model's constructor
 
-def gain_parameters(gains, controls=(-0.8, 0.0, 0.8)):
-    band = {"band": 0, "controls_v": list(controls), "frequencies_hz": [2.9e9, 3.0e9, 3.1e9],
-            "common_mode_gains_hz_per_v": list(gains)}
-    return {"bands": [band], "common_mode_gain_hz_per_v": 1e6}
+def light_parameters(gains=(-4e6, -8e6, -36e6)):
+    import json
+    from pathlib import Path
 
-
-def test_common_gain_between_controls_is_linear():
-    parameters = gain_parameters((-4e6, -8e6, -36e6))
-    assert spurs.common_gain_at(parameters, 0, 0.4) == pytest.approx(-22e6)
-    assert spurs.common_gain_at(parameters, 0, -0.4) == pytest.approx(-6e6)
-
-
-def test_common_gain_follows_the_sign_of_the_control():
-    rising = gain_parameters((2e6, 0.0, -30e6))
-    falling = gain_parameters((-30e6, 0.0, 2e6))
-    assert spurs.common_gain_at(rising, 0, 0.6) == pytest.approx(-22.5e6)
-    assert spurs.common_gain_at(falling, 0, 0.6) == pytest.approx(1.5e6)
+    data = json.loads((Path(__file__).resolve().parent / "cases" / "model_parameters.json").read_text())
+    controls = (-0.8, 0.0, 0.8)
+    bands = [{"band": band, "controls_v": list(controls), "frequencies_hz": [2.85e9 + 0.1e9 * band + 125e6 * c for c in controls],
+              "common_mode_gains_hz_per_v": list(gains)} for band in range(4)]
+    return {"reference_hz": data["reference_hz"], "bands": bands, "divider_delay_s": data["divider_delay_s"],
+            "pump": data["pump"], "filter": data["filter"]}
 
 
-def test_band_without_gains_takes_the_single_figure():
-    parameters = gain_parameters((1.0, 2.0, 3.0))
-    del parameters["bands"][0]["common_mode_gains_hz_per_v"]
-    assert spurs.common_gain_at(parameters, 0, 0.3) == 1e6
+def test_light_loop_takes_the_bands_common_mode_gain_and_the_scaled_curve():
+    from model import parameters as constructor
+
+    parameters = spurs.checked(light_parameters())
+    # 3000 MHz sits at +0.4 V on the straight band 1
+    loop, control, gain = spurs.light_loop(parameters, Channel.at(3.0e9), 1, 5)
+    assert control == pytest.approx(0.4, abs=1e-6) and gain == pytest.approx(125e6, rel=1e-3)
+    assert loop.common_gain == pytest.approx(-22e6, rel=1e-3)
+    assert loop.limits is None
+    settings = constructor.pump_at(parameters["pump"], 5)
+    assert loop.charge == settings.charge and loop.common_curve == settings.common
+    assert loop.pump_current == pytest.approx(settings.current) and settings.current < parameters["pump"]["up_a"][8]
 
 
-@pytest.mark.parametrize("gains", [(1e6, math.nan, 2e6), (1e6, 2e6)])
+@pytest.mark.parametrize("gains", [(1e6, math.nan, 2e6), (1e6, 2e6), (1e6, 2e6, 3e6, 4e6, 5e6)])
 def test_garbled_common_gains_fail(gains):
     with pytest.raises(ValueError):
-        spurs.common_gain_at(gain_parameters(gains), 0, 0.1)
+        spurs.checked(light_parameters(gains))
+
+
+def test_missing_curve_fails():
+    parameters = light_parameters()
+    del parameters["pump"]["curve_common_charges_c"]
+    with pytest.raises(ValueError):
+        spurs.checked(parameters)
