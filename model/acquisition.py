@@ -2,24 +2,34 @@ import math
 
 import numpy
 
-from model.loop import Network
+from model import pump
+from model.loop import Network, common_matrix, held_common
+from model.parameters import COMMON_FEEDBACK, pump_at
 
 ZERO, PUMP, OSCILLATOR = 0, 1, 2
 LINE_SWING = 0.8
+# the common mode's states: the pump node and the oscillator's port
+COMMON_PUMP, COMMON_PORT = 0, 1
 
 
 def _network(network_filter):
     capacitance = network_filter.capacitances()
-    return Network(-network_filter.conductances() / capacitance[:, None]), capacitance[PUMP]
+    common, common_capacitance = common_matrix(network_filter, COMMON_FEEDBACK)
+    return Network(-network_filter.conductances() / capacitance[:, None]), capacitance[PUMP], Network(common), \
+        common_capacitance
 
 
 class Acquisition:
     """Event-driven loop around the logic: tri-state detector, pump, filter, banded oscillator
     and a divider whose ratio comes from the logic's p.
 
-    The filter is solved exactly between events. The oscillator's tuning curve is linearised
-    at the start of each step, which is exact while the control is still. Times are seconds
-    from the start of the run.
+    The filter and the lines' common mode are solved exactly between events. The pump
+    carries the held current of its code while one detector output is high, and while both
+    are high the current that brings the cycle's charge to the measured charge curve, and
+    the common-mode charge to the lock figure plus the common-mode curve, both scaled to
+    the code. The oscillator's tuning curve and common-mode gain are linearised at the start
+    of each step, which is exact while the control is still. Times are seconds from the
+    start of the run.
     """
 
     def __init__(self, parameters, phase=0.0, dead=False):
@@ -30,9 +40,11 @@ class Acquisition:
         self.dead = dead
         self.normal = _network(parameters.filter)
         self.fast = _network(parameters.filter_fast)
+        self.pumps = {}
 
         self.time = 0.0
         self.voltages = numpy.zeros(3)
+        self.common = numpy.zeros(2)
         self.cycles = 0.0
         self.counted = 0.0
         self.target = None
@@ -48,7 +60,10 @@ class Acquisition:
         self.detector_on = False
 
         self.up = self.down = False
+        self.up_time = self.down_time = 0.0
         self.reset_at = math.inf
+        self.overlap = 0.0
+        self.common_overlap = 0.0
 
     # logic outputs
     def set_controls(self, band, code, fast_lock, preset, oscillator_on, divider_on, detector_on, ratio):
@@ -65,6 +80,7 @@ class Acquisition:
         self.divider_on, self.detector_on = divider_on, detector_on
         if preset or not detector_on:
             self.voltages[:] = 0.0
+            self.common[:] = 0.0
             self.up = self.down = False
             self.reset_at = math.inf
 
@@ -72,32 +88,59 @@ class Acquisition:
         self.target = ratio
 
     # oscillator
-    def frequency(self, voltages=None):
+    def frequency(self, voltages=None, common=None):
         if self.dead or not self.oscillator_on:
             return 0.0
+        band = self.parameters.bands[self.band]
         control = (self.voltages if voltages is None else voltages)[OSCILLATOR]
-        return self.parameters.bands[self.band].frequency(control) + self.offset
+        port = (self.common if common is None else common)[COMMON_PORT]
+        return band.frequency(control) + band.common_gain(control) * port + self.offset
 
-    def _gain(self):
+    def _gains(self):
         if self.dead or not self.oscillator_on:
-            return 0.0
-        return self.parameters.bands[self.band].slope(self.voltages[OSCILLATOR])
+            return 0.0, 0.0
+        band = self.parameters.bands[self.band]
+        control = self.voltages[OSCILLATOR]
+        return band.slope(control), band.common_gain(control)
 
     # pump and filter
-    def _current(self):
-        if self.preset or not self.detector_on:
-            return 0.0
-        scale = self.parameters.fast_ratio if self.fast_lock else 1.0
-        return scale * (self.parameters.up[self.code] * self.up - self.parameters.down[self.code] * self.down)
+    def pump(self):
+        """The pump at the present code, scaled in fast-lock."""
+        key = (self.code, self.fast_lock)
+        if key not in self.pumps:
+            self.pumps[key] = pump_at(self.parameters.pump, *key)
+        return self.pumps[key]
+
+    def _active(self):
+        return not self.preset and self.detector_on
+
+    def _currents(self):
+        """Differential current into the pump node and current sunk from both lines together."""
+        if not self._active():
+            return 0.0, 0.0
+        if self.up and self.down:
+            return self.overlap, self.common_overlap
+        if self.up or self.down:
+            current = self.pump().current
+            return current * (int(self.up) - int(self.down)), current
+        return 0.0, 0.0
 
     def _step(self, span):
-        network, capacitance = self.fast if self.fast_lock else self.normal
+        network, capacitance, common_network, common_capacitance = self.fast if self.fast_lock else self.normal
+        current, sink = self._currents()
         drive = numpy.zeros(3)
-        drive[PUMP] = self._current() / capacitance
+        drive[PUMP] = current / capacitance
         voltages, integral = network.advance(self.voltages, drive, span)
-        start = self.voltages[OSCILLATOR]
-        cycles = self.frequency() * span + self._gain() * (integral[OSCILLATOR] - start * span)
-        return voltages, cycles
+        gain, common_gain = self._gains()
+        cycles = self.frequency() * span + gain * (integral[OSCILLATOR] - self.voltages[OSCILLATOR] * span)
+        if not self._active():
+            return voltages, self.common.copy(), cycles
+        common_drive = numpy.zeros(2)
+        hold = self.pump().lock_charge / (2 / self.parameters.reference)
+        common_drive[COMMON_PUMP] = (hold - sink / 2) / common_capacitance
+        common, common_integral = common_network.advance(self.common, common_drive, span)
+        cycles += common_gain * (common_integral[COMMON_PORT] - self.common[COMMON_PORT] * span)
+        return voltages, common, cycles
 
     def _count_time(self, span, remaining):
         """Time within span at which the divider's count completes, by safeguarded Newton."""
@@ -105,7 +148,7 @@ class Acquisition:
         frequency = max(self.frequency(), 1.0)
         time = min(max(remaining / frequency, low), high)
         for _ in range(60):
-            voltages, cycles = self._step(time)
+            voltages, common, cycles = self._step(time)
             miss = cycles - remaining
             if abs(miss) < 1e-9:
                 break
@@ -113,7 +156,7 @@ class Acquisition:
                 high = time
             else:
                 low = time
-            time -= miss / max(self.frequency(voltages), 1.0)
+            time -= miss / max(self.frequency(voltages, common), 1.0)
             if not low < time < high:
                 time = (low + high) / 2
         return time
@@ -123,16 +166,17 @@ class Acquisition:
         while self.time < limit:
             horizon = min(limit, self.reset_at)
             span = horizon - self.time
-            voltages, cycles = self._step(span)
+            voltages, common, cycles = self._step(span)
             completed = False
             if self.divider_on and self.target is not None and self.counted + cycles >= self.target:
                 span = self._count_time(span, self.target - self.counted)
-                voltages, cycles = self._step(span)
+                voltages, common, cycles = self._step(span)
                 completed = True
 
-            # a line that reaches its rail holds there
+            # a line that reaches its rail holds there, and the common mode keeps both inside
             voltages[PUMP] = min(max(voltages[PUMP], -LINE_SWING), LINE_SWING)
             self.voltages = voltages
+            self.common = held_common(common, voltages[PUMP], -LINE_SWING / 2, LINE_SWING / 2)
             self.cycles += cycles
             self.time += span
             if completed:
@@ -154,14 +198,21 @@ class Acquisition:
         if self.preset or not self.detector_on or self.up:
             return
         self.up = True
+        self.up_time = self.time
         self._pair()
 
     def divider_edge(self):
         if self.preset or not self.detector_on or self.down:
             return
         self.down = True
+        self.down_time = self.time
         self._pair()
 
     def _pair(self):
         if self.up and self.down:
-            self.reset_at = self.time + self.parameters.reset_time
+            settings = self.pump()
+            error = self.down_time - self.up_time
+            self.reset_at = self.time + settings.reset
+            self.overlap = pump.overlap_current(settings.charge, settings.current, settings.reset, error)
+            self.common_overlap = pump.common_overlap_current(settings.common, settings.current, settings.reset,
+                                                              settings.lock_charge, error)
