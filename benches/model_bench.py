@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import math
 import re
 import subprocess
@@ -27,6 +28,14 @@ ANALYSIS_CYCLES = 8192
 # tones from 200 kHz up: 13 bins of 15.3 kHz above zero, and below the 244 kHz
 # tones of the channels nearest an integer and one half
 LOWEST_TONE = 200e3
+# the integer channel, whose detector error rests at the pump curve's zero with dither_en low
+INTEGER_CHANNEL = channels.Channel(24, 0)
+# the ways that the loop rows read the pump's gain
+SOURCES = {
+    "held": "(a) the held current",
+    "averaged": "(b) the curve's incremental gain averaged over the outcome's fast-model run",
+    "zero": f"(c) the curve's incremental gain at its zero on {INTEGER_CHANNEL.frequency / 1e6:.0f} MHz with dither_en low",
+}
 
 
 def log(text):
@@ -173,6 +182,58 @@ def tones(parameters, found, cycles=ANALYSIS_CYCLES, settle=SETTLE_CYCLES, lowes
     return found_tones, rate, response.error[:, settle:]
 
 
+@dataclass(frozen=True)
+class Figure:
+    """Bandwidth and phase margin of an outcome's loop with the pump's gain read one way (SOURCES)."""
+
+    source: str
+    outcome: Outcome
+    current: float
+    bandwidth: float
+    margin: float
+
+
+def gain_figure(source, item, current):
+    """The outcome's loop figures with the pump's gain in place of its held current."""
+    from model.loop import bandwidth, phase_margin
+
+    if not (math.isfinite(current) and current > 0):
+        raise channels.ChannelError(f"{describe(item)}: pump gain {current!r} A is not positive")
+    loop = dataclasses.replace(item.loop, pump_current=current)
+    return Figure(source, item, current, bandwidth(loop), phase_margin(loop))
+
+
+def held_figures(found):
+    """(a) each outcome at its held current."""
+    return [Figure("held", item, item.current, item.bandwidth, item.margin) for item in found]
+
+
+def averaged_figures(simulated, errors):
+    """(b) each outcome at the mean of its curve's incremental gain over the timing errors of its own run."""
+    if len(simulated) != len(errors):
+        raise channels.ChannelError(f"{len(errors)} runs for {len(simulated)} outcomes")
+    return [gain_figure("averaged", item, item.loop.curve.mean_gain(row)) for item, row in zip(simulated, errors)]
+
+
+def zero_figures(found):
+    """(c) each outcome at its curve's incremental gain at the curve's zero, where a constant
+    modulator output leaves the detector's error."""
+    return [gain_figure("zero", item, item.loop.curve.gain(item.loop.curve.zero)) for item in found]
+
+
+def worst_figures(figures):
+    """The figures of least and greatest bandwidth and least margin; a missing or garbled figure raises."""
+    if not figures:
+        raise channels.ChannelError("no loop figure was evaluated")
+    for item in figures:
+        if item.source not in SOURCES:
+            raise channels.ChannelError(f"loop figure of unknown source {item.source!r}")
+        if not (math.isfinite(item.bandwidth) and math.isfinite(item.margin)):
+            raise channels.ChannelError(f"{describe(item.outcome)} gives no finite bandwidth or margin ({item.source})")
+    return (min(figures, key=lambda item: item.bandwidth), max(figures, key=lambda item: item.bandwidth),
+            min(figures, key=lambda item: item.margin))
+
+
 def write_table(path, found):
     lines = ["frequency_mhz nint nfrac band count code control_v kvco_mhz_per_v icp_ua bandwidth_mhz margin_deg failure"]
     for item in found:
@@ -238,6 +299,19 @@ class NoiseStart:
         return result
 
 
+def report_figures(figures):
+    """Log each source's extremes and which source gave each row's figure."""
+    narrow, wide, least = worst_figures(figures)
+    for source, words in SOURCES.items():
+        own = [item for item in figures if item.source == source]
+        low, high, margin = worst_figures(own)
+        log(f"{words}: {low.bandwidth / 1e6:.4f} MHz least on {describe(low.outcome)} at {low.current * 1e6:.1f} uA; "
+            f"{high.bandwidth / 1e6:.4f} MHz greatest on {describe(high.outcome)} at {high.current * 1e6:.1f} uA; "
+            f"{margin.margin:.3f} degrees least on {describe(margin.outcome)} at {margin.current * 1e6:.1f} uA")
+    for name, item in (("bw_min_mhz", narrow), ("bw_max_mhz", wide), ("pm_min_deg", least)):
+        log(f"{name} comes from {SOURCES[item.source]}")
+
+
 def main():
     here = spice.corner()
     folder = here["folder"]
@@ -267,20 +341,9 @@ def main():
                     f"{least.margin:.2f} degrees least; no figure is printed")
             for item in failed:
                 log(f"no loop: {describe(item)}: {item.failure}")
-        narrow, wide, least = extremes(found)
+        extremes(found)
         log(f"{len(found)} search outcomes over {len({item.channel for item in found})} channels, "
             f"half band step {half_step} counts, end reach {reach} counts, ICP_TABLE {table:#010x}")
-        log(f"narrowest: {describe(narrow)}")
-        log(f"widest: {describe(wide)}")
-        log(f"least margin: {describe(least)}")
-        log("bandwidth and phase margin are from the model, on the schematic's block figures at this corner")
-        print(f"bw_min_mhz = {narrow.bandwidth / 1e6:.4f}")
-        print(f"bw_max_mhz = {wide.bandwidth / 1e6:.4f}")
-        print(f"pm_min_deg = {least.margin:.3f}")
-        print(f"bw_min_channel_mhz = {narrow.channel.frequency / 1e6:.3f}")
-        print(f"bw_max_channel_mhz = {wide.channel.frequency / 1e6:.3f}")
-        print(f"pm_min_channel_mhz = {least.channel.frequency / 1e6:.3f}")
-        sys.stdout.flush()
 
         # the lock-time runs in Icarus go beside the noise runs still in the pool
         with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
@@ -289,20 +352,33 @@ def main():
 
             # the survey's outcomes in the fast sampled model: the largest tone of each on these blocks
             simulated = distinct(found)
-            found_tones, rate, _ = tones(parameters, simulated)
+            found_tones, rate, errors = tones(parameters, simulated)
             level, item = max(((level, item) for (_, level), item in zip(found_tones, simulated)), key=lambda pair: pair[0])
             log(f"fast model: {len(simulated)} outcomes of {SETTLE_CYCLES + ANALYSIS_CYCLES} reference cycles at "
                 f"{rate:.0f} reference cycles a second")
             log(f"largest tone on these blocks (no mismatch sample): {level:.2f} dBc on {describe(item)}")
+
+            integer = outcomes(parameters, INTEGER_CHANNEL, half_step, table, reach=reach)
+            extremes(integer)
+            figures = held_figures(found) + averaged_figures(simulated, errors) + zero_figures(integer)
+            report_figures(figures)
+            narrow, wide, least = worst_figures(figures)
+            log("bandwidth and phase margin are from the model, on the schematic's block figures at this corner")
+            print(f"bw_min_mhz = {narrow.bandwidth / 1e6:.4f}")
+            print(f"bw_max_mhz = {wide.bandwidth / 1e6:.4f}")
+            print(f"pm_min_deg = {least.margin:.3f}")
+            print(f"bw_min_channel_mhz = {narrow.outcome.channel.frequency / 1e6:.3f}")
+            print(f"bw_max_channel_mhz = {wide.outcome.channel.frequency / 1e6:.3f}")
+            print(f"pm_min_channel_mhz = {least.outcome.channel.frequency / 1e6:.3f}")
             print(f"model_cycles_per_s = {rate:.0f}", flush=True)
 
             jitter_ps = estimate.jitter_ps(parameters) if estimate else None
+            if jitter_ps is not None:
+                log("jitter_ps is an estimate from the model with simulated device noise, not a noise simulation of the loop")
+                print(f"jitter_ps = {jitter_ps:.4f}", flush=True)
             lock_us = lock.result()
     log("lock_us is from the model with the logic's band search, on the schematic's block figures")
     print(f"lock_us = {lock_us:.4f}", flush=True)
-    if jitter_ps is not None:
-        log("jitter_ps is an estimate from the model with simulated device noise, not a noise simulation of the loop")
-        print(f"jitter_ps = {jitter_ps:.4f}", flush=True)
     log(f"model bench: {time.monotonic() - started:.0f} s wall in all")
 
 

@@ -535,3 +535,85 @@ def test_a_failed_run_fails_the_measure_and_cancels_the_rest(monkeypatch):
             loop_parameters.measure("unused", "tt", 0x000FEFF8, pool, (3.0e9, lambda *arguments: None))
     assert len(started) < 10
 
+
+# bandwidth and margin rows: held current, the curve's gain averaged over a run, the gain at its zero
+
+def bent_outcomes(monkeypatch, frequencies=(2.93848e9, 3.0e9)):
+    """Outcomes whose loops carry a curve of 1.6 times the held current within 50 ps of +4 ps and 1.05 times beyond."""
+    parameters, found = survey_outcomes(monkeypatch, frequencies)
+    held = found[0].current
+    errors = (-700e-12, -46e-12, 4e-12, 54e-12, 700e-12)
+    charges = [0.0] * 5
+    charges[1], charges[3] = -1.6 * held * 50e-12, 1.6 * held * 50e-12
+    charges[0] = charges[1] - 1.05 * held * (700e-12 - 46e-12)
+    charges[4] = charges[3] + 1.05 * held * (700e-12 - 54e-12)
+    from model import pump
+
+    curve = pump.Curve(errors, charges)
+    bent = [dataclasses.replace(item, loop=dataclasses.replace(item.loop, charge=curve)) for item in found]
+    return parameters, bent, held
+
+
+def test_averaged_gain_known_answer(monkeypatch):
+    _, found, held = bent_outcomes(monkeypatch)
+    # three errors near zero and one beyond: (3 x 1.6 + 1.05) / 4 of the held current
+    errors = numpy.array([[0.0, 10e-12, -30e-12, 300e-12], [-300e-12, 400e-12, -500e-12, 600e-12]])
+    first, second = model_bench.averaged_figures(found, errors)
+    assert first.current == pytest.approx(held * (3 * 1.6 + 1.05) / 4)
+    assert second.current == pytest.approx(held * 1.05)
+    assert first.source == second.source == "averaged"
+    assert first.bandwidth > second.bandwidth > found[1].bandwidth
+    with pytest.raises(ChannelError):
+        model_bench.averaged_figures(found, errors[:1])
+
+
+def test_gain_at_the_zero_known_answer(monkeypatch):
+    _, found, held = bent_outcomes(monkeypatch)
+    figures = model_bench.zero_figures(found)
+    assert [item.current for item in figures] == pytest.approx([1.6 * held] * 2)
+    assert all(item.source == "zero" for item in figures)
+    # a larger gain widens the loop
+    assert figures[0].bandwidth > found[0].bandwidth
+
+
+def test_doubled_gain_figure_widens_the_bandwidth_and_a_bad_gain_fails(monkeypatch):
+    _, found, held = bent_outcomes(monkeypatch)
+    single = model_bench.gain_figure("zero", found[0], held)
+    double = model_bench.gain_figure("zero", found[0], 2 * held)
+    assert single.bandwidth == pytest.approx(found[0].bandwidth, rel=1e-9)
+    assert 1.4 < double.bandwidth / single.bandwidth < 2.2
+    for bad in (0.0, -held, math.nan):
+        with pytest.raises(ChannelError):
+            model_bench.gain_figure("zero", found[0], bad)
+
+
+def figure_row(source, frequency, bandwidth, margin):
+    return model_bench.Figure(source, outcome(frequency, bandwidth, margin), 3e-4, bandwidth, margin)
+
+
+def test_worst_figures_pick_each_extreme_from_any_source_in_either_order():
+    held = figure_row("held", 2.93e9, 1.6e6, 64.0)
+    averaged = figure_row("averaged", 3.0e9, 2.9e6, 61.0)
+    zero = figure_row("zero", 3.0e9, 3.3e6, 59.5)
+    other = figure_row("held", 3.07e9, 1.9e6, 66.0)
+    for order in ([held, averaged, zero, other], [other, zero, averaged, held]):
+        narrow, wide, least = model_bench.worst_figures(order)
+        assert (narrow, wide, least) == (held, zero, zero)
+    narrow, wide, least = model_bench.worst_figures([averaged, held, other])
+    assert (narrow.source, wide.source, least.source) == ("held", "averaged", "averaged")
+
+
+def test_worst_figures_fail_on_a_missing_or_garbled_figure():
+    with pytest.raises(ChannelError):
+        model_bench.worst_figures([])
+    with pytest.raises(ChannelError):
+        model_bench.worst_figures([figure_row("held", 2.93e9, 1.6e6, 64.0), figure_row("zero", 3.0e9, math.nan, 60.0)])
+    with pytest.raises(ChannelError):
+        model_bench.worst_figures([figure_row("guessed", 2.93e9, 1.6e6, 64.0)])
+
+
+def test_held_figures_keep_each_outcomes_own_figures():
+    first, second = outcome(2.93e9, 1.6e6, 61.0), outcome(3.07e9, 2.3e6, 63.0)
+    figures = model_bench.held_figures([first, second])
+    assert [(item.source, item.bandwidth, item.margin, item.outcome) for item in figures] == [
+        ("held", 1.6e6, 61.0, first), ("held", 2.3e6, 63.0, second)]
