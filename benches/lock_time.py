@@ -15,21 +15,34 @@ from model import parameters as loop_parameters  # noqa: E402
 import runner  # noqa: E402
 
 PHASES = (0.0, 1 / 3, 2 / 3)
+# channels within 1.2 MHz of the integer channel 3000 MHz (NINT, NFRAC), 0.24, 0.6 and 1.19 MHz
+# either side, where the modulator's output stays near one ratio for long stretches
+NEAR_INTEGER = ((23, 16617497), (23, 16696685), (23, 16744467), (24, 32749), (24, 80531), (24, 159719))
 
 
 def test_runs(values, phases=PHASES):
+    """The 64 test channels of the parameters' bands and the channels near 3000 MHz, each at every phase."""
     edges = [(float(band.frequencies[0]), float(band.frequencies[-1])) for band in values.bands]
-    return [[channel.nint, channel.nfrac, phase] for channel in channels.channel_set(edges) for phase in phases]
+    chosen = sorted(set(channels.channel_set(edges)) | {channels.Channel(*pair) for pair in NEAR_INTEGER})
+    return [[channel.nint, channel.nfrac, phase] for channel in chosen for phase in phases]
+
+
+def decided(row):
+    return "lock_us" in row and isinstance(row["lock_us"], (int, float)) and math.isfinite(row["lock_us"])
 
 
 def worst(rows, expected):
-    """Largest lock time over every run; a run that is missing or undecided fails the lot."""
+    """The run of largest lock time, None where any run is undecided, and the undecided runs;
+    a missing run, or an undecided one without its frequency error, raises."""
     if len(rows) != expected:
         raise ValueError(f"{len(rows)} of {expected} runs reported")
-    undecided = [row for row in rows if "lock_us" not in row or not math.isfinite(row["lock_us"])]
-    if undecided:
-        raise ValueError(f"{len(undecided)} runs did not lock and settle, first {undecided[0]}")
-    return max(rows, key=lambda row: row["lock_us"])
+    undecided = [row for row in rows if not decided(row)]
+    for row in undecided:
+        spread = [row.get(key) for key in ("ppm_rms", "ppm_peak", "spread_from_us", "spread_to_us")]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in spread):
+            raise ValueError(f"an undecided run reports no frequency error over its last microseconds: {row}")
+    slowest = None if undecided else max(rows, key=lambda row: row["lock_us"])
+    return slowest, undecided
 
 
 def parts(runs, count):
@@ -69,19 +82,29 @@ def main():
     for part in run_parts(arguments.parameters, runs, out, spice.workers(len(runs))):
         rows += [json.loads(line) for line in part.read_text().splitlines()] if part.exists() else []
     for row in rows:
-        frequency = values.reference * (row["nint"] + row["nfrac"] / 2**24)
         figure = f"{row['lock_us']:.3f} us" if "lock_us" in row else row.get("error")
-        print(f"channel {frequency / 1e6:.4f} MHz phase {row['phase']:.2f}: {figure}, band {row['band']}, icp {row['icp']}")
-    slowest = worst(rows, len(runs))
-    frequency = values.reference * (slowest["nint"] + slowest["nfrac"] / 2**24)
+        print(f"channel {channel_mhz(values, row):.4f} MHz phase {row['phase']:.2f}: {figure}, band {row['band']}, icp {row['icp']}")
+    slowest, undecided = worst(rows, len(runs))
     print(f"runs = {len(rows)} on the {values.corner} parameters in {time.time() - start:.0f} s")
-    print(f"worst channel = {frequency / 1e6:.4f} MHz at phase {slowest['phase']:.2f}")
+    print(f"undecided = {len(undecided)}")
+    for row in undecided:
+        print(f"undecided_run = {channel_mhz(values, row):.4f} MHz phase {row['phase']:.2f}: {row['ppm_rms']:.3f} ppm rms, "
+              f"{row['ppm_peak']:.3f} ppm peak from {row['spread_from_us']:g} to {row['spread_to_us']:g} us after en")
+    if slowest is None:
+        print(f"lock time not measured: {len(undecided)} of {len(rows)} runs never held lock and 1 ppm", file=sys.stderr)
+        return 1
+    print(f"worst channel = {channel_mhz(values, slowest):.4f} MHz at phase {slowest['phase']:.2f}")
     print(f"lock_us = {slowest['lock_us']:.3f}")
+    return 0
+
+
+def channel_mhz(values, row):
+    return values.reference * (row["nint"] + row["nfrac"] / 2**24) / 1e6
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (runner.RunError, loop_parameters.ParameterError, channels.ChannelError, OSError, ValueError) as error:
         print(f"lock time cannot be measured: {error}", file=sys.stderr)
         sys.exit(1)

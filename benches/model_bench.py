@@ -248,23 +248,41 @@ def describe(item):
             f"count {item.count}, code {item.code}, control {item.control:+.3f} V, Kvco {item.gain / 1e6:.1f} MHz/V)")
 
 
-def figure(script, arguments, name):
-    """Run a bench script with its arguments and return the one figure it prints under name."""
+def lock_figure(script, arguments):
+    """The lock time that the lock-time script prints, and its undecided runs.
+
+    Where any run is undecided the script prints no lock_us and exits 1; that gives None
+    and the undecided runs' lines. Any other failure, or a count of undecided runs that
+    its lines do not match, raises.
+    """
     script = Path(script)
     done = subprocess.run([sys.executable, str(script), *map(str, arguments)], cwd=ROOT, capture_output=True, text=True)
     sys.stderr.write(done.stderr)
+    pairs = [(key.strip(), value.strip()) for key, value in (line.split("=", 1) for line in done.stdout.splitlines() if "=" in line)]
+    counts = [value for key, value in pairs if key == "undecided"]
+    runs = [value for key, value in pairs if key == "undecided_run"]
+    if len(counts) != 1 or not counts[0].isdigit() or int(counts[0]) != len(runs):
+        raise spice.SimulationError(f"{script.name} exited with {done.returncode} and printed {len(counts)} undecided "
+                                    f"counts for {len(runs)} undecided runs")
+    if runs:
+        if done.returncode == 0 or any(key == "lock_us" for key, _ in pairs):
+            raise spice.SimulationError(f"{script.name} gave a lock time beside {len(runs)} undecided runs")
+        return None, runs
     if done.returncode != 0:
         raise spice.SimulationError(f"{script.name} exited with {done.returncode}")
-    values = [value for key, value in (line.split("=", 1) for line in done.stdout.splitlines() if "=" in line)
-              if key.strip() == name]
+    return _number(script, pairs, "lock_us"), []
+
+
+def _number(script, pairs, name):
+    values = [value for key, value in pairs if key == name]
     if len(values) != 1:
-        raise spice.SimulationError(f"{script.name} printed {name} {len(values)} times, not once")
+        raise spice.SimulationError(f"{Path(script).name} printed {name} {len(values)} times, not once")
     try:
         value = float(values[0])
     except ValueError:
-        raise spice.SimulationError(f"{script.name} printed {name} = {values[0].strip()!r}") from None
+        raise spice.SimulationError(f"{Path(script).name} printed {name} = {values[0]!r}") from None
     if not math.isfinite(value):
-        raise spice.SimulationError(f"{script.name} printed {name} = {value}")
+        raise spice.SimulationError(f"{Path(script).name} printed {name} = {value}")
     return value
 
 
@@ -347,8 +365,7 @@ def main():
 
         # the lock-time runs in Icarus go beside the noise runs still in the pool
         with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-            lock = side.submit(figure, ROOT / "benches" / "lock_time.py", ["--parameters", path, "--out", folder / "lock_time"],
-                               "lock_us")
+            lock = side.submit(lock_figure, ROOT / "benches" / "lock_time.py", ["--parameters", path, "--out", folder / "lock_time"])
 
             # the survey's outcomes in the fast sampled model: the largest tone of each on these blocks
             simulated = distinct(found)
@@ -376,9 +393,14 @@ def main():
             if jitter_ps is not None:
                 log("jitter_ps is an estimate from the model with simulated device noise, not a noise simulation of the loop")
                 print(f"jitter_ps = {jitter_ps:.4f}", flush=True)
-            lock_us = lock.result()
-    log("lock_us is from the model with the logic's band search, on the schematic's block figures")
-    print(f"lock_us = {lock_us:.4f}", flush=True)
+            lock_us, undecided = lock.result()
+    if undecided:
+        log(f"lock_us is not printed: {len(undecided)} lock-time runs never held lock and 1 ppm within the run")
+        for line in undecided:
+            log(f"undecided: {line}")
+    else:
+        log("lock_us is from the model with the logic's band search, on the schematic's block figures")
+        print(f"lock_us = {lock_us:.4f}", flush=True)
     log(f"model bench: {time.monotonic() - started:.0f} s wall in all")
 
 

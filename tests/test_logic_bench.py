@@ -48,19 +48,50 @@ def test_a_garbled_check_record_fails(tmp_path):
 
 
 # worst lock time
+UNDECIDED = {"nint": 24, "nfrac": 32749, "phase": 0.0, "error": "lock and settling not held", "ppm_rms": 8.1, "ppm_peak": 19.5,
+             "spread_from_us": 16.0, "spread_to_us": 20.0}
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_lock_time_in_either_order(order):
     rows = [{"nint": 24, "nfrac": 0, "phase": 0.0, "lock_us": 6.1},
             {"nint": 23, "nfrac": 5, "phase": 0.5, "lock_us": 8.4}][::order]
-    assert lock_time.worst(rows, 2)["lock_us"] == 8.4
+    slowest, undecided = lock_time.worst(rows, 2)
+    assert slowest["lock_us"] == 8.4 and undecided == []
 
 
-def test_worst_lock_time_fails_on_a_missing_or_undecided_run():
+@pytest.mark.parametrize("order", [1, -1])
+def test_an_undecided_run_leaves_no_worst_in_either_order(order):
+    rows = [{"nint": 24, "nfrac": 0, "phase": 0.0, "lock_us": 6.1}, UNDECIDED][::order]
+    slowest, undecided = lock_time.worst(rows, 2)
+    assert slowest is None and undecided == [UNDECIDED]
+
+
+def test_worst_lock_time_fails_on_a_missing_run_or_an_undecided_run_without_its_error():
     rows = [{"nint": 24, "nfrac": 0, "phase": 0.0, "lock_us": 6.1}]
     with pytest.raises(ValueError):
         lock_time.worst(rows, 2)
     with pytest.raises(ValueError):
         lock_time.worst(rows + [{"nint": 24, "nfrac": 1, "phase": 0.0, "error": "lock is low"}], 2)
+    with pytest.raises(ValueError):
+        lock_time.worst(rows + [dict(UNDECIDED, ppm_rms=float("nan"))], 2)
+    with pytest.raises(ValueError):
+        lock_time.worst(rows + [dict(UNDECIDED, lock_us=float("nan"), ppm_peak=None)], 2)
+
+
+def test_lock_time_runs_add_the_channels_near_the_integer_channel():
+    from model import parameters
+
+    values = parameters.read_acquisition(ROOT / "tests" / "cases" / "loop_parameters_default.json")
+    runs = lock_time.test_runs(values)
+    channels = sorted({(nint, nfrac) for nint, nfrac, _ in runs})
+    assert len(runs) == 3 * len(channels) == 3 * (64 + 6)
+    for pair in lock_time.NEAR_INTEGER:
+        assert pair in channels
+        assert abs(125e6 * (pair[0] + pair[1] / 2**24) - 3.0e9) < 1.2e6
+        assert sorted(phase for nint, nfrac, phase in runs if (nint, nfrac) == pair) == sorted(lock_time.PHASES)
+    assert (24, 32749) in channels and (24, 159719) in channels
+    assert sum(1 for nint, _ in lock_time.NEAR_INTEGER if nint == 23) >= 2
 
 
 def test_lock_time_fails_on_a_garbled_parameters_file():

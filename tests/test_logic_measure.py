@@ -110,6 +110,28 @@ def test_measure_rejects_bad_records():
         measure.lock_time(times, phases, numpy.zeros(len(times), dtype=int), CHANNEL, 0.0)
 
 
+# frequency error over a run's last microseconds
+def test_frequency_spread_known_answer():
+    times = edges(6e-6)
+    # 2 ppm fast up to 3 us, then a 1 ppm slope that turns to -3 ppm at 4.5 us
+    slope = numpy.where(times < 3e-6, 2e-6, numpy.where(times < 4.5e-6, 1e-6, -3e-6))
+    phases = CHANNEL * (times + numpy.concatenate([[0.0], numpy.cumsum(slope[:-1] * numpy.diff(times))]))
+    rms, peak = measure.frequency_spread(times, phases, CHANNEL, 5.2e-6)
+    assert rms == pytest.approx(3e-6, rel=1e-3) and peak == pytest.approx(3e-6, rel=1e-3)
+    rms, peak = measure.frequency_spread(times, phases, CHANNEL, 3.6e-6)
+    assert peak == pytest.approx(3e-6, rel=1e-3)
+    assert 1e-6 < rms < 3e-6
+
+
+def test_frequency_spread_fails_beyond_the_last_window_or_on_garbled_input():
+    times = edges(3e-6)
+    phases = CHANNEL * times
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_spread(times, phases, CHANNEL, 2.9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_spread(times, numpy.where(times > 1e-6, numpy.nan, phases), CHANNEL, 1e-6)
+
+
 # loop parameters
 def test_default_parameters_read():
     values = loop_parameters.read_acquisition(CASES / "loop_parameters_default.json")

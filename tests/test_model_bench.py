@@ -292,27 +292,35 @@ def test_extremes_fail_on_a_failed_or_missing_outcome():
 # figures of other benches
 
 @pytest.mark.parametrize("output, code, expected", [
-    ("lock_us = 7.25\n", 0, 7.25),
-    ("settled\nlock_us = 9.5\nother = 1\n", 0, 9.5),
-    ("lock_us = 7.25\n", 1, None),
+    ("undecided = 0\nlock_us = 7.25\n", 0, (7.25, [])),
+    ("settled\nundecided = 0\nlock_us = 9.5\nother = 1\n", 0, (9.5, [])),
+    ("undecided = 2\nundecided_run = 3000.2440 MHz phase 0.00: 8.1 ppm rms\nundecided_run = 3001.1900 MHz phase 0.33: 7.1 ppm rms\n",
+     1, (None, ["3000.2440 MHz phase 0.00: 8.1 ppm rms", "3001.1900 MHz phase 0.33: 7.1 ppm rms"])),
+    ("undecided = 0\nlock_us = 7.25\n", 1, None),
+    ("lock_us = 7.25\n", 0, None),
     ("", 0, None),
-    ("lock_us = nan\n", 0, None),
-    ("lock_us = seven\n", 0, None),
-    ("lock_us = 7\nlock_us = 8\n", 0, None),
+    ("undecided = 0\nlock_us = nan\n", 0, None),
+    ("undecided = 0\nlock_us = seven\n", 0, None),
+    ("undecided = 0\nlock_us = 7\nlock_us = 8\n", 0, None),
+    ("undecided = 2\nundecided_run = a\n", 1, None),
+    ("undecided = 1\nundecided_run = a\n", 0, None),
+    ("undecided = 1\nundecided_run = a\nlock_us = 7.25\n", 1, None),
+    ("undecided = 0\nundecided = 0\nlock_us = 7.25\n", 0, None),
+    ("undecided = one\nundecided_run = a\n", 1, None),
 ])
-def test_figure_of_a_bench_script(tmp_path, output, code, expected):
+def test_lock_figure_of_the_lock_time_script(tmp_path, output, code, expected):
     script = tmp_path / "bench.py"
     script.write_text(f"import sys\nsys.stdout.write({output!r})\nsys.exit({code})\n")
     if expected is None:
         with pytest.raises(model_bench.spice.SimulationError):
-            model_bench.figure(script, [tmp_path / "parameters.json"], "lock_us")
+            model_bench.lock_figure(script, [tmp_path / "parameters.json"])
     else:
-        assert model_bench.figure(script, [tmp_path / "parameters.json"], "lock_us") == expected
+        assert model_bench.lock_figure(script, [tmp_path / "parameters.json"]) == expected
 
 
-def test_figure_of_a_missing_script_fails(tmp_path):
+def test_lock_figure_of_a_missing_script_fails(tmp_path):
     with pytest.raises(model_bench.spice.SimulationError):
-        model_bench.figure(tmp_path / "absent.py", [], "lock_us")
+        model_bench.lock_figure(tmp_path / "absent.py", [])
 
 
 # assembling the file from block figures

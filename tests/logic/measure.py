@@ -43,6 +43,15 @@ def frequency_error(times, phases, frequency, window=WINDOW):
     return centres, slope / frequency
 
 
+def frequency_spread(times, phases, frequency, since, window=WINDOW):
+    """RMS and peak magnitude of the frequency error, as fractions, over the windows centred at or after since."""
+    centres, error = frequency_error(times, phases, frequency, window)
+    inside = error[centres >= since]
+    if inside.size == 0:
+        raise MeasureError(f"no window is centred at or after {since:g} s")
+    return float(numpy.sqrt(numpy.mean(inside**2))), float(numpy.max(numpy.abs(inside)))
+
+
 def settled_time(times, phases, frequency, tolerance=TOLERANCE, window=WINDOW):
     """First window centre from which the frequency error stays within tolerance, or None."""
     centres, error = frequency_error(times, phases, frequency, window)

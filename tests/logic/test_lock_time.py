@@ -14,6 +14,8 @@ FIRST_LOOK = 6e-6
 LOOK_STEP = 0.5e-6
 # the run goes on this long past lock and settling, to show that both hold
 HOLD = 1.5e-6
+# an undecided run reports its frequency error over its last microseconds
+SPREAD = 4e-6
 
 
 def record_result(row):
@@ -74,6 +76,11 @@ async def lock_time(dut, run):
                                                      frequency, enable)
         except measure.MeasureError as error:
             row["error"] = str(error)
+    if "error" in row:
+        end = float(record["time"][-1])
+        rms, peak = measure.frequency_spread(record["time"], record["phase"], frequency, end - SPREAD)
+        row.update(ppm_rms=1e6 * rms, ppm_peak=1e6 * peak, spread_from_us=round(1e6 * (end - SPREAD - enable), 3),
+                   spread_to_us=round(1e6 * (end - enable), 3))
     row["band"] = int(record["band"][-1])
     row["icp"] = int(record["icp"][-1])
     row["state"] = int(dut.control.state.value)
