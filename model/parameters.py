@@ -94,12 +94,6 @@ def _network(values, name):
     return tidy
 
 
-def _curve(values, name, count):
-    if not isinstance(values, list) or len(values) != count:
-        raise ParameterError(f"loop parameters: {name} must be a list of {count} numbers, one a curve error")
-    return [_number(value, f"{name}[{k}]") for k, value in enumerate(values)]
-
-
 def pump_layout(values):
     """The pump's figures in the file's layout, checked: the held currents of every code, the
     lock figures, and the charge curve (errors rising, a differential and a common-mode
@@ -116,9 +110,8 @@ def pump_layout(values):
     errors = values["curve_errors_s"]
     if not isinstance(errors, list) or len(errors) < CURVE_POINTS:
         raise ParameterError(f"loop parameters: pump.curve_errors_s must be a list of at least {CURVE_POINTS} numbers")
-    tidy["curve_errors_s"] = _curve(errors, "pump.curve_errors_s", len(errors))
-    for key in ("curve_charges_c", "curve_common_charges_c"):
-        tidy[key] = _curve(values[key], f"pump.{key}", len(errors))
+    for key in ("curve_errors_s", "curve_charges_c", "curve_common_charges_c"):
+        tidy[key] = _numbers(values[key], f"pump.{key}", len(errors))
     try:
         pump.Curve(tidy["curve_errors_s"], tidy["curve_common_charges_c"])
         pump.Curve(tidy["curve_errors_s"], tidy["curve_charges_c"]).zero
