@@ -390,17 +390,25 @@ Verification
 prints ``failures``, the number of failed checks plus one for every case that
 failed without a failed check or never reported. The harness closes the loop
 around the RTL: it makes refclk at 125 MHz and clk_div from the acquisition
-model of ``model/acquisition.py``, an event-driven loop with a tri-state detector, the pump currents of each code, the
-filter of ``model/filter.py`` solved exactly between events, a banded
-oscillator interpolated from the tuning tables, and a divider whose ratio is
-16 + p read after each clk_div edge. pre holds the filter at zero, fl selects
-the fast filter and four times the pump current, and divider_en restarts the
-divider. The model leaves out the pump's intercept, common-mode charge and the
-oscillator's common-mode gain. The default parameters
+model of ``model/acquisition.py``, an event-driven loop with a tri-state
+detector, a pump, the filter of ``model/filter.py`` and the lines' common mode
+solved exactly between events, a banded oscillator interpolated from the
+tuning tables, and a divider whose ratio is 16 + p read after each clk_div
+edge. The pump carries the held current of its code while one detector output
+is high; while both are high it brings the cycle's charge to the measured
+charge curve and sinks the lock figure plus the common-mode curve from the
+lines, both scaled to the code (``model.parameters.pump_at``). The common
+mode has the feedback's 50 uS a line and is held where both lines stay
+between 0.5 and 1.3 V, and the oscillator moves by the band's common-mode
+gain at its control. pre holds the filter and the common mode at their lock
+values, fl selects the fast filter and the pump's fast-lock ratio, and
+divider_en restarts the divider. The default parameters
 (``tests/cases/loop_parameters_default.json``) are the first drawn tuning
 curves at tt (bands 0 and 1 from the vco bench's table, bands 2 and 3 read
 from its tuning plot), the first drawn filter with C3 of 2.7 pF, nominal pump
-currents and a divider delay of 0.4 ns (assumed). The end-band cases put the
+currents with a straight charge curve of the centre code's current and a
+common-mode charge that does not follow the error, a common-mode gain of
+10 MHz/V at every control and a divider delay of 0.4 ns (assumed). The end-band cases put the
 tuning of ``tests/cases/bands_ss_hot.json`` or ``tests/cases/bands_ff_cold.json``
 in place of the default tuning and keep the rest of the default parameters.
 
@@ -473,54 +481,107 @@ Results
    * - logic bench failures
      - 0 of 401 checks, every case passed
      - ``signoff sim signoff/invar_spur.toml logic --corner tt``, default
-       parameters, 45 s
-   * - lock time, worst of 192 runs
-     - 9.50 us (2984.52 MHz, phase 1/3, band 2)
+       parameters, 153 s
+   * - lock time, worst of 210 runs
+     - 9.656 us (2999.02 MHz, phase 0, band 2)
      - ``benches/lock_time.py --parameters tests/cases/loop_parameters_default.json``,
-       64 test channels at 3 divider phases, 211 s
-   * - lock time on the model bench's tt parameters, worst of 192 runs
-     - 9.42 us (3046.43 MHz, phase 2/3, band 2)
-     - ``benches/lock_time.py`` on the ``loop_parameters.json`` that the model
-       bench wrote at tt from the schematic's block figures, 196 s
+       64 test channels and 6 near 3000 MHz at 3 divider phases, 179 s
+   * - lock time on the model bench's tt parameters
+     - no figure: 204 of 210 runs undecided at 20 us, with 1.54 to 30.8 ppm
+       rms (median 7.0) and 3.5 to 61.6 ppm peak over 16 to 20 us after en;
+       lock asserted in every run at 7.5 to 8.5 us; the six decided runs are
+       3000.000 and 3041.667 MHz at 9.85 to 13.91 us
+     - ``signoff sim signoff/invar_spur.toml model --corner tt``, whose
+       ``loop_parameters.json`` carries the measured charge curve and each
+       band's common-mode gains
    * - lock time on the model bench's ss_hot parameters, worst of 192 runs
      - 9.39 us (2960.71 MHz, phase 2/3, band 2)
-     - the same at ss_hot, 206 s
+     - the same at ss_hot before the acquisition model carried the charge
+       curve and the common mode, and before the six channels near 3000 MHz,
+       206 s
    * - logic fault (long count against 128 x NINT)
      - 78 failures
      - the logic bench on a copy with ``tests/faults/logic_integer_target.patch``, 63 s
    * - lock time with 2.02 % pump mismatch
-     - no figure: 5 of 192 runs undecided at 20 us (2999.02 MHz at every
-       phase, 3062.38 MHz at phases 1/3 and 2/3), worst decided run 13.46 us
-     - ``benches/lock_time.py --parameters tests/cases/loop_parameters_model.json``, 217 s
+     - no figure: 199 of 210 runs undecided at 20 us (0.83 to 9.8 ppm rms,
+       median 4.6); the 11 decided runs (3000.00, 3051.19, 3058.33, 3060.71
+       and 3075.00 MHz) take 11.5 to 17.1 us
+     - ``benches/lock_time.py --parameters tests/cases/loop_parameters_model.json``, 417 s
 
 The figures come from the RTL in Icarus around the harness's loop model. The
 default parameters are the first drawn blocks at tt, and the model bench's
-parameters have its filter, pump and tuning from the schematic at the corner.
+parameters have its filter, pump, charge curve, tuning and common-mode gains
+from the schematic at the corner.
 ``benches/lock_time.py`` takes the 64 test channels of
-``benches/channels.py`` for the parameters' band edges and runs each at three
-divider phases (0, 1/3 and 2/3 of a period at the divider's first start), which
-move the count windows against the divider edges. Lock time is measured from en
-until lock is asserted and the frequency error, the least-squares slope of
-the oscillator's phase error at each reference edge over a 1 us window, stays
-within 1 ppm. Each run goes on for 1.5 us beyond both, so "stays" is shown over
-that time only. A run that has not held both for 1.5 us by 20 us is undecided,
-even where its last windows read inside 1 ppm, and the bench then fails and
-prints no figure. The worst default run was 8.34 us in an earlier version of
-the project. The RTL as it was before the end reach gives 9.50 us on the same
-channel and phase, so the rise does not come from the band search.
+``benches/channels.py`` for the parameters' band edges and six channels within
+1.2 MHz of the integer channel 3000 MHz, where the modulator's output stays
+near one ratio for long stretches, and runs each at three divider phases (0,
+1/3 and 2/3 of a period at the divider's first start), which move the count
+windows against the divider edges: 210 runs.
 
-On all three parameter sets the worst runs end on the settling after
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - NINT
+     - NFRAC
+   * - 2998.810 MHz
+     - 23
+     - 16617497
+   * - 2999.400 MHz
+     - 23
+     - 16696685
+   * - 2999.756 MHz
+     - 23
+     - 16744467
+   * - 3000.244 MHz
+     - 24
+     - 32749
+   * - 3000.600 MHz
+     - 24
+     - 80531
+   * - 3001.190 MHz
+     - 24
+     - 159719
+
+Lock time is measured from en until lock is asserted and the frequency error,
+the least-squares slope of the oscillator's phase error at each reference edge
+over a 1 us window, stays within 1 ppm. Each run goes on for 1.5 us beyond
+both, so "stays" is shown over that time only. A run that has not held both
+for 1.5 us by 20 us is undecided, even where its last windows read inside
+1 ppm, and reports the rms and peak of its frequency error over the windows
+centred in its last 4 us (16 to 20 us after en). The bench then prints the
+count of undecided runs and each one's error, prints no lock_us and exits 1;
+the model bench logs them and prints its other figures without lock_us.
+
+On the default parameters the worst runs end on the settling after
 fast-lock. The search ends near 4.1 us, fast-lock ends 4 us later, lock is
 asserted 0.48 us after that (8.54 us), and the frequency error falls inside
-1 ppm by 9.5 us.
+1 ppm by 9.66 us. The worst default run was 8.34 us in an earlier version of
+the project, and 9.50 us (2984.52 MHz, phase 1/3) before the acquisition model
+carried the common mode, where that run now takes 9.62 us.
+
+On the model bench's tt parameters every run asserts lock at 7.5 to 8.5 us,
+but the charge curve's bend near zero error and the common-mode charge that
+follows the error's magnitude fold the modulator's noise into the loop band,
+and the band's common-mode gain (-22 MHz/V at +0.48 V in band 1) turns the
+common-mode part into frequency. The 1 us frequency error then stays above
+1 ppm on every channel whose modulator output moves: on 3000.244 MHz (NFRAC
+32749 and 32768), 10.2 to 24.2 ppm rms over the phases, and on 3001.190 MHz
+12.4 to 30.8 ppm. A run of the fast model outside the benches, on the same
+parameters file, each channel's first search outcome for 2600 cycles from its
+settled control, gives 15.2 and 30.8 ppm rms over its last 4 us; with the
+oscillator's common-mode gain set to zero 5.7 and 6.7 ppm (the bend alone),
+with a straight curve of the held current 17.7 and 32.5 ppm (the common mode
+alone), and with both 0.16 ppm.
 
 The pump of ``tests/cases/loop_parameters_model.json`` sources 2.02 % more
-current up than down. On its undecided channels each run makes one search,
-keeps band 2, asserts lock at 7.5 to 8.5 us and never slips, and the RTL as it
-was before the end reach gives the same runs. The mismatch folds the
-modulator's shaped noise into the loop band, so the 1 us frequency error keeps
-wandering after lock. The table gives that error from 12 to 30 us after en in
-single 30 us runs of the same harness (dither on unless stated).
+current up than down, and its common-mode charge grows by the held current per
+second of error, with 8 MHz/V of common-mode gain at every control. The
+table gives the 1 us frequency error from 12 to 30 us after en in single 30 us
+runs of the same harness (dither on unless stated), run before the acquisition
+model carried the common mode: the mismatch alone folds the modulator's
+shaped noise into the loop band, so the error keeps wandering after lock.
 
 .. list-table::
    :header-rows: 1
@@ -550,11 +611,11 @@ single 30 us runs of the same harness (dither on unless stated).
      - 0.70, 2.02
      - 0.75, 2.88
 
-With 2 % of mismatch, every channel's 1 us error crosses 1 ppm in 10 to 23 %
-of its windows, so whether a run settles within 20 us is a matter of chance.
-The 2991.67 MHz run that took 8.54 us in the survey still reads above 1 ppm at
-23.7 us in its long run. The dither is not the cause. The slow runs are the loop's own response to pump mismatch, and
-the logic is unchanged for them.
+With 2 % of mismatch alone, every channel's 1 us error crosses 1 ppm in 10 to
+23 % of its windows, so whether a run settles within 20 us is a matter of
+chance. The 2991.67 MHz run that took 8.54 us in the survey still reads above
+1 ppm at 23.7 us in its long run. The dither is not the cause. The slow runs
+are the loop's own response to the pump, and the logic is unchanged for them.
 
 Setting ``LOCK_TIME_TRACE`` to a file name makes each run of the lock time test
 append the sequencer state and the loop model's filter voltages, oscillator

@@ -101,18 +101,228 @@ is the cruder estimate of a held pump. It is 1.9 degrees lower and is
 given below beside the model's figure. ``Loop.delay`` adds the divider's and
 detector's own delay (400 ps costs 0.2 degree at 1.3 MHz).
 
-The model's pump is built from the pump bench's up and down currents of the
-code and the intercept of its lead and lag charges (``pump.measured``). A
-mismatch bends the charge curve at zero error. With ``common_feedback`` set,
-the model carries the lines' common mode as a state. The pump sinks current
-from the lines during each pulse, the common-mode feedback returns it, and
-the oscillator moves by its common-mode gain, so the common-mode charge acts
-as a nonlinearity of the phase error. The feedback is modelled as linear, so
-the common mode is held where both lines stay inside their limits, which
+The model's pump is the measured charge curve of the next section, scaled to
+the channel's code. With ``common_feedback`` set, the model carries the lines'
+common mode as a state. The pump sinks current from the lines during each
+pulse, the common-mode feedback returns it, and the oscillator moves by the
+band's common-mode gain at the channel's control, so the common-mode charge
+acts as a nonlinearity of the phase error. The feedback is modelled as linear,
+so the common mode is held where both lines stay inside their limits, which
 matters only during acquisition. The feedback's transconductance is an
 estimate (50 uS a line) until the pump bench reports it.
 ``model.parameters.loop`` builds the loop of a channel from the loop
-parameters file of a corner.
+parameters file of a corner, and the spurs bench builds its loops through the
+same ``model.parameters.channel_loop``.
+
+Pump charge curve
+-----------------
+
+Near lock the detector's outputs do not reach full swing within the minimum
+pulse, so the pump's net charge a cycle bends against the timing error, and
+each pulse sinks its current from one line, so the charge drawn from both
+lines follows the magnitude of the error. The model bench measures both on
+the receiver, detector and pump as the top wires them, at the centre code
+(8), with both lines held at 0.9 V (``characterise.pump_curve``, the
+pump-gain deck). Each run moves the divider's edge by a lag from the
+reference path's delay and integrates the differential current and the sum of
+the two lines' currents over four whole reference cycles, after two that it
+leaves out. The timing error is read at the detector's inputs, divider edge
+less reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Lags from the reference path's delay
+     - Runs
+   * - coarse
+     - -700, -400, -200, -130, +130, +200, +400 and +700 ps; the +-200 ps runs
+       are the lead and lag runs that give the minimum pulse, the intercept and
+       the median-based common-mode charge in lock
+     - 8
+   * - fine
+     - the coarse curve's zero, to the picosecond, and 16 ps steps out to
+       +-96 ps, less any within 8 ps of a coarse lag
+     - 12 or 13
+
+The curve must rise with the lag in both the error and the charge, cross zero
+once, hold at least ten points within 100 ps of its zero and reach 600 ps
+either side of it, or the bench fails. The common-mode charges are referred to
+their value at the curve's zero; the lock figure stays the median-based charge
+of the lead and lag runs. The curve's zero and the incremental gain there are
+in the model bench's log. At tt each run takes 12 to 16 s of CPU, and the
+runs of one code share one start (about 2 s).
+
+The pump deck's divider makes its first edge together with the reference at
+the detector and takes up its lag from the next cycle. The detector's
+flip-flops may leave the operating point in either state, and a tri-state
+detector keeps whatever pairing of edges its first cycles give it: with its
+down output set at the start, a reference edge more than its reset time ahead
+of the divider edge cleared it, and the divider edge then set it for a whole
+cycle, so a +700 ps lag read -7.24 ns. An edge pair closer than the reset
+time clears any state.
+
+``model.pump.Curve`` is straight between the measured points and continued
+with its end slopes. It gives the charge, the incremental gain (the slope of
+the segment that holds the error), the zero, and the curve of another code,
+scaled by the ratio of that code's held current to the measured code's, and
+by ``fast_ratio`` in fast-lock. The event model and the fast model take the
+curve for the differential charge: the held current flows while one detector
+output is high, and while both are high the current that brings the cycle's
+charge to the curve's. They take the common-mode curve the same way: the lock
+figure plus the curve at the error, less what the held current sank during
+the pulse, is sunk while both outputs are high. ``tests/test_model_fast.py``
+holds the event model as the fast model's reference with a bent curve and the
+common-mode state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters file key
+     - Contents
+   * - ``pump.curve_code``
+     - the code the curve was measured at
+   * - ``pump.curve_errors_s``
+     - timing errors at the detector's inputs, rising
+   * - ``pump.curve_charges_c``
+     - net differential charge a cycle at each error
+   * - ``pump.curve_common_charges_c``
+     - charge drawn from both lines together a cycle, less its value at the
+       curve's zero
+   * - ``bands[].common_mode_gains_hz_per_v``
+     - the band's common-mode gain at each tuning control, read between
+       controls on a straight line
+
+The model bench measures the common-mode gain of every band at each of its
+five tuning controls, with both lines raised 0.1 V, through the same tuning
+runs as the spurs bench (``characterise.oscillator``), 20 runs in all. The
+file's single ``common_mode_gain_hz_per_v``, which the noise estimate takes,
+is the largest of the bands' zero-control figures.
+
+The bandwidth and phase-margin rows take the worst of three readings of the
+pump's gain, and the bench logs which reading gave each figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - Gain
+     - Outcomes
+   * - (a) held
+     - the code's held current
+     - every search outcome of the 64 channels
+   * - (b) averaged
+     - the curve's incremental gain averaged over the timing errors of the
+       outcome's own run of the fast model (the run that gives its largest
+       tone, after its 1024 settling cycles)
+     - every distinct outcome of the 64 channels
+   * - (c) zero
+     - the curve's incremental gain at its zero, where a constant modulator
+       output leaves the error
+     - the outcomes of the integer channel 3000 MHz at their codes
+
+``signoff sim signoff/invar_spur.toml model --corner tt`` on the schematic
+(1217 s wall, 4839 s of CPU) gave the curve below at code 8, where the held
+current is 335 uA. Its zero lies at +1.34 ps, and the incremental gain there
+is 517 uA (1.54 times the held current); beyond 200 ps either side it is 330
+to 350 uA. The lead and lag runs alone read 418 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error (ps)
+     - Charge (fC)
+     - Common-mode charge (fC)
+   * - -644.5
+     - -235.14
+     - +201.94
+   * - -344.3
+     - -135.10
+     - +102.05
+   * - -143.8
+     - -64.95
+     - +33.94
+   * - -86.7
+     - -42.24
+     - +15.26
+   * - -73.8
+     - -36.55
+     - +11.87
+   * - -54.7
+     - -27.95
+     - +7.06
+   * - -39.0
+     - -20.57
+     - +3.44
+   * - -23.0
+     - -12.54
+     - +1.34
+   * - -6.7
+     - -4.15
+     - -0.24
+   * - +9.3
+     - +4.11
+     - +0.24
+   * - +25.1
+     - +12.33
+     - +1.64
+   * - +40.5
+     - +19.97
+     - +4.34
+   * - +56.5
+     - +27.23
+     - +8.20
+   * - +72.9
+     - +34.42
+     - +12.90
+   * - +88.9
+     - +41.23
+     - +17.93
+   * - +104.8
+     - +47.83
+     - +23.25
+   * - +185.8
+     - +77.79
+     - +50.83
+   * - +255.9
+     - +102.30
+     - +75.03
+   * - +455.9
+     - +169.73
+     - +142.31
+   * - +755.9
+     - +269.32
+     - +241.89
+
+The same run's loop rows, each reading at its worst outcome:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - Least bandwidth
+     - Greatest bandwidth
+     - Least margin
+   * - (a) held
+     - 1.5802 MHz, 3005.952 MHz
+     - 1.9032 MHz, 3072.619 MHz
+     - 65.906 degrees, 3072.619 MHz
+   * - (b) averaged
+     - 1.8465 MHz, 3005.952 MHz
+     - 2.4794 MHz, 3000.000 MHz
+     - 63.575 degrees, 3000.000 MHz
+   * - (c) zero
+     - 2.6253 MHz, band 1, code 10
+     - 2.9789 MHz, band 2, code 7
+     - 61.288 degrees, band 2, code 7
+
+So bw_min_mhz is 1.5802 (held), bw_max_mhz 2.9789 (at the curve's zero, against
+2.5) and pm_min_deg 61.288 degrees (at the curve's zero). The tuning runs
+with the common mode raised gave -1.2 to -1.4 MHz/V at -0.8 V, -11.0 to
+-11.9 MHz/V at -0.4 V, -6.1 to -7.7 MHz/V at zero, -18.3 to -21.6 MHz/V at
++0.4 V and -33.2 to -38.9 MHz/V at +0.8 V over the four bands. The curve's 20
+runs took 322 s of CPU (13 to 19 s each) and its shared start 2 s; the 20
+raised common-mode runs took 1047 s.
 
 Pump code rule
 --------------
@@ -309,5 +519,5 @@ Speed
 
 On one core the event model steps about 12,000 reference cycles a second at a
 fixed ratio and about 11,000 on a third-order modulator's ratio sequence with
-the measured pump, and about 7,000 with the common-mode state as well. The
+a pump bent at zero error, and about 7,000 with the common-mode state as well. The
 linear figures of one loop (crossover, margin and bandwidth) take about 20 ms.
