@@ -47,9 +47,14 @@ CHARGE_AFTER = (38.0e-9, 40.0e-9)
 FIXED_RATIO = 24
 
 PUMP_OFFSET = 200e-12
-PUMP_CYCLES = 6
+# The pump's common-mode return settles over about six cycles from the held start (its
+# mirror's gate smooths the pulses), so the runs read four cycles after eight. At tt the
+# common-mode charge a cycle moved by under 0.1 fC from the eighth cycle on.
+PUMP_CYCLES = 12
 PUMP_START = 4e-9
-PUMP_SETTLED = 2
+PUMP_SETTLED = 8
+# a run whose common-mode charge a cycle still moves this much over the read cycles fails
+PUMP_DRIFT = 1e-15
 
 # charge curve: lags of the divider edge out to the modulator's span, the lead and lag runs
 # among them, then fine lags about the zero that they give
@@ -1012,7 +1017,16 @@ def curve_point(folder, name):
     windows = cycle_windows()
     data = spice.table(Path(folder) / f"{name}.txt", 6)
     return (detector_error(data[0], data[5], data[6], windows), pump_charge(data[0], data[1], windows),
-            pump_charge(data[0], data[2], windows))
+            settled_charge(data[0], data[2], windows, name))
+
+
+def settled_charge(moment, current, windows, name, limit=PUMP_DRIFT):
+    """Mean charge a cycle over the windows; a charge that moves more than limit from the first window to the last fails."""
+    first, last = pump_charge(moment, current, windows[:1]), pump_charge(moment, current, windows[-1:])
+    if abs(last - first) > limit:
+        raise spice.SimulationError(f"{name}: the charge a cycle moves {(last - first) * 1e15:+.2f} fC over the read cycles, "
+                                    f"more than {limit * 1e15:.1f} fC: the run has not settled")
+    return pump_charge(moment, current, windows)
 
 
 def _ordered(points):

@@ -127,6 +127,21 @@ def test_pump_charge_known_answer_and_sign():
     assert characterise.pump_charge(time, numpy.full(time.size, -2e-6), windows) == pytest.approx(-2e-6 * characterise.PERIOD, rel=1e-3)
 
 
+def test_settled_charge_known_answer_and_drift():
+    windows = characterise.cycle_windows()
+    time = numpy.arange(0, windows[-1][1] + 1e-9, 10e-12)
+    # a current that settled long before the read cycles
+    settled = -2e-6 + 1e-6 * numpy.exp(-time / 4e-9)
+    charge = characterise.settled_charge(time, settled, windows, "settled")
+    assert charge == pytest.approx(-2e-6 * characterise.PERIOD, rel=1e-3)
+    # one that still moves 2 fC a cycle: 0.25 uA over the read cycles
+    drifting = -2e-6 + 0.25e-6 * time / characterise.PERIOD
+    with pytest.raises(SimulationError, match="has not settled"):
+        characterise.settled_charge(time, drifting, windows, "drifting")
+    with pytest.raises(SimulationError, match="has not settled"):
+        characterise.settled_charge(time, -drifting, windows, "drifting")
+
+
 def test_pump_charge_short_run_fails():
     windows = characterise.cycle_windows()
     time = numpy.arange(0, windows[-1][0], 10e-12)
