@@ -407,7 +407,9 @@ def channel_tracks(lower, upper):
             if all(net in nets for net in pair):
                 nets = [net for net in nets if net not in pair]
                 nets += [SHIELD, *pair, SHIELD]
-        tracks += [(side, net) if net != SHIELD else (SHIELD, f"{side}{len(tracks)}") for net in nets]
+        # every shield keeps its own key, or the pair's upper shield takes the lower one's place
+        tracks += [(side, net) if net != SHIELD else (SHIELD, f"{side}{len(tracks) + index}")
+                   for index, net in enumerate(nets)]
     return tracks
 
 
