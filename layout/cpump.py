@@ -31,7 +31,7 @@ CHANNEL_MARGIN = 0.60
 UNIT_GAP = {"nmos": 0.60, "nmosHV": 0.80, "pmos": 0.80, "pmosHV": 0.80}
 GROUP_GAP = 4.0
 PASSIVE_GAP = 1.5
-PAIRS = [("tail_up", "tail_dn"), ("ctrl_n", "ctrl_p")]
+PAIRS = [("tail_up", "tail_dn"), ("return_up", "return_dn"), ("ctrl_n", "ctrl_p")]
 SHIELD = "shield"
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV",
@@ -157,12 +157,14 @@ def draw_mos(top, unit, kit):
 
 def draw_npn(top, unit, kit):
     """The cell is turned over: collector and emitter reach down, the base up; the emitters share the cell's Metal2 bar.
-    A mirrored cell has its emitter strap on the other side."""
+    A mirrored cell has its emitter strap on the other side. A one-emitter cell's bar is too short to reach the
+    second emitter's place, so its strap sits just clear of the collector's."""
     x, y = unit.x, unit.y
     side = 1 if getattr(unit, "mirrored", False) else -1
+    emitter = 1.85 if unit.parameters["Nx"] > 1 else 0.60
     via1_pad(top, x, y - 1.24)
     via1_pad(top, x, y + 1.14)
-    unit.pins += [(unit.nets["c"], x, y - 1.24, "down"), (unit.nets["e"], x + side * 1.85, y - 0.60, "down"),
+    unit.pins += [(unit.nets["c"], x, y - 1.24, "down"), (unit.nets["e"], x + side * emitter, y - 0.60, "down"),
                   (unit.nets["b"], x, y + 1.14, "up")]
 
 
@@ -227,10 +229,16 @@ def ring(cell, box, net, tap):
 
 
 def spread(*groups):
-    """Units of several devices in one line, each device's units spread evenly so that all share a centroid."""
-    placed = [(index + 0.5) / len(units) for units in groups for index in range(len(units))]
-    everything = [unit for units in groups for unit in units]
-    return [unit for _, _, unit in sorted(zip(placed, range(len(everything)), everything), key=lambda item: item[:2])]
+    """Units of several devices in one line, each device's units spread evenly so that all share a centroid.
+
+    Units at one place come in the groups' order left of the centre and in the reverse order right of it, so
+    that the line reads the same from both ends."""
+    placed = []
+    for order, units in enumerate(groups):
+        for index, unit in enumerate(units):
+            place = (index + 0.5) / len(units)
+            placed.append((place, order if place <= 0.5 else -order, unit))
+    return [unit for *_, unit in sorted(placed, key=lambda item: item[:2])]
 
 
 def chain(devices, name, segments):
@@ -260,47 +268,54 @@ def floorplan(devices):
     mirror = spread(*(units_of(devices, name) for name in ("XMref", "XMscale", "XMbit0", "XMbit1", "XMbit2", "XMbit3")))
     rows.append([("nmos", "vssa", False, [edge("1u", "2u")] + mirror + [edge("1u", "2u")])])
 
-    # fixed, amplifier and bleed sinks on their own centroid, then the code and preset switches,
+    # fixed, amplifier, bleed and line sinks on their own centroid, then the code and preset switches,
     # and the amplifier's input pair between dummies
-    sinks = spread(*(units_of(devices, name) for name in ("XMfixed", "XMamp_tail", "XMbleed")))
-    switches = [one(name) for name in ("XMswitch0", "XMswitch1", "XMswitch2", "XMswitch3", "XMpreset_off",
+    sinks = spread(*(units_of(devices, name) for name in ("XMfixed", "XMamp_tail", "XMbleed", "XMsink_p", "XMsink_n")))
+    switches = [one(name) for name in ("XMswitch0", "XMswitch1", "XMswitch2", "XMswitch3", "XMpreset_up", "XMpreset_dn",
                                        "XMbleed_switch", "XMshort_n", "XMshort_inv")]
     pair = [edge("10u", "1u"), one("XMamp_sense"), one("XMamp_ref"), edge("10u", "1u")]
     rows.append([("nmos", "vssa", False, [edge("1u", "2u")] + sinks + [edge("1u", "2u")] + switches + pair),
                  ("nmos", "vssa", True, [one("XMfl_in")])])
 
-    # scale, tail and fast-lock PMOS mirrors on one centroid, then the fixed-current mirrors
-    sources = spread(*(units_of(devices, name) for name in ("XPscale", "XPtail", "XPfast")))
+    # scale, tail and fast-lock PMOS mirrors of both sides on one centroid, then the fixed-current mirrors
+    sources = spread(*(units_of(devices, name) for name in ("XPtail_up", "XPfast_up", "XPscale", "XPfast_dn", "XPtail_dn")))
     fixed = [one(name) for name in ("XPfixed", "XPreference", "XPlevel", "XPamp_sense", "XPamp_ref")]
     pmos_edge = lambda w: dummy("sg13_hv_pmos", w, "1u", "vdda")  # noqa: E731
     rows.append([("pmos", "vdda", True, [pmos_edge("10u")] + sources + fixed + [pmos_edge("10u")])])
 
-    # common-mode sources mirrored p against n
-    fast_p, fast_n = units_of(devices, "XPsource_fast_p"), units_of(devices, "XPsource_fast_n")
-    line_sources = [pmos_edge("6u"), one("XPsource_switch_p"), fast_p[0], fast_p[1], one("XPsource_p"), fast_p[2],
-                    fast_n[2], one("XPsource_n"), fast_n[1], fast_n[0], one("XPsource_switch_n"), pmos_edge("6u"),
-                    one("XPfast_switch"), one("XPfl_load")]
+    # the return mirror's two outputs interleaved about its diode, between the common-mode sources
+    returns = spread(*(units_of(devices, name) for name in ("XPreturn_p", "XPreturn", "XPreturn_n")))
+    line_sources = ([pmos_edge("6u"), one("XPsource_p")] + returns + [one("XPsource_n"), pmos_edge("6u"),
+                    one("XPfast_switch_up"), one("XPfast_switch_dn"), one("XPfl_load")])
+    # the reference and level capacitors fill the row's free end, which keeps the top row short
     rows.append([("pmos", "vdda", True, line_sources), ("pmos", "vdda", False, [one("XPshort_p")]),
-                 ("pmos", "level", False, [one("XPshort_inv")])])
+                 ("pmos", "level", False, [one("XPshort_inv")]),
+                 ("capacitor", None, False, [one("XCreference"), one("XClevel")])])
 
-    # up and down tails interdigitated ABBA about the tail diode, with dummies at both ends,
-    # right under the steering pairs that they feed
+    # Tails in four blocks of eight, interdigitated ABBA, each block with one side's diode and replica
+    # units at both ends beside that side's tails. The blocks go up, dn, dn, up, so that the row reads
+    # the same from both ends and all six devices share one centroid, right under the steering pairs.
     up, down = units_of(devices, "XMtail_up"), units_of(devices, "XMtail_dn")
+    diodes = {"up": units_of(devices, "XMdiode_up"), "dn": units_of(devices, "XMdiode_dn")}
+    replicas = {"up": units_of(devices, "XMreturn_up"), "dn": units_of(devices, "XMreturn_dn")}
     tails = []
-    for k in range(0, 16, 2):
-        tails += [up[k], down[k], down[k + 1], up[k + 1]]
-    tails = tails[:16] + units_of(devices, "XMtail_diode") + tails[16:]
+    for side in ("up", "dn", "dn", "up"):
+        own, other = (up, down) if side == "up" else (down, up)
+        inner = [own.pop(), other.pop(), other.pop(), own.pop(), own.pop(), other.pop(), other.pop(), own.pop()]
+        tails += [replicas[side].pop(), diodes[side].pop()] + inner + [diodes[side].pop(), replicas[side].pop()]
     rows.append([("nmos", "vssa", False, [edge("10u", "2u")] + tails + [edge("10u", "2u")])])
 
     # steering pairs turned over, so that their bases meet the level-shift networks above them, each
-    # with its three level-shift sinks beside it inside one tap ring; the on devices sit in the
-    # middle and the row is mirrored, so that ctrl_n and ctrl_p see equal wiring
+    # with its three level-shift sinks and its quarter-scale replica beside it inside one tap ring;
+    # the on devices sit in the middle and the row is mirrored, so that ctrl_n and ctrl_p see equal wiring
     sinks = {name: units_of(devices, f"XMshift_{name}") for name in ("up_p", "up_n", "dn_p", "dn_n")}
-    pairs = {name: one(name) for name in ("XQup_off", "XQup_on", "XQdn_on", "XQdn_off")}
-    for name in ("XQdn_on", "XQdn_off"):
+    pairs = {name: one(name) for name in ("XQup_off", "XQup_return_off", "XQup_return", "XQup_on",
+                                          "XQdn_on", "XQdn_return", "XQdn_return_off", "XQdn_off")}
+    for name in ("XQdn_on", "XQdn_return", "XQdn_return_off", "XQdn_off"):
         pairs[name].mirrored = True
-    steering = ([edge("1u", "2u")] + sinks["up_n"] + [pairs["XQup_off"]] + sinks["up_p"] + [pairs["XQup_on"], pairs["XQdn_on"]]
-                + sinks["dn_p"] + [pairs["XQdn_off"]] + sinks["dn_n"] + [edge("1u", "2u")])
+    steering = ([edge("1u", "2u")] + sinks["up_n"] + [pairs["XQup_return_off"], pairs["XQup_off"]] + sinks["up_p"]
+                + [pairs["XQup_return"], pairs["XQup_on"], pairs["XQdn_on"], pairs["XQdn_return"]] + sinks["dn_p"]
+                + [pairs["XQdn_off"], pairs["XQdn_return_off"]] + sinks["dn_n"] + [edge("1u", "2u")])
     rows.append([("npn", "vssa", False, steering)])
 
     # each input's shift resistor and capacitor right over its sinks and base, which keeps the base
@@ -311,7 +326,7 @@ def floorplan(devices):
                      ("capacitor", None, False, [one(f"XCshift_{name}")])]
     others = chain(devices, "XRsense_p", 10) + chain(devices, "XRsense_n", 10) + chain(devices, "XRreference", 2)
     others += chain(devices, "XRlevel", 4)
-    rows.append(networks + [("resistor", None, False, others), ("capacitor", None, False, [one("XCreference"), one("XClevel")])])
+    rows.append(networks + [("resistor", None, False, others)])
     return rows
 
 
