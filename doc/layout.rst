@@ -30,29 +30,43 @@ through TopVia1 beside the plate. The rows are, from the bottom:
      - Mref, Mscale, Mbit0 to Mbit3 (1/2 um units)
      - 50 units on one common centroid, a dummy at each end
    * - 1
-     - Mfixed, Mamp_tail, Mbleed, the code and preset switches, Mamp_sense
-       and Mamp_ref; Mfl_in in its own ring
+     - Mfixed, Mamp_tail, Mbleed, Msink_p, Msink_n, the code switches,
+       Mpreset_up, Mpreset_dn, the other preset switches, Mamp_sense and
+       Mamp_ref; Mfl_in in its own ring
      - sinks on one centroid, the amplifier pair between dummies
    * - 2
-     - Pscale, Ptail, Pfast, Pfixed, Preference, Plevel, Pamp_sense, Pamp_ref
-     - the scale, tail and fast-lock mirrors on one centroid, dummies at
-       both ends
+     - Ptail_up, Pfast_up, Pscale, Pfast_dn, Ptail_dn, Pfixed, Preference,
+       Plevel, Pamp_sense, Pamp_ref
+     - the scale, tail and fast-lock mirrors of both sides on one centroid,
+       dummies at both ends
    * - 3
-     - common-mode sources and switches, Pfast_switch, Pfl_load; Pshort_p and
-       Pshort_inv in their own wells
-     - p and n sources mirrored about the row's centre
+     - Psource_p, Preturn_p, Preturn, Preturn_n, Psource_n, Pfast_switch_up,
+       Pfast_switch_dn, Pfl_load; Pshort_p and Pshort_inv in their own wells;
+       Creference and Clevel
+     - Preturn_p and Preturn_n interleaved about Preturn on one centroid,
+       between the two sources
    * - 4
-     - Mtail_up, Mtail_dn, Mtail_diode (10/2 um units)
-     - up and down tails interdigitated ABBA about the tail diode, a dummy
-       at each end
+     - Mtail_up, Mtail_dn, Mdiode_up, Mdiode_dn, Mreturn_up, Mreturn_dn
+       (10/2 um units)
+     - four blocks of eight tails interdigitated ABBA, each with one side's
+       diode and replica units at both ends beside that side's tails; the
+       blocks go up, dn, dn, up, a dummy at each end
    * - 5
-     - Qup_off, Qup_on, Qdn_on, Qdn_off and the level-shift sinks
-     - on devices in the middle, the dn half mirrored, each device's three
-       sinks beside it
+     - Qup_off, Qup_on, Qdn_on, Qdn_off, the replicas Qup_return_off,
+       Qup_return, Qdn_return, Qdn_return_off and the level-shift sinks
+     - on devices in the middle, each replica beside the device on its base,
+       the dn half mirrored, each input's three sinks beside it
    * - 6
      - level-shift resistors and capacitors, the sense resistors, Rreference,
-       Rlevel, Creference, Clevel
+       Rlevel
      - each input's resistor and capacitor over its own sinks and base
+
+Units of several devices on one centroid are spread evenly, and units that
+fall at one place come in one order left of the line's centre and in the
+reverse order right of it, so that the line reads the same from both ends but
+for the units at its centre. A device with an even number of units then has
+its centroid at the centre; the middle units of devices with an odd number
+share the centre and sit up to one unit off it.
 
 Every MOS group and the steering row sit inside a tap ring: a ptap ring on
 vssa around NMOS and npn13G2 groups, and an ntap ring in one NWell around each
@@ -71,8 +85,8 @@ the tails. Each base net then stays within one channel, because every
 femtofarad there slows the detector's minimum pulse (see Results).
 
 Matched pairs run side by side between two vssa shield tracks and over the
-same length: tail_up with tail_dn, and ctrl_n with ctrl_p, whose trunks also
-span the same height.
+same length: tail_up with tail_dn, return_up with return_dn, and ctrl_n with
+ctrl_p, whose trunks also span the same height.
 
 Ports
 -----
@@ -97,8 +111,8 @@ Checks
 reference-spur limit (row pump_spur) on the extracted layout, with the
 drawn filter, the bandgap, the bias block and the detector included as
 schematics. ``make layout`` must run before it. ``signoff run
-signoff/cpump.toml`` ended in SIGNOFF PASS (lef, rebuilt and goals not
-applicable) with:
+signoff/cpump.toml -j 4`` on commit 19891cd on 2026-12-23 ended in SIGNOFF
+PASS (lef, rebuilt and goals not applicable) in about 20 minutes, with:
 
 .. list-table::
    :header-rows: 1
@@ -109,21 +123,21 @@ applicable) with:
      - no violation in the kit's KLayout deck (density and antenna rules not
        run)
    * - lvs
-     - 63 devices, after parallel units are merged, and 15 ports match
+     - 75 devices, after parallel units are merged, and 15 ports match
    * - pex
-     - capacitance only, 512 capacitors, 1389 fF of wiring in all
+     - capacitance only, 559 capacitors, 2014 fF of wiring in all
        (cpump.wiring_fF)
    * - faults
      - the layout fault below is caught by lvs
    * - spec pump_spur
-     - met at tt, ss_hot and ff_cold, worst -73.42 dBc at ff_cold against
+     - met at tt, ss_hot and ff_cold, worst -70.49 dBc at ff_cold against
        -40 dBc (see Results)
 
-The pump is 202.5 by 208.8 um, 0.042 mm2.
+The pump is 175.3 by 221.9 um, 0.039 mm2 (cpump.area_um2 38919).
 
-Extracted wiring against the estimated wire loads of the schematic, from
-``signoff extract signoff/cpump.toml cpump`` (total capacitance of each net,
-couplings included):
+Extracted wiring against the estimated wire loads of the schematic, from the
+netlist of that run's pex check, which ``signoff extract signoff/cpump.toml
+cpump`` gives alike (total capacitance of each net, couplings included):
 
 .. list-table::
    :header-rows: 1
@@ -133,30 +147,40 @@ couplings included):
      - Extracted (fF)
    * - ctrl_p, ctrl_n
      - 60, 60
-     - 79, 63
+     - 133.8, 126.4
    * - tail_up, tail_dn
      - 20, 20
-     - 68, 78
-   * - tail_gate
-     - 40
-     - 195
+     - 101.1, 100.9
+   * - gate_up, gate_dn
+     - 40, 40
+     - 222.7, 179.4
+   * - return_up, return_dn
+     - 10, 10
+     - 89.6, 89.4
+   * - return
+     - 30
+     - 86.1
    * - common
      - 10
-     - 32
+     - 36.7
    * - source_gate
      - 30
-     - 64
+     - 53.6
    * - up_p, up_n, dn_p, dn_n
      - none
-     - 5.5 to 6.6
+     - 5.5 to 6.1
    * - base nodes of the steering pairs
      - none
-     - 11.7 to 13.7
+     - 12.9 to 16.1
 
-ctrl_p carries 16 fF more than ctrl_n, 14 fF of it to vssa, and tail_dn 10 fF
-more than tail_up, also to vssa. The track and trunk metal of the two nets of
-each pair is equal in area, so the difference lies elsewhere in the extraction
-and has not been traced.
+ctrl_p carries 7.4 fF more than ctrl_n: 3.6 fF to the bleed node and 3.1 fF
+more to vssa, along the drain strap of Mbleed_switch, which ctrl_n has no
+counterpart of. Each line carries 49.1 fF to the other. The return mirror's
+sixteen output units add a drain strap a unit to the lines, whose tracks in
+the channel over row 3 are 67 um long. gate_up carries 43 fF more than
+gate_dn because the up blocks are the tail row's outer ones, so that the up
+diodes' drain track spans 148 um against 69 um; each gate net also drives
+the gates of 24 units of 10 by 2 um (16 tails, 4 diode and 4 replica units).
 
 Results
 -------
@@ -168,17 +192,18 @@ test. Both pulses end together, and the leading one is widened until the net
 charge a cycle crosses zero, found from two pilot runs. The pump takes its
 reference current from the bias block on the bandgap and drives the drawn
 filter with the oscillator's control port as 2.9 pF a line (its value at the
-vco bench at tt). After 64 cycles with the common mode settled, the 125 MHz
-ripple of the last six cycles goes through 150 MHz/V differential and 10 MHz/V
+vco bench at tt). After 32 cycles, or 64 where the common mode has not
+settled or the net charge is not in lock by then, the 125 MHz ripple of the
+last six cycles goes through 150 MHz/V differential and 10 MHz/V
 common-mode gain, at both ends of the control range (C1 charged to 0.66 V
 across the lines at the start), and the worse end is the figure. The up and down currents and their
 mismatch come from operating points at the centre code with both lines at
 0.9 V, and the pulse charge is that current times the measured minimum pulse.
 Every run starts from node sets taken from an operating point with up and dn
-held off and the lines held at their start. At ff_cold ngspice finds no
-operating point of the extracted pump from its own start, and the bench then
-takes the schematic pump's operating point, whose nets carry the same names,
-as node sets for the extracted one.
+held off and the lines held at their start. Because ngspice found no
+operating point of the extracted pump at ff_cold from its own start, the
+bench takes the schematic pump's operating point, whose nets carry the same
+names, as node sets for the extracted one at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -189,61 +214,70 @@ as node sets for the extracted one.
      - ss_hot, extracted
      - ff_cold, extracted
    * - ref_spur_dbc
-     - -76.00
-     - -76.43
-     - -80.47
-     - -73.42
+     - -72.96
+     - -73.49
+     - -76.44
+     - -70.49
    * - detector minimum pulse (ps)
-     - 181.9
-     - 164.1
-     - 214.3
-     - 123.0
+     - 351.6
+     - 349.4
+     - 435.3
+     - 278.4
    * - Icp (uA)
-     - 334.9
      - 334.6
-     - 289.9
-     - 391.5
+     - 334.3
+     - 289.2
+     - 391.4
    * - up/down mismatch (%)
      - 0.00
      - 0.00
      - 0.00
      - 0.00
    * - minimum pulse charge (fC)
-     - 60.92
-     - 54.91
-     - 62.12
-     - 48.17
+     - 117.66
+     - 116.80
+     - 125.87
+     - 108.95
    * - up pulse ahead at lock, high and low end (ps)
-     - 65.6, -65.2
-     - 62.1, -62.8
-     - 71.5, -69.4
-     - 56.3, -57.9
+     - 88.1, -87.1
+     - 86.7, -82.4
+     - 95.2, -90.0
+     - 79.9, -75.3
    * - ripple, differential and common (uV)
-     - 218, 697
-     - 212, 599
-     - 123, 518
-     - 308, 714
+     - 290, 1274
+     - 274, 1190
+     - 184, 998
+     - 399, 1482
+   * - bench time, wall and CPU (s)
+     - 931, 325
+     - 1093, 923
+     - 1157, 1009
+     - 814, 468
 
 The schematic column is ``signoff sim signoff/cpump.toml pump_alone --corner
-tt --schematic``, which simulates ``circuits/cpump.sp`` with its estimated wire
-loads. The extracted columns are the corners of ``signoff run
-signoff/cpump.toml``. The mismatch is that of the drawn devices without
-random mismatch, which no run here includes. The figure ahead at lock is how far the
-up pulse must run ahead for zero net charge a cycle. It is about 60 ps at each end
-of the range, of opposite sign, on the schematic and the extracted pump alike,
-so it comes from the line levels and not from the layout. The common mode
-settles at 0.83 V at ss_hot and 0.97 V at ff_cold, which leaves the low line
-at 0.505 V and the high line at 1.294 V, within 5 and 6 mV of the control
-range.
+tt --schematic`` on commit 19891cd, run beside the sign-off on the same
+machine, which simulates ``circuits/cpump.sp`` with its estimated wire loads.
+The extracted columns are the corners of the ``signoff run`` above; the
+ff_cold lock runs settled within 32 cycles and the others ran again for 64.
+Bench times are those that each bench run wrote, with other runs sharing the
+machine. The mismatch is that of the drawn devices without random mismatch,
+which no run here includes. The figure ahead at lock is how far the up pulse
+must run ahead for zero net charge a cycle. It is 75 to 95 ps at each end of
+the range, of opposite sign, on the schematic and the extracted pump alike,
+so it comes from the line levels and not from the layout. With the return in
+place the common mode settles at 0.92 V at tt, 0.91 V at ss_hot and 0.94 V
+at ff_cold, which leaves the low line at 0.579 V (ss_hot) and the high line
+at 1.272 V (ff_cold), 79 and 28 mV inside the control range.
 
-The extracted pump shortens the detector's minimum pulse by 18 ps at tt,
+The extracted pump shortens the detector's minimum pulse by 2.2 ps at tt,
 because the detector's outputs drive the pump's inputs and, through the
 0.22 pF shift capacitors, its base nodes. A first floorplan, with the level
 shift far from the steering pairs and every net on a full-height trunk,
 loaded each base node with 33 to 41 fF and each input with 10 to 18 fF. The
 detector then gave a runt pulse of 61 ps that never reached full swing, and a
 pilot run left the 0.5 to 1.3 V range. Putting each input's resistor,
-capacitor and sinks beside its own base brought the base nodes to 12 to 14 fF.
+capacitor and sinks beside its own base brought the base nodes to 12 to 14 fF;
+with the replicas beside the steering pairs they carry 12.9 to 16.1 fF.
 
 Layout fault
 ------------
