@@ -79,10 +79,14 @@ XMreturn_up return_up gate_up vssa vssa sg13_lv_nmos w=10u l=2u m=4 ad=2.9p as=2
 XQdn_return return base_dn_p return_dn vssa npn13G2 Nx=1
 XQdn_return_off vdda base_dn_n return_dn vssa npn13G2 Nx=1
 XMreturn_dn return_dn gate_dn vssa vssa sg13_lv_nmos w=10u l=2u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-* 1:2 to each line, sized to stay saturated at the average return of fast-lock with a line at 1.3 V
-XPreturn return return vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XPreturn_p ctrl_p return vdda vdda sg13_hv_pmos w=10u l=1u m=8 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XPreturn_n ctrl_n return vdda vdda sg13_hv_pmos w=10u l=1u m=8 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* 1:2 to each line. In lock the mirror carries the pulses' average, under 20 uA a line.
+* Its gate holds about the charge of ten cycles' pulses from cold, so it is kept small: with
+* twice the fingers the lines' common mode fell 80 mV at ss_hot after the first pulses.
+XPreturn return return vdda vdda sg13_hv_pmos w=10u l=1u m=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPreturn_p ctrl_p return vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPreturn_n ctrl_n return vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* 3.1 uA keeps the gate near its working voltage between pulses and through preset
+XMkeep return iref vssa vssa sg13_lv_nmos w=1u l=4u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * fixed currents
 XMfixed fixed iref vssa vssa sg13_lv_nmos w=1u l=2u m=4 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -108,14 +112,15 @@ XPamp_sense amp_sense amp_sense vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9
 XPamp_ref source_gate source_gate vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * common-mode sources
-* 7.5 uA a line at balance against the fixed sinks below, in and out of fast-lock, because the
+* about 6 uA a line at balance against the sinks below, in and out of fast-lock, because the
 * return leaves the feedback only its own residue of the pulses' charge
 XPsource_p ctrl_p source_gate vdda vdda sg13_hv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 XPsource_n ctrl_n source_gate vdda vdda sg13_hv_pmos w=6u l=1u ad=1.74p as=1.74p pd=12.58u ps=12.58u
-* The sinks give the feedback a current to replace. Without them the return's residue can be
-* a net source that the feedback, which only sources, cannot take back.
-XMsink_p ctrl_p iref vssa vssa sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMsink_n ctrl_n iref vssa vssa sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* The sinks take the keep-alive's 6.25 uA back from each line and give the feedback 6.25 uA
+* more to replace. Without them the return's residue can be a net source that the feedback,
+* which only sources, cannot take back.
+XMsink_p ctrl_p iref vssa vssa sg13_lv_nmos w=1u l=2u m=2 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMsink_n ctrl_n iref vssa vssa sg13_lv_nmos w=1u l=2u m=2 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * preset
 * The 25 uA bleed stands in for the pump's common-mode charge while the tails are off.
