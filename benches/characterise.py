@@ -885,13 +885,11 @@ def pump_deck_run(folder, name, path_delay, lag, code):
     At ff_cold a steering transistor stopped one run mid-pulse at 20 ps steps, and the
     smaller steps carry it through. Each such run is logged.
     """
-    try:
-        return spice.run(name, pump_gain_text(name, path_delay, lag, code), folder=folder)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        log(f"{name}: the solver stopped at 20 ps steps; run again at 5 ps")
-        return spice.run(name, pump_gain_text(name, path_delay, lag, code, 5e-12), folder=folder)
+    def note(step, finer):
+        log(f"{name}: the solver stopped at {step * 1e12:g} ps steps; run again at {finer * 1e12:g} ps")
+
+    return spice.stepped(lambda step: spice.run(name, pump_gain_text(name, path_delay, lag, code, step), folder=folder),
+                         (20e-12, 5e-12), note)
 
 
 def cycle_windows(cycles=PUMP_CYCLES, settled=PUMP_SETTLED):

@@ -50,6 +50,10 @@ TRANSISTOR_PROBE = 16e-9
 # At 200 ps, and at 100 ps with trtol raised for the event-driven devices, the detector's
 # flip-flops stopped the solver.
 SETTLING_LARGEST = 100e-12
+# A settling run that the solver stops in a detector flip-flop at 100 ps runs again at 50 ps.
+# With the detector's 330 ps minimum pulse, the unstepped run at tt stopped at 1.16 us in the
+# reference flip-flop's master.
+SETTLING_RETRY = 50e-12
 # The divider's start state at ff_cold gives an edge at 0.46 ns, before the tank has grown,
 # so the transistor runs pair the reference with divider edges from 2 ns on.
 FIRST_EDGE_AFTER = 2e-9
@@ -565,9 +569,16 @@ def settling_runs(runs, folder, blocks, behavioural=()):
     delays = {"settling": first - STEP - blocks.path_delay, "unstepped": first - blocks.path_delay}
 
     def settling(name):
-        return timed(runs, f"{name} run", stop, lambda: spice.run_cosim(name, spice.deck(
-            f"{name} run", settling_deck(blocks, control, delays[name], stop, name, behavioural, start=SETTLING_STARTS.get(str(folder)))),
-            REVERSALS, folder=folder))
+        def attempt(largest):
+            return timed(runs, f"{name} run", stop, lambda: spice.run_cosim(name, spice.deck(
+                f"{name} run", settling_deck(blocks, control, delays[name], stop, name, behavioural, largest=largest,
+                                             start=SETTLING_STARTS.get(str(folder)))), REVERSALS, folder=folder))
+
+        def note(step, finer):
+            log(f"{name} run: the solver gave up at a {step * 1e12:g} ps largest step, so the run goes again at "
+                f"{finer * 1e12:g} ps")
+
+        return spice.stepped(attempt, (SETTLING_LARGEST, SETTLING_RETRY), note)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(len(delays))) as pool:
         done = dict(zip(delays, pool.map(settling, delays)))

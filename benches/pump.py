@@ -478,16 +478,12 @@ wrdata {name}.txt v(ctrl_p) v(ctrl_n) v(up_p)-v(up_n) v(dn_p)-v(dn_n) i(vprobe_p
 
 def run_stepped(name, text, steps=(STEP, FINE_STEP)):
     """Run the deck that text(step) gives at each step in turn until one passes; only a time step too small moves on."""
-    for step, finer in zip(steps, steps[1:]):
-        try:
-            return spice.run(name, text(step))
-        except spice.SimulationError as failure:
-            if "timestep too small" not in str(failure).lower():
-                raise
-            # signoff voids a run whose output holds the solver's own words, so the note leaves them out
-            print(f"{name}: the solver gave up at a {step * 1e12:g} ps largest step, "
-                  f"so the run goes again at {finer * 1e12:g} ps", file=sys.stderr)
-    return spice.run(name, text(steps[-1]))
+    # signoff voids a run whose output holds the solver's own words, so the note leaves them out
+    def note(step, finer):
+        print(f"{name}: the solver gave up at a {step * 1e12:g} ps largest step, "
+              f"so the run goes again at {finer * 1e12:g} ps", file=sys.stderr)
+
+    return spice.stepped(lambda step: spice.run(name, text(step)), steps, note)
 
 
 def check_start(columns, high, low, name, start=START):

@@ -176,6 +176,23 @@ def table(path, columns):
     return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
 
 
+def stepped(attempt, steps, note=None):
+    """attempt(step) at each largest time step in turn until one passes; only a solver stop on a
+    time step too small moves on to the next, and note(step, finer) is called when it does."""
+    steps = tuple(steps)
+    if not steps:
+        raise SimulationError("no time step to run at")
+    for step, finer in zip(steps, steps[1:]):
+        try:
+            return attempt(step)
+        except SimulationError as failure:
+            if "timestep too small" not in str(failure).lower():
+                raise
+            if note is not None:
+                note(step, finer)
+    return attempt(steps[-1])
+
+
 COSIM_REVERSAL = re.compile(r"^Error: time reversal \(.*\) in Icarus Shim VPI!$")
 
 

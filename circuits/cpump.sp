@@ -80,12 +80,15 @@ XQdn_return return base_dn_p return_dn vssa npn13G2 Nx=1
 XQdn_return_off vdda base_dn_n return_dn vssa npn13G2 Nx=1
 XMreturn_dn return_dn gate_dn vssa vssa sg13_lv_nmos w=10u l=2u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 * 1:2 to each line. In lock the mirror carries the pulses' average, under 20 uA a line.
-* Its gate holds about the charge of ten cycles' pulses from cold, so it is kept small: with
-* twice the fingers the lines' common mode fell 80 mV at ss_hot after the first pulses.
-XPreturn return return vdda vdda sg13_hv_pmos w=10u l=1u m=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XPreturn_p ctrl_p return vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XPreturn_n ctrl_n return vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-* 3.1 uA keeps the gate near its working voltage between pulses and through preset
+* 40 um of diode keeps the replicas out of saturation with fast-lock's current held on; with
+* 20 um the replicas' base current pulled their bases down and the fast-lock gain fell from
+* 3.9 to 3.7 times.
+XPreturn return return vdda vdda sg13_hv_pmos w=10u l=1u m=4 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPreturn_p ctrl_p return vdda vdda sg13_hv_pmos w=10u l=1u m=8 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XPreturn_n ctrl_n return vdda vdda sg13_hv_pmos w=10u l=1u m=8 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* 3.1 uA keeps the gate near its working voltage between pulses and through preset. From
+* cold the gate takes the pulses of about ten cycles, and the lines' common mode fell 80 mV
+* at ss_hot after the first pulses.
 XMkeep return iref vssa vssa sg13_lv_nmos w=1u l=4u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * fixed currents

@@ -146,3 +146,37 @@ def test_one_thread_of_a_process_waits_for_a_slot(tmp_path, monkeypatch):
         assert waiter.is_alive() and spice.WAITING.locked()
     waiter.join(5)
     assert order == [0]
+
+
+def test_stepped_moves_on_only_after_a_small_time_step():
+    tried, notes = [], []
+
+    def attempt(step):
+        tried.append(step)
+        if step > 60e-12:
+            raise spice.SimulationError("run: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.16e-06)")
+        return f"log at {step:g}"
+
+    assert spice.stepped(attempt, (100e-12, 50e-12, 20e-12), lambda step, finer: notes.append((step, finer))) == "log at 5e-11"
+    assert tried == [100e-12, 50e-12]
+    assert notes == [(100e-12, 50e-12)]
+
+
+def test_stepped_raises_other_failures_and_the_last_step_failure():
+    tried = []
+
+    def other(step):
+        tried.append(step)
+        raise spice.SimulationError("run: ngspice failed (Error: no such model)")
+
+    with pytest.raises(spice.SimulationError, match="no such model"):
+        spice.stepped(other, (100e-12, 50e-12))
+    assert tried == [100e-12]
+
+    def small(step):
+        raise spice.SimulationError("run: ngspice failed (Timestep too small)")
+
+    with pytest.raises(spice.SimulationError, match="too small"):
+        spice.stepped(small, (100e-12, 50e-12))
+    with pytest.raises(spice.SimulationError, match="no time step"):
+        spice.stepped(small, ())
