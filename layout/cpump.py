@@ -268,9 +268,10 @@ def floorplan(devices):
     mirror = spread(*(units_of(devices, name) for name in ("XMref", "XMscale", "XMbit0", "XMbit1", "XMbit2", "XMbit3")))
     rows.append([("nmos", "vssa", False, [edge("1u", "2u")] + mirror + [edge("1u", "2u")])])
 
-    # fixed, amplifier, bleed and line sinks on their own centroid, then the code and preset switches,
-    # and the amplifier's input pair between dummies
-    sinks = spread(*(units_of(devices, name) for name in ("XMfixed", "XMamp_tail", "XMbleed", "XMsink_p", "XMsink_n")))
+    # fixed, amplifier, bleed, line and keep-alive sinks on their own centroid, then the code and preset
+    # switches, and the amplifier's input pair between dummies
+    sinks = spread(*(units_of(devices, name) for name in ("XMfixed", "XMamp_tail", "XMbleed", "XMsink_p", "XMsink_n",
+                                                          "XMkeep")))
     switches = [one(name) for name in ("XMswitch0", "XMswitch1", "XMswitch2", "XMswitch3", "XMpreset_up", "XMpreset_dn",
                                        "XMbleed_switch", "XMshort_n", "XMshort_inv")]
     pair = [edge("10u", "1u"), one("XMamp_sense"), one("XMamp_ref"), edge("10u", "1u")]
