@@ -30,10 +30,11 @@ through TopVia1 beside the plate. The rows are, from the bottom:
      - Mref, Mscale, Mbit0 to Mbit3 (1/2 um units)
      - 50 units on one common centroid, a dummy at each end
    * - 1
-     - Mfixed, Mamp_tail, Mbleed, Msink_p, Msink_n, the code switches,
-       Mpreset_up, Mpreset_dn, the other preset switches, Mamp_sense and
-       Mamp_ref; Mfl_in in its own ring
-     - sinks on one centroid, the amplifier pair between dummies
+     - Mfixed, Mamp_tail, Mbleed, Msink_p, Msink_n, Mkeep (1/4 um), the code
+       switches, Mpreset_up, Mpreset_dn, the other preset switches,
+       Mamp_sense and Mamp_ref; Mfl_in in its own ring
+     - 17 sink units on one centroid with Mkeep at its centre, the amplifier
+       pair between dummies
    * - 2
      - Ptail_up, Pfast_up, Pscale, Pfast_dn, Ptail_dn, Pfixed, Preference,
        Plevel, Pamp_sense, Pamp_ref
@@ -43,8 +44,8 @@ through TopVia1 beside the plate. The rows are, from the bottom:
      - Psource_p, Preturn_p, Preturn, Preturn_n, Psource_n, Pfast_switch_up,
        Pfast_switch_dn, Pfl_load; Pshort_p and Pshort_inv in their own wells;
        Creference and Clevel
-     - Preturn_p and Preturn_n interleaved about Preturn on one centroid,
-       between the two sources
+     - Preturn_p and Preturn_n (4 units each) interleaved about Preturn
+       (2 units) on one centroid, between the two sources
    * - 4
      - Mtail_up, Mtail_dn, Mdiode_up, Mdiode_dn, Mreturn_up, Mreturn_dn
        (10/2 um units)
@@ -111,8 +112,8 @@ Checks
 reference-spur limit (row pump_spur) on the extracted layout, with the
 drawn filter, the bandgap, the bias block and the detector included as
 schematics. ``make layout`` must run before it. ``signoff run
-signoff/cpump.toml -j 4`` on commit 19891cd on 2026-12-23 ended in SIGNOFF
-PASS (lef, rebuilt and goals not applicable) in about 20 minutes, with:
+signoff/cpump.toml -j 4`` on commit b4511e9 on 2026-12-23 ended in SIGNOFF
+PASS (lef, rebuilt and goals not applicable) in 11 minutes, with:
 
 .. list-table::
    :header-rows: 1
@@ -123,17 +124,17 @@ PASS (lef, rebuilt and goals not applicable) in about 20 minutes, with:
      - no violation in the kit's KLayout deck (density and antenna rules not
        run)
    * - lvs
-     - 75 devices, after parallel units are merged, and 15 ports match
+     - 76 devices, after parallel units are merged, and 15 ports match
    * - pex
-     - capacitance only, 559 capacitors, 2014 fF of wiring in all
+     - capacitance only, 560 capacitors, 1988 fF of wiring in all
        (cpump.wiring_fF)
    * - faults
      - the layout fault below is caught by lvs
    * - spec pump_spur
-     - met at tt, ss_hot and ff_cold, worst -70.49 dBc at ff_cold against
+     - met at tt, ss_hot and ff_cold, worst -69.47 dBc at ff_cold against
        -40 dBc (see Results)
 
-The pump is 175.3 by 221.9 um, 0.039 mm2 (cpump.area_um2 38919).
+The pump is 175.3 by 222.5 um, 0.039 mm2 (cpump.area_um2 39024).
 
 Extracted wiring against the estimated wire loads of the schematic, from the
 netlist of that run's pex check, which ``signoff extract signoff/cpump.toml
@@ -147,40 +148,43 @@ cpump`` gives alike (total capacitance of each net, couplings included):
      - Extracted (fF)
    * - ctrl_p, ctrl_n
      - 60, 60
-     - 133.8, 126.4
+     - 125.9, 119.3
    * - tail_up, tail_dn
      - 20, 20
-     - 101.1, 100.9
+     - 100.4, 101.2
    * - gate_up, gate_dn
      - 40, 40
-     - 222.7, 179.4
+     - 217.4, 184.4
    * - return_up, return_dn
      - 10, 10
-     - 89.6, 89.4
+     - 89.9, 89.5
    * - return
      - 30
-     - 86.1
+     - 64.4
    * - common
      - 10
-     - 36.7
+     - 33.0
    * - source_gate
      - 30
-     - 53.6
+     - 45.2
    * - up_p, up_n, dn_p, dn_n
      - none
-     - 5.5 to 6.1
+     - 5.5 to 6.5
    * - base nodes of the steering pairs
      - none
-     - 12.9 to 16.1
+     - 13.0 to 15.7
 
-ctrl_p carries 7.4 fF more than ctrl_n: 3.6 fF to the bleed node and 3.1 fF
-more to vssa, along the drain strap of Mbleed_switch, which ctrl_n has no
-counterpart of. Each line carries 49.1 fF to the other. The return mirror's
-sixteen output units add a drain strap a unit to the lines, whose tracks in
-the channel over row 3 are 67 um long. gate_up carries 43 fF more than
-gate_dn because the up blocks are the tail row's outer ones, so that the up
-diodes' drain track spans 148 um against 69 um; each gate net also drives
-the gates of 24 units of 10 by 2 um (16 tails, 4 diode and 4 replica units).
+ctrl_p carries 6.6 fF more than ctrl_n: 3.5 fF of it to the bleed node,
+along the drain strap of Mbleed_switch, which ctrl_n has no counterpart of,
+0.7 fF to short_gate and about 1 fF each to vssa and vdda. Each line carries
+48.6 fF to the other. The return mirror's eight output units add a drain
+strap a unit to the lines, whose tracks in the channel over row 3 are 42 um
+long. The return node reaches Mkeep in row 1 through a 14 um track and its
+trunk, which runs 98 um from the channel over row 1 to the channel under
+row 5. gate_up carries 33 fF more than gate_dn because the up blocks are the
+tail row's outer ones, so that the up diodes' drain track spans 148 um
+against 69 um; each gate net also drives the gates of 24 units of 10 by 2 um
+(16 tails, 4 diode and 4 replica units).
 
 Results
 -------
@@ -214,19 +218,19 @@ names, as node sets for the extracted one at every corner.
      - ss_hot, extracted
      - ff_cold, extracted
    * - ref_spur_dbc
-     - -72.96
-     - -73.49
-     - -76.44
-     - -70.49
+     - -72.00
+     - -72.72
+     - -74.90
+     - -69.47
    * - detector minimum pulse (ps)
-     - 351.6
-     - 349.4
-     - 435.3
-     - 278.4
+     - 347.3
+     - 345.0
+     - 429.7
+     - 275.2
    * - Icp (uA)
      - 334.6
      - 334.3
-     - 289.2
+     - 289.0
      - 391.4
    * - up/down mismatch (%)
      - 0.00
@@ -234,42 +238,42 @@ names, as node sets for the extracted one at every corner.
      - 0.00
      - 0.00
    * - minimum pulse charge (fC)
-     - 117.66
-     - 116.80
-     - 125.87
-     - 108.95
+     - 116.22
+     - 115.33
+     - 124.16
+     - 107.72
    * - up pulse ahead at lock, high and low end (ps)
-     - 88.1, -87.1
-     - 86.7, -82.4
-     - 95.2, -90.0
-     - 79.9, -75.3
+     - 102.7, -101.7
+     - 97.9, -94.1
+     - 118.9, -112.0
+     - 93.3, -89.8
    * - ripple, differential and common (uV)
-     - 290, 1274
-     - 274, 1190
-     - 184, 998
-     - 399, 1482
+     - 339, 1198
+     - 310, 1128
+     - 235, 973
+     - 467, 1395
    * - bench time, wall and CPU (s)
-     - 931, 325
-     - 1093, 923
-     - 1157, 1009
-     - 814, 468
+     - 70, 153
+     - 277, 453
+     - 613, 983
+     - 283, 477
 
 The schematic column is ``signoff sim signoff/cpump.toml pump_alone --corner
-tt --schematic`` on commit 19891cd, run beside the sign-off on the same
+tt --schematic -j 4`` on commit b4511e9, run after the sign-off on the same
 machine, which simulates ``circuits/cpump.sp`` with its estimated wire loads.
 The extracted columns are the corners of the ``signoff run`` above; the
-ff_cold lock runs settled within 32 cycles and the others ran again for 64.
+ss_hot lock runs ran again for 64 cycles and the others settled within 32.
 Bench times are those that each bench run wrote, with other runs sharing the
 machine. The mismatch is that of the drawn devices without random mismatch,
 which no run here includes. The figure ahead at lock is how far the up pulse
-must run ahead for zero net charge a cycle. It is 75 to 95 ps at each end of
-the range, of opposite sign, on the schematic and the extracted pump alike,
-so it comes from the line levels and not from the layout. With the return in
-place the common mode settles at 0.92 V at tt, 0.91 V at ss_hot and 0.94 V
-at ff_cold, which leaves the low line at 0.579 V (ss_hot) and the high line
-at 1.272 V (ff_cold), 79 and 28 mV inside the control range.
+must run ahead for zero net charge a cycle. It is 90 to 119 ps at each end
+of the range, of opposite sign, on the schematic and the extracted pump
+alike, so it comes from the line levels and not from the layout. With the
+return in place the common mode settles at 0.93 V at tt, 0.92 V at ss_hot
+and 0.96 V at ff_cold, which leaves the low line at 0.594 V (ss_hot) and the
+high line at 1.284 V (ff_cold), 94 and 16 mV inside the control range.
 
-The extracted pump shortens the detector's minimum pulse by 2.2 ps at tt,
+The extracted pump shortens the detector's minimum pulse by 2.3 ps at tt,
 because the detector's outputs drive the pump's inputs and, through the
 0.22 pF shift capacitors, its base nodes. A first floorplan, with the level
 shift far from the steering pairs and every net on a full-height trunk,
@@ -277,7 +281,7 @@ loaded each base node with 33 to 41 fF and each input with 10 to 18 fF. The
 detector then gave a runt pulse of 61 ps that never reached full swing, and a
 pilot run left the 0.5 to 1.3 V range. Putting each input's resistor,
 capacitor and sinks beside its own base brought the base nodes to 12 to 14 fF;
-with the replicas beside the steering pairs they carry 12.9 to 16.1 fF.
+with the replicas beside the steering pairs they carry 13.0 to 15.7 fF.
 
 Layout fault
 ------------
