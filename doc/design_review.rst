@@ -362,7 +362,8 @@ copies and a clean-clone CI run on the same commit.
      - blocks frac_spur
      - A pump whose common-mode charge does not follow the error, chosen on
        the model over the 64 channels and eight samples before it is drawn.
-     - pending: frac_spur (spurs bench outside CI)
+     - built: the pump's common-mode return and the model bench's
+       common-mode curve; pending: frac_spur (spurs bench outside CI)
    * - T2
      - The detector's outputs reach 0.135 V of their 0.344 V swing in a
        minimum pulse, so the charge gain within 50 ps of lock is 1.26 to
@@ -370,14 +371,16 @@ copies and a clean-clone CI run on the same commit.
      - blocks frac_spur, bends the loop gain
      - Steer the pump fully within the minimum pulse, or keep the detector
        off the bend; the pump bench prints the charge curve.
-     - pending: pump_linearity
+     - built: the reset after the outputs settle, a gate for each tail side,
+       and the model bench's charge curve at every corner
    * - T3
      - The bandwidth and margin rows use the held current, while the gain
        averaged over the modulator's errors is 1.11 to 1.19 times that.
      - bandwidth_max may be wrong, phase margin smaller
      - Rows from the measured incremental gain at each channel, the worse of
        that and the held-current figure printed.
-     - pending: pump_linearity
+     - built: the model bench's rows are the worst of the held current, the
+       averaged gain and the gain at the curve's zero
    * - T4
      - The lock-time harness restarts the divider aligned to refclk, which
        the analog top cannot do; free-running, the model's control reaches
@@ -453,6 +456,12 @@ copies and a clean-clone CI run on the same commit.
      - what a user takes the IP to be
      - Each claim and figure from a named run.
      - pending: documents_runs
+   * - T13
+     - With the measured charge curve and common-mode state the model never
+       held 1 ppm near 3000 MHz, and gave 2.98 MHz at the curve's zero.
+     - blocks lock_time, bandwidth_max
+     - Settled detector outputs, a gate a tail side, a common-mode return.
+     - model bench; pending: lock_time
 
 Review of the plan as revised after the third landing
 -----------------------------------------------------

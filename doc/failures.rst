@@ -166,9 +166,9 @@ Pump gain near zero error
    common-mode charge (16 uA a line) overloads the feedback, whose sources
    top out near 15 uA, and the pump bench's lines fell to 0.448 V. With
    the feedback's sources doubled the common mode held near 0.85 V but the
-   run failed its start check. The detector is unchanged, and this stays
-   open (pump_linearity); it needs faster edges or less tail capacitance in
-   cpump with a feedback sized to the longer pulse.
+   run failed its start check. These attempts left the detector's slaves
+   and the pump's shared tail gate as they were; both turned out to be
+   causes (Charge curve bent at lock).
 
 Divider's first count
    The transistor cycles read 25.67 tank cycles in the first divider
@@ -289,11 +289,10 @@ Fractional spur attempts
       not run on it.
    #. Both together: -57.92 dBc, the same tone (1836 s).
 
-   Attempt 2 meets the row at tt in the model. It is not in the tree yet: the
-   pump's schematic and layout, the common-mode slope measure of the model
-   bench and its model input, and the pump bench's current reading (which
-   reads one line and would report half of Icp with the return) change
-   together, and the other corners and the eight samples have not run.
+   Attempt 2 met the row at tt in the model. A return of that kind is now
+   in the pump, together with the model bench's common-mode curve and the
+   pump bench's current read from both lines (Common-mode charge following
+   the error).
 
 Common-mode charge read against the cycle's median
    The common-mode charge a cycle subtracts the cycle's median current. A
@@ -425,8 +424,9 @@ Detector and pump
 Minimum pulse
    The first detector gave 218 ps at tt. Faster AND and reset stages and a
    0.25 V latch swing give 171 ps at tt. The pulse follows the rppd times
-   cap_cmim product, so it runs 127 to 222 ps over corners against the
-   plan's 150 to 200 ps. This is open.
+   cap_cmim product, so it ran 127 to 222 ps over corners against the
+   plan's 150 to 200 ps. A pulse that short never settled the pump, and the
+   detector now waits longer on purpose (Charge curve bent at lock).
 
 Common mode of the control lines
    The common-mode sources gave 25 uA a line against a 9 uA need, and ctrl_p
@@ -490,6 +490,63 @@ Derived figure printed as a measurement
    common-mode charge from the pump's line currents in its own pump-gain
    runs, and that measurement now fails on a run that ends before its last
    counted cycle, where it used to average empty cycles as zero.
+
+Charge curve bent at lock
+   The pump's net charge a cycle against the detector's timing error rose at
+   1.5 to 1.7 times Icp within 50 ps of lock and at 1.0 to 1.1 times beyond
+   (model bench curve at code 8, tt: 517 uA at its zero against 335 uA held).
+   The model with that curve never held 1 ppm on 3000.244 and 3001.190 MHz,
+   and its bandwidth on 3000 MHz with dither_en low was 2.98 MHz. Two causes,
+   found on the pump-gain deck with lines held at 0.9 V at 17 timing errors:
+
+   #. The detector's outputs did not reach full swing within its 150 ps
+      minimum pulse. Its output buffers (150 uA in 2.3 kohm) and slaves
+      (100 uA in 2.5 kohm) were still rising when the reset came, so the
+      later pulse shrank from 147 to 110 ps as the error grew, and the
+      difference of the pulse widths ran 50 ps ahead of the error. A reset
+      delay stage alone (206 ps pulse) left 1.33 times Icp at zero.
+   #. With the detector mended (slaves 200 uA in 1.25 kohm, buffers 400 uA
+      in 840 ohm, the reset 330 ps after the later edge), the gain still rose
+      6 % within 50 ps and fell 5 % at 75 to 125 ps. Up and dn tails shared
+      one gate, and each tail's dip at a switching edge moved the other's
+      current through it. Two pumps, one for up and one for dn, gave a
+      straight curve, and so did 50 pF on the shared gate. Each side now has
+      its own diode and gate.
+
+   At 190 ps of minimum pulse the gain was still 5 % above its slope near
+   zero, and with the old 2.3 kohm buffers 8 %. The curve is now straight
+   within 2 % from -600 to +600 ps at tt, ss_hot and ff_cold, and the model
+   bench's curve at tt gives 333 uA at its zero against 335 uA held.
+
+Common-mode charge following the error
+   Each pulse sank Icp from one line, so the lines' common-mode charge a
+   cycle rose by Icp for each second of error on either side. A
+   quarter-scale replica of each steering pair on the same bases and tail
+   gate now draws Icp/4 from a PMOS mirror that puts Icp/2 into each line.
+   The mirror's gate smooths the pulses, and the first curve runs (six
+   cycles) read a slope of 16 to 27 uA because the gate was still charging.
+   Read after eight cycles, the common-mode charge a cycle moves 0.2 fC over
+   -600 to +760 ps (model bench, tt), and the pump runs now fail when that
+   charge still moves more than 1 fC over the read cycles.
+
+Return mirror from cold
+   From the held start the return mirror's gate was at vdda, took the pulses
+   of about ten cycles, and the lines' common mode fell 80 mV at ss_hot,
+   where the pump bench's low line reached 0.4996 V. Half the mirror left
+   the replicas in saturation with fast-lock's current held on, and the
+   fast-lock gain fell from 3.90 to 3.70 times at tt. The mirror keeps its
+   size, and 3.1 uA of keep-alive holds its gate near its working voltage:
+   the low line now stays above 0.59 V at ss_hot. The keep-alive and the
+   sinks that take it back add 1 uA of differential current at 0.66 V of
+   control at ss_hot (4.0 against 3.0 uA), about 30 ps of static offset.
+
+Solver stop in the detector's master
+   With the slaves at 200 uA the solver stopped at a clock edge in the
+   reference flip-flop's master at a 20 ps step in every pump-bench run, and
+   each ran again at 5 ps. The flip-flops' emitter and tail nodes now carry
+   5 fF of wire each, and the 20 ps runs pass. The loop bench's unstepped
+   settling run still stopped at 1.16 us at a 100 ps step at tt; a settling
+   run that stops so now runs again at 50 ps.
 
 Bandgap and regulator
 ---------------------
@@ -618,6 +675,42 @@ Lock time scored from a late dip
    figures (mismatch under 0.5 %) give 9.416 and 9.392 us. This is open as
    lock_time_mismatch.
 
+Lock time with the charge curve
+   With the pump's measured charge curve, the lines' common-mode state and
+   the oscillator's common-mode gain by band and control in the lock-time
+   model, 204 of 210 runs at tt never held 1 ppm: from 16 to 20 us after en
+   the frequency error stayed at 1.5 to 30.8 ppm rms, 22.9, 10.2 and 10.6 ppm
+   on 3000.244 MHz (NFRAC 32749) at the three count-window phases. In a fast
+   model of the same blocks 3000.244 and 3001.190 MHz gave 15.2 and 30.8 ppm
+   rms, with the bend alone 5.7 and 6.7, the common mode alone 17.7 and
+   32.5, and neither 0.16. After the detector and pump were mended (Charge
+   curve bent at lock, Common-mode charge following the error) every run at
+   tt settled, the slowest in 10.12 us on 2998.810 MHz and 10.03 to 10.06 us
+   on 3000.600 MHz. Three further runs, each on the mended tt blocks:
+
+   #. The common-mode gain set to zero (model copy): 3000.600 MHz in
+      10.016 us against 10.064. The kick when fast-lock ends fell from -20
+      and +27 ppm to -13 and +14 ppm, and the last excursion past 1 ppm
+      still came at 10 us.
+   #. Fast-lock held 375 in place of 500 reference cycles (copy of the
+      register block): 2998.810 MHz in 9.344 us, 3000.600 MHz still in
+      10.016 us.
+   #. Fast-lock held 625 cycles: 11.304 and 10.208 us.
+
+   The last excursion on 3000.600 MHz (0.6 MHz from the integer) is the
+   modulator's own in-band wander at that fraction, about 1 ppm over the
+   1 us window at 10 us, which neither the pump nor the fast-lock time moves.
+   This is open as lock_time.
+
+Pump deck at long lags
+   The detector's flip-flops came out of the pump deck's operating point
+   balanced and settled about 0.9 ns in with down set. A reference edge more
+   than the reset time ahead then cleared down, and the divider edge set it
+   for a whole cycle, so +700 ps read as a whole-cycle down pulse
+   (-7.24 ns). The divider's first edge now meets the reference at the
+   detector, which clears any state, and the lag starts from the next
+   cycle: +700 ps reads +755.9 ps.
+
 Relock keeps the band it lost
    In the drift run (doc/drift.rst) with the lines' common mode at 0.965 V,
    3006.7 MHz loses lock at 80.53 C in band 1, 76.9 MHz above the band's
@@ -731,6 +824,13 @@ Extracted pump without an operating point at tt
    from a frequency offset while the tank still grows. The extracted pump
    is not in the IP's configuration; this is open as
    extracted_pump_operating_point.
+
+Second shield of a pair never drawn
+   Both shield tracks of a matched pair in one routing channel took the same
+   key, so the upper shield replaced the lower, and the lower net of each
+   pair had none: ctrl_p 79 fF against ctrl_n 63 fF, tail_dn 78 fF against
+   tail_up 68 fF. Each shield now has its own key: 79.3 against 74.9 fF and
+   85.7 against 85.0 fF on that floorplan.
 
 First DRC passes
    Contacts off the 5 nm grid, the well enclosure of the tap inside the

@@ -44,8 +44,8 @@ through TopVia1 beside the plate. The rows are, from the bottom:
      - Psource_p, Preturn_p, Preturn, Preturn_n, Psource_n, Pfast_switch_up,
        Pfast_switch_dn, Pfl_load; Pshort_p and Pshort_inv in their own wells;
        Creference and Clevel
-     - Preturn_p and Preturn_n (4 units each) interleaved about Preturn
-       (2 units) on one centroid, between the two sources
+     - Preturn_p and Preturn_n (8 units each) interleaved about Preturn
+       (4 units) on one centroid, between the two sources
    * - 4
      - Mtail_up, Mtail_dn, Mdiode_up, Mdiode_dn, Mreturn_up, Mreturn_dn
        (10/2 um units)
@@ -112,7 +112,7 @@ Checks
 reference-spur limit (row pump_spur) on the extracted layout, with the
 drawn filter, the bandgap, the bias block and the detector included as
 schematics. ``make layout`` must run before it. ``signoff run
-signoff/cpump.toml -j 4`` on commit b4511e9 on 2026-12-23 ended in SIGNOFF
+signoff/cpump.toml -j 4`` on commit d11266a on 2026-12-23 ended in SIGNOFF
 PASS (lef, rebuilt and goals not applicable) in 11 minutes, with:
 
 .. list-table::
@@ -126,12 +126,11 @@ PASS (lef, rebuilt and goals not applicable) in 11 minutes, with:
    * - lvs
      - 76 devices, after parallel units are merged, and 15 ports match
    * - pex
-     - capacitance only, 560 capacitors, 1988 fF of wiring in all
-       (cpump.wiring_fF)
+     - capacitance only, 2024 fF of wiring in all (cpump.wiring_fF)
    * - faults
      - the layout fault below is caught by lvs
    * - spec pump_spur
-     - met at tt, ss_hot and ff_cold, worst -69.47 dBc at ff_cold against
+     - met at tt, ss_hot and ff_cold, worst -69.37 dBc at ff_cold against
        -40 dBc (see Results)
 
 The pump is 175.3 by 222.5 um, 0.039 mm2 (cpump.area_um2 39024).
@@ -148,38 +147,38 @@ cpump`` gives alike (total capacitance of each net, couplings included):
      - Extracted (fF)
    * - ctrl_p, ctrl_n
      - 60, 60
-     - 125.9, 119.3
+     - 145.0, 134.9
    * - tail_up, tail_dn
      - 20, 20
-     - 100.4, 101.2
+     - 100.3, 100.9
    * - gate_up, gate_dn
      - 40, 40
-     - 217.4, 184.4
+     - 207.9, 180.3
    * - return_up, return_dn
      - 10, 10
      - 89.9, 89.5
    * - return
      - 30
-     - 64.4
+     - 91.5
    * - common
      - 10
      - 33.0
    * - source_gate
      - 30
-     - 45.2
+     - 47.2
    * - up_p, up_n, dn_p, dn_n
      - none
-     - 5.5 to 6.5
+     - 5.5 to 6.1
    * - base nodes of the steering pairs
      - none
-     - 13.0 to 15.7
+     - 12.9 to 15.7
 
-ctrl_p carries 6.6 fF more than ctrl_n: 3.5 fF of it to the bleed node,
-along the drain strap of Mbleed_switch, which ctrl_n has no counterpart of,
-0.7 fF to short_gate and about 1 fF each to vssa and vdda. Each line carries
-48.6 fF to the other. The return mirror's eight output units add a drain
-strap a unit to the lines, whose tracks in the channel over row 3 are 42 um
-long. The return node reaches Mkeep in row 1 through a 14 um track and its
+ctrl_p carries 10.1 fF more than ctrl_n: 6.0 fF more to vdda, from the
+drain straps of the return mirror's output units among the PMOS row's
+source straps, 3.6 fF to the bleed node along the drain strap of
+Mbleed_switch, which ctrl_n has no counterpart of, and 1.4 fF more to vssa.
+Each line carries 51.5 fF to the other. The return mirror's sixteen output
+units add a drain strap a unit to the lines. The return node reaches Mkeep in row 1 through a 14 um track and its
 trunk, which runs 98 um from the channel over row 1 to the channel under
 row 5. gate_up carries 33 fF more than gate_dn because the up blocks are the
 tail row's outer ones, so that the up diodes' drain track spans 148 um
@@ -218,19 +217,19 @@ names, as node sets for the extracted one at every corner.
      - ss_hot, extracted
      - ff_cold, extracted
    * - ref_spur_dbc
-     - -72.00
-     - -72.72
-     - -74.90
-     - -69.47
+     - -71.88
+     - -72.62
+     - -75.62
+     - -69.37
    * - detector minimum pulse (ps)
      - 347.3
      - 345.0
-     - 429.7
-     - 275.2
+     - 429.8
+     - 275.3
    * - Icp (uA)
      - 334.6
      - 334.3
-     - 289.0
+     - 289.2
      - 391.4
    * - up/down mismatch (%)
      - 0.00
@@ -238,40 +237,40 @@ names, as node sets for the extracted one at every corner.
      - 0.00
      - 0.00
    * - minimum pulse charge (fC)
-     - 116.22
-     - 115.33
-     - 124.16
-     - 107.72
+     - 116.23
+     - 115.35
+     - 124.27
+     - 107.74
    * - up pulse ahead at lock, high and low end (ps)
-     - 102.7, -101.7
-     - 97.9, -94.1
-     - 118.9, -112.0
-     - 93.3, -89.8
+     - 103.2, -102.2
+     - 98.3, -94.6
+     - 106.1, -101.6
+     - 93.9, -90.3
    * - ripple, differential and common (uV)
-     - 339, 1198
-     - 310, 1128
-     - 235, 973
-     - 467, 1395
+     - 340, 1267
+     - 311, 1177
+     - 210, 991
+     - 469, 1471
    * - bench time, wall and CPU (s)
-     - 70, 153
-     - 277, 453
-     - 613, 983
-     - 283, 477
+     - 81, 153
+     - 276, 440
+     - 609, 979
+     - 316, 478
 
 The schematic column is ``signoff sim signoff/cpump.toml pump_alone --corner
-tt --schematic -j 4`` on commit b4511e9, run after the sign-off on the same
+tt --schematic -j 4`` on commit d11266a, run after the sign-off on the same
 machine, which simulates ``circuits/cpump.sp`` with its estimated wire loads.
 The extracted columns are the corners of the ``signoff run`` above; the
 ss_hot lock runs ran again for 64 cycles and the others settled within 32.
 Bench times are those that each bench run wrote, with other runs sharing the
 machine. The mismatch is that of the drawn devices without random mismatch,
 which no run here includes. The figure ahead at lock is how far the up pulse
-must run ahead for zero net charge a cycle. It is 90 to 119 ps at each end
+must run ahead for zero net charge a cycle. It is 90 to 107 ps at each end
 of the range, of opposite sign, on the schematic and the extracted pump
 alike, so it comes from the line levels and not from the layout. With the
-return in place the common mode settles at 0.93 V at tt, 0.92 V at ss_hot
-and 0.96 V at ff_cold, which leaves the low line at 0.594 V (ss_hot) and the
-high line at 1.284 V (ff_cold), 94 and 16 mV inside the control range.
+return in place the common mode settles at 0.93 V at tt, 0.93 V at ss_hot
+and 0.96 V at ff_cold, which leaves the low line at 0.596 V (ss_hot) and the
+high line at 1.285 V (ff_cold), 96 and 15 mV inside the control range.
 
 The extracted pump shortens the detector's minimum pulse by 2.3 ps at tt,
 because the detector's outputs drive the pump's inputs and, through the
@@ -281,7 +280,7 @@ loaded each base node with 33 to 41 fF and each input with 10 to 18 fF. The
 detector then gave a runt pulse of 61 ps that never reached full swing, and a
 pilot run left the 0.5 to 1.3 V range. Putting each input's resistor,
 capacitor and sinks beside its own base brought the base nodes to 12 to 14 fF;
-with the replicas beside the steering pairs they carry 13.0 to 15.7 fF.
+with the replicas beside the steering pairs they carry 12.9 to 15.7 fF.
 
 Layout fault
 ------------
