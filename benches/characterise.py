@@ -42,17 +42,20 @@ OSCILLATOR_STEP_AT = 36.4e-9
 OSCILLATOR_STOP = 40e-9
 CONTROL_STEP = 0.04
 COMMON_STEP = 0.1
+# controls at which a band's tuning runs again with the common mode raised, as the spurs bench
+# takes them; the gain between them is taken straight
+COMMON_CONTROLS = (-0.8, 0.0, 0.8)
 CHARGE_BEFORE = (35.2e-9, 36.3e-9)
 CHARGE_AFTER = (38.0e-9, 40.0e-9)
 FIXED_RATIO = 24
 
 PUMP_OFFSET = 200e-12
-# The pump's common-mode return settles over about six cycles from the held start (its
-# mirror's gate smooths the pulses), so the runs read four cycles after eight. At tt the
-# common-mode charge a cycle moved by under 0.1 fC from the eighth cycle on.
-PUMP_CYCLES = 12
+# The pump's common-mode return settles over about five cycles from the held start (its
+# mirror's gate smooths the pulses), so the runs read three cycles after six. At ss_hot the
+# common-mode charge a cycle moved by 0.1 fC from the sixth cycle to the eighth.
+PUMP_CYCLES = 9
 PUMP_START = 4e-9
-PUMP_SETTLED = 8
+PUMP_SETTLED = 6
 # a run whose common-mode charge a cycle still moves this much over the read cycles fails
 PUMP_DRIFT = 1e-15
 
@@ -635,7 +638,11 @@ def band_figures(measured, bands, controls, common_bands):
         gains = {control: (point.frequency - tuned[control].frequency) / COMMON_STEP for control, point in raised.items()}
         if band in common_bands and 0.0 not in gains:
             raise spice.SimulationError(f"band {band}: no raised common mode at zero control")
-        every = tuple(gains[control] for control in controls) if len(gains) == len(controls) else ()
+        every = ()
+        if gains and min(gains) <= controls[0] and max(gains) >= controls[-1]:
+            # a control between the raised runs takes the gain straight between its neighbours
+            raised_controls = sorted(gains)
+            every = tuple(float(numpy.interp(control, raised_controls, [gains[c] for c in raised_controls])) for control in controls)
         result.append(Band(band=band, controls=tuple(float(c) for c in controls), frequencies=tuple(float(f) for f in frequencies[band]),
                            capacitances=tuple(point.capacitance for point in tuned.values()),
                            divider_delay=float(numpy.median([point.divider_delay for point in tuned.values()])),

@@ -142,7 +142,7 @@ def measure(folder, corner, icp_table, pool, channel=None):
         nearest = chosen["band"]
         points = [runs[(nearest, control, characterise.COMMON)].result() for control in controls]
         channel[1](nearest, controls, [point.frequency for point in points], chosen["centres"])
-    for point in characterise.tuning_points(bands, controls, bands):
+    for point in characterise.tuning_points(bands, controls, bands, characterise.COMMON_CONTROLS):
         tune(point, LATER)
     path_delay = delay.result()
 

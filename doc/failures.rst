@@ -525,7 +525,7 @@ Common-mode charge following the error
    gate now draws Icp/4 from a PMOS mirror that puts Icp/2 into each line.
    The mirror's gate smooths the pulses, and the first curve runs (six
    cycles) read a slope of 16 to 27 uA because the gate was still charging.
-   Read after eight cycles, the common-mode charge a cycle moves 0.2 fC over
+   Read after six cycles, the common-mode charge a cycle moves 0.2 fC over
    -600 to +760 ps (model bench, tt), and the pump runs now fail when that
    charge still moves more than 1 fC over the read cycles.
 

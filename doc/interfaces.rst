@@ -28,7 +28,17 @@ Levels
      - emitter followers, AC-coupled by cap_cmim inside ``vco``, rebiased to
        about 1.3 V by rppd at each load
    * - control lines
-     - each of ctrl_p, ctrl_n within 0.5 to 1.3 V, common mode 0.9 V
+     - in lock, each of ctrl_p, ctrl_n within 0.5 to 1.3 V, common mode 0.9 V
+
+During frequency acquisition the lines leave that range. The line that sinks
+the longer pulses falls below it and the other rises above it, while the
+pump's common-mode return holds their common mode: released 45 MHz above
+3012.5 MHz with fl high at tt, ctrl_p fell to 0.12 V and ctrl_n rose to
+1.74 V, and both were back inside 1.2 us after release. That run is the loop
+bench's settling deck (transistor receiver, detector, pump and filter, with
+the oscillator and divider fitted at tt) started 0.35 V of control off the
+channel with fl held high, a scratch run on commit d11266a that the tree does
+not keep.
 
 Frequency rises with ctrl_p - ctrl_n. The detector asserts up while the
 reference edge leads the divider edge, and up drives ctrl_p - ctrl_n upward.

@@ -508,7 +508,8 @@ Results
        and 3075.00 MHz) take 11.5 to 17.1 us
      - ``benches/lock_time.py --parameters tests/cases/loop_parameters_model.json``, 417 s
 
-The figures come from the RTL in Icarus around the harness's loop model. The
+The lock-time figures are made with fastlock_en set, its reset value. The
+figures come from the RTL in Icarus around the harness's loop model. The
 default parameters are the first drawn blocks at tt, and the model bench's
 parameters have its filter, pump, charge curve, tuning and common-mode gains
 from the schematic at the corner.

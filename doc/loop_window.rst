@@ -193,11 +193,17 @@ common-mode state.
      - the band's common-mode gain at each tuning control, read between
        controls on a straight line
 
-The model bench measures the common-mode gain of every band at each of its
-five tuning controls, with both lines raised 0.1 V, through the same tuning
-runs as the spurs bench (``characterise.oscillator``), 20 runs in all. The
-file's single ``common_mode_gain_hz_per_v``, which the noise estimate takes,
-is the largest of the bands' zero-control figures.
+The model bench measures the common-mode gain of every band at -0.8, 0 and
++0.8 V of control, as the spurs bench does, with both lines raised 0.1 V,
+through the same tuning runs (``characterise.oscillator``), 12 runs in all.
+The file gives the gain at each of the five tuning controls, those at
+-0.4 and +0.4 V straight between their neighbours. Runs at all five controls
+(tt, before the pump returned its common-mode charge) read -11.0 to
+-11.9 MHz/V at -0.4 V, where the straight line gives -3.7 to -4.6 MHz/V,
+and -18.3 to -21.6 MHz/V at +0.4 V, where it gives -19.7 to -23.3 MHz/V;
+those twenty runs took 1047 s of CPU. The file's single
+``common_mode_gain_hz_per_v``, which the noise estimate takes, is the largest
+of the bands' zero-control figures.
 
 The bandwidth and phase-margin rows take the worst of three readings of the
 pump's gain, and the bench logs which reading gave each figure:

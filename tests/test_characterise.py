@@ -616,6 +616,25 @@ def test_oscillator_raises_the_common_mode_at_zero_control_alone_where_asked(mon
     assert all(band.common_mode_gains == () for band in bands)
 
 
+def test_oscillator_takes_the_common_mode_gain_straight_between_its_raised_controls(monkeypatch):
+    run_tuning, asked = synthetic_tuning(SPANS, GAINS, turn=-20e6)
+    monkeypatch.setattr(characterise, "run_tuning", run_tuning)
+    bands = characterise.oscillator("unused", common_controls=characterise.COMMON_CONTROLS)
+    raised = characterise.COMMON + characterise.COMMON_STEP
+    assert [point for point in asked[0] if point[2] == raised] == [
+        (band, control, raised) for band in range(4) for control in characterise.COMMON_CONTROLS]
+    # -20 MHz/V more a volt is straight, so the controls between the raised runs read it exactly
+    for band in bands:
+        assert band.common_mode_gains == pytest.approx([GAINS[band.band] - 20e6 * control for control in characterise.CONTROLS])
+
+
+def test_oscillator_without_the_end_controls_raised_gives_no_gain_at_each_control(monkeypatch):
+    run_tuning, _ = synthetic_tuning(SPANS, GAINS, turn=-20e6)
+    monkeypatch.setattr(characterise, "run_tuning", run_tuning)
+    bands = characterise.oscillator("unused", common_controls=(0.0, 0.8))
+    assert all(band.common_mode_gains == () for band in bands)
+
+
 def test_band_figures_without_the_zero_control_common_mode_fail():
     run_tuning, _ = synthetic_tuning(SPANS, GAINS)
     raised = characterise.COMMON + characterise.COMMON_STEP

@@ -470,7 +470,7 @@ def stand_in_blocks(monkeypatch, centres=CENTRES, slopes=(100e6, 105e6, 110e6, 1
     return started
 
 
-def test_measure_asks_every_band_for_its_common_mode_gain_at_every_control(monkeypatch):
+def test_measure_asks_every_band_for_its_common_mode_gain_at_its_raised_controls(monkeypatch):
     import characterise
 
     started = stand_in_blocks(monkeypatch)
@@ -478,7 +478,7 @@ def test_measure_asks_every_band_for_its_common_mode_gain_at_every_control(monke
         parameters = loop_parameters.measure("unused", "ss_hot", 0x000FEFF8, pool)
     raised = characterise.COMMON + characterise.COMMON_STEP
     shifted = [item for item in started if isinstance(item, tuple) and isinstance(item[0], int) and item[2] == raised]
-    assert sorted(shifted) == sorted((band, control, raised) for band in range(4) for control in characterise.CONTROLS)
+    assert sorted(shifted) == sorted((band, control, raised) for band in range(4) for control in characterise.COMMON_CONTROLS)
     assert parameters["common_mode_gain_hz_per_v"] == pytest.approx(-7.7e6)
     assert parameters["bands"][2]["common_mode_gains_hz_per_v"] == pytest.approx([-7e6 + 10e6 * c for c in characterise.CONTROLS])
     # the charge curve's coarse runs, the lead and lag among them, then its fine runs about the zero
