@@ -157,17 +157,18 @@ def with_reference(circuit, reference):
     return circuit.replace(stock, reference)
 
 
-def power_deck(blocks, control, reference, stop, outputs):
+def power_deck(blocks, control, reference, stop, outputs, held_control=None):
     """The loop bench's transistor deck with the supply senses and the given reference, seeded the same way.
 
     The seed comes from the held circuit without the senses: with them its operating
     point stopped at tt, and the nets they add are each one source from a supply.
-    The held circuit also holds the lines at the start, which the deck's .ic sets.
-    reference is None for no reference edge within the run.
+    The held circuit holds the lines at held_control (the start where not given), and the
+    deck's .ic sets them at the start. reference is None for no reference edge within the run.
     """
     folder = spice.corner()["folder"]
     pins = supply_pins(characterise.top_body())
-    held = loop.transistor_circuit(blocks, PROBE_DELAY, loop.HELD_MODULATOR) + loop.held_lines(control)
+    held = loop.transistor_circuit(blocks, PROBE_DELAY, loop.HELD_MODULATOR) + loop.held_lines(
+        control if held_control is None else held_control)
     circuit, sources = sensed(loop.transistor_circuit(blocks, PROBE_DELAY, loop.modulator_cosim()), pins)
     if reference is not None:
         circuit = with_reference(circuit, reference)
@@ -240,13 +241,14 @@ def frequency_offset(moment, tank, control, band, start=SETTLED):
     return float(numpy.mean(1 / numpy.diff(edges) - fitted))
 
 
-def probe(runs, folder, blocks, control, edges, stop, name):
+def probe(runs, folder, blocks, control, edges, stop, name, held_control=None):
     """A run of the whole IP, as time, the loop signals and the currents; edges are the reference source's, or None."""
     pins = supply_pins(characterise.top_body())
     reference = None if edges is None else reference_source(edges, spice.corner()["vddl"])
     reversals = int(math.ceil(stop / PERIOD)) + 1
     loop.timed(runs, name.replace("_", " "), stop, lambda: spice.run_cosim(
-        name, spice.deck(name.replace("_", " "), power_deck(blocks, control, reference, stop, name)), reversals, folder=folder))
+        name, spice.deck(name.replace("_", " "), power_deck(blocks, control, reference, stop, name, held_control)),
+        reversals, folder=folder))
     return read_run(folder / f"{name}.txt", pins)
 
 
@@ -468,7 +470,7 @@ def channel_band(runs, folder, controls=characterise.CONTROLS):
 
 
 def lock_point(runs, folder):
-    """Band, pump code, the lines' lock point, the reference's edges and the modulator's mean phase on the whole IP."""
+    """Blocks, the probe's control, the lines' lock point, the reference's edges and the run's end on the whole IP."""
     target = loop.RATIO * REFERENCE
     # the pump and the reference path do not depend on the band, so they run beside its fit
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
@@ -514,7 +516,7 @@ def lock_point(runs, folder):
     second = divider[0] + (divider[1] - divider[0]) * (1 + offset / target)
     stop = second + (SETTLE_CYCLES + 1) * PERIOD + WINDOW + 1e-9
     locked_edges = source_edges(divider[0] - first_delay, second + phase_mean / target - steady_delay, stop)
-    return blocks, locked, locked_edges, stop
+    return blocks, control, locked, locked_edges, stop
 
 
 def main():
@@ -524,8 +526,11 @@ def main():
     runs = []
     started = time.monotonic()
     try:
-        blocks, control, edges, stop = lock_point(runs, folder)
-        moment, signals, currents = probe(runs, folder, blocks, control, edges, stop, "power")
+        # The power run starts from the probe's held operating point with its lines moved to the
+        # lock point by the deck's .ic. At tt the held circuit had no operating point with the
+        # lines 35 mV further apart, and the start from its parts stopped the solver at once.
+        blocks, probed, control, edges, stop = lock_point(runs, folder)
+        moment, signals, currents = probe(runs, folder, blocks, control, edges, stop, "power", held_control=probed)
         divider = divider_edges(moment, signals["divider"])
         if divider.size < SETTLE_CYCLES + 2:
             raise PowerError(f"{divider.size} divider edges in the power run")
