@@ -1,6 +1,6 @@
 # invar-spur
 
-invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip in IHP SG13G2, delivered with the low-noise regulator that feeds its oscillator. A 125 MHz reference sets the output between 2.925 and 3.075 GHz through a 16-to-31 CML divider driven by a third-order MASH modulator. The loop is a type-II charge-pump PLL whose CML detector drives a differential pump with its currents steered to the supply rail when off, so the pump's currents never stop and switch fast. In this fractional-N loop that is not enough: each pulse sinks its current from one line, so the lines' common-mode charge follows the detector's error, and the pump's charge curve bends near lock, so both fold the modulator's noise into tones beside up/down mismatch. The fractional spur is therefore still open (signoff/pending).
+invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip in IHP SG13G2, delivered with the low-noise regulator that feeds its oscillator. A 125 MHz reference sets the output between 2.925 and 3.075 GHz through a 16-to-31 CML divider driven by a third-order MASH modulator. The loop is a type-II charge-pump PLL whose CML detector drives a differential pump with its currents steered to the supply rail when off, so the pump's currents never stop and switch fast. In this fractional-N loop two more things are needed, and the IP has both. The detector resets only after its later output and the pump's steering have settled, and each side of the pump has its own tail gate, so the pump's charge a cycle is straight against the detector's timing error through the lock point. A quarter-scale replica of each steering pair returns half of each pulse's current into each line, so the lines' common-mode charge does not follow the error. The fractional spur is still open (signoff/pending), because its bench runs outside CI.
 
 ```
  refclk ──> refrx ──> pfd ──up/dn──> cpump ──> lpf ──ctrl_p/n──> vco ──> outbuf ──> out_p/n (100 ohm)
