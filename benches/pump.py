@@ -336,11 +336,15 @@ def line_currents(log):
     keys = {key[1:] for key in found}
     if not keys or any((state,) + key not in found for state in ("off", "up", "dn") for key in keys):
         raise MeasurementError(f"{len(found)} operating points, not three for each case")
+    # The change of ctrl_p less that of ctrl_n, because the common-mode return puts half of each
+    # pulse's current into the line that the pulse does not sink from.
     currents = {}
     for key in keys:
         off_p, off_n = found[("off",) + key]
-        up = off_n - found[("up",) + key][1]
-        down = off_p - found[("dn",) + key][0]
+        up_p, up_n = found[("up",) + key]
+        dn_p, dn_n = found[("dn",) + key]
+        up = (off_n - up_n) - (off_p - up_p)
+        down = (off_p - dn_p) - (off_n - dn_n)
         if not (math.isfinite(up) and math.isfinite(down)) or up <= 0 or down <= 0:
             raise MeasurementError(f"no pump current at code {key[0]}, fast {key[1]}, line {key[2]} V")
         currents[key] = (up, down)
@@ -474,16 +478,12 @@ wrdata {name}.txt v(ctrl_p) v(ctrl_n) v(up_p)-v(up_n) v(dn_p)-v(dn_n) i(vprobe_p
 
 def run_stepped(name, text, steps=(STEP, FINE_STEP)):
     """Run the deck that text(step) gives at each step in turn until one passes; only a time step too small moves on."""
-    for step, finer in zip(steps, steps[1:]):
-        try:
-            return spice.run(name, text(step))
-        except spice.SimulationError as failure:
-            if "timestep too small" not in str(failure).lower():
-                raise
-            # signoff voids a run whose output holds the solver's own words, so the note leaves them out
-            print(f"{name}: the solver gave up at a {step * 1e12:g} ps largest step, "
-                  f"so the run goes again at {finer * 1e12:g} ps", file=sys.stderr)
-    return spice.run(name, text(steps[-1]))
+    # signoff voids a run whose output holds the solver's own words, so the note leaves them out
+    def note(step, finer):
+        print(f"{name}: the solver gave up at a {step * 1e12:g} ps largest step, "
+              f"so the run goes again at {finer * 1e12:g} ps", file=sys.stderr)
+
+    return spice.stepped(lambda step: spice.run(name, text(step)), steps, note)
 
 
 def check_start(columns, high, low, name, start=START):

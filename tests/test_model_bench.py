@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import time
@@ -291,27 +292,35 @@ def test_extremes_fail_on_a_failed_or_missing_outcome():
 # figures of other benches
 
 @pytest.mark.parametrize("output, code, expected", [
-    ("lock_us = 7.25\n", 0, 7.25),
-    ("settled\nlock_us = 9.5\nother = 1\n", 0, 9.5),
-    ("lock_us = 7.25\n", 1, None),
+    ("undecided = 0\nlock_us = 7.25\n", 0, (7.25, [])),
+    ("settled\nundecided = 0\nlock_us = 9.5\nother = 1\n", 0, (9.5, [])),
+    ("undecided = 2\nundecided_run = 3000.2440 MHz phase 0.00: 8.1 ppm rms\nundecided_run = 3001.1900 MHz phase 0.33: 7.1 ppm rms\n",
+     1, (None, ["3000.2440 MHz phase 0.00: 8.1 ppm rms", "3001.1900 MHz phase 0.33: 7.1 ppm rms"])),
+    ("undecided = 0\nlock_us = 7.25\n", 1, None),
+    ("lock_us = 7.25\n", 0, None),
     ("", 0, None),
-    ("lock_us = nan\n", 0, None),
-    ("lock_us = seven\n", 0, None),
-    ("lock_us = 7\nlock_us = 8\n", 0, None),
+    ("undecided = 0\nlock_us = nan\n", 0, None),
+    ("undecided = 0\nlock_us = seven\n", 0, None),
+    ("undecided = 0\nlock_us = 7\nlock_us = 8\n", 0, None),
+    ("undecided = 2\nundecided_run = a\n", 1, None),
+    ("undecided = 1\nundecided_run = a\n", 0, None),
+    ("undecided = 1\nundecided_run = a\nlock_us = 7.25\n", 1, None),
+    ("undecided = 0\nundecided = 0\nlock_us = 7.25\n", 0, None),
+    ("undecided = one\nundecided_run = a\n", 1, None),
 ])
-def test_figure_of_a_bench_script(tmp_path, output, code, expected):
+def test_lock_figure_of_the_lock_time_script(tmp_path, output, code, expected):
     script = tmp_path / "bench.py"
     script.write_text(f"import sys\nsys.stdout.write({output!r})\nsys.exit({code})\n")
     if expected is None:
         with pytest.raises(model_bench.spice.SimulationError):
-            model_bench.figure(script, [tmp_path / "parameters.json"], "lock_us")
+            model_bench.lock_figure(script, [tmp_path / "parameters.json"])
     else:
-        assert model_bench.figure(script, [tmp_path / "parameters.json"], "lock_us") == expected
+        assert model_bench.lock_figure(script, [tmp_path / "parameters.json"]) == expected
 
 
-def test_figure_of_a_missing_script_fails(tmp_path):
+def test_lock_figure_of_a_missing_script_fails(tmp_path):
     with pytest.raises(model_bench.spice.SimulationError):
-        model_bench.figure(tmp_path / "absent.py", [], "lock_us")
+        model_bench.lock_figure(tmp_path / "absent.py", [])
 
 
 # assembling the file from block figures
@@ -322,11 +331,12 @@ def block_figures(common_gains):
     from model.filter import Filter
 
     bands = []
+    controls = (-0.8, -0.4, 0.0, 0.4, 0.8)
     for band, common in enumerate(common_gains):
-        controls = (-0.8, -0.4, 0.0, 0.4, 0.8)
+        gains = () if math.isnan(common) else tuple(common * (1 + control) for control in controls)
         bands.append(SimpleNamespace(band=band, controls=controls, frequencies=tuple(2.85e9 + 0.1e9 * band + 1.15e8 * c for c in controls),
                                      capacitances=(2.6e-12, 2.7e-12, 2.8e-12, 2.9e-12, 3.0e-12), divider_delay=40e-12 + band * 1e-12,
-                                     common_mode_gain=common))
+                                     common_mode_gain=common, common_mode_gains=gains))
     currents = SimpleNamespace(up=tuple((19 + c) * 12.5e-6 for c in range(16)), down=tuple((19 + c) * 12.4e-6 for c in range(16)),
                                fast_ratio=3.9)
     pulses = SimpleNamespace(reset=170e-12, intercept=-20e-12, common_mode_charge=110e-15)
@@ -334,38 +344,49 @@ def block_figures(common_gains):
     return bands, currents, pulses, network
 
 
+def measured_curve():
+    import characterise
+
+    return characterise.PumpCurve(code=8, errors=(-700e-12, -50e-12, 0.0, 50e-12, 700e-12),
+                                  charges=(-240e-15, -27e-15, -2e-15, 23e-15, 250e-15),
+                                  common_charges=(230e-15, 16e-15, 0.0, 18e-15, 236e-15), zero=4e-12, gain=500e-6)
+
+
 @pytest.mark.parametrize("gains, largest", [((2e6, -7e6, 5e6, 1e6), -7e6), ((1e6, 5e6, -7e6, 2e6), -7e6), ((-1e6, 8e6, -7e6, 2e6), 8e6)])
-def test_assembled_file_takes_medians_and_the_largest_common_mode_gain(gains, largest):
+def test_assembled_file_takes_medians_the_curve_and_the_largest_common_mode_gain(gains, largest):
     bands, currents, pulses, network = block_figures(gains)
-    parameters = loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+    parameters = loop_parameters.assembled("tt", bands, currents, pulses, measured_curve(), network, network, 0x000FEFF8)
     assert parameters["common_mode_gain_hz_per_v"] == largest
+    assert parameters["bands"][1]["common_mode_gains_hz_per_v"] == pytest.approx([gains[1] * (1 + c) for c in bands[1].controls])
     assert parameters["control_capacitance_f"] == pytest.approx(2.8e-12)
     assert parameters["divider_delay_s"] == pytest.approx(41.5e-12)
     assert parameters["pump"]["down_a"][15] == pytest.approx(34 * 12.4e-6)
     assert parameters["pump"]["intercept_s"] == -20e-12
+    assert parameters["pump"]["curve_code"] == 8
+    assert parameters["pump"]["curve_charges_c"] == list(measured_curve().charges)
+    assert parameters["pump"]["curve_common_charges_c"][3] == 18e-15
     assert parameters["filter"]["r1"] == 4.5e3 and parameters["filter"]["line"] == 0.0
 
 
-@pytest.mark.parametrize("gains, largest", [((math.nan, math.nan, -6e6, -7e6), -7e6), ((math.nan, -7e6, math.nan, 6e6), -7e6)])
-def test_assembled_file_takes_the_largest_of_the_measured_common_mode_gains(gains, largest):
+@pytest.mark.parametrize("gains", [(math.nan, math.nan, -6e6, -7e6), (math.nan,) * 4, (1e6, 2e6, 3e6, math.nan)])
+def test_assembled_file_refuses_bands_without_a_common_mode_gain_at_each_control(gains):
     bands, currents, pulses, network = block_figures(gains)
-    parameters = loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
-    assert parameters["common_mode_gain_hz_per_v"] == largest
-
-
-def test_assembled_file_refuses_bands_without_a_common_mode_gain():
-    bands, currents, pulses, network = block_figures((math.nan,) * 4)
     with pytest.raises(loop_parameters.ParameterError):
-        loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+        loop_parameters.assembled("tt", bands, currents, pulses, measured_curve(), network, network, 0x000FEFF8)
 
 
-def test_assembled_file_refuses_a_missing_band_figure():
+def test_assembled_file_refuses_a_missing_band_figure_or_a_garbled_curve():
     bands, currents, pulses, network = block_figures((1e6, 2e6, 3e6, 4e6))
+    curve = measured_curve()
     with pytest.raises(loop_parameters.ParameterError):
-        loop_parameters.assembled("tt", bands[:3], currents, pulses, network, network, 0x000FEFF8)
+        loop_parameters.assembled("tt", bands[:3], currents, pulses, curve, network, network, 0x000FEFF8)
+    for garbled in (dataclasses.replace(curve, charges=curve.charges[:4]), dataclasses.replace(curve, errors=curve.errors[::-1]),
+                    dataclasses.replace(curve, code=16)):
+        with pytest.raises(loop_parameters.ParameterError):
+            loop_parameters.assembled("tt", bands, currents, pulses, garbled, network, network, 0x000FEFF8)
     currents.up = currents.up[:15]
     with pytest.raises(loop_parameters.ParameterError):
-        loop_parameters.assembled("tt", bands, currents, pulses, network, network, 0x000FEFF8)
+        loop_parameters.assembled("tt", bands, currents, pulses, curve, network, network, 0x000FEFF8)
 
 
 # tones of the survey's outcomes in the fast model
@@ -386,10 +407,10 @@ def test_distinct_keeps_the_first_of_each_channel_band_and_code():
 def test_tones_of_two_outcomes_match_each_alone_in_either_order(monkeypatch):
     parameters, found = survey_outcomes(monkeypatch, (2.93848e9, 3.00024e9))
     settings = dict(cycles=8192, settle=256, lowest=150e3)
-    both, rate = model_bench.tones(parameters, found, **settings)
-    swapped, _ = model_bench.tones(parameters, found[::-1], **settings)
+    both, rate, errors = model_bench.tones(parameters, found, **settings)
+    swapped, _, _ = model_bench.tones(parameters, found[::-1], **settings)
     alone = [model_bench.tones(parameters, [item], **settings)[0][0] for item in found]
-    assert rate > 0
+    assert rate > 0 and errors.shape == (2, 8192)
     # the Newton steps stop when every channel of a run is within the tolerance
     for pair, single in zip(both, alone):
         assert pair[0] == single[0] and pair[1] == pytest.approx(single[1], abs=1e-3)
@@ -407,6 +428,13 @@ def test_tones_fail_without_outcomes_or_with_a_garbled_loop(monkeypatch):
         model_bench.tones(parameters, [broken], cycles=4096, settle=256, lowest=150e3)
 
 
+def stand_in_point(lag):
+    """A charge curve point: error lag + 56 ps, 500 uA a second of error within 50 ps of +1 ps and 335 uA beyond."""
+    error = lag + 56e-12
+    near = min(max(error - 1e-12, -50e-12), 50e-12)
+    return error, 500e-6 * near + 335e-6 * (error - 1e-12 - near), 335e-6 * abs(error - 1e-12) - 40e-15
+
+
 def stand_in_blocks(monkeypatch, centres=CENTRES, slopes=(100e6, 105e6, 110e6, 115e6), gains=(-6e6, -6.5e6, -7e6, -7.7e6)):
     """Stand-ins for characterise's runs: straight bands, the top one tuning farthest, and every run kept in the order
     that the pool starts it."""
@@ -421,7 +449,7 @@ def stand_in_blocks(monkeypatch, centres=CENTRES, slopes=(100e6, 105e6, 110e6, 1
         band, control, common = point
         started.append(point)
         time.sleep(0.01)
-        shifted = gains[band] * (common - characterise.COMMON)
+        shifted = (gains[band] + 10e6 * control) * (common - characterise.COMMON)
         return characterise.TuningPoint(band, control, common, centres[band] + slopes[band] * control + shifted, 2.6e-12 + band * 1e-13,
                                         math.nan)
 
@@ -435,27 +463,35 @@ def stand_in_blocks(monkeypatch, centres=CENTRES, slopes=(100e6, 105e6, 110e6, 1
     monkeypatch.setattr(characterise, "divider_delay_run", named("divider", 150e-12))
     monkeypatch.setattr(characterise, "pump_currents", named("currents", currents))
     monkeypatch.setattr(characterise, "reference_delay", named("reference", 300e-12))
-    monkeypatch.setattr(characterise, "pump_deck_run", lambda folder, name, offset, code: started.append((name, offset)))
+    monkeypatch.setattr(characterise, "curve_run", lambda folder, name, path_delay, lag, code:
+                        started.append((name, path_delay + lag)) or stand_in_point(lag))
     monkeypatch.setattr(characterise, "read_pump_gain", lambda folder: SimpleNamespace(code=8, gain=300e-6, **vars(pulses)))
     monkeypatch.setattr(characterise, "filter_network", lambda folder, port, fast=False: started.append(("filter", port, fast)) or network)
     return started
 
 
-def test_measure_asks_the_top_band_alone_for_its_common_mode_gain(monkeypatch):
+def test_measure_asks_every_band_for_its_common_mode_gain_at_its_raised_controls(monkeypatch):
     import characterise
 
     started = stand_in_blocks(monkeypatch)
     with characterise.Pool(1) as pool:
         parameters = loop_parameters.measure("unused", "ss_hot", 0x000FEFF8, pool)
-    shifted = [item for item in started if isinstance(item, tuple) and isinstance(item[0], int)
-               and item[2] == characterise.COMMON + characterise.COMMON_STEP]
-    assert shifted == [(3, 0.0, characterise.COMMON + characterise.COMMON_STEP)]
+    raised = characterise.COMMON + characterise.COMMON_STEP
+    shifted = [item for item in started if isinstance(item, tuple) and isinstance(item[0], int) and item[2] == raised]
+    assert sorted(shifted) == sorted((band, control, raised) for band in range(4) for control in characterise.COMMON_CONTROLS)
     assert parameters["common_mode_gain_hz_per_v"] == pytest.approx(-7.7e6)
+    assert parameters["bands"][2]["common_mode_gains_hz_per_v"] == pytest.approx([-7e6 + 10e6 * c for c in characterise.CONTROLS])
+    # the charge curve's coarse runs, the lead and lag among them, then its fine runs about the zero
+    curve = [item for item in started if isinstance(item, tuple) and str(item[0]).startswith("pump_")]
+    assert len(curve) == len(parameters["pump"]["curve_errors_s"]) > len(characterise.CURVE_COARSE) + 9
+    assert parameters["pump"]["curve_code"] == characterise.CENTRE_CODE
+    assert loop_parameters.reader.pump_at(parameters["pump"], 8).charge.zero == pytest.approx(1e-12, abs=0.01e-12)
     assert parameters["divider_delay_s"] == 150e-12
     assert parameters["bands"][1]["frequencies_hz"][3] == pytest.approx(CENTRES[1] + 0.4 * 105e6)
     # the centres first, then the divider's run, then the rest; the pump's pulse runs at the path delay
     assert started[:5] == [(band, 0.0, characterise.COMMON) for band in (1, 2, 0, 3)] + ["divider"]
-    assert ("pump_lead", 300e-12 + characterise.PUMP_OFFSET) in started and ("pump_lag", 300e-12 - characterise.PUMP_OFFSET) in started
+    assert ("pump_lead", pytest.approx(300e-12 + characterise.PUMP_OFFSET)) in started
+    assert ("pump_lag", pytest.approx(300e-12 - characterise.PUMP_OFFSET)) in started
     filters = [k for k, item in enumerate(started) if isinstance(item, tuple) and item[0] == "filter"]
     tuned = [k for k, item in enumerate(started) if isinstance(item, tuple) and isinstance(item[0], int)]
     assert [started[k] for k in filters] == [("filter", pytest.approx(2.75e-12), False), ("filter", pytest.approx(2.75e-12), True)]
@@ -506,3 +542,86 @@ def test_a_failed_run_fails_the_measure_and_cancels_the_rest(monkeypatch):
         with characterise.Pool(1) as pool:
             loop_parameters.measure("unused", "tt", 0x000FEFF8, pool, (3.0e9, lambda *arguments: None))
     assert len(started) < 10
+
+
+# bandwidth and margin rows: held current, the curve's gain averaged over a run, the gain at its zero
+
+def bent_outcomes(monkeypatch, frequencies=(2.93848e9, 3.0e9)):
+    """Outcomes whose loops carry a curve of 1.6 times the held current within 50 ps of +4 ps and 1.05 times beyond."""
+    parameters, found = survey_outcomes(monkeypatch, frequencies)
+    held = found[0].current
+    errors = (-700e-12, -46e-12, 4e-12, 54e-12, 700e-12)
+    charges = [0.0] * 5
+    charges[1], charges[3] = -1.6 * held * 50e-12, 1.6 * held * 50e-12
+    charges[0] = charges[1] - 1.05 * held * (700e-12 - 46e-12)
+    charges[4] = charges[3] + 1.05 * held * (700e-12 - 54e-12)
+    from model import pump
+
+    curve = pump.Curve(errors, charges)
+    bent = [dataclasses.replace(item, loop=dataclasses.replace(item.loop, charge=curve)) for item in found]
+    return parameters, bent, held
+
+
+def test_averaged_gain_known_answer(monkeypatch):
+    _, found, held = bent_outcomes(monkeypatch)
+    # three errors near zero and one beyond: (3 x 1.6 + 1.05) / 4 of the held current
+    errors = numpy.array([[0.0, 10e-12, -30e-12, 300e-12], [-300e-12, 400e-12, -500e-12, 600e-12]])
+    first, second = model_bench.averaged_figures(found, errors)
+    assert first.current == pytest.approx(held * (3 * 1.6 + 1.05) / 4)
+    assert second.current == pytest.approx(held * 1.05)
+    assert first.source == second.source == "averaged"
+    assert first.bandwidth > second.bandwidth > found[1].bandwidth
+    with pytest.raises(ChannelError):
+        model_bench.averaged_figures(found, errors[:1])
+
+
+def test_gain_at_the_zero_known_answer(monkeypatch):
+    _, found, held = bent_outcomes(monkeypatch)
+    figures = model_bench.zero_figures(found)
+    assert [item.current for item in figures] == pytest.approx([1.6 * held] * 2)
+    assert all(item.source == "zero" for item in figures)
+    # a larger gain widens the loop
+    assert figures[0].bandwidth > found[0].bandwidth
+
+
+def test_doubled_gain_figure_widens_the_bandwidth_and_a_bad_gain_fails(monkeypatch):
+    _, found, held = bent_outcomes(monkeypatch)
+    single = model_bench.gain_figure("zero", found[0], held)
+    double = model_bench.gain_figure("zero", found[0], 2 * held)
+    assert single.bandwidth == pytest.approx(found[0].bandwidth, rel=1e-9)
+    assert 1.4 < double.bandwidth / single.bandwidth < 2.2
+    for bad in (0.0, -held, math.nan):
+        with pytest.raises(ChannelError):
+            model_bench.gain_figure("zero", found[0], bad)
+
+
+def figure_row(source, frequency, bandwidth, margin):
+    return model_bench.Figure(source, outcome(frequency, bandwidth, margin), 3e-4, bandwidth, margin)
+
+
+def test_worst_figures_pick_each_extreme_from_any_source_in_either_order():
+    held = figure_row("held", 2.93e9, 1.6e6, 64.0)
+    averaged = figure_row("averaged", 3.0e9, 2.9e6, 61.0)
+    zero = figure_row("zero", 3.0e9, 3.3e6, 59.5)
+    other = figure_row("held", 3.07e9, 1.9e6, 66.0)
+    for order in ([held, averaged, zero, other], [other, zero, averaged, held]):
+        narrow, wide, least = model_bench.worst_figures(order)
+        assert (narrow, wide, least) == (held, zero, zero)
+    narrow, wide, least = model_bench.worst_figures([averaged, held, other])
+    assert (narrow.source, wide.source, least.source) == ("held", "averaged", "averaged")
+
+
+def test_worst_figures_fail_on_a_missing_or_garbled_figure():
+    with pytest.raises(ChannelError):
+        model_bench.worst_figures([])
+    with pytest.raises(ChannelError):
+        model_bench.worst_figures([figure_row("held", 2.93e9, 1.6e6, 64.0), figure_row("zero", 3.0e9, math.nan, 60.0)])
+    with pytest.raises(ChannelError):
+        model_bench.worst_figures([figure_row("guessed", 2.93e9, 1.6e6, 64.0)])
+
+
+def test_held_figures_keep_each_outcomes_own_figures():
+    first, second = outcome(2.93e9, 1.6e6, 61.0), outcome(3.07e9, 2.3e6, 63.0)
+    figures = model_bench.held_figures([first, second])
+    assert [(item.source, item.bandwidth, item.margin, item.outcome) for item in figures] == [
+        ("held", 1.6e6, 61.0, first), ("held", 2.3e6, 63.0, second)]
