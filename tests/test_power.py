@@ -435,3 +435,17 @@ def test_the_held_start_runs_once_for_each_held_circuit(monkeypatch, tmp_path):
     assert power.held_seed("power_settle", "held at -0.27 V", tmp_path, ("pump_p",)) == ".nodeset from power_probe"
     assert power.held_seed("power", "held at -0.30 V", tmp_path, ("pump_p",)) == ".nodeset from power"
     assert calls == ["power_probe", "power"]
+
+
+@pytest.mark.parametrize("held_control, held_line", [(-0.27, "0.76500"), (None, "0.74765")])
+def test_power_deck_holds_its_seed_where_asked_and_starts_at_the_control(monkeypatch, tmp_path, held_control, held_line):
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VDDL": "1.2", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_HEADER": str(tmp_path), "SIGNOFF_NETLIST": str(tmp_path), "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    held = []
+    monkeypatch.setattr(power, "held_seed", lambda name, circuit, folder, fixed: held.append(circuit) or "* seed")
+    monkeypatch.setattr(power.loop, "transistor_circuit", lambda blocks, delay, modulator: "* circuit\n")
+    monkeypatch.setattr(power, "sensed", lambda circuit, pins: (circuit, []))
+    deck = power.power_deck(None, -0.3047, None, 1e-9, "power", held_control=held_control)
+    assert f"vhold_pump_p pump_p 0 {held_line}" in held[0].split("\n")
+    assert ".ic v(pump_p)=0.74765 v(pump_n)=1.05235 v(ctrl_p)=0.74765 v(ctrl_n)=1.05235" in deck.split("\n")
