@@ -367,7 +367,7 @@ def held_lines(control):
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(blocks, control, delay, stop, outputs):
+def transistor_deck(blocks, control, delay, stop, outputs, whole=True):
     """The whole transistor IP with the modulator in d_cosim, the buffer into 100 ohm.
 
     The operating point is seeded from the same circuit with the modulator's outputs held
@@ -379,10 +379,11 @@ def transistor_deck(blocks, control, delay, stop, outputs):
     transient operating point took about 420 s to fail at ss_hot. The block-wise start at
     tt as well gave a first divider edge at 7.5 ns and ten cycles whose error less the
     modulator's phase grew from +329 to +449 ps, so tt keeps its own operating point.
+    Without whole the deck starts block-wise whatever the held circuit does.
     """
     folder = spice.corner()["folder"]
     # the reference source is low at the operating point whatever its delay, so one seed serves every run
-    key = (str(folder), blocks.band.band, blocks.code, round(control, 6))
+    key = (str(folder), blocks.band.band, blocks.code, round(control, 6), whole)
     if key not in TRANSISTOR_SEEDS:
         # The lines are left free in the whole held circuit, which found no operating point at ss_hot
         # or ff_cold with them held, and are held at the start only in the part of the block-wise
@@ -392,7 +393,7 @@ def transistor_deck(blocks, control, delay, stop, outputs):
         lines = {f"{node}_{side}": COMMON + sign * control / 2 for node in ("pump", "ctrl") for side, sign in (("p", 1), ("n", -1))}
         TRANSISTOR_SEEDS[key] = operating.seed(outputs, held, folder, characterise.reference_values(folder),
                                                TRANSISTOR_PARTS, lines, characterise.OUTPUTS, characterise.TOGGLED,
-                                               stepping=False)
+                                               stepping=False, whole=whole)
     seed = TRANSISTOR_SEEDS[key]
     return f"""
 {transistor_circuit(blocks, delay, modulator_cosim())}
@@ -682,11 +683,33 @@ def lock_window(errors, response, cycles=LOCK_CYCLES, limit=SETTLED_LIMIT):
     return rest
 
 
+# folders whose whole-IP decks start block-wise, because the held circuit's node sets left the
+# deck without an operating point
+BLOCKWISE = set()
+
+
+def run_transistor(name, title, folder, deck, reversals=0):
+    """A whole-IP deck, deck(whole) its text. Where the deck finds no operating point from the held
+    circuit's node sets it runs again from the block-wise start, and the folder's later decks
+    start so too. At ss_hot the held circuit converged by gmin stepping with the 330 ps
+    detector, and the deck's own operating point from its node sets then failed."""
+    if str(folder) in BLOCKWISE:
+        return spice.run_cosim(name, spice.deck(title, deck(False)), reversals, folder=folder)
+    try:
+        return spice.run_cosim(name, spice.deck(title, deck(True)), reversals, folder=folder)
+    except spice.SimulationError as failure:
+        if "op failed" not in str(failure).lower() and "no operating point" not in str(failure).lower():
+            raise
+        log(f"{name}: no operating point from the held circuit's node sets, so every node starts from its part")
+        BLOCKWISE.add(str(folder))
+        return spice.run_cosim(name, spice.deck(title, deck(False)), reversals, folder=folder)
+
+
 def transistor_probe(folder, blocks):
     """The whole transistor IP without the reference: its first divider edge, and the divider's delay from the oscillator's edge."""
     control = blocks.band.control(RATIO * REFERENCE)
-    spice.run_cosim("transistor_start", spice.deck("transistor start", transistor_deck(
-        blocks, control, 1e-6, TRANSISTOR_PROBE, "transistor_start")), folder=folder)
+    run_transistor("transistor_start", "transistor start", folder,
+                   lambda whole: transistor_deck(blocks, control, 1e-6, TRANSISTOR_PROBE, "transistor_start", whole))
     data = spice.table(folder / "transistor_start.txt", 5)
     divider = waveform.crossings(data[0], data[2], 0.0, "rise")
     tank = waveform.crossings(data[0], data[5], 0.0, "rise")
@@ -713,9 +736,9 @@ def transistor_cycles(runs, folder, blocks):
     first = blocks.transistor_first
     delay = first - LOCKED_STEP - blocks.path_delay
     stop = first + (TEN_CYCLES + 1.6) * PERIOD
-    _, reversals = timed(runs, "transistor cycles", stop, lambda: spice.run_cosim(
-        "transistor", spice.deck("transistor cycles", transistor_deck(blocks, control, delay, stop, "transistor")),
-        TEN_CYCLES, folder=folder))
+    _, reversals = timed(runs, "transistor cycles", stop, lambda: run_transistor(
+        "transistor", "transistor cycles", folder, lambda whole: transistor_deck(blocks, control, delay, stop, "transistor", whole),
+        TEN_CYCLES))
     log(f"transistor cycles: {reversals} co-simulation time reversals")
     result = without_first_cycle(loop_errors(folder / "transistor.txt", 5, FIRST_EDGE_AFTER))
     tank = waveform.crossings(result["time"], result["extra"], 0.0, "rise")

@@ -257,7 +257,7 @@ def block_start(name, circuit, folder, references, parts, outputs, starts, toggl
     raise spice.SimulationError(f"{name}: no part of the held circuit has an operating point")
 
 
-def seed(name, circuit, folder, references, parts=(), fixed=(), outputs=None, toggled=None, stepping=True):
+def seed(name, circuit, folder, references, parts=(), fixed=(), outputs=None, toggled=None, stepping=True, whole=True):
     """The start of a deck: a .nodeset line from its held operating point, or an .ic line on every node where it has none.
 
     The whole IP finds no operating point from ngspice's own start: the oscillator's
@@ -276,13 +276,18 @@ def seed(name, circuit, folder, references, parts=(), fixed=(), outputs=None, to
     fixed maps them to those values, the parts are solved with them held there.
     Without stepping, the held circuit's solve stops after gmin stepping, so that a circuit
     that then has no operating point goes to its parts at once; the parts keep ngspice's
-    every method.
+    every method. Without whole, the deck starts from its parts without trying the held
+    circuit, for a deck that has no operating point from the held circuit's node sets.
     """
     regulated = REGULATOR.search(circuit) is not None
     circuit = held_regulator(circuit, references["vreg"])
     starts = dict(fixed) if isinstance(fixed, dict) else {}
     card = ".nodeset"
+    if not whole and not parts:
+        raise spice.SimulationError(f"{name}: a start from parts needs the parts")
     try:
+        if not whole:
+            raise spice.SimulationError(f"{name}: started from its parts")
         chosen = solve(f"{name}_seed", circuit, folder, references, stepping=stepping)
     except spice.SimulationError:
         if not parts:

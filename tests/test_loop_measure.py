@@ -387,3 +387,43 @@ def test_channel_band_runs_each_point_once_and_fits_the_centre(monkeypatch, tmp_
     assert calls[-1] == [(chosen, c, common) for c in (-0.8, -0.4, 0.4, 0.8)] + [(chosen, 0.0, common + characterise.COMMON_STEP)]
     assert band.band == chosen and band.frequency(0.0) == point(chosen, 0.0, common).frequency
     assert band.common_mode_gain == pytest.approx(-40e6)
+
+
+def test_a_whole_ip_deck_without_an_operating_point_runs_again_block_wise(monkeypatch, tmp_path):
+    loop.BLOCKWISE.clear()
+    made, ran = [], []
+
+    def run_cosim(name, text, reversals=0, folder=None):
+        ran.append(text)
+        if len(ran) == 1:
+            raise SimulationError(f"{name}: ngspice failed (Error: Transient op failed, timestep too small)")
+        return "log", 0
+
+    monkeypatch.setattr(loop.spice, "run_cosim", run_cosim)
+    monkeypatch.setattr(loop.spice, "deck", lambda title, body: body)
+
+    def deck(whole):
+        made.append(whole)
+        return f"deck {whole}"
+
+    assert loop.run_transistor("start", "start", tmp_path, deck) == ("log", 0)
+    assert made == [True, False] and ran == ["deck True", "deck False"]
+    # the folder's later decks start block-wise at once
+    assert loop.run_transistor("cycles", "cycles", tmp_path, deck) == ("log", 0)
+    assert made[-1] is False and len(made) == 3
+    loop.BLOCKWISE.clear()
+
+
+def test_a_whole_ip_deck_failing_otherwise_raises_at_once(monkeypatch, tmp_path):
+    loop.BLOCKWISE.clear()
+    ran = []
+
+    def run_cosim(name, text, reversals=0, folder=None):
+        ran.append(text)
+        raise SimulationError(f"{name}: ngspice failed (Error: no such model)")
+
+    monkeypatch.setattr(loop.spice, "run_cosim", run_cosim)
+    monkeypatch.setattr(loop.spice, "deck", lambda title, body: body)
+    with pytest.raises(SimulationError, match="no such model"):
+        loop.run_transistor("start", "start", tmp_path, lambda whole: f"deck {whole}")
+    assert ran == ["deck True"] and not loop.BLOCKWISE

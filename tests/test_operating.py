@@ -202,6 +202,17 @@ def test_without_a_whole_operating_point_every_node_gets_an_initial_condition(mo
     assert [call[2] for call in calls[:3]] == [False, True, True]
 
 
+def test_a_start_from_parts_skips_the_whole_operating_point(monkeypatch):
+    # the whole circuit would converge, but the deck asks for its parts
+    calls = held_solutions(monkeypatch, {frozenset(), frozenset({"xb"})}, {"xb.inner": 0.8})
+    text = operating.seed("deck", CIRCUIT, ".", {"vreg": 1.39}, [{"xa"}, {"xb"}], (), {"xb": ("out",)}, whole=False)
+    values = initial_conditions(text)
+    assert values["out"] == 1.3 and values["xb.inner"] == 0.8
+    assert frozenset() not in [call[1] for call in calls]
+    with pytest.raises(spice.SimulationError, match="needs the parts"):
+        operating.seed("deck", CIRCUIT, ".", {"vreg": 1.39}, (), whole=False)
+
+
 def test_groups_start_in_turn_from_what_the_earlier_ones_set(monkeypatch):
     calls = held_solutions(monkeypatch, {frozenset({"xa", "xb"})}, {"xb.inner": 0.8})
     text = operating.seed("deck", CIRCUIT, ".", {"vreg": 1.39}, [({"xa"}, {"xb"})], (), {"xa": ("mid",), "xb": ("out",)},
