@@ -78,12 +78,17 @@ Blocks
      - NMOS pair with thick-oxide cascodes
      - 0.5 mA
    * - pfd
-     - two CML flip-flops with a separate reset pair, CML AND
-     - 2.1 mA
+     - two CML flip-flops with a separate reset pair, CML AND, a reset delay
+       stage that ends the minimum pulse about 330 ps after the later edge at
+       tt
+     - 3.5 mA
    * - cpump
-     - npn steering pairs with NMOS tails, sg13_hv PMOS common-mode sources,
-       4-bit scale of (19 + code) units of 12.5 uA, 3.9 times the current in
-       fast-lock, preset
+     - npn steering pairs with NMOS tails, a tail gate for each side, a
+       quarter-scale replica of each pair returning half of each pulse into
+       each line through a PMOS mirror, sg13_hv PMOS common-mode sources,
+       4-bit scale of (19 + code) units of 12.5 uA, about 3.9 times the
+       current in fast-lock at tt and less at ss_hot and the highest codes
+       (see fl below), preset
      - 1.3 mA
    * - lpf
      - C1 103.8 pF and R1 9.0 kohm floating, 3.0 pF a line to ground,
@@ -123,7 +128,11 @@ Ports
      - pump scale, 244 to 413 uA at tt, 3.6 % a step on average
    * - fl
      - in
-     - fast-lock: 3.9 times Icp, half of R1 and half of R3 shorted
+     - fast-lock: half of R1 and half of R3 shorted, and Icp 3.90 times its
+       value at tt (3.83 to 3.90 over codes 0, 8 and 15), 3.42 times at ss_hot
+       (3.03 at the worst of those codes) and 3.95 at ff_cold (3.93), from the
+       pump bench's operating points with the lines at 0.9 V (schematic, CI of
+       fc34252)
    * - pre
      - in
      - preset: pump tails off, control lines held at 0.9 V

@@ -308,6 +308,18 @@ Whole transistor IP without an operating point
    with the oscillator bench's kit-device stand-in of the first divider
    cell. The loop rows have no figure, and this is open.
 
+Whole IP without an operating point from its node sets
+   With the 330 ps detector the held whole IP converged by gmin stepping at
+   ss_hot, where it had found none before, and the loop bench's transistor
+   deck then found no operating point of its own from the held circuit's node
+   sets (transient operating point failed, CI of fc34252). At tt the power
+   run's held circuit, with its lines 35 mV further apart than the probe's,
+   found none, and the start from its parts stopped the solver at its first
+   step in the oscillator's shift sink. A whole-IP deck of the loop bench that
+   finds no operating point from the node sets now runs again from the
+   block-wise start, and the folder's later decks start so too; the power run
+   takes the probe's held operating point and moves its lines by .ic.
+
 Oscillator
 ----------
 
