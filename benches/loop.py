@@ -546,10 +546,20 @@ def first_divider_edge(runs, folder, blocks, control, behavioural):
     probe = 12e-9
 
     # the same bound on co-simulation time reversals as the settling runs, four a reference cycle
-    def run(start):
+    def attempt(start, largest):
         return spice.run_cosim("settling_start", spice.deck(
-            "settling start", settling_deck(blocks, control, 1e-6, probe, "settling_start", behavioural, start=start)),
+            "settling start", settling_deck(blocks, control, 1e-6, probe, "settling_start", behavioural,
+                                            largest=largest, start=start)),
             4 * math.ceil(probe / PERIOD), folder=folder)
+
+    # At ss_hot the solver stopped this run at 0.30 ns in the reference flip-flop's master at
+    # 100 ps, from the guessed reset state and from the held operating point alike.
+    def run(start):
+        def note(step, finer):
+            log(f"settling start: the solver gave up at a {step * 1e12:g} ps largest step, so the run goes again at "
+                f"{finer * 1e12:g} ps")
+
+        return spice.stepped(lambda largest: attempt(start, largest), (SETTLING_LARGEST, SETTLING_RETRY), note)
 
     try:
         timed(runs, "settling start", probe, lambda: run(None))

@@ -320,6 +320,14 @@ Whole IP without an operating point from its node sets
    block-wise start, and the folder's later decks start so too; the power run
    takes the probe's held operating point and moves its lines by .ic.
 
+Settling start stopped in the detector's master
+   At ss_hot the loop bench's settling start stopped the solver at 0.30 ns
+   in the reference flip-flop's master latch at its 100 ps largest step,
+   from the guessed reset state and from the held operating point alike
+   (signoff sim of the loop bench at ss_hot). Hand runs of the same deck
+   passed at 50, 20 and 10 ps. The settling start now runs again at 50 ps
+   after a solver stop, as the settling runs already did.
+
 Oscillator
 ----------
 

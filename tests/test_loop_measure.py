@@ -427,3 +427,33 @@ def test_a_whole_ip_deck_failing_otherwise_raises_at_once(monkeypatch, tmp_path)
     with pytest.raises(SimulationError, match="no such model"):
         loop.run_transistor("start", "start", tmp_path, lambda whole: f"deck {whole}")
     assert ran == ["deck True"] and not loop.BLOCKWISE
+
+
+def test_the_settling_start_runs_again_at_the_finer_step_after_a_solver_stop(monkeypatch, tmp_path):
+    decks = []
+
+    def run_cosim(name, text, reversals=0, folder=None):
+        decks.append(text)
+        if len(decks) == 1:
+            raise SimulationError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 3.02848e-10)")
+        return "log", 0
+
+    monkeypatch.setattr(loop.spice, "run_cosim", run_cosim)
+    monkeypatch.setattr(loop.spice, "deck", lambda title, body: body)
+    monkeypatch.setattr(loop, "settling_deck", lambda *args, largest, start: f"largest {largest:.0e} start {start}")
+    monkeypatch.setattr(loop.characterise, "first_crossing", lambda *args: 1.5e-9)
+    runs = []
+    assert loop.first_divider_edge(runs, tmp_path, None, 0.0, ()) == 1.5e-9
+    assert decks == ["largest 1e-10 start None", "largest 5e-11 start None"]
+    assert [run[0] for run in runs] == ["settling start"]
+
+
+def test_the_settling_start_fails_on_a_second_solver_stop(monkeypatch, tmp_path):
+    def run_cosim(name, text, reversals=0, folder=None):
+        raise SimulationError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 3.02848e-10)")
+
+    monkeypatch.setattr(loop.spice, "run_cosim", run_cosim)
+    monkeypatch.setattr(loop.spice, "deck", lambda title, body: body)
+    monkeypatch.setattr(loop, "settling_deck", lambda *args, largest, start: f"largest {largest:.0e}")
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        loop.first_divider_edge([], tmp_path, None, 0.0, ())
