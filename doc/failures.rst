@@ -308,6 +308,26 @@ Whole transistor IP without an operating point
    with the oscillator bench's kit-device stand-in of the first divider
    cell. The loop rows have no figure, and this is open.
 
+Whole IP without an operating point from its node sets
+   With the 330 ps detector the held whole IP converged by gmin stepping at
+   ss_hot, where it had found none before, and the loop bench's transistor
+   deck then found no operating point of its own from the held circuit's node
+   sets (transient operating point failed, CI of fc34252). At tt the power
+   run's held circuit, with its lines 35 mV further apart than the probe's,
+   found none, and the start from its parts stopped the solver at its first
+   step in the oscillator's shift sink. A whole-IP deck of the loop bench that
+   finds no operating point from the node sets now runs again from the
+   block-wise start, and the folder's later decks start so too; the power run
+   takes the probe's held operating point and moves its lines by .ic.
+
+Settling start stopped in the detector's master
+   At ss_hot the loop bench's settling start stopped the solver at 0.30 ns
+   in the reference flip-flop's master latch at its 100 ps largest step,
+   from the guessed reset state and from the held operating point alike
+   (signoff sim of the loop bench at ss_hot). Hand runs of the same deck
+   passed at 50, 20 and 10 ps. The settling start now runs again at 50 ps
+   after a solver stop, as the settling runs already did.
+
 Oscillator
 ----------
 
