@@ -132,7 +132,7 @@ Ports
        value at tt (3.83 to 3.90 over codes 0, 8 and 15), 3.42 times at ss_hot
        (3.03 at the worst of those codes) and 3.95 at ff_cold (3.93), from the
        pump bench's operating points with the lines at 0.9 V (schematic, CI of
-       fc34252)
+       bbadb10)
    * - pre
      - in
      - preset: pump tails off, control lines held at 0.9 V
@@ -149,15 +149,19 @@ Results
 The results table in the project README lists each figure of the
 specification with its bench, corner, netlist and run. The loop-gain window,
 the filter and the pump-code table are in doc/loop_window.rst (model), and
-the jitter estimate by source in doc/noise.rst. On this commit's benches
-(signoff sim, schematic, one bench at one corner each): the loop bench closes
-the loop at every corner (-22.6, -7.4 and +22.1 ps of mean timing error over
-the last 64 cycles at tt, ss_hot and ff_cold); the model bench gives 1.58 to
-1.92 MHz and at least 64.5 degrees over the 64 channels at every corner and
-at most 9.42 us of lock time at tt and ss_hot (model on the schematic's block
-figures); the jitter estimate is 0.919 ps at tt (from simulated sensitivities
-and device noise); the power bench reads 61.06 mW at tt in lock; and the
-spurs bench reads a fractional spur of -22.5 dBc at tt (model, open).
+the jitter estimate by source in doc/noise.rst. In the CI of bbadb10
+(schematic, every bench at tt, ss_hot and ff_cold): the loop bench closes the
+loop at every corner (15.3, 11.9 and 18.3 ps of settled offset between the
+model and the settling run at tt, ss_hot and ff_cold, with 0 count and 0
+sign errors in the transistor cycles); the model bench gives 1.56 to 1.92 MHz
+and at least 64.5 degrees over the 64 channels at every corner, and a lock
+time of 10.11 us at tt, 11.00 us at ss_hot and 9.68 us at ff_cold against
+10 us (model on the schematic's block figures, not met); the jitter estimate
+is 0.951 ps at tt (from simulated sensitivities and device noise); and the
+power bench reads 64.19 mW at tt in lock. The spurs bench, outside CI, read a
+fractional spur of -22.5 dBc at tt on the pump before its common-mode return
+(model, open); the model bench's largest tone on the mended blocks is
+-52.35 dBc at tt.
 doc/plots/lock.png is the
 settling run of the first cut, kept from its own run and not regenerated.
 
@@ -170,18 +174,20 @@ Physical figures:
      - Figure
      - Run
    * - charge pump, drawn
-     - 202.5 by 208.8 um, 42288 um2; zero DRC errors, LVS match
+     - 175.3 by 222.5 um, 39024 um2; zero DRC errors, LVS match (76
+       devices), 2024 fF of extracted wiring
      - make layout, signoff run signoff/cpump.toml
    * - extracted pump alone, reference spur
-     - -76.43, -80.47 and -73.42 dBc at tt, ss_hot and ff_cold
-     - pump_alone, extracted layout
+     - -72.62, -75.62 and -69.37 dBc at tt, ss_hot and ff_cold
+     - pump_alone, extracted layout, CI of bbadb10
    * - logic, routed
      - 759 flops (8119 cells and 111689 um2 of cells on a 563 um square
-       die before the end bands' reach); 0 DRC violations; +0.136 and
-       +0.0557 ns of slack at the slow and fast libraries
+       die before the end bands' reach); 0 DRC violations; +0.1269 and
+       +0.0526 ns of slack at the slow and fast libraries (CI of bbadb10)
      - benches/flow.py, stock OpenROAD flow
    * - logic power
-     - 9.11 mW, typical library, activity of a locked run (estimate)
+     - 9.05 mW, typical library, activity of a locked run (estimate, CI of
+       bbadb10)
      - flow/power.py
 
 .. image:: plots/tuning.png

@@ -556,7 +556,8 @@ Return mirror from cold
    the replicas in saturation with fast-lock's current held on, and the
    fast-lock gain fell from 3.90 to 3.70 times at tt. The mirror keeps its
    size, and 3.1 uA of keep-alive holds its gate near its working voltage:
-   the low line now stays above 0.59 V at ss_hot. The keep-alive and the
+   in the pump bench's lock runs the low line now stays above 0.538 V at
+   ss_hot (CI of bbadb10). The keep-alive and the
    sinks that take it back add 1 uA of differential current at 0.66 V of
    control at ss_hot (4.0 against 3.0 uA), about 30 ps of static offset.
 
@@ -720,6 +721,10 @@ Lock time with the charge curve
    The last excursion on 3000.600 MHz (0.6 MHz from the integer) is the
    modulator's own in-band wander at that fraction, about 1 ppm over the
    1 us window at 10 us, which neither the pump nor the fast-lock time moves.
+   In the CI of bbadb10 the slowest runs took 10.112 us at tt, 11.000 us at
+   ss_hot and 9.680 us at ff_cold. At ss_hot ten of the eleven runs past
+   10 us are band 2 channels from 2939.3 to 2975.0 MHz at divider phase 2/3,
+   asserted at 8.54 us with the loop at its slowest toward the band's top.
    This is open as lock_time.
 
 Pump deck at long lags

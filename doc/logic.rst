@@ -486,19 +486,13 @@ Results
      - 9.656 us (2999.02 MHz, phase 0, band 2)
      - ``benches/lock_time.py --parameters tests/cases/loop_parameters_default.json``,
        64 test channels and 6 near 3000 MHz at 3 divider phases, 179 s
-   * - lock time on the model bench's tt parameters
-     - no figure: 204 of 210 runs undecided at 20 us, with 1.54 to 30.8 ppm
-       rms (median 7.0) and 3.5 to 61.6 ppm peak over 16 to 20 us after en;
-       lock asserted in every run at 7.5 to 8.5 us; the six decided runs are
-       3000.000 and 3041.667 MHz at 9.85 to 13.91 us
-     - ``signoff sim signoff/invar_spur.toml model --corner tt``, whose
-       ``loop_parameters.json`` carries the measured charge curve and each
-       band's common-mode gains
-   * - lock time on the model bench's ss_hot parameters, worst of 192 runs
-     - 9.39 us (2960.71 MHz, phase 2/3, band 2)
-     - the same at ss_hot before the acquisition model carried the charge
-       curve and the common mode, and before the six channels near 3000 MHz,
-       206 s
+   * - lock time on the model bench's parameters, worst of 210 runs a corner
+     - 10.112 us at tt (2998.810 MHz, phase 1/3, band 1), 11.000 us at
+       ss_hot (2967.857 MHz, phase 2/3, band 2), 9.680 us at ff_cold
+       (3034.524 MHz, phase 0, band 0); 3, 11 and 0 runs past 10 us, none
+       undecided
+     - the model bench in the CI of bbadb10, whose ``loop_parameters.json``
+       carries the measured charge curve and each band's common-mode gains
    * - logic fault (long count against 128 x NINT)
      - 78 failures
      - the logic bench on a copy with ``tests/faults/logic_integer_target.patch``, 63 s
@@ -562,19 +556,15 @@ asserted 0.48 us after that (8.54 us), and the frequency error falls inside
 the project, and 9.50 us (2984.52 MHz, phase 1/3) before the acquisition model
 carried the common mode, where that run now takes 9.62 us.
 
-On the model bench's tt parameters every run asserts lock at 7.5 to 8.5 us,
-but the charge curve's bend near zero error and the common-mode charge that
-follows the error's magnitude fold the modulator's noise into the loop band,
-and the band's common-mode gain (-22 MHz/V at +0.48 V in band 1) turns the
-common-mode part into frequency. The 1 us frequency error then stays above
-1 ppm on every channel whose modulator output moves: on 3000.244 MHz (NFRAC
-32749 and 32768), 10.2 to 24.2 ppm rms over the phases, and on 3001.190 MHz
-12.4 to 30.8 ppm. A run of the fast model outside the benches, on the same
-parameters file, each channel's first search outcome for 2600 cycles from its
-settled control, gives 15.2 and 30.8 ppm rms over its last 4 us; with the
-oscillator's common-mode gain set to zero 5.7 and 6.7 ppm (the bend alone),
-with a straight curve of the held current 17.7 and 32.5 ppm (the common mode
-alone), and with both 0.16 ppm.
+On the model bench's parameters (CI of bbadb10) every run asserts lock at
+7.46 to 8.54 us and every run settles within 1 ppm, but 3 runs at tt and 11
+at ss_hot take longer than 10 us. At tt they are the channels within 1.2 MHz
+of 3000 MHz (2998.810 and 3000.600 MHz), whose modulator output wanders in
+band by about 1 ppm over the 1 us window. At ss_hot ten are channels of band
+2 from 2939.3 to 2975.0 MHz at divider phase 2/3, whose search asserts lock
+at 8.54 us rather than 7.46 us; toward the band's top (up to +0.53 V of
+control) Kvco is lowest and the loop slowest, and the error needs up to
+2.46 us more to stay within 1 ppm. The eleventh is 3000.600 MHz (10.008 us).
 
 The pump of ``tests/cases/loop_parameters_model.json`` sources 2.02 % more
 current up than down, and its common-mode charge grows by the held current per

@@ -227,78 +227,80 @@ pump's gain, and the bench logs which reading gave each figure:
        output leaves the error
      - the outcomes of the integer channel 3000 MHz at their codes
 
-``signoff sim signoff/invar_spur.toml model --corner tt`` on the schematic
-(1217 s wall, 4839 s of CPU) gave the curve below at code 8, where the held
-current is 335 uA. Its zero lies at +1.34 ps, and the incremental gain there
-is 517 uA (1.54 times the held current); beyond 200 ps either side it is 330
-to 350 uA. The lead and lag runs alone read 418 uA.
+The model bench in the CI of bbadb10 (schematic, tt, 4870 s wall and 4156 s
+of CPU with the machine shared) gave the curve below at code 8, where the
+held current is 335 uA. Its zero lies at +8.24 ps, and the incremental gain
+there is 333 uA; the lead and lag runs read 332 uA. The common-mode charge a
+cycle moves by less than 0.9 fC from its value at the zero over the whole
+curve.
 
 .. list-table::
    :header-rows: 1
 
    * - Error (ps)
      - Charge (fC)
-     - Common-mode charge (fC)
-   * - -644.5
-     - -235.14
-     - +201.94
-   * - -344.3
-     - -135.10
-     - +102.05
-   * - -143.8
-     - -64.95
-     - +33.94
-   * - -86.7
-     - -42.24
-     - +15.26
-   * - -73.8
-     - -36.55
-     - +11.87
-   * - -54.7
-     - -27.95
-     - +7.06
-   * - -39.0
-     - -20.57
-     - +3.44
-   * - -23.0
-     - -12.54
-     - +1.34
-   * - -6.7
-     - -4.15
-     - -0.24
-   * - +9.3
-     - +4.11
-     - +0.24
-   * - +25.1
-     - +12.33
-     - +1.64
-   * - +40.5
-     - +19.97
-     - +4.34
-   * - +56.5
-     - +27.23
-     - +8.20
-   * - +72.9
-     - +34.42
-     - +12.90
-   * - +88.9
-     - +41.23
-     - +17.93
-   * - +104.8
-     - +47.83
-     - +23.25
-   * - +185.8
-     - +77.79
-     - +50.83
-   * - +255.9
-     - +102.30
-     - +75.03
-   * - +455.9
-     - +169.73
-     - +142.31
-   * - +755.9
-     - +269.32
-     - +241.89
+     - Common-mode charge from the zero's (fC)
+   * - -643.6
+     - -216.46
+     - +0.59
+   * - -343.4
+     - -116.77
+     - +0.27
+   * - -143.3
+     - -50.36
+     - +0.06
+   * - -86.1
+     - -31.54
+     - +0.02
+   * - -73.7
+     - -27.43
+     - +0.02
+   * - -54.6
+     - -21.04
+     - -0.01
+   * - -38.6
+     - -15.72
+     - -0.01
+   * - -22.1
+     - -10.09
+     - -0.02
+   * - -6.2
+     - -4.82
+     - -0.01
+   * - +9.8
+     - +0.51
+     - +0.00
+   * - +25.2
+     - +5.68
+     - -0.00
+   * - +40.9
+     - +10.98
+     - +0.00
+   * - +57.4
+     - +16.39
+     - +0.01
+   * - +73.4
+     - +21.77
+     - +0.00
+   * - +89.5
+     - +27.09
+     - +0.02
+   * - +105.0
+     - +32.10
+     - +0.04
+   * - +185.9
+     - +58.83
+     - +0.14
+   * - +256.4
+     - +82.24
+     - +0.23
+   * - +456.4
+     - +148.63
+     - +0.46
+   * - +756.4
+     - +248.30
+     - +0.83
+
 
 The same run's loop rows, each reading at its worst outcome:
 
@@ -310,25 +312,24 @@ The same run's loop rows, each reading at its worst outcome:
      - Greatest bandwidth
      - Least margin
    * - (a) held
-     - 1.5802 MHz, 3005.952 MHz
-     - 1.9032 MHz, 3072.619 MHz
-     - 65.906 degrees, 3072.619 MHz
+     - 1.5787 MHz, 3005.952 MHz
+     - 1.9014 MHz, 3072.619 MHz
+     - 65.913 degrees, 3072.619 MHz
    * - (b) averaged
-     - 1.8465 MHz, 3005.952 MHz
-     - 2.4794 MHz, 3000.000 MHz
-     - 63.575 degrees, 3000.000 MHz
+     - 1.5643 MHz, 3005.952 MHz
+     - 1.8842 MHz, 3053.571 MHz
+     - 65.974 degrees, 3053.571 MHz
    * - (c) zero
-     - 2.6253 MHz, band 1, code 10
-     - 2.9789 MHz, band 2, code 7
-     - 61.288 degrees, band 2, code 7
+     - 1.6208 MHz, band 1, code 10
+     - 1.8507 MHz, band 2, code 7
+     - 66.092 degrees, band 2, code 7
 
-So bw_min_mhz is 1.5802 (held), bw_max_mhz 2.9789 (at the curve's zero, against
-2.5) and pm_min_deg 61.288 degrees (at the curve's zero). The tuning runs
-with the common mode raised gave -1.2 to -1.4 MHz/V at -0.8 V, -11.0 to
--11.9 MHz/V at -0.4 V, -6.1 to -7.7 MHz/V at zero, -18.3 to -21.6 MHz/V at
-+0.4 V and -33.2 to -38.9 MHz/V at +0.8 V over the four bands. The curve's 20
-runs took 322 s of CPU (13 to 19 s each) and its shared start 2 s; the 20
-raised common-mode runs took 1047 s.
+So bw_min_mhz is 1.5643 (averaged), bw_max_mhz 1.9014 and pm_min_deg 65.913
+degrees (held). At ss_hot the rows are 1.5950 MHz (held), 1.9135 MHz and
+64.519 degrees (averaged), and at ff_cold 1.6278 MHz (averaged), 1.9156 MHz
+and 66.664 degrees (held), in the same run. The tuning runs with the common
+mode raised gave, over the four bands at tt, -1.2 to -1.4 MHz/V at -0.8 V,
+-6.1 to -7.7 MHz/V at zero and -33.2 to -38.9 MHz/V at +0.8 V.
 
 Pump code rule
 --------------
