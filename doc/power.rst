@@ -169,6 +169,10 @@ ran 1 to 4 MHz slow. It then stayed between +27 and +37 ps over the window
 50. The residue decays on the filter zero's time constant (R1 C1, about
 0.9 us), which is far longer than the run.
 
+The table is the power bench in the CI of bbadb10, with the detector's
+reset delay stage and the pump's replica return; there the lock deviation
+was 36.49 ps. The two paragraphs above describe the earlier run named there.
+
 .. list-table:: Power at tt, transistors (schematic), logic from OpenSTA
    :header-rows: 1
 
@@ -182,10 +186,10 @@ ran 1 to 4 MHz slow. It then stayed between +27 and +37 ps over the window
      - 12.20
      - 10.8
    * - divider
-     - 7.20
+     - 7.23
      - 9.0
    * - refrx, pfd, pump
-     - 1.17 + 3.64 + 1.79 = 6.60
+     - 1.17 + 6.29 + 2.30 = 9.76
      - 6.7
    * - cml2cmos
      - 0.23 (all from vddl; its vdda pin draws none)
@@ -197,18 +201,18 @@ ran 1 to 4 MHz slow. It then stayed between +27 and +37 ps over the window
      - 0.03
      - none
    * - analog in all
-     - 51.95
+     - 55.14
      - 51.1
    * - logic, OpenSTA on the routed netlist, typical library
-     - 9.11
+     - 9.05
      - 1.2
    * - ``total_mw``
-     - 61.06
+     - 64.19
      - 52.3 against 90
 
 The bias share is 1.53 mW against 0.3 mA (0.54 mW) in the plan's block
 table, because it holds the reference currents that it sources into the other
-blocks. The logic's share is 7.6 times its budget. The routed netlist of
+blocks. The logic's share is 7.5 times its budget. The routed netlist of
 that logic figure was synthesised 3.5 minutes before an edit of
 ``rtl/pump_code.sv`` whose file time still fell before the build's results,
 which the flow's file-time check could not see. Builds are now matched to
