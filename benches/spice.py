@@ -178,7 +178,11 @@ def table(path, columns):
 
 def stepped(attempt, steps, note=None):
     """attempt(step) at each largest time step in turn until one passes; only a solver stop on a
-    time step too small moves on to the next, and note(step, finer) is called when it does."""
+    time step too small moves on to the next, and note(step, finer) is called when it does.
+
+    ngspice words a failed transient operating point "Transient op failed, timestep too
+    small", but the largest step plays no part in it, so that failure is raised at once.
+    """
     steps = tuple(steps)
     if not steps:
         raise SimulationError("no time step to run at")
@@ -186,7 +190,8 @@ def stepped(attempt, steps, note=None):
         try:
             return attempt(step)
         except SimulationError as failure:
-            if "timestep too small" not in str(failure).lower():
+            text = str(failure).lower()
+            if "timestep too small" not in text or "op failed" in text:
                 raise
             if note is not None:
                 note(step, finer)

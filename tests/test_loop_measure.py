@@ -389,18 +389,29 @@ def test_channel_band_runs_each_point_once_and_fits_the_centre(monkeypatch, tmp_
     assert band.common_mode_gain == pytest.approx(-40e6)
 
 
-def test_a_whole_ip_deck_without_an_operating_point_runs_again_block_wise(monkeypatch, tmp_path):
-    loop.BLOCKWISE.clear()
-    made, ran = [], []
+def scripted_runs(monkeypatch, failures):
+    """Patch the co-simulation runner: the first runs raise the given failures in turn, the rest
+    pass; returns the list of deck texts run."""
+    ran = []
 
     def run_cosim(name, text, reversals=0, folder=None):
         ran.append(text)
-        if len(ran) == 1:
-            raise SimulationError(f"{name}: ngspice failed (Error: Transient op failed, timestep too small)")
+        if len(ran) <= len(failures):
+            raise SimulationError(f"{name}: ngspice failed ({failures[len(ran) - 1]})")
         return "log", 0
 
     monkeypatch.setattr(loop.spice, "run_cosim", run_cosim)
     monkeypatch.setattr(loop.spice, "deck", lambda title, body: body)
+    return ran
+
+
+SOLVER_STOP = "doAnalyses: TRAN:  Timestep too small; time = 3.02848e-10"
+
+
+def test_a_whole_ip_deck_without_an_operating_point_runs_again_block_wise(monkeypatch, tmp_path):
+    loop.BLOCKWISE.clear()
+    made = []
+    ran = scripted_runs(monkeypatch, ["Error: Transient op failed, timestep too small"])
 
     def deck(whole):
         made.append(whole)
@@ -416,44 +427,36 @@ def test_a_whole_ip_deck_without_an_operating_point_runs_again_block_wise(monkey
 
 def test_a_whole_ip_deck_failing_otherwise_raises_at_once(monkeypatch, tmp_path):
     loop.BLOCKWISE.clear()
-    ran = []
-
-    def run_cosim(name, text, reversals=0, folder=None):
-        ran.append(text)
-        raise SimulationError(f"{name}: ngspice failed (Error: no such model)")
-
-    monkeypatch.setattr(loop.spice, "run_cosim", run_cosim)
-    monkeypatch.setattr(loop.spice, "deck", lambda title, body: body)
+    ran = scripted_runs(monkeypatch, ["Error: no such model"] * 2)
     with pytest.raises(SimulationError, match="no such model"):
         loop.run_transistor("start", "start", tmp_path, lambda whole: f"deck {whole}")
     assert ran == ["deck True"] and not loop.BLOCKWISE
 
 
 def test_the_settling_start_runs_again_at_the_finer_step_after_a_solver_stop(monkeypatch, tmp_path):
-    decks = []
-
-    def run_cosim(name, text, reversals=0, folder=None):
-        decks.append(text)
-        if len(decks) == 1:
-            raise SimulationError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 3.02848e-10)")
-        return "log", 0
-
-    monkeypatch.setattr(loop.spice, "run_cosim", run_cosim)
-    monkeypatch.setattr(loop.spice, "deck", lambda title, body: body)
+    ran = scripted_runs(monkeypatch, [SOLVER_STOP])
     monkeypatch.setattr(loop, "settling_deck", lambda *args, largest, start: f"largest {largest:.0e} start {start}")
     monkeypatch.setattr(loop.characterise, "first_crossing", lambda *args: 1.5e-9)
     runs = []
     assert loop.first_divider_edge(runs, tmp_path, None, 0.0, ()) == 1.5e-9
-    assert decks == ["largest 1e-10 start None", "largest 5e-11 start None"]
+    assert ran == ["largest 1e-10 start None", "largest 5e-11 start None"]
     assert [run[0] for run in runs] == ["settling start"]
 
 
 def test_the_settling_start_fails_on_a_second_solver_stop(monkeypatch, tmp_path):
-    def run_cosim(name, text, reversals=0, folder=None):
-        raise SimulationError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 3.02848e-10)")
-
-    monkeypatch.setattr(loop.spice, "run_cosim", run_cosim)
-    monkeypatch.setattr(loop.spice, "deck", lambda title, body: body)
+    ran = scripted_runs(monkeypatch, [SOLVER_STOP] * 2)
     monkeypatch.setattr(loop, "settling_deck", lambda *args, largest, start: f"largest {largest:.0e}")
     with pytest.raises(SimulationError, match="Timestep too small"):
         loop.first_divider_edge([], tmp_path, None, 0.0, ())
+    assert ran == ["largest 1e-10", "largest 5e-11"]
+
+
+def test_the_settling_start_takes_the_held_start_where_no_operating_point_is_found(monkeypatch, tmp_path):
+    ran = scripted_runs(monkeypatch, ["Error: Transient op failed, timestep too small"])
+    monkeypatch.setattr(loop, "settling_deck", lambda *args, largest, start: f"largest {largest:.0e} start {start}")
+    monkeypatch.setattr(loop, "settling_seed", lambda *args: "held")
+    monkeypatch.setattr(loop.characterise, "first_crossing", lambda *args: 1.5e-9)
+    assert loop.first_divider_edge([], tmp_path, None, 0.0, ()) == 1.5e-9
+    # an operating-point failure is no solver stop at a step, so it goes to the held start at once
+    assert ran == ["largest 1e-10 start None", "largest 1e-10 start held"]
+    assert loop.SETTLING_STARTS.pop(str(tmp_path)) == "held"

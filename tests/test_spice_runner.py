@@ -162,6 +162,18 @@ def test_stepped_moves_on_only_after_a_small_time_step():
     assert notes == [(100e-12, 50e-12)]
 
 
+def test_stepped_raises_a_failed_operating_point_at_once():
+    tried = []
+
+    def attempt(step):
+        tried.append(step)
+        raise spice.SimulationError("run: ngspice failed (Error: Transient op failed, timestep too small)")
+
+    with pytest.raises(spice.SimulationError, match="op failed"):
+        spice.stepped(attempt, (100e-12, 50e-12))
+    assert tried == [100e-12]
+
+
 def test_stepped_raises_other_failures_and_the_last_step_failure():
     tried = []
 
