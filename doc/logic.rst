@@ -560,11 +560,13 @@ On the model bench's parameters (CI of bbadb10) every run asserts lock at
 7.46 to 8.54 us and every run settles within 1 ppm, but 3 runs at tt and 11
 at ss_hot take longer than 10 us. At tt they are the channels within 1.2 MHz
 of 3000 MHz (2998.810 and 3000.600 MHz), whose modulator output wanders in
-band by about 1 ppm over the 1 us window. At ss_hot ten are channels of band
-2 from 2939.3 to 2975.0 MHz at divider phase 2/3, whose search asserts lock
-at 8.54 us rather than 7.46 us; toward the band's top (up to +0.53 V of
-control) Kvco is lowest and the loop slowest, and the error needs up to
-2.46 us more to stay within 1 ppm. The eleventh is 3000.600 MHz (10.008 us).
+band by about 1 ppm over the 1 us window. At ss_hot ten are channels from
+2939.3 to 2975.0 MHz at divider phase 2/3, where the search ends in band 2 and
+asserts lock at 8.54 us; at phase 1/3 the same channels assert at 7.46 us,
+and at phase 0 the upper ones end in band 3. Toward band 2's top (up to
++0.53 V of control) Kvco is lowest and the loop slowest, and the error needs
+up to 2.46 us more to stay within 1 ppm. The eleventh is 3000.600 MHz
+(10.008 us).
 
 The pump of ``tests/cases/loop_parameters_model.json`` sources 2.02 % more
 current up than down, and its common-mode charge grows by the held current per

@@ -15,7 +15,7 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Figures are from the schematic unless a row names the drawn pump. They come from the clean-clone `.ci/run` of bbadb10 on 2026-12-23 (CI bbadb10 below), on 8 cores with an empty HOME, unless a row names another run. `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN: every row held at every corner but lock_time, frac_spur and model_agreement, which stand in signoff/pending. `signoff run signoff/cpump.toml` ended SIGNOFF PASS. Each row names its run; rows that are not met or not built stand in signoff/pending.
+Figures are from the schematic unless a row names the drawn pump. They come from the clean-clone `.ci/run` of bbadb10 on 2026-12-23 (CI bbadb10 below), on 8 cores with an empty HOME, unless a row names another run. `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN: every row held at every corner but lock_time, frac_spur and model_agreement, which stand in signoff/pending. `signoff run signoff/cpump.toml` ended SIGNOFF PASS. Each row names its run; rows that are not met or not built stand in signoff/pending. The commits after bbadb10 change only the tests, the documents and the solver-step retry in benches/spice.py, which now raises a failed transient operating point at once instead of running it again at a finer step; no whole CI has run on them.
 
 | Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ Benches share no results and keep no cache: each bench simulates what it measure
 
 ### Sign-off time
 
-The clean-clone `.ci/run` of bbadb10 on 2026-12-23, on 8 cores with an empty HOME, built and tested in 237 s and started every bench run at once. It took 113 minutes 52 seconds in all: the specification's bench runs ended 4872 s into the sign-off, the faults took 1693 s more, and all three were caught. A hand run of one settling deck shared the machine for its first 20 minutes. The bench runs, as each wrote its time (benches/bench_time.py; each ngspice run's own time is in run_times.txt beside its deck):
+The clean-clone `.ci/run` of bbadb10 on 2026-12-23, on 8 cores with an empty HOME, built and tested in 237 s and started every bench run at once. It took 113 minutes 52 seconds in all: the specification's bench runs ended 4872 s into the sign-off, the faults took 1693 s more, and all three were caught. A hand run of one settling deck shared the machine from about 14 to 34 minutes into the run. The bench runs, as each wrote its time (benches/bench_time.py; each ngspice run's own time is in run_times.txt beside its deck):
 
 | Bench | tt CPU s | ss_hot CPU s | ff_cold CPU s | Longest wall s |
 |---|---|---|---|---|
