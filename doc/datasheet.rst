@@ -174,12 +174,17 @@ Physical figures:
      - Figure
      - Run
    * - charge pump, drawn
-     - 175.3 by 222.5 um, 39024 um2; zero DRC errors, LVS match (76
-       devices), 2024 fF of extracted wiring
-     - make layout, signoff run signoff/cpump.toml
+     - 173.3 by 229.1 um, 39703 um2; zero DRC errors, LVS match (76
+       devices), 2159 fF of extracted wiring
+     - make layout, signoff run signoff/cpump.toml --only drawn, 2026-12-23
+   * - extracted pump, charge gain at lock against its slope 1 ns out
+     - +0.473, +0.187 and +0.099 % at tt, ss_hot and ff_cold
+     - pump_curve, extracted layout, signoff sim, 2026-12-23
    * - extracted pump alone, reference spur
-     - -72.62, -75.62 and -69.37 dBc at tt, ss_hot and ff_cold
-     - pump_alone, extracted layout, CI of bbadb10
+     - -72.63 dBc at tt; on the drawing before, -72.62, -75.62 and -69.37 dBc
+       at tt, ss_hot and ff_cold
+     - pump_alone, extracted layout: signoff sim at tt, 2026-12-23; CI of
+       bbadb10 for the drawing before
    * - logic, routed
      - 759 flops (8119 cells and 111689 um2 of cells on a 563 um square
        die before the end bands' reach); 0 DRC violations; +0.1269 and

@@ -462,6 +462,11 @@ copies and a clean-clone CI run on the same commit.
      - blocks lock_time, bandwidth_max
      - Settled detector outputs, a gate a tail side, a common-mode return.
      - model bench; pending: lock_time
+   * - T14
+     - The drawn pump's gain at lock stood 13 % above its slope 1 ns out.
+     - lock_time with the drawn pump
+     - Tails apart on short tracks, 75 fF shift capacitors.
+     - pump_curve row in signoff/cpump.toml
 
 Review of the plan as revised after the third landing
 -----------------------------------------------------

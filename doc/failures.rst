@@ -857,6 +857,52 @@ Second shield of a pair never drawn
    tail_up 68 fF. Each shield now has its own key: 79.3 against 74.9 fF and
    85.7 against 85.0 fF on that floorplan.
 
+Drawn pump's charge curve bent at lock
+   The schematic's charge curve was straight through the lock point, but on
+   the drawn pump the gain within 50 ps of the curve's zero stood 13.2 %
+   above the chord from -1 to +1 ns of divider lag at tt, 11.5 % at ss_hot
+   and 14.3 % at ff_cold (pump_curve bench on the extracted pump; ss_hot and
+   ff_cold from hand runs of its decks). With that curve in the model's tt
+   parameters 122 of the 210 lock-time runs never held 1 ppm, 3000.244 MHz
+   at 3.0 to 4.0 ppm rms over 16 to 20 us, and only 3000.000 MHz of the
+   channels within 1.2 MHz of 3000 MHz locked (hand run of
+   benches/lock_time.py on the model bench's tt parameters with the drawn
+   curve). The model bench measures the curve on the schematic, so no row
+   saw it. The cause was in three parts, each found by changing the
+   extracted netlist alone at tt:
+
+   #. tail_up and tail_dn ran side by side as a matched pair with 32.0 fF
+      between them, and each steering edge pushed charge into the other
+      side's tail. Grounding that capacitance alone gave +2.7 %.
+   #. The rest came from the capacitance of the tail and base nodes, not from
+      couplings: with every coupling grounded the bend stayed at +2.8 %,
+      without the tails' capacitance +0.9 %, without the bases' and inputs'
+      +1.7 %. A probe of the schematic loaded as drawn showed why: a pair
+      that has just switched has its tail 80 mV low at the crossing, and the
+      tail then follows the on base through the detector output's last
+      100 ps of settling; the tail node's charge goes through the on device,
+      so the line current was 476 uA at 100 ps and 338 uA at 300 ps against
+      329 uA settled, and the minimum pulse ends inside that tail.
+   #. Routing the tails apart between shields brought the bend to +3.2, +2.5
+      and +3.2 % (pump_curve bench at the three corners, tails at 96 fF),
+      and routing them on short tracks beside their pins without shields to
+      +4.6 % at tt, because a tail then faced iref and the other tail across
+      empty tracks.
+
+   The mend: the tails take the tracks nearest their pins with one shield
+   between them and supplies beyond (tail_up 71.6 and tail_dn 63.4 fF
+   against 100.3 and 100.9 fF), no up net faces a dn net, and the shift
+   capacitors are 75 fF in place of 0.22 pF, so that the bases and tails move
+   less while the detector's outputs settle. At 0.12 and 0.10 pF the drawn
+   pump gave +1.46 and +1.02 % at tt (hand runs of the bench's decks). With
+   75 fF the pump_curve bench gives +0.473, +0.187 and +0.099 % at tt, ss_hot
+   and ff_cold against the row's 0.5 %, and the chord gain is 325.1, 286.0
+   and 375.8 uA, 1.1 to 2.4 % under the drawing before. The schematic's own
+   curve moved from +0.64 to -0.63 % at tt, -0.68 % at ss_hot and -1.12 % at
+   ff_cold (the bench's decks on circuits/cpump.sp, hand runs), so the
+   schematic that the IP's benches simulate now bends the other way by about
+   as much as the drawn pump did at 0.10 pF.
+
 First DRC passes
    Contacts off the 5 nm grid, the well enclosure of the tap inside the
    thick-oxide layer (NW.e1), Metal3 and Metal4 minimum area and a TopMetal1

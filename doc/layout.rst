@@ -86,8 +86,19 @@ the tails. Each base net then stays within one channel, because every
 femtofarad there slows the detector's minimum pulse (see Results).
 
 Matched pairs run side by side between two vssa shield tracks and over the
-same length: tail_up with tail_dn, return_up with return_dn, and ctrl_n with
-ctrl_p, whose trunks also span the same height.
+same length: return_up with return_dn, and ctrl_n with ctrl_p, whose trunks
+also span the same height. A net of the up side and one of the dn side never
+share a track edge: a vssa shield stands between them, and their trunks keep
+three trunk pitches apart.
+
+The steering tails are routed for the least capacitance, because the tail of
+a pair that has just switched follows its base through the detector output's
+last 100 ps of settling, and the charge of the tail node goes into the line
+within the minimum pulse. Each tail's tracks are the nearest to its pins: the
+tail row's drain tracks the lowest of their channel, the emitter tracks the
+highest, with one shield between tail_up and tail_dn, an empty track on their
+other side and a supply track beyond it. Each tail track spans only its own
+pins, and the tail trunks keep three pitches from any other trunk.
 
 Ports
 -----
@@ -108,12 +119,14 @@ has no trunk, on its one Metal3 track.
 Checks
 ------
 
-``signoff/cpump.toml`` (kind analog) holds the pump to the specification's
-reference-spur limit (row pump_spur) on the extracted layout, with the
-drawn filter, the bandgap, the bias block and the detector included as
-schematics. ``make layout`` must run before it. ``signoff run
-signoff/cpump.toml -j 4`` on commit d11266a on 2026-12-23 ended in SIGNOFF
-PASS (lef, rebuilt and goals not applicable) in 11 minutes, with:
+``signoff/cpump.toml`` (kind analog) holds the drawn pump to the
+specification's reference-spur limit (row pump_spur) and to the project's
+own row pump_curve_bend, on the extracted layout, with the drawn filter, the
+bandgap, the bias block, the regulator, the reference receiver and the
+detector included as schematics. ``make layout`` must run before it. On the
+drawing with the tails beside their pins and 75 fF shift capacitors,
+``signoff run signoff/cpump.toml --only drawn`` and ``signoff sim
+signoff/cpump.toml pump_curve`` on 2026-12-23 gave:
 
 .. list-table::
    :header-rows: 1
@@ -126,18 +139,23 @@ PASS (lef, rebuilt and goals not applicable) in 11 minutes, with:
    * - lvs
      - 76 devices, after parallel units are merged, and 15 ports match
    * - pex
-     - capacitance only, 2024 fF of wiring in all (cpump.wiring_fF)
-   * - faults
-     - the layout fault below is caught by lvs
-   * - spec pump_spur
-     - met at tt, ss_hot and ff_cold, worst -69.37 dBc at ff_cold against
-       -40 dBc (see Results)
+     - capacitance only, 2159 fF of wiring in all (cpump.wiring_fF)
+   * - spec pump_curve_bend
+     - +0.473, +0.187 and +0.099 % at tt, ss_hot and ff_cold against
+       -0.5 to +0.5 % (see Charge curve)
 
-The pump is 175.3 by 222.5 um, 0.039 mm2 (cpump.area_um2 39024).
+Outside CI pump_alone ran on this drawing at tt only (``signoff sim
+signoff/cpump.toml pump_alone --corner tt``): -72.63 dBc against -40 dBc, a
+346.1 ps minimum pulse, 334.3 uA and 320 uV of differential ripple. The layout
+fault was not run on it outside CI. The pump_alone figures under Results are
+from the drawing before, where pump_spur was met at every corner in the CI of
+bbadb10 (worst -69.37 dBc at ff_cold).
 
-Extracted wiring against the estimated wire loads of the schematic, from the
-netlist of that run's pex check, which ``signoff extract signoff/cpump.toml
-cpump`` gives alike (total capacitance of each net, couplings included):
+The pump is 173.3 by 229.1 um, 0.040 mm2 (cpump.area_um2 39703).
+
+Extracted wiring against the estimated wire loads of the schematic, from
+``signoff extract signoff/cpump.toml cpump`` on the same drawing (total
+capacitance of each net, couplings included):
 
 .. list-table::
    :header-rows: 1
@@ -147,43 +165,90 @@ cpump`` gives alike (total capacitance of each net, couplings included):
      - Extracted (fF)
    * - ctrl_p, ctrl_n
      - 60, 60
-     - 145.0, 134.9
+     - 150.6, 140.0
    * - tail_up, tail_dn
      - 20, 20
-     - 100.3, 100.9
+     - 71.6, 63.4
    * - gate_up, gate_dn
      - 40, 40
-     - 207.9, 180.3
+     - 221.9, 202.9
    * - return_up, return_dn
      - 10, 10
-     - 89.9, 89.5
+     - 90.9, 90.8
    * - return
      - 30
-     - 91.5
+     - 93.5
    * - common
      - 10
-     - 33.0
+     - 32.7
    * - source_gate
      - 30
-     - 47.2
+     - 47.6
    * - up_p, up_n, dn_p, dn_n
      - none
-     - 5.5 to 6.1
+     - 4.2 to 4.8
    * - base nodes of the steering pairs
      - none
-     - 12.9 to 15.7
+     - 13.8 to 17.3
 
-ctrl_p carries 10.1 fF more than ctrl_n: 6.0 fF more to vdda, from the
+ctrl_p carries 10.6 fF more than ctrl_n: 6.6 fF more to vdda, from the
 drain straps of the return mirror's output units among the PMOS row's
 source straps, 3.6 fF to the bleed node along the drain strap of
-Mbleed_switch, which ctrl_n has no counterpart of, and 1.4 fF more to vssa.
-Each line carries 51.5 fF to the other. The return mirror's sixteen output
-units add a drain strap a unit to the lines. The return node reaches Mkeep in row 1 through a 14 um track and its
-trunk, which runs 98 um from the channel over row 1 to the channel under
-row 5. gate_up carries 33 fF more than gate_dn because the up blocks are the
-tail row's outer ones, so that the up diodes' drain track spans 148 um
-against 69 um; each gate net also drives the gates of 24 units of 10 by 2 um
-(16 tails, 4 diode and 4 replica units).
+Mbleed_switch, which ctrl_n has no counterpart of, and 0.8 fF more to vssa.
+Each line carries 51.4 fF to the other. The return mirror's sixteen output
+units add a drain strap a unit to the lines. The return node reaches Mkeep in
+row 1 through a trunk from the channel over row 1 to the channel under row 5.
+gate_up carries 19 fF more than gate_dn because the up blocks are the tail
+row's outer ones, so that the up diodes' drain track is the longer; each gate
+net also drives the gates of 24 units of 10 by 2 um (16 tails, 4 diode and 4
+replica units). The tails differ by 8.2 fF, 9.4 fF of it to vssa, which is
+not yet traced (cpump_wire_symmetry).
+
+Charge curve
+------------
+
+Bench ``pump_curve`` measures the net charge a reference cycle against the
+timing error at the detector's inputs, on the reference receiver, the
+detector and the extracted pump with the lines held at 0.9 V, at code 8, as
+the model bench measures the schematic's curve. Two runs at -1 and +1 ns of
+divider lag give the far chord and its zero, and seven runs 16 ps apart about
+that zero give the gain there, the least-squares slope of the points within
+50 ps of the curve's zero. Row pump_curve_bend is the gain at the zero
+against the far chord, less one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - curve_bend_pct, drawn pump (%)
+     - +0.473
+     - +0.187
+     - +0.099
+   * - gain at the zero, far chord (uA)
+     - 326.65, 325.11
+     - 286.55, 286.02
+     - 376.20, 375.83
+   * - curve zero (ps)
+     - +7.63
+     - +6.52
+     - +6.61
+   * - drawing before, tails side by side and 0.22 pF (%)
+     - +13.2
+     - +11.5
+     - +14.3
+   * - schematic, 75 fF (%)
+     - -0.63
+     - -0.68
+     - -1.12
+
+The drawn pump's rows are ``signoff sim signoff/cpump.toml pump_curve`` on
+2026-12-23. The tt figure of the drawing before is the same bench; its
+ss_hot and ff_cold figures and the schematic's are hand runs of the bench's
+decks with the netlist swapped (Design failures, Drawn pump's charge curve
+bent at lock).
 
 Results
 -------
@@ -260,7 +325,9 @@ names, as node sets for the extracted one at every corner.
 The schematic column is ``signoff sim signoff/cpump.toml pump_alone --corner
 tt --schematic -j 4`` on commit d11266a, run after the sign-off on the same
 machine, which simulates ``circuits/cpump.sp`` with its estimated wire loads.
-The extracted columns are the corners of the ``signoff run`` above; the
+The extracted columns are the corners of a ``signoff run`` of
+signoff/cpump.toml on the drawing before the mend of its charge curve
+(Charge curve above), with 0.22 pF shift capacitors; the
 ss_hot lock runs ran again for 64 cycles and the others settled within 32.
 Bench times are those that each bench run wrote, with other runs sharing the
 machine. The mismatch is that of the drawn devices without random mismatch,
@@ -272,15 +339,16 @@ return in place the common mode settles at 0.93 V at tt, 0.93 V at ss_hot
 and 0.96 V at ff_cold, which leaves the low line at 0.596 V (ss_hot) and the
 high line at 1.285 V (ff_cold), 96 and 15 mV inside the control range.
 
-The extracted pump shortens the detector's minimum pulse by 2.3 ps at tt,
-because the detector's outputs drive the pump's inputs and, through the
-0.22 pF shift capacitors, its base nodes. A first floorplan, with the level
+On that drawing the extracted pump shortened the detector's minimum pulse by
+2.3 ps at tt, because the detector's outputs drive the pump's inputs and,
+through the 0.22 pF shift capacitors, its base nodes. A first floorplan, with the level
 shift far from the steering pairs and every net on a full-height trunk,
 loaded each base node with 33 to 41 fF and each input with 10 to 18 fF. The
 detector then gave a runt pulse of 61 ps that never reached full swing, and a
 pilot run left the 0.5 to 1.3 V range. Putting each input's resistor,
 capacitor and sinks beside its own base brought the base nodes to 12 to 14 fF;
-with the replicas beside the steering pairs they carry 12.9 to 15.7 fF.
+with the replicas beside the steering pairs they carried 12.9 to 15.7 fF, and
+on the present drawing 13.8 to 17.3 fF.
 
 Layout fault
 ------------

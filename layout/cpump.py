@@ -31,8 +31,17 @@ CHANNEL_MARGIN = 0.60
 UNIT_GAP = {"nmos": 0.60, "nmosHV": 0.80, "pmos": 0.80, "pmosHV": 0.80}
 GROUP_GAP = 4.0
 PASSIVE_GAP = 1.5
-PAIRS = [("tail_up", "tail_dn"), ("return_up", "return_dn"), ("ctrl_n", "ctrl_p")]
+PAIRS = [("return_up", "return_dn"), ("ctrl_n", "ctrl_p")]
 SHIELD = "shield"
+# The steering tails take the tracks nearest their pins, on tracks of their own pins' length,
+# with a shield between them and an empty track on their other side, because every femtofarad
+# on a tail raises the charge gain near lock, and a tail's edges coupled into the other tail
+# raise it most.
+QUIET = ("tail_dn", "tail_up")
+SPACE = "space"
+# Up and dn nets never run on neighbouring tracks or trunks, because a steering tail's edge
+# coupled into the other side's tail or tail gate bends the charge curve at lock.
+APART_TRUNKS = 3 * 0.70
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV",
           "npn13G2": "npn13G2", "rppd": "rppd", "cap_cmim": "cmim"}
@@ -412,6 +421,20 @@ def net_of(key):
     return "vssa" if key[0] == SHIELD else key[1]
 
 
+def pump_side(net):
+    """The side of the pump that a net belongs to, up or dn, or None for a net of both."""
+    if net is None:
+        return None
+    for side in ("up", "dn"):
+        if net.endswith(f"_{side}") or net.startswith(f"base_{side}_") or net in (f"{side}_p", f"{side}_n"):
+            return side
+    return None
+
+
+def opposite(first, second):
+    return {pump_side(first), pump_side(second)} == {"up", "dn"}
+
+
 def channel_tracks(lower, upper):
     """Track order in a channel: nets of the row below, then nets of the row above, so that no strap crosses
     another strap's track on its way. A matched pair runs side by side between two vssa shields, so that
@@ -422,7 +445,22 @@ def channel_tracks(lower, upper):
         for pair in PAIRS:
             if all(net in nets for net in pair):
                 nets = [net for net in nets if net not in pair]
-                nets += [SHIELD, *pair, SHIELD]
+                nets += [SHIELD, pair[0], SHIELD, pair[1], SHIELD] if opposite(*pair) else [SHIELD, *pair, SHIELD]
+        quiet = [net for net in QUIET if net in nets]
+        if quiet:
+            nets = [net for net in nets if net not in quiet]
+            tails = [quiet[0], SHIELD, quiet[1]] if len(quiet) == 2 else quiet
+            # a supply stands beside the space, so that no tail faces a gate or a switching net
+            supply = [net for net in nets if net in ("vssa", "vdda")]
+            nets = [net for net in nets if net not in supply]
+            nets = tails + [SPACE] + supply + nets if side == "up" else nets + supply + [SPACE] + tails
+        # a shield between neighbours of opposite sides
+        kept = []
+        for net in nets:
+            if kept and opposite(kept[-1], net):
+                kept.append(SHIELD)
+            kept.append(net)
+        nets = kept
         # every shield keeps its own key, or the pair's upper shield takes the lower one's place
         tracks += [(side, net) if net != SHIELD else (SHIELD, f"{side}{len(tracks) + index}")
                    for index, net in enumerate(nets)]
@@ -452,7 +490,8 @@ def main():
         y += CHANNEL_MARGIN
         positions = {}
         for track in channel_tracks(below_pins, down_pins):
-            positions[track] = y + WIRE / 2
+            if track[1] != SPACE:
+                positions[track] = y + WIRE / 2
             y += TRACK_PITCH
         y += CHANNEL_MARGIN - (TRACK_PITCH - WIRE)
         if cell is None:
@@ -488,19 +527,21 @@ def main():
             low, high = min(heights[net][0] for net in pair), max(heights[net][1] for net in pair)
             for net in pair:
                 heights[net] = (low, high)
-    trunks, taken = {}, list(blocked)
+    trunks, taken = {}, [(*place, None) for place in blocked]
     for net in sorted((net for net in spans if len(spans[net]) > 1), key=lambda net: heights[net][0] - heights[net][1]):
         low, high = heights[net]
         wanted = sorted(xs_of[net])[len(xs_of[net]) // 2]
         for step in range(400):
             x = snap(wanted + (step + 1) // 2 * TRUNK_PITCH * (1 if step % 2 else -1))
-            if all(abs(x - other) >= TRUNK_PITCH or high < other_low - 1.0 or low > other_high + 1.0
-                   for other, other_low, other_high in taken):
+            if all(abs(x - other) >= (APART_TRUNKS if opposite(net, other_net) or net in QUIET or other_net in QUIET
+                                      else TRUNK_PITCH)
+                   or high < other_low - 1.0 or low > other_high + 1.0
+                   for other, other_low, other_high, other_net in taken):
                 break
         else:
             sys.exit(f"no room for the trunk of {net}")
         trunks[net] = x
-        taken.append((x, low, high))
+        taken.append((x, low, high, net))
 
     # straps from pins to tracks, and tracks out to their trunks
     labels = {}
@@ -518,22 +559,30 @@ def main():
                     continue
                 square(top, VIA[2], x, track_y, VIA_SIZE)
                 landed.setdefault((side, net), []).append(x)
-        for key, track_y in positions.items():
+        ordered = list(positions)
+
+        def extent(key):
             net = net_of(key)
-            if key[0] == SHIELD:
-                pins = lower if key[1].startswith("up") else upper
-                xs = [x for net_, x, *_ in pins if any(net_ in pair for pair in PAIRS)]
-            else:
-                xs = [x for net_, x, *_ in (lower if key[0] == "up" else upper) if net_ == net]
-            if net in trunks:
-                xs.append(trunks[net])
-                square(top, VIA[3], trunks[net], track_y, VIA_SIZE)
+            pins = lower if key[0] == "up" else upper
+            xs = [x for net_, x, *_ in pins if net_ == net] + ([trunks[net]] if net in trunks else [])
             # both nets of a matched pair run the length of the two together
             for pair in PAIRS:
                 if net in pair and all((key[0], other) in positions for other in pair):
                     for other in pair:
-                        xs += [x for net_, x, *_ in (lower if key[0] == "up" else upper) if net_ == other]
+                        xs += [x for net_, x, *_ in pins if net_ == other]
                         xs += [trunks[other]] if other in trunks else []
+            return xs
+
+        for index, (key, track_y) in enumerate(positions.items()):
+            net = net_of(key)
+            if key[0] == SHIELD:
+                # a shield runs the length of the tracks either side of it
+                xs = [x for near in ordered[max(0, index - 1):index + 2] if near[0] != SHIELD for x in extent(near)]
+                xs += [trunks[net]] if net in trunks else []
+            else:
+                xs = extent(key)
+            if net in trunks:
+                square(top, VIA[3], trunks[net], track_y, VIA_SIZE)
             left, right = min(xs) - WIRE / 2 - 0.05, max(xs) + WIRE / 2 + 0.05
             right = max(right, left + 0.6)
             box = (left, track_y - WIRE / 2, right, track_y + WIRE / 2)

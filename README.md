@@ -1,6 +1,6 @@
 # invar-spur
 
-invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip in IHP SG13G2, delivered with the low-noise regulator that feeds its oscillator. A 125 MHz reference sets the output between 2.925 and 3.075 GHz through a 16-to-31 CML divider driven by a third-order MASH modulator. The loop is a type-II charge-pump PLL whose CML detector drives a differential pump with its currents steered to the supply rail when off, so the pump's currents never stop and switch fast. In this fractional-N loop two more things are needed, and the IP has both. The detector resets only after its later output and the pump's steering have settled, and each side of the pump has its own tail gate, so the pump's charge a cycle is straight against the detector's timing error through the lock point. A quarter-scale replica of each steering pair returns half of each pulse's current into each line, so the lines' common-mode charge does not follow the error. The lock time is not met: the slowest channel takes 10.11 us at tt and 11.00 us at ss_hot against 10 us (model). The fractional spur is still open, because its bench runs outside CI. Both stand in signoff/pending.
+invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip in IHP SG13G2, delivered with the low-noise regulator that feeds its oscillator. A 125 MHz reference sets the output between 2.925 and 3.075 GHz through a 16-to-31 CML divider driven by a third-order MASH modulator. The loop is a type-II charge-pump PLL whose CML detector drives a differential pump with its currents steered to the supply rail when off, so the pump's currents never stop and switch fast. In this fractional-N loop two more things are needed, and the IP has both. The detector resets only after its later output and the pump's steering have settled, and each side of the pump has its own tail gate. On the drawn pump, whose tails run apart on short tracks and whose bases take the detector's edges through 75 fF, the charge gain within 50 ps of the lock point is within 0.5 % of its slope a nanosecond out at every corner (pump_curve bench on the extracted layout, signoff sim); the schematic that the IP's benches simulate bends 0.6 to 1.1 % the other way (hand runs of the same decks). A quarter-scale replica of each steering pair returns half of each pulse's current into each line, so the lines' common-mode charge does not follow the error. The lock time is not met: the slowest channel takes 10.11 us at tt and 11.00 us at ss_hot against 10 us (model). The fractional spur is still open, because its bench runs outside CI. Both stand in signoff/pending.
 
 ```
  refclk ──> refrx ──> pfd ──up/dn──> cpump ──> lpf ──ctrl_p/n──> vco ──> outbuf ──> out_p/n (100 ohm)
@@ -15,7 +15,7 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Figures are from the schematic unless a row names the drawn pump. They come from the clean-clone `.ci/run` of bbadb10 on 2026-12-23 (CI bbadb10 below), on 8 cores with an empty HOME, unless a row names another run. `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN: every row held at every corner but lock_time, frac_spur and model_agreement, which stand in signoff/pending. `signoff run signoff/cpump.toml` ended SIGNOFF PASS. Each row names its run; rows that are not met or not built stand in signoff/pending. The commits after bbadb10 change only the tests, the documents and the solver-step retry in benches/spice.py, which now raises a failed transient operating point at once instead of running it again at a finer step; no whole CI has run on them.
+Figures are from the schematic unless a row names the drawn pump. They come from the clean-clone `.ci/run` of bbadb10 on 2026-12-23 (CI bbadb10 below), on 8 cores with an empty HOME, unless a row names another run. `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN: every row held at every corner but lock_time, frac_spur and model_agreement, which stand in signoff/pending. `signoff run signoff/cpump.toml` ended SIGNOFF PASS. Each row names its run; rows that are not met or not built stand in signoff/pending. Since bbadb10 the pump's shift capacitors went from 0.22 pF to 75 fF and the drawn pump's tails were rerouted, so the schematic rows below are from the circuit before that change, and the drawn pump's rows name their runs.
 
 | Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
@@ -34,16 +34,17 @@ Figures are from the schematic unless a row names the drawn pump. They come from
 | bandwidth_min | at least 1.5 MHz | 1.5643 MHz | tt | model, worst of the held current, the charge curve's gain averaged over each outcome's run and the gain at the curve's zero on 3000 MHz with dither_en low: tt 1.5643, ss_hot 1.5950, ff_cold 1.6278 MHz; CI bbadb10 | met, 0.064 MHz to spare |
 | bandwidth_max | at most 2.5 MHz | 1.9156 MHz | ff_cold | model, the same three readings: tt 1.9014, ss_hot 1.9135, ff_cold 1.9156 MHz; CI bbadb10 | met, 0.58 MHz to spare |
 | phase_margin | at least 60 degrees | 64.519 degrees | ss_hot | model, the same three readings: tt 65.913, ss_hot 64.519, ff_cold 66.664 degrees; CI bbadb10 | met, 4.5 degrees to spare |
-| lock_time | at most 10 us | 11.000 us | ss_hot | model with the pump's measured charge curve, the lines' common-mode state and each band's common-mode gain, the logic's search, 210 runs a corner: tt 10.112 us (2998.810 MHz), ss_hot 11.000 us (2967.857 MHz, band 2), ff_cold 9.680 us; 3, 11 and 0 runs past 10 us; CI bbadb10 | not met (failing) |
+| lock_time | at most 10 us | 11.000 us | ss_hot | model with the pump's measured charge curve, the lines' common-mode state and each band's common-mode gain, the logic's search, 210 runs a corner: tt 10.112 us (2998.810 MHz), ss_hot 11.000 us (2967.857 MHz, band 2), ff_cold 9.680 us; 3, 11 and 0 runs past 10 us; CI bbadb10. With the drawn pump's charge curve in place of the schematic's (tt, hand run of benches/lock_time.py on the model bench's tt parameters) 2 of 210 runs never hold 1 ppm (3001.190 MHz at 1.26 ppm rms) and 3000.244 MHz takes 14.832 us | not met (failing, and failing with the drawn pump) |
 | jitter | at most 1.5 ps | 0.9506 ps | tt | model bench with the noise estimate from simulated sensitivities and device noise; CI bbadb10 | met (estimate), 0.55 ps to spare |
 | frac_spur | at most -40 dBc | -22.48 dBc | tt | spurs, sampled model over the 64 channels, on the pump before its common-mode return; signoff sim of benches/spurs.toml at tt, outside CI; the model bench's largest tone on the mended blocks is -52.35 dBc at tt (no mismatch sample, CI bbadb10) | not met (open) |
 | power | at most 90 mW | 64.19 mW | tt | power, whole transistor IP in lock for 48 ns plus the routed logic from OpenSTA; CI bbadb10 | met, 25.8 mW to spare |
 | flow_violations | 0 | 0 | one run | flow, stock OpenROAD flow; CI bbadb10 | met |
 | slack_slow | at least 0 ns | +0.1269 ns (hold) | slow library | flow; CI bbadb10 | met |
 | slack_fast | at least 0 ns | +0.0526 ns (hold) | fast library | flow; CI bbadb10 | met |
-| pump_spur (cpump.toml) | at most -40 dBc | -69.37 dBc | ff_cold | pump_alone on the extracted pump: tt -72.62, ss_hot -75.62, ff_cold -69.37 dBc; `signoff run signoff/cpump.toml` in CI bbadb10, SIGNOFF PASS, zero DRC errors, LVS match (76 devices) | met |
+| pump_curve_bend (cpump.toml) | -0.5 to +0.5 % | +0.473 % | tt | pump_curve on the extracted pump: charge gain within 50 ps of the curve's zero against its chord from -1 to +1 ns of lag, tt +0.473, ss_hot +0.187, ff_cold +0.099 %; signoff sim of signoff/cpump.toml on 2026-12-23; +13.2 % at tt on the drawing before | met, 0.027 % to spare |
+| pump_spur (cpump.toml) | at most -40 dBc | -69.37 dBc | ff_cold | pump_alone on the extracted pump, drawing before: tt -72.62, ss_hot -75.62, ff_cold -69.37 dBc (`signoff run signoff/cpump.toml` in CI bbadb10, SIGNOFF PASS); present drawing: tt -72.63 dBc (signoff sim, 2026-12-23), other corners not yet run | met |
 
-The faults, all caught in CI bbadb10: the logic fault (the long count compared with 128 Nint instead of 128 N) by the logic bench (78 failures), the first circuit fault (the output buffer's tail degeneration drawn 6 um wide instead of 60 um; 183.6 to 207.6 mV of swing) by output_swing, the second (R1 drawn at its half-circuit value; 0.8676 to 0.9913 MHz of least bandwidth) by bandwidth_min, and the layout fault (a missing Via2 on a tail drain) by LVS in signoff/cpump.toml. The drawn pump is 175.3 by 222.5 um (39024 um2), with 2024 fF of wiring in its extraction.
+The faults, all caught in CI bbadb10: the logic fault (the long count compared with 128 Nint instead of 128 N) by the logic bench (78 failures), the first circuit fault (the output buffer's tail degeneration drawn 6 um wide instead of 60 um; 183.6 to 207.6 mV of swing) by output_swing, the second (R1 drawn at its half-circuit value; 0.8676 to 0.9913 MHz of least bandwidth) by bandwidth_min, and the layout fault (a missing Via2 on a tail drain) by LVS in signoff/cpump.toml. The drawn pump is now 173.3 by 229.1 um (39703 um2), with 2159 fF of wiring in its extraction (signoff run --only drawn, 2026-12-23; DRC clean, LVS match).
 
 The power by block at tt (power bench, CI bbadb10): oscillator core and followers 12.20 mW, divider 7.23, output buffer into 100 ohm 23.74, detector 6.29, receiver 1.17, pump 2.30, bandgap, bias and regulator 1.96, filter 0.03, cml2cmos 0.23, logic 9.05. The jitter estimate is 0.9506 ps at tt from simulated sensitivities and device noise (CI bbadb10); its split by source in doc/noise.rst comes from an earlier run of the noise estimate, 0.919 ps in all, with the modulator's quantization 0.860 ps of it. The oscillator's free-running L(1 MHz) is -116.92 dBc/Hz (CI bbadb10).
 
