@@ -43,8 +43,8 @@ XMpreset_dn gate_dn pre vssa vssa sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd
 * Each CML input is moved down by 0.56 V (19 uA in 30 kohm), which leaves the tails 0.3 V at
 * 1.71 V and -40 C and keeps the collectors out of hard saturation down to 0.5 V at 125 C.
 * Emitter followers would track vdda - 2 Vbe, which leaves no tail at ff_cold.
-* The 75 fF beside each resistor passes about two thirds of the edge, and the resistor the
-* rest. With 0.22 pF each tail followed the detector's output through its last 100 ps of
+* The 75 fF beside each resistor passes about 70 % of the edge, and the resistor the
+* rest. With 0.22 pF each tail followed the detector's output through its last 200 ps of
 * settling, and the tail wiring's charge went into the line within the minimum pulse, so the
 * drawn pump's gain at lock stood 3 % above its slope a nanosecond out.
 XRshift_up_p up_p base_up_p vssa rppd w=0.5u l=51u

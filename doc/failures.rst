@@ -880,7 +880,7 @@ Drawn pump's charge curve bent at lock
       +1.7 %. A probe of the schematic loaded as drawn showed why: a pair
       that has just switched has its tail 80 mV low at the crossing, and the
       tail then follows the on base through the detector output's last
-      100 ps of settling; the tail node's charge goes through the on device,
+      200 ps of settling; the tail node's charge goes through the on device,
       so the line current was 476 uA at 100 ps and 338 uA at 300 ps against
       329 uA settled, and the minimum pulse ends inside that tail.
    #. Routing the tails apart between shields brought the bend to +3.2, +2.5
@@ -892,16 +892,25 @@ Drawn pump's charge curve bent at lock
    The mend: the tails take the tracks nearest their pins with one shield
    between them and supplies beyond (tail_up 71.6 and tail_dn 63.4 fF
    against 100.3 and 100.9 fF), no up net faces a dn net, and the shift
-   capacitors are 75 fF in place of 0.22 pF, so that the bases and tails move
-   less while the detector's outputs settle. At 0.12 and 0.10 pF the drawn
-   pump gave +1.46 and +1.02 % at tt (hand runs of the bench's decks). With
-   75 fF the pump_curve bench gives +0.473, +0.187 and +0.099 % at tt, ss_hot
-   and ff_cold against the row's 0.5 %, and the chord gain is 325.1, 286.0
-   and 375.8 uA, 1.1 to 2.4 % under the drawing before. The schematic's own
-   curve moved from +0.64 to -0.63 % at tt, -0.68 % at ss_hot and -1.12 % at
-   ff_cold (the bench's decks on circuits/cpump.sp, hand runs), so the
-   schematic that the IP's benches simulate now bends the other way by about
-   as much as the drawn pump did at 0.10 pF.
+   capacitors are 75 fF in place of 0.22 pF, so that the bases and tails
+   move less while the detector's outputs settle. At 0.12 and 0.10 pF the
+   drawn pump gave +1.46 and +1.02 % at tt (hand runs of the bench's decks).
+   At 75 fF a base steps by 72 % of its input's 0.39 V swing and the
+   resistor brings the rest over nanoseconds, and on the schematic the line
+   current has settled 300 ps after the edge (323.4 uA, against 322.6 uA at
+   400 ps and 412 uA at 100 ps). The pump_curve bench then gives +0.473,
+   +0.187 and +0.099 % at tt, ss_hot and ff_cold against the row's 0.5 %,
+   with chord gains of 325.1, 286.0 and 375.8 uA, 1.1 to 2.4 % under the
+   drawing before. The schematic's own curve moved from +0.64 to -0.63 % at
+   tt, -0.68 % at ss_hot and -1.12 % at ff_cold (hand runs of the bench's
+   decks on circuits/cpump.sp), so the schematic that the IP's benches
+   simulate now bends the other way by about as much as the drawn pump did
+   at 0.10 pF. With the drawn pump's tt curve in the model bench's tt
+   parameters of the circuit before, 2 of 210 lock-time runs still never
+   held 1 ppm (3001.190 MHz at 1.26 ppm rms) and 3000.244 MHz took 14.832
+   us, against 10.312 us and none undecided with the schematic's 75 fF
+   curve; the drawn curve keeps an S of about 0.2 fC within 100 ps of its
+   zero. This stays open in lock_time.
 
 First DRC passes
    Contacts off the 5 nm grid, the well enclosure of the tap inside the

@@ -93,7 +93,7 @@ three trunk pitches apart.
 
 The steering tails are routed for the least capacitance, because the tail of
 a pair that has just switched follows its base through the detector output's
-last 100 ps of settling, and the charge of the tail node goes into the line
+last 200 ps of settling, and the charge of the tail node goes into the line
 within the minimum pulse. Each tail's tracks are the nearest to its pins: the
 tail row's drain tracks the lowest of their channel, the emitter tracks the
 highest, with one shield between tail_up and tail_dn, an empty track on their
