@@ -132,7 +132,7 @@ Ports
        value at tt (3.83 to 3.90 over codes 0, 8 and 15), 3.42 times at ss_hot
        (3.03 at the worst of those codes) and 3.95 at ff_cold (3.93), from the
        pump bench's operating points with the lines at 0.9 V (schematic, CI of
-       bbadb10)
+       396c4cb)
    * - pre
      - in
      - preset: pump tails off, control lines held at 0.9 V
@@ -149,19 +149,19 @@ Results
 The results table in the project README lists each figure of the
 specification with its bench, corner, netlist and run. The loop-gain window,
 the filter and the pump-code table are in doc/loop_window.rst (model), and
-the jitter estimate by source in doc/noise.rst. In the CI of bbadb10
+the jitter estimate by source in doc/noise.rst. In the CI of 396c4cb
 (schematic, every bench at tt, ss_hot and ff_cold): the loop bench closes the
-loop at every corner (15.3, 11.9 and 18.3 ps of settled offset between the
+loop at every corner (17.0, 11.4 and 19.6 ps of settled offset between the
 model and the settling run at tt, ss_hot and ff_cold, with 0 count and 0
-sign errors in the transistor cycles); the model bench gives 1.56 to 1.92 MHz
+sign errors in the transistor cycles); the model bench gives 1.52 to 1.92 MHz
 and at least 64.5 degrees over the 64 channels at every corner, and a lock
-time of 10.11 us at tt, 11.00 us at ss_hot and 9.68 us at ff_cold against
+time of 10.30 us at tt, 10.97 us at ss_hot and 9.86 us at ff_cold against
 10 us (model on the schematic's block figures, not met); the jitter estimate
 is 0.951 ps at tt (from simulated sensitivities and device noise); and the
 power bench reads 64.19 mW at tt in lock. The spurs bench, outside CI, read a
 fractional spur of -22.5 dBc at tt on the pump before its common-mode return
-(model, open); the model bench's largest tone on the mended blocks is
--52.35 dBc at tt.
+(model, open); the model bench's largest tone on the present blocks is
+-50.94 dBc at ss_hot and -51.56 dBc at tt.
 doc/plots/lock.png is the
 settling run of the first cut, kept from its own run and not regenerated.
 
@@ -176,23 +176,21 @@ Physical figures:
    * - charge pump, drawn
      - 173.3 by 229.1 um, 39703 um2; zero DRC errors, LVS match (76
        devices), 2159 fF of extracted wiring
-     - make layout, signoff run signoff/cpump.toml --only drawn, 2026-12-23
+     - make layout, signoff run signoff/cpump.toml, CI of 396c4cb
    * - extracted pump, charge gain at lock against its slope 1 ns out
      - +0.473, +0.187 and +0.099 % at tt, ss_hot and ff_cold
-     - pump_curve, extracted layout, signoff sim, 2026-12-23
+     - pump_curve, extracted layout, CI of 396c4cb
    * - extracted pump alone, reference spur
-     - -72.63 dBc at tt; on the drawing before, -72.62, -75.62 and -69.37 dBc
-       at tt, ss_hot and ff_cold
-     - pump_alone, extracted layout: signoff sim at tt, 2026-12-23; CI of
-       bbadb10 for the drawing before
+     - -72.63, -75.90 and -69.20 dBc at tt, ss_hot and ff_cold
+     - pump_alone, extracted layout, CI of 396c4cb
    * - logic, routed
      - 759 flops (8119 cells and 111689 um2 of cells on a 563 um square
        die before the end bands' reach); 0 DRC violations; +0.1269 and
-       +0.0526 ns of slack at the slow and fast libraries (CI of bbadb10)
+       +0.0526 ns of slack at the slow and fast libraries (CI of 396c4cb)
      - benches/flow.py, stock OpenROAD flow
    * - logic power
      - 9.05 mW, typical library, activity of a locked run (estimate, CI of
-       bbadb10)
+       396c4cb)
      - flow/power.py
 
 .. image:: plots/tuning.png

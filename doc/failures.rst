@@ -722,7 +722,8 @@ Lock time with the charge curve
    modulator's own in-band wander at that fraction, about 1 ppm over the
    1 us window at 10 us, which neither the pump nor the fast-lock time moves.
    In the CI of bbadb10 the slowest runs took 10.112 us at tt, 11.000 us at
-   ss_hot and 9.680 us at ff_cold. At ss_hot ten of the eleven runs past
+   ss_hot and 9.680 us at ff_cold; in the CI of 396c4cb, with 75 fF shift
+   capacitors, 10.304, 10.968 and 9.856 us. At ss_hot ten of the eleven runs past
    10 us are band 2 channels from 2939.3 to 2975.0 MHz at divider phase 2/3,
    asserted at 8.54 us with the loop at its slowest toward the band's top.
    This is open as lock_time.

@@ -123,10 +123,10 @@ Checks
 specification's reference-spur limit (row pump_spur) and to the project's
 own row pump_curve_bend, on the extracted layout, with the drawn filter, the
 bandgap, the bias block, the regulator, the reference receiver and the
-detector included as schematics. ``make layout`` must run before it. On the
-drawing with the tails beside their pins and 75 fF shift capacitors,
-``signoff run signoff/cpump.toml --only drawn`` and ``signoff sim
-signoff/cpump.toml pump_curve`` on 2026-12-23 gave:
+detector included as schematics. ``make layout`` must run before it. In the
+clean-clone ``.ci/run`` of 396c4cb on 2026-12-23 ``signoff run
+signoff/cpump.toml`` ended in SIGNOFF PASS (lock, lef, rebuilt and goals not
+applicable), with:
 
 .. list-table::
    :header-rows: 1
@@ -140,16 +140,14 @@ signoff/cpump.toml pump_curve`` on 2026-12-23 gave:
      - 76 devices, after parallel units are merged, and 15 ports match
    * - pex
      - capacitance only, 2159 fF of wiring in all (cpump.wiring_fF)
+   * - faults
+     - the layout fault below is caught by lvs
+   * - spec pump_spur
+     - met at tt, ss_hot and ff_cold, worst -69.20 dBc at ff_cold against
+       -40 dBc (see Results)
    * - spec pump_curve_bend
      - +0.473, +0.187 and +0.099 % at tt, ss_hot and ff_cold against
        -0.5 to +0.5 % (see Charge curve)
-
-Outside CI pump_alone ran on this drawing at tt only (``signoff sim
-signoff/cpump.toml pump_alone --corner tt``): -72.63 dBc against -40 dBc, a
-346.1 ps minimum pulse, 334.3 uA and 320 uV of differential ripple. The layout
-fault was not run on it outside CI. The pump_alone figures under Results are
-from the drawing before, where pump_spur was met at every corner in the CI of
-bbadb10 (worst -69.37 dBc at ff_cold).
 
 The pump is 173.3 by 229.1 um, 0.040 mm2 (cpump.area_um2 39703).
 
@@ -244,8 +242,9 @@ against the far chord, less one.
      - -0.68
      - -1.12
 
-The drawn pump's rows are ``signoff sim signoff/cpump.toml pump_curve`` on
-2026-12-23. The tt figure of the drawing before is the same bench; its
+The drawn pump's rows are from the CI of 396c4cb; ``signoff sim
+signoff/cpump.toml pump_curve`` gave the same figures before it. The tt
+figure of the drawing before is the same bench (signoff sim); its
 ss_hot and ff_cold figures and the schematic's are hand runs of the bench's
 decks with the netlist swapped (Design failures, Drawn pump's charge curve
 bent at lock).
@@ -282,15 +281,15 @@ names, as node sets for the extracted one at every corner.
      - ss_hot, extracted
      - ff_cold, extracted
    * - ref_spur_dbc
-     - -71.88
-     - -72.62
-     - -75.62
-     - -69.37
+     - -72.06
+     - -72.63
+     - -75.90
+     - -69.20
    * - detector minimum pulse (ps)
-     - 347.3
-     - 345.0
-     - 429.8
-     - 275.3
+     - 347.5
+     - 346.1
+     - 431.1
+     - 276.3
    * - Icp (uA)
      - 334.6
      - 334.3
@@ -302,42 +301,39 @@ names, as node sets for the extracted one at every corner.
      - 0.00
      - 0.00
    * - minimum pulse charge (fC)
-     - 116.23
-     - 115.35
-     - 124.27
-     - 107.74
+     - 116.30
+     - 115.72
+     - 124.66
+     - 108.14
    * - up pulse ahead at lock, high and low end (ps)
-     - 103.2, -102.2
-     - 98.3, -94.6
-     - 106.1, -101.6
-     - 93.9, -90.3
+     - 106.2, -105.0
+     - 105.7, -105.2
+     - 109.2, -109.0
+     - 103.1, -102.3
    * - ripple, differential and common (uV)
-     - 340, 1267
-     - 311, 1177
-     - 210, 991
-     - 469, 1471
+     - 338, 1170
+     - 320, 1041
+     - 209, 874
+     - 490, 1308
    * - bench time, wall and CPU (s)
-     - 81, 153
-     - 276, 440
-     - 609, 979
-     - 316, 478
+     - 32, 71
+     - 697, 211
+     - 1262, 231
+     - 841, 208
 
 The schematic column is ``signoff sim signoff/cpump.toml pump_alone --corner
-tt --schematic -j 4`` on commit d11266a, run after the sign-off on the same
-machine, which simulates ``circuits/cpump.sp`` with its estimated wire loads.
-The extracted columns are the corners of a ``signoff run`` of
-signoff/cpump.toml on the drawing before the mend of its charge curve
-(Charge curve above), with 0.22 pF shift capacitors; the
-ss_hot lock runs ran again for 64 cycles and the others settled within 32.
+tt --schematic`` on 2026-12-23, after the CI run, which simulates
+``circuits/cpump.sp`` with its estimated wire loads. The extracted columns are
+the corners of ``signoff run signoff/cpump.toml`` in the CI of 396c4cb.
 Bench times are those that each bench run wrote, with other runs sharing the
 machine. The mismatch is that of the drawn devices without random mismatch,
 which no run here includes. The figure ahead at lock is how far the up pulse
-must run ahead for zero net charge a cycle. It is 90 to 107 ps at each end
+must run ahead for zero net charge a cycle. It is 102 to 110 ps at each end
 of the range, of opposite sign, on the schematic and the extracted pump
 alike, so it comes from the line levels and not from the layout. With the
-return in place the common mode settles at 0.93 V at tt, 0.93 V at ss_hot
-and 0.96 V at ff_cold, which leaves the low line at 0.596 V (ss_hot) and the
-high line at 1.285 V (ff_cold), 96 and 15 mV inside the control range.
+return in place the common mode settles at 0.89 V at tt, 0.88 V at ss_hot
+and 0.93 V at ff_cold, which leaves the low line at 0.551 V (ss_hot) and the
+high line at 1.255 V (ff_cold), 51 and 45 mV inside the control range.
 
 On that drawing the extracted pump shortened the detector's minimum pulse by
 2.3 ps at tt, because the detector's outputs drive the pump's inputs and,

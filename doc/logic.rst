@@ -487,11 +487,11 @@ Results
      - ``benches/lock_time.py --parameters tests/cases/loop_parameters_default.json``,
        64 test channels and 6 near 3000 MHz at 3 divider phases, 179 s
    * - lock time on the model bench's parameters, worst of 210 runs a corner
-     - 10.112 us at tt (2998.810 MHz, phase 1/3, band 1), 11.000 us at
-       ss_hot (2967.857 MHz, phase 2/3, band 2), 9.680 us at ff_cold
-       (3034.524 MHz, phase 0, band 0); 3, 11 and 0 runs past 10 us, none
+     - 10.304 us at tt (2998.810 MHz, phase 1/3, band 1), 10.968 us at
+       ss_hot (2975.000 MHz, phase 2/3, band 2), 9.856 us at ff_cold
+       (3032.143 MHz, phase 1/3, band 0); 3, 11 and 0 runs past 10 us, none
        undecided
-     - the model bench in the CI of bbadb10, whose ``loop_parameters.json``
+     - the model bench in the CI of 396c4cb, whose ``loop_parameters.json``
        carries the measured charge curve and each band's common-mode gains
    * - logic fault (long count against 128 x NINT)
      - 78 failures
@@ -556,17 +556,17 @@ asserted 0.48 us after that (8.54 us), and the frequency error falls inside
 the project, and 9.50 us (2984.52 MHz, phase 1/3) before the acquisition model
 carried the common mode, where that run now takes 9.62 us.
 
-On the model bench's parameters (CI of bbadb10) every run asserts lock at
+On the model bench's parameters (CI of 396c4cb) every run asserts lock at
 7.46 to 8.54 us and every run settles within 1 ppm, but 3 runs at tt and 11
 at ss_hot take longer than 10 us. At tt they are the channels within 1.2 MHz
 of 3000 MHz (2998.810 and 3000.600 MHz), whose modulator output wanders in
 band by about 1 ppm over the 1 us window. At ss_hot ten are channels from
 2939.3 to 2975.0 MHz at divider phase 2/3, where the search ends in band 2 and
-asserts lock at 8.54 us; at phase 1/3 the same channels assert at 7.46 us,
-and at phase 0 the upper ones end in band 3. Toward band 2's top (up to
-+0.53 V of control) Kvco is lowest and the loop slowest, and the error needs
-up to 2.46 us more to stay within 1 ppm. The eleventh is 3000.600 MHz
-(10.008 us).
+asserts lock at 8.54 us; at phase 1/3 most of the same channels assert at
+7.46 us, and at phase 0 the upper ones end in band 3. Toward band 2's top (up
+to +0.55 V of control) Kvco is lowest and the loop slowest, and the error
+needs up to 2.43 us more to stay within 1 ppm. The eleventh is 3000.600 MHz
+(10.040 us).
 
 The pump of ``tests/cases/loop_parameters_model.json`` sources 2.02 % more
 current up than down, and its common-mode charge grows by the held current per

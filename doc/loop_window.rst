@@ -227,12 +227,13 @@ pump's gain, and the bench logs which reading gave each figure:
        output leaves the error
      - the outcomes of the integer channel 3000 MHz at their codes
 
-The model bench in the CI of bbadb10 (schematic, tt, 4870 s wall and 4156 s
-of CPU with the machine shared) gave the curve below at code 8, where the
-held current is 335 uA. Its zero lies at +8.24 ps, and the incremental gain
-there is 333 uA; the lead and lag runs read 332 uA. The common-mode charge a
-cycle moves by less than 0.9 fC from its value at the zero over the whole
-curve.
+The model bench in the CI of 396c4cb (schematic, tt, 2233 s wall and 1719 s
+of CPU) gave the curve below at code 8, where the held current is 335 uA.
+Its zero lies at +8.25 ps, and the incremental gain there is 324 uA; the
+lead and lag runs read 323 uA. With the 75 fF shift capacitors the gain at
+the zero stands 0.6 % under the chord a nanosecond out (Drawn charge pump,
+Charge curve). The common-mode charge a cycle moves by less than 0.6 fC from
+its value at the zero over the whole curve.
 
 .. list-table::
    :header-rows: 1
@@ -241,65 +242,65 @@ curve.
      - Charge (fC)
      - Common-mode charge from the zero's (fC)
    * - -643.6
-     - -216.46
-     - +0.59
+     - -211.93
+     - +0.31
    * - -343.4
-     - -116.77
-     - +0.27
+     - -113.91
+     - +0.14
    * - -143.3
-     - -50.36
-     - +0.06
+     - -49.05
+     - +0.07
    * - -86.1
-     - -31.54
-     - +0.02
+     - -30.67
+     - +0.00
    * - -73.7
-     - -27.43
-     - +0.02
+     - -26.66
+     - +0.00
    * - -54.6
-     - -21.04
+     - -20.44
      - -0.01
    * - -38.6
-     - -15.72
-     - -0.01
+     - -15.26
+     - -0.03
    * - -22.1
-     - -10.09
+     - -9.81
      - -0.02
    * - -6.2
-     - -4.82
+     - -4.68
      - -0.01
    * - +9.8
-     - +0.51
+     - +0.49
      - +0.00
    * - +25.2
-     - +5.68
-     - -0.00
+     - +5.51
+     - +0.01
    * - +40.9
-     - +10.98
-     - +0.00
+     - +10.65
+     - +0.01
    * - +57.4
-     - +16.39
+     - +15.88
      - +0.01
    * - +73.4
-     - +21.77
+     - +21.09
      - +0.00
    * - +89.5
-     - +27.09
-     - +0.02
+     - +26.26
+     - +0.00
    * - +105.0
-     - +32.10
-     - +0.04
+     - +31.14
+     - +0.02
    * - +185.9
-     - +58.83
-     - +0.14
+     - +57.16
+     - +0.07
    * - +256.4
-     - +82.24
-     - +0.23
+     - +80.02
+     - +0.13
    * - +456.4
-     - +148.63
-     - +0.46
+     - +145.06
+     - +0.27
    * - +756.4
-     - +248.30
-     - +0.83
+     - +243.28
+     - +0.50
 
 
 The same run's loop rows, each reading at its worst outcome:
@@ -316,17 +317,17 @@ The same run's loop rows, each reading at its worst outcome:
      - 1.9014 MHz, 3072.619 MHz
      - 65.913 degrees, 3072.619 MHz
    * - (b) averaged
-     - 1.5643 MHz, 3005.952 MHz
-     - 1.8842 MHz, 3053.571 MHz
-     - 65.974 degrees, 3053.571 MHz
+     - 1.5231 MHz, 3005.952 MHz
+     - 1.8351 MHz, 3053.571 MHz
+     - 66.146 degrees, 3053.571 MHz
    * - (c) zero
-     - 1.6208 MHz, band 1, code 10
-     - 1.8507 MHz, band 2, code 7
-     - 66.092 degrees, band 2, code 7
+     - 1.5696 MHz, band 1, code 10
+     - 1.7915 MHz, band 2, code 7
+     - 66.294 degrees, band 2, code 7
 
-So bw_min_mhz is 1.5643 (averaged), bw_max_mhz 1.9014 and pm_min_deg 65.913
-degrees (held). At ss_hot the rows are 1.5950 MHz (held), 1.9135 MHz and
-64.519 degrees (averaged), and at ff_cold 1.6278 MHz (averaged), 1.9156 MHz
+So bw_min_mhz is 1.5231 (averaged), bw_max_mhz 1.9014 and pm_min_deg 65.913
+degrees (held). At ss_hot the rows are 1.5694 MHz (averaged), 1.9090 MHz and
+64.543 degrees (held), and at ff_cold 1.5761 MHz (averaged), 1.9156 MHz
 and 66.664 degrees (held), in the same run. The tuning runs with the common
 mode raised gave, over the four bands at tt, -1.2 to -1.4 MHz/V at -0.8 V,
 -6.1 to -7.7 MHz/V at zero and -33.2 to -38.9 MHz/V at +0.8 V.

@@ -169,9 +169,10 @@ ran 1 to 4 MHz slow. It then stayed between +27 and +37 ps over the window
 50. The residue decays on the filter zero's time constant (R1 C1, about
 0.9 us), which is far longer than the run.
 
-The table is the power bench in the CI of bbadb10, with the detector's
-reset delay stage and the pump's replica return; there the lock deviation
-was 36.49 ps. The two paragraphs above describe the earlier run named there.
+The table is the power bench in the CI of 396c4cb, with the detector's
+reset delay stage, the pump's replica return and its 75 fF shift capacitors;
+there the lock deviation was 36.77 ps. The CI of bbadb10, before the shift
+capacitors changed, gave the same shares to 0.01 mW. The two paragraphs above describe the earlier run named there.
 
 .. list-table:: Power at tt, transistors (schematic), logic from OpenSTA
    :header-rows: 1
