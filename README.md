@@ -15,7 +15,7 @@ invar-spur is a 3 GHz fractional-N clock generator for a BiCMOS system on chip i
 
 ## Results
 
-Figures are from the schematic unless a row names the drawn pump. They come from the clean-clone `.ci/run` of 396c4cb on 2026-12-23 (CI 396c4cb below), on 8 cores with an empty HOME, unless a row names another run. `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN: every row held at every corner but lock_time, frac_spur and model_agreement, which stand in signoff/pending. `signoff run signoff/cpump.toml` ended SIGNOFF PASS. Each row names its run; rows that are not met or not built stand in signoff/pending. The commit after 396c4cb changes only comments and documents.
+Figures are from the schematic unless a row names the drawn pump. They come from the clean-clone `.ci/run` of 396c4cb on 2026-12-23 (CI 396c4cb below), on 8 cores with an empty HOME, unless a row names another run. `signoff run signoff/invar_spur.toml` ended SIGNOFF OPEN: every row held at every corner but lock_time, frac_spur and model_agreement, which stand in signoff/pending. `signoff run signoff/cpump.toml` ended SIGNOFF PASS. Each row names its run; rows that are not met or not built stand in signoff/pending. The commits after 396c4cb change only comments and documents, and a second clean-clone `.ci/run`, of f68684b, gave every figure of the table alike in 52 minutes 43 seconds.
 
 | Row | Limit | Figure | Worst corner | Bench and run | Status |
 |---|---|---|---|---|---|
