@@ -913,6 +913,10 @@ Drawn pump's charge curve bent at lock
    curve; the drawn curve keeps an S of about 0.2 fC within 100 ps of its
    zero. This stays open in lock_time.
 
+   A review of the change found that the row reads the gain within 50 ps of
+   the zero only, so the S that still fails lock has no row; it is open as
+   pump_curve_span.
+
 First DRC passes
    Contacts off the 5 nm grid, the well enclosure of the tap inside the
    thick-oxide layer (NW.e1), Metal3 and Metal4 minimum area and a TopMetal1
